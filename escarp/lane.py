@@ -1,0 +1,439 @@
+"""The lane bench: both paths of the slice in transistors through the channel, in one ngspice run."""
+
+import argparse
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from escarp import spice
+from escarp.spice import SimulationError
+from escarp.compare import align
+from escarp.dram import cursors, decide
+from escarp.energy import energy_per_bit
+from escarp.eye import eye_height, eye_height_width
+from escarp.pattern import gray_levels, prbs7, segment_streams, thermometer
+from escarp.waveform import crossings, read_wrdata, sample
+
+ROOT = spice.ROOT
+CODES = ROOT / "benches" / "lane_codes.toml"
+LEAF_CELLS = ["tx_clkbuf", "tx_ser4", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_bias", "rx_preamp",
+              "rx_summer", "rx_slicer", "rx_deser4", "rx_strobe", "rx_clkdiv"]
+
+UI = 125e-12
+WORD = 4 * UI
+CLOCK_START = 100e-12
+DATA_SETUP = 50e-12
+EDGE = 25e-12
+WARMUP = 16
+COMPARED = 256
+READ_START = 1.0e-9
+RESET_RELEASE = 2.0e-9
+SUMMERS = ["e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"]
+DATA_SUMMERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
+AGGRESSOR_SEEDS = (0x35, 0x4B)
+
+
+# codes
+
+def load_codes(path=CODES):
+    try:
+        with open(path, "rb") as handle:
+            codes = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"lane: codes file {path} unreadable: {error}")
+    for key in ("vref", "strobe_even", "strobe_odd", "summer"):
+        if key not in codes:
+            raise SystemExit(f"lane: codes file {path} has no {key}")
+    for name in SUMMERS:
+        if name not in codes["summer"]:
+            raise SystemExit(f"lane: codes file {path} has no summer {name}")
+    return codes
+
+
+def bits(value, count, signed=False):
+    """Code bits, LSB first, and a sign bit for sign-magnitude codes."""
+    magnitude = abs(int(value)) if signed else int(value)
+    if magnitude >= 2 ** count or (not signed and value < 0):
+        raise SystemExit(f"lane: code {value} does not fit {count} bits")
+    word = [(magnitude >> index) & 1 for index in range(count)]
+    return word + ([int(value < 0)] if signed else [])
+
+
+def code_nodes(codes):
+    """rx_slice code ports in port order, each 'hi' or 'lo'."""
+    level = {1: "hi", 0: "lo"}
+    nodes = [level[bit] for bit in bits(codes["vref"], 8)]
+    nodes += [level[bit] for bit in bits(codes["strobe_even"], 5)]
+    nodes += [level[bit] for bit in bits(codes["strobe_odd"], 5)]
+    for name in SUMMERS:
+        summer = codes["summer"][name]
+        nodes += [level[bit] for bit in bits(summer["threshold"], 8, signed=True)]
+        nodes += [level[bit] for bit in bits(summer["trim"], 4, signed=True)]
+        nodes += [level[bit] for bit in bits(summer["weight"], 5)]
+    return nodes
+
+
+# sources
+
+def pwl(name, node, times_values, card_width=6):
+    pairs = [f"{t:.6g} {v:.6g}" for t, v in times_values]
+    lines = [f"{name} {node} 0 PWL("]
+    for start in range(0, len(pairs), card_width):
+        lines.append("+ " + " ".join(pairs[start:start + card_width]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def stepped(values, start, period, edge, low, high):
+    """PWL points of a stream of 0/1 or level values, each held for one period, edges of `edge`."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            change = start + index * period
+            points += [(change, values[index - 1]), (change + edge, values[index])]
+    return [(t, low + (high - low) * v) for t, v in points]
+
+
+def write_sources(levels, vdd):
+    """Quarter-rate clocks and the eight serialiser inputs of the RTL 16:4 stage."""
+    msb, lsb = segment_streams(levels)
+    cards = []
+    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = CLOCK_START + index * UI
+        cards.append(f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay:.6g} 20p 20p {WORD / 2 - 20e-12:.6g} {WORD:.6g})")
+        cards.append(f"R{phase} {phase}_src {phase}_in 50")
+    for stream, name in ((msb, "m"), (lsb, "l")):
+        for slot in range(4):
+            word_bits = stream[slot::4]
+            source = stepped(word_bits, CLOCK_START + DATA_SETUP, WORD, 20e-12, 0.0, vdd)
+            cards.append(pwl(f"V{name}{slot}", f"{name}{slot}_src", source))
+            cards.append(f"R{name}{slot} {name}{slot}_src {name}{slot} 200")
+    return cards
+
+
+def pam4_driver(name, node, levels, vddq, start):
+    """48 ohm POD bench driver: open-circuit voltage vddq*L/3, so level L lands at vddq*(1/2 + L/6)."""
+    source = stepped(levels, start, UI, EDGE, 0.0, vddq / 3)
+    return [pwl(f"V{name}", f"{name}_src", source), f"R{name} {name}_src {node} 48"]
+
+
+# decks
+
+def deck_head(title, header, netlist):
+    return [title, f'.include "{header}"', f'.include "{netlist}"',
+            f'.include "{ROOT}/circuits/tx_slice.sp"', f'.include "{ROOT}/circuits/rx_slice.sp"',
+            f'.include "{ROOT}/benches/channel.sp"']
+
+
+def supplies():
+    return ["Vvdd_tx vdd_tx 0 {vdd}", "Vvddq_tx vddq_tx 0 {vddq}", "Vvdd_rx vdd_rx 0 {vdd}",
+            "Vvddq_rx vddq_rx 0 {vddq}", "Vdram vdram 0 {vddq}", "Vbench vbench 0 {vddq}", "Vcode hi 0 {vdd}",
+            "Rlo lo 0 1"]
+
+
+def write_path(levels, vdd, vddq, aggressors):
+    """Transmitter, disabled receiver on its pin, channel, pads and the 48 ohm DRAM load."""
+    cards = write_sources(levels, vdd)
+    cards += ["xtx ck0_in ck90_in ck180_in ck270_in m0 m1 m2 m3 l0 l1 l2 l3 hi wpad vdd_tx vddq_tx 0 tx_slice",
+              "xwterm wpad lo vddq_rx 0 rx_term",
+              "xwpre wpad wvref hi wpre_p wpre_n lo vdd_rx 0 rx_preamp",
+              "Rwvref wvref vbench 1k",
+              "Cwpad wpad 0 200f", "xwch wpad wfar wa1 wa1f wa2 wa2f 0 channel", "Cwfar wfar 0 200f",
+              "Rdram wfar vdram 48"]
+    for index, pattern in enumerate(aggressors):
+        node = f"wa{index + 1}"
+        cards += pam4_driver(f"wagg{index + 1}", node, pattern, vddq, CLOCK_START + 200e-12)
+        cards += [f"Cwa{index + 1} {node} 0 200f", f"Cwa{index + 1}f {node}f 0 200f", f"Rwa{index + 1}f {node}f vbench 48"]
+    return cards
+
+
+def read_path(levels, vddq, codes, aggressors):
+    """Bench POD driver and centred strobe through the channel into the receiver, a disabled driver on its pin."""
+    cards = pam4_driver("rdrv", "rnear", levels, vddq, READ_START)
+    cards += ["Crnear rnear 0 200f", "xrch rnear rpad ra1 ra1f ra2 ra2f 0 channel", "Crpad rpad 0 200f"]
+    for index, pattern in enumerate(aggressors):
+        node = f"ra{index + 1}"
+        cards += pam4_driver(f"ragg{index + 1}", node, pattern, vddq, READ_START)
+        cards += [f"Cra{index + 1} {node} 0 200f", f"Cra{index + 1}f {node}f 0 200f", f"Rra{index + 1}f {node}f vbench 48"]
+    # strobe edges at the centres of the symbols, rising at the even ones
+    count = len(levels)
+    strobe = [(index % 2 == 0) * 1 for index in range(count)]
+    half = READ_START + UI / 2
+    cards.append(pwl("Vdqsp", "dqsp_src", stepped(strobe, half, UI, EDGE, 0.0, vddq)))
+    cards.append(pwl("Vdqsn", "dqsn_src", stepped([1 - s for s in strobe], half, UI, EDGE, 0.0, vddq)))
+    cards += ["Rdqsp dqsp_src dqsp_near 48", "Rdqsn dqsn_src dqsn_near 48",
+              "Cdqsp_near dqsp_near 0 200f", "Cdqsn_near dqsn_near 0 200f",
+              "xlp dqsp_near dqs_p 0 line", "xln dqsn_near dqs_n 0 line",
+              "Cdqsp dqs_p 0 200f", "Cdqsn dqs_n 0 200f"]
+    cards.append(f"Vrst rst_src 0 PWL(0 {{vdd}} {RESET_RELEASE:.6g} {{vdd}} {RESET_RELEASE + 20e-12:.6g} 0)")
+    cards.append("Rrst rst_src rst 1k")
+    outputs = [f"{name}_q{index}" for name in SUMMERS for index in range(4)]
+    ports = ["rpad", "dqs_p", "dqs_n", "hi", "lo", "rst", *code_nodes(codes), *outputs, "clk1g", "vdd_rx", "vddq_rx", "0"]
+    cards.append("xrx " + " ".join(ports[:12]))
+    cards += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports) - 1, 12)]
+    cards[-1] += " rx_slice" if len(ports) % 12 != 1 else ""
+    if not cards[-1].endswith("rx_slice"):
+        cards.append("+ rx_slice")
+    # the same pin's driver, held off
+    for segment in range(3):
+        cards.append(f"xrpre{segment} lo lo rpu{segment} rpd{segment} vddq_tx 0 tx_predrv")
+        cards.append(f"xrdrv{segment} rpu{segment} rpd{segment} rpad vddq_tx 0 tx_driver")
+    return cards
+
+
+def control(vectors, stop, data, start=()):
+    """Transient from a cold start: dynamic nodes keep no DC operating point, so every node starts at
+    zero but for the long time constants given in start."""
+    cards = [".options noopiter rshunt=1e10 reltol=2e-3 trtol=10", f".tran 10p {stop:.6g} uic"]
+    cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
+    return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
+                    "echo escarp deck done", ".endc", ".end"]
+
+
+def front_end_start(header, netlist, folder, codes):
+    """Settled reference and bias from their own operating point: the reference ladder's decoupling
+    takes about 100 ns to charge, far longer than the lane."""
+    level = {1: "hi", 0: "lo"}
+    ties = " ".join(level[bit] for bit in bits(codes["vref"], 8))
+    cards = ["* ESCARP lane: reference and bias operating point", f'.include "{header}"', f'.include "{netlist}"',
+             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode hi 0 {vdd}", "Rlo lo 0 1",
+             f"xvref {ties} vref vddq 0 rx_vref", "xbias hi nbias vdd 0 rx_bias", ".options noopiter",
+             ".control", "op", "let start_vref = v(vref)", "let start_nbias = v(nbias)",
+             "print start_vref start_nbias", "echo escarp deck done", ".endc", ".end"]
+    values = spice.values(spice.run("\n".join(cards) + "\n", folder, "start"))
+    try:
+        return [("xrx.vref", values["start_vref"]), ("xrx.nbias", values["start_nbias"])]
+    except KeyError as error:
+        raise SimulationError(f"the reference operating point printed no {error.args[0]}")
+
+
+# write path pulse response
+
+PULSE_AT = 24
+
+
+def pulse_levels():
+    """Level 0 around one level-1 symbol, then a run of level 3 for the settled levels."""
+    levels = [0] * 48 + [3] * 16
+    levels[PULSE_AT] = 1
+    return levels
+
+
+def write_cursors(header, netlist, folder, vdd, vddq):
+    levels = pulse_levels()
+    cards = deck_head("* ESCARP write path pulse response", header, netlist) + supplies()
+    cards += write_path(levels, vdd, vddq, [[0] * len(levels)] * 2)
+    stop = CLOCK_START + len(levels) * UI + 1e-9
+    cards += control(["v(wfar)"], stop, "pulse.txt")
+    spice.run("\n".join(cards) + "\n", folder, "pulse")
+    wave = read_wrdata(folder / "pulse.txt", ["v(wfar)"])
+    t, v = wave["time"], wave["v(wfar)"]
+    launch = CLOCK_START + PULSE_AT * UI
+    baseline = float(sample(t, v, [launch])[0])
+    window = (t >= launch - 4 * UI) & (t <= launch + 20 * UI)
+    cursor = cursors(t[window], v[window], UI, launch, baseline)
+    high = float(sample(t, v, [CLOCK_START + 62 * UI + 0.8e-9])[0])
+    low = float(sample(t, v, [CLOCK_START + 46 * UI + 0.8e-9])[0])
+    return cursor, launch, 0.5 * (low + high), low, high
+
+
+# main lane
+
+def patterns():
+    total = WARMUP + COMPARED + 16
+    write = gray_levels(prbs7(2 * total))
+    read = gray_levels(prbs7(2 * total))
+    aggressors = [gray_levels(prbs7(2 * total, seed=seed)) for seed in AGGRESSOR_SEEDS]
+    return write, read, aggressors
+
+
+def lane_vectors():
+    names = ["v(wfar)", "v(xrx.clk_even)", "v(xrx.clk_odd)", "v(clk1g)", "v(wpad)", "v(rpad)"]
+    names += [f"v(xrx.{name}_p)" for name in DATA_SUMMERS] + [f"v(xrx.{name}_n)" for name in DATA_SUMMERS]
+    names += [f"v(xrx.{name}_q)" for name in DATA_SUMMERS]
+    names += [f"v({name}_q{index})" for name in DATA_SUMMERS for index in range(4)]
+    names += ["i(vvdd_tx)", "i(vvddq_tx)", "i(vvdd_rx)", "i(vvddq_rx)", "i(vdram)"]
+    return names
+
+
+def read_decisions(wave, vdd):
+    """Symbols from the deserialisers, oldest first: each 1 GHz word holds four even and four odd symbols."""
+    t = wave["time"]
+    # skip words whose oldest symbol left the bench driver within the warm-up
+    settled = READ_START + WARMUP * UI + 1.9e-9
+    edges = [edge for edge in crossings(t, wave["v(clk1g)"], vdd / 2, "rise") if edge > max(RESET_RELEASE, settled)]
+    if not edges:
+        raise ValueError("the 1 GHz clock never rose after the divider's reset")
+    received = []
+    for edge in edges:
+        instant = edge + 300e-12
+        if instant >= t[-1]:
+            break
+        word = {}
+        for name in DATA_SUMMERS:
+            word[name] = [int(sample(t, wave[f"v({name}_q{index})"], [instant])[0] > vdd / 2) for index in range(4)]
+        for index in range(4):
+            for phase in "oe":
+                received.append(sum(word[f"{phase}{k}"][index] for k in range(3)))
+    return received, edges[0] + 300e-12
+
+
+def slicer_decisions(wave, vdd):
+    """Every clock edge of both phases with the level its three data slicers decided."""
+    t = wave["time"]
+    found = []
+    for phase, clock in (("e", "v(xrx.clk_even)"), ("o", "v(xrx.clk_odd)")):
+        for edge in crossings(t, wave[clock], vdd / 2, "rise"):
+            if edge < READ_START or edge + 110e-12 >= t[-1]:
+                continue
+            level = sum(int(sample(t, wave[f"v(xrx.{phase}{k}_q)"], [edge + 110e-12])[0] > vdd / 2) for k in range(3))
+            found.append((edge, phase, level))
+    found.sort()
+    return found
+
+
+def measure(folder, wave, write, read, pulse, vdd, stop):
+    t = wave["time"]
+    figures = {}
+    cursor, launch, centre, low, high = pulse
+
+    # write path: sampled at the main cursor, decided with one DFE tap
+    first = WARMUP
+    instants = cursor.time + (np.arange(first, first + COMPARED) - PULSE_AT) * UI
+    np.save(folder / "write_instants.npy", instants)
+    samples = sample(t, wave["v(wfar)"], instants)
+    decided = decide(samples, centre, cursor.h0, cursor.h1)
+    latency, errors, compared = align(write[first:first + COMPARED + 8], decided, 4)
+    figures["write_errors"] = errors
+    figures["write_symbols"] = compared
+    figures["write_latency"] = latency
+    figures["write_h0_mv"] = 1e3 * cursor.h0
+    figures["write_h1_mv"] = 1e3 * cursor.h1
+
+    # read path: deserialiser words against the sent stream
+    received, first_word = read_decisions(wave, vdd)
+    # the first word's oldest symbol left the bench driver at least 1.5 ns before that word was taken
+    start = max(0, int((first_word - 1.5e-9 - READ_START) / UI) - 4)
+    latency, errors, compared = align(read[start:], received, 48)
+    figures["read_errors"] = errors
+    figures["read_symbols"] = compared
+    figures["read_latency"] = latency
+
+    # read eye at the summer outputs, at each slicer's own clock edge
+    edges = slicer_decisions(wave, vdd)
+    offset, _, _ = align(read, [level for _, _, level in edges], 64)
+    heights, widths = [], []
+    for name in DATA_SUMMERS:
+        phase, k = name[0], int(name[1])
+        chosen = [(edge, read[index - offset]) for index, (edge, which, _) in enumerate(edges)
+                  if which == phase and 0 <= index - offset < len(read) and index - offset >= WARMUP]
+        chosen = chosen[:COMPARED // 2]
+        instants = np.array([edge for edge, _ in chosen])
+        above = np.array([level > k for _, level in chosen])
+        difference = wave[f"v(xrx.{name}_p)"] - wave[f"v(xrx.{name}_n)"]
+        height, width = eye_height_width(t, difference, instants, above, UI, 1e-12)
+        values = sample(t, difference, instants)
+        margin = min(values[above].min(), -values[~above].max())
+        figures[f"margin_{name}_mv"] = 1e3 * margin
+        figures[f"eye_{name}_mv"] = 1e3 * height
+        figures[f"eye_{name}_ui"] = width
+        heights.append(height)
+        widths.append(width)
+        np.save(folder / f"eye_{name}.npy", np.vstack([instants, above]))
+    figures["eye_height_mv"] = 1e3 * min(heights)
+    figures["eye_width_ui"] = min(widths)
+
+    # energy over the compared read window
+    start = READ_START + (WARMUP + 8) * UI
+    window_end = start + COMPARED * UI
+    rails = []
+    for source, rail in (("vvdd_tx", "vdd"), ("vvddq_tx", "vddq"), ("vvdd_rx", "vdd"), ("vvddq_rx", "vddq"),
+                         ("vdram", "vddq")):
+        volts = np.full_like(t, vdd if rail == "vdd" else pulse_vddq(pulse))
+        rails.append((source, volts, -wave[f"i({source})"]))
+    figures["energy_pj_per_bit"] = 1e12 * energy_per_bit(t, [(v, i) for _, v, i in rails], start, window_end, COMPARED)
+    figures["energy_tx_pj_per_bit"] = 1e12 * energy_per_bit(
+        t, [(v, i) for name, v, i in rails if name in ("vvdd_tx", "vvddq_tx", "vdram")], start, window_end, COMPARED)
+    figures["energy_rx_pj_per_bit"] = 1e12 * energy_per_bit(
+        t, [(v, i) for name, v, i in rails if name in ("vvdd_rx", "vvddq_rx")], start, window_end, COMPARED)
+    return figures
+
+
+_VDDQ = {}
+
+
+def pulse_vddq(_pulse):
+    return _VDDQ["value"]
+
+
+def run(header, netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text = Path(header).read_text()
+    if not Path(netlist).is_file():
+        raise SystemExit(f"lane: netlist {netlist} is missing")
+    cells = Path(netlist).read_text().lower()
+    absent = [cell for cell in LEAF_CELLS if f".subckt {cell} " not in cells]
+    if absent:
+        raise SystemExit(f"lane: the netlist lacks {', '.join(absent)}")
+    values = spice.parameters(header_text)
+    try:
+        vdd, vddq = float(values["vdd"]), float(values["vddq"])
+    except (KeyError, ValueError):
+        raise SystemExit(f"lane: header {header} gives no vdd or vddq")
+    _VDDQ["value"] = vddq
+    codes = load_codes()
+
+    started = time.process_time()
+    pulse = write_cursors(header, netlist, folder, vdd, vddq)
+    write, read, aggressors = patterns()
+    cards = deck_head("* ESCARP lane: write and read paths", header, netlist) + supplies()
+    cards += write_path(write, vdd, vddq, aggressors)
+    cards += read_path(read, vddq, codes, aggressors)
+    stop = READ_START + (WARMUP + COMPARED + 16) * UI + 2.0e-9
+    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes))
+    before = time.time()
+    spice.run("\n".join(cards) + "\n", folder, "lane", minutes=38)
+    seconds = time.time() - before
+    wave = read_wrdata(folder / "lane.txt", lane_vectors())
+    figures = measure(folder, wave, write, read, pulse, vdd, stop)
+    figures["cpu_seconds"] = time.process_time() - started + seconds
+    figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m escarp.lane")
+    parser.add_argument("--corner", help="hand run at a locked corner, without the sign-off tool")
+    parser.add_argument("--out", default=None)
+    arguments = parser.parse_args(argv)
+    if arguments.corner:
+        folder = Path(arguments.out or ROOT / "build" / "lane" / arguments.corner).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.corner_header(arguments.corner))
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
+        spice.init_folder(folder)
+        os.environ.update(spice.init_folder(folder))
+    else:
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise SystemExit(f"lane: {error.args[0]} is not set; give --corner for a hand run")
+    try:
+        figures = run(header, netlist, folder)
+    except (spice.SimulationError, ValueError) as error:
+        raise SystemExit(f"lane: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from escarp.codes import bisect, crossing, nearest
+from escarp.waveform import WaveformError
+
+
+def sweep_file(path, pad, out):
+    rows = [" v-sweep v(pad) out"] + [f" {index:.6e} {p:.9e} {o:.9e}" for index, (p, o) in enumerate(zip(pad, out))]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_crossing_of_a_known_line(tmp_path):
+    pad = np.linspace(0.35, 0.70, 351)
+    out = 2.5 * (pad - 0.4321)
+    assert crossing(sweep_file(tmp_path / "a.txt", pad, out)) == pytest.approx(0.4321, abs=1e-6)
+
+
+def test_crossing_follows_the_sign_of_the_output(tmp_path):
+    pad = np.linspace(0.35, 0.70, 351)
+    rising = crossing(sweep_file(tmp_path / "r.txt", pad, pad - 0.6))
+    assert rising == pytest.approx(0.6, abs=1e-6)
+    assert crossing(sweep_file(tmp_path / "f.txt", pad, 0.6 - pad)) == -np.inf
+
+
+def test_crossing_outside_the_sweep(tmp_path):
+    pad = np.linspace(0.35, 0.70, 36)
+    assert crossing(sweep_file(tmp_path / "low.txt", pad, pad - 0.9)) == np.inf
+    assert crossing(sweep_file(tmp_path / "high.txt", pad, pad - 0.1)) == -np.inf
+
+
+def test_crossing_refuses_a_garbled_or_missing_file(tmp_path):
+    path = tmp_path / "g.txt"
+    path.write_text(" v-sweep v(pad) out\n 0 0.35 nonsense\n 1 0.36 0.1\n")
+    with pytest.raises(WaveformError):
+        crossing(path)
+    with pytest.raises(OSError):
+        crossing(tmp_path / "absent.txt")
+    transient = tmp_path / "t.txt"
+    transient.write_text(" time v(pad) out\n 0 0.35 -0.1\n 1e-12 0.36 0.1\n")
+    with pytest.raises(WaveformError):
+        crossing(transient)
+
+
+def test_bisect_finds_the_least_code_reaching_the_target():
+    assert bisect(lambda code: 2 * code, -255, 255, 37) == 19
+    assert bisect(lambda code: 2 * code, -255, 255, -37) == -18
+    assert bisect(lambda code: code, 0, 31, 100) == 31
+
+
+def test_nearest_picks_the_closer_of_two_codes():
+    assert nearest(lambda code: 2.0 * code, 19, 37.2, -255, 255) == 19
+    assert nearest(lambda code: 2.0 * code, 19, 36.8, -255, 255) == 18
+    assert nearest(lambda code: 2.0 * code, 0, -5.0, 0, 31) == 0
