@@ -3,8 +3,9 @@ SHELL = /bin/bash
 PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
+STROBE ?= 16 16
 
-.PHONY: test unit signoff lane channel budget plots clean
+.PHONY: test unit signoff lane plots budget codes clean
 
 test: unit signoff
 
@@ -19,10 +20,16 @@ signoff:
 
 lane:
 	$(PYTHON) -m escarp.lane --corner $(CORNER) --out build/lane/$(CORNER)
-	$(PYTHON) -m escarp.plots build/lane/$(CORNER) doc/plots
+	$(PYTHON) -m escarp.plots lane build/lane/$(CORNER) doc/plots
+
+plots:
+	$(PYTHON) -m escarp.plots channel doc/plots
 
 budget:
 	$(PYTHON) model/budget.py --corner $(CORNER)
+
+codes:
+	$(PYTHON) -m escarp.codes --corner tt --strobe $(STROBE)
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ rx_deser4 bench: 16 words through a real slicer on each clock phase
 .include ../circuits/rx_slicer.sp
 .include ../circuits/rx_deser4.sp
 
-* The TSPC nodes of rx_deser4 float at DC, so a 10 GOhm shunt on every node lets the operating point converge.
+* The pass-gate nodes of rx_deser4 float at DC, so a 10 GOhm shunt on every node lets the operating point converge.
 .option rshunt=1e10
 
 * stand-in for four DFE pairs on q and qb
@@ -141,39 +141,77 @@ let setup_events = 0
 let hold_events = 0
 let shift_delay_max = 0
 let shift_delay_min = 1
-let capture_even = vector(4)*0
-let capture_odd = vector(4)*0
+let settle_even = vector(4)*0 - 1
+let q_settle_max = -1
+let settle_events = 0
+let q_high_min = 1
+let q_low_max = -1
 let k = 0
 while k lt 16
   let edge = 8 + 4*k
   let te = 107.5e-12 + 250e-12*edge
   meas tran t1 when v(clk1g)=$&half rise=1 td=$&te
-  let sample = t1 + 950e-12
+  * q must hold from 60 ps after clk1g rises to its falling edge: check the extremes over that window
+  let wstart = t1 + 60e-12
+  let wstop = t1 + 490e-12
+  let wsettle = t1 - 250e-12
   let j = 0
   while j lt 4
-    let qv = 0.5
-    meas tran qv find v(qe$&j) at=$&sample
-    let unknown = (qv gt lowlimit) and (qv lt highlimit)
-    let wrong = (qv gt half) ne be[edge - 4 + j]
+    * settling of q around the clk1g rise, negative when q is settled before it
+    let expected = be[edge - 4 + j]
+    let qmin = 0.5
+    let qmax = 0.5
+    meas tran qmin min v(qe$&j) from=$&wstart to=$&wstop
+    meas tran qmax max v(qe$&j) from=$&wstart to=$&wstop
+    let unknown = ((qmin gt lowlimit) and (qmin lt highlimit)) or ((qmax gt lowlimit) and (qmax lt highlimit))
+    let wrong = ((qmin gt half) ne expected) or ((qmax gt half) ne expected)
     let deser_errors = deser_errors + (unknown or wrong)
-    let qv = 0.5
-    meas tran qv find v(qo$&j) at=$&sample
-    let unknown = (qv gt lowlimit) and (qv lt highlimit)
-    let wrong = (qv gt half) ne bo[edge - 5 + j]
-    let deser_errors = deser_errors + (unknown or wrong)
-
-    * capture delay from clk1g, outputs that change at this edge
-    let tq = 0
-    meas tran tq when v(qe$&j)=$&half cross=1 td=$&t1
-    let delay = tq - t1
-    if (delay gt 0) and (delay lt 300e-12) and (delay gt capture_even[j])
-      let capture_even[$&j] = delay
+    if expected
+      if qmin lt q_high_min
+        let q_high_min = qmin
+      end
+    else
+      if qmax gt q_low_max
+        let q_low_max = qmax
+      end
     end
     let tq = 0
-    meas tran tq when v(qo$&j)=$&half cross=1 td=$&t1
+    meas tran tq when v(qe$&j)=$&half cross=1 td=$&wsettle
     let delay = tq - t1
-    if (delay gt 0) and (delay lt 300e-12) and (delay gt capture_odd[j])
-      let capture_odd[$&j] = delay
+    if (tq gt wsettle) and (delay lt 300e-12)
+      let settle_events = settle_events + 1
+      if delay gt q_settle_max
+        let q_settle_max = delay
+      end
+      if delay gt settle_even[j]
+        let settle_even[$&j] = delay
+      end
+    end
+    let expected = bo[edge - 5 + j]
+    let qmin = 0.5
+    let qmax = 0.5
+    meas tran qmin min v(qo$&j) from=$&wstart to=$&wstop
+    meas tran qmax max v(qo$&j) from=$&wstart to=$&wstop
+    let unknown = ((qmin gt lowlimit) and (qmin lt highlimit)) or ((qmax gt lowlimit) and (qmax lt highlimit))
+    let wrong = ((qmin gt half) ne expected) or ((qmax gt half) ne expected)
+    let deser_errors = deser_errors + (unknown or wrong)
+    if expected
+      if qmin lt q_high_min
+        let q_high_min = qmin
+      end
+    else
+      if qmax gt q_low_max
+        let q_low_max = qmax
+      end
+    end
+    let tq = 0
+    meas tran tq when v(qo$&j)=$&half cross=1 td=$&wsettle
+    let delay = tq - t1
+    if (tq gt wsettle) and (delay lt 300e-12)
+      let settle_events = settle_events + 1
+      if delay gt q_settle_max
+        let q_settle_max = delay
+      end
     end
     let j = j + 1
   end
@@ -184,7 +222,7 @@ while k lt 16
   meas tran tce when v(clk_even)=$&half rise=1 td=$&tstart
   let tco = 0
   meas tran tco when v(clk_odd)=$&half rise=1 td=$&t1
-  foreach node xde.s1b xde.s2 xde.s3b xde.s4
+  foreach node xde.s1 xde.s2 xde.s3 xde.s4
     let tx = 0
     meas tran tx when v($node)=$&half cross=1 td=$&tstart
     let delay = tx - tce
@@ -198,7 +236,7 @@ while k lt 16
       end
     end
   end
-  foreach node xdo.s1b xdo.s2 xdo.s3b xdo.s4
+  foreach node xdo.s1 xdo.s2 xdo.s3 xdo.s4
     let tx = 0
     meas tran tx when v($node)=$&half cross=1 td=$&t1
     let delay = tx - tco
@@ -223,18 +261,13 @@ end
 if hold_events eq 0
   let deser_hold_margin = -1
 end
-let capture_delay_max = maximum(capture_even)
-if maximum(capture_odd) gt capture_delay_max
-  let capture_delay_max = maximum(capture_odd)
+if settle_events eq 0
+  let q_settle_max = 1
 end
-if (minimum(capture_even) eq 0) or (minimum(capture_odd) eq 0)
-  let capture_delay_max = 1
-end
-
-let clk1g_to_q0 = capture_even[0]
-let clk1g_to_q1 = capture_even[1]
-let clk1g_to_q2 = capture_even[2]
-let clk1g_to_q3 = capture_even[3]
+let clk1g_to_q0 = settle_even[0]
+let clk1g_to_q1 = settle_even[1]
+let clk1g_to_q2 = settle_even[2]
+let clk1g_to_q3 = settle_even[3]
 echo "deser_words = $&words"
 echo "deser_errors = $&deser_errors"
 echo "deser_setup_margin = $&deser_setup_margin"
@@ -247,6 +280,9 @@ echo "clk1g_to_q0 = $&clk1g_to_q0"
 echo "clk1g_to_q1 = $&clk1g_to_q1"
 echo "clk1g_to_q2 = $&clk1g_to_q2"
 echo "clk1g_to_q3 = $&clk1g_to_q3"
-echo "capture_delay_max = $&capture_delay_max"
+echo "q_settle_max = $&q_settle_max"
+echo "q_high_min = $&q_high_min"
+echo "q_low_max = $&q_low_max"
+echo "settle_events = $&settle_events"
 .endc
 .end

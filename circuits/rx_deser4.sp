@@ -1,145 +1,83 @@
-* rx_deser4: 1:4 deserialiser, TSPC shift register and capture flops
+* rx_deser4: 1:4 deserialiser, static shift register and capture latches
 .subckt rx_deser4 d clk4g clk1g q0 q1 q2 q3 vdd vss
 
-* shift register on clk4g
-* Each TSPC stage inverts, so s1b and s3b carry the complement of the data.
-Nps1a pd_s1 d vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Nps1b x_s1 clk4g pd_s1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Ns1a x_s1 d vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Nps1c y_s1 clk4g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Ns1b y_s1 x_s1 ny_s1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Ns1c ny_s1 clk4g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nps1d s1b y_s1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Ns1d s1b clk4g nq_s1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Ns1e nq_s1 y_s1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
+* clock complements
+Npk4 clk4g_b clk4g vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ eight gates, skew to clk4g kept under the flop's race window
+Nnk4 clk4g_b clk4g vss vss nmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ eight gates, skew to clk4g kept under the flop's race window
+Npk1 clk1g_b clk1g vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ four capture gates
+Nnk1 clk1g_b clk1g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ four capture gates
 
-Nps2a pd_s2 s1b vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Nps2b x_s2 clk4g pd_s2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Ns2a x_s2 s1b vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Nps2c y_s2 clk4g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Ns2b y_s2 x_s2 ny_s2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Ns2c ny_s2 clk4g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nps2d s2 y_s2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Ns2d s2 clk4g nq_s2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Ns2e nq_s2 y_s2 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
+* shift register on clk4g, s1 newest
+* Each flop is pass gate, inverter, pass gate, inverter: a pass gate always opens onto a driven
+* node, so s1..s4 feed the capture pass gates without sharing charge.
+Nm1n d clk4g_b master1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npm1p d clk4g master1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npmi1 master1_b master1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Nmi1 master1_b master1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Ns1n master1_b clk4g slave1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Nps1p master1_b clk4g_b slave1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Npo1 s1 slave1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: s rises within 25 ps of clk4g at ss for the capture
+No1 s1 slave1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, falls faster than the pull-up rises
 
-Nps3a pd_s3 s2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Nps3b x_s3 clk4g pd_s3 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Ns3a x_s3 s2 vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Nps3c y_s3 clk4g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Ns3b y_s3 x_s3 ny_s3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Ns3c ny_s3 clk4g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nps3d s3b y_s3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Ns3d s3b clk4g nq_s3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Ns3e nq_s3 y_s3 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
+Nm2n s1 clk4g_b master2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npm2p s1 clk4g master2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npmi2 master2_b master2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Nmi2 master2_b master2 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Ns2n master2_b clk4g slave2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Nps2p master2_b clk4g_b slave2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Npo2 s2 slave2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: s rises within 25 ps of clk4g at ss for the capture
+No2 s2 slave2 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, falls faster than the pull-up rises
 
-Nps4a pd_s4 s3b vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Nps4b x_s4 clk4g pd_s4 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Ns4a x_s4 s3b vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Nps4c y_s4 clk4g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Ns4b y_s4 x_s4 ny_s4 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Ns4c ny_s4 clk4g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nps4d s4 y_s4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Ns4d s4 clk4g nq_s4 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Ns4e nq_s4 y_s4 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
+Nm3n s2 clk4g_b master3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npm3p s2 clk4g master3 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npmi3 master3_b master3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Nmi3 master3_b master3 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Ns3n master3_b clk4g slave3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Nps3p master3_b clk4g_b slave3 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Npo3 s3 slave3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: s rises within 25 ps of clk4g at ss for the capture
+No3 s3 slave3 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, falls faster than the pull-up rises
 
-* capture on clk1g, newest symbol to q3
-* q3 and q1 are the dynamic outputs of their flops and hold for the 500 ps low phase of clk1g.
-Npc1a pd_c1 s1b vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Npc1b x_c1 clk1g pd_c1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Nc1a x_c1 s1b vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Npc1c y_c1 clk1g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Nc1b y_c1 x_c1 ny_c1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nc1c ny_c1 clk1g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Npc1d q3 y_c1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Nc1d q3 clk1g nq_c1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Nc1e nq_c1 y_c1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
+Nm4n s3 clk4g_b master4 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npm4p s3 clk4g master4 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ master pass gate, open while clk4g is low, two fins settle it in 125 ps
+Npmi4 master4_b master4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Nmi4 master4_b master4 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, one pass gate of load
+Ns4n master4_b clk4g slave4 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Nps4p master4_b clk4g_b slave4 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slave pass gate, open while clk4g is high, two fins for 25 ps clk-to-s at ss
+Npo4 s4 slave4 vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: s rises within 25 ps of clk4g at ss for the capture
+No4 s4 slave4 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, falls faster than the pull-up rises
 
-Npc2a pd_c2 s2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Npc2b x_c2 clk1g pd_c2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Nc2a x_c2 s2 vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Npc2c y_c2 clk1g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Nc2b y_c2 x_c2 ny_c2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nc2c ny_c2 clk1g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Npc2d c2b y_c2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Nc2d c2b clk1g nq_c2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Nc2e nq_c2 y_c2 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-
-Npc3a pd_c3 s3b vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Npc3b x_c3 clk1g pd_c3 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Nc3a x_c3 s3b vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Npc3c y_c3 clk1g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Nc3b y_c3 x_c3 ny_c3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nc3c ny_c3 clk1g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Npc3d q1 y_c3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Nc3d q1 clk1g nq_c3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Nc3e nq_c3 y_c3 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-
-Npc4a pd_c4 s4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, raises x while clk is low
-Npc4b x_c4 clk1g pd_c4 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ series pair, cuts x off while clk is high
-Nc4a x_c4 s4 vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, keeps the load on d small
-Npc4c y_c4 clk1g vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ precharges y in the low phase
-Nc4b y_c4 x_c4 ny_c4 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Nc4c ny_c4 clk1g vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ evaluates y within a few ps of clk
-Npc4d c4b y_c4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the output and the next stage
-Nc4d c4b clk1g nq_c4 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-Nc4e nq_c4 y_c4 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ output pull-down, two in series
-
-* output inverters
-Npo2 q2 c2b vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ one logic input and wire
-No2 q2 c2b vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ one logic input and wire
-Npo0 q0 c4b vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ one logic input and wire
-No0 q0 c4b vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ one logic input and wire
+* capture on clk1g, open while clk1g is low
+* q0..q3 float while clk1g is high and are read at its falling edge; they follow s while it is low.
+Nc1n s1 clk1g_b q3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, passes the low edge
+Npc1p s1 clk1g q3 vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: q reaches 80 % of vdd before the gate closes, ss, clk1g at 35 ps
+Nc2n s2 clk1g_b q2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, passes the low edge
+Npc2p s2 clk1g q2 vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: q reaches 80 % of vdd before the gate closes, ss, clk1g at 35 ps
+Nc3n s3 clk1g_b q1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, passes the low edge
+Npc3p s3 clk1g q1 vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: q reaches 80 % of vdd before the gate closes, ss, clk1g at 35 ps
+Nc4n s4 clk1g_b q0 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, passes the low edge
+Npc4p s4 clk1g q0 vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins: q reaches 80 % of vdd before the gate closes, ss, clk1g at 35 ps
 
 * wire loads
-Cw_x_s1 x_s1 vss {0.15f*cfactor}
-Cw_y_s1 y_s1 vss {0.15f*cfactor}
-Cw_pd_s1 pd_s1 vss {0.15f*cfactor}
-Cw_ny_s1 ny_s1 vss {0.15f*cfactor}
-Cw_nq_s1 nq_s1 vss {0.15f*cfactor}
-Cw_s1b s1b vss {0.15f*cfactor}
-Cw_x_s2 x_s2 vss {0.15f*cfactor}
-Cw_y_s2 y_s2 vss {0.15f*cfactor}
-Cw_pd_s2 pd_s2 vss {0.15f*cfactor}
-Cw_ny_s2 ny_s2 vss {0.15f*cfactor}
-Cw_nq_s2 nq_s2 vss {0.15f*cfactor}
+Cw_clk4g_b clk4g_b vss {0.15f*cfactor}
+Cw_clk1g_b clk1g_b vss {0.15f*cfactor}
+Cw_master1 master1 vss {0.15f*cfactor}
+Cw_master1_b master1_b vss {0.15f*cfactor}
+Cw_slave1 slave1 vss {0.15f*cfactor}
+Cw_s1 s1 vss {0.15f*cfactor}
+Cw_master2 master2 vss {0.15f*cfactor}
+Cw_master2_b master2_b vss {0.15f*cfactor}
+Cw_slave2 slave2 vss {0.15f*cfactor}
 Cw_s2 s2 vss {0.15f*cfactor}
-Cw_x_s3 x_s3 vss {0.15f*cfactor}
-Cw_y_s3 y_s3 vss {0.15f*cfactor}
-Cw_pd_s3 pd_s3 vss {0.15f*cfactor}
-Cw_ny_s3 ny_s3 vss {0.15f*cfactor}
-Cw_nq_s3 nq_s3 vss {0.15f*cfactor}
-Cw_s3b s3b vss {0.15f*cfactor}
-Cw_x_s4 x_s4 vss {0.15f*cfactor}
-Cw_y_s4 y_s4 vss {0.15f*cfactor}
-Cw_pd_s4 pd_s4 vss {0.15f*cfactor}
-Cw_ny_s4 ny_s4 vss {0.15f*cfactor}
-Cw_nq_s4 nq_s4 vss {0.15f*cfactor}
+Cw_master3 master3 vss {0.15f*cfactor}
+Cw_master3_b master3_b vss {0.15f*cfactor}
+Cw_slave3 slave3 vss {0.15f*cfactor}
+Cw_s3 s3 vss {0.15f*cfactor}
+Cw_master4 master4 vss {0.15f*cfactor}
+Cw_master4_b master4_b vss {0.15f*cfactor}
+Cw_slave4 slave4 vss {0.15f*cfactor}
 Cw_s4 s4 vss {0.15f*cfactor}
-Cw_x_c1 x_c1 vss {0.15f*cfactor}
-Cw_y_c1 y_c1 vss {0.15f*cfactor}
-Cw_pd_c1 pd_c1 vss {0.15f*cfactor}
-Cw_ny_c1 ny_c1 vss {0.15f*cfactor}
-Cw_nq_c1 nq_c1 vss {0.15f*cfactor}
 Cw_q3 q3 vss {0.15f*cfactor}
-Cw_x_c2 x_c2 vss {0.15f*cfactor}
-Cw_y_c2 y_c2 vss {0.15f*cfactor}
-Cw_pd_c2 pd_c2 vss {0.15f*cfactor}
-Cw_ny_c2 ny_c2 vss {0.15f*cfactor}
-Cw_nq_c2 nq_c2 vss {0.15f*cfactor}
-Cw_c2b c2b vss {0.15f*cfactor}
-Cw_x_c3 x_c3 vss {0.15f*cfactor}
-Cw_y_c3 y_c3 vss {0.15f*cfactor}
-Cw_pd_c3 pd_c3 vss {0.15f*cfactor}
-Cw_ny_c3 ny_c3 vss {0.15f*cfactor}
-Cw_nq_c3 nq_c3 vss {0.15f*cfactor}
-Cw_q1 q1 vss {0.15f*cfactor}
-Cw_x_c4 x_c4 vss {0.15f*cfactor}
-Cw_y_c4 y_c4 vss {0.15f*cfactor}
-Cw_pd_c4 pd_c4 vss {0.15f*cfactor}
-Cw_ny_c4 ny_c4 vss {0.15f*cfactor}
-Cw_nq_c4 nq_c4 vss {0.15f*cfactor}
-Cw_c4b c4b vss {0.15f*cfactor}
 Cw_q2 q2 vss {0.15f*cfactor}
+Cw_q1 q1 vss {0.15f*cfactor}
 Cw_q0 q0 vss {0.15f*cfactor}
 .ends

@@ -58,12 +58,12 @@ Ne1p eta ce_o vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.1
 Ne1n eta ce_o vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Ne2p e2 eta vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ light load on the trim node
 Ne2n e2 eta vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Ne3p etb e2 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same stage as the first trim node
-Ne3n etb e2 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Ne3p etb e2r vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same stage as the first trim node
+Ne3n etb e2r vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Ne4p e4 etb vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Ne4n e4 etb vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ne5p clk_even e4 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
-Ne5n clk_even e4 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+Ne5p clk_even e4r vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
+Ne5n clk_even e4r vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 
 Neva0 te0 eta te0 vdd pmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07 $ binary multiples of a 6-fin unit
 Neva1 te1 eta te1 vdd pmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
@@ -77,8 +77,12 @@ Nevb3 te3 etb te3 vdd pmos_lvt l=20n nfin=48 asej=3.504e-14 adej=3.504e-14 psej=
 Nevb4 te4 etb te4 vdd pmos_lvt l=20n nfin=96 asej=7.008e-14 adej=7.008e-14 psej=5.184e-06 pdej=5.184e-06
 Cw_eta eta vss {0.15f*cfactor}
 Cw_e2 e2 vss {0.15f*cfactor}
+Rde2 e2 e2r {3k*rfactor} $ with the RC after the fourth stage about 60 ps at tt: the strobe path then trails the data path by one UI, and each phase samples the next symbol's centre
+Cde2 e2r vss {4f*cfactor}
 Cw_etb etb vss {0.15f*cfactor}
 Cw_e4 e4 vss {0.15f*cfactor}
+Rde4 e4 e4r {3k*rfactor}
+Cde4 e4r vss {4f*cfactor}
 Cw_clk_even clk_even vss {0.15f*cfactor}
 
 * odd phase
@@ -86,12 +90,12 @@ No1p ota co_o vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.1
 No1n ota co_o vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 No2p o2 ota vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ light load on the trim node
 No2n o2 ota vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-No3p otb o2 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same stage as the first trim node
-No3n otb o2 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+No3p otb o2r vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same stage as the first trim node
+No3n otb o2r vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 No4p o4 otb vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 No4n o4 otb vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-No5p clk_odd o4 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
-No5n clk_odd o4 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+No5p clk_odd o4r vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
+No5n clk_odd o4r vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 
 Nova0 to0 ota to0 vdd pmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07 $ binary multiples of a 6-fin unit
 Nova1 to1 ota to1 vdd pmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
@@ -105,7 +109,11 @@ Novb3 to3 otb to3 vdd pmos_lvt l=20n nfin=48 asej=3.504e-14 adej=3.504e-14 psej=
 Novb4 to4 otb to4 vdd pmos_lvt l=20n nfin=96 asej=7.008e-14 adej=7.008e-14 psej=5.184e-06 pdej=5.184e-06
 Cw_ota ota vss {0.15f*cfactor}
 Cw_o2 o2 vss {0.15f*cfactor}
+Rdo2 o2 o2r {3k*rfactor}
+Cdo2 o2r vss {4f*cfactor}
 Cw_otb otb vss {0.15f*cfactor}
 Cw_o4 o4 vss {0.15f*cfactor}
+Rdo4 o4 o4r {3k*rfactor}
+Cdo4 o4r vss {4f*cfactor}
 Cw_clk_odd clk_odd vss {0.15f*cfactor}
 .ends

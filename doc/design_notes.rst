@@ -25,6 +25,138 @@ Pull-down leakage with the driver disabled
    pull-down is rvt (about 0.17 nA a fin at 105 C), whose ss and ff resistance ratios also track the
    lvt pull-up. ``benches/driver_off.sp`` shows 164 nA at ss.
 
+Serialiser retiming
+   A single latch or flop a bit cannot serve: bit 3 must be held about 485 ps past its input change,
+   longer than one phase. Each bit now passes one to three latches on successive quarter-rate
+   phases, so that it is stable through its own output slot (``benches/tx_ser.sp``).
+
+Operating point of the serialiser
+   Latch devices of one fin gave a NaN operating point, and with the real predrivers the operating
+   point failed at ff, because the dynamic latch nodes float at DC. The latch devices have two fins,
+   and the transmitter benches start their transient from ``uic``.
+
+Thresholds of the transmitter bench
+   Thresholds at the nominal levels left 22 mV of margin at ss, because rfactor 1.2 lifts level 0 to
+   366 mV against the fixed 48 ohm load. The bench now places its thresholds midway between the
+   measured levels, as a trained receiver does.
+
+Receiver front end
+------------------
+
+Preamp input pair in triode at level 3
+   With lvt input devices the pad-side device went into triode at level 3, and the gain at the upper
+   threshold fell to about 1.0. The input pair is rvt, which balances the two outer thresholds
+   (1.41 and 1.50 at tt, ``benches/rx_preamp.sp``).
+
+Preamp bandwidth into the real summers
+   Against stand-in loads the preamp reached 15 to 16 GHz, and the real summers cut it to 14.3 GHz
+   at ss. Loads of 650 ohm, more current and a 16/32-fin pad switch bring it to 16.8 GHz at ss.
+
+Bias settling
+   A 1 pF capacitor on nbias took 15 ns to settle at tt, slewed by 40 uA. It is 0.3 pF, which
+   settles in 4.6 ns (``benches/rx_bias.sp``).
+
+Reference sweep with behavioural code bits
+   A DC sweep with behavioural code bits found a false solution at code 5, with an inverter output at
+   0.75 V. The reference bench runs one operating point for each code.
+
+Summer common mode under a one-sided DAC
+   Sinking the whole threshold current from one output pulled the summer's output common mode from
+   0.54 to 0.33 V at full scale, and the gain collapsed. Half of the upper bits' current is returned
+   into each output, so the common mode moves by 50 mV or less.
+
+Summer threshold range through a copied sink
+   A threshold sink copied through a PMOS and an NMOS mirror was 2 times too strong at low current
+   and 0.6 times at full scale, because of the drain voltage mismatch, and the range stuck near
+   119 mV. The DAC now sinks directly, and the copy serves only the common mode.
+
+Summer output resistance
+   The FinFET's own gain is only about 13, so the output resistance at ss is about 4.1 kohm against a
+   7.2 kohm load. Stacking the pair or the bleed pushed them into triode within 0.2 V of headroom, so
+   the summer's gain at ss stays at 1.74 (see the open items).
+
+SR latch delay
+   With lvt latch devices of 3 to 4 fins into four DFE gates the latch took 34.7 ps at ss against
+   20 ps. The latch is slvt with 10-fin PMOS and 16-fin NMOS stacks, at 19.1 ps
+   (``benches/rx_slicer.sp``).
+
+Deserialiser operating point
+   The TSPC flops have nodes with no DC path, and the transient failed with NaN at the operating
+   point. Decks with rx_deser4 set ``.option rshunt=1e10``.
+
+PMOS instance names
+   An instance name starting with P is a coupled transmission line to ngspice. Every device name
+   starts with N.
+
+Strobe receiver
+---------------
+
+CML stage at a low common mode
+   An 8-fin slvt pair with 1.2 kohm loads gave 0.1 V of swing at ss, too little to toggle the
+   CML-to-CMOS stage, because the 0.33 V input common mode left the tail about 40 mV. A 16-fin pair,
+   a 40-fin tail and 2.4 kohm loads give 0.34 V.
+
+Delay trim
+   A single switched node saturated above code 20 and stopped the clock at code 31, because the
+   NMOS switch passes only vdd - Vt and 31 units on one node do not settle in a half period. Ideal
+   capacitors behind switches gave 4.3 ps steps and followed cfactor, so the step spread 2.5 times
+   over corners. The trim now switches the gate capacitance of PMOS devices from the code bit, split
+   over two nodes: 1.40 ps a step at tt, within 0.15 ps over corners (``benches/rx_strobe.sp``).
+
+Divider output timing
+   The deserialisers need clk1g to rise 60 to 100 ps after clk_even, but gate delay spreads 1.8
+   times from ss to ff. The divider takes its output from the counter's slave node and puts most of
+   the delay in an RC, which spreads about 1.5 times: 95.7 ps at ss and 65.6 ps at ff.
+
+Strobe path half a UI late
+   The first lane run at tt sampled 67 ps after the centre of the read eye, right on the data
+   transitions, with 156 read errors in 222 symbols. The strobe arrives centred at the pads, but its
+   receiver took 92 ps from the pads to the slicer clocks while the data took about 25 ps to the
+   summer outputs, and the 5-bit trim covers only +-21 ps. Two RC sections in each phase's chain
+   now add about 60 ps at tt, so that the strobe path trails the data path by one UI and each phase
+   samples the centre of the following symbol. The data path scales with rfactor and cfactor, and so
+   does the added delay.
+
+Deserialiser size and the lane's CPU time
+   The first lane took 22.7 CPU minutes at tt, against 16, and the eight deserialisers of 76 devices
+   each were a third of the receiver. The deserialiser now uses four static flops on the 4 GHz clock
+   and capture pass gates that hold while clk1g is high, 44 devices, with zero errors at tt, ss and
+   ff for clk1g from 35 to 125 ps after clk_even (``benches/rx_deser4.sp``). Its outputs are valid
+   from the rising edge of clk1g to its falling edge.
+
+Channel
+-------
+
+Incomplete inductive coupling
+   Coupling victim to each aggressor but not the aggressors to each other made ngspice warn of an
+   incomplete set of couplings. The aggressors are coupled with kL squared.
+
+Mutual capacitance with a lossy dielectric
+   A plain mutual capacitor made the coupling depend on frequency against the lossy shunt branches.
+   The mutual admittance is kC times the whole shunt admittance.
+
+Lane
+----
+
+Operating point of the whole slice
+   The operating point of the whole lane failed after three minutes of gmin and source stepping,
+   because the dynamic latches and flops have no DC solution. The lane starts its transient from
+   ``uic``, with the reference and bias nodes set from their own operating point, since the
+   reference's decoupling takes about 100 ns to charge.
+
+Stiff code tie
+   A 1 ohm tie from the low code level to ground, loaded by many gates, made the trapezoidal
+   integration ring until the time step collapsed at 8 ns. The low code level is a source.
+
+Write path references
+   With the DRAM bench receiver's thresholds at the centre of the settled levels plus and minus h0,
+   the tt lane made 3 write errors in 256 symbols, though all three eyes were open by 26 mV or more.
+   The sampled level steps shrink going up (80, 76 and 72 mV after the first tap), and the long
+   skin-effect tail keeps the settled levels from being reached in a short bench, so the middle
+   threshold sat 17 mV low. The bench receiver now trains its three references on a PRBS7 burst in
+   its own pulse-response run, each midway between the neighbouring levels once the first tap is
+   taken out, as a PAM4 DRAM trains a reference for each eye.
+
 Measurement code
 ----------------
 

@@ -32,14 +32,16 @@ First review
        above the sampled mean of level 3.
      - blocks write_errors
      - The DRAM bench receiver decides with one DFE tap, with sampling instant, h0 and h1 from the
-       write path's own pulse response at the corner.
-     - write rows of the lane; ``tests/test_dram.py`` decides a synthetic waveform with heavy ISI
+       write path's own pulse response at the corner, and a reference for each eye trained on a
+       PRBS7 burst in that same run.
+     - write rows of the lane; ``tests/test_dram.py`` decides a synthetic waveform with heavy ISI and
+       trains references on compressed levels
    * - R3
      - The DFE loop budget left out the second latch output and the strobe duty error: 112 ps of
        loop leaves a 0.15 UI eye.
      - blocks eye_width at ss
      - Loop at most 90 ps at ss, slicer at most 40 ps, summer tau at most 12 ps.
-     - ``benches/dfe_loop.sp`` at ss, eye_width row
+     - ``benches/dfe_loop.sp`` at ss (56 ps, schematic), eye_width row
    * - R4
      - Nothing trained the sampling phase. Strobe-to-data skew of 10 ps and a 3 % duty error put the
        odd phase 17.5 ps late at ss, which costs 23 mV of pad eye.

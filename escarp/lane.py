@@ -12,7 +12,7 @@ import numpy as np
 from escarp import spice
 from escarp.spice import SimulationError
 from escarp.compare import align
-from escarp.dram import cursors, decide
+from escarp.dram import cursors, decide, references
 from escarp.energy import energy_per_bit
 from escarp.eye import eye_height, eye_height_width
 from escarp.pattern import gray_levels, prbs7, segment_streams, thermometer
@@ -132,7 +132,7 @@ def deck_head(title, header, netlist):
 def supplies():
     return ["Vvdd_tx vdd_tx 0 {vdd}", "Vvddq_tx vddq_tx 0 {vddq}", "Vvdd_rx vdd_rx 0 {vdd}",
             "Vvddq_rx vddq_rx 0 {vddq}", "Vdram vdram 0 {vddq}", "Vbench vbench 0 {vddq}", "Vcode hi 0 {vdd}",
-            "Rlo lo 0 1"]
+            "Vlo lo 0 0"]
 
 
 def write_path(levels, vdd, vddq, aggressors):
@@ -174,10 +174,7 @@ def read_path(levels, vddq, codes, aggressors):
     outputs = [f"{name}_q{index}" for name in SUMMERS for index in range(4)]
     ports = ["rpad", "dqs_p", "dqs_n", "hi", "lo", "rst", *code_nodes(codes), *outputs, "clk1g", "vdd_rx", "vddq_rx", "0"]
     cards.append("xrx " + " ".join(ports[:12]))
-    cards += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports) - 1, 12)]
-    cards[-1] += " rx_slice" if len(ports) % 12 != 1 else ""
-    if not cards[-1].endswith("rx_slice"):
-        cards.append("+ rx_slice")
+    cards += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)] + ["+ rx_slice"]
     # the same pin's driver, held off
     for segment in range(3):
         cards.append(f"xrpre{segment} lo lo rpu{segment} rpd{segment} vddq_tx 0 tx_predrv")
@@ -188,7 +185,7 @@ def read_path(levels, vddq, codes, aggressors):
 def control(vectors, stop, data, start=()):
     """Transient from a cold start: dynamic nodes keep no DC operating point, so every node starts at
     zero but for the long time constants given in start."""
-    cards = [".options noopiter rshunt=1e10 reltol=2e-3 trtol=10", f".tran 10p {stop:.6g} uic"]
+    cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10", f".tran 5p {stop:.6g} uic"]
     cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
     return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
                     "echo escarp deck done", ".endc", ".end"]
@@ -200,7 +197,7 @@ def front_end_start(header, netlist, folder, codes):
     level = {1: "hi", 0: "lo"}
     ties = " ".join(level[bit] for bit in bits(codes["vref"], 8))
     cards = ["* ESCARP lane: reference and bias operating point", f'.include "{header}"', f'.include "{netlist}"',
-             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode hi 0 {vdd}", "Rlo lo 0 1",
+             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode hi 0 {vdd}", "Vlo lo 0 0",
              f"xvref {ties} vref vddq 0 rx_vref", "xbias hi nbias vdd 0 rx_bias", ".options noopiter",
              ".control", "op", "let start_vref = v(vref)", "let start_nbias = v(nbias)",
              "print start_vref start_nbias", "echo escarp deck done", ".endc", ".end"]
@@ -216,16 +213,20 @@ def front_end_start(header, netlist, folder, codes):
 PULSE_AT = 24
 
 
+TRAINING = 48 + 16
+
+
 def pulse_levels():
-    """Level 0 around one level-1 symbol, then a run of level 3 for the settled levels."""
-    levels = [0] * 48 + [3] * 16
+    """Level 0 around one level-1 symbol, a run of level 3 for the settled levels, then a PRBS7 burst
+    on which the DRAM bench receiver trains its three references."""
+    levels = [0] * 48 + [3] * 16 + gray_levels(prbs7(2 * 136))
     levels[PULSE_AT] = 1
     return levels
 
 
 def write_cursors(header, netlist, folder, vdd, vddq):
     levels = pulse_levels()
-    cards = deck_head("* ESCARP write path pulse response", header, netlist) + supplies()
+    cards = deck_head("* ESCARP write path pulse response and reference training", header, netlist) + supplies()
     cards += write_path(levels, vdd, vddq, [[0] * len(levels)] * 2)
     stop = CLOCK_START + len(levels) * UI + 1e-9
     cards += control(["v(wfar)"], stop, "pulse.txt")
@@ -238,7 +239,10 @@ def write_cursors(header, netlist, folder, vdd, vddq):
     cursor = cursors(t[window], v[window], UI, launch, baseline)
     high = float(sample(t, v, [CLOCK_START + 62 * UI + 0.8e-9])[0])
     low = float(sample(t, v, [CLOCK_START + 46 * UI + 0.8e-9])[0])
-    return cursor, launch, 0.5 * (low + high), low, high
+    burst = np.arange(TRAINING + 8, len(levels))
+    samples = sample(t, v, cursor.time + (burst - PULSE_AT) * UI)
+    trained = references(samples, np.array(levels)[burst], cursor.h1)
+    return cursor, launch, 0.5 * (low + high), low, high, trained
 
 
 # main lane
@@ -296,18 +300,24 @@ def slicer_decisions(wave, vdd):
     return found
 
 
-def measure(folder, wave, write, read, pulse, vdd, stop):
+def measure(folder, wave, write, read, pulse, vdd, vddq):
     t = wave["time"]
     figures = {}
-    cursor, launch, centre, low, high = pulse
+    cursor, launch, centre, low, high, trained = pulse
 
     # write path: sampled at the main cursor, decided with one DFE tap
     first = WARMUP
     instants = cursor.time + (np.arange(first, first + COMPARED) - PULSE_AT) * UI
     np.save(folder / "write_instants.npy", instants)
     samples = sample(t, wave["v(wfar)"], instants)
-    decided = decide(samples, centre, cursor.h0, cursor.h1)
+    decided = decide(samples, centre, cursor.h0, cursor.h1, trained=trained)
     latency, errors, compared = align(write[first:first + COMPARED + 8], decided, 4)
+    sent = np.array(write[first - 1:first + COMPARED])
+    corrected = samples - cursor.h1 * (sent[:-1] - 1.5)
+    write_eyes = [eye_height(corrected, sent[1:] > rank) for rank in range(3)]
+    figures["write_eye_mv"] = 1e3 * min(write_eyes)
+    for rank in range(3):
+        figures[f"write_reference{rank}_mv"] = 1e3 * trained[rank]
     figures["write_errors"] = errors
     figures["write_symbols"] = compared
     figures["write_latency"] = latency
@@ -353,7 +363,7 @@ def measure(folder, wave, write, read, pulse, vdd, stop):
     rails = []
     for source, rail in (("vvdd_tx", "vdd"), ("vvddq_tx", "vddq"), ("vvdd_rx", "vdd"), ("vvddq_rx", "vddq"),
                          ("vdram", "vddq")):
-        volts = np.full_like(t, vdd if rail == "vdd" else pulse_vddq(pulse))
+        volts = np.full_like(t, vdd if rail == "vdd" else vddq)
         rails.append((source, volts, -wave[f"i({source})"]))
     figures["energy_pj_per_bit"] = 1e12 * energy_per_bit(t, [(v, i) for _, v, i in rails], start, window_end, COMPARED)
     figures["energy_tx_pj_per_bit"] = 1e12 * energy_per_bit(
@@ -361,13 +371,6 @@ def measure(folder, wave, write, read, pulse, vdd, stop):
     figures["energy_rx_pj_per_bit"] = 1e12 * energy_per_bit(
         t, [(v, i) for name, v, i in rails if name in ("vvdd_rx", "vvddq_rx")], start, window_end, COMPARED)
     return figures
-
-
-_VDDQ = {}
-
-
-def pulse_vddq(_pulse):
-    return _VDDQ["value"]
 
 
 def run(header, netlist, folder):
@@ -384,7 +387,6 @@ def run(header, netlist, folder):
         vdd, vddq = float(values["vdd"]), float(values["vddq"])
     except (KeyError, ValueError):
         raise SystemExit(f"lane: header {header} gives no vdd or vddq")
-    _VDDQ["value"] = vddq
     codes = load_codes()
 
     started = time.process_time()
@@ -399,7 +401,7 @@ def run(header, netlist, folder):
     spice.run("\n".join(cards) + "\n", folder, "lane", minutes=38)
     seconds = time.time() - before
     wave = read_wrdata(folder / "lane.txt", lane_vectors())
-    figures = measure(folder, wave, write, read, pulse, vdd, stop)
+    figures = measure(folder, wave, write, read, pulse, vdd, vddq)
     figures["cpu_seconds"] = time.process_time() - started + seconds
     figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
     return figures

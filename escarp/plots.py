@@ -1,4 +1,4 @@
-"""Eye plots of a lane run: python3 -m escarp.plots RUN_FOLDER PLOT_FOLDER."""
+"""Plots of the slice: python3 -m escarp.plots lane RUN_FOLDER PLOT_FOLDER, or channel PLOT_FOLDER."""
 
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from escarp import sparams, spice  # noqa: E402
 from escarp.lane import DATA_SUMMERS, UI, lane_vectors  # noqa: E402
 from escarp.waveform import read_wrdata, sample  # noqa: E402
 
@@ -54,15 +55,39 @@ def write_eye(run, wave, target):
     plt.close(figure)
 
 
+def channel_loss(target):
+    folder = Path(spice.ROOT / "build" / "channel_ac")
+    spice.run(sparams.bench_deck(spice.ROOT / "benches" / "channel_ac.sp"), folder, "channel_ac")
+    frequency, transfer = sparams.s21(folder / "channel_ac.txt")
+    loss = -20 * np.log10(np.abs(transfer))
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    axis.plot(frequency / 1e9, loss, color="tab:green")
+    at = float(np.interp(4e9, frequency, loss))
+    axis.plot([4], [at], "ko")
+    axis.annotate(f"{at:.2f} dB at 4 GHz", (4, at), textcoords="offset points", xytext=(8, -12), fontsize=8)
+    axis.set_xlim(0, 20)
+    axis.set_xlabel("GHz")
+    axis.set_ylabel("insertion loss, dB")
+    axis.set_title("Victim line with 200 fF pads, 48 ohm ports (channel_ac bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m escarp.plots RUN_FOLDER PLOT_FOLDER")
-    run, plots = Path(argv[0]), Path(argv[1])
-    plots.mkdir(parents=True, exist_ok=True)
-    wave = read_wrdata(run / "lane.txt", lane_vectors())
-    read_eye(run, wave, plots / f"read_eye_{run.name}.png")
-    write_eye(run, wave, plots / f"write_eye_{run.name}.png")
-    return 0
+    if len(argv) == 3 and argv[0] == "lane":
+        run, plots = Path(argv[1]), Path(argv[2])
+        plots.mkdir(parents=True, exist_ok=True)
+        wave = read_wrdata(run / "lane.txt", lane_vectors())
+        read_eye(run, wave, plots / f"read_eye_{run.name}.png")
+        write_eye(run, wave, plots / f"write_eye_{run.name}.png")
+        return 0
+    if len(argv) == 2 and argv[0] == "channel":
+        plots = Path(argv[1])
+        plots.mkdir(parents=True, exist_ok=True)
+        channel_loss(plots / "channel_loss.png")
+        return 0
+    raise SystemExit("usage: python3 -m escarp.plots lane RUN_FOLDER PLOT_FOLDER | channel PLOT_FOLDER")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from escarp.dram import cursors, decide
+from escarp.dram import cursors, decide, references
 from escarp.pattern import gray_levels, prbs7
 
 UI = 125e-12
@@ -67,3 +67,39 @@ def test_first_previous_moves_the_first_thresholds():
 def test_decide_garbled_raises(samples, h0, first):
     with pytest.raises(ValueError):
         decide(samples, 0.5, h0, 0.04, first)
+
+
+def compressed_samples(levels, h1, spacing=(0.080, 0.076, 0.072), start=0.40):
+    """Sampled values of a burst whose level steps shrink going up, with a first post-cursor."""
+    means = np.cumsum([start, *spacing])
+    levels = np.asarray(levels)
+    previous = np.concatenate([[1.5], levels[:-1]])
+    return means[levels] + h1 * (previous - 1.5), means
+
+
+def test_references_sit_between_compressed_levels():
+    levels = gray_levels(prbs7(254))
+    samples, means = compressed_samples(levels, 0.015)
+    found = references(samples, levels, 0.015)
+    assert found == pytest.approx([(means[k] + means[k + 1]) / 2 for k in range(3)], abs=1e-9)
+
+
+def test_trained_references_remove_the_errors_of_a_fixed_spacing():
+    levels = gray_levels(prbs7(254))
+    samples, means = compressed_samples(levels, 0.015, spacing=(0.090, 0.050, 0.030))
+    trained = references(samples, levels, 0.015)
+    centre = (means[0] + means[3]) / 2
+    fixed = decide(samples, centre, 0.06, 0.015)
+    assert sum(a != b for a, b in zip(fixed[1:], levels[1:])) > 0
+    assert decide(samples, centre, 0.06, 0.015, trained=trained)[1:] == list(levels[1:])
+
+
+def test_references_need_every_level_and_matching_inputs():
+    with pytest.raises(ValueError):
+        references([0.4, 0.5, 0.6], [0, 1, 1], 0.01)
+    with pytest.raises(ValueError):
+        references([0.4, 0.5], [0, 1, 2], 0.01)
+    with pytest.raises(ValueError):
+        references([0.4, float("nan"), 0.6, 0.7, 0.8], [0, 1, 2, 3, 0], 0.01)
+    with pytest.raises(ValueError):
+        decide([0.5], 0.5, 0.06, 0.01, trained=[0.6, 0.5, 0.7])

@@ -1,0 +1,62 @@
+# ESCARP
+
+ESCARP is the data slice of a GPU controller's graphics-memory PHY. It sends and receives Gray-coded
+PAM4 at 8 GBd (16 Gb/s per pin) on one single-ended DQ pin with a differential forwarded strobe, on the
+ASAP7 predictive FinFET kit at 0.7 V for core and VDDQ. Every block of the data path is a hand-written
+transistor subcircuit for ngspice.
+
+The transmitter serialises four 2 GHz quarter-rate streams into a segmented pseudo-open-drain driver
+of three 144 ohm segments. The receiver terminates the pin 48 ohm to VDDQ, compares it with a trained
+reference in a preamp, and slices each half-rate phase of the 4 GHz strobe with three data slicers and
+one error slicer behind current-steering summers.
+
+What sets the slice apart is its direct one-tap DFE. The three data slicers of one phase steer
+current in all four summers of the other phase, and every summer carries its own trained weight. The
+outer thresholds sit where the preamp compresses, so each of them needs a smaller weight than the
+middle one (5, 11 and 6 LSB at tt), and a shared weight would leave either the middle or the outer
+eyes under-equalised. The loop closes from strobe edge to settled summer output in 56 ps of the
+125 ps UI at ss (``benches/dfe_loop.sp``), with no speculative slicers.
+
+```
+ write path
+ 4 x 2 GHz phases -> tx_clkbuf -+
+ RTL 16:4 (MSB, LSB) -> tx_ser4 x2 -> tx_predrv x3 -> tx_driver x3 (144 ohm each) -> pad == channel == DRAM load 48 ohm
+
+ read path
+ bench POD driver 48 ohm == channel == pad -+- rx_term 48 ohm to VDDQ
+                                            +- rx_preamp (against rx_vref) -> rx_summer x4 -> rx_slicer x4 -> rx_deser4 x4  (even)
+                                                                           -> rx_summer x4 -> rx_slicer x4 -> rx_deser4 x4  (odd)
+ strobe pair == lines == pads -> rx_strobe (termination, CML, CML-to-CMOS, 5-bit trim a phase) -> clk_even, clk_odd -> rx_clkdiv -> 1 GHz
+ DFE: the three data slicers of one phase steer the DFE pairs of the other phase's summers
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+`make test` runs the unit tests and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL.
+`make lane CORNER=tt` runs the whole transistor lane at one corner outside the sign-off tool, prints
+its figures and writes the eye plots. `python3 -m escarp.codes --corner tt --strobe 16 16` repeats
+the bench search that made `benches/lane_codes.toml`. A block bench runs at a corner with
+`signoff sim signoff/escarp.toml rx_summer --corner ss`.
+
+The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI model and the ASAP7
+models under `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy, matplotlib and pytest (installed by
+`.ci/run`), and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, which lists every row and part of the specification that is not met or not built
+yet.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits | one subcircuit a block, and the tops tx_slice and rx_slice |
+| benches | one ngspice bench a block, the generated channel, the lane's codes |
+| escarp | the lane bench, the code search and the measurements |
+| model | the eye and power budget |
+| tests | unit tests of the measurements, the channel and the budget |
+| doc | design review, design notes and plots |
+| signoff | the sign-off configuration, the locked limits and the pending list |
