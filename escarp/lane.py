@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 import tomllib
@@ -182,10 +183,10 @@ def read_path(levels, vddq, codes, aggressors):
     return cards
 
 
-def control(vectors, stop, data, start=()):
+def control(vectors, stop, data, start=(), step=5e-12):
     """Transient from a cold start: dynamic nodes keep no DC operating point, so every node starts at
     zero but for the long time constants given in start."""
-    cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10", f".tran 5p {stop:.6g} uic"]
+    cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40", f".tran {step:.3g} {stop:.6g} uic"]
     cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
     return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
                     "echo escarp deck done", ".endc", ".end"]
@@ -224,13 +225,24 @@ def pulse_levels():
     return levels
 
 
+def largest_step(header):
+    """At the fast corner the transmitter's clock buffer stops the solver ('timestep too small') with
+    steps of up to 5 ps, so that corner runs with 2 ps."""
+    return 2e-12 if "7nm_FF" in Path(header).read_text() else 5e-12
+
+
 def write_cursors(header, netlist, folder, vdd, vddq):
     levels = pulse_levels()
     cards = deck_head("* ESCARP write path pulse response and reference training", header, netlist) + supplies()
     cards += write_path(levels, vdd, vddq, [[0] * len(levels)] * 2)
     stop = CLOCK_START + len(levels) * UI + 1e-9
-    cards += control(["v(wfar)"], stop, "pulse.txt")
+    cards += control(["v(wfar)"], stop, "pulse.txt", step=largest_step(header))
     spice.run("\n".join(cards) + "\n", folder, "pulse")
+    return pulse_figures(folder)
+
+
+def pulse_figures(folder):
+    levels = pulse_levels()
     wave = read_wrdata(folder / "pulse.txt", ["v(wfar)"])
     t, v = wave["time"], wave["v(wfar)"]
     launch = CLOCK_START + PULSE_AT * UI
@@ -283,7 +295,7 @@ def read_decisions(wave, vdd):
         for index in range(4):
             for phase in "oe":
                 received.append(sum(word[f"{phase}{k}"][index] for k in range(3)))
-    return received, edges[0] + 300e-12
+    return received, edges[0]
 
 
 def slicer_decisions(wave, vdd):
@@ -326,8 +338,9 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
 
     # read path: deserialiser words against the sent stream
     received, first_word = read_decisions(wave, vdd)
-    # the first word's oldest symbol left the bench driver at least 1.5 ns before that word was taken
-    start = max(0, int((first_word - 1.5e-9 - READ_START) / UI) - 4)
+    # no symbol is decided before it is sent, and a word holds the eight symbols before its edge, so
+    # the comparison starts at a sent symbol no later than the first one received
+    start = max(0, int((first_word - READ_START) / UI) - 8)
     latency, errors, compared = align(read[start:], received, 48)
     figures["read_errors"] = errors
     figures["read_symbols"] = compared
@@ -335,7 +348,9 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
 
     # read eye at the summer outputs, at each slicer's own clock edge
     edges = slicer_decisions(wave, vdd)
-    offset, _, _ = align(read, [level for _, _, level in edges], 64)
+    first_sent = max(0, int((edges[0][0] - READ_START) / UI))
+    offset, _, _ = align(read[first_sent:], [level for _, _, level in edges], 48)
+    offset -= first_sent
     heights, widths = [], []
     for name in DATA_SUMMERS:
         phase, k = name[0], int(name[1])
@@ -389,20 +404,20 @@ def run(header, netlist, folder):
         raise SystemExit(f"lane: header {header} gives no vdd or vddq")
     codes = load_codes()
 
-    started = time.process_time()
+    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     pulse = write_cursors(header, netlist, folder, vdd, vddq)
     write, read, aggressors = patterns()
     cards = deck_head("* ESCARP lane: write and read paths", header, netlist) + supplies()
     cards += write_path(write, vdd, vddq, aggressors)
     cards += read_path(read, vddq, codes, aggressors)
-    stop = READ_START + (WARMUP + COMPARED + 16) * UI + 2.0e-9
-    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes))
-    before = time.time()
-    spice.run("\n".join(cards) + "\n", folder, "lane", minutes=38)
-    seconds = time.time() - before
+    stop = READ_START + (WARMUP + COMPARED + 24) * UI + 2.0e-9
+    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes), largest_step(header))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run("\n".join(cards) + "\n", folder, "lane", minutes=75)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     wave = read_wrdata(folder / "lane.txt", lane_vectors())
     figures = measure(folder, wave, write, read, pulse, vdd, vddq)
-    figures["cpu_seconds"] = time.process_time() - started + seconds
+    figures["cpu_seconds"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
     return figures
 

@@ -13,8 +13,8 @@ one error slicer behind current-steering summers.
 What sets the slice apart is its direct one-tap DFE. The three data slicers of one phase steer
 current in all four summers of the other phase, and every summer carries its own trained weight. The
 outer thresholds sit where the preamp compresses, so each of them needs a smaller weight than the
-middle one (5, 11 and 6 LSB at tt), and a shared weight would leave either the middle or the outer
-eyes under-equalised. The loop closes from strobe edge to settled summer output in 56 ps of the
+middle one (8, 11 and 9 LSB at tt, from the bench search in ``benches/lane_codes.toml``), and a
+shared weight would leave either the middle or the outer eyes under-equalised. The loop closes from strobe edge to settled summer output in 56 ps of the
 125 ps UI at ss (``benches/dfe_loop.sp``), with no speculative slicers.
 
 ```
@@ -32,7 +32,31 @@ eyes under-equalised. The loop closes from strobe edge to settled summer output 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (every block in transistors, pre-layout, estimated wire loads) unless a
+row says otherwise. Each names the run that made it. The lane runs were `python3 -m escarp.lane
+--corner tt` with the codes of `benches/lane_codes.toml`, which come from a bench search at tt.
+
+| Figure | Value | Specification | Run |
+|---|---|---|---|
+| Write path PRBS7 symbol errors, tt | 0 of 256 symbols | 0 | lane, tt |
+| Read path PRBS7 symbol errors, tt | 0 of 252 symbols | 0 | lane, tt |
+| Smallest read eye at the summer outputs, DFE applied, tt | 70.6 mV (upper eye) | 40 mV at ss | lane, tt |
+| Its width, tt | 0.44 UI | 0.30 UI at ss | lane, tt |
+| Energy, transmit plus receive, tt | 0.55 pJ/bit (transmit 0.20, receive 0.36) | 1.5 pJ/bit | lane, tt |
+| Write eye at the DRAM load after its first DFE tap, tt | 24.8 mV | none | lane, tt |
+| Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
+| DFE loop, strobe edge to settled summer output, ss | 56 ps | budget 90 ps | dfe_loop bench |
+| Preamp bandwidth into eight summers, ss | 16.8 GHz | budget 12 GHz | rx_preamp bench |
+| Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
+| Smallest read eye at the summer output, budget estimate, tt | 84.5 mV | 40 mV at ss | model/budget.py, tt (model) |
+| Lane CPU time, tt | 20.3 minutes, 1.12 s a simulated bit | budget 16 minutes | lane, tt |
+
+The lane compares 256 symbols on the write path and at least 252 on the read path after warm-up,
+and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
+the PRBS7 pattern. That proves no error rate: ngspice's devices are silent in a transient, and the
+run simulates about 600 bits on each path. The rows at ss and ff are not met yet. The lane still
+runs there with the codes found at tt, and the corners are closed with codes that the logic trains on
+the model, which is not built yet. Everything open is listed in `signoff/pending`.
 
 ## Using it
 
