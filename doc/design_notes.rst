@@ -157,6 +157,37 @@ Write path references
    its own pulse-response run, each midway between the neighbouring levels once the first tap is
    taken out, as a PAM4 DRAM trains a reference for each eye.
 
+Outer thresholds placed between settled levels
+   The first code search put each outer threshold midway between two settled pad levels (408 and
+   642 mV at tt). At the sampling instant the levels are only a main cursor h0 apart (77 mV, against
+   117 mV settled), so the outer slicers saw almost every symbol on one side. The search now places
+   each outer threshold h0 from the centre, midway between its own levels as sampled, and takes each
+   threshold as the midpoint of its crossings with the DFE pairs all up and all down. The tt lane then
+   decided every slicer's symbol correctly.
+
+Read stream ahead of the sent stream
+   With the strobe trailing by one UI, the first slicer decision of the lane already belongs to the
+   third sent symbol, and the comparison, which searches only for a receiver that lags, reported 193
+   errors in 256 symbols for a receiver that made none. The comparison now starts from the latest
+   sent symbol that the first received one can be, found from its time, so the latency it searches
+   is never negative.
+
+Solver at the fast corner
+   At ff the lane stopped with 'timestep too small' at the transmitter's quarter-rate clock buffer
+   with steps of up to 5 ps, with or without a tighter tolerance or more iterations. With steps of up
+   to 2 ps it runs. The lane uses 2 ps at ff only, since it doubles the time points.
+
+Strobe stopping before the end of the lane
+   The strobe's bench source was as long as the read pattern, which ended 3 ns before the lane, so
+   the last 1 GHz words were never taken and the tt lane compared only 252 read symbols. The patterns
+   now run to the end of the lane.
+
+Fast corner stopping the lane (open)
+   At ff the lane's write-path pulse run stops with 'timestep too small' near 5 ns, with steps of 2
+   or 5 ps, a tighter tolerance, first-order integration or more iterations alike. The same run
+   completes when the disabled rx_term on the write pad is left out, so the 1920-fin switch held off
+   while the pad swings is the suspect. It stays open, and the ff rows are pending.
+
 Measurement code
 ----------------
 

@@ -260,7 +260,7 @@ def pulse_figures(folder):
 # main lane
 
 def patterns():
-    total = WARMUP + COMPARED + 16
+    total = WARMUP + COMPARED + 40
     write = gray_levels(prbs7(2 * total))
     read = gray_levels(prbs7(2 * total))
     aggressors = [gray_levels(prbs7(2 * total, seed=seed)) for seed in AGGRESSOR_SEEDS]

@@ -37,7 +37,7 @@ def read_eye(run, wave, target):
         axis.set_xlabel("UI from the slicer clock edge")
     figure.suptitle(f"Read eye at the summer outputs, DFE applied (schematic, lane run at {run.name})", fontsize=10)
     figure.tight_layout()
-    figure.savefig(target, dpi=80)
+    figure.savefig(target, dpi=64)
     plt.close(figure)
 
 
@@ -51,7 +51,7 @@ def write_eye(run, wave, target):
     axis.set_ylabel("far-end pad, mV")
     axis.set_title(f"Write eye at the DRAM load, before the DFE (schematic, lane run at {run.name})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(target, dpi=80)
+    figure.savefig(target, dpi=64)
     plt.close(figure)
 
 
@@ -70,7 +70,7 @@ def channel_loss(target):
     axis.set_ylabel("insertion loss, dB")
     axis.set_title("Victim line with 200 fF pads, 48 ohm ports (channel_ac bench)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(target, dpi=80)
+    figure.savefig(target, dpi=64)
     plt.close(figure)
 
 

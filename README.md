@@ -58,6 +58,10 @@ run simulates about 600 bits on each path. The rows at ss and ff are not met yet
 runs there with the codes found at tt, and the corners are closed with codes that the logic trains on
 the model, which is not built yet. Everything open is listed in `signoff/pending`.
 
+The plots in `doc/plots` are made by `make plots` (the channel's insertion loss, from the
+channel_ac bench) and `make lane` (the read eye at the six data summer outputs and the write eye at
+the DRAM load, from the tt lane).
+
 ## Using it
 
 `make test` runs the unit tests and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL.
