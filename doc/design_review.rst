@@ -141,5 +141,5 @@ A second reading of the plan found four more cases. Nothing was simulated for th
        be reported as 42 mV.
      - hides a miss of the eye rows
      - Compare and measure over at least 254 consecutive symbols after warm-up.
-     - The lane compares 256 symbols on each path and measures each eye over 128 symbols of its
-       phase, all 127 pattern positions in each.
+     - The lane compares 256 write symbols and at least 254 read symbols after warm-up, and measures
+       each eye over 128 symbols of its own phase, so each phase sees all 127 pattern positions.

@@ -16,7 +16,7 @@ from escarp.compare import align
 from escarp.dram import cursors, decide, references
 from escarp.energy import energy_per_bit
 from escarp.eye import eye_height, eye_height_width
-from escarp.pattern import gray_levels, prbs7, segment_streams, thermometer
+from escarp.pattern import gray_levels, prbs7, segment_streams
 from escarp.waveform import crossings, read_wrdata, sample
 
 ROOT = spice.ROOT

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from escarp import lane
+
+VDD = 0.7
+
+
+def test_code_bits_are_lsb_first_with_a_sign_last():
+    assert lane.bits(6, 5) == [0, 1, 1, 0, 0]
+    assert lane.bits(-5, 8, signed=True) == [1, 0, 1, 0, 0, 0, 0, 0, 1]
+    assert lane.bits(5, 8, signed=True)[-1] == 0
+    with pytest.raises(SystemExit):
+        lane.bits(32, 5)
+    with pytest.raises(SystemExit):
+        lane.bits(-1, 5)
+
+
+def test_code_nodes_follow_the_port_order_of_rx_slice():
+    codes = lane.load_codes()
+    nodes = lane.code_nodes(codes)
+    assert len(nodes) == 8 + 5 + 5 + 8 * (9 + 5 + 5)
+    assert nodes[:8] == ["hi" if bit else "lo" for bit in lane.bits(codes["vref"], 8)]
+
+
+def test_stepped_source_changes_only_at_transitions():
+    points = lane.stepped([0, 0, 1, 1, 0], 1e-9, 125e-12, 25e-12, 0.0, VDD)
+    expected = [(0.0, 0.0), (1.25e-9, 0.0), (1.275e-9, VDD), (1.5e-9, VDD), (1.525e-9, 0.0)]
+    assert np.array(points) == pytest.approx(np.array(expected), abs=1e-15)
+
+
+def synthetic_words(levels_even, levels_odd, words):
+    """A 1 GHz clock rising at 3.5 ns + k ns and deserialiser outputs holding each word for 1 ns."""
+    t = np.arange(0, 3.4e-9 + words * 1e-9, 5e-12)
+    running = (t >= 3.4e-9) & (((t - 3.5e-9) % 1e-9) < 0.5e-9)
+    wave = {"time": t, "v(clk1g)": np.where(running, VDD, 0.0)}
+    for phase, levels in (("e", levels_even), ("o", levels_odd)):
+        for k in range(3):
+            for index in range(4):
+                values = np.zeros_like(t)
+                for word in range(words):
+                    level = levels[4 * word + index]
+                    held = (t >= 3.5e-9 + word * 1e-9) & (t < 4.5e-9 + word * 1e-9)
+                    values[held] = VDD * (level > k)
+                wave[f"v({phase}{k}_q{index})"] = values
+    return wave
+
+
+def test_read_decisions_interleave_odd_before_even(monkeypatch):
+    monkeypatch.setattr(lane, "READ_START", 0.0)
+    monkeypatch.setattr(lane, "WARMUP", 0)
+    monkeypatch.setattr(lane, "RESET_RELEASE", 0.0)
+    even = [0, 1, 2, 3, 3, 2, 1, 0, 2, 2, 0, 1]
+    odd = [3, 3, 0, 1, 1, 0, 2, 2, 0, 3, 1, 2]
+    received, first = lane.read_decisions(synthetic_words(even, odd, 3), VDD)
+    assert first == pytest.approx(3.5e-9, abs=5e-12)
+    expected = [level for word in range(3) for index in range(4)
+                for level in (odd[4 * word + index], even[4 * word + index])]
+    assert received == expected
+
+
+def test_read_decisions_without_a_divider_clock_fail(monkeypatch):
+    monkeypatch.setattr(lane, "READ_START", 0.0)
+    wave = synthetic_words([0] * 8, [0] * 8, 2)
+    wave["v(clk1g)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        lane.read_decisions(wave, VDD)
+
+
+def test_load_codes_refuses_a_missing_summer(tmp_path):
+    path = tmp_path / "codes.toml"
+    path.write_text("vref = 128\nstrobe_even = 9\nstrobe_odd = 9\n[summer.e0]\nthreshold = 1\ntrim = 0\nweight = 3\n")
+    with pytest.raises(SystemExit):
+        lane.load_codes(path)

@@ -13,9 +13,10 @@ one error slicer behind current-steering summers.
 What sets the slice apart is its direct one-tap DFE. The three data slicers of one phase steer
 current in all four summers of the other phase, and every summer carries its own trained weight. The
 outer thresholds sit where the preamp compresses, so each of them needs a smaller weight than the
-middle one (8, 11 and 9 LSB at tt, from the bench search in ``benches/lane_codes.toml``), and a
-shared weight would leave either the middle or the outer eyes under-equalised. The loop closes from strobe edge to settled summer output in 56 ps of the
-125 ps UI at ss (``benches/dfe_loop.sp``), with no speculative slicers.
+middle one (8, 11 and 9 LSB at tt, from the bench search in `benches/lane_codes.toml`), and a
+shared weight would leave either the middle or the outer eyes under-equalised. The loop closes from
+strobe edge to settled summer output in 56 ps of the 125 ps UI at ss (`benches/dfe_loop.sp`), with no
+speculative slicers.
 
 ```
  write path
@@ -39,7 +40,7 @@ row says otherwise. Each names the run that made it. The lane runs were `python3
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Write path PRBS7 symbol errors, tt | 0 of 256 symbols | 0 | lane, tt |
-| Read path PRBS7 symbol errors, tt | 0 of 252 symbols | 0 | lane, tt |
+| Read path PRBS7 symbol errors, tt | 0 of 268 symbols | 0 | lane, tt |
 | Smallest read eye at the summer outputs, DFE applied, tt | 70.6 mV (upper eye) | 40 mV at ss | lane, tt |
 | Its width, tt | 0.44 UI | 0.30 UI at ss | lane, tt |
 | Energy, transmit plus receive, tt | 0.55 pJ/bit (transmit 0.20, receive 0.36) | 1.5 pJ/bit | lane, tt |
@@ -49,14 +50,17 @@ row says otherwise. Each names the run that made it. The lane runs were `python3
 | Preamp bandwidth into eight summers, ss | 16.8 GHz | budget 12 GHz | rx_preamp bench |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
 | Smallest read eye at the summer output, budget estimate, tt | 84.5 mV | 40 mV at ss | model/budget.py, tt (model) |
-| Lane CPU time, tt | 20.3 minutes, 1.12 s a simulated bit | budget 16 minutes | lane, tt |
+| Lane CPU time, tt | 20.3 minutes run alone, 22.2 in CI beside the other corners; 1.1 to 1.2 s a simulated bit | budget 16 minutes (unmet) | lane, tt |
+| CI duration on 8 cores | 24 minutes, with the ff lane stopping early | aim 30 minutes | .ci/run in a fresh clone |
 
-The lane compares 256 symbols on the write path and at least 252 on the read path after warm-up,
+The lane compares 256 symbols on the write path and 268 on the read path after warm-up at tt,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
 the PRBS7 pattern. That proves no error rate: ngspice's devices are silent in a transient, and the
-run simulates about 600 bits on each path. The rows at ss and ff are not met yet. The lane still
-runs there with the codes found at tt, and the corners are closed with codes that the logic trains on
-the model, which is not built yet. Everything open is listed in `signoff/pending`.
+run simulates about 600 bits on each path. The rows at ss and ff are not met yet. At ss the lane
+runs with the codes found at tt and makes read errors, because the strobe path is about 50 ps longer
+there; the corners are closed with codes that the logic trains on the model, which is not built yet.
+At ff the lane stops with 'timestep too small' in its write-path pulse run (see the design notes).
+Everything open is listed in `signoff/pending`.
 
 The plots in `doc/plots` are made by `make plots` (the channel's insertion loss, from the
 channel_ac bench) and `make lane` (the read eye at the six data summer outputs and the write eye at
@@ -85,6 +89,6 @@ yet.
 | benches | one ngspice bench a block, the generated channel, the lane's codes |
 | escarp | the lane bench, the code search and the measurements |
 | model | the eye and power budget |
-| tests | unit tests of the measurements, the channel and the budget |
+| tests | unit tests of the measurements, the lane's decoding, the code search, the channel and the budget |
 | doc | design review, design notes and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
