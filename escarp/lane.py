@@ -24,18 +24,22 @@ CODES = ROOT / "benches" / "lane_codes.toml"
 LEAF_CELLS = ["tx_clkbuf", "tx_ser4", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_bias", "rx_preamp",
               "rx_summer", "rx_slicer", "rx_deser4", "rx_strobe", "rx_clkdiv"]
 
+# Every bench edge starts on one of two instants a UI (100 ps and 37.5 ps past the UI boundary), so
+# that all sources share their breakpoints. ngspice cuts the step to a tenth and the integration
+# order to one at every PWL corner, and unaligned sources cost a third of the lane's time points.
 UI = 125e-12
 WORD = 4 * UI
 CLOCK_START = 100e-12
-DATA_SETUP = 50e-12
+DATA_SETUP = 62.5e-12
 EDGE = 25e-12
 WARMUP = 16
 COMPARED = 256
-READ_START = 1.0e-9
+READ_START = 1.1e-9
 RESET_RELEASE = 2.0e-9
 SUMMERS = ["e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"]
 DATA_SUMMERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 AGGRESSOR_SEEDS = (0x35, 0x4B)
+CODE_OHMS = 5e3             # a small register output holding a static code or enable
 
 
 # codes
@@ -64,18 +68,39 @@ def bits(value, count, signed=False):
     return word + ([int(value < 0)] if signed else [])
 
 
-def code_nodes(codes):
-    """rx_slice code ports in port order, each 'hi' or 'lo'."""
-    level = {1: "hi", 0: "lo"}
-    nodes = [level[bit] for bit in bits(codes["vref"], 8)]
-    nodes += [level[bit] for bit in bits(codes["strobe_even"], 5)]
-    nodes += [level[bit] for bit in bits(codes["strobe_odd"], 5)]
+def code_ports(codes):
+    """rx_slice code ports in port order, each (port, bit)."""
+    def named(prefix, values):
+        return [(f"{prefix}{index}", bit) for index, bit in enumerate(values)]
+
+    def signed(prefix, values):
+        return named(prefix, values[:-1]) + [(f"{prefix}s", values[-1])]
+
+    ports = named("v", bits(codes["vref"], 8))
+    ports += named("te", bits(codes["strobe_even"], 5))
+    ports += named("to", bits(codes["strobe_odd"], 5))
     for name in SUMMERS:
         summer = codes["summer"][name]
-        nodes += [level[bit] for bit in bits(summer["threshold"], 8, signed=True)]
-        nodes += [level[bit] for bit in bits(summer["trim"], 4, signed=True)]
-        nodes += [level[bit] for bit in bits(summer["weight"], 5)]
-    return nodes
+        ports += signed(f"{name}_t", bits(summer["threshold"], 8, signed=True))
+        ports += signed(f"{name}_r", bits(summer["trim"], 4, signed=True))
+        ports += named(f"{name}_w", bits(summer["weight"], 5))
+    return ports
+
+
+def held(port, bit):
+    """A static control held by its own register output: the net and its cards."""
+    net = f"c_{port}"
+    rail = "code_high" if bit else "code_low"
+    return net, [f"Rc_{port} {net} {rail} {CODE_OHMS:g}", f"Cc_{port} {net} 0 1f"]
+
+
+def held_ports(ports):
+    nets, cards = [], []
+    for port, bit in ports:
+        net, lines = held(port, bit)
+        nets.append(net)
+        cards += lines
+    return nets, cards
 
 
 # sources
@@ -105,12 +130,12 @@ def write_sources(levels, vdd):
     cards = []
     for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = CLOCK_START + index * UI
-        cards.append(f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay:.6g} 20p 20p {WORD / 2 - 20e-12:.6g} {WORD:.6g})")
+        cards.append(f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {WORD / 2 - EDGE:.6g} {WORD:.6g})")
         cards.append(f"R{phase} {phase}_src {phase}_in 50")
     for stream, name in ((msb, "m"), (lsb, "l")):
         for slot in range(4):
             word_bits = stream[slot::4]
-            source = stepped(word_bits, CLOCK_START + DATA_SETUP, WORD, 20e-12, 0.0, vdd)
+            source = stepped(word_bits, CLOCK_START + DATA_SETUP, WORD, EDGE, 0.0, vdd)
             cards.append(pwl(f"V{name}{slot}", f"{name}{slot}_src", source))
             cards.append(f"R{name}{slot} {name}{slot}_src {name}{slot} 200")
     return cards
@@ -132,22 +157,24 @@ def deck_head(title, header, netlist):
 
 def supplies():
     return ["Vvdd_tx vdd_tx 0 {vdd}", "Vvddq_tx vddq_tx 0 {vddq}", "Vvdd_rx vdd_rx 0 {vdd}",
-            "Vvddq_rx vddq_rx 0 {vddq}", "Vdram vdram 0 {vddq}", "Vbench vbench 0 {vddq}", "Vcode hi 0 {vdd}",
-            "Vlo lo 0 0"]
+            "Vvddq_rx vddq_rx 0 {vddq}", "Vdram vdram 0 {vddq}", "Vbench vbench 0 {vddq}",
+            "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0"]
 
 
 def write_path(levels, vdd, vddq, aggressors):
     """Transmitter, disabled receiver on its pin, channel, pads and the 48 ohm DRAM load."""
     cards = write_sources(levels, vdd)
-    cards += ["xtx ck0_in ck90_in ck180_in ck270_in m0 m1 m2 m3 l0 l1 l2 l3 hi wpad vdd_tx vddq_tx 0 tx_slice",
-              "xwterm wpad lo vddq_rx 0 rx_term",
-              "xwpre wpad wvref hi wpre_p wpre_n lo vdd_rx 0 rx_preamp",
+    (oe, term, cal, pre_bias), held_cards = held_ports([("w_oe", 1), ("w_term", 0), ("w_cal", 1), ("w_bias", 0)])
+    cards += held_cards
+    cards += [f"xtx ck0_in ck90_in ck180_in ck270_in m0 m1 m2 m3 l0 l1 l2 l3 {oe} wpad vdd_tx vddq_tx 0 tx_slice",
+              f"xwterm wpad {term} vddq_rx 0 rx_term",
+              f"xwpre wpad wvref {cal} wpre_p wpre_n {pre_bias} vdd_rx 0 rx_preamp",
               "Rwvref wvref vbench 1k",
               "Cwpad wpad 0 200f", "xwch wpad wfar wa1 wa1f wa2 wa2f 0 channel", "Cwfar wfar 0 200f",
               "Rdram wfar vdram 48"]
     for index, pattern in enumerate(aggressors):
         node = f"wa{index + 1}"
-        cards += pam4_driver(f"wagg{index + 1}", node, pattern, vddq, CLOCK_START + 200e-12)
+        cards += pam4_driver(f"wagg{index + 1}", node, pattern, vddq, CLOCK_START + 2 * UI)
         cards += [f"Cwa{index + 1} {node} 0 200f", f"Cwa{index + 1}f {node}f 0 200f", f"Rwa{index + 1}f {node}f vbench 48"]
     return cards
 
@@ -173,12 +200,17 @@ def read_path(levels, vddq, codes, aggressors):
     cards.append(f"Vrst rst_src 0 PWL(0 {{vdd}} {RESET_RELEASE:.6g} {{vdd}} {RESET_RELEASE + 20e-12:.6g} 0)")
     cards.append("Rrst rst_src rst 1k")
     outputs = [f"{name}_q{index}" for name in SUMMERS for index in range(4)]
-    ports = ["rpad", "dqs_p", "dqs_n", "hi", "lo", "rst", *code_nodes(codes), *outputs, "clk1g", "vdd_rx", "vddq_rx", "0"]
+    (enable, cal), held_cards = held_ports([("r_en", 1), ("r_cal", 0)])
+    code_nets, code_cards = held_ports(code_ports(codes))
+    cards += held_cards + code_cards
+    ports = ["rpad", "dqs_p", "dqs_n", enable, cal, "rst", *code_nets, *outputs, "clk1g", "vdd_rx", "vddq_rx", "0"]
     cards.append("xrx " + " ".join(ports[:12]))
     cards += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)] + ["+ rx_slice"]
     # the same pin's driver, held off
+    (data, oe), held_cards = held_ports([("r_data", 0), ("r_oe", 0)])
+    cards += held_cards
     for segment in range(3):
-        cards.append(f"xrpre{segment} lo lo rpu{segment} rpd{segment} vddq_tx 0 tx_predrv")
+        cards.append(f"xrpre{segment} {data} {oe} rpu{segment} rpd{segment} vddq_tx 0 tx_predrv")
         cards.append(f"xrdrv{segment} rpu{segment} rpd{segment} rpad vddq_tx 0 tx_driver")
     return cards
 
@@ -186,7 +218,7 @@ def read_path(levels, vddq, codes, aggressors):
 def control(vectors, stop, data, start=(), step=5e-12):
     """Transient from a cold start: dynamic nodes keep no DC operating point, so every node starts at
     zero but for the long time constants given in start."""
-    cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40", f".tran {step:.3g} {stop:.6g} uic"]
+    cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40 klu", f".tran {step:.3g} {stop:.6g} uic"]
     cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
     return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
                     "echo escarp deck done", ".endc", ".end"]
@@ -195,11 +227,12 @@ def control(vectors, stop, data, start=(), step=5e-12):
 def front_end_start(header, netlist, folder, codes):
     """Settled reference and bias from their own operating point: the reference ladder's decoupling
     takes about 100 ns to charge, far longer than the lane."""
-    level = {1: "hi", 0: "lo"}
-    ties = " ".join(level[bit] for bit in bits(codes["vref"], 8))
+    ties, held_cards = held_ports([port for port in code_ports(codes) if port[0].startswith("v")])
+    enable, enable_cards = held("en", 1)
     cards = ["* ESCARP lane: reference and bias operating point", f'.include "{header}"', f'.include "{netlist}"',
-             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode hi 0 {vdd}", "Vlo lo 0 0",
-             f"xvref {ties} vref vddq 0 rx_vref", "xbias hi nbias vdd 0 rx_bias", ".options noopiter",
+             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0",
+             *held_cards, *enable_cards,
+             f"xvref {' '.join(ties)} vref vddq 0 rx_vref", f"xbias {enable} nbias vdd 0 rx_bias", ".options noopiter",
              ".control", "op", "let start_vref = v(vref)", "let start_nbias = v(nbias)",
              "print start_vref start_nbias", "echo escarp deck done", ".endc", ".end"]
     values = spice.values(spice.run("\n".join(cards) + "\n", folder, "start"))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from escarp import lane
+from escarp import cascade, lane
 
 VDD = 0.7
 
@@ -16,11 +16,23 @@ def test_code_bits_are_lsb_first_with_a_sign_last():
         lane.bits(-1, 5)
 
 
-def test_code_nodes_follow_the_port_order_of_rx_slice():
+def test_code_ports_follow_the_port_order_of_rx_slice():
     codes = lane.load_codes()
-    nodes = lane.code_nodes(codes)
-    assert len(nodes) == 8 + 5 + 5 + 8 * (9 + 5 + 5)
-    assert nodes[:8] == ["hi" if bit else "lo" for bit in lane.bits(codes["vref"], 8)]
+    ports = lane.code_ports(codes)
+    assert len(ports) == 8 + 5 + 5 + 8 * (9 + 5 + 5)
+    assert ports[:8] == [(f"v{index}", bit) for index, bit in enumerate(lane.bits(codes["vref"], 8))]
+    summer = codes["summer"]["e0"]
+    first = ports.index(("e0_t0", lane.bits(summer["threshold"], 8, signed=True)[0]))
+    assert [port for port, _ in ports[first:first + 19]] == \
+        [f"e0_t{k}" for k in range(8)] + ["e0_ts"] + [f"e0_r{k}" for k in range(4)] + ["e0_rs"] + [f"e0_w{k}" for k in range(5)]
+
+
+def test_every_code_port_has_its_own_register_output():
+    nets, cards = lane.held_ports([("v0", 1), ("v1", 0)])
+    assert nets == ["c_v0", "c_v1"]
+    resistors = [card.split() for card in cards if card.startswith("R")]
+    assert [(r[1], r[2]) for r in resistors] == [("c_v0", "code_high"), ("c_v1", "code_low")]
+    assert all(float(r[3]) >= 1e3 for r in resistors)
 
 
 def test_stepped_source_changes_only_at_transitions():
@@ -72,3 +84,10 @@ def test_load_codes_refuses_a_missing_summer(tmp_path):
     path.write_text("vref = 128\nstrobe_even = 9\nstrobe_odd = 9\n[summer.e0]\nthreshold = 1\ntrim = 0\nweight = 3\n")
     with pytest.raises(SystemExit):
         lane.load_codes(path)
+
+
+def test_code_ports_are_the_ports_of_rx_slice():
+    _, ports = cascade.subckt_ports(lane.ROOT / "circuits" / "rx_slice.sp")
+    names = [port for port, _ in lane.code_ports(lane.load_codes())]
+    first = ports.index(names[0])
+    assert ports[first:first + len(names)] == names
