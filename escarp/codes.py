@@ -12,7 +12,7 @@ import numpy as np
 
 from escarp import spice
 from escarp.waveform import read_wrdata
-from model import budget
+from escarp import cascade
 
 ROOT = spice.ROOT
 CODES = ROOT / "benches" / "lane_codes.toml"
@@ -56,13 +56,13 @@ def search_deck(header, vddq, vref, threshold, weight, dfe):
         "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
         f"Vdfe dfe 0 {'{vdd}' if dfe else '0'}", f"Vdfeb dfeb 0 {'0' if dfe else '{vdd}'}",
         "Vdrv drv 0 0", "Rdrv drv pad 48", "Cpad pad 0 200f",
-        budget.instance("term", circuits / "rx_term.sp", {"pad": "pad", "en": "hi", "vddq": "vddq", "vss": "0"}),
-        budget.instance("vref", circuits / "rx_vref.sp", vref_nets),
-        budget.instance("bias", circuits / "rx_bias.sp", {"en": "hi", "nbias": "nbias", "vdd": "vdd", "vss": "0"}),
-        budget.instance("pre", circuits / "rx_preamp.sp", {"pad": "pad", "vref": "vref", "cal": "lo", "outp": "pre_p",
+        cascade.instance("term", circuits / "rx_term.sp", {"pad": "pad", "en": "hi", "vddq": "vddq", "vss": "0"}),
+        cascade.instance("vref", circuits / "rx_vref.sp", vref_nets),
+        cascade.instance("bias", circuits / "rx_bias.sp", {"en": "hi", "nbias": "nbias", "vdd": "vdd", "vss": "0"}),
+        cascade.instance("pre", circuits / "rx_preamp.sp", {"pad": "pad", "vref": "vref", "cal": "lo", "outp": "pre_p",
                                                            "outn": "pre_n", "nbias": "nbias", "vdd": "vdd", "vss": "0"}),
-        budget.instance("sum", circuits / "rx_summer.sp", nets),
-        budget.instance("slc", circuits / "rx_slicer.sp", {"inp": "sum_p", "inn": "sum_n", "clk": "lo", "q": "q",
+        cascade.instance("sum", circuits / "rx_summer.sp", nets),
+        cascade.instance("slc", circuits / "rx_slicer.sp", {"inp": "sum_p", "inn": "sum_n", "clk": "lo", "q": "q",
                                                            "qb": "qb", "vdd": "vdd", "vss": "0"}),
         ".options noopiter rshunt=1e10",
         ".control", "set wr_singlescale", "set wr_vecnames", sweep,
@@ -141,7 +141,7 @@ def nearest(function, code, target, low, high):
 def search(header, folder):
     bench = Bench(header, folder)
     levels = bench.levels()
-    figures, _, _ = budget.budget(header, bench.folder / "budget", {}, budget.ASSUMED_DFE_ERROR)
+    figures, _, _, _, _ = cascade.read_eye(header, bench.folder / "cascade")
     h0 = figures["summer_h0"] * figures["level_spacing"]
     h1 = figures["summer_h1"] * figures["level_spacing"]
     # the thresholds sit between the levels as sampled, a main cursor apart, not between settled levels
@@ -183,7 +183,7 @@ def write(codes, levels, h0, h1, corner, strobe, path=CODES):
         "# rx_summer and rx_slicer: vref at the centre between the settled levels 1 and 2, each outer",
         "# threshold a main cursor h0 from it (midway between its own levels as sampled), the error summers",
         "# on level 3 as sampled, and each DFE weight moving its threshold by h1 a level step of the previous",
-        "# symbol; h0 and h1 come from the cascade pulse response of model/budget.py. Each threshold is the",
+        "# symbol; h0 and h1 come from the cascade pulse response of escarp/cascade.py. Each threshold is the",
         "# midpoint of its crossings with the DFE pairs all up and all down.",
         "# Trims are zero, since the lane has no mismatch. The strobe delay codes are given on the command",
         "# line, from the eye centre of the lane at this corner.",
@@ -211,7 +211,7 @@ def main(argv=None):
     folder = Path(arguments.folder or ROOT / "build" / "codes" / arguments.corner)
     try:
         codes, levels, h0, h1, runs = search(spice.corner_header(arguments.corner), folder)
-    except (spice.SimulationError, SearchError, budget.BudgetError, ValueError) as error:
+    except (spice.SimulationError, SearchError, cascade.CascadeError, ValueError) as error:
         raise SystemExit(f"codes: {error}")
     write(codes, levels, h0, h1, arguments.corner, arguments.strobe)
     print(f"codes: {runs} searches, written to {CODES.relative_to(ROOT)}")
