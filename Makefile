@@ -5,9 +5,13 @@ CONFIG = signoff/escarp.toml
 CORNER ?= tt
 STROBE ?= 16 16
 
-.PHONY: test unit signoff lane plots budget codes clean
+.PHONY: setup test unit signoff lane plots budget codes clean
 
-test: unit signoff
+test: setup unit signoff
+
+# the same install step as CI
+setup:
+	bash .ci/setup
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -18,7 +22,7 @@ signoff:
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; tail -n 1 build/signoff.log | grep -q 'SIGNOFF FAIL' && exit 1; exit $$status
 
-lane:
+lane: setup
 	$(PYTHON) -m escarp.lane --corner $(CORNER) --out build/lane/$(CORNER)
 	$(PYTHON) -m escarp.plots lane build/lane/$(CORNER) doc/plots
 
