@@ -188,6 +188,17 @@ Fast corner stopping the lane (open)
    completes when the disabled rx_term on the write pad is left out, so the 1920-fin switch held off
    while the pad swings is the suspect. It stays open, and the ff rows are pending.
 
+Lane time points
+   The tt lane took 18.7 CPU minutes, at 2.5 ps a time point on average against a 5 ps limit. Every
+   corner of a PWL or PULSE source is a breakpoint, where ngspice cuts the next step to a tenth and
+   the integration order to one, and the lane's sources had nine distinct edge instants a UI. Every
+   bench edge now starts 100 ps or 37.5 ps past a UI boundary and lasts 25 ps (the transmitter's data
+   62.5 ps after its clock, the write aggressors on the clock grid, the read stream 100 ps later), and
+   the lane uses the KLU solver. A 6 ns slice of the lane fell from 164 to 114 CPU seconds, and the
+   whole tt lane to 13.2 minutes with zero errors on both paths. Sources without breakpoints (B
+   sources with a PWL table) gave even fewer time points but stopped the solver at the transmitter's
+   clock buffer and data inputs, so they were dropped.
+
 Measurement code
 ----------------
 

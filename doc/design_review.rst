@@ -143,3 +143,116 @@ A second reading of the plan found four more cases. Nothing was simulated for th
      - Compare and measure over at least 254 consecutive symbols after warm-up.
      - The lane compares 256 write symbols and at least 254 read symbols after warm-up, and measures
        each eye over 128 symbols of its own phase, so each phase sees all 127 pattern positions.
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed after it closed at tt, by reading its netlists and lane deck, by rerunning
+CI in a clean clone and by short block benches at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The strobe path was padded by a UI with open-loop gates and RC sections. Pad to slicer clock
+       was 143 ps at tt, 191 ps at ss and 108 ps at ff against 20 to 24 ps for the data, so the
+       5-bit trim could not centre the eye at ss (135 read errors in 276 symbols).
+     - blocks the read and eye rows at ss and ff
+     - Each phase's sampling delay covers at least 210 ps at every corner in steps of at most 2 ps,
+       and training centres each phase modulo one UI. No open-loop padding.
+     - R13_COVER
+   * - R14
+     - Trim legs were PMOS gates with source and drain on the code bit, so the code line carried
+       channel charge on every edge, hidden by one ideal source for every code.
+     - blocks a monotonic scan, ideal source in the clock path
+     - Code-gated legs. Every bench and the lane drive each code port through its own register-like
+       output.
+     - R14_COVER
+   * - R15
+     - At ff the write-path pulse run stopped with 'timestep too small' while the disabled 1920-fin
+       lvt termination switch's off current jittered.
+     - blocks every ff row
+     - rvt switch, Rterm retuned to 48 ohm, a stronger enable driver.
+     - R15_COVER
+   * - R16
+     - At ss the write path had a 2.2 mV far-end eye after the first tap and 3 errors in 256 symbols.
+       The bench receiver's tap from one small pulse was a quarter low, and the samples carried a
+       transition-dependent part.
+     - blocks write_errors at ss
+     - The bench receiver trains its tap and references on the PRBS burst. The write eye at ss is
+       broken down against tt and the transmitter fixed by its causes. No transmit equaliser.
+     - R16_COVER
+   * - R17
+     - The DFE loop bench left the latch outputs unloaded. Loaded as in the slice the loop was
+       60.7 ps at ss, not 56 ps.
+     - overstates margin
+     - The bench loads q and qb as the slice does.
+     - R17_COVER
+   * - R18
+     - With ck90 low and ck270 high both clock devices of a serialiser's clocked inverter were off,
+       so its output floated and a tt lane on another pattern stopped in the solver.
+     - stops the lane on some patterns
+     - Every storage node of the serialiser is driven or kept in every clock state.
+     - R18_COVER
+   * - R19
+     - Preamp times summer gain around the outer thresholds was 2.30 at tt, 1.58 at ss and 1.30 at
+       ss with fast passives, so a 26 mV pad eye gave about 41 mV at the summer output at ss.
+     - blocks eye_height at ss
+     - Gain of at least 2.5 around every threshold at its own operating code at every corner and
+       crossing.
+     - R19_COVER
+
+Review of the change
+--------------------
+
+The changed plan was reviewed by working the new strobe delay, training order, idle and CPU time
+through concrete cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Training set levels, reference and DFE before the sampling phase. At ss with the tt code,
+       sign-sign LMS pulls each DFE weight toward about twice h1 and the strobe scan finds no
+       error-free code.
+     - blocks training at ss and ff
+     - Coarse centring first on a burst of levels 0 and 3 with the middle slicer and the DFE off,
+       then levels and reference, DFE, fine centring and DFE again.
+     - Not built yet: the training sequencer belongs to the logic, which is pending.
+   * - R21
+     - A delay range of one UI plus 20 ps holds no whole eye, since a phase's eye repeats every
+       2 UI with the other phase held.
+     - blocks the eye rows at some corners
+     - At least 210 ps of range at every corner.
+     - R21_COVER
+   * - R22
+     - A binary coarse step on unevenly loaded code lines passes through far codes, and coarse steps
+       sized at ss against a fixed fine range step back at ff.
+     - breaks the scan and the word alignment
+     - Thermometer coarse section, a fine range above the largest coarse step at every corner,
+       scans in order of delay, word realignment after each coarse step.
+     - R22_COVER
+   * - R23
+     - An analog delay locked to the strobe loses its state when idle stops the strobe.
+     - blocks wake
+     - Every sampling-delay code is digital and held through idle.
+     - R23_COVER
+   * - R24
+     - At 1.1 to 1.2 s a simulated bit the lane took 20 to 22 minutes at tt, and an ff lane at 2 ps
+       steps would take twice that.
+     - misses the 30-minute CI aim
+     - Remove the ff solver problem so that ff runs at the tt step, drive the code ports through
+       resistors from code sources, keep 256 compared symbols a path.
+     - R24_COVER

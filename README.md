@@ -50,7 +50,7 @@ row says otherwise. Each names the run that made it. The lane runs were `python3
 | Preamp bandwidth into eight summers, ss | 16.8 GHz | budget 12 GHz | rx_preamp bench |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
 | Smallest read eye at the summer output, budget estimate, tt | 84.5 mV | 40 mV at ss | model/budget.py, tt (model) |
-| Lane CPU time, tt | 20.3 minutes run alone, 22.2 in CI beside the other corners; 1.1 to 1.2 s a simulated bit | budget 16 minutes (unmet) | lane, tt |
+| Lane CPU time, tt | 13.2 minutes beside four other simulation workers (0.9 of it in the main run); 0.68 s a simulated bit | budget 16 minutes | lane, tt |
 | CI duration on 8 cores | 24 minutes, with the ff lane stopping early | aim 30 minutes | .ci/run in a fresh clone |
 
 The lane compares 256 symbols on the write path and 268 on the read path after warm-up at tt,
