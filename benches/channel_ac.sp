@@ -1,6 +1,5 @@
 ESCARP channel: insertion loss, impedance, delay and coupling
 .include channel.sp
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 
 * victim between 48 ohm ports, aggressors terminated at both ends
 Vin src 0 dc 0 ac 1

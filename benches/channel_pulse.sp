@@ -1,6 +1,5 @@
 ESCARP channel: one-UI pulse response, victim and aggressors
 .include channel.sp
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 
 * one UI of 100 mV with 25 ps edges: 125 ps wide at half height
 .param ui=125p edge=25p

@@ -1,5 +1,4 @@
 DFE loop: clock edge to settled summer output
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .param vcm=0.5
 .include ../circuits/rx_summer.sp
 .include ../circuits/rx_slicer.sp

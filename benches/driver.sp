@@ -1,5 +1,4 @@
 driver bench: three predrivers and segments into the 48 ohm load
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/tx_predrv.sp
 .include ../circuits/tx_driver.sp
 

@@ -1,5 +1,4 @@
 rx_bias bench: per-fin current and settling from enable
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/rx_bias.sp
 
 Vdd vdd 0 dc {vdd}

@@ -1,6 +1,5 @@
 rx_clkdiv bench: divider delay and start count for two reset phases
 .include ../circuits/rx_clkdiv.sp
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 
 * deserialiser clk1g inputs, eight of about 3 fins each
 .subckt clk1g_load clk vdd vss

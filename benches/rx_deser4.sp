@@ -1,5 +1,4 @@
 rx_deser4 bench: 16 words through a real slicer on each clock phase
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .param vcm=0.45 od=20m t1g=80p
 .include ../circuits/rx_slicer.sp
 .include ../circuits/rx_deser4.sp

@@ -1,5 +1,4 @@
 rx_preamp bench: gain, bandwidth, step response and level transfer into eight summers
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/rx_bias.sp
 .include ../circuits/rx_preamp.sp
 .include ../circuits/rx_summer.sp

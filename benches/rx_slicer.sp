@@ -1,5 +1,4 @@
 rx_slicer bench: decision delay, latch delay, kickback and energy
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .param vcm=0.45
 
 * The TSPC nodes of rx_deser4 float at DC, so a 10 GOhm shunt on every node lets the operating point converge.

@@ -1,7 +1,6 @@
 rx_strobe bench: strobe receiver with trim sweep, wake and divider load
 .include ../circuits/rx_strobe.sp
 .include ../circuits/rx_clkdiv.sp
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 
 * equivalent clock load of one phase: four StrongARM clock inputs, four deserialiser clk4g inputs
 .subckt clock_load clk vdd vss

@@ -1,5 +1,4 @@
 rx_summer bench: gain, bandwidth, DAC steps and ranges, DFE settling
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .param vcm=0.5 thr=0 trim=0 weight=0 dzero=0 done=1 dtwo=0
 .include ../circuits/rx_summer.sp
 

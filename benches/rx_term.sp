@@ -1,5 +1,4 @@
 rx_term bench: termination resistance and off leakage
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/rx_term.sp
 
 Vq vddq 0 dc {vddq}

@@ -1,5 +1,4 @@
 rx_vref bench: range and step over all 256 codes
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/rx_vref.sp
 .include ../circuits/rx_preamp.sp
 .include ../circuits/rx_bias.sp

@@ -1,5 +1,4 @@
 tx_slice bench: transmitter into 48 ohm and 200 fF, 64 symbols
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/tx_clkbuf.sp
 .include ../circuits/tx_ser4.sp
 .include ../circuits/tx_predrv.sp

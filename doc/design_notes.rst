@@ -199,6 +199,14 @@ Lane time points
    sources with a PWL table) gave even fewer time points but stopped the solver at the transmitter's
    clock buffer and data inputs, so they were dropped.
 
+Block benches at the nominal corner
+   Every block bench set ``.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1`` as a default for hand runs.
+   The sign-off tool puts the corner's header ahead of the deck, and a later ``.param`` wins in
+   ngspice, so every block bench ran at 0.7 V with nominal resistors and capacitors at ss and ff,
+   with only the models and temperature of the corner. The lane and the code search were not
+   affected, since they put the header last. The defaults are gone, ``tests/test_benches.py`` keeps
+   them out, and the block figures at ss and ff were measured again.
+
 Measurement code
 ----------------
 
