@@ -5,7 +5,7 @@ CONFIG = signoff/escarp.toml
 CORNER ?= tt
 STROBE ?= 16 16
 
-.PHONY: setup test unit signoff lane plots budget codes clean
+.PHONY: setup test unit signoff lane plots budget codes crossed clean
 
 test: setup unit signoff
 
@@ -34,6 +34,10 @@ budget:
 
 codes:
 	$(PYTHON) -m escarp.codes --corner tt --strobe $(STROBE)
+
+# block benches at the crossed corners, outside CI
+crossed: setup
+	$(PYTHON) -m escarp.crossed
 
 clean:
 	rm -rf build

@@ -1,0 +1,33 @@
+from escarp import crossed
+
+
+def test_crossing_settings_follow_the_locked_header():
+    lines = crossed.header("ff hot, low supply").strip().split("\n")
+    assert "7nm_FF.pm" in lines[0]
+    assert lines.index(".temp 105") > lines.index(".temp 0")
+    assert lines.index(".param vdd=0.665") > lines.index(".param vdd=0.735")
+    assert lines[-3:] == [".temp 105", ".param vdd=0.665", ".param vddq=0.665"]
+
+
+def test_passive_crossing_keeps_the_locked_models():
+    lines = crossed.header("ss, fast passives").strip().split("\n")
+    assert "7nm_SS.pm" in lines[0]
+    assert lines[-2:] == [".param rfactor=0.8", ".param cfactor=0.8"]
+
+
+def test_verdict_on_both_bounds():
+    assert crossed.verdict(0.91, 0.90, None) == ""
+    assert crossed.verdict(0.89, 0.90, None) == "miss"
+    assert crossed.verdict(13.0, None, 12) == "miss"
+    assert crossed.verdict(11.0, None, 12) == ""
+    assert crossed.verdict(None, None, 12) == "no figure"
+
+
+def test_table_marks_a_missing_run_and_a_miss(monkeypatch):
+    monkeypatch.setattr(crossed, "BUDGETS", {"rx_bias": [("settle_time", 1e9, "ns", None, 20)]})
+    results = {("rx_bias", corner): ({"settle_time": 5e-9}, "") for corner in crossed.CORNERS}
+    results[("rx_bias", "ss cold")] = ({}, "ngspice exit 1")
+    results[("rx_bias", "ff")] = ({"settle_time": 25e-9}, "")
+    text, misses = crossed.table(results)
+    assert sorted(misses) == ["rx_bias settle_time at ff: miss", "rx_bias settle_time at ss cold: no figure (ngspice exit 1)"]
+    assert "25 (miss)" in text and "5\n" in text
