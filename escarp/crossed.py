@@ -45,7 +45,7 @@ BUDGETS = {
     "rx_strobe": [("even_range_ps", 1, "ps", 210, None), ("odd_range_ps", 1, "ps", 210, None),
                   ("even_fine_step_max_ps", 1, "ps", None, 2), ("odd_fine_step_max_ps", 1, "ps", None, 2),
                   ("even_backward_steps", 1, "", None, 0), ("odd_backward_steps", 1, "", None, 0)],
-    "rx_clkdiv": [("failures", 1, "", None, 0)],
+    "rx_clkdiv": [("failures", 1, "", None, 0), ("clkdiv_delay", 1e12, "ps", 35, 125)],
 }
 
 FATAL = spice.FATAL
