@@ -30,16 +30,18 @@ CORNERS = {
 
 # bench: [(figure, scale, unit, least, greatest)], each the block's budget from the architecture
 BUDGETS = {
-    "tx_ser": [("slot_margin", 1e12, "ps", 0, None), ("q_edge", 1e12, "ps", None, 25)],
+    "tx_ser": [("slot_margin", 1e12, "ps", 0, None), ("q_edge", 1e12, "ps", None, 25), ("failures", 1, "", None, 0)],
     "driver": [("rlm", 1, "", 0.90, None)],
     "driver_off": [("off_current", 1e9, "nA", None, 1000)],
-    "rx_term": [("term_ohm_low", 1, "ohm", 43.2, 52.8), ("term_ohm_high", 1, "ohm", 43.2, 52.8)],
+    "rx_term": [("switch_share", 100, "%", None, 10), ("term_ohm_low", 1, "ohm", None, None),
+                ("term_ohm_high", 1, "ohm", None, None), ("off_leak_max_ua", 1, "uA", None, None),
+                ("failures", 1, "", None, 0)],
     "rx_vref": [("vref_min", 1e3, "mV", None, 400), ("vref_max", 1e3, "mV", 650, None),
                 ("vref_step_max", 1e3, "mV", None, 1.0)],
     "rx_bias": [("settle_time", 1e9, "ns", None, 20)],
     "rx_preamp": [("preamp_bw_hz", 1e-9, "GHz", 12, None)],
     "rx_summer": [("summer_tau", 1e12, "ps", None, 12)],
-    "dfe_loop": [("dfe_loop_time", 1e12, "ps", None, 90)],
+    "dfe_loop": [("dfe_loop_time", 1e12, "ps", None, 90), ("failures", 1, "", None, 0)],
     "rx_slicer": [("decision_delay_20mv", 1e12, "ps", None, 40)],
     "rx_deser4": [("deser_errors", 1, "", None, 0)],
     "rx_strobe": [("even_range_ps", 1, "ps", 210, None), ("odd_range_ps", 1, "ps", 210, None),
@@ -108,8 +110,11 @@ def table(results):
     for bench, budgets in BUDGETS.items():
         for figure, scale, unit, least, greatest in budgets:
             limit = " to ".join(f"{bound:g}" for bound in (least, greatest) if bound is not None)
-            limit = (f"at least {least:g}" if greatest is None else f"at most {greatest:g}" if least is None
-                     else limit) + (f" {unit}" if unit else "")
+            if least is None and greatest is None:
+                limit = f"none ({unit})" if unit else "none"
+            else:
+                limit = (f"at least {least:g}" if greatest is None else f"at most {greatest:g}" if least is None
+                         else limit) + (f" {unit}" if unit else "")
             lines += [f"   * - {bench}", f"     - {figure}", f"     - {limit}"]
             for corner in names:
                 figures, error = results[(bench, corner)]
