@@ -40,8 +40,39 @@ Thresholds of the transmitter bench
    366 mV against the fixed 48 ohm load. The bench now places its thresholds midway between the
    measured levels, as a trained receiver does.
 
+Floating serialiser latches
+   The clocked-inverter latches of ``tx_ser4`` left their outputs and stack nodes floating while
+   both clock devices were off, and the node in front of bit 3's ck180 latch floated too. Each latch
+   is now a pass gate into a storage node, an inverter and a one-fin sram keeper, with the same clock
+   loads and slot timing. The block alone now has an operating point in every clock state at tt, ss
+   and ff, where the old one needed gmin stepping in 9 of 12 cases and found none at ff in slot 0.
+
+Serialiser keeper strength
+   With one-fin rvt keepers a 1 written through the pass gate reached only 0.56 vdd at ss, just past
+   the inverter's threshold. sram keepers give 0.68 vdd for a 1 and 0.18 vdd for a 0.
+
+Serialiser output balance
+   q fell about 9 ps later than it rose at ss, because q_n rises through three PMOS in series, so
+   isolated zeros came out short. Four output NMOS fins instead of three improve the slot margin and
+   edge. Five balanced it fully but cost 0.8 mV of the ss write eye.
+
 Receiver front end
 ------------------
+
+Termination switch written with a multiplier
+   The disabled 480 x 4-fin lvt switch stopped the ff write-path pulse run at 4.79 ns on
+   ``vvdd_rx#branch``. Alone in a DC sweep, the ``m=480`` device failed gmin stepping, while one
+   device of the same fin count converged at once. The switch is one 2400-fin rvt device of 3.4 ohm
+   at tt (7 % of 48 ohm), and the ff pulse run completes with 5 ps steps (``benches/rx_term.sp``).
+
+Enable kick on the termination switch
+   With the switch disabled its drain follows the pad, and the gate-drain capacitance moved the gate
+   by 0.13 V at ff through a 4-fin inverter. A 48-fin pull-up holds it to 0.04 V at ff and 0.05 V at
+   ss. When enabled the drain barely moves, and 16 fins hold the gate within 12 mV.
+
+Singular matrix in the termination bench
+   At ss with fast passives the default solver warned of a singular matrix at the first point of the
+   leakage sweep. The bench uses KLU, with identical figures.
 
 Preamp input pair in triode at level 3
    With lvt input devices the pad-side device went into triode at level 3, and the gain at the upper
@@ -74,6 +105,11 @@ Summer output resistance
    The FinFET's own gain is only about 13, so the output resistance at ss is about 4.1 kohm against a
    7.2 kohm load. Stacking the pair or the bleed pushed them into triode within 0.2 V of headroom, so
    the summer's gain at ss stays at 1.74 (see the open items).
+
+DFE loop bench without its loads
+   The DFE loop bench gave 56 ps at ss with q and qb unloaded. Loaded as in ``rx_slice`` (four
+   summers' DFE pairs, a deserialiser and 1 fF routes) it is 60.8 ps at ss, within the 90 ps
+   budget (``benches/dfe_loop.sp``).
 
 SR latch delay
    With lvt latch devices of 3 to 4 fins into four DFE gates the latch took 34.7 ps at ss against
@@ -182,11 +218,12 @@ Strobe stopping before the end of the lane
    the last 1 GHz words were never taken and the tt lane compared only 252 read symbols. The patterns
    now run to the end of the lane.
 
-Fast corner stopping the lane (open)
-   At ff the lane's write-path pulse run stops with 'timestep too small' near 5 ns, with steps of 2
+Fast corner stopping the lane
+   At ff the lane's write-path pulse run stopped with 'timestep too small' near 5 ns, with steps of 2
    or 5 ps, a tighter tolerance, first-order integration or more iterations alike. The same run
-   completes when the disabled rx_term on the write pad is left out, so the 1920-fin switch held off
-   while the pad swings is the suspect. It stays open, and the ff rows are pending.
+   completed without the disabled rx_term on the write pad. The cause was the termination switch
+   written with a multiplier (see the receiver notes). With one rvt device the ff pulse run completes
+   at the 5 ps step of tt, in 82 CPU seconds against 156 at 2 ps, and the lane uses 5 ps everywhere.
 
 Lane time points
    The tt lane took 18.7 CPU minutes, at 2.5 ps a time point on average against a 5 ps limit. Every
