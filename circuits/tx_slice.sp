@@ -11,10 +11,17 @@ Xpre_msb1 msb oe pu_n_msb1 pd_msb1 vddq vss tx_predrv
 Xpre_msb2 msb oe pu_n_msb2 pd_msb2 vddq vss tx_predrv
 Xpre_lsb lsb oe pu_n_lsb pd_lsb vddq vss tx_predrv
 
+* matched stream load
+* The LSB stream carries a second predriver's input stage, so that it switches as late as the MSB
+* stream. Without it a step from level 2 to level 1 first rose toward level 3.
+Nlsb_load_p lsb_load lsb vddq vddq pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same as the predriver input inverter
+Nlsb_load_n lsb_load lsb vss vss nmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07
+Cw_lsb_load lsb_load vss {0.15f*cfactor}
+
 * segments
 Xseg_msb1 pu_n_msb1 pd_msb1 pad vddq vss tx_driver
 Xseg_msb2 pu_n_msb2 pd_msb2 pad vddq vss tx_driver
 Xseg_lsb pu_n_lsb pd_lsb pad vddq vss tx_driver
 
-* Every net here already carries the wire load of the block that drives it.
+* Every other net here already carries the wire load of the block that drives it.
 .ends

@@ -5,6 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from escarp.compare import align
+from escarp.eye import eye_height
 from escarp.waveform import sample
 
 
@@ -13,6 +15,14 @@ class Cursors(NamedTuple):
     h0: float
     h1: float
     h_minus_1: float
+
+
+class Training(NamedTuple):
+    offset: float
+    h0: float
+    h1: float
+    references: list
+    eye: float
 
 
 def cursors(t, v, ui, launch, baseline):
@@ -89,3 +99,85 @@ def decide(samples, centre, h0, h1, first_previous=None, trained=None):
         previous = sum(int(value > threshold + shift) for threshold in thresholds)
         levels.append(previous)
     return levels
+
+
+def fit_tap(samples, levels):
+    """Least-squares first post-cursor and the mean sample of each level, from samples[i] of levels[i];
+    the first sample only gives the previous level of the second."""
+    samples = np.asarray(samples, dtype=float)
+    levels = np.asarray(levels)
+    if samples.ndim != 1 or samples.shape != levels.shape or not np.all(np.isfinite(samples)):
+        raise ValueError("training samples and levels differ in shape or are not finite")
+    if not set(levels.tolist()) <= {0, 1, 2, 3}:
+        raise ValueError("a training level is not 0..3")
+    sent, previous = levels[1:], levels[:-1]
+    if any(np.count_nonzero(sent == level) < 2 for level in range(4)) or np.ptp(previous) == 0:
+        raise ValueError("the training pattern does not hold every level twice")
+    columns = [(sent == level) * 1.0 for level in range(4)] + [previous - 1.5]
+    solution, _, rank, _ = np.linalg.lstsq(np.array(columns).T, samples[1:], rcond=None)
+    if rank < 5:
+        raise ValueError("the training pattern cannot separate the tap from the levels")
+    return float(solution[4]), [float(value) for value in solution[:4]]
+
+
+def eye_after_tap(samples, levels, h1):
+    """Smallest of the three eyes once h1 times the previous sent level is taken out."""
+    samples = np.asarray(samples, dtype=float)
+    levels = np.asarray(levels)
+    corrected = samples[1:] - h1 * (levels[:-1] - 1.5)
+    sent = levels[1:]
+    return min(float(corrected[sent > rank].min() - corrected[sent <= rank].max()) for rank in range(3))
+
+
+def train(t, v, levels, first, ui, offsets):
+    """The DRAM bench receiver's training on a known burst, levels[i] being sent at first + i ui.
+
+    At each sampling offset the first tap is fitted by least squares and the references are set
+    midway between the levels. The receiver then samples at the centre of the run of offsets around
+    the best one whose smallest eye is at least half the best, as a DRAM centres its phase between
+    the edges of the eye rather than on its tallest point.
+    """
+    levels = np.asarray(levels)
+    offsets = np.sort(np.asarray(offsets, dtype=float))
+    if not (ui > 0 and math.isfinite(first)) or offsets.ndim != 1 or offsets.size == 0:
+        raise ValueError(f"ui {ui!r}, first instant {first!r} or offsets are not usable")
+    found = []
+    for offset in offsets:
+        samples = sample(t, v, first + offset + ui * np.arange(levels.size))
+        h1, means = fit_tap(samples, levels)
+        found.append((samples, h1, means, eye_after_tap(samples, levels, h1)))
+    eyes = np.array([eye for *_, eye in found])
+    best = int(np.argmax(eyes))
+    low = high = best
+    if eyes[best] > 0:
+        while low > 0 and eyes[low - 1] >= 0.5 * eyes[best]:
+            low -= 1
+        while high < eyes.size - 1 and eyes[high + 1] >= 0.5 * eyes[best]:
+            high += 1
+    chosen = int(np.argmin(np.abs(offsets - 0.5 * (offsets[low] + offsets[high]))))
+    samples, h1, means, eye = found[chosen]
+    return Training(float(offsets[chosen]), (means[3] - means[0]) / 3, h1, references(samples, levels, h1), float(eye))
+
+
+def write_figures(t, v, sent, origin, training, first, count, ui):
+    """Figures of a PRBS run decided by the trained receiver, and the sampling instants.
+
+    Symbol n of sent is sampled at origin + n ui, and symbols first to first + count - 1 are compared.
+    The symbol before them is decided too, only to give the tap its previous level.
+    """
+    if first < 1 or count < 1 or len(sent) < first + count:
+        raise ValueError(f"{len(sent)} sent symbols hold no {count} symbols from {first}")
+    instants = origin + ui * np.arange(first - 1, first + count)
+    samples = sample(t, v, instants)
+    decided = decide(samples, training.references[1], training.h0, training.h1, trained=training.references)[1:]
+    latency, errors, compared = align(sent[first:first + count + 8], decided, 4)
+    levels = np.array(sent[first - 1:first + count])
+    corrected = samples[1:] - training.h1 * (levels[:-1] - 1.5)
+    eyes = [eye_height(corrected, levels[1:] > rank) for rank in range(3)]
+    figures = {"write_eye_mv": 1e3 * min(eyes)}
+    for rank in range(3):
+        figures[f"write_reference{rank}_mv"] = 1e3 * training.references[rank]
+    figures.update(write_errors=errors, write_symbols=compared, write_latency=latency,
+                   write_h0_mv=1e3 * training.h0, write_h1_mv=1e3 * training.h1,
+                   write_offset_ps=1e12 * training.offset)
+    return figures, instants[1:]

@@ -13,9 +13,9 @@ import numpy as np
 from escarp import spice
 from escarp.spice import SimulationError
 from escarp.compare import align
-from escarp.dram import cursors, decide, references
+from escarp.dram import cursors, train, write_figures
 from escarp.energy import energy_per_bit
-from escarp.eye import eye_height, eye_height_width
+from escarp.eye import eye_height_width
 from escarp.pattern import gray_levels, prbs7, segment_streams
 from escarp.waveform import crossings, read_wrdata, sample
 
@@ -217,7 +217,7 @@ def read_path(levels, vddq, codes, aggressors):
 
 def control(vectors, stop, data, start=(), step=5e-12):
     """Transient from a cold start: dynamic nodes keep no DC operating point, so every node starts at
-    zero but for the long time constants given in start."""
+    zero but for the long time constants given in start. Every corner runs with steps of up to 5 ps."""
     cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40 klu", f".tran {step:.3g} {stop:.6g} uic"]
     cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
     return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
@@ -251,17 +251,11 @@ TRAINING = 48 + 16
 
 
 def pulse_levels():
-    """Level 0 around one level-1 symbol, a run of level 3 for the settled levels, then a PRBS7 burst
-    on which the DRAM bench receiver trains its three references."""
+    """Level 0 around one level-1 symbol, a run of level 3, then a PRBS7 burst on which the DRAM bench
+    receiver trains its sampling instant, its tap and its three references."""
     levels = [0] * 48 + [3] * 16 + gray_levels(prbs7(2 * 136))
     levels[PULSE_AT] = 1
     return levels
-
-
-def largest_step(header):
-    """At the fast corner the transmitter's clock buffer stops the solver ('timestep too small') with
-    steps of up to 5 ps, so that corner runs with 2 ps."""
-    return 2e-12 if "7nm_FF" in Path(header).read_text() else 5e-12
 
 
 def write_cursors(header, netlist, folder, vdd, vddq):
@@ -269,12 +263,14 @@ def write_cursors(header, netlist, folder, vdd, vddq):
     cards = deck_head("* ESCARP write path pulse response and reference training", header, netlist) + supplies()
     cards += write_path(levels, vdd, vddq, [[0] * len(levels)] * 2)
     stop = CLOCK_START + len(levels) * UI + 1e-9
-    cards += control(["v(wfar)"], stop, "pulse.txt", step=largest_step(header))
+    cards += control(["v(wfar)"], stop, "pulse.txt")
     spice.run("\n".join(cards) + "\n", folder, "pulse")
     return pulse_figures(folder)
 
 
 def pulse_figures(folder):
+    """The lone pulse's main cursor gives the coarse instant, and the burst trains the rest, as a DRAM
+    trains its DFE. Taken from the lone pulse, the tap came out about a quarter low."""
     levels = pulse_levels()
     wave = read_wrdata(folder / "pulse.txt", ["v(wfar)"])
     t, v = wave["time"], wave["v(wfar)"]
@@ -282,12 +278,10 @@ def pulse_figures(folder):
     baseline = float(sample(t, v, [launch])[0])
     window = (t >= launch - 4 * UI) & (t <= launch + 20 * UI)
     cursor = cursors(t[window], v[window], UI, launch, baseline)
-    high = float(sample(t, v, [CLOCK_START + 62 * UI + 0.8e-9])[0])
-    low = float(sample(t, v, [CLOCK_START + 46 * UI + 0.8e-9])[0])
     burst = np.arange(TRAINING + 8, len(levels))
-    samples = sample(t, v, cursor.time + (burst - PULSE_AT) * UI)
-    trained = references(samples, np.array(levels)[burst], cursor.h1)
-    return cursor, launch, 0.5 * (low + high), low, high, trained
+    offsets = 1e-12 * np.arange(-50, 51)
+    training = train(t, v, np.array(levels)[burst], cursor.time + (burst[0] - PULSE_AT) * UI, UI, offsets)
+    return cursor, training
 
 
 # main lane
@@ -348,26 +342,13 @@ def slicer_decisions(wave, vdd):
 def measure(folder, wave, write, read, pulse, vdd, vddq):
     t = wave["time"]
     figures = {}
-    cursor, launch, centre, low, high, trained = pulse
+    cursor, training = pulse
 
-    # write path: sampled at the main cursor, decided with one DFE tap
-    first = WARMUP
-    instants = cursor.time + (np.arange(first, first + COMPARED) - PULSE_AT) * UI
+    # write path: sampled at the trained instant, decided with the trained tap and references
+    origin = cursor.time + training.offset - PULSE_AT * UI
+    written, instants = write_figures(t, wave["v(wfar)"], write, origin, training, WARMUP, COMPARED, UI)
     np.save(folder / "write_instants.npy", instants)
-    samples = sample(t, wave["v(wfar)"], instants)
-    decided = decide(samples, centre, cursor.h0, cursor.h1, trained=trained)
-    latency, errors, compared = align(write[first:first + COMPARED + 8], decided, 4)
-    sent = np.array(write[first - 1:first + COMPARED])
-    corrected = samples - cursor.h1 * (sent[:-1] - 1.5)
-    write_eyes = [eye_height(corrected, sent[1:] > rank) for rank in range(3)]
-    figures["write_eye_mv"] = 1e3 * min(write_eyes)
-    for rank in range(3):
-        figures[f"write_reference{rank}_mv"] = 1e3 * trained[rank]
-    figures["write_errors"] = errors
-    figures["write_symbols"] = compared
-    figures["write_latency"] = latency
-    figures["write_h0_mv"] = 1e3 * cursor.h0
-    figures["write_h1_mv"] = 1e3 * cursor.h1
+    figures.update(written)
 
     # read path: deserialiser words against the sent stream
     received, first_word = read_decisions(wave, vdd)
@@ -444,7 +425,7 @@ def run(header, netlist, folder):
     cards += write_path(write, vdd, vddq, aggressors)
     cards += read_path(read, vddq, codes, aggressors)
     stop = READ_START + (WARMUP + COMPARED + 24) * UI + 2.0e-9
-    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes), largest_step(header))
+    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run("\n".join(cards) + "\n", folder, "lane", minutes=75)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
