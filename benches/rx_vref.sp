@@ -1,4 +1,4 @@
-rx_vref bench: range and step over all 256 codes
+rx_vref bench: range and step over all 256 codes, one preamp as the load
 .include ../circuits/rx_vref.sp
 .include ../circuits/rx_preamp.sp
 .include ../circuits/rx_bias.sp
@@ -6,22 +6,32 @@ rx_vref bench: range and step over all 256 codes
 Vdd vdd 0 dc {vdd}
 Vq vddq 0 dc {vddq}
 
-* code bits, set by the sweep below
-V0 c0 0 dc 0
-V1 c1 0 dc 0
-V2 c2 0 dc 0
-V3 c3 0 dc 0
-V4 c4 0 dc 0
-V5 c5 0 dc 0
-V6 c6 0 dc 0
-V7 c7 0 dc 0
+* code bits through register-like 1 kohm outputs, set by the sweep below
+V0 c0src 0 dc 0
+V1 c1src 0 dc 0
+V2 c2src 0 dc 0
+V3 c3src 0 dc 0
+V4 c4src 0 dc 0
+V5 c5src 0 dc 0
+V6 c6src 0 dc 0
+V7 c7src 0 dc 0
+Rc0 c0src c0 1k
+Rc1 c1src c1 1k
+Rc2 c2src c2 1k
+Rc3 c3src c3 1k
+Rc4 c4src c4 1k
+Rc5 c5src c5 1k
+Rc6 c6src c6 1k
+Rc7 c7src c7 1k
 
 Xref c0 c1 c2 c3 c4 c5 c6 c7 vref vddq 0 rx_vref
 
 * preamp as the load, pad at the centre
 Xbias vdd nbias vdd 0 rx_bias
-Vpad pad 0 dc {0.75*vddq}
-Vcal cal 0 dc 0
+Vpad padsrc 0 dc {0.75*vddq}
+Rpad padsrc pad 48
+Vcal calsrc 0 dc 0
+Rcal calsrc cal 1k
 Xpre pad vref cal outp outn nbias vdd 0 rx_preamp
 
 .control
@@ -69,4 +79,11 @@ echo "vref_step_centre = $&scentre"
 echo "vref_step_max = $&smax"
 echo "vref_step_min = $&smin"
 echo "vref_supply_max = $&imax"
+
+* a code whose operating point failed leaves zero in its place
+let failures = 0
+if vecmin(vr) <= 0 | smin <= 0
+  let failures = 1
+end
+echo "failures = $&failures"
 .endc
