@@ -148,6 +148,55 @@ while k < 64
   let k = k + 1
 end
 let failures = failures + wrong_slots
+
+* Rise and fall delay of every edge on each stream against the ideal slot boundary. Within the
+* 125 ps from one slot centre to the next, the crossing lies as far before the second centre as
+* the stream spends on the new side of vdd/2.
+let rise_msb = 0
+let fall_msb = 0
+let rise_lsb = 0
+let fall_lsb = 0
+let rises_msb = 0
+let falls_msb = 0
+let rises_lsb = 0
+let falls_lsb = 0
+let k = 1
+while k < 64
+  let boundary = ck_launch + 2*500p + 125p*k
+  let start = floor((first_slot + 125p*(k - 1))/1p + 0.5) + 1
+  let stop = start + 124
+  if expect_msb[k] ne expect_msb[k - 1]
+    let sign = 2*expect_msb[k] - 1
+    let delay = time[stop] + 0.5p - 125p*mean(((v(xtx.msb)[start, stop] - vhalf)*sign) gt 0) - boundary
+    if sign > 0
+      let rise_msb = rise_msb + delay
+      let rises_msb = rises_msb + 1
+    else
+      let fall_msb = fall_msb + delay
+      let falls_msb = falls_msb + 1
+    end
+  end
+  if expect_lsb[k] ne expect_lsb[k - 1]
+    let sign = 2*expect_lsb[k] - 1
+    let delay = time[stop] + 0.5p - 125p*mean(((v(xtx.lsb)[start, stop] - vhalf)*sign) gt 0) - boundary
+    if sign > 0
+      let rise_lsb = rise_lsb + delay
+      let rises_lsb = rises_lsb + 1
+    else
+      let fall_lsb = fall_lsb + delay
+      let falls_lsb = falls_lsb + 1
+    end
+  end
+  let k = k + 1
+end
+if rises_msb < 1 | falls_msb < 1 | rises_lsb < 1 | falls_lsb < 1
+  echo "tx_ser: a stream never switched"
+  let failures = failures + 1
+end
+let fall_lag_msb_ps = 1e12*(fall_msb/falls_msb - rise_msb/rises_msb)
+let fall_lag_lsb_ps = 1e12*(fall_lsb/falls_lsb - rise_lsb/rises_lsb)
+let rise_delay_ps = 1e12*(rise_msb + rise_lsb)/(rises_msb + rises_lsb)
+let fall_delay_ps = 1e12*(fall_msb + fall_lsb)/(falls_msb + falls_lsb)
 let slot_margin = min(slot_margin_msb, slot_margin_lsb)
 let slot_window_min = window_shortest + 1p
 if slot_margin_v > 5
@@ -163,6 +212,10 @@ echo "slot_margin_v = $&slot_margin_v"
 echo "wrong_slots = $&wrong_slots"
 echo "slot_delay = $&slot_delay"
 echo "slot_skew = $&slot_skew"
+echo "rise_delay_ps = $&rise_delay_ps"
+echo "fall_delay_ps = $&fall_delay_ps"
+echo "fall_lag_msb_ps = $&fall_lag_msb_ps"
+echo "fall_lag_lsb_ps = $&fall_lag_lsb_ps"
 echo "clk_edge = $&clk_edge"
 echo "q_edge = $&q_edge"
 echo "ser_power = $&ser_power"

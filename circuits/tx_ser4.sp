@@ -69,31 +69,31 @@ Nd3_hold_n d3_hold d3_0 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-1
 Nslot0_n1 q_n ck270 slot0_n1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ nfin=2 keeps each phase at four mux gates; q_n settles well inside a slot at ss
 Nslot0_n2 slot0_n1 ck0 slot0_n2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot0_n3 slot0_n2 d0_hold vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot0_p1 q_n ck90 slot0_p1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot0_p2 slot0_p1 ck180 slot0_p2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot0_p3 slot0_p2 d0_hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot0_p1 q_n ck90 slot0_p1 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ slvt, so that q_n rises through three in series as fast as it falls through the lvt NMOS
+Nslot0_p2 slot0_p1 ck180 slot0_p2 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot0_p3 slot0_p2 d0_hold vdd vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot1_n1 q_n ck0 slot1_n1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot1_n2 slot1_n1 ck90 slot1_n2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot1_n3 slot1_n2 d1_180 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot1_p1 q_n ck180 slot1_p1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot1_p2 slot1_p1 ck270 slot1_p2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot1_p3 slot1_p2 d1_180 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot1_p1 q_n ck180 slot1_p1 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot1_p2 slot1_p1 ck270 slot1_p2 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot1_p3 slot1_p2 d1_180 vdd vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot2_n1 q_n ck90 slot2_n1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot2_n2 slot2_n1 ck180 slot2_n2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot2_n3 slot2_n2 d2_270 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot2_p1 q_n ck270 slot2_p1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot2_p2 slot2_p1 ck0 slot2_p2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot2_p3 slot2_p2 d2_270 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot2_p1 q_n ck270 slot2_p1 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot2_p2 slot2_p1 ck0 slot2_p2 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot2_p3 slot2_p2 d2_270 vdd vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot3_n1 q_n ck180 slot3_n1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot3_n2 slot3_n1 ck270 slot3_n2 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nslot3_n3 slot3_n2 d3_hold vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot3_p1 q_n ck0 slot3_p1 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot3_p2 slot3_p1 ck90 slot3_p2 vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nslot3_p3 slot3_p2 d3_hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot3_p1 q_n ck0 slot3_p1 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot3_p2 slot3_p1 ck90 slot3_p2 vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nslot3_p3 slot3_p2 d3_hold vdd vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 
 * output
-Nq_p q q_n vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ into two predrivers, 16 ps rise at ss
-Nq_n q q_n vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ speeds the fall behind the slow PMOS stacks to 18 ps at ss; five fins balance it fully but cost 0.8 mV of ss write eye
+Nq_p q q_n vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ into two predrivers, 17 ps rise at ss
+Nq_n q q_n vss vss nmos_slvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ three slvt fins match the fall to the rise at q within 4 ps at tt, ss and ff
 
 * wire loads
 Cw_d0_90_s d0_90_s vss {0.15f*cfactor}

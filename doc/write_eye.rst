@@ -50,37 +50,37 @@ nodes of one segment (negative when the second gate switches first).
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
 | Pad edge, 20-80 %, rise and fall (ps)                                | 8.2 / 8.4   | 10.0 / 10.5 | driver bench                            |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Predriver gap, pull-down off to pull-up on (ps)                      | -0.1 / 0.1  | 1.5 / 1.7   | write run, MSB and LSB                  |
+| Predriver gap, pull-down off to pull-up on (ps)                      | -0.1 / 0.0  | 1.5 / 1.7   | write run, MSB and LSB                  |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Predriver gap, pull-up off to pull-down on (ps)                      | -5.3 / -5.3 | -6.2 / -6.2 | write run, MSB and LSB                  |
+| Predriver gap, pull-up off to pull-down on (ps)                      | -5.3 / -5.2 | -6.1 / -6.3 | write run, MSB and LSB                  |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Serialiser falling edge after rising edge (ps)                       | 7.0 / 6.4   | 14.7 / 13.5 | write run, MSB and LSB                  |
+| Serialiser falling edge after rising edge (ps)                       | 1.7 / 1.0   | 4.6 / 3.5   | write run, MSB and LSB                  |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Serialiser slot widths, largest less smallest (ps)                   | 2.1 / 3.6   | 3.2 / 5.3   | write run, MSB and LSB                  |
+| Serialiser slot widths, largest less smallest (ps)                   | 1.8 / 3.4   | 2.8 / 4.7   | write run, MSB and LSB                  |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Level step at the sampling instant (h0) (mV)                         | 75.5        | 64.2        | write run, training                     |
+| Level step at the sampling instant (h0) (mV)                         | 75.6        | 64.4        | write run, training                     |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| First post-cursor (h1) (mV)                                          | 18.6        | 16.1        | write run, training                     |
+| First post-cursor (h1) (mV)                                          | 18.6        | 15.9        | write run, training                     |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Residual ISI, h-1 and h2 to h5, one side (mV)                        | 23.6        | 24.1        | write run, fit                          |
+| Residual ISI, h-1 and h2 to h5, one side (mV)                        | 23.2        | 22.8        | write run, fit                          |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Step for each segment switching at the symbol's edge, next edge (mV) | 1.0 / 0.4   | 2.2 / 1.1   | write run, fit                          |
+| Step for each segment switching at the symbol's edge, next edge (mV) | 0.2 / 0.1   | 0.7 / 0.4   | write run, fit                          |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Transition-dependent part, one side (mV)                             | 2.2         | 4.9         | write run, fit                          |
+| Transition-dependent part, one side (mV)                             | 0.5         | 1.7         | write run, fit                          |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Crosstalk, one side (mV)                                             | 7.5         | 8.1         | write run, fit                          |
+| Crosstalk, one side (mV)                                             | 7.3         | 7.7         | write run, fit                          |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Rest of the fit, rms (mV)                                            | 1.9         | 2.6         | write run, fit                          |
+| Rest of the fit, rms (mV)                                            | 1.8         | 2.1         | write run, fit                          |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Smallest eye after the tap, training burst without aggressors (mV)   | 27.5        | 13.4        | write run, training                     |
+| Smallest eye after the tap, training burst without aggressors (mV)   | 28.0        | 15.2        | write run, training                     |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Smallest eye after the tap, PRBS7 with aggressors (mV)               | 25.9        | 9.6         | write run                               |
+| Smallest eye after the tap, PRBS7 with aggressors (mV)               | 27.3        | 13.1        | write run                               |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
 | Symbol errors                                                        | 0 of 256    | 0 of 256    | write run                               |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Level step at the sampling instant, no receiver on the pad (mV)      | 75.9        | 64.6        | write run without rx_term and rx_preamp |
+| Level step at the sampling instant, no receiver on the pad (mV)      | 75.7        | 64.8        | write run without rx_term and rx_preamp |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
-| Smallest eye, no receiver on the pad (mV)                            | 26.8        | 10.6        | write run without rx_term and rx_preamp |
+| Smallest eye, no receiver on the pad (mV)                            | 28.3        | 14.0        | write run without rx_term and rx_preamp |
 +----------------------------------------------------------------------+-------------+-------------+-----------------------------------------+
 
 What the table shows
