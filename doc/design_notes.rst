@@ -40,6 +40,18 @@ Thresholds of the transmitter bench
    366 mV against the fixed 48 ohm load. The bench now places its thresholds midway between the
    measured levels, as a trained receiver does.
 
+Predriver dead time
+   Each segment turned off 6 ps (tt) and 9.5 ps (ss) before its other device turned on. While a
+   segment was undriven the far-end termination pulled the pad up, so rising edges came early and
+   falling ones late, a part of the write eye that depended on whether the symbol changed. With the
+   turn-off devices at 6 fins instead of 10, the driver bench's edge spread at ss fell from 10.5 to
+   2.8 ps (``benches/driver.sp``).
+
+MSB and LSB streams out of step
+   The MSB stream drives two predrivers and switched later than the LSB stream, so a step from level
+   2 to level 1 first rose toward level 3 (a 34 mV overshoot at ss). The LSB stream now carries a
+   matched input load in ``tx_slice``.
+
 Floating serialiser latches
    The clocked-inverter latches of ``tx_ser4`` left their outputs and stack nodes floating while
    both clock devices were off, and the node in front of bit 3's ck180 latch floated too. Each latch
@@ -52,9 +64,13 @@ Serialiser keeper strength
    the inverter's threshold. sram keepers give 0.68 vdd for a 1 and 0.18 vdd for a 0.
 
 Serialiser output balance
-   q fell about 9 ps later than it rose at ss, because q_n rises through three PMOS in series, so
-   isolated zeros came out short. Four output NMOS fins instead of three improve the slot margin and
-   edge. Five balanced it fully but cost 0.8 mV of the ss write eye.
+   q fell 9.5 ps (tt) and 18.5 ps (ss) later than it rose under its real predriver load, because q_n
+   rises through three 2-fin lvt PMOS in series, so isolated symbols came out short on one stream.
+   More output NMOS fins made up only part of it. The mux pull-ups are slvt, which are stronger with
+   the same gate load on the clocks and data, and the output NMOS is a 3-fin slvt device. The lag is
+   1.9 and 3.8 ps at ss in ``benches/tx_ser.sp``, and the ss write eye rose from 9.9 to 13.1 mV. The
+   bench's first skew figure paired edges of different slots and read -3.9 ps at ss while the real
+   lag was 15 to 18 ps, so the bench now averages the rise and fall delay over every edge.
 
 Receiver front end
 ------------------
@@ -73,6 +89,37 @@ Enable kick on the termination switch
 Singular matrix in the termination bench
    At ss with fast passives the default solver warned of a singular matrix at the first point of the
    leakage sweep. The bench uses KLU, with identical figures.
+
+Outer thresholds through a shared preamp
+   The summer's DAC placed each outer threshold about h0 off a preamp shared by all eight summers,
+   which compressed there, and preamp times summer gain around the outer thresholds fell to 1.30 to
+   2.30 over the corners and crossings. Each threshold, and the error slicer, now has its own
+   rx_vref and rx_preamp, every summer works near its code zero, and the product is 2.79 to 7.37 at
+   tt, ss, ff and the four crossings (``benches/rx_preamp.sp``). Each preamp drives two summers
+   instead of eight, so it trades bandwidth for gain and still reaches 15.4 GHz at ss.
+
+Summer pair in triode behind a low-threshold preamp
+   At the low reference the preamp tail lost current and its output common mode rose to 0.52 V at ss,
+   which pushed the slvt summer pair into triode, and the summer's gain fell to 1.06 at ss with fast
+   passives. An lvt summer pair holds 1.86 to 1.90 over 0.48 to 0.56 V at ss.
+
+Preamp flavour against the input range
+   An rvt pair starved the tail at the low threshold when cold, and an slvt pair went into triode at
+   the high threshold at ss hot, where its gain fell to 1.09. lvt with 1 kohm loads keeps all three
+   thresholds between 1.70 and 2.70.
+
+Slow tail from the DAC sign switches
+   With their gates at vdd and a small code, the on switch sat in triode and hung the sum node on the
+   output, a 25 to 50 ps tail that read as 14.4 ps around the crossing at ss. Gates from a 0.45 V rvt
+   diode keep the switches saturated, and tau is 7.8 ps at ss. The first summer bench measured tau
+   away from the crossing and drove its codes from ideal sources, so its 12.4 ps understated the old
+   design, which reads 15.0 ps at ss around the crossing.
+
+DFE weight DAC compression
+   Steps at low codes were 2.1 mV against a 0.9 mV mean, because the PMOS diode lost headroom and the
+   NMOS tail mirror's drain mismatch gave 1.35 times the current at low codes and 0.83 at full
+   scale. The weight current is now sunk straight from the pair tail, and a copy serves only the
+   common-mode return. Steps are 1.0 to 1.3 mV and even across codes.
 
 Preamp input pair in triode at level 3
    With lvt input devices the pad-side device went into triode at level 3, and the gain at the upper
@@ -183,6 +230,13 @@ Operating point of the whole slice
 Stiff code tie
    A 1 ohm tie from the low code level to ground, loaded by many gates, made the trapezoidal
    integration ring until the time step collapsed at 8 ns. The low code level is a source.
+
+Write tap from one pulse
+   The DRAM bench receiver read its first tap from a lone level-1 pulse and got 13.3 and 11.7 mV at tt
+   and ss, against 18.4 and 16.5 mV fitted on the PRBS burst, and made 3 errors at ss. It now fits its
+   tap, references and sampling phase on the burst (``escarp/dram.py``, ``doc/write_eye.rst``). Its
+   first version sampled at the tallest point of the eye, which moved from run to run, so it now
+   centres between the offsets where the eye falls to half its best.
 
 Write path references
    With the DRAM bench receiver's thresholds at the centre of the settled levels plus and minus h0,

@@ -119,11 +119,14 @@ because the two devices of a segment now overlap by a few ps. The level-mismatch
 0.997 and 0.998 at tt, ss and ff, and the disabled driver leaks 164 nA at ss and 15 nA at ff
 (``benches/driver_off.sp``), as before.
 
-Two further changes were tried as what-if runs at ss, on the design with the first lane's serialiser,
-and are not in the design. An impedance code that brings each segment back to 144 ohm at ss
-(emulated by scaling the series resistors) lifts h0 from 64 to 71 mV and the eye from 9.7 to 11.9 mV.
-Serialiser mux PMOS stacks of 3 fins instead of 2 bring the serialiser's falling lag to about 3 ps and
-the ss eye to 13.2 mV.
+The serialiser's output mux pull-ups are slvt instead of lvt, with the same gate load on the clocks
+and data, and its output NMOS is a 3-fin slvt device. Its falling lag in the write run fell from 9.5
+to 1.7 ps at tt and from 18.5 to 4.6 ps at ss, and the transition-dependent part from 3.1 to 0.5 mV
+at tt and from 6.1 to 1.7 mV at ss (the table above, made with this serialiser).
+
+An impedance code that brings each segment back to 144 ohm at ss was tried as a what-if run (the
+series resistors scaled by hand) and is not in the design. It lifted h0 from 64 to 71 mV and the ss
+eye from 9.7 to 11.9 mV with the serialiser before the change above.
 
 Before and after
 ----------------
@@ -157,10 +160,15 @@ Before and after
      - 9.4 mV
      - none
      - write run, first lane's circuits
-   * - Smallest eye after the tap, now
+   * - Smallest eye after the tap, with the new predriver
      - 25.9 mV
      - 9.6 mV
      - 37.1 mV
+     - write run, serialiser before its output balance
+   * - Smallest eye after the tap, now
+     - 27.3 mV
+     - 13.1 mV
+     - not rerun
      - write run
    * - Errors, now
      - 0
@@ -168,9 +176,9 @@ Before and after
      - 0
      - write run
    * - h0 and h1, now
-     - 75.5 and 18.6 mV
-     - 64.2 and 16.1 mV
-     - 88.5 and 21.3 mV
+     - 75.6 and 18.6 mV
+     - 64.4 and 15.9 mV
+     - 88.5 and 21.3 mV (before the serialiser's balance)
      - write run, trained on the burst
 
 At ff the first lane's pulse run stopped with 'timestep too small' in the disabled rx_term. With the

@@ -30,7 +30,9 @@ CORNERS = {
 
 # bench: [(figure, scale, unit, least, greatest)], each the block's budget from the architecture
 BUDGETS = {
-    "tx_ser": [("slot_margin", 1e12, "ps", 0, None), ("q_edge", 1e12, "ps", None, 25), ("failures", 1, "", None, 0)],
+    "tx_ser": [("slot_margin", 1e12, "ps", 0, None), ("q_edge", 1e12, "ps", None, 25),
+               ("fall_lag_msb_ps", 1, "ps", None, None), ("fall_lag_lsb_ps", 1, "ps", None, None),
+               ("failures", 1, "", None, 0)],
     "driver": [("rlm", 1, "", 0.90, None)],
     "driver_off": [("off_current", 1e9, "nA", None, 1000)],
     "rx_term": [("switch_share", 100, "%", None, 10), ("term_ohm_low", 1, "ohm", None, None),
