@@ -1,5 +1,8 @@
-* rx_strobe: strobe termination, CML receiver, CML-to-CMOS, per-phase delay trim
-.subckt rx_strobe dqs_p dqs_n en te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 nbias clk_even clk_odd vdd vss
+* rx_strobe: strobe termination, CML receiver, CML-to-CMOS, sampling delay for each phase
+.subckt rx_strobe dqs_p dqs_n en
++ even_coarse1 even_coarse2 even_coarse3 even_coarse4 even_coarse5 even_coarse6 even_coarse7 even_coarse8 even_coarse9 even_coarse10 even_fine0 even_fine1 even_fine2 even_fine3 even_fine4
++ odd_coarse1 odd_coarse2 odd_coarse3 odd_coarse4 odd_coarse5 odd_coarse6 odd_coarse7 odd_coarse8 odd_coarse9 odd_coarse10 odd_fine0 odd_fine1 odd_fine2 odd_fine3 odd_fine4
++ nbias clk_even clk_odd vdd vss
 
 * termination to a capacitor-held centre tap
 Rtp dqs_p tap {48*rfactor}
@@ -47,73 +50,372 @@ Cw_co_s co_s vss {0.15f*cfactor}
 Nhe ce_o en vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ leakage-sized pull-up
 Nho co_o en vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 
-* trim, each code bit split over two identical rising-edge nodes
-* Each trim element is a pmos gate whose source and drain are the code bit itself. At code 1 its channel
-* forms while the node is below vdd-|Vt|, which covers the rising edge through vdd/2; at code 0 it never
-* inverts. Gate capacitance does not follow cfactor, so the step spreads less over corners than with
-* ideal capacitors.
+* sampling delay
+* Each trim leg is a pmos capacitor behind an nmos switch gated by its code bit, and a 1-fin pmos
+* holds the plate at vdd while the leg is off. Code lines see only gates, and every plate stays
+* driven. The plate swings between ground and vdd-Vt, where the pmos is inverted, so the leg loads
+* both edges near the switching point. The step grows about 40 % from ff to ss, where gate delay
+* grows 75 %.
+* Coarse cell k loads taps k and k+1, so every inner tap carries two cells. Rising and falling
+* edges then move alike, and the thermometer code changes one cell a step.
 
-* even phase
-Ne1p eta ce_o vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ sets the trim step with the 6-fin unit
-Ne1n eta ce_o vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ne2p e2 eta vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ light load on the trim node
-Ne2n e2 eta vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Ne3p etb e2r vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same stage as the first trim node
-Ne3n etb e2r vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ne4p e4 etb vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ne4n e4 etb vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Ne5p clk_even e4r vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
-Ne5n clk_even e4r vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+* even phase: taper
+Neven_tap1_p even_tap1 ce_o vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap1_n even_tap1 ce_o vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap2_p even_tap2 even_tap1 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Neven_tap2_n even_tap2 even_tap1 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 
-Neva0 te0 eta te0 vdd pmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07 $ binary multiples of a 6-fin unit
-Neva1 te1 eta te1 vdd pmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
-Neva2 te2 eta te2 vdd pmos_lvt l=20n nfin=24 asej=1.752e-14 adej=1.752e-14 psej=1.296e-06 pdej=1.296e-06
-Neva3 te3 eta te3 vdd pmos_lvt l=20n nfin=48 asej=3.504e-14 adej=3.504e-14 psej=2.592e-06 pdej=2.592e-06
-Neva4 te4 eta te4 vdd pmos_lvt l=20n nfin=96 asej=7.008e-14 adej=7.008e-14 psej=5.184e-06 pdej=5.184e-06
-Nevb0 te0 etb te0 vdd pmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07 $ binary multiples of a 6-fin unit
-Nevb1 te1 etb te1 vdd pmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
-Nevb2 te2 etb te2 vdd pmos_lvt l=20n nfin=24 asej=1.752e-14 adej=1.752e-14 psej=1.296e-06 pdej=1.296e-06
-Nevb3 te3 etb te3 vdd pmos_lvt l=20n nfin=48 asej=3.504e-14 adej=3.504e-14 psej=2.592e-06 pdej=2.592e-06
-Nevb4 te4 etb te4 vdd pmos_lvt l=20n nfin=96 asej=7.008e-14 adej=7.008e-14 psej=5.184e-06 pdej=5.184e-06
-Cw_eta eta vss {0.15f*cfactor}
-Cw_e2 e2 vss {0.15f*cfactor}
-Rde2 e2 e2r {3k*rfactor} $ with the RC after the fourth stage about 60 ps at tt: the strobe path then trails the data path by one UI, and each phase samples the next symbol's centre
-Cde2 e2r vss {4f*cfactor}
-Cw_etb etb vss {0.15f*cfactor}
-Cw_e4 e4 vss {0.15f*cfactor}
-Rde4 e4 e4r {3k*rfactor}
-Cde4 e4r vss {4f*cfactor}
+* even phase: fine trim
+Neven_tap3_p even_tap3 even_tap2 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ binary legs in whole fins against a strong driver
+Neven_tap3_n even_tap3 even_tap2 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Neven_tap4_p even_tap4 even_tap3 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Neven_tap4_n even_tap4 even_tap3 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Neven_fine0_switch_a even_tap3 even_fine0 even_fine0_plate_a vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ switch a quarter of the cap
+Neven_fine0_hold_a even_fine0_plate_a even_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine0_cap_a vdd even_fine0_plate_a vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07 $ about 0.5 ps a leg at tt
+Neven_fine0_switch_b even_tap4 even_fine0 even_fine0_plate_b vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine0_hold_b even_fine0_plate_b even_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine0_cap_b vdd even_fine0_plate_b vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Neven_fine1_switch_a even_tap3 even_fine1 even_fine1_plate_a vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_fine1_hold_a even_fine1_plate_a even_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine1_cap_a vdd even_fine1_plate_a vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine1_switch_b even_tap4 even_fine1 even_fine1_plate_b vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_fine1_hold_b even_fine1_plate_b even_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine1_cap_b vdd even_fine1_plate_b vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine2_switch_a even_tap3 even_fine2 even_fine2_plate_a vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Neven_fine2_hold_a even_fine2_plate_a even_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine2_cap_a vdd even_fine2_plate_a vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Neven_fine2_switch_b even_tap4 even_fine2 even_fine2_plate_b vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Neven_fine2_hold_b even_fine2_plate_b even_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine2_cap_b vdd even_fine2_plate_b vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Neven_fine3_switch_a even_tap3 even_fine3 even_fine3_plate_a vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine3_hold_a even_fine3_plate_a even_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine3_cap_a vdd even_fine3_plate_a vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+Neven_fine3_switch_b even_tap4 even_fine3 even_fine3_plate_b vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine3_hold_b even_fine3_plate_b even_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine3_cap_b vdd even_fine3_plate_b vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+Neven_fine4_switch_a even_tap3 even_fine4 even_fine4_plate_a vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Neven_fine4_hold_a even_fine4_plate_a even_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine4_cap_a vdd even_fine4_plate_a vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06 $ 4 fins over binary, so that 01111 to 10000 stays a step up at ss
+Neven_fine4_switch_b even_tap4 even_fine4 even_fine4_plate_b vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Neven_fine4_hold_b even_fine4_plate_b even_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_fine4_cap_b vdd even_fine4_plate_b vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06
+
+* even phase: thermometer coarse
+Neven_tap5_p even_tap5 even_tap4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ weak taps, so each coarse leg moves the delay by about 12 ps at tt
+Neven_tap5_n even_tap5 even_tap4 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap6_p even_tap6 even_tap5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap6_n even_tap6 even_tap5 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap7_p even_tap7 even_tap6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap7_n even_tap7 even_tap6 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap8_p even_tap8 even_tap7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap8_n even_tap8 even_tap7 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap9_p even_tap9 even_tap8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap9_n even_tap9 even_tap8 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap10_p even_tap10 even_tap9 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap10_n even_tap10 even_tap9 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap11_p even_tap11 even_tap10 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap11_n even_tap11 even_tap10 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap12_p even_tap12 even_tap11 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap12_n even_tap12 even_tap11 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap13_p even_tap13 even_tap12 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap13_n even_tap13 even_tap12 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap14_p even_tap14 even_tap13 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap14_n even_tap14 even_tap13 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap15_p even_tap15 even_tap14 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_tap15_n even_tap15 even_tap14 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Neven_coarse1_switch_a even_tap5 even_coarse1 even_coarse1_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07 $ switch a quarter of the cap
+Neven_coarse1_hold_a even_coarse1_plate_a even_coarse1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse1_cap_a vdd even_coarse1_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06 $ cell about 24 ps at tt, 31 ps at ss, 22 ps at ff
+Neven_coarse1_switch_b even_tap6 even_coarse1 even_coarse1_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse1_hold_b even_coarse1_plate_b even_coarse1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse1_cap_b vdd even_coarse1_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse2_switch_a even_tap6 even_coarse2 even_coarse2_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse2_hold_a even_coarse2_plate_a even_coarse2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse2_cap_a vdd even_coarse2_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse2_switch_b even_tap7 even_coarse2 even_coarse2_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse2_hold_b even_coarse2_plate_b even_coarse2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse2_cap_b vdd even_coarse2_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse3_switch_a even_tap7 even_coarse3 even_coarse3_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse3_hold_a even_coarse3_plate_a even_coarse3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse3_cap_a vdd even_coarse3_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse3_switch_b even_tap8 even_coarse3 even_coarse3_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse3_hold_b even_coarse3_plate_b even_coarse3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse3_cap_b vdd even_coarse3_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse4_switch_a even_tap8 even_coarse4 even_coarse4_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse4_hold_a even_coarse4_plate_a even_coarse4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse4_cap_a vdd even_coarse4_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse4_switch_b even_tap9 even_coarse4 even_coarse4_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse4_hold_b even_coarse4_plate_b even_coarse4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse4_cap_b vdd even_coarse4_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse5_switch_a even_tap9 even_coarse5 even_coarse5_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse5_hold_a even_coarse5_plate_a even_coarse5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse5_cap_a vdd even_coarse5_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse5_switch_b even_tap10 even_coarse5 even_coarse5_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse5_hold_b even_coarse5_plate_b even_coarse5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse5_cap_b vdd even_coarse5_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse6_switch_a even_tap10 even_coarse6 even_coarse6_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse6_hold_a even_coarse6_plate_a even_coarse6 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse6_cap_a vdd even_coarse6_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse6_switch_b even_tap11 even_coarse6 even_coarse6_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse6_hold_b even_coarse6_plate_b even_coarse6 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse6_cap_b vdd even_coarse6_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse7_switch_a even_tap11 even_coarse7 even_coarse7_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse7_hold_a even_coarse7_plate_a even_coarse7 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse7_cap_a vdd even_coarse7_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse7_switch_b even_tap12 even_coarse7 even_coarse7_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse7_hold_b even_coarse7_plate_b even_coarse7 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse7_cap_b vdd even_coarse7_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse8_switch_a even_tap12 even_coarse8 even_coarse8_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse8_hold_a even_coarse8_plate_a even_coarse8 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse8_cap_a vdd even_coarse8_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse8_switch_b even_tap13 even_coarse8 even_coarse8_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse8_hold_b even_coarse8_plate_b even_coarse8 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse8_cap_b vdd even_coarse8_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse9_switch_a even_tap13 even_coarse9 even_coarse9_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse9_hold_a even_coarse9_plate_a even_coarse9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse9_cap_a vdd even_coarse9_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse9_switch_b even_tap14 even_coarse9 even_coarse9_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse9_hold_b even_coarse9_plate_b even_coarse9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse9_cap_b vdd even_coarse9_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse10_switch_a even_tap14 even_coarse10 even_coarse10_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse10_hold_a even_coarse10_plate_a even_coarse10 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse10_cap_a vdd even_coarse10_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Neven_coarse10_switch_b even_tap15 even_coarse10 even_coarse10_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Neven_coarse10_hold_b even_coarse10_plate_b even_coarse10 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Neven_coarse10_cap_b vdd even_coarse10_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+
+* even phase: clock driver
+Neven_tap16_p even_tap16 even_tap15 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Neven_tap16_n even_tap16 even_tap15 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nclk_even_p clk_even even_tap16 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
+Nclk_even_n clk_even even_tap16 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+
+* odd phase: taper
+Nodd_tap1_p odd_tap1 co_o vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap1_n odd_tap1 co_o vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap2_p odd_tap2 odd_tap1 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nodd_tap2_n odd_tap2 odd_tap1 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+
+* odd phase: fine trim
+Nodd_tap3_p odd_tap3 odd_tap2 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ binary legs in whole fins against a strong driver
+Nodd_tap3_n odd_tap3 odd_tap2 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nodd_tap4_p odd_tap4 odd_tap3 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nodd_tap4_n odd_tap4 odd_tap3 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
+Nodd_fine0_switch_a odd_tap3 odd_fine0 odd_fine0_plate_a vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ switch a quarter of the cap
+Nodd_fine0_hold_a odd_fine0_plate_a odd_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine0_cap_a vdd odd_fine0_plate_a vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07 $ about 0.5 ps a leg at tt
+Nodd_fine0_switch_b odd_tap4 odd_fine0 odd_fine0_plate_b vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine0_hold_b odd_fine0_plate_b odd_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine0_cap_b vdd odd_fine0_plate_b vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Nodd_fine1_switch_a odd_tap3 odd_fine1 odd_fine1_plate_a vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_fine1_hold_a odd_fine1_plate_a odd_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine1_cap_a vdd odd_fine1_plate_a vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine1_switch_b odd_tap4 odd_fine1 odd_fine1_plate_b vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_fine1_hold_b odd_fine1_plate_b odd_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine1_cap_b vdd odd_fine1_plate_b vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine2_switch_a odd_tap3 odd_fine2 odd_fine2_plate_a vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Nodd_fine2_hold_a odd_fine2_plate_a odd_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine2_cap_a vdd odd_fine2_plate_a vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nodd_fine2_switch_b odd_tap4 odd_fine2 odd_fine2_plate_b vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Nodd_fine2_hold_b odd_fine2_plate_b odd_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine2_cap_b vdd odd_fine2_plate_b vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
+Nodd_fine3_switch_a odd_tap3 odd_fine3 odd_fine3_plate_a vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine3_hold_a odd_fine3_plate_a odd_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine3_cap_a vdd odd_fine3_plate_a vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+Nodd_fine3_switch_b odd_tap4 odd_fine3 odd_fine3_plate_b vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine3_hold_b odd_fine3_plate_b odd_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine3_cap_b vdd odd_fine3_plate_b vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
+Nodd_fine4_switch_a odd_tap3 odd_fine4 odd_fine4_plate_a vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Nodd_fine4_hold_a odd_fine4_plate_a odd_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine4_cap_a vdd odd_fine4_plate_a vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06 $ 4 fins over binary, so that 01111 to 10000 stays a step up at ss
+Nodd_fine4_switch_b odd_tap4 odd_fine4 odd_fine4_plate_b vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Nodd_fine4_hold_b odd_fine4_plate_b odd_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_fine4_cap_b vdd odd_fine4_plate_b vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06
+
+* odd phase: thermometer coarse
+Nodd_tap5_p odd_tap5 odd_tap4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ weak taps, so each coarse leg moves the delay by about 12 ps at tt
+Nodd_tap5_n odd_tap5 odd_tap4 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap6_p odd_tap6 odd_tap5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap6_n odd_tap6 odd_tap5 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap7_p odd_tap7 odd_tap6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap7_n odd_tap7 odd_tap6 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap8_p odd_tap8 odd_tap7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap8_n odd_tap8 odd_tap7 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap9_p odd_tap9 odd_tap8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap9_n odd_tap9 odd_tap8 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap10_p odd_tap10 odd_tap9 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap10_n odd_tap10 odd_tap9 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap11_p odd_tap11 odd_tap10 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap11_n odd_tap11 odd_tap10 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap12_p odd_tap12 odd_tap11 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap12_n odd_tap12 odd_tap11 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap13_p odd_tap13 odd_tap12 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap13_n odd_tap13 odd_tap12 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap14_p odd_tap14 odd_tap13 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap14_n odd_tap14 odd_tap13 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap15_p odd_tap15 odd_tap14 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_tap15_n odd_tap15 odd_tap14 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nodd_coarse1_switch_a odd_tap5 odd_coarse1 odd_coarse1_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07 $ switch a quarter of the cap
+Nodd_coarse1_hold_a odd_coarse1_plate_a odd_coarse1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse1_cap_a vdd odd_coarse1_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06 $ cell about 24 ps at tt, 31 ps at ss, 22 ps at ff
+Nodd_coarse1_switch_b odd_tap6 odd_coarse1 odd_coarse1_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse1_hold_b odd_coarse1_plate_b odd_coarse1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse1_cap_b vdd odd_coarse1_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse2_switch_a odd_tap6 odd_coarse2 odd_coarse2_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse2_hold_a odd_coarse2_plate_a odd_coarse2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse2_cap_a vdd odd_coarse2_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse2_switch_b odd_tap7 odd_coarse2 odd_coarse2_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse2_hold_b odd_coarse2_plate_b odd_coarse2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse2_cap_b vdd odd_coarse2_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse3_switch_a odd_tap7 odd_coarse3 odd_coarse3_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse3_hold_a odd_coarse3_plate_a odd_coarse3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse3_cap_a vdd odd_coarse3_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse3_switch_b odd_tap8 odd_coarse3 odd_coarse3_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse3_hold_b odd_coarse3_plate_b odd_coarse3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse3_cap_b vdd odd_coarse3_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse4_switch_a odd_tap8 odd_coarse4 odd_coarse4_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse4_hold_a odd_coarse4_plate_a odd_coarse4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse4_cap_a vdd odd_coarse4_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse4_switch_b odd_tap9 odd_coarse4 odd_coarse4_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse4_hold_b odd_coarse4_plate_b odd_coarse4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse4_cap_b vdd odd_coarse4_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse5_switch_a odd_tap9 odd_coarse5 odd_coarse5_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse5_hold_a odd_coarse5_plate_a odd_coarse5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse5_cap_a vdd odd_coarse5_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse5_switch_b odd_tap10 odd_coarse5 odd_coarse5_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse5_hold_b odd_coarse5_plate_b odd_coarse5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse5_cap_b vdd odd_coarse5_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse6_switch_a odd_tap10 odd_coarse6 odd_coarse6_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse6_hold_a odd_coarse6_plate_a odd_coarse6 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse6_cap_a vdd odd_coarse6_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse6_switch_b odd_tap11 odd_coarse6 odd_coarse6_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse6_hold_b odd_coarse6_plate_b odd_coarse6 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse6_cap_b vdd odd_coarse6_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse7_switch_a odd_tap11 odd_coarse7 odd_coarse7_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse7_hold_a odd_coarse7_plate_a odd_coarse7 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse7_cap_a vdd odd_coarse7_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse7_switch_b odd_tap12 odd_coarse7 odd_coarse7_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse7_hold_b odd_coarse7_plate_b odd_coarse7 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse7_cap_b vdd odd_coarse7_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse8_switch_a odd_tap12 odd_coarse8 odd_coarse8_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse8_hold_a odd_coarse8_plate_a odd_coarse8 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse8_cap_a vdd odd_coarse8_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse8_switch_b odd_tap13 odd_coarse8 odd_coarse8_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse8_hold_b odd_coarse8_plate_b odd_coarse8 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse8_cap_b vdd odd_coarse8_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse9_switch_a odd_tap13 odd_coarse9 odd_coarse9_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse9_hold_a odd_coarse9_plate_a odd_coarse9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse9_cap_a vdd odd_coarse9_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse9_switch_b odd_tap14 odd_coarse9 odd_coarse9_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse9_hold_b odd_coarse9_plate_b odd_coarse9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse9_cap_b vdd odd_coarse9_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse10_switch_a odd_tap14 odd_coarse10 odd_coarse10_plate_a vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse10_hold_a odd_coarse10_plate_a odd_coarse10 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse10_cap_a vdd odd_coarse10_plate_a vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Nodd_coarse10_switch_b odd_tap15 odd_coarse10 odd_coarse10_plate_b vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nodd_coarse10_hold_b odd_coarse10_plate_b odd_coarse10 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Nodd_coarse10_cap_b vdd odd_coarse10_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+
+* odd phase: clock driver
+Nodd_tap16_p odd_tap16 odd_tap15 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nodd_tap16_n odd_tap16 odd_tap15 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nclk_odd_p clk_odd odd_tap16 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
+Nclk_odd_n clk_odd odd_tap16 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+
+* wire loads of the delay lines
+Cw_even_tap1 even_tap1 vss {0.15f*cfactor}
+Cw_even_tap2 even_tap2 vss {0.15f*cfactor}
+Cw_even_tap3 even_tap3 vss {0.15f*cfactor}
+Cw_even_tap4 even_tap4 vss {0.15f*cfactor}
+Cw_even_fine0_plate_a even_fine0_plate_a vss {0.15f*cfactor}
+Cw_even_fine0_plate_b even_fine0_plate_b vss {0.15f*cfactor}
+Cw_even_fine1_plate_a even_fine1_plate_a vss {0.15f*cfactor}
+Cw_even_fine1_plate_b even_fine1_plate_b vss {0.15f*cfactor}
+Cw_even_fine2_plate_a even_fine2_plate_a vss {0.15f*cfactor}
+Cw_even_fine2_plate_b even_fine2_plate_b vss {0.15f*cfactor}
+Cw_even_fine3_plate_a even_fine3_plate_a vss {0.15f*cfactor}
+Cw_even_fine3_plate_b even_fine3_plate_b vss {0.15f*cfactor}
+Cw_even_fine4_plate_a even_fine4_plate_a vss {0.15f*cfactor}
+Cw_even_fine4_plate_b even_fine4_plate_b vss {0.15f*cfactor}
+Cw_even_tap5 even_tap5 vss {0.15f*cfactor}
+Cw_even_tap6 even_tap6 vss {0.15f*cfactor}
+Cw_even_tap7 even_tap7 vss {0.15f*cfactor}
+Cw_even_tap8 even_tap8 vss {0.15f*cfactor}
+Cw_even_tap9 even_tap9 vss {0.15f*cfactor}
+Cw_even_tap10 even_tap10 vss {0.15f*cfactor}
+Cw_even_tap11 even_tap11 vss {0.15f*cfactor}
+Cw_even_tap12 even_tap12 vss {0.15f*cfactor}
+Cw_even_tap13 even_tap13 vss {0.15f*cfactor}
+Cw_even_tap14 even_tap14 vss {0.15f*cfactor}
+Cw_even_tap15 even_tap15 vss {0.15f*cfactor}
+Cw_even_coarse1_plate_a even_coarse1_plate_a vss {0.15f*cfactor}
+Cw_even_coarse1_plate_b even_coarse1_plate_b vss {0.15f*cfactor}
+Cw_even_coarse2_plate_a even_coarse2_plate_a vss {0.15f*cfactor}
+Cw_even_coarse2_plate_b even_coarse2_plate_b vss {0.15f*cfactor}
+Cw_even_coarse3_plate_a even_coarse3_plate_a vss {0.15f*cfactor}
+Cw_even_coarse3_plate_b even_coarse3_plate_b vss {0.15f*cfactor}
+Cw_even_coarse4_plate_a even_coarse4_plate_a vss {0.15f*cfactor}
+Cw_even_coarse4_plate_b even_coarse4_plate_b vss {0.15f*cfactor}
+Cw_even_coarse5_plate_a even_coarse5_plate_a vss {0.15f*cfactor}
+Cw_even_coarse5_plate_b even_coarse5_plate_b vss {0.15f*cfactor}
+Cw_even_coarse6_plate_a even_coarse6_plate_a vss {0.15f*cfactor}
+Cw_even_coarse6_plate_b even_coarse6_plate_b vss {0.15f*cfactor}
+Cw_even_coarse7_plate_a even_coarse7_plate_a vss {0.15f*cfactor}
+Cw_even_coarse7_plate_b even_coarse7_plate_b vss {0.15f*cfactor}
+Cw_even_coarse8_plate_a even_coarse8_plate_a vss {0.15f*cfactor}
+Cw_even_coarse8_plate_b even_coarse8_plate_b vss {0.15f*cfactor}
+Cw_even_coarse9_plate_a even_coarse9_plate_a vss {0.15f*cfactor}
+Cw_even_coarse9_plate_b even_coarse9_plate_b vss {0.15f*cfactor}
+Cw_even_coarse10_plate_a even_coarse10_plate_a vss {0.15f*cfactor}
+Cw_even_coarse10_plate_b even_coarse10_plate_b vss {0.15f*cfactor}
+Cw_even_tap16 even_tap16 vss {0.15f*cfactor}
 Cw_clk_even clk_even vss {0.15f*cfactor}
-
-* odd phase
-No1p ota co_o vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ sets the trim step with the 6-fin unit
-No1n ota co_o vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-No2p o2 ota vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ light load on the trim node
-No2n o2 ota vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-No3p otb o2r vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ same stage as the first trim node
-No3n otb o2r vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-No4p o4 otb vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-No4n o4 otb vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-No5p clk_odd o4r vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
-No5n clk_odd o4r vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-
-Nova0 to0 ota to0 vdd pmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07 $ binary multiples of a 6-fin unit
-Nova1 to1 ota to1 vdd pmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
-Nova2 to2 ota to2 vdd pmos_lvt l=20n nfin=24 asej=1.752e-14 adej=1.752e-14 psej=1.296e-06 pdej=1.296e-06
-Nova3 to3 ota to3 vdd pmos_lvt l=20n nfin=48 asej=3.504e-14 adej=3.504e-14 psej=2.592e-06 pdej=2.592e-06
-Nova4 to4 ota to4 vdd pmos_lvt l=20n nfin=96 asej=7.008e-14 adej=7.008e-14 psej=5.184e-06 pdej=5.184e-06
-Novb0 to0 otb to0 vdd pmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07 $ binary multiples of a 6-fin unit
-Novb1 to1 otb to1 vdd pmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
-Novb2 to2 otb to2 vdd pmos_lvt l=20n nfin=24 asej=1.752e-14 adej=1.752e-14 psej=1.296e-06 pdej=1.296e-06
-Novb3 to3 otb to3 vdd pmos_lvt l=20n nfin=48 asej=3.504e-14 adej=3.504e-14 psej=2.592e-06 pdej=2.592e-06
-Novb4 to4 otb to4 vdd pmos_lvt l=20n nfin=96 asej=7.008e-14 adej=7.008e-14 psej=5.184e-06 pdej=5.184e-06
-Cw_ota ota vss {0.15f*cfactor}
-Cw_o2 o2 vss {0.15f*cfactor}
-Rdo2 o2 o2r {3k*rfactor}
-Cdo2 o2r vss {4f*cfactor}
-Cw_otb otb vss {0.15f*cfactor}
-Cw_o4 o4 vss {0.15f*cfactor}
-Rdo4 o4 o4r {3k*rfactor}
-Cdo4 o4r vss {4f*cfactor}
+Cw_odd_tap1 odd_tap1 vss {0.15f*cfactor}
+Cw_odd_tap2 odd_tap2 vss {0.15f*cfactor}
+Cw_odd_tap3 odd_tap3 vss {0.15f*cfactor}
+Cw_odd_tap4 odd_tap4 vss {0.15f*cfactor}
+Cw_odd_fine0_plate_a odd_fine0_plate_a vss {0.15f*cfactor}
+Cw_odd_fine0_plate_b odd_fine0_plate_b vss {0.15f*cfactor}
+Cw_odd_fine1_plate_a odd_fine1_plate_a vss {0.15f*cfactor}
+Cw_odd_fine1_plate_b odd_fine1_plate_b vss {0.15f*cfactor}
+Cw_odd_fine2_plate_a odd_fine2_plate_a vss {0.15f*cfactor}
+Cw_odd_fine2_plate_b odd_fine2_plate_b vss {0.15f*cfactor}
+Cw_odd_fine3_plate_a odd_fine3_plate_a vss {0.15f*cfactor}
+Cw_odd_fine3_plate_b odd_fine3_plate_b vss {0.15f*cfactor}
+Cw_odd_fine4_plate_a odd_fine4_plate_a vss {0.15f*cfactor}
+Cw_odd_fine4_plate_b odd_fine4_plate_b vss {0.15f*cfactor}
+Cw_odd_tap5 odd_tap5 vss {0.15f*cfactor}
+Cw_odd_tap6 odd_tap6 vss {0.15f*cfactor}
+Cw_odd_tap7 odd_tap7 vss {0.15f*cfactor}
+Cw_odd_tap8 odd_tap8 vss {0.15f*cfactor}
+Cw_odd_tap9 odd_tap9 vss {0.15f*cfactor}
+Cw_odd_tap10 odd_tap10 vss {0.15f*cfactor}
+Cw_odd_tap11 odd_tap11 vss {0.15f*cfactor}
+Cw_odd_tap12 odd_tap12 vss {0.15f*cfactor}
+Cw_odd_tap13 odd_tap13 vss {0.15f*cfactor}
+Cw_odd_tap14 odd_tap14 vss {0.15f*cfactor}
+Cw_odd_tap15 odd_tap15 vss {0.15f*cfactor}
+Cw_odd_coarse1_plate_a odd_coarse1_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse1_plate_b odd_coarse1_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse2_plate_a odd_coarse2_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse2_plate_b odd_coarse2_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse3_plate_a odd_coarse3_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse3_plate_b odd_coarse3_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse4_plate_a odd_coarse4_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse4_plate_b odd_coarse4_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse5_plate_a odd_coarse5_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse5_plate_b odd_coarse5_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse6_plate_a odd_coarse6_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse6_plate_b odd_coarse6_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse7_plate_a odd_coarse7_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse7_plate_b odd_coarse7_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse8_plate_a odd_coarse8_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse8_plate_b odd_coarse8_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse9_plate_a odd_coarse9_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse9_plate_b odd_coarse9_plate_b vss {0.15f*cfactor}
+Cw_odd_coarse10_plate_a odd_coarse10_plate_a vss {0.15f*cfactor}
+Cw_odd_coarse10_plate_b odd_coarse10_plate_b vss {0.15f*cfactor}
+Cw_odd_tap16 odd_tap16 vss {0.15f*cfactor}
 Cw_clk_odd clk_odd vss {0.15f*cfactor}
 .ends
