@@ -179,19 +179,57 @@ CML stage at a low common mode
    CML-to-CMOS stage, because the 0.33 V input common mode left the tail about 40 mV. A 16-fin pair,
    a 40-fin tail and 2.4 kohm loads give 0.34 V.
 
-Delay trim
+First delay trim
    A single switched node saturated above code 20 and stopped the clock at code 31, because the
    NMOS switch passes only vdd - Vt and 31 units on one node do not settle in a half period. Ideal
    capacitors behind switches gave 4.3 ps steps and followed cfactor, so the step spread 2.5 times
    over corners. The trim now switches the gate capacitance of PMOS devices from the code bit, split
    over two nodes: 1.40 ps a step at tt, within 0.15 ps over corners (``benches/rx_strobe.sp``).
 
+Sampling delay: shared capacitor node
+   The first coarse cells put both NMOS capacitors of a cell on one node driven by an inverter from
+   the code. That node bounced about 0.17 V as edges passed and coupled taps about 100 ps apart, so
+   coarse steps at tt ran from 2 to 45 ps. Each leg now has its own plate behind its own switch.
+
+Sampling delay: off-state load
+   With the code-derived node on source and drain, an off leg still loaded its tap with 40 to 60 % of
+   an on leg, which added dead delay and power. An NMOS switch gated by the code bit in front of a
+   PMOS capacitor, with a one-fin PMOS holding the plate at vdd while the leg is off, leaves only the
+   switch drain on the tap, and the code line carries only gate charge.
+
+Sampling delay: rising and falling edges
+   Cells on adjacent taps, always loaded in the same order, moved the two clock edges differently
+   (4.4 against 5.5 ps a cell at tt), so the duty drifted with the code. Cell k now loads taps k and
+   k+1, which alternates the order and keeps the two edges within 1.5 ps.
+
+Sampling delay: fine MSB step
+   With exactly binary fine legs, code 01111 to 10000 stepped back 0.1 to 0.7 ps at ss. An MSB leg of
+   84 fins instead of 80 makes that step +0.4 to +0.6 ps.
+
+Sampling delay: fine step at ss (open)
+   At ss the fine LSB grows with the coarse code, and the odd phase has one step of 2.10 ps against
+   2 ps at coarse 10 (``benches/rx_strobe.sp``). Exact binary legs and the larger MSB leg did not take
+   it below 2 ps. Six fine bits, which halve the step, are the next attempt. It stands in the pending
+   list.
+
+Strobe bench measuring a delay longer than a period
+   The delay exceeds a strobe period at some codes, so the bench now pauses the strobe from 5.1 to
+   6.2 ns and takes the whole delay from the first edges after the pause. Each code's edge is
+   searched within half a period of a reference delay, and an edge that appears after the next code
+   change counts as a failure. The even edge, measured 125 ps sooner after a code change than the odd
+   one, read up to 30 ps early at ss with 0.75 ns windows, so every code now holds for 1.25 ns.
+
+Code search deck with metastable slicers
+   The strobe deck of the code search loaded each clock with real slicers whose inputs were tied
+   together, and the metastable latches stopped the solver ('timestep too small') at 3.48 ns. The
+   slicers' inputs now differ by 30 mV.
+
 Divider output timing
    The deserialisers need clk1g to rise 60 to 100 ps after clk_even, but gate delay spreads 1.8
    times from ss to ff. The divider takes its output from the counter's slave node and puts most of
    the delay in an RC, which spreads about 1.5 times: 95.7 ps at ss and 65.6 ps at ff.
 
-Strobe path half a UI late
+Strobe path half a UI late (first lane)
    The first lane run at tt sampled 67 ps after the centre of the read eye, right on the data
    transitions, with 156 read errors in 222 symbols. The strobe arrives centred at the pads, but its
    receiver took 92 ps from the pads to the slicer clocks while the data took about 25 ps to the
