@@ -3,7 +3,6 @@ SHELL = /bin/bash
 PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
-STROBE ?= 16 16
 
 .PHONY: setup test unit signoff lane plots budget codes crossed clean
 
@@ -33,7 +32,7 @@ budget:
 	$(PYTHON) model/budget.py --corner $(CORNER)
 
 codes:
-	$(PYTHON) -m escarp.codes --corner tt --strobe $(STROBE)
+	$(PYTHON) -m escarp.codes --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 crossed: setup

@@ -236,7 +236,8 @@ Strobe path half a UI late (first lane)
    summer outputs, and the 5-bit trim covers only +-21 ps. Two RC sections in each phase's chain
    now add about 60 ps at tt, so that the strobe path trails the data path by one UI and each phase
    samples the centre of the following symbol. The data path scales with rfactor and cfactor, and so
-   does the added delay.
+   does the added delay. That padding moved with the corner, and the thermometer sampling delay
+   above has replaced it.
 
 Deserialiser size and the lane's CPU time
    The first lane took 22.7 CPU minutes at tt, against 16, and the eight deserialisers of 76 devices

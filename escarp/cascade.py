@@ -231,17 +231,16 @@ def read_path_deck(header, vddq):
         instance("pre", circuits / "rx_preamp.sp", {"pad": "pad", "vref": "vref", "cal": "lo", "outp": "pre_p",
                                                     "outn": "pre_n", "nbias": "nbias", "vdd": "vdd_pre",
                                                     "vss": "0"}),
-        "* routes from the preamp to eight summers, as estimated for the slice",
-        "Cr_pre_p pre_p 0 {4f*cfactor}",
-        "Cr_pre_n pre_n 0 {4f*cfactor}",
+        "* routes from the middle threshold's preamp to its two summers, as estimated for the slice",
+        "Cr_pre_p pre_p 0 {2f*cfactor}",
+        "Cr_pre_n pre_n 0 {2f*cfactor}",
         instance("sum", circuits / "rx_summer.sp", summer_nets("pre_p", "pre_n", "sum_p", "sum_n")),
         "* the slicer's clock is held low: its input load is the one it shows while tracking, and no",
         "* kickback enters the pulse response",
         instance("slc", circuits / "rx_slicer.sp", {"inp": "sum_p", "inn": "sum_n", "clk": "lo", "q": "slc_q",
                                                     "qb": "slc_qb", "vdd": "vdd_slc", "vss": "0"}),
-        "* the other seven summers load the preamp",
-        *[instance(f"load{k}", circuits / "rx_summer.sp", summer_nets("pre_p", "pre_n", f"load{k}_p", f"load{k}_n"))
-          for k in range(1, 8)],
+        "* the other phase's summer loads the preamp",
+        instance("load", circuits / "rx_summer.sp", summer_nets("pre_p", "pre_n", "load_p", "load_n")),
         "",
         ".control",
         "* four settled levels: the series source moves the driver by whole levels. The stop is a",
@@ -314,13 +313,11 @@ def read_eye(header, folder, dfe_error=ASSUMED_DFE_ERROR):
     if figure(read, "dc_points") != 4:
         raise CascadeError(f"the level sweep gave {figure(read, 'dc_points'):g} points, not 4")
     pad_levels = np.array([figure(read, f"pad_level{k}") for k in range(4)])
-    preamp_levels = np.array([figure(read, f"preamp_level{k}") for k in range(4)])
     out_levels = np.array([figure(read, f"summer_level{k}") for k in range(4)])
     spacing = np.diff(pad_levels)
-    # each summer works around its own threshold, set by its DAC, so only the preamp compresses the
-    # outer thresholds; the bench's summer, at threshold code zero, gives its gain at the centre
-    summer_gain = (out_levels[2] - out_levels[1]) / (preamp_levels[2] - preamp_levels[1])
-    gains = np.diff(preamp_levels) / spacing * summer_gain
+    # each threshold has its own reference and preamp, so every summer works around its own zero with
+    # the gain that the middle one shows between levels 1 and 2
+    gains = np.full(3, (out_levels[2] - out_levels[1]) / spacing[1])
 
     record = waveform.read_wrdata(read_folder / "read_step.txt", ["v(pad)", "vpre", "vsum"])
     pulses = {name: pulse_from_step(record["time"], record[column], STEP_START)

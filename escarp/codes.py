@@ -12,11 +12,12 @@ import numpy as np
 
 from escarp import spice
 from escarp.waveform import read_wrdata
-from escarp import cascade
+from escarp import cascade, lane
 
 ROOT = spice.ROOT
 CODES = ROOT / "benches" / "lane_codes.toml"
 SUMMERS = ["e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"]
+VERNIER = 6                 # summer threshold codes searched each side of zero, past one reference step
 
 
 class SearchError(RuntimeError):
@@ -120,6 +121,144 @@ class Bench:
         return np.sort(record["v(pad)"])
 
 
+# sampling delay
+
+# The strobe idles until STROBE_START, so that every rising clock edge after it belongs to a strobe
+# edge in order and the delay needs no guess of how many periods it spans.
+STROBE_START = 2.0e-9
+STROBE_EDGES = 3
+
+
+def bias_deck(header):
+    circuits = ROOT / "circuits"
+    return "\n".join([
+        "* ESCARP code search: receiver bias operating point", f".include {circuits / 'rx_bias.sp'}",
+        "Vdd vdd 0 {vdd}", "Vcode_high code_high 0 {vdd}", "Renable enable code_high 5k",
+        "xbias enable nbias vdd 0 rx_bias", ".options noopiter",
+        ".control", "op", "let start_nbias = v(nbias)", "print start_nbias", "echo escarp deck done", ".endc", header.rstrip("\n"), ".end"]) + "\n"
+
+
+def strobe_deck(header, codes, nbias):
+    """The lane's strobe pair through its lines into rx_strobe, loaded as in rx_slice, codes held."""
+    circuits = ROOT / "circuits"
+    ports, cards = lane.held_ports([port for port in lane.code_ports(codes) if "_coarse" in port[0] or "_fine" in port[0]])
+    nets = dict(zip((port for port, _ in lane.code_ports(codes) if "_coarse" in port or "_fine" in port), ports))
+    nets |= {"dqs_p": "dqs_p", "dqs_n": "dqs_n", "en": "enable", "nbias": "nbias", "clk_even": "clk_even",
+             "clk_odd": "clk_odd", "vdd": "vdd", "vss": "0"}
+    period = 2 * lane.UI
+    high = period / 2 - lane.EDGE
+    lines = [
+        "* ESCARP code search: strobe source to the slicer clocks",
+        *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_strobe", "rx_slicer", "rx_deser4", "rx_clkdiv")],
+        f".include {ROOT / 'benches' / 'channel.sp'}",
+        "Vdd vdd 0 {vdd}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0", "Vcm cm 0 {vdd*0.65}", "Vcm_high cm_high 0 {vdd*0.65+0.03}",
+        "Renable enable code_high 5k", "Rrst rst code_low 1k",
+        *cards,
+        f"Vdqsp dqsp_src 0 PULSE(0 {{vddq}} {STROBE_START:g} {lane.EDGE:g} {lane.EDGE:g} {high:g} {period:g})",
+        f"Vdqsn dqsn_src 0 PULSE({{vddq}} 0 {STROBE_START:g} {lane.EDGE:g} {lane.EDGE:g} {high:g} {period:g})",
+        "Rdqsp dqsp_src dqsp_near 48", "Rdqsn dqsn_src dqsn_near 48",
+        "Cdqsp_near dqsp_near 0 200f", "Cdqsn_near dqsn_near 0 200f",
+        "xlp dqsp_near dqs_p 0 line", "xln dqsn_near dqs_n 0 line", "Cdqsp dqs_p 0 200f", "Cdqsn dqs_n 0 200f",
+        cascade.instance("bias", circuits / "rx_bias.sp", {"en": "enable", "nbias": "nbias", "vdd": "vdd", "vss": "0"}),
+        cascade.instance("strobe", circuits / "rx_strobe.sp", nets),
+        "xdivider clk_even rst clk1g vdd 0 rx_clkdiv",
+        "Cr_clk_even clk_even 0 {3f*cfactor}", "Cr_clk_odd clk_odd 0 {3f*cfactor}",
+    ]
+    for phase in ("even", "odd"):
+        for index in range(4):
+            # a slicer with equal inputs would sit metastable and stall the solver
+            lines += [f"xslicer_{phase}{index} cm_high cm clk_{phase} q_{phase}{index} qb_{phase}{index} vdd 0 rx_slicer",
+                      f"xdeser_{phase}{index} q_{phase}{index} clk_{phase} clk1g w_{phase}{index}0 w_{phase}{index}1"
+                      f" w_{phase}{index}2 w_{phase}{index}3 vdd 0 rx_deser4"]
+    source_edge = STROBE_START + (STROBE_EDGES - 1) * period
+    lines += [
+        ".options method=gear noopiter rshunt=1e10 reltol=2e-3 klu",
+        f".tran 5p {source_edge + 1.6e-9:g} uic", f".ic v(nbias)={nbias:.6g}",
+        ".control", "run", "let half = v(vdd)[0]/2",
+        f"meas tran clock_even when v(clk_even)=half rise={STROBE_EDGES} td={STROBE_START:g}",
+        f"meas tran clock_odd when v(clk_odd)=half rise={STROBE_EDGES} td={STROBE_START:g}",
+        f"let delay_even = clock_even - {source_edge:g}",
+        f"let delay_odd = clock_odd - {source_edge + period / 2:g}",
+        "print delay_even delay_odd", "echo escarp deck done", ".endc", header.rstrip("\n"), ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class StrobeBench:
+    def __init__(self, header, folder):
+        self.header = header
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.environment = spice.init_folder(self.folder)
+        values = spice.values(spice.run(bias_deck(header), self.folder, "bias", env=self.environment))
+        if "start_nbias" not in values:
+            raise SearchError("the bias operating point printed no start_nbias")
+        self.nbias = values["start_nbias"]
+        self.runs = 0
+
+    def delays(self, even, odd):
+        """Strobe source edge to each phase's clock edge, for (coarse, fine) codes of each phase."""
+        self.runs += 1
+        codes = {"strobe_even": {"coarse": even[0], "fine": even[1]}, "strobe_odd": {"coarse": odd[0], "fine": odd[1]}}
+        codes |= {key: 0 for key in lane.REFERENCES}
+        codes["summer"] = {name: {"threshold": 0, "trim": 0, "weight": 0} for name in SUMMERS}
+        text = spice.run(strobe_deck(self.header, codes, self.nbias), self.folder, "strobe", env=self.environment)
+        values = spice.values(text)
+        try:
+            return values["delay_even"], values["delay_odd"]
+        except KeyError as error:
+            raise SearchError(f"the strobe deck printed no {error.args[0]}")
+
+
+def centre_strobe(header, folder, summer_instant):
+    """Codes that put each phase's clock edge on the eye centre at the summer outputs, an odd number of
+    UI after the strobe edge's own symbol (which keeps the lane's phase order), the odd multiple taken
+    nearest the middle of the range. Both phases are searched together, each run giving both delays."""
+    bench = StrobeBench(header, folder)
+    top = 2 ** lane.FINE - 1
+    middle = 2 ** (lane.FINE - 1)
+    first = bench.delays((0, 0), (0, 0))
+    last = bench.delays((lane.COARSE, top), (lane.COARSE, top))
+    targets = []
+    for side, phase in enumerate(("even", "odd")):
+        low, high = first[side], last[side]
+        choices = [summer_instant - lane.UI / 2 + k * lane.UI for k in range(1, 12, 2)]
+        inside = [target for target in choices if low <= target <= high]
+        if not inside:
+            raise SearchError(f"no {phase} delay between {1e12 * low:.0f} and {1e12 * high:.0f} ps reaches the eye"
+                              f" centre at {1e12 * summer_instant:.0f} ps")
+        targets.append(min(inside, key=lambda value: abs(value - (low + high) / 2)))
+
+    def search_both(codes_for, low, high):
+        """Least code of each phase whose delay reaches its target, both bisected in the same runs."""
+        lows, highs = [low, low], [high, high]
+        while lows[0] < highs[0] or lows[1] < highs[1]:
+            middles = [(lows[side] + highs[side]) // 2 for side in range(2)]
+            delays = bench.delays(*codes_for(middles))
+            for side in range(2):
+                if lows[side] < highs[side]:
+                    if delays[side] >= targets[side]:
+                        highs[side] = middles[side]
+                    else:
+                        lows[side] = middles[side] + 1
+        return lows
+
+    # the coarse code whose middle fine code lies nearest below the target, then the fine code
+    coarse = search_both(lambda codes: ((codes[0], middle), (codes[1], middle)), 0, lane.COARSE)
+    below = bench.delays((max(coarse[0] - 1, 0), middle), (max(coarse[1] - 1, 0), middle))
+    at = bench.delays((coarse[0], middle), (coarse[1], middle))
+    coarse = [coarse[side] - 1 if coarse[side] > 0 and abs(below[side] - targets[side]) < abs(at[side] - targets[side])
+              else coarse[side] for side in range(2)]
+    fine = search_both(lambda codes: ((coarse[0], codes[0]), (coarse[1], codes[1])), 0, top)
+    reached = bench.delays((coarse[0], fine[0]), (coarse[1], fine[1]))
+    codes = {}
+    for side, phase in enumerate(("even", "odd")):
+        codes[f"strobe_{phase}"] = {"coarse": coarse[side], "fine": fine[side],
+                                    "target_ps": round(1e12 * targets[side], 1),
+                                    "reached_ps": round(1e12 * reached[side], 1)}
+    return codes, bench.runs
+
+
 def bisect(function, low, high, target):
     """Least whole code in [low, high] whose increasing function reaches target."""
     while low < high:
@@ -139,60 +278,68 @@ def nearest(function, code, target, low, high):
 
 
 def search(header, folder):
+    """Each threshold's reference at its target with the summer at code zero, then the summer's
+    vernier and DFE weight; every threshold is the midpoint of its DFE-up and DFE-down crossings."""
     bench = Bench(header, folder)
     levels = bench.levels()
-    figures, _, _, _, _ = cascade.read_eye(header, bench.folder / "cascade")
+    figures, rows, _, _, _ = cascade.read_eye(header, bench.folder / "cascade")
     h0 = figures["summer_h0"] * figures["level_spacing"]
     h1 = figures["summer_h1"] * figures["level_spacing"]
     # the thresholds sit between the levels as sampled, a main cursor apart, not between settled levels
     centre = (levels[1] + levels[2]) / 2
-    targets = {"0": centre - h0, "1": centre, "2": centre + h0, "e": centre + 1.5 * h0}
+    targets = {"0": ("vref_low", centre - h0), "1": ("vref", centre), "2": ("vref_high", centre + h0),
+               "e": ("vref_err", centre + 1.5 * h0)}
 
-    def middle(code):
-        return bench.threshold(code, 0)
-
-    vref = nearest(middle, bisect(middle, 0, 255, centre), centre, 0, 255)
-
-    codes = {"vref": vref, "summer": {}}
-    for name, target in targets.items():
+    codes, strobe_runs = centre_strobe(header, bench.folder / "strobe", rows["summer"]["instant"])
+    codes["summer"] = {}
+    for name, (reference, target) in targets.items():
         weight = 8
         for _ in range(2):
-            def place(code):
+            def by_reference(code):
+                high, low = bench.threshold(code, 0, weight, dfe=True)
+                return (high + low) / 2
+            vref = nearest(by_reference, bisect(by_reference, 0, 255, target), target, 0, 255)
+
+            def by_vernier(code):
                 high, low = bench.threshold(vref, code, weight, dfe=True)
                 return (high + low) / 2
-            threshold = 0 if name == "1" else nearest(place, bisect(place, -255, 255, target), target, -255, 255)
+            threshold = nearest(by_vernier, bisect(by_vernier, -VERNIER, VERNIER, target), target, -VERNIER, VERNIER)
 
             def shift(code):
                 high, low = bench.threshold(vref, threshold, code, dfe=True)
                 return high - low
             weight = nearest(shift, bisect(shift, 0, 31, 3 * h1), 3 * h1, 0, 31)
         high, low = bench.threshold(vref, threshold, weight, dfe=True)
+        codes[reference] = vref
         for phase in "eo":
             codes["summer"][f"{phase}{name}"] = {"threshold": threshold, "trim": 0, "weight": weight,
                                                   "target_mv": round(1e3 * target, 2),
                                                   "reached_mv": round(1e3 * (high + low) / 2, 2),
                                                   "dfe_shift_mv": round(1e3 * (high - low), 2)}
-    return codes, levels, h0, h1, bench.runs
+    return codes, levels, h0, h1, bench.runs + strobe_runs
 
 
-def write(codes, levels, h0, h1, corner, strobe, path=CODES):
+def write(codes, levels, h0, h1, corner, path=CODES):
     lines = [
-        f"# Lane codes at {corner}: generated by python3 -m escarp.codes --corner {corner}"
-        f" --strobe {strobe[0]} {strobe[1]}; do not edit.",
-        "# vref, thresholds and DFE weights come from a DC search on rx_term, rx_vref, rx_bias, rx_preamp,",
-        "# rx_summer and rx_slicer: vref at the centre between the settled levels 1 and 2, each outer",
-        "# threshold a main cursor h0 from it (midway between its own levels as sampled), the error summers",
-        "# on level 3 as sampled, and each DFE weight moving its threshold by h1 a level step of the previous",
-        "# symbol; h0 and h1 come from the cascade pulse response of escarp/cascade.py. Each threshold is the",
-        "# midpoint of its crossings with the DFE pairs all up and all down.",
-        "# Trims are zero, since the lane has no mismatch. The strobe delay codes are given on the command",
-        "# line, from the eye centre of the lane at this corner.",
+        f"# Lane codes at {corner}: generated by python3 -m escarp.codes --corner {corner}; do not edit.",
+        "# A bench search of the receiver at the corner, standing in for training until the logic exists.",
+        "# Each threshold has its own reference and preamp: the middle reference at the centre between the",
+        "# settled levels 1 and 2, each outer one a main cursor h0 from it (midway between its own levels as",
+        "# sampled), the error reference on level 3 as sampled. Each reference is found with its summer at",
+        "# code zero, then the summer's vernier and DFE weight, the weight moving the threshold by h1 a level",
+        "# step of the previous symbol. h0, h1 and the eye centre come from the cascade pulse response",
+        "# (escarp/cascade.py); each threshold is the midpoint of its crossings with the DFE pairs all up and",
+        "# all down, on a DC bench of rx_term, rx_vref, rx_bias, rx_preamp, rx_summer and rx_slicer. Each",
+        "# phase's sampling delay puts its clock edge on the eye centre at the summer outputs an odd number of",
+        "# UI after its own strobe edge, measured on rx_strobe with its lines and real clock loads. Trims are",
+        "# zero, since the lane has no mismatch.",
         f"# settled pad levels {', '.join(f'{1e3 * level:.1f}' for level in levels)} mV, h0 {1e3 * h0:.2f} mV"
         f" and h1 {1e3 * h1:.2f} mV a level step at the pad",
-        f"vref = {codes['vref']}",
-        f"strobe_even = {strobe[0]}",
-        f"strobe_odd = {strobe[1]}",
     ]
+    lines += [f"{key} = {codes[key]}" for key in ("vref", "vref_low", "vref_high", "vref_err")]
+    for phase in ("even", "odd"):
+        delay = codes[f"strobe_{phase}"]
+        lines += ["", f"[strobe_{phase}]"] + [f"{key} = {value}" for key, value in delay.items()]
     for name in SUMMERS:
         summer = codes["summer"][name]
         lines += ["", f"[summer.{name}]"] + [f"{key} = {value}" for key, value in summer.items()]
@@ -202,18 +349,14 @@ def write(codes, levels, h0, h1, corner, strobe, path=CODES):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m escarp.codes")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--strobe", nargs=2, type=int, default=[16, 16], metavar=("EVEN", "ODD"))
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args(argv)
-    for code in arguments.strobe:
-        if not 0 <= code <= 31:
-            raise SystemExit(f"codes: strobe code {code} is outside 0..31")
     folder = Path(arguments.folder or ROOT / "build" / "codes" / arguments.corner)
     try:
         codes, levels, h0, h1, runs = search(spice.corner_header(arguments.corner), folder)
     except (spice.SimulationError, SearchError, cascade.CascadeError, ValueError) as error:
         raise SystemExit(f"codes: {error}")
-    write(codes, levels, h0, h1, arguments.corner, arguments.strobe)
+    write(codes, levels, h0, h1, arguments.corner)
     print(f"codes: {runs} searches, written to {CODES.relative_to(ROOT)}")
     return 0
 

@@ -39,6 +39,9 @@ RESET_RELEASE = 2.0e-9
 SUMMERS = ["e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"]
 DATA_SUMMERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 AGGRESSOR_SEEDS = (0x35, 0x4B)
+# code name, rx_slice port prefix and reference node of each threshold's reference
+REFERENCES = {"vref": "v", "vref_low": "vl", "vref_high": "vh", "vref_err": "ve"}
+COARSE, FINE = 10, 5        # thermometer coarse cells and binary fine bits of each phase's sampling delay
 CODE_OHMS = 5e3             # a small register output holding a static code or enable
 
 
@@ -50,12 +53,17 @@ def load_codes(path=CODES):
             codes = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"lane: codes file {path} unreadable: {error}")
-    for key in ("vref", "strobe_even", "strobe_odd", "summer"):
+    for key in (*REFERENCES, "strobe_even", "strobe_odd", "summer"):
         if key not in codes:
             raise SystemExit(f"lane: codes file {path} has no {key}")
     for name in SUMMERS:
         if name not in codes["summer"]:
             raise SystemExit(f"lane: codes file {path} has no summer {name}")
+    for phase in ("even", "odd"):
+        delay = codes[f"strobe_{phase}"]
+        if not (isinstance(delay, dict) and 0 <= delay.get("coarse", -1) <= COARSE
+                and 0 <= delay.get("fine", -1) < 2 ** FINE):
+            raise SystemExit(f"lane: codes file {path} has no coarse and fine code for strobe_{phase}")
     return codes
 
 
@@ -76,9 +84,13 @@ def code_ports(codes):
     def signed(prefix, values):
         return named(prefix, values[:-1]) + [(f"{prefix}s", values[-1])]
 
-    ports = named("v", bits(codes["vref"], 8))
-    ports += named("te", bits(codes["strobe_even"], 5))
-    ports += named("to", bits(codes["strobe_odd"], 5))
+    ports = []
+    for key, prefix in REFERENCES.items():
+        ports += named(prefix, bits(codes[key], 8))
+    for phase in ("even", "odd"):
+        delay = codes[f"strobe_{phase}"]
+        ports += [(f"{phase}_coarse{index}", int(index <= delay["coarse"])) for index in range(1, COARSE + 1)]
+        ports += named(f"{phase}_fine", bits(delay["fine"], FINE))
     for name in SUMMERS:
         summer = codes["summer"][name]
         ports += signed(f"{name}_t", bits(summer["threshold"], 8, signed=True))
@@ -168,7 +180,8 @@ def write_path(levels, vdd, vddq, aggressors):
     cards += held_cards
     cards += [f"xtx ck0_in ck90_in ck180_in ck270_in m0 m1 m2 m3 l0 l1 l2 l3 {oe} wpad vdd_tx vddq_tx 0 tx_slice",
               f"xwterm wpad {term} vddq_rx 0 rx_term",
-              f"xwpre wpad wvref {cal} wpre_p wpre_n {pre_bias} vdd_rx 0 rx_preamp",
+              *[f"xwpre{index} wpad wvref {cal} wpre{index}_p wpre{index}_n {pre_bias} vdd_rx 0 rx_preamp"
+                for index in range(len(REFERENCES))],
               "Rwvref wvref vbench 1k",
               "Cwpad wpad 0 200f", "xwch wpad wfar wa1 wa1f wa2 wa2f 0 channel", "Cwfar wfar 0 200f",
               "Rdram wfar vdram 48"]
@@ -227,17 +240,19 @@ def control(vectors, stop, data, start=(), step=5e-12):
 def front_end_start(header, netlist, folder, codes):
     """Settled reference and bias from their own operating point: the reference ladder's decoupling
     takes about 100 ns to charge, far longer than the lane."""
-    ties, held_cards = held_ports([port for port in code_ports(codes) if port[0].startswith("v")])
     enable, enable_cards = held("en", 1)
     cards = ["* ESCARP lane: reference and bias operating point", f'.include "{header}"', f'.include "{netlist}"',
              "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0",
-             *held_cards, *enable_cards,
-             f"xvref {' '.join(ties)} vref vddq 0 rx_vref", f"xbias {enable} nbias vdd 0 rx_bias", ".options noopiter",
-             ".control", "op", "let start_vref = v(vref)", "let start_nbias = v(nbias)",
-             "print start_vref start_nbias", "echo escarp deck done", ".endc", ".end"]
+             *enable_cards, f"xbias {enable} nbias vdd 0 rx_bias"]
+    for key, prefix in REFERENCES.items():
+        ties, held_cards = held_ports([(f"{prefix}{index}", bit) for index, bit in enumerate(bits(codes[key], 8))])
+        cards += held_cards + [f"x{key} {' '.join(ties)} {key} vddq 0 rx_vref"]
+    cards += [".options noopiter", ".control", "op", "let start_nbias = v(nbias)", "print start_nbias"]
+    cards += [line for key in REFERENCES for line in (f"let start_{key} = v({key})", f"print start_{key}")]
+    cards += ["echo escarp deck done", ".endc", ".end"]
     values = spice.values(spice.run("\n".join(cards) + "\n", folder, "start"))
     try:
-        return [("xrx.vref", values["start_vref"]), ("xrx.nbias", values["start_nbias"])]
+        return [(f"xrx.{key}", values[f"start_{key}"]) for key in REFERENCES] + [("xrx.nbias", values["start_nbias"])]
     except KeyError as error:
         raise SimulationError(f"the reference operating point printed no {error.args[0]}")
 

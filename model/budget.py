@@ -21,7 +21,7 @@ SPEC_ENERGY = 1.5e-12
 GIVEN_POWER = {
     "driver": ("Driver with far-end termination, average of four levels", 3.1),
     "transmit_logic": ("Predrivers, serialisers, quarter-rate clock buffers", 2.5),
-    "reference": ("Reference ladder", 0.02),
+    "reference": ("Four reference ladders", 0.03),
     "slicers": ("Slicers, latches, deserialisers", 1.5),
     "strobe": ("Strobe receiver, delay trims, clock buffers, divider", 2.5),
 }
@@ -44,8 +44,8 @@ def energy_per_bit(power_mw, bit_rate=BIT_RATE):
 def budget(header, folder, given_power, dfe_error):
     figures, rows, current, vdd, vddq = read_eye(header, folder, dfe_error)
     power = {"term": ("Read termination from VDDQ (bench)", 1e3 * vddq * current["term"]),
-             "preamp": ("Preamp (bench)", 1e3 * vdd * current["preamp"]),
-             "summers": ("Eight summers (bench)", 1e3 * vdd * current["summer"]),
+             "preamp": ("Four preamps (bench)", 4e3 * vdd * current["preamp"]),
+             "summers": ("Eight summers (bench)", 4e3 * vdd * current["summer"]),
              "bias": ("Receiver bias (bench)", 1e3 * vdd * current["bias"])}
     for key, (label, value) in GIVEN_POWER.items():
         power[key] = (f"{label} (given)", given_power.get(key, value))
@@ -67,7 +67,7 @@ def print_budget(figures, rows, power, corner):
          f"{1e3 * figures['pad_referred_eye']:.1f} mV"),
         ("Crosstalk at the sampling instant, both aggressors, both sides of the eye",
          f"{1e3 * figures['crosstalk']:.1f} mV"),
-        ("Preamp x summer gain around the low, centre and high thresholds (outer: preamp compression)",
+        ("Preamp x summer gain around the low, centre and high thresholds, each on its own preamp",
          f"{figures['gain_low']:.2f}, {figures['gain_centre']:.2f}, {figures['gain_high']:.2f}"),
         ("DFE settling error at sampling (assumed)", f"{1e3 * figures['dfe_error']:.1f} mV"),
         ("Smallest eye at the summer output", f"{1e3 * figures['summer_eye']:.1f} mV (specification "

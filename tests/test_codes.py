@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from escarp import codes
 from escarp.codes import bisect, crossing, nearest
 from escarp.waveform import WaveformError
 
@@ -53,3 +54,38 @@ def test_nearest_picks_the_closer_of_two_codes():
     assert nearest(lambda code: 2.0 * code, 19, 37.2, -255, 255) == 19
     assert nearest(lambda code: 2.0 * code, 19, 36.8, -255, 255) == 18
     assert nearest(lambda code: 2.0 * code, 0, -5.0, 0, 31) == 0
+
+
+class LinearStrobe:
+    """Delay of each phase: a base, 24 ps a coarse cell and 1.5 ps a fine step (30 ps of fine range)."""
+    def __init__(self, header, folder, base=(430e-12, 440e-12)):
+        self.base = base
+        self.runs = 0
+
+    def delays(self, even, odd):
+        self.runs += 1
+        return tuple(base + 24e-12 * coarse + 1.5e-12 * fine for base, (coarse, fine) in zip(self.base, (even, odd)))
+
+
+def test_strobe_centring_lands_on_an_odd_ui_after_the_edge(monkeypatch):
+    monkeypatch.setattr(codes, "StrobeBench", LinearStrobe)
+    instant = 330e-12
+    found, runs = codes.centre_strobe("", None, instant)
+    for side, phase in enumerate(("even", "odd")):
+        delay = found[f"strobe_{phase}"]
+        reached = LinearStrobe("", None).delays((delay["coarse"], delay["fine"]), (delay["coarse"], delay["fine"]))[side]
+        target = delay["target_ps"] * 1e-12
+        assert abs(reached - target) <= 1.5e-12
+        turns = (target - instant + 62.5e-12) / 125e-12
+        assert abs(turns - round(turns)) < 1e-6 and round(turns) % 2 == 1
+        assert 430e-12 <= target <= 430e-12 + 24e-12 * 10 + 1.5e-12 * 31 + 10e-12
+    assert runs < 20
+
+
+def test_strobe_centring_fails_when_no_code_reaches_the_centre(monkeypatch):
+    class Short(LinearStrobe):
+        def delays(self, even, odd):
+            return tuple(value * 0.1 + 0.5e-12 for value in super().delays(even, odd))
+    monkeypatch.setattr(codes, "StrobeBench", Short)
+    with pytest.raises(codes.SearchError):
+        codes.centre_strobe("", None, 330e-12)
