@@ -1,5 +1,4 @@
 rx_preamp bench: one threshold's reference, preamp and its two summers, gain at each threshold, bandwidth and step
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .include ../circuits/rx_bias.sp
 .include ../circuits/rx_vref.sp
 .include ../circuits/rx_preamp.sp

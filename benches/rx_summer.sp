@@ -1,5 +1,4 @@
 rx_summer bench: gain at the operating codes, DAC steps and ranges, output tau and DFE settling
-.param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1
 .param thr=0 trim=0 weight=0 dzero=0 done=0 dtwo=0 cmshift=0 xop=0
 .include ../circuits/rx_summer.sp
 .include ../circuits/rx_slicer.sp

@@ -166,20 +166,26 @@ CI in a clean clone and by short block benches at tt, ss and ff.
      - blocks the read and eye rows at ss and ff
      - Each phase's sampling delay covers at least 210 ps at every corner in steps of at most 2 ps,
        and training centres each phase modulo one UI. No open-loop padding.
-     - R13_COVER
+     - ``benches/rx_strobe.sp`` prints each phase's range: 275, 350 and 234 ps at tt, ss and ff
+       (schematic), and ``doc/crossed_corners.rst`` the crossings. The read and eye rows at ss and ff
+       wait for codes that the logic trains, and stand in ``signoff/pending``.
    * - R14
      - Trim legs were PMOS gates with source and drain on the code bit, so the code line carried
        channel charge on every edge, hidden by one ideal source for every code.
      - blocks a monotonic scan, ideal source in the clock path
      - Code-gated legs. Every bench and the lane drive each code port through its own register-like
        output.
-     - R14_COVER
+     - ``rx_strobe``'s legs are an NMOS switch gated by the code bit in front of a PMOS capacitor. The
+       lane holds every code and enable port through its own 5 kohm register output
+       (``tests/test_lane.py``), and the benches drive codes through resistors. ``benches/rx_strobe.sp``
+       prints the code-line ripple (72 to 156 mV peak to peak, gate charge only).
    * - R15
      - At ff the write-path pulse run stopped with 'timestep too small' while the disabled 1920-fin
        lvt termination switch's off current jittered.
      - blocks every ff row
      - rvt switch, Rterm retuned to 48 ohm, a stronger enable driver.
-     - R15_COVER
+     - ``benches/rx_term.sp`` (one 2400-fin rvt switch, 7 % of 48 ohm at tt, enable kick 0.04 V at ff),
+       and the ff lane, which runs with the same 5 ps step as tt.
    * - R16
      - At ss the write path had a 2.2 mV far-end eye after the first tap and 3 errors in 256 symbols.
        The bench receiver's tap from one small pulse was a quarter low, and the samples carried a
@@ -187,26 +193,31 @@ CI in a clean clone and by short block benches at tt, ss and ff.
      - blocks write_errors at ss
      - The bench receiver trains its tap and references on the PRBS burst. The write eye at ss is
        broken down against tt and the transmitter fixed by its causes. No transmit equaliser.
-     - R16_COVER
+     - ``escarp/dram.py`` with ``tests/test_dram.py``, the breakdown in ``doc/write_eye.rst``, and the
+       write rows of the lane at tt, ss and ff.
    * - R17
      - The DFE loop bench left the latch outputs unloaded. Loaded as in the slice the loop was
        60.7 ps at ss, not 56 ps.
      - overstates margin
      - The bench loads q and qb as the slice does.
-     - R17_COVER
+     - ``benches/dfe_loop.sp`` with q and qb loaded as in ``rx_slice``: 60.8 ps at ss (schematic).
    * - R18
      - With ck90 low and ck270 high both clock devices of a serialiser's clocked inverter were off,
        so its output floated and a tt lane on another pattern stopped in the solver.
      - stops the lane on some patterns
      - Every storage node of the serialiser is driven or kept in every clock state.
-     - R18_COVER
+     - ``tx_ser4``'s latches are pass gates into kept storage nodes. ``benches/tx_ser.sp`` runs all 16
+       words on each stream at every corner, and the block alone has an operating point in every clock
+       state.
    * - R19
      - Preamp times summer gain around the outer thresholds was 2.30 at tt, 1.58 at ss and 1.30 at
        ss with fast passives, so a 26 mV pad eye gave about 41 mV at the summer output at ss.
      - blocks eye_height at ss
      - Gain of at least 2.5 around every threshold at its own operating code at every corner and
        crossing.
-     - R19_COVER
+     - ``benches/rx_preamp.sp`` prints preamp times summer gain at each threshold's operating point:
+       2.79 to 7.37 at tt, ss, ff and the four crossings (schematic). The eye row at ss waits for
+       trained codes.
 
 Review of the change
 --------------------
@@ -236,23 +247,29 @@ through concrete cases.
        2 UI with the other phase held.
      - blocks the eye rows at some corners
      - At least 210 ps of range at every corner.
-     - R21_COVER
+     - ``benches/rx_strobe.sp``: at least 234 ps at tt, ss and ff, and ``doc/crossed_corners.rst`` at
+       the crossings.
    * - R22
      - A binary coarse step on unevenly loaded code lines passes through far codes, and coarse steps
        sized at ss against a fixed fine range step back at ff.
      - breaks the scan and the word alignment
      - Thermometer coarse section, a fine range above the largest coarse step at every corner,
        scans in order of delay, word realignment after each coarse step.
-     - R22_COVER
+     - ``benches/rx_strobe.sp`` prints each phase's fine range against its largest coarse step (29.1
+       against 25.8 ps at tt, 38.8 against 32.4 at ss, 23.2 against 22.3 at ff) and every backward or
+       oversized step. One odd-phase fine step of 2.10 ps at ss stands in ``signoff/pending``. Scanning
+       in order of delay and realigning the words belong to the logic, which is pending.
    * - R23
      - An analog delay locked to the strobe loses its state when idle stops the strobe.
      - blocks wake
      - Every sampling-delay code is digital and held through idle.
-     - R23_COVER
+     - Every sampling-delay code is a static port of ``rx_strobe``. The wake row waits for the idle
+       state and the model, which are pending.
    * - R24
      - At 1.1 to 1.2 s a simulated bit the lane took 20 to 22 minutes at tt, and an ff lane at 2 ps
        steps would take twice that.
      - misses the 30-minute CI aim
      - Remove the ff solver problem so that ff runs at the tt step, drive the code ports through
        resistors from code sources, keep 256 compared symbols a path.
-     - R24_COVER
+     - The lane runs every corner with steps of up to 5 ps and holds each code port through a resistor.
+       Its CPU time at each corner and the CI duration are in the README.

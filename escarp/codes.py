@@ -6,12 +6,13 @@ one summer, each against a target from the read path's own settled levels and ca
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from escarp import spice
-from escarp.waveform import read_wrdata
+from escarp.waveform import crossings, read_wrdata
 from escarp import cascade, lane
 
 ROOT = spice.ROOT
@@ -123,10 +124,31 @@ class Bench:
 
 # sampling delay
 
-# The strobe idles until STROBE_START, so that every rising clock edge after it belongs to a strobe
-# edge in order and the delay needs no guess of how many periods it spans.
-STROBE_START = 2.0e-9
-STROBE_EDGES = 3
+# The strobe runs from STROBE_START and leaves out one high pulse at MARKER (a symbol index), so that
+# each phase's clock leaves out one rising edge too. The edge after each gap gives the whole delay,
+# however many strobe periods it spans.
+STROBE_START = 0.5e-9
+MARKER = 16
+STROBE_SYMBOLS = 32
+
+
+def strobe_pattern():
+    """Strobe p level for each symbol: high on even symbols but for the marker pair."""
+    return [int(index % 2 == 0 and index not in (MARKER, MARKER + 1)) for index in range(STROBE_SYMBOLS)]
+
+
+def gap_delay(t, clock, vdd, source_edge, period):
+    """Delay from the first source edge after the marker to the clock's first rising edge after its
+    longest interval between rising edges."""
+    edges = crossings(t, clock, vdd / 2, "rise")
+    edges = edges[edges > STROBE_START + MARKER * lane.UI / 2]     # past the start-up edges
+    if len(edges) < 4:
+        raise SearchError("the clock has fewer than four rising edges")
+    intervals = np.diff(edges)
+    longest = int(np.argmax(intervals))
+    if intervals[longest] < 1.5 * period or np.sort(intervals)[-2] > 1.5 * period:
+        raise SearchError("the clock shows no single missing edge")
+    return float(edges[longest + 1] - source_edge)
 
 
 def bias_deck(header):
@@ -145,17 +167,18 @@ def strobe_deck(header, codes, nbias):
     nets = dict(zip((port for port, _ in lane.code_ports(codes) if "_coarse" in port or "_fine" in port), ports))
     nets |= {"dqs_p": "dqs_p", "dqs_n": "dqs_n", "en": "enable", "nbias": "nbias", "clk_even": "clk_even",
              "clk_odd": "clk_odd", "vdd": "vdd", "vss": "0"}
-    period = 2 * lane.UI
-    high = period / 2 - lane.EDGE
+    pattern = strobe_pattern()
+    vddq = float(spice.parameters(header)["vddq"])
     lines = [
         "* ESCARP code search: strobe source to the slicer clocks",
         *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_strobe", "rx_slicer", "rx_deser4", "rx_clkdiv")],
         f".include {ROOT / 'benches' / 'channel.sp'}",
-        "Vdd vdd 0 {vdd}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0", "Vcm cm 0 {vdd*0.65}", "Vcm_high cm_high 0 {vdd*0.65+0.03}",
-        "Renable enable code_high 5k", "Rrst rst code_low 1k",
+        "Vdd vdd 0 {vdd}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0", "Vcm cm 0 {vdd*0.65}",
+        "Vcm_high cm_high 0 {vdd*0.65+0.03}", "Renable enable code_high 5k", "Rrst rst code_low 1k",
         *cards,
-        f"Vdqsp dqsp_src 0 PULSE(0 {{vddq}} {STROBE_START:g} {lane.EDGE:g} {lane.EDGE:g} {high:g} {period:g})",
-        f"Vdqsn dqsn_src 0 PULSE({{vddq}} 0 {STROBE_START:g} {lane.EDGE:g} {lane.EDGE:g} {high:g} {period:g})",
+        lane.pwl("Vdqsp", "dqsp_src", lane.stepped(pattern, STROBE_START, lane.UI, lane.EDGE, 0.0, vddq)),
+        lane.pwl("Vdqsn", "dqsn_src", lane.stepped([1 - level for level in pattern], STROBE_START, lane.UI,
+                                                   lane.EDGE, 0.0, vddq)),
         "Rdqsp dqsp_src dqsp_near 48", "Rdqsn dqsn_src dqsn_near 48",
         "Cdqsp_near dqsp_near 0 200f", "Cdqsn_near dqsn_near 0 200f",
         "xlp dqsp_near dqs_p 0 line", "xln dqsn_near dqs_n 0 line", "Cdqsp dqs_p 0 200f", "Cdqsn dqs_n 0 200f",
@@ -170,16 +193,12 @@ def strobe_deck(header, codes, nbias):
             lines += [f"xslicer_{phase}{index} cm_high cm clk_{phase} q_{phase}{index} qb_{phase}{index} vdd 0 rx_slicer",
                       f"xdeser_{phase}{index} q_{phase}{index} clk_{phase} clk1g w_{phase}{index}0 w_{phase}{index}1"
                       f" w_{phase}{index}2 w_{phase}{index}3 vdd 0 rx_deser4"]
-    source_edge = STROBE_START + (STROBE_EDGES - 1) * period
+    stop = STROBE_START + STROBE_SYMBOLS * lane.UI
     lines += [
         ".options method=gear noopiter rshunt=1e10 reltol=2e-3 klu",
-        f".tran 5p {source_edge + 1.6e-9:g} uic", f".ic v(nbias)={nbias:.6g}",
-        ".control", "run", "let half = v(vdd)[0]/2",
-        f"meas tran clock_even when v(clk_even)=half rise={STROBE_EDGES} td={STROBE_START:g}",
-        f"meas tran clock_odd when v(clk_odd)=half rise={STROBE_EDGES} td={STROBE_START:g}",
-        f"let delay_even = clock_even - {source_edge:g}",
-        f"let delay_odd = clock_odd - {source_edge + period / 2:g}",
-        "print delay_even delay_odd", "echo escarp deck done", ".endc", header.rstrip("\n"), ".end",
+        f".tran 5p {stop:g} uic", f".ic v(nbias)={nbias:.6g}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata strobe.txt v(clk_even) v(clk_odd)",
+        "echo escarp deck done", ".endc", header.rstrip("\n"), ".end",
     ]
     return "\n".join(lines) + "\n"
 
@@ -194,6 +213,7 @@ class StrobeBench:
         if "start_nbias" not in values:
             raise SearchError("the bias operating point printed no start_nbias")
         self.nbias = values["start_nbias"]
+        self.vdd = float(spice.parameters(header)["vdd"])
         self.runs = 0
 
     def delays(self, even, odd):
@@ -202,12 +222,12 @@ class StrobeBench:
         codes = {"strobe_even": {"coarse": even[0], "fine": even[1]}, "strobe_odd": {"coarse": odd[0], "fine": odd[1]}}
         codes |= {key: 0 for key in lane.REFERENCES}
         codes["summer"] = {name: {"threshold": 0, "trim": 0, "weight": 0} for name in SUMMERS}
-        text = spice.run(strobe_deck(self.header, codes, self.nbias), self.folder, "strobe", env=self.environment)
-        values = spice.values(text)
-        try:
-            return values["delay_even"], values["delay_odd"]
-        except KeyError as error:
-            raise SearchError(f"the strobe deck printed no {error.args[0]}")
+        spice.run(strobe_deck(self.header, codes, self.nbias), self.folder, "strobe", env=self.environment)
+        wave = read_wrdata(self.folder / "strobe.txt", ["v(clk_even)", "v(clk_odd)"])
+        # the first rising and falling edges of p after the marker pair
+        rising = STROBE_START + (MARKER + 2) * lane.UI
+        return (gap_delay(wave["time"], wave["v(clk_even)"], self.vdd, rising, 2 * lane.UI),
+                gap_delay(wave["time"], wave["v(clk_odd)"], self.vdd, rising + lane.UI, 2 * lane.UI))
 
 
 def centre_strobe(header, folder, summer_instant):
@@ -290,33 +310,43 @@ def search(header, folder):
     targets = {"0": ("vref_low", centre - h0), "1": ("vref", centre), "2": ("vref_high", centre + h0),
                "e": ("vref_err", centre + 1.5 * h0)}
 
-    codes, strobe_runs = centre_strobe(header, bench.folder / "strobe", rows["summer"]["instant"])
-    codes["summer"] = {}
-    for name, (reference, target) in targets.items():
+    def place(name, reference, target):
+        """Reference code, vernier and weight of one threshold, on a bench of its own."""
+        own = Bench(header, bench.folder / f"threshold_{name}")
         weight = 8
         for _ in range(2):
             def by_reference(code):
-                high, low = bench.threshold(code, 0, weight, dfe=True)
+                high, low = own.threshold(code, 0, weight, dfe=True)
                 return (high + low) / 2
             vref = nearest(by_reference, bisect(by_reference, 0, 255, target), target, 0, 255)
 
             def by_vernier(code):
-                high, low = bench.threshold(vref, code, weight, dfe=True)
+                high, low = own.threshold(vref, code, weight, dfe=True)
                 return (high + low) / 2
             threshold = nearest(by_vernier, bisect(by_vernier, -VERNIER, VERNIER, target), target, -VERNIER, VERNIER)
 
             def shift(code):
-                high, low = bench.threshold(vref, threshold, code, dfe=True)
+                high, low = own.threshold(vref, threshold, code, dfe=True)
                 return high - low
             weight = nearest(shift, bisect(shift, 0, 31, 3 * h1), 3 * h1, 0, 31)
-        high, low = bench.threshold(vref, threshold, weight, dfe=True)
-        codes[reference] = vref
-        for phase in "eo":
-            codes["summer"][f"{phase}{name}"] = {"threshold": threshold, "trim": 0, "weight": weight,
-                                                  "target_mv": round(1e3 * target, 2),
-                                                  "reached_mv": round(1e3 * (high + low) / 2, 2),
-                                                  "dfe_shift_mv": round(1e3 * (high - low), 2)}
-    return codes, levels, h0, h1, bench.runs + strobe_runs
+        high, low = own.threshold(vref, threshold, weight, dfe=True)
+        summer = {"threshold": threshold, "trim": 0, "weight": weight, "target_mv": round(1e3 * target, 2),
+                  "reached_mv": round(1e3 * (high + low) / 2, 2), "dfe_shift_mv": round(1e3 * (high - low), 2)}
+        return vref, summer, own.runs
+
+    # the strobe and the four thresholds are independent searches, one ngspice run each at a time
+    with ThreadPoolExecutor(max_workers=len(targets) + 1) as pool:
+        strobe = pool.submit(centre_strobe, header, bench.folder / "strobe", rows["summer"]["instant"])
+        placed = {name: pool.submit(place, name, reference, target) for name, (reference, target) in targets.items()}
+        codes, runs = strobe.result()
+        codes["summer"] = {}
+        for name, (reference, _) in targets.items():
+            vref, summer, count = placed[name].result()
+            codes[reference] = vref
+            runs += count
+            for phase in "eo":
+                codes["summer"][f"{phase}{name}"] = dict(summer)
+    return codes, levels, h0, h1, bench.runs + runs
 
 
 def write(codes, levels, h0, h1, corner, path=CODES):

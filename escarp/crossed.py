@@ -41,8 +41,10 @@ BUDGETS = {
     "rx_vref": [("vref_min", 1e3, "mV", None, 400), ("vref_max", 1e3, "mV", 650, None),
                 ("vref_step_max", 1e3, "mV", None, 1.0)],
     "rx_bias": [("settle_time", 1e9, "ns", None, 20)],
-    "rx_preamp": [("preamp_bw_hz", 1e-9, "GHz", 12, None)],
-    "rx_summer": [("summer_tau", 1e12, "ps", None, 12)],
+    "rx_preamp": [("product_gain_thr_low", 1, "", 2.5, None), ("product_gain_thr_mid", 1, "", 2.5, None),
+                  ("product_gain_thr_high", 1, "", 2.5, None), ("preamp_bw_hz_low", 1e-9, "GHz", 12, None),
+                  ("trim_range_sigma", 1, "sigma", 4.5, None), ("failures", 1, "", None, 0)],
+    "rx_summer": [("summer_tau_s", 1e12, "ps", None, 12), ("failures", 1, "", None, 0)],
     "dfe_loop": [("dfe_loop_time", 1e12, "ps", None, 90), ("failures", 1, "", None, 0)],
     "rx_slicer": [("decision_delay_20mv", 1e12, "ps", None, 40)],
     "rx_deser4": [("deser_errors", 1, "", None, 0)],
@@ -63,6 +65,24 @@ def header(corner):
     for name, value in crossing.items():
         lines.append(f".temp {value}" if name == "temp" else f".param {name}={value}")
     return "\n".join(lines) + "\n"
+
+
+def reread(bench, corner, folder):
+    """Figures of a finished run from its log, for --reuse."""
+    log = folder / "run.log"
+    if not log.is_file():
+        return {}, "no run log"
+    text = log.read_text()
+    faults = [line.strip() for line in text.split("\n") if FATAL.search(line)]
+    if faults:
+        return {}, faults[0]
+    figures = spice.values(text)
+    if bench in POST:
+        post = subprocess.run(POST[bench] + [str(log)], cwd=ROOT, capture_output=True, text=True)
+        if post.returncode != 0:
+            return figures, f"post script: {(post.stdout + post.stderr).strip()[-200:]}"
+        figures.update(spice.values(post.stdout))
+    return figures, ""
 
 
 def run(bench, corner, folder):
@@ -133,6 +153,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m escarp.crossed")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches (the table is not written)")
+    parser.add_argument("--reuse", action="store_true", help="read the logs of the last runs instead of running")
     arguments = parser.parse_args(argv)
     benches = arguments.bench or list(BUDGETS)
     for bench in benches:
@@ -141,8 +162,8 @@ def main(argv=None):
     folder = ROOT / "build" / "crossed"
     jobs = [(bench, corner) for bench in benches for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {job: pool.submit(run, job[0], job[1], folder / job[0] / job[1].replace(" ", "_").replace(",", ""))
-                   for job in jobs}
+        futures = {job: pool.submit(reread if arguments.reuse else run, job[0], job[1],
+                                    folder / job[0] / job[1].replace(" ", "_").replace(",", "")) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
     for (bench, corner), (figures, error) in results.items():
         if error:

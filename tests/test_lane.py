@@ -19,12 +19,29 @@ def test_code_bits_are_lsb_first_with_a_sign_last():
 def test_code_ports_follow_the_port_order_of_rx_slice():
     codes = lane.load_codes()
     ports = lane.code_ports(codes)
-    assert len(ports) == 8 + 5 + 5 + 8 * (9 + 5 + 5)
+    assert len(ports) == 4 * 8 + 2 * (10 + 5) + 8 * (9 + 5 + 5)
     assert ports[:8] == [(f"v{index}", bit) for index, bit in enumerate(lane.bits(codes["vref"], 8))]
+    assert ports[8:16] == [(f"vl{index}", bit) for index, bit in enumerate(lane.bits(codes["vref_low"], 8))]
     summer = codes["summer"]["e0"]
     first = ports.index(("e0_t0", lane.bits(summer["threshold"], 8, signed=True)[0]))
     assert [port for port, _ in ports[first:first + 19]] == \
         [f"e0_t{k}" for k in range(8)] + ["e0_ts"] + [f"e0_r{k}" for k in range(4)] + ["e0_rs"] + [f"e0_w{k}" for k in range(5)]
+
+
+def test_coarse_delay_code_is_a_thermometer():
+    codes = lane.load_codes()
+    codes["strobe_even"] = {"coarse": 3, "fine": 6}
+    ports = dict(lane.code_ports(codes))
+    assert [ports[f"even_coarse{index}"] for index in range(1, 11)] == [1, 1, 1] + [0] * 7
+    assert [ports[f"even_fine{index}"] for index in range(5)] == [0, 1, 1, 0, 0]
+
+
+def test_load_codes_refuses_a_delay_without_its_fine_code(tmp_path):
+    text = lane.CODES.read_text().replace("[strobe_odd]\ncoarse", "[strobe_odd]\nwidth")
+    path = tmp_path / "codes.toml"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        lane.load_codes(path)
 
 
 def test_every_code_port_has_its_own_register_output():

@@ -6,17 +6,17 @@ ASAP7 predictive FinFET kit at 0.7 V for core and VDDQ. Every block of the data 
 transistor subcircuit for ngspice.
 
 The transmitter serialises four 2 GHz quarter-rate streams into a segmented pseudo-open-drain driver
-of three 144 ohm segments. The receiver terminates the pin 48 ohm to VDDQ, compares it with a trained
-reference in a preamp, and slices each half-rate phase of the 4 GHz strobe with three data slicers and
-one error slicer behind current-steering summers.
+of three 144 ohm segments. The receiver terminates the pin 48 ohm to VDDQ and gives each of its three
+data thresholds, and the error slicer, a reference and a preamp of its own, so that every summer
+works around its own zero. Each half-rate phase of the 4 GHz strobe has three data slicers and one
+error slicer behind current-steering summers, and its own sampling delay of ten thermometer-coded
+coarse cells under a 5-bit fine trim, held by static codes.
 
 What sets the slice apart is its direct one-tap DFE. The three data slicers of one phase steer
-current in all four summers of the other phase, and every summer carries its own trained weight. The
-outer thresholds sit where the preamp compresses, so each of them needs a smaller weight than the
-middle one (8, 11 and 9 LSB at tt, from the bench search in `benches/lane_codes.toml`), and a
-shared weight would leave either the middle or the outer eyes under-equalised. The loop closes from
-strobe edge to settled summer output in 56 ps of the 125 ps UI at ss (`benches/dfe_loop.sp`), with no
-speculative slicers.
+current in all four summers of the other phase, and every summer carries its own trained weight, so
+each threshold is moved by its own share of the first post-cursor without speculative slicers. The
+loop closes from strobe edge to settled summer output in 60.8 ps of the 125 ps UI at ss with the
+latch outputs loaded as in the slice (`benches/dfe_loop.sp`, schematic).
 
 ```
  write path
@@ -25,9 +25,10 @@ speculative slicers.
 
  read path
  bench POD driver 48 ohm == channel == pad -+- rx_term 48 ohm to VDDQ
-                                            +- rx_preamp (against rx_vref) -> rx_summer x4 -> rx_slicer x4 -> rx_deser4 x4  (even)
-                                                                           -> rx_summer x4 -> rx_slicer x4 -> rx_deser4 x4  (odd)
- strobe pair == lines == pads -> rx_strobe (termination, CML, CML-to-CMOS, 5-bit trim a phase) -> clk_even, clk_odd -> rx_clkdiv -> 1 GHz
+                                            +- rx_preamp x4, each against its own rx_vref (low, middle, high, error)
+                                                 -> rx_summer x4 -> rx_slicer x4 -> rx_deser4 x4  (even)
+                                                 -> rx_summer x4 -> rx_slicer x4 -> rx_deser4 x4  (odd)
+ strobe pair == lines == pads -> rx_strobe (termination, CML, CML-to-CMOS, sampling delay a phase) -> clk_even, clk_odd -> rx_clkdiv -> 1 GHz
  DFE: the three data slicers of one phase steer the DFE pairs of the other phase's summers
 ```
 
@@ -68,15 +69,17 @@ the DRAM load, from the tt lane).
 
 ## Using it
 
-`make test` runs the unit tests and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL.
-`make lane CORNER=tt` runs the whole transistor lane at one corner outside the sign-off tool, prints
-its figures and writes the eye plots. `python3 -m escarp.codes --corner tt --strobe 16 16` repeats
-the bench search that made `benches/lane_codes.toml`. A block bench runs at a corner with
+`make test` installs what the project uses (the same step as CI, `.ci/setup`), runs the unit tests
+and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL. `make lane CORNER=tt` runs the
+whole transistor lane at one corner outside the sign-off tool, prints its figures and writes the eye
+plots. `make codes CORNER=tt` (`python3 -m escarp.codes --corner tt`) repeats the bench search that
+made `benches/lane_codes.toml`. `make crossed` runs each block bench at the locked corners and at four
+crossings of them and writes `doc/crossed_corners.rst`. A block bench runs at a corner with
 `signoff sim signoff/escarp.toml rx_summer --corner ss`.
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI model and the ASAP7
 models under `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy, matplotlib and pytest (installed by
-`.ci/run`), and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and
+`.ci/setup`), and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which lists every row and part of the specification that is not met or not built
 yet.
@@ -87,8 +90,8 @@ yet.
 |---|---|
 | circuits | one subcircuit a block, and the tops tx_slice and rx_slice |
 | benches | one ngspice bench a block, the generated channel, the lane's codes |
-| escarp | the lane bench, the code search and the measurements |
+| escarp | the lane bench, the code search, the cascade pulse response, the write-eye breakdown, the crossed-corner runner and the measurements |
 | model | the eye and power budget |
 | tests | unit tests of the measurements, the lane's decoding, the code search, the channel and the budget |
-| doc | design review, design notes and plots |
+| doc | design review, design notes, write-eye breakdown, crossed-corner table and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
