@@ -49,9 +49,12 @@ def parameters(header_text):
     return values
 
 
+# A 'singular matrix' warning is left out: ngspice prints it for the internal drain and thermal nodes
+# of the BSIM-CMG devices while it steps gmin at the operating point, and recovers. A transient that
+# does not recover ends with 'timestep too small', which stays fatal.
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|unable to open|^\s*too (few|many) parameters|is not a valid .* line|"
-                   r"undefined parameter|singular matrix")
+                   r"undefined parameter")
 
 
 def run(deck_text, folder, name="run", minutes=30, env=None):
