@@ -316,7 +316,15 @@ Fast corner stopping the lane
    or 5 ps, a tighter tolerance, first-order integration or more iterations alike. The same run
    completed without the disabled rx_term on the write pad. The cause was the termination switch
    written with a multiplier (see the receiver notes). With one rvt device the ff pulse run completes
-   at the 5 ps step of tt, in 82 CPU seconds against 156 at 2 ps, and the lane uses 5 ps everywhere.
+   at the 5 ps step of tt, in 82 CPU seconds against 156 at 2 ps.
+
+Fast corner and the lane's time step (open)
+   With the new sampling delay and front end, the ff lane's main run stopped with 'timestep too
+   small' at 5.03 ns at the read channel's skin-effect node ``xrch.v19s1`` with steps of up to 5 ps.
+   A 6 ns slice of that run stopped too with reltol 1e-3 (4.28 ns), trtol 7 (4.27 ns, at a
+   serialiser node), steps of up to 4 ps (at 21 ps) and the sparse solver (1.96 ns), and ran through
+   with steps of up to 2 ps. The main run at ff keeps 2 ps steps, and the cause stands in the
+   pending list.
 
 Lane time points
    The tt lane took 18.7 CPU minutes, at 2.5 ps a time point on average against a 5 ps limit. Every

@@ -228,9 +228,15 @@ def read_path(levels, vddq, codes, aggressors):
     return cards
 
 
+def largest_step(header):
+    """At the fast corner the lane stops ('timestep too small') at the read channel's skin-effect
+    nodes near 5 ns with steps of up to 5 ps, so that corner runs with 2 ps."""
+    return 2e-12 if "7nm_FF" in Path(header).read_text() else 5e-12
+
+
 def control(vectors, stop, data, start=(), step=5e-12):
     """Transient from a cold start: dynamic nodes keep no DC operating point, so every node starts at
-    zero but for the long time constants given in start. Every corner runs with steps of up to 5 ps."""
+    zero but for the long time constants given in start."""
     cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40 klu", f".tran {step:.3g} {stop:.6g} uic"]
     cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
     return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
@@ -440,7 +446,8 @@ def run(header, netlist, folder):
     cards += write_path(write, vdd, vddq, aggressors)
     cards += read_path(read, vddq, codes, aggressors)
     stop = READ_START + (WARMUP + COMPARED + 24) * UI + 2.0e-9
-    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes))
+    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes),
+                     largest_step(header))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run("\n".join(cards) + "\n", folder, "lane", minutes=75)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
