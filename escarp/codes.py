@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from escarp import spice
-from escarp.waveform import crossings, read_wrdata
+from escarp.waveform import crossings, read_wrdata, sample
 from escarp import cascade, lane
 
 ROOT = spice.ROOT
@@ -279,6 +279,63 @@ def centre_strobe(header, folder, summer_instant):
     return codes, bench.runs
 
 
+def lane_offsets(folder, span=40e-12, step=1e-12):
+    """Each phase's sampling offset that maximises the smallest decision margin of its three data
+    slicers, from a lane run's own waveforms and eye records (escarp.lane writes both)."""
+    wave = read_wrdata(Path(folder) / "lane.txt", lane.lane_vectors())
+    offsets = {}
+    for phase in ("e", "o"):
+        best = None
+        for offset in np.arange(-span, span + step / 2, step):
+            worst = np.inf
+            for rank in range(3):
+                name = f"{phase}{rank}"
+                record = np.load(Path(folder) / f"eye_{name}.npy")
+                instants, above = record[0], record[1].astype(bool)
+                if not above.any() or above.all():
+                    raise SearchError(f"the eye record of {name} has symbols on one side only")
+                difference = wave[f"v(xrx.{name}_p)"] - wave[f"v(xrx.{name}_n)"]
+                values = sample(wave["time"], difference, instants + offset)
+                worst = min(worst, values[above].min(), -values[~above].max())
+            if best is None or worst > best[1]:
+                best = (float(offset), float(worst))
+        offsets["even" if phase == "e" else "odd"] = best
+    return offsets
+
+
+def centre_on_lane(header, folder, lane_folder, codes):
+    """Move each phase's sampling delay by its offset on the lane's own eye, as a training scan of the
+    delay would: the nearest coarse code whose fine range holds the new delay, then its fine code."""
+    bench = StrobeBench(header, folder)
+    top = 2 ** lane.FINE - 1
+    offsets = lane_offsets(lane_folder)
+    current = {phase: (codes[f"strobe_{phase}"]["coarse"], codes[f"strobe_{phase}"]["fine"]) for phase in ("even", "odd")}
+    now = bench.delays(current["even"], current["odd"])
+    for side, phase in enumerate(("even", "odd")):
+        offset, margin = offsets[phase]
+        target = now[side] + offset
+
+        def delay(code):
+            pair = dict(current)
+            pair[phase] = code
+            return bench.delays(pair["even"], pair["odd"])[side]
+
+        coarse = current[phase][0]
+        for candidate in (coarse, coarse + 1, coarse - 1):
+            if 0 <= candidate <= lane.COARSE and delay((candidate, 0)) <= target <= delay((candidate, top)):
+                fine = bisect(lambda code: delay((candidate, code)), 0, top, target)
+                fine = nearest(lambda code: delay((candidate, code)), fine, target, 0, top)
+                break
+        else:
+            raise SearchError(f"no {phase} code near coarse {coarse} reaches {1e12 * target:.1f} ps")
+        current[phase] = (candidate, fine)
+        entry = codes[f"strobe_{phase}"]
+        entry["coarse"], entry["fine"] = candidate, fine
+        entry["lane_offset_ps"] = round(1e12 * offset, 1)
+        entry["lane_margin_mv"] = round(1e3 * margin, 1)
+    return codes
+
+
 def bisect(function, low, high, target):
     """Least whole code in [low, high] whose increasing function reaches target."""
     while low < high:
@@ -380,11 +437,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m escarp.codes")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--from-lane", default=None, metavar="FOLDER",
+                        help="only move the fine sampling-delay codes of the codes file onto the eye of this lane run")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or ROOT / "build" / "codes" / arguments.corner)
+    header = spice.corner_header(arguments.corner)
     try:
-        codes, levels, h0, h1, runs = search(spice.corner_header(arguments.corner), folder)
-    except (spice.SimulationError, SearchError, cascade.CascadeError, ValueError) as error:
+        if arguments.from_lane:
+            codes = lane.load_codes()
+            codes = centre_on_lane(header, folder / "lane_centre", arguments.from_lane, codes)
+            text = CODES.read_text()
+            for phase in ("even", "odd"):
+                old = text[text.index(f"[strobe_{phase}]"):]
+                old = old[:old.index("\n\n")]
+                text = text.replace(old, "\n".join([f"[strobe_{phase}]"] + [f"{key} = {value}" for key, value
+                                                                                in codes[f"strobe_{phase}"].items()]))
+            note = ("# The fine sampling-delay codes were then moved onto the eye of the lane run in "
+                    f"{Path(arguments.from_lane).name} at {arguments.corner}\n"
+                    f"# by python3 -m escarp.codes --corner {arguments.corner} --from-lane FOLDER.\n")
+            head, _, rest = text.partition("vref = ")
+            CODES.write_text(head + note + "vref = " + rest)
+            print(f"codes: fine codes moved onto the lane's eye, written to {CODES.relative_to(ROOT)}")
+            return 0
+        codes, levels, h0, h1, runs = search(header, folder)
+    except (spice.SimulationError, SearchError, cascade.CascadeError, ValueError, OSError) as error:
         raise SystemExit(f"codes: {error}")
     write(codes, levels, h0, h1, arguments.corner)
     print(f"codes: {runs} searches, written to {CODES.relative_to(ROOT)}")

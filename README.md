@@ -36,36 +36,45 @@ latch outputs loaded as in the slice (`benches/dfe_loop.sp`, schematic).
 
 Figures from the schematic (every block in transistors, pre-layout, estimated wire loads) unless a
 row says otherwise. Each names the run that made it. The lane runs were `python3 -m escarp.lane
---corner tt` with the codes of `benches/lane_codes.toml`, which come from a bench search at tt.
+--corner CORNER` with the codes of `benches/lane_codes.toml`, which come from a bench search at tt
+(`make codes`), with the fine sampling-delay codes then moved onto the eye of a tt lane run. The ss
+lane uses the tt codes, as no logic trains the codes at ss yet.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| Write path PRBS7 symbol errors, tt | 0 of 256 symbols | 0 | lane, tt |
-| Read path PRBS7 symbol errors, tt | 0 of 268 symbols | 0 | lane, tt |
-| Smallest read eye at the summer outputs, DFE applied, tt | 70.6 mV (upper eye) | 40 mV at ss | lane, tt |
-| Its width, tt | 0.44 UI | 0.30 UI at ss | lane, tt |
-| Energy, transmit plus receive, tt | 0.55 pJ/bit (transmit 0.20, receive 0.36) | 1.5 pJ/bit | lane, tt |
-| Write eye at the DRAM load after its first DFE tap, tt | 24.8 mV | none | lane, tt |
+| Write path PRBS7 symbol errors, tt / ss | 0 of 256 / 0 of 256 symbols | 0 | lane, tt and ss |
+| Read path PRBS7 symbol errors, ss, codes from tt | 17 of 276 symbols | 0 | lane, ss |
+| Smallest read eye at the summer outputs, ss, codes from tt | 10.6 mV, 0.40 UI (odd upper eye) | 40 mV and 0.30 UI at ss | lane, ss |
+| Energy, transmit plus receive, ss | 0.46 pJ/bit | 1.5 pJ/bit at tt | lane, ss |
+| Write eye at the DRAM load after its first DFE tap, tt / ss | 26.4 / 13.4 mV | none | lane, tt and ss |
+| Lane CPU time, tt / ss, five lanes and benches side by side on 8 cores | 25.7 / 23.2 minutes (1.32 / 1.18 s a simulated bit) | budget 16, then 20 minutes (unmet) | lane, tt and ss |
 | Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
-| DFE loop, strobe edge to settled summer output, ss | 56 ps | budget 90 ps | dfe_loop bench |
-| Preamp bandwidth into eight summers, ss | 16.8 GHz | budget 12 GHz | rx_preamp bench |
+| Preamp times summer gain around the low, middle and high thresholds, worst corner | 2.79 / 3.22 / 3.03 (ss with fast passives); 4.06 or more at ss | budget 2.5 | rx_preamp bench, `make crossed` |
+| Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
+| Summer time constant, ss | 7.8 ps | budget 12 ps | rx_summer bench |
+| DFE loop, strobe edge to settled summer output, ss | 60.8 ps | budget 90 ps | dfe_loop bench |
+| Sampling delay range of each phase, tt / ss / ff | 275 / 350 / 234 ps | 210 ps | rx_strobe bench |
+| Largest fine step of the sampling delay, tt / ss / ff | 1.66 / 2.10 (odd), 3.42 (even, suspect reading) / 1.47 ps | 2 ps | rx_strobe bench |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
-| Smallest read eye at the summer output, budget estimate, tt | 84.5 mV | 40 mV at ss | model/budget.py, tt (model) |
-| Lane CPU time, tt | 13.2 minutes beside four other simulation workers (0.9 of it in the main run); 0.68 s a simulated bit | budget 16 minutes | lane, tt |
-| CI duration on 8 cores | 24 minutes, with the ff lane stopping early | aim 30 minutes | .ci/run in a fresh clone |
 
-The lane compares 256 symbols on the write path and 268 on the read path after warm-up at tt,
+The tt lane with the codes before their lane centring made 2 read errors in 276 symbols, with the
+even phase sampling about 15 ps early and the odd phase about 20 ps late (the odd upper slicer's
+margin was -0.4 mV); the tt figures with the centred codes come from the CI run of this landing and
+are not in this table. That lane's write path made no error in 256 symbols (26.4 mV eye), and its
+energy was 0.57 pJ/bit. The ff lane runs with steps of up to 2 ps and was not run to its end in
+this landing outside CI; the write-path pulse run completes at ff with 5 ps steps.
+
+The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
-the PRBS7 pattern. That proves no error rate: ngspice's devices are silent in a transient, and the
-run simulates about 600 bits on each path. The rows at ss and ff are not met yet. At ss the lane
-runs with the codes found at tt and makes read errors, because the strobe path is about 50 ps longer
-there; the corners are closed with codes that the logic trains on the model, which is not built yet.
-At ff the lane stops with 'timestep too small' in its write-path pulse run (see the design notes).
+the PRBS7 pattern. That proves no error rate: ngspice's devices are silent in a transient, and each
+run simulates about 600 bits on each path. The read and eye rows at ss and ff are not met: they need
+codes that the logic trains on the model at each corner. Block benches at the crossed corners are in
+`doc/crossed_corners.rst`, and the write eye's breakdown at tt and ss in `doc/write_eye.rst`.
 Everything open is listed in `signoff/pending`.
 
 The plots in `doc/plots` are made by `make plots` (the channel's insertion loss, from the
 channel_ac bench) and `make lane` (the read eye at the six data summer outputs and the write eye at
-the DRAM load, from the tt lane).
+the DRAM load, from the tt lane of the first slice, not yet remade).
 
 ## Using it
 
