@@ -89,3 +89,35 @@ def test_strobe_centring_fails_when_no_code_reaches_the_centre(monkeypatch):
     monkeypatch.setattr(codes, "StrobeBench", Short)
     with pytest.raises(codes.SearchError):
         codes.centre_strobe("", None, 330e-12)
+
+
+def lane_record(folder, shifts):
+    """A lane's waveforms and eye records whose data eyes peak shifts[phase] after each clock edge."""
+    t = np.arange(0, 4000) * 1e-12
+    columns = {name: np.zeros_like(t) for name in codes.lane.lane_vectors()}
+    for phase, shift in shifts.items():
+        instants = np.arange(300e-12, 3500e-12, 250e-12)
+        for rank in range(3):
+            signs = np.where(np.arange(instants.size) % 3 == rank, 1.0, -1.0)
+            difference = np.zeros_like(t)
+            for instant, sign in zip(instants, signs):
+                difference += sign * 0.1 * np.clip(1 - np.abs(t - instant - shift) / 60e-12, 0, None)
+            columns[f"v(xrx.{phase}{rank}_p)"] = difference
+            np.save(folder / f"eye_{phase}{rank}.npy", np.vstack([instants, signs > 0]))
+    names = list(columns)
+    rows = [" time " + " ".join(names)] + [f" {t[i]:.6e} " + " ".join(f"{columns[n][i]:.6e}" for n in names)
+                                           for i in range(t.size)]
+    (folder / "lane.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_lane_offsets_find_each_phase_eye_centre(tmp_path):
+    lane_record(tmp_path, {"e": 12e-12, "o": -7e-12})
+    found = codes.lane_offsets(tmp_path)
+    assert found["even"][0] == pytest.approx(12e-12, abs=1.5e-12)
+    assert found["odd"][0] == pytest.approx(-7e-12, abs=1.5e-12)
+    assert found["even"][1] == pytest.approx(0.1, abs=0.01)
+
+
+def test_lane_offsets_refuse_a_missing_record(tmp_path):
+    with pytest.raises(OSError):
+        codes.lane_offsets(tmp_path)
