@@ -452,9 +452,8 @@ def main(argv=None):
                 old = old[:old.index("\n\n")]
                 text = text.replace(old, "\n".join([f"[strobe_{phase}]"] + [f"{key} = {value}" for key, value
                                                                                 in codes[f"strobe_{phase}"].items()]))
-            note = ("# The fine sampling-delay codes were then moved onto the eye of the lane run in "
-                    f"{Path(arguments.from_lane).name} at {arguments.corner}\n"
-                    f"# by python3 -m escarp.codes --corner {arguments.corner} --from-lane FOLDER.\n")
+            note = (f"# The sampling-delay codes were then moved onto the eye of a lane run at {arguments.corner} by\n"
+                    f"# python3 -m escarp.codes --corner {arguments.corner} --from-lane FOLDER.\n")
             head, _, rest = text.partition("vref = ")
             CODES.write_text(head + note + "vref = " + rest)
             print(f"codes: fine codes moved onto the lane's eye, written to {CODES.relative_to(ROOT)}")
