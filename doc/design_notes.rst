@@ -323,8 +323,9 @@ Fast corner and the lane's time step (open)
    small' at 5.03 ns at the read channel's skin-effect node ``xrch.v19s1`` with steps of up to 5 ps.
    A 6 ns slice of that run stopped too with reltol 1e-3 (4.28 ns), trtol 7 (4.27 ns, at a
    serialiser node), steps of up to 4 ps (at 21 ps) and the sparse solver (1.96 ns), and ran through
-   with steps of up to 2 ps. The main run at ff keeps 2 ps steps, and the cause stands in the
-   pending list.
+   with steps of up to 2 ps. With the sampling-delay codes centred on the tt lane's eye, the tt lane
+   then stopped the same way at 32 ps, at node ``xrch.v8s1``. The main run now uses 2 ps steps at
+   every corner, and the cause stands in the pending list.
 
 Lane time points
    The tt lane took 18.7 CPU minutes, at 2.5 ps a time point on average against a 5 ps limit. Every

@@ -228,10 +228,9 @@ def read_path(levels, vddq, codes, aggressors):
     return cards
 
 
-def largest_step(header):
-    """At the fast corner the lane stops ('timestep too small') at the read channel's skin-effect
-    nodes near 5 ns with steps of up to 5 ps, so that corner runs with 2 ps."""
-    return 2e-12 if "7nm_FF" in Path(header).read_text() else 5e-12
+# The main run stopped ('timestep too small') at the read channel's skin-effect nodes with steps of up
+# to 5 ps, near 5 ns at ff and at 32 ps at tt, so every corner runs it with 2 ps.
+MAIN_STEP = 2e-12
 
 
 def control(vectors, stop, data, start=(), step=5e-12):
@@ -446,8 +445,7 @@ def run(header, netlist, folder):
     cards += write_path(write, vdd, vddq, aggressors)
     cards += read_path(read, vddq, codes, aggressors)
     stop = READ_START + (WARMUP + COMPARED + 24) * UI + 2.0e-9
-    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes),
-                     largest_step(header))
+    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes), MAIN_STEP)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run("\n".join(cards) + "\n", folder, "lane", minutes=75)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -61,8 +61,10 @@ The tt lane with the codes before their lane centring made 2 read errors in 276 
 even phase sampling about 15 ps early and the odd phase about 20 ps late (the odd upper slicer's
 margin was -0.4 mV); the tt figures with the centred codes come from the CI run of this landing and
 are not in this table. That lane's write path made no error in 256 symbols (26.4 mV eye), and its
-energy was 0.57 pJ/bit. The ff lane runs with steps of up to 2 ps and was not run to its end in
-this landing outside CI; the write-path pulse run completes at ff with 5 ps steps.
+energy was 0.57 pJ/bit. With the centred codes the tt lane stopped in the solver at 32 ps with
+steps of up to 5 ps, as the ff lane had near 5 ns, so the lane's main run now takes steps of up to
+2 ps at every corner, which about doubles its CPU time. No lane has been run to its end with 2 ps
+steps outside CI in this landing; the write-path pulse run completes at every corner with 5 ps steps.
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
