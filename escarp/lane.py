@@ -447,7 +447,7 @@ def run(header, netlist, folder):
     stop = READ_START + (WARMUP + COMPARED + 24) * UI + 2.0e-9
     cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes), MAIN_STEP)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run("\n".join(cards) + "\n", folder, "lane", minutes=75)
+    spice.run("\n".join(cards) + "\n", folder, "lane", minutes=100)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     wave = read_wrdata(folder / "lane.txt", lane_vectors())
     figures = measure(folder, wave, write, read, pulse, vdd, vddq)
