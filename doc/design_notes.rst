@@ -304,7 +304,7 @@ Read stream ahead of the sent stream
 Solver at the fast corner
    At ff the lane stopped with 'timestep too small' at the transmitter's quarter-rate clock buffer
    with steps of up to 5 ps, with or without a tighter tolerance or more iterations. With steps of up
-   to 2 ps it runs. The lane uses 2 ps at ff only, since it doubles the time points.
+   to 2 ps it ran. (Now superseded: see the lane's time step below.)
 
 Strobe stopping before the end of the lane
    The strobe's bench source was as long as the read pattern, which ended 3 ns before the lane, so
@@ -318,14 +318,42 @@ Fast corner stopping the lane
    written with a multiplier (see the receiver notes). With one rvt device the ff pulse run completes
    at the 5 ps step of tt, in 82 CPU seconds against 156 at 2 ps.
 
-Fast corner and the lane's time step (open)
+Fast corner and the lane's time step
    With the new sampling delay and front end, the ff lane's main run stopped with 'timestep too
-   small' at 5.03 ns at the read channel's skin-effect node ``xrch.v19s1`` with steps of up to 5 ps.
-   A 6 ns slice of that run stopped too with reltol 1e-3 (4.28 ns), trtol 7 (4.27 ns, at a
-   serialiser node), steps of up to 4 ps (at 21 ps) and the sparse solver (1.96 ns), and ran through
-   with steps of up to 2 ps. With the sampling-delay codes centred on the tt lane's eye, the tt lane
-   then stopped the same way at 32 ps, at node ``xrch.v8s1``. The main run now uses 2 ps steps at
-   every corner, and the cause stands in the pending list.
+   small' at 5.03 ns with steps of up to 5 ps, and a 6 ns slice stopped too with reltol 1e-3, trtol
+   7, 4 ps steps (at 21 ps) and the sparse solver. With the sampling-delay codes centred on the tt
+   lane's eye, the tt lane then stopped the same way at 32 ps. The lane ran with 2 ps steps for a
+   while, at 50 CPU seconds a simulated ns at tt. Every stop followed a 'singular matrix' warning at
+   an internal node of a transistor, a different one each run: a strobe trim capacitor, an error
+   summer's replica switch or cascode mirror, a deserialiser flop. The channel node named in the
+   stop is only the first node in ngspice's list that failed to converge. The supplies were switched
+   on at full value from a cold start, so the first steps met the device models far from any bias;
+   every supply now ramps up in 50 ps before the first clock edge, which took the tt stop away. At
+   ff the stops stayed: with 5 ps near 2.3 ns (Gear) and 4.5 ns (trapezoidal rule), with 4 ps at
+   23.3 ns of the whole lane. With the strobe's trim capacitors replaced by ideal ones, an 8 ns ff
+   slice ran through at 5 ps with either method, but NMOS trim capacitors, or PMOS ones with source
+   and drain on their own net, stopped it again at an error summer and a deserialiser, so no single
+   device is the cause. The main run now takes steps of up to 3 ps at every corner, with which the
+   whole ff lane ran through, and a run that stops is run again at 2 ps. It stays in the pending
+   list, since a stop at one corner would put that corner on another step.
+
+Lane CPU time (open)
+   The lane took 25.7 CPU minutes at tt with 5 ps steps, against 16 and then 20 a corner. Three
+   attempts are recorded: edges on one breakpoint grid with the KLU solver (18.7 to 13.2 minutes on
+   the first lane's circuits), a deserialiser of 44 devices in place of 76, and the supply ramp with
+   steps of up to 4 ps in place of 2 ps, keeping only the written vectors and ending the run 1 ns
+   sooner. Load time, the device models' evaluation, is 85 % of the run: about 2050 transistors at
+   3.7 Newton iterations a time point. A 128-symbol lane at 4 ps took 14.9, 14.1 and 16.3 CPU minutes
+   at tt, ss and ff, but each phase would then see only half of the PRBS7 positions, so the lane
+   keeps 256 symbols a path. Bench sources written as B sources with PWL tables, which set no
+   breakpoints, took 9 % off a 3 ns slice. At 3 ps, the step that ff needs, a 256-symbol lane takes
+   about 30 CPU minutes beside the other simulations. The figures stand in the README and the pending
+   list.
+
+Aggressor patterns
+   The aggressors carried PRBS7 from other seeds, which is the victim's own sequence moved in time,
+   so their crosstalk was correlated with the victim's pattern on both paths. They now carry PRBS11
+   from two seeds.
 
 Lane time points
    The tt lane took 18.7 CPU minutes, at 2.5 ps a time point on average against a 5 ps limit. Every

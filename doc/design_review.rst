@@ -271,5 +271,7 @@ through concrete cases.
      - misses the 30-minute CI aim
      - Remove the ff solver problem so that ff runs at the tt step, drive the code ports through
        resistors from code sources, keep 256 compared symbols a path.
-     - The lane runs every corner with steps of up to 5 ps and holds each code port through a resistor.
-       Its CPU time at each corner and the CI duration are in the README.
+     - The lane holds each code port through a resistor and runs every corner with steps of up to
+       3 ps, a run that stops in the solver again at 2 ps (``tests/test_lane.py``). It keeps 256
+       symbols a path. Its CPU time, above 20 minutes a corner, and the CI duration are in the README
+       and the pending list.

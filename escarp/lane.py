@@ -16,7 +16,7 @@ from escarp.compare import align
 from escarp.dram import cursors, train, write_figures
 from escarp.energy import energy_per_bit
 from escarp.eye import eye_height_width
-from escarp.pattern import gray_levels, prbs7, segment_streams
+from escarp.pattern import gray_levels, prbs7, prbs11, segment_streams
 from escarp.waveform import crossings, read_wrdata, sample
 
 ROOT = spice.ROOT
@@ -33,12 +33,12 @@ CLOCK_START = 100e-12
 DATA_SETUP = 62.5e-12
 EDGE = 25e-12
 WARMUP = 16
-COMPARED = 256
+COMPARED = 256            # each phase sees all 127 positions of the PRBS7
 READ_START = 1.1e-9
 RESET_RELEASE = 2.0e-9
 SUMMERS = ["e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"]
 DATA_SUMMERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
-AGGRESSOR_SEEDS = (0x35, 0x4B)
+AGGRESSOR_SEEDS = (0x35, 0x4B2)   # PRBS11 states, so the crosstalk is not the victim's own pattern
 # code name, rx_slice port prefix and reference node of each threshold's reference
 REFERENCES = {"vref": "v", "vref_low": "vl", "vref_high": "vh", "vref_err": "ve"}
 COARSE, FINE = 10, 5        # thermometer coarse cells and binary fine bits of each phase's sampling delay
@@ -167,10 +167,17 @@ def deck_head(title, header, netlist):
             f'.include "{ROOT}/benches/channel.sp"']
 
 
+# Every supply ramps up in 50 ps, before the first clock edge. Switched on at full value from a cold
+# start, the first few time steps met a device model far from any bias it was fitted at and stopped
+# the tt lane at 32 ps ('timestep too small').
+RAMP = 50e-12
+
+
 def supplies():
-    return ["Vvdd_tx vdd_tx 0 {vdd}", "Vvddq_tx vddq_tx 0 {vddq}", "Vvdd_rx vdd_rx 0 {vdd}",
-            "Vvddq_rx vddq_rx 0 {vddq}", "Vdram vdram 0 {vddq}", "Vbench vbench 0 {vddq}",
-            "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0"]
+    ramps = [("Vvdd_tx", "vdd_tx", "vdd"), ("Vvddq_tx", "vddq_tx", "vddq"), ("Vvdd_rx", "vdd_rx", "vdd"),
+             ("Vvddq_rx", "vddq_rx", "vddq"), ("Vdram", "vdram", "vddq"), ("Vbench", "vbench", "vddq"),
+             ("Vcode_high", "code_high", "vdd")]
+    return [f"{name} {node} 0 PWL(0 0 {RAMP:.3g} {{{value}}})" for name, node, value in ramps] + ["Vcode_low code_low 0 0"]
 
 
 def write_path(levels, vdd, vddq, aggressors):
@@ -228,9 +235,12 @@ def read_path(levels, vddq, codes, aggressors):
     return cards
 
 
-# The main run stopped ('timestep too small') at the read channel's skin-effect nodes with steps of up
-# to 5 ps, near 5 ns at ff and at 32 ps at tt, so every corner runs it with 2 ps.
-MAIN_STEP = 2e-12
+# With steps of up to 5 ps the main run stopped ('timestep too small') at ff after a singular matrix at
+# a device's internal node, near 2.3, 4.5 or 5 ns whatever the solver, tolerance or integration
+# method; with 4 ps it stopped at ff at 23.3 ns. 3 ps ran the whole ff lane through, and 2 ps every
+# corner. A run that stops is run again at 2 ps, and the lane prints the step it used.
+MAIN_STEP = 3e-12
+FALLBACK_STEP = 2e-12
 
 
 def control(vectors, stop, data, start=(), step=5e-12):
@@ -238,7 +248,9 @@ def control(vectors, stop, data, start=(), step=5e-12):
     zero but for the long time constants given in start."""
     cards = [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40 klu", f".tran {step:.3g} {stop:.6g} uic"]
     cards += [f".ic v({node})={volts:.6g}" for node, volts in start]
-    return cards + [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(vectors),
+    # only the written vectors are kept in memory
+    return cards + [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors), "run",
+                    f"wrdata {data} " + " ".join(vectors),
                     "echo escarp deck done", ".endc", ".end"]
 
 
@@ -310,7 +322,7 @@ def patterns():
     total = WARMUP + COMPARED + 40
     write = gray_levels(prbs7(2 * total))
     read = gray_levels(prbs7(2 * total))
-    aggressors = [gray_levels(prbs7(2 * total, seed=seed)) for seed in AGGRESSOR_SEEDS]
+    aggressors = [gray_levels(prbs11(2 * total, seed=seed)) for seed in AGGRESSOR_SEEDS]
     return write, read, aggressors
 
 
@@ -444,16 +456,34 @@ def run(header, netlist, folder):
     cards = deck_head("* ESCARP lane: write and read paths", header, netlist) + supplies()
     cards += write_path(write, vdd, vddq, aggressors)
     cards += read_path(read, vddq, codes, aggressors)
-    stop = READ_START + (WARMUP + COMPARED + 24) * UI + 2.0e-9
-    cards += control(lane_vectors(), stop, "lane.txt", front_end_start(header, netlist, folder, codes), MAIN_STEP)
+    stop = READ_START + (WARMUP + COMPARED + 16) * UI + 2.0e-9
+    start = front_end_start(header, netlist, folder, codes)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run("\n".join(cards) + "\n", folder, "lane", minutes=100)
+    step = main_run(cards, stop, start, folder)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     wave = read_wrdata(folder / "lane.txt", lane_vectors())
     figures = measure(folder, wave, write, read, pulse, vdd, vddq)
+    figures["main_step_ps"] = 1e12 * step
     figures["cpu_seconds"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
     return figures
+
+
+def main_run(cards, stop, start, folder, steps=(MAIN_STEP, FALLBACK_STEP), minutes=(45, 65)):
+    """Runs the main deck at the first step; a solver stop ('timestep too small') is run again at the
+    next one, and any other failure, or a stop at the last step, is raised. Returns the step used."""
+    for index, (step, limit) in enumerate(zip(steps, minutes)):
+        deck = cards + control(lane_vectors(), stop, "lane.txt", start, step)
+        try:
+            spice.run("\n".join(deck) + "\n", folder, "lane", minutes=limit)
+            return step
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+            (folder / "lane.log").rename(folder / f"lane_{1e12 * step:g}ps.log")
+            print(f"lane: the main run stopped at {1e12 * step:g} ps steps ({error}); running it at "
+                  f"{1e12 * steps[index + 1]:g} ps", file=sys.stderr)
+    raise SimulationError("lane: no step was given for the main run")
 
 
 def main(argv=None):

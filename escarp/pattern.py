@@ -1,4 +1,4 @@
-"""PRBS7, Gray-coded PAM4 symbols, driver segment streams and slicer thermometer codes."""
+"""PRBS7 and PRBS11, Gray-coded PAM4 symbols, driver segment streams and slicer thermometer codes."""
 
 GRAY = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 BITS = {level: pair for pair, level in GRAY.items()}
@@ -28,6 +28,26 @@ def prbs7(count, seed=0x7F):
     for _ in range(count):
         new = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def prbs11(count, seed=0x7FF):
+    """count bits of PRBS11, x^11 + x^9 + 1, period 2047, for the aggressors.
+
+    The seed is the 11-bit shift register, stage 1 in bit 0 and stage 11 in bit 10; each step the
+    XOR of stages 11 and 9 is shifted in at stage 1 and is the output bit. A PRBS7 from another seed
+    is the victim's own pattern moved in time, so the aggressors take a longer sequence.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise ValueError(f"bit count {count!r} is not a whole number")
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2048:
+        raise ValueError(f"seed {seed!r} is not a nonzero 11-bit state")
+    state = seed
+    bits = []
+    for _ in range(count):
+        new = ((state >> 10) ^ (state >> 8)) & 1
+        state = ((state << 1) | new) & 0x7FF
         bits.append(new)
     return bits
 

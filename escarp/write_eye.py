@@ -50,7 +50,7 @@ def write_run(header, netlist, folder, receiver=True):
     vectors = ["v(wfar)", "v(wpad)"] + (PROBES if receiver else [])
     cards = lane.deck_head("* ESCARP write path alone", header, netlist) + lane.supplies()
     cards += write_cards(write, vdd, vddq, aggressors, receiver)
-    stop = lane.READ_START + (lane.WARMUP + lane.COMPARED + 24) * lane.UI + 2.0e-9
+    stop = lane.READ_START + (lane.WARMUP + lane.COMPARED + 16) * lane.UI + 2.0e-9
     cards += lane.control(vectors, stop, "write.txt")
     spice.run("\n".join(cards) + "\n", folder, "write", minutes=60)
     return pulse, read_wrdata(folder / "write.txt", vectors), vdd, vddq

@@ -108,3 +108,45 @@ def test_code_ports_are_the_ports_of_rx_slice():
     names = [port for port, _ in lane.code_ports(lane.load_codes())]
     first = ports.index(names[0])
     assert ports[first:first + len(names)] == names
+
+
+# main run and its fallback step
+def fake_runs(monkeypatch, outcomes):
+    """spice.run stand-in: each call takes the next outcome, None for a finished run."""
+    calls = []
+
+    def run(text, folder, name, minutes=30, env=None):
+        calls.append((text, minutes))
+        (folder / f"{name}.log").write_text("log")
+        outcome = outcomes[len(calls) - 1]
+        if outcome:
+            raise lane.SimulationError(outcome)
+        return "escarp deck done"
+    monkeypatch.setattr(lane.spice, "run", run)
+    return calls
+
+
+def test_main_run_at_the_first_step(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, [None])
+    assert lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2)) == 4e-12
+    assert len(calls) == 1 and ".tran 4e-12 1e-09 uic" in calls[0][0] and calls[0][1] == 1
+
+
+def test_main_run_falls_back_after_a_solver_stop(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["lane.sp failed: doAnalyses: TRAN:  Timestep too small; time = 2.3e-08", None])
+    assert lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2)) == 2e-12
+    assert ".tran 2e-12 1e-09 uic" in calls[1][0] and calls[1][1] == 2
+    assert (tmp_path / "lane_4ps.log").is_file()
+
+
+def test_main_run_raises_other_failures_at_once(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["lane.sp failed: no such vector v(wfar)", None])
+    with pytest.raises(lane.SimulationError, match="no such vector"):
+        lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2))
+    assert len(calls) == 1
+
+
+def test_main_run_raises_a_stop_at_the_last_step(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(lane.SimulationError, match="Timestep too small"):
+        lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2))

@@ -1,6 +1,6 @@
 import pytest
 
-from escarp.pattern import (gray_levels, level_bits, levels_from_thermometer, prbs7,
+from escarp.pattern import (gray_levels, level_bits, levels_from_thermometer, prbs7, prbs11,
                             segment_streams, thermometer)
 
 
@@ -55,6 +55,38 @@ def test_prbs7_seed_is_a_rotation():
 def test_prbs7_bad_seed_raises(seed):
     with pytest.raises(ValueError):
         prbs7(10, seed=seed)
+
+
+
+# prbs11
+def test_prbs11_first_bits_follow_the_recurrence():
+    bits = prbs11(300)
+    assert bits[:12] == [0] * 9 + [1, 1, 0]
+    history = [1] * 11 + bits
+    for n in range(11, len(history)):
+        assert history[n] == history[n - 11] ^ history[n - 9]
+
+
+def test_prbs11_period_and_weight():
+    bits = prbs11(2 * 2047)
+    assert bits[:2047] == bits[2047:]
+    assert sum(bits[:2047]) == 1024
+    assert max(n for bit, n in runs(bits[:2047]) if bit == 1) == 11
+    # not periodic at 127, so it is no rotation of a PRBS7
+    assert bits[:127] != bits[127:254]
+
+
+def test_prbs11_is_no_shift_of_the_prbs7():
+    victim = prbs7(2 * 127)
+    aggressor = prbs11(256, seed=0x35)
+    agreements = [sum(a == v for a, v in zip(aggressor[:254], victim[k:] + victim[:k])) for k in range(127)]
+    assert max(agreements) < 0.7 * 254
+
+
+@pytest.mark.parametrize("seed", [0, 2048, -1, 1.0, True])
+def test_prbs11_bad_seed_raises(seed):
+    with pytest.raises(ValueError):
+        prbs11(10, seed=seed)
 
 
 def test_prbs7_bad_count_raises():

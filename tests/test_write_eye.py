@@ -7,7 +7,7 @@ from escarp.write_eye import ROWS, cell, fit_samples, gate_gap, stream_timing, t
 
 UI = 125e-12
 WRITE, _, AGGRESSORS = lane.patterns()
-INDEX = np.arange(16, 272)
+INDEX = np.arange(lane.WARMUP, lane.WARMUP + lane.COMPARED)
 
 
 def known_samples(own_edge=0.002, next_edge=0.001, crosstalk=0.0015):

@@ -38,16 +38,19 @@ Figures from the schematic (every block in transistors, pre-layout, estimated wi
 row says otherwise. Each names the run that made it. The lane runs were `python3 -m escarp.lane
 --corner CORNER` with the codes of `benches/lane_codes.toml`, which come from a bench search at tt
 (`make codes`), with the fine sampling-delay codes then moved onto the eye of a tt lane run. The ss
-lane uses the tt codes, as no logic trains the codes at ss yet.
+and ff lanes use the tt codes, as no logic trains the codes at those corners yet.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Write path PRBS7 symbol errors, tt / ss | 0 of 256 / 0 of 256 symbols | 0 | lane, tt and ss |
-| Read path PRBS7 symbol errors, ss, codes from tt | 17 of 276 symbols | 0 | lane, ss |
-| Smallest read eye at the summer outputs, ss, codes from tt | 10.6 mV, 0.40 UI (odd upper eye) | 40 mV and 0.30 UI at ss | lane, ss |
-| Energy, transmit plus receive, ss | 0.46 pJ/bit | 1.5 pJ/bit at tt | lane, ss |
-| Write eye at the DRAM load after its first DFE tap, tt / ss | 26.4 / 13.4 mV | none | lane, tt and ss |
-| Lane CPU time, tt / ss, five lanes and benches side by side on 8 cores | 25.7 / 23.2 minutes (1.32 / 1.18 s a simulated bit) | budget 16, then 20 minutes (unmet) | lane, tt and ss |
+| Read path PRBS7 symbol errors, tt | 0 of 260 symbols | 0 | lane, tt |
+| Read path PRBS7 symbol errors, ss, codes from tt | 4 of 268 symbols | 0 | lane, ss |
+| Smallest read eye at the summer outputs, tt | 155.0 mV, 0.49 UI | none at tt | lane, tt |
+| Smallest read eye at the summer outputs, ss, codes from tt | 75.0 mV, 0.49 UI (even lower eye) | 40 mV and 0.30 UI at ss | lane, ss |
+| Smallest slicer decision margin, tt / ss | 34.7 mV (odd lower slicer) / -25.9 mV (even upper slicer) | positive | lane, tt and ss |
+| Energy, transmit plus receive, tt / ss | 0.57 / 0.46 pJ/bit | 1.5 pJ/bit at tt | lane, tt and ss |
+| Write eye at the DRAM load after its first DFE tap, tt / ss | 24.7 / 11.9 mV | none | lane, tt and ss |
+| Lane CPU time, tt / ss, beside six other simulations on 8 cores | 25.3 / 24.3 minutes (1.31 / 1.25 s a simulated bit) | 16, then 20 minutes (unmet) | lane, tt and ss |
 | Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
 | Preamp times summer gain around the low, middle and high thresholds, worst corner | 2.79 / 3.22 / 3.03 (ss with fast passives); 4.06 or more at ss | budget 2.5 | rx_preamp bench, `make crossed` |
 | Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
@@ -57,22 +60,25 @@ lane uses the tt codes, as no logic trains the codes at ss yet.
 | Largest fine step of the sampling delay, tt / ss / ff | 1.66 / 2.10 (odd), 3.42 (even, suspect reading) / 1.47 ps | 2 ps | rx_strobe bench |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
 
-The tt lane with the codes before their lane centring made 2 read errors in 276 symbols, with the
-even phase sampling about 15 ps early and the odd phase about 20 ps late (the odd upper slicer's
-margin was -0.4 mV); the tt figures with the centred codes come from the CI run of this landing and
-are not in this table. That lane's write path made no error in 256 symbols (26.4 mV eye), and its
-energy was 0.57 pJ/bit. With the centred codes the tt lane stopped in the solver at 32 ps with
-steps of up to 5 ps, as the ff lane had near 5 ns, so the lane's main run now takes steps of up to
-2 ps at every corner, which about doubles its CPU time. No lane has been run to its end with 2 ps
-steps outside CI in this landing; the write-path pulse run completes at every corner with 5 ps steps.
+At ff with the tt codes the write path made no error in 256 symbols (38.6 mV eye), and the read
+path 136 errors in 261 symbols, every read eye shut at its sampling instant: the tt sampling delay
+lands on the transitions there. Energy at ff was 0.74 pJ/bit. That main run took 29.6 CPU minutes
+at 3 ps steps beside six other simulations (`lane.sp` of an ff lane run again at 3 ps; schematic).
+
+The lane's main run takes time steps of up to 3 ps at every corner; a run that stops in the solver
+('timestep too small') is run again at 2 ps, and the lane prints the step it used as
+`lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
+transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
+`doc/design_notes.rst`. The CI run of a landing takes about 35 minutes on 8 cores, set by the
+lanes, against the 30-minute aim.
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
-the PRBS7 pattern. That proves no error rate: ngspice's devices are silent in a transient, and each
-run simulates about 600 bits on each path. The read and eye rows at ss and ff are not met: they need
-codes that the logic trains on the model at each corner. Block benches at the crossed corners are in
-`doc/crossed_corners.rst`, and the write eye's breakdown at tt and ss in `doc/write_eye.rst`.
-Everything open is listed in `signoff/pending`.
+the PRBS7 pattern. The aggressors carry PRBS11. That proves no error rate: ngspice's devices are
+silent in a transient, and each run simulates about 540 bits on each path. The read rows at ss and
+ff are not met: they need codes that the logic trains on the model at each corner. Block benches at
+the crossed corners are in `doc/crossed_corners.rst`, and the write eye's breakdown at tt and ss in
+`doc/write_eye.rst`. Everything open is listed in `signoff/pending`.
 
 The plots in `doc/plots` are made by `make plots` (the channel's insertion loss, from the
 channel_ac bench) and `make lane` (the read eye at the six data summer outputs and the write eye at
