@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
 
-.PHONY: setup test unit signoff lane plots budget codes crossed clean
+.PHONY: setup test unit signoff lane plots budget codes crossed logic model-params clean
 
 test: setup unit signoff
 
@@ -33,6 +33,14 @@ budget:
 
 codes:
 	$(PYTHON) -m escarp.codes --corner $(CORNER)
+
+# the byte logic around its model, and the reset test
+logic: setup
+	$(PYTHON) -m escarp.logic
+
+# the model's parameter file at a corner, from the block benches (under build/, not committed)
+model-params: setup
+	$(PYTHON) model/params.py --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 crossed: setup

@@ -374,6 +374,43 @@ Block benches at the nominal corner
    affected, since they put the header last. The defaults are gone, ``tests/test_benches.py`` keeps
    them out, and the block figures at ss and ff were measured again.
 
+Logic and model
+---------------
+
+Trims stored under the wrong pass
+   The store pulse left ``train_seq`` one clock after the step had moved on, so each calibration
+   pass's trims were filed under the next pass, and the zero-code trims held the results of the
+   pass at code -32, about 5 mV off on every slicer. The pass is now registered with the store pulse.
+
+A checker passing a dead phase
+   A stream of zeros satisfies the PRBS7 recurrence, so a phase stuck at level 0 looked clean. In the
+   model the far end's PRBS registers did not advance (a copy by reference under Verilator), and
+   training passed on constant data. A word of zeros now counts as an error, and the model works out
+   each next PRBS state explicitly.
+
+Coarse centring on whole coarse steps
+   The burst of levels 0 and 3 is open over nearly the whole UI, and only about one 22 ps coarse step
+   a UI fails, so runs were cut at the range ends, some slices passed everywhere, and one slice put
+   its phases on different symbols. The scan now takes half coarse steps and prefers runs closed by
+   errors on both sides.
+
+Outer levels outside the reference range
+   At tt the sampled level 0 lies about 3 codes above the bottom of rx_vref's range, and at ss about
+   20 mV below it. The level estimate clamped at zero, the low DFE weight ran to 31, and fine
+   centring failed. The error summer now reaches levels 0 and 3 through its threshold DAC at +-128,
+   and the outer data summers sit at +-64.
+
+Settling shorter than the pipeline
+   A trim change reaches offset_cal about 9 words later (deserialiser, word pairing, three FIFO
+   entries), and a settling time of 8 words let steps see stale decisions. Calibration and the checks
+   now settle for 12 words.
+
+Simulator traps
+   A zero-delay forked reset release at time 0 kept Verilator from converging; the release skew now
+   lives in the divider. In Icarus, clocks that start after a reset given only as an initial value
+   leave flops unknown, so the benches drive reset low at 1 ps. An unoptimised build ran 27 s a case;
+   light optimisation of the evaluation code brings that to 5 to 10 s.
+
 Measurement code
 ----------------
 

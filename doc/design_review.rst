@@ -47,8 +47,9 @@ First review
        odd phase 17.5 ps late at ss, which costs 23 mV of pad eye.
      - blocks the eye rows at ss
      - A 5-bit delay trim of about 2 ps a step on each phase's clock, trained after the DFE.
-     - ``benches/rx_strobe.sp`` (step and range). The training itself belongs to the logic, which is
-       not built yet; until then the lane uses trims from the bench search at tt.
+     - ``benches/rx_strobe.sp`` (step and range); ``rtl/strobe_train.sv`` trains both phases
+       (``tb/tb_strobe_train.sv``, and the logic bench's case with the strobe half a UI off, model).
+       The lane still uses the delay codes from the bench search at tt.
    * - R5
      - Crosstalk was budgeted at 8 mV while the channel allowed a 10 mV peak on both sides of the eye.
      - costs margin
@@ -74,8 +75,9 @@ First review
      - blocks read_errors near the eye limit
      - Trim the error slicer, measure the four levels, place each threshold midway between its own
        levels in steps of at most 1 mV at the pad.
-     - The lane prints each data slicer's decision margin. The level measurement is the logic's and
-       is not built yet; the lane's thresholds come from the bench search at tt.
+     - The lane prints each data slicer's decision margin. ``rtl/lms.sv`` measures the levels and
+       places the thresholds (``tb/tb_lms.sv``, the logic bench at tt and ss parameters, model); the
+       lane's thresholds still come from the bench search at tt.
    * - R9
      - The corner factors applied to the channel give 8.4 to 9.3 dB at ss.
      - blocks the eye and PRBS rows at ss or ff
@@ -86,7 +88,9 @@ First review
      - A model with static gains trains the data level 15 % high and the DFE weights 26 % low.
      - blocks read_errors and model_agreement
      - The model's read path uses the transistor pulse response at each summer output.
-     - Not built yet (the model is pending).
+     - ``model/summer_slicer.sv`` takes the pulse response at each summer output as a function of
+       sampling time from ``model/params.py``; the logic bench trains on it. The model bench and the
+       lane's model_agreement row are pending.
    * - R11
      - The offset bench had no preamp, so the trim range shrinks to 3.1 sigma of the product.
      - costs calibration yield and CI time
@@ -119,7 +123,8 @@ A second reading of the plan found four more cases. Nothing was simulated for th
      - scrambles a byte after wake
      - A word-alignment step with a known marker word across all eight slices, repeated at wake, and
        wake ends only when delivered words equal sent words in every slice.
-     - Not built yet (logic and model are pending; the rule is in their pending row).
+     - ``rtl/word_align.sv`` aligns the words on a marker frame (``tb/tb_word_align.sv`` with
+       slices skewed both ways, and the byte bench). The step at wake is pending with the idle state.
        ``benches/rx_clkdiv.sp`` shows the divider's fixed start count for two release phases.
    * - S2
      - The driver had no output enable, so during a read it would add 48 ohm in parallel with the
@@ -135,7 +140,8 @@ A second reading of the plan found four more cases. Nothing was simulated for th
      - can exceed the slicer offset row at outer thresholds
      - Calibrate each threshold DAC at its outer operating codes too, with a known input difference,
        and report the offset row at those codes with mismatch in every DAC.
-     - Not built yet (the offset bench is pending, with this rule in its row).
+     - ``rtl/offset_cal.sv`` trims at the outer threshold codes too (the byte bench's trim checks,
+       model). The offset row at those codes in transistors waits for the offset bench, pending.
    * - S4
      - 127 symbols show each receiver phase only half of the PRBS7 positions, so an eye of 38 mV can
        be reported as 42 mV.
@@ -241,7 +247,8 @@ through concrete cases.
      - blocks training at ss and ff
      - Coarse centring first on a burst of levels 0 and 3 with the middle slicer and the DFE off,
        then levels and reference, DFE, fine centring and DFE again.
-     - Not built yet: the training sequencer belongs to the logic, which is pending.
+     - ``rtl/train_seq.sv`` runs that order with a time-out on every step (``tb/tb_train_seq.sv``,
+       and the logic bench at tt and ss parameters, model).
    * - R21
      - A delay range of one UI plus 20 ps holds no whole eye, since a phase's eye repeats every
        2 UI with the other phase held.
@@ -257,8 +264,9 @@ through concrete cases.
        scans in order of delay, word realignment after each coarse step.
      - ``benches/rx_strobe.sp`` prints each phase's fine range against its largest coarse step (29.1
        against 25.8 ps at tt, 38.8 against 32.4 at ss, 23.2 against 22.3 at ff) and every backward or
-       oversized step. One odd-phase fine step of 2.10 ps at ss stands in ``signoff/pending``. Scanning
-       in order of delay and realigning the words belong to the logic, which is pending.
+       oversized step. One odd-phase fine step of 2.10 ps at ss stands in ``signoff/pending``.
+       ``rtl/strobe_train.sv`` scans in order of delay and realigns the words after each coarse step
+       (``tb/tb_strobe_train.sv``).
    * - R23
      - An analog delay locked to the strobe loses its state when idle stops the strobe.
      - blocks wake

@@ -1,0 +1,57 @@
+// One summer and its StrongARM slicer. At its clock edge the slicer decides the sign of the summer
+// input: the pad (or, with the calibration short, its own reference) less the reference, threshold
+// DAC, trim DAC, DFE shift and offset, plus random noise. The DFE shift is the weight times the other
+// phase's last level from the centre, settled since that phase's edge, and the older level before.
+`timescale 1ps/1fs
+`default_nettype none
+
+module summer_slicer #(
+  parameter int SLICE = 0,
+  parameter int SUMMER = 0
+) (
+  input  logic sample,
+  input  logic cal,
+  input  logic [7:0] reference_code,
+  input  logic [7:0] threshold_magnitude,
+  input  logic threshold_sign,
+  input  logic [3:0] trim_magnitude,
+  input  logic trim_sign,
+  input  logic [4:0] weight,
+  input  int previous_level,
+  input  int older_level,
+  input  real previous_edge_ps,
+  output logic decision
+);
+
+  import model_pkg::*;
+  import channel_pkg::*;
+
+  function automatic real distance(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  initial decision = 1'b0;
+
+  always @(sample) begin
+    automatic real now = $realtime;
+    automatic real settled = dfe_settled(now - previous_edge_ps);
+    automatic real feedback = real'(weight) * dfe_step_mv
+                              * ((real'(previous_level) - 1.5) * settled + (real'(older_level) - 1.5) * (1.0 - settled));
+    automatic real reference = reference_mv(reference_code);
+    automatic real input_mv = cal ? reference : lanes[SLICE].value_mv(now);
+    automatic real threshold = reference + threshold_mv(threshold_sign, threshold_magnitude, threshold_gain[SLICE][SUMMER])
+                               + trim_mv(trim_sign, trim_magnitude) + feedback + offset_mv[SLICE][SUMMER];
+    assert (!$isunknown({reference_code, threshold_magnitude, threshold_sign, trim_magnitude, trim_sign, weight}))
+      else $error("slice %0d summer %0d has an unknown code", SLICE, SUMMER);
+    // the DFE must have settled by the sample once the phases sit a UI apart
+    assert (cal || weight == 0 || now - previous_edge_ps < UI_PS / 2.0 || settled > 0.95)
+      else $error("slice %0d summer %0d samples %.1f ps after the other phase, DFE %.0f %% settled", SLICE, SUMMER,
+                  now - previous_edge_ps, 100.0 * settled);
+    if (watching && smallest_mv[SLICE][SUMMER] > distance(input_mv - threshold))
+      smallest_mv[SLICE][SUMMER] = distance(input_mv - threshold);
+    decision <= (input_mv - threshold + noise_mv * gaussian()) > 0.0;
+  end
+
+endmodule
+
+`default_nettype wire

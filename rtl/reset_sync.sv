@@ -1,0 +1,23 @@
+// Reset synchroniser: asserted at once, released on the second clock edge
+`default_nettype none
+
+module reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic synced_n
+);
+
+  logic first_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      first_n <= 1'b0;
+      synced_n <= 1'b0;
+    end else begin
+      first_n <= 1'b1;
+      synced_n <= first_n;
+    end
+
+endmodule
+
+`default_nettype wire

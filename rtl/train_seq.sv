@@ -1,0 +1,294 @@
+// Training sequencer of the byte. From train_start it enables the receiver and releases the
+// dividers, trims every slicer with its inputs shorted at threshold code zero and at both outer
+// codes, centres the sampling delays coarsely on the burst of levels 0 and 3 with the DFE off,
+// pairs the phases, trains levels and references and then the DFE, centres the delays finely, pairs
+// again, trains the DFE once more, aligns the words on the marker frame and checks the PRBS. Every
+// step has a time-out, and a failure ends in failed with the step and its cause in status.
+`default_nettype none
+
+module train_seq #(
+  parameter int SLICES = 8,
+  parameter int ENABLE_WORDS = 16,
+  parameter int CHECK_WORDS = 64,
+  parameter logic [15:0] LIMIT_START = 16'd512,
+  parameter logic [15:0] LIMIT_OFFSET = 16'd512,
+  parameter logic [15:0] LIMIT_COARSE = 16'd2048,
+  parameter logic [15:0] LIMIT_PAIR = 16'd512,
+  parameter logic [15:0] LIMIT_LMS = 16'd2048,
+  parameter logic [15:0] LIMIT_FINE = 16'd24576,
+  parameter logic [15:0] LIMIT_ALIGN = 16'd512,
+  parameter logic [15:0] LIMIT_CHECK = 16'd256
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic train_start,
+
+  // receiver controls
+  output logic rx_enable,
+  output logic cal,
+  output logic divider_reset,
+  output logic [1:0] training_pattern,
+  input  logic [SLICES-1:0] gearbox_ready,
+  input  logic [SLICES-1:0] fifo_error,
+
+  // offset calibration: pass 0 at threshold zero, 1 at +outer, 2 at -outer
+  output logic offset_start,
+  output logic offset_active,
+  output logic [1:0] offset_pass,
+  output logic offset_store,
+  output logic [1:0] store_pass,
+  input  logic [SLICES-1:0] offset_done,
+  input  logic [SLICES-1:0] offset_failed,
+
+  // sampling delays and pairing
+  output logic strobe_start,
+  output logic [1:0] strobe_mode,
+  output logic data_checks,
+  input  logic [SLICES-1:0] strobe_done,
+  input  logic [SLICES-1:0] strobe_failed,
+  input  logic [SLICES-1:0][3:0] strobe_cause,
+
+  // levels, references and DFE
+  output logic lms_start,
+  output logic lms_fresh,
+  output logic lms_adapt_weights,
+  output logic [1:0] lms_first_gear,
+  input  logic [SLICES-1:0] lms_done,
+
+  // word alignment
+  output logic align_start,
+  input  logic align_done,
+  input  logic align_failed,
+  input  logic [3:0] align_cause,
+
+  // final check
+  output logic check_clear,
+  input  logic [SLICES-1:0] check_locked,
+  input  logic [SLICES-1:0] check_errors,
+
+  output logic busy,
+  output logic done,
+  output logic failed,
+  output logic [7:0] status,
+  output logic [31:0] training_words
+);
+
+  localparam logic [1:0] PATTERN_PRBS = 2'd0, PATTERN_BURST = 2'd1, PATTERN_MARKER = 2'd2;
+  localparam logic [1:0] STROBE_COARSE = 2'd0, STROBE_FINE = 2'd1, STROBE_PAIR = 2'd2;
+  localparam logic [3:0] CAUSE_TIMEOUT = 4'd1, CAUSE_RANGE = 4'd2, CAUSE_ERRORS = 4'd3, CAUSE_FIFO = 4'd8;
+
+  // step numbers, reported in status[7:4]
+  typedef enum logic [3:0] {
+    IDLE = 4'd0, START = 4'd1, OFFSET = 4'd2, OUTER_PLUS = 4'd3, OUTER_MINUS = 4'd4,
+    CENTRE_COARSE = 4'd5, PAIR_BURST = 4'd6, LEVELS = 4'd7, DFE_ADAPT = 4'd8, CENTRE_FINE = 4'd9,
+    PAIR_DATA = 4'd10, DFE_AGAIN = 4'd11, WORD_ALIGN = 4'd12, PRBS_CHECK = 4'd13, DONE = 4'd14,
+    FAILED = 4'd15
+  } step_type;
+
+  step_type step;
+  logic [15:0] step_words, limit;
+  logic entered;        // the clock after a step's start pulse, when engines have cleared done
+  logic enabled;
+
+  always_comb
+    case (step)
+      START: limit = LIMIT_START;
+      OFFSET, OUTER_PLUS, OUTER_MINUS: limit = LIMIT_OFFSET;
+      CENTRE_COARSE: limit = LIMIT_COARSE;
+      PAIR_BURST, PAIR_DATA: limit = LIMIT_PAIR;
+      LEVELS, DFE_ADAPT, DFE_AGAIN: limit = LIMIT_LMS;
+      CENTRE_FINE: limit = LIMIT_FINE;
+      WORD_ALIGN: limit = LIMIT_ALIGN;
+      default: limit = LIMIT_CHECK;
+    endcase
+
+  // controls of each step
+  always_comb begin
+    rx_enable = (step != IDLE) || done;
+    cal = (step == OFFSET) || (step == OUTER_PLUS) || (step == OUTER_MINUS);
+    offset_active = cal;
+    case (step)
+      OFFSET: offset_pass = 2'd0;
+      OUTER_PLUS: offset_pass = 2'd1;
+      OUTER_MINUS: offset_pass = 2'd2;
+      default: offset_pass = 2'd0;
+    endcase
+    case (step)
+      CENTRE_COARSE, PAIR_BURST: training_pattern = PATTERN_BURST;
+      WORD_ALIGN: training_pattern = PATTERN_MARKER;
+      default: training_pattern = PATTERN_PRBS;
+    endcase
+    case (step)
+      CENTRE_FINE: strobe_mode = STROBE_FINE;
+      PAIR_BURST, PAIR_DATA: strobe_mode = STROBE_PAIR;
+      default: strobe_mode = STROBE_COARSE;
+    endcase
+    data_checks = (step == CENTRE_FINE) || (step == PAIR_DATA) || (step == PRBS_CHECK);
+    lms_fresh = (step == LEVELS);
+    lms_adapt_weights = (step == DFE_ADAPT) || (step == DFE_AGAIN);
+    lms_first_gear = (step == DFE_AGAIN) ? 2'd1 : 2'd0;
+  end
+
+  task automatic enter(input step_type next);
+    step <= next;
+    step_words <= '0;
+    entered <= 1'b0;
+  endtask
+
+  task automatic fail(input logic [3:0] cause);
+    status <= {step, cause};
+    failed <= 1'b1;
+    busy <= 1'b0;
+    step <= FAILED;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step <= IDLE;
+      step_words <= '0;
+      entered <= 1'b0;
+      enabled <= 1'b0;
+      divider_reset <= 1'b1;
+      offset_start <= 1'b0;
+      offset_store <= 1'b0;
+      store_pass <= '0;
+      strobe_start <= 1'b0;
+      lms_start <= 1'b0;
+      align_start <= 1'b0;
+      check_clear <= 1'b0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
+      status <= '0;
+      training_words <= '0;
+    end else begin
+      offset_start <= 1'b0;
+      offset_store <= 1'b0;
+      strobe_start <= 1'b0;
+      lms_start <= 1'b0;
+      align_start <= 1'b0;
+      if (busy)
+        training_words <= training_words + 1'b1;
+
+      if (step != IDLE && step != DONE && step != FAILED) begin
+        step_words <= step_words + 1'b1;
+        entered <= 1'b1;
+      end
+
+      if (train_start && !busy) begin
+        busy <= 1'b1;
+        done <= 1'b0;
+        failed <= 1'b0;
+        status <= '0;
+        training_words <= '0;
+        enabled <= 1'b0;
+        divider_reset <= 1'b1;
+        enter(START);
+      end else if (busy && step_words == limit) begin
+        fail(CAUSE_TIMEOUT);
+      end else if (busy && step > START && fifo_error != '0) begin
+        fail(CAUSE_FIFO);
+      end else begin
+        case (step)
+          // enable the receiver, release the dividers, wait for every FIFO to start
+          START:
+            if (!enabled) begin
+              if (step_words == 16'(ENABLE_WORDS)) begin
+                enabled <= 1'b1;
+                divider_reset <= 1'b0;
+              end
+            end else if (gearbox_ready == '1) begin
+              offset_start <= 1'b1;
+              enter(OFFSET);
+            end
+
+          OFFSET, OUTER_PLUS, OUTER_MINUS:
+            if (entered && offset_done == '1) begin
+              // the pass goes with the store, since the step moves on in the same clock
+              offset_store <= 1'b1;
+              store_pass <= offset_pass;
+              if (offset_failed != '0) begin
+                fail(CAUSE_RANGE);
+              end else if (step == OUTER_MINUS) begin
+                strobe_start <= 1'b1;
+                enter(CENTRE_COARSE);
+              end else begin
+                offset_start <= 1'b1;
+                if (step == OFFSET)
+                  enter(OUTER_PLUS);
+                else
+                  enter(OUTER_MINUS);
+              end
+            end
+
+          CENTRE_COARSE, PAIR_BURST, CENTRE_FINE, PAIR_DATA:
+            if (entered && strobe_done == '1) begin
+              if (strobe_failed != '0) begin
+                for (int i = SLICES - 1; i >= 0; i--)
+                  if (strobe_failed[i])
+                    status <= {step, strobe_cause[i]};
+                failed <= 1'b1;
+                busy <= 1'b0;
+                step <= FAILED;
+              end else if (step == CENTRE_COARSE) begin
+                strobe_start <= 1'b1;
+                enter(PAIR_BURST);
+              end else if (step == PAIR_BURST) begin
+                lms_start <= 1'b1;
+                enter(LEVELS);
+              end else if (step == CENTRE_FINE) begin
+                strobe_start <= 1'b1;
+                enter(PAIR_DATA);
+              end else begin
+                lms_start <= 1'b1;
+                enter(DFE_AGAIN);
+              end
+            end
+
+          LEVELS, DFE_ADAPT, DFE_AGAIN:
+            if (entered && lms_done == '1) begin
+              if (step == LEVELS) begin
+                lms_start <= 1'b1;
+                enter(DFE_ADAPT);
+              end else if (step == DFE_ADAPT) begin
+                strobe_start <= 1'b1;
+                enter(CENTRE_FINE);
+              end else begin
+                align_start <= 1'b1;
+                enter(WORD_ALIGN);
+              end
+            end
+
+          WORD_ALIGN:
+            if (entered && align_done) begin
+              if (align_failed) begin
+                fail(align_cause);
+              end else begin
+                check_clear <= 1'b1;
+                enter(PRBS_CHECK);
+              end
+            end
+
+          // the checkers are cleared while the PRBS refills the pipeline, then watched
+          PRBS_CHECK:
+            if (step_words == 16'd8) begin
+              check_clear <= 1'b0;
+            end else if (step_words == 16'(8 + CHECK_WORDS)) begin
+              if (check_locked != '1 || check_errors != '0) begin
+                fail(CAUSE_ERRORS);
+              end else begin
+                step <= DONE;
+                done <= 1'b1;
+                busy <= 1'b0;
+                status <= {DONE, 4'd0};
+              end
+            end
+
+          default: ;
+        endcase
+      end
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,325 @@
+// Byte bench: the RTL closed around the real-number model of eight slices, their channels, the far
+// end and the write path. One case a run (+case=NAME, +params=FILE). A training case must end in
+// done, deliver the sent words in every slice with one latency, write without error and leave every
+// slicer trimmed within a step (and the noise) at threshold zero and at both outer codes. The
+// calibration case must end in failed with the offset step's status and flag its one slicer.
+`timescale 1ps/1fs
+`default_nettype none
+
+module tb_byte;
+
+  import model_pkg::*;
+  import channel_pkg::*;
+
+  localparam int OUTER = 32;
+  localparam int TRAIN_LIMIT_WORDS = 40000;
+  localparam int CHECK_WORDS = 256;
+
+  int checks = 0, failures = 0;
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  // clocks, edges lined up
+  logic clk = 1'b0, clk2g = 1'b0, rst_n = 1'b1;
+  always #1000 clk = ~clk;
+  always #250 clk2g = ~clk2g;
+
+  // logic
+  logic [9:0] reg_address = '0;
+  logic reg_write = 1'b0;
+  logic [31:0] reg_write_data = '0, reg_read_data;
+  logic [7:0][31:0] tx_data = '0, rx_data;
+  logic rx_valid, training_done, training_failed, rx_enable, rx_cal, rx_divider_reset;
+  logic [7:0][3:0] tx_msb, tx_lsb;
+  logic [7:0] rx_clock;
+  logic [7:0][7:0][3:0] rx_deser;
+  logic [1:0] training_pattern;
+  logic [7:0][3:0][7:0] reference_code;
+  logic [7:0][7:0][7:0] threshold_magnitude;
+  logic [7:0][7:0] threshold_sign, trim_sign;
+  logic [7:0][7:0][3:0] trim_magnitude;
+  logic [7:0][7:0][4:0] weight_code;
+  logic [7:0][9:0] even_coarse, odd_coarse;
+  logic [7:0][4:0] even_fine, odd_fine;
+
+  escarp_byte dut (
+    .clk(clk), .clk2g(clk2g), .rst_n(rst_n), .reg_address(reg_address), .reg_write(reg_write),
+    .reg_write_data(reg_write_data), .reg_read_data(reg_read_data), .tx_data(tx_data), .rx_data(rx_data),
+    .rx_valid(rx_valid), .training_done(training_done), .training_failed(training_failed), .tx_msb(tx_msb),
+    .tx_lsb(tx_lsb), .rx_clock(rx_clock), .rx_deser(rx_deser), .rx_enable(rx_enable), .rx_cal(rx_cal),
+    .rx_divider_reset(rx_divider_reset), .training_pattern(training_pattern), .reference_code(reference_code),
+    .threshold_magnitude(threshold_magnitude), .threshold_sign(threshold_sign), .trim_magnitude(trim_magnitude),
+    .trim_sign(trim_sign), .weight_code(weight_code), .even_coarse(even_coarse), .even_fine(even_fine),
+    .odd_coarse(odd_coarse), .odd_fine(odd_fine));
+
+  // model
+  logic run = 1'b0, strobe;
+  far_end ends (.run(run), .pattern(training_pattern), .strobe(strobe));
+
+  logic [7:0] clk1g;
+  real even_delay_ps [8], odd_delay_ps [8];
+  for (genvar i = 0; i < 8; i++) begin : slice
+    rx_slice_model #(.SLICE(i)) receiver (
+      .strobe(strobe), .enable(rx_enable), .cal(rx_cal), .divider_reset(rx_divider_reset),
+      .reference_code(reference_code[i]), .threshold_magnitude(threshold_magnitude[i]),
+      .threshold_sign(threshold_sign[i]), .trim_magnitude(trim_magnitude[i]), .trim_sign(trim_sign[i]),
+      .weight_code(weight_code[i]), .even_coarse(even_coarse[i]), .even_fine(even_fine[i]),
+      .odd_coarse(odd_coarse[i]), .odd_fine(odd_fine[i]), .clk1g(clk1g[i]), .deser(rx_deser[i]),
+      .even_delay_ps(even_delay_ps[i]), .odd_delay_ps(odd_delay_ps[i]));
+    // the deserialiser outputs hold while clk1g is high, so the logic takes them at its falling edge
+    assign rx_clock[i] = ~clk1g[i];
+  end
+
+  logic write_clear = 1'b1;
+  int write_errors [8], write_symbols [8];
+  logic [7:0] write_locked;
+  write_path writes (.clk2g(clk2g), .msb(tx_msb), .lsb(tx_lsb), .clear(write_clear), .errors(write_errors),
+                     .symbols(write_symbols), .locked(write_locked));
+
+  // training steps as they pass, with slice 0's codes
+  always @(dut.sequencer.step)
+    $display("%9.3f us: step %0d, slice 0 references %0d %0d %0d %0d, weights %0d %0d %0d / %0d %0d %0d, delays %0d/%0d %0d/%0d, pairing %0d",
+             $realtime * 1.0e-6, dut.sequencer.step, reference_code[0][0], reference_code[0][1],
+             reference_code[0][2], reference_code[0][3], weight_code[0][0], weight_code[0][1], weight_code[0][2],
+             weight_code[0][4], weight_code[0][5], weight_code[0][6], $countones(even_coarse[0]), even_fine[0],
+             $countones(odd_coarse[0]), odd_fine[0], dut.slice[0].receive.pairing);
+
+  // coarse scan results as the step ends
+  for (genvar i = 0; i < 8; i++) begin : scan
+    always @(dut.sequencer.step)
+      if (dut.sequencer.step == 6)
+        $display("           slice %0d coarse scan: even clean %b, odd clean %b", i, dut.slice[i].sampling.even_pass,
+                 dut.slice[i].sampling.odd_pass);
+  end
+
+  // a run can be cut short for a look at its first steps
+  real stop_us;
+  initial
+    if ($value$plusargs("stop_us=%f", stop_us)) begin
+      #(stop_us * 1.0e6);
+      $display("stopped at %.3f us", stop_us);
+      $finish;
+    end
+
+  // with +trace=STEP (and +trace_slice=S), each word of that training step on one slice
+  int trace_step = -1, trace_slice = 0;
+  initial begin
+    void'($value$plusargs("trace=%d", trace_step));
+    void'($value$plusargs("trace_slice=%d", trace_slice));
+  end
+  for (genvar i = 0; i < 8; i++) begin : trace
+    always @(posedge clk)
+      if (i == trace_slice && int'(dut.sequencer.step) == trace_step)
+        $display("%9.3f us: slice %0d trim %b %0d decision %b, middle %b %b, data %h, burst errors %b %b, stream %b, pairing %0d, references %0d %0d %0d %0d, weights %0d %0d, delays %.1f %.1f",
+                 $realtime * 1.0e-6, i, trim_sign[i][0], trim_magnitude[i][0], dut.slice[i].decision[0],
+                 dut.slice[i].even_middle, dut.slice[i].odd_middle, rx_data[i], dut.slice[i].even_first_error,
+                 dut.slice[i].odd_first_error, dut.slice[i].burst_stream_error, dut.slice[i].receive.pairing,
+                 reference_code[i][0], reference_code[i][1], reference_code[i][2], reference_code[i][3],
+                 weight_code[i][1], weight_code[i][5], even_delay_ps[i], odd_delay_ps[i]);
+  end
+
+  // register bus
+  task automatic write_register(input logic [9:0] where, input logic [31:0] value);
+    @(negedge clk);
+    reg_address = where;
+    reg_write_data = value;
+    reg_write = 1'b1;
+    @(negedge clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [9:0] where, output logic [31:0] value);
+    @(negedge clk);
+    reg_address = where;
+    #1;
+    value = reg_read_data;
+  endtask
+
+  function automatic real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  // trim of a 5-bit sign and magnitude code
+  function automatic real trim_of(input logic [4:0] code);
+    return trim_mv(code[4], code[3:0]);
+  endfunction
+
+  // case
+  string case_name, parameter_file;
+  int lane_skew [8] = '{0, 17, -9, 30, 4, -21, 12, 40};
+  int divider_skew [8] = '{0, 60, 130, 250, 20, 310, 90, 180};
+
+  initial begin
+    logic [31:0] value;
+    int words, latency [8], wrong_words, status;
+    bit expect_failure;
+    real training_us, released_us, tolerance;
+
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
+    if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params");
+    if (load(parameter_file) < 0) $fatal(1, "model parameters unreadable");
+    build();
+
+    // mismatch and skews of the case, from a fixed seed
+    seed(64'd20261219);
+    for (int i = 0; i < 8; i++) begin
+      lane_skew_ps[i] = real'(lane_skew[i]);
+      divider_skew_ps[i] = real'(divider_skew[i]);
+      for (int k = 0; k < 8; k++) begin
+        offset_mv[i][k] = offset_sigma_mv * gaussian();
+        threshold_gain[i][k] = threshold_gain_sigma * gaussian();
+      end
+    end
+    strobe_skew_ps = 0.0;
+    expect_failure = 1'b0;
+    case (case_name)
+      "typical", "slow": ;
+      "strobe_half_ui": strobe_skew_ps = UI_PS / 2.0;
+      "offset_beyond_trim": begin
+        // past the trim range on slice 2's middle even slicer
+        offset_mv[2][1] = 20.0 * trim_step_mv;
+        expect_failure = 1'b1;
+      end
+      default: $fatal(1, "no case %s", case_name);
+    endcase
+    $display("case %s: parameters %s, trim step %.3f mV, offset sigma %.2f mV, strobe skew %.1f ps",
+             case_name, parameter_file, trim_step_mv, offset_sigma_mv, strobe_skew_ps);
+
+    // reset, far end running from the start
+    #1;
+    rst_n = 1'b0;
+    run = 1'b1;
+    repeat (8) @(negedge clk);
+    rst_n = 1'b1;
+    released_us = $realtime * 1.0e-6;
+    repeat (4) @(negedge clk);
+
+    // training, transmitting PRBS7, 24 fine codes a coarse step
+    write_register(10'h000, 32'h0000_1803);
+    words = 0;
+    while (!training_done && !training_failed && words < TRAIN_LIMIT_WORDS) begin
+      @(negedge clk);
+      words++;
+    end
+    check(training_done || training_failed, $sformatf("training ends within %0d words", TRAIN_LIMIT_WORDS));
+    training_us = $realtime * 1.0e-6 - released_us;
+    read_register(10'h001, value);
+    status = int'(value[15:8]);
+    read_register(10'h002, value);
+    $display("training: done %b failed %b status %02h, %.3f us from the release of reset (%0d word clocks from the start)",
+             training_done, training_failed, status, training_us, value);
+
+    // codes found
+    for (int i = 0; i < 8; i++) begin
+      read_register(10'h100 + 10'(16 * i + 10), value);
+      $display("slice %0d: references %0d %0d %0d %0d, weights %0d %0d %0d / %0d %0d %0d, delays even %0d/%0d (%.1f ps) odd %0d/%0d (%.1f ps), pairing %0d slip %0d word delay %0d",
+               i, reference_code[i][0], reference_code[i][1], reference_code[i][2], reference_code[i][3],
+               weight_code[i][0], weight_code[i][1], weight_code[i][2], weight_code[i][4], weight_code[i][5],
+               weight_code[i][6], $countones(even_coarse[i]), even_fine[i], even_delay_ps[i],
+               $countones(odd_coarse[i]), odd_fine[i], odd_delay_ps[i], value[1:0], value[7:4], value[9:8]);
+    end
+
+    if (expect_failure) begin
+      check(training_failed && !training_done, "calibration beyond the trim range ends in failed");
+      check(status == 8'h22, $sformatf("status %02h, expected 22 (offset step, out of range)", status));
+      read_register(10'h003, value);
+      check(value == 32'h0002_0000, $sformatf("slicer flags of slices 0 to 3 %08h, expected 00020000", value));
+      read_register(10'h004, value);
+      check(value == 32'h0, $sformatf("slicer flags of slices 4 to 7 %08h, expected 0", value));
+    end else begin
+      check(training_done && !training_failed, $sformatf("training ends in done (status %02h)", status));
+      $display("training_us = %.3f", training_us);
+
+      // trims at threshold zero and at both outer codes, from the registers; a trim leaves at most a
+      // step, and the noise at its last decision can cost up to three sigma more
+      tolerance = trim_step_mv + 3.0 * noise_mv;
+      for (int i = 0; i < 8; i++) begin
+        logic [31:0] outer [3];
+        logic [31:0] summer [8];
+        for (int r = 0; r < 3; r++)
+          read_register(10'h100 + 10'(16 * i + 11 + r), outer[r]);
+        for (int k = 0; k < 8; k++)
+          read_register(10'h100 + 10'(16 * i + 1 + k), summer[k]);
+        for (int k = 0; k < 8; k++) begin
+          logic [4:0] zero, plus, minus;
+          real left;
+          zero = summer[k][13:9];
+          plus = outer[k / 3][10 * (k % 3) +: 5];
+          minus = outer[k / 3][10 * (k % 3) + 5 +: 5];
+          left = offset_mv[i][k] + trim_of(zero);
+          check(magnitude(left) <= tolerance,
+                $sformatf("slice %0d summer %0d: %.2f mV left at threshold zero (offset %.2f mV)", i, k, left,
+                          offset_mv[i][k]));
+          left = offset_mv[i][k] + threshold_mv(1'b0, 8'(OUTER), threshold_gain[i][k]) + trim_of(plus);
+          check(magnitude(left) <= tolerance,
+                $sformatf("slice %0d summer %0d: %.2f mV left at threshold +%0d", i, k, left, OUTER));
+          left = offset_mv[i][k] + threshold_mv(1'b1, 8'(OUTER), threshold_gain[i][k]) + trim_of(minus);
+          check(magnitude(left) <= tolerance,
+                $sformatf("slice %0d summer %0d: %.2f mV left at threshold -%0d", i, k, left, OUTER));
+        end
+      end
+
+      // read data: every slice delivers the sent words with one latency
+      repeat (16) @(negedge clk);
+      for (int i = 0; i < 8; i++)
+        for (int k = 0; k < 8; k++)
+          smallest_mv[i][k] = 1.0e9;
+      watching = 1'b1;
+      write_clear = 1'b0;
+      wrong_words = 0;
+      for (int i = 0; i < 8; i++)
+        latency[i] = -1;
+      for (int w = 0; w < CHECK_WORDS; w++) begin
+        @(negedge clk);
+        for (int i = 0; i < 8; i++) begin
+          longint newest;
+          newest = ends.symbol / 16 - 1;
+          if (latency[i] < 0) begin
+            for (int l = 0; l < 64 && latency[i] < 0; l++)
+              if (rx_data[i] == ends.sent[i][(newest - l) % 1024])
+                latency[i] = l;
+          end else if (!rx_valid || rx_data[i] != ends.sent[i][(newest - latency[i]) % 1024]) begin
+            wrong_words++;
+          end
+        end
+      end
+      watching = 1'b0;
+      for (int i = 0; i < 8; i++)
+        check(latency[i] >= 0 && latency[i] == latency[0],
+              $sformatf("slice %0d delivers the sent words %0d words late (slice 0: %0d)", i, latency[i], latency[0]));
+      check(wrong_words == 0, $sformatf("%0d of %0d read words differ from the sent words", wrong_words, 8 * CHECK_WORDS));
+      $display("read: %0d words of 16 symbols in each slice, %0d wrong, latency %0d words", CHECK_WORDS,
+               wrong_words, latency[0]);
+
+      // write path
+      for (int i = 0; i < 8; i++)
+        check(write_locked[i] && write_errors[i] == 0 && write_symbols[i] > 16 * (CHECK_WORDS - 16),
+              $sformatf("slice %0d writes %0d symbols with %0d errors (locked %b)", i, write_symbols[i],
+                        write_errors[i], write_locked[i]));
+
+      // margins, an estimate of the model with its noise and jitter
+      begin
+        real least;
+        least = 1.0e9;
+        for (int i = 0; i < 8; i++)
+          for (int k = 0; k < 8; k++)
+            if (k % 4 != 3 && smallest_mv[i][k] < least)
+              least = smallest_mv[i][k];
+        $display("smallest data slicer margin = %.2f mV at the pad, %.1f mV at the summer output (model estimate, noise %.2f mV rms and jitter %.2f ps rms assumed, %0d symbols a slice)",
+                 least, least * gain, noise_mv, jitter_ps, 16 * CHECK_WORDS);
+      end
+    end
+
+    $display("case %s: checks = %0d failures = %0d", case_name, checks, failures);
+    $display("bench done: checks = %0d failures = %0d", checks, failures);
+    $finish;
+  end
+
+endmodule
+
+`default_nettype wire

@@ -59,6 +59,9 @@ and ff lanes use the tt codes, as no logic trains the codes at those corners yet
 | Sampling delay range of each phase, tt / ss / ff | 275 / 350 / 234 ps | 210 ps | rx_strobe bench |
 | Largest fine step of the sampling delay, tt / ss / ff | 1.66 / 2.10 (odd), 3.42 (even, suspect reading) / 1.47 ps | 2 ps | rx_strobe bench |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
+| Byte logic bench: failed checks, cases | 0 failures in 4 cases (tt and ss parameters, strobe half a UI off, an offset beyond the trim range that fails cleanly) | 0, at least 4 | logic bench (model) |
+| Outputs unknown after reset | 0 of 2072 output bits | 0 | logic bench, Icarus reset test |
+| Training of the byte from reset, tt / ss parameters | 11.5 / 10.3 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
 
 At ff with the tt codes the write path made no error in 256 symbols (38.6 mV eye), and the read
 path 136 errors in 261 symbols, every read eye shut at its sampling instant: the tt sampling delay
@@ -90,12 +93,13 @@ the DRAM load, from the tt lane of the first slice, not yet remade).
 and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL. `make lane CORNER=tt` runs the
 whole transistor lane at one corner outside the sign-off tool, prints its figures and writes the eye
 plots. `make codes CORNER=tt` (`python3 -m escarp.codes --corner tt`) repeats the bench search that
-made `benches/lane_codes.toml`. `make crossed` runs each block bench at the locked corners and at four
+made `benches/lane_codes.toml`. `make logic` runs the byte bench and the reset test, and `make
+model-params CORNER=ss` writes the model's parameter file from the block benches. `make crossed` runs each block bench at the locked corners and at four
 crossings of them and writes `doc/crossed_corners.rst`. A block bench runs at a corner with
 `signoff sim signoff/escarp.toml rx_summer --corner ss`.
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI model and the ASAP7
-models under `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy, matplotlib and pytest (installed by
+models under `$PDK_ROOT/asap7`, Verilator 5, Icarus Verilog, Yosys with its SystemVerilog reader, Python 3.11 with numpy, scipy, matplotlib and pytest (installed by
 `.ci/setup`), and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which lists every row and part of the specification that is not met or not built
@@ -108,7 +112,9 @@ yet.
 | circuits | one subcircuit a block, and the tops tx_slice and rx_slice |
 | benches | one ngspice bench a block, the generated channel, the lane's codes |
 | escarp | the lane bench, the code search, the cascade pulse response, the write-eye breakdown, the crossed-corner runner and the measurements |
-| model | the eye and power budget |
-| tests | unit tests of the measurements, the lane's decoding, the code search, the channel and the budget |
+| rtl | the byte logic in SystemVerilog, one module a file; its registers in `doc/registers.rst` |
+| model | the real-number models of the blocks and the channel, their parameter generator, and the eye and power budget |
+| tb | the logic's unit benches, the byte bench and the reset test |
+| tests | unit tests of the measurements, the lane's decoding, the code search, the channel, the budget, the logic's benches and its synthesis, and the parameter sets of the logic bench (tests/cases) |
 | doc | design review, design notes, write-eye breakdown, crossed-corner table and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
