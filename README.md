@@ -42,15 +42,15 @@ and ff lanes use the tt codes, as no logic trains the codes at those corners yet
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| Write path PRBS7 symbol errors, tt / ss | 0 of 256 / 0 of 256 symbols | 0 | lane, tt and ss |
+| Write path PRBS7 symbol errors, tt / ss / ff | 0 of 256 / 0 of 256 / 0 of 256 symbols | 0 | lane, tt, ss and ff |
 | Read path PRBS7 symbol errors, tt | 0 of 260 symbols | 0 | lane, tt |
-| Read path PRBS7 symbol errors, ss, codes from tt | 4 of 268 symbols | 0 | lane, ss |
-| Smallest read eye at the summer outputs, tt | 155.0 mV, 0.49 UI | none at tt | lane, tt |
-| Smallest read eye at the summer outputs, ss, codes from tt | 75.0 mV, 0.49 UI (even lower eye) | 40 mV and 0.30 UI at ss | lane, ss |
-| Smallest slicer decision margin, tt / ss | 34.7 mV (odd lower slicer) / -25.9 mV (even upper slicer) | positive | lane, tt and ss |
-| Energy, transmit plus receive, tt / ss | 0.57 / 0.46 pJ/bit | 1.5 pJ/bit at tt | lane, tt and ss |
-| Write eye at the DRAM load after its first DFE tap, tt / ss | 24.7 / 11.9 mV | none | lane, tt and ss |
-| Lane CPU time, tt / ss, beside six other simulations on 8 cores | 25.3 / 24.3 minutes (1.31 / 1.25 s a simulated bit) | 16, then 20 minutes (unmet) | lane, tt and ss |
+| Read path PRBS7 symbol errors, ss / ff, codes from tt | 2 of 268 / 136 of 261 symbols | 0 | lane, ss and ff |
+| Smallest read eye at the summer outputs, tt | 167.2 mV, 0.49 UI | none at tt | lane, tt |
+| Smallest read eye at the summer outputs, ss, codes from tt | 96.2 mV, 0.50 UI | 40 mV and 0.30 UI at ss | lane, ss |
+| Smallest slicer decision margin, tt / ss | 36.9 mV (odd lower slicer) / -22.5 mV (even upper slicer) | positive | lane, tt and ss |
+| Energy, transmit plus receive, tt / ss / ff | 0.57 / 0.46 / 0.74 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
+| Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
+| Lane CPU time, tt / ss, 3 ps steps, beside seven other simulations on 8 cores | 31.5 / 30.5 minutes (1.65 / 1.60 s a simulated bit) | 16, then 20 minutes (unmet) | lane, tt and ss |
 | Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
 | Preamp times summer gain around the low, middle and high thresholds, worst corner | 2.79 / 3.22 / 3.03 (ss with fast passives); 4.06 or more at ss | budget 2.5 | rx_preamp bench, `make crossed` |
 | Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
@@ -63,10 +63,11 @@ and ff lanes use the tt codes, as no logic trains the codes at those corners yet
 | Outputs unknown after reset | 0 of 2072 output bits | 0 | logic bench, Icarus reset test |
 | Training of the byte from reset, tt / ss parameters | 11.5 / 10.3 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
 
-At ff with the tt codes the write path made no error in 256 symbols (38.6 mV eye), and the read
-path 136 errors in 261 symbols, every read eye shut at its sampling instant: the tt sampling delay
-lands on the transitions there. Energy at ff was 0.74 pJ/bit. That main run took 29.6 CPU minutes
-at 3 ps steps beside six other simulations (`lane.sp` of an ff lane run again at 3 ps; schematic).
+The tt and ss lanes ran with steps of up to 3 ps (`lane.main_step_ps = 3`). The ff figures come
+from an ff lane's own deck run again at 3 ps, after its run at 4 ps stopped in the solver at 23.3 ns;
+that main run took 29.6 CPU minutes. With the tt codes the ff read path shuts every eye at its
+sampling instant: the tt sampling delay lands on the transitions there. All lane figures are from
+the schematic.
 
 The lane's main run takes time steps of up to 3 ps at every corner; a run that stops in the solver
 ('timestep too small') is run again at 2 ps, and the lane prints the step it used as
