@@ -86,7 +86,7 @@ the crossed corners are in `doc/crossed_corners.rst`, and the write eye's breakd
 
 The plots in `doc/plots` are made by `make plots` (the channel's insertion loss, from the
 channel_ac bench) and `make lane` (the read eye at the six data summer outputs and the write eye at
-the DRAM load, from the tt lane of the first slice, not yet remade).
+the DRAM load, from the tt lane of the table above, 3 ps steps, schematic).
 
 ## Using it
 
