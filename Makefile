@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
 
-.PHONY: setup test unit signoff lane plots budget codes crossed logic model-params clean
+.PHONY: setup test unit signoff lane plots budget codes crossed logic model-params model clean
 
 test: setup unit signoff
 
@@ -41,6 +41,10 @@ logic: setup
 # the model's parameter file at a corner, from the block benches (under build/, not committed)
 model-params: setup
 	$(PYTHON) model/params.py --corner $(CORNER)
+
+# the model bench: block benches at the corner, training on the model, the trained codes of slice 0
+model: setup
+	$(PYTHON) -m escarp.model --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 crossed: setup

@@ -411,6 +411,17 @@ Simulator traps
    leave flops unknown, so the benches drive reset low at 1 ps. An unoptimised build ran 27 s a case;
    light optimisation of the evaluation code brings that to 5 to 10 s.
 
+Trims for a lane without mismatch
+   The model bench trained slice 0 with its drawn mismatch, which gave the lower even slicer a trim
+   of +12 codes, about 14 mV at the pad, to cancel model offsets that the transistor lane does not
+   have. The model bench now trains slice 0 without mismatch and the other slices with theirs.
+
+Model eye against the lane (open)
+   The model's eye for slice 0 is 263.6 mV at tt and 183.4 mV at ss at the summer outputs, against
+   the hand-run lanes' 178.2 and 122.0 mV on the same trained codes: 48 and 50 % high, against the
+   20 % row. Not yet diagnosed; the model channel carries no aggressors and the model sums a
+   one-level pulse linearly, so the summers' compression is missing.
+
 Measurement code
 ----------------
 

@@ -434,7 +434,7 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
     return figures
 
 
-def run(header, netlist, folder):
+def run(header, netlist, folder, codes_path=CODES):
     folder.mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
     if not Path(netlist).is_file():
@@ -448,7 +448,7 @@ def run(header, netlist, folder):
         vdd, vddq = float(values["vdd"]), float(values["vddq"])
     except (KeyError, ValueError):
         raise SystemExit(f"lane: header {header} gives no vdd or vddq")
-    codes = load_codes()
+    codes = load_codes(codes_path)
 
     started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     pulse = write_cursors(header, netlist, folder, vdd, vddq)
@@ -490,7 +490,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m escarp.lane")
     parser.add_argument("--corner", help="hand run at a locked corner, without the sign-off tool")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--codes", default=None, metavar="FILE",
+                        help="codes file of a hand run, benches/lane_codes.toml if not given")
     arguments = parser.parse_args(argv)
+    codes_path = CODES
     if arguments.corner:
         folder = Path(arguments.out or ROOT / "build" / "lane" / arguments.corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -500,6 +503,8 @@ def main(argv=None):
         netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
         spice.init_folder(folder)
         os.environ.update(spice.init_folder(folder))
+        if arguments.codes:
+            codes_path = Path(arguments.codes).resolve()
     else:
         try:
             header = Path(os.environ["SIGNOFF_HEADER"])
@@ -508,7 +513,7 @@ def main(argv=None):
         except KeyError as error:
             raise SystemExit(f"lane: {error.args[0]} is not set; give --corner for a hand run")
     try:
-        figures = run(header, netlist, folder)
+        figures = run(header, netlist, folder, codes_path)
     except (spice.SimulationError, ValueError) as error:
         raise SystemExit(f"lane: {error}")
     for name, value in figures.items():

@@ -41,6 +41,8 @@ package model_pkg;
   // smallest distance of each slicer's samples from its threshold while watched
   bit watching = 1'b0;
   real smallest_mv [SLICES][SUMMERS];
+  // least distance of the samples above and below each threshold, whose sum is the eye height there
+  real above_mv [SLICES][SUMMERS], below_mv [SLICES][SUMMERS];
 
   // random numbers, xorshift from a fixed seed
   longint unsigned random_state = 64'h2545_f491_4f6c_dd1d;

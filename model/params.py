@@ -103,12 +103,24 @@ def crossing_time(time, value, level):
     return float(np.interp(level, value[index - 1:index + 1], time[index - 1:index + 1]))
 
 
-def read_path(corner, folder):
+def shown_path(path):
+    try:
+        return Path(path).relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def read_path(corner, folder, header=None):
     """Pad levels, gain and pulse response of channel, termination, preamp and summer (the read path
-    step bench of escarp/cascade.py), referred to the pad."""
-    header = spice.corner_header(corner)
-    _, read_folder, read, _, _ = cascade.run_benches(header, folder)
-    source = f"read path step bench at {corner} (escarp.cascade, {read_folder.relative_to(ROOT)})"
+    step bench of escarp/cascade.py), referred to the pad. The channel's own pulse bench, which
+    escarp.cascade runs beside it, gives nothing here and is left out."""
+    header = header or spice.corner_header(corner)
+    vddq = float(spice.parameters(header).get("vddq", "0.7"))
+    read_folder = Path(folder) / "read_path"
+    read_folder.mkdir(parents=True, exist_ok=True)
+    log = spice.run(cascade.read_path_deck(header, vddq), read_folder, "read_path", 60, spice.init_folder(read_folder))
+    read = spice.values(log)
+    source = f"read path step bench at {corner} (escarp.cascade, {shown_path(read_folder)})"
     pads = [figure(read, f"pad_level{k}", source) for k in range(4)]
     outs = [figure(read, f"summer_level{k}", source) for k in range(4)]
     gain = (outs[2] - outs[1]) / (pads[2] - pads[1])
@@ -137,21 +149,24 @@ def bench_runs(corner, folder, reuse):
         if error:
             raise ParameterError(f"{bench} bench at {corner}: {error}")
         text = (run_folder / "run.log").read_text()
-        try:
-            shown = run_folder.relative_to(ROOT)
-        except ValueError:
-            shown = run_folder
+        shown = shown_path(run_folder)
         results[bench] = (figures, text, f"{bench} bench at {corner} ({how}, {shown})")
     return results
 
 
-def parameters(corner, folder, reuse=None):
-    """(name, index, value, source) of every model parameter at the corner."""
-    runs = bench_runs(corner, Path(folder), reuse)
-    vddq = float(spice.corners()[corner]["params"]["vddq"])
-    rows = [("vddq", 0, vddq, f"corner {corner} of signoff/escarp.limits.toml")]
+def parameters(corner, folder, reuse=None, runs=None, header=None):
+    """(name, index, value, source) of every model parameter at the corner. runs, the block benches'
+    results as bench_runs gives them, and header, the corner's, may come from the caller."""
+    runs = runs if runs is not None else bench_runs(corner, Path(folder), reuse)
+    if header is None:
+        vddq = float(spice.corners()[corner]["params"]["vddq"])
+        vddq_source = f"corner {corner} of signoff/escarp.limits.toml"
+    else:
+        vddq = float(spice.parameters(header)["vddq"])
+        vddq_source = f"the header of corner {corner}"
+    rows = [("vddq", 0, vddq, vddq_source)]
 
-    pads, gain, start, pulse, pad_delay, read_source = read_path(corner, Path(folder) / "read_path")
+    pads, gain, start, pulse, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
     rows += [("level_mv", k, 1e3 * value, read_source + ", settled pad level") for k, value in enumerate(pads)]
     rows.append(("gain", 0, gain, read_source + ", summer output over pad between levels 1 and 2"))
     rows.append(("pad_delay_ps", 0, 1e12 * pad_delay, read_source + ", bench source to pad midpoint"))

@@ -49,6 +49,10 @@ module summer_slicer #(
                   now - previous_edge_ps, 100.0 * settled);
     if (watching && smallest_mv[SLICE][SUMMER] > distance(input_mv - threshold))
       smallest_mv[SLICE][SUMMER] = distance(input_mv - threshold);
+    if (watching && input_mv >= threshold && above_mv[SLICE][SUMMER] > input_mv - threshold)
+      above_mv[SLICE][SUMMER] = input_mv - threshold;
+    if (watching && input_mv < threshold && below_mv[SLICE][SUMMER] > threshold - input_mv)
+      below_mv[SLICE][SUMMER] = threshold - input_mv;
     decision <= (input_mv - threshold + noise_mv * gaussian()) > 0.0;
   end
 

@@ -107,8 +107,9 @@ module tb_byte;
     end
 
   // with +trace=STEP (and +trace_slice=S), each word of that training step on one slice
-  int trace_step = -1, trace_slice = 0;
+  int trace_step = -1, trace_slice = 0, code_slice = 0;
   initial begin
+    void'($value$plusargs("code_slice=%d", code_slice));
     void'($value$plusargs("trace=%d", trace_step));
     void'($value$plusargs("trace_slice=%d", trace_slice));
   end
@@ -158,6 +159,7 @@ module tb_byte;
     logic [31:0] value;
     int words, latency [8], wrong_words, status;
     bit expect_failure;
+    int ideal_slice;
     real training_us, released_us, tolerance;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
@@ -175,6 +177,13 @@ module tb_byte;
         threshold_gain[i][k] = threshold_gain_sigma * gaussian();
       end
     end
+    // the slice that the transistor lane stands for has no mismatch there, so with +ideal_slice=N it
+    // has none here either and trains the trims that the lane needs; the draws above stay the same
+    if ($value$plusargs("ideal_slice=%d", ideal_slice))
+      for (int k = 0; k < 8; k++) begin
+        offset_mv[ideal_slice][k] = 0.0;
+        threshold_gain[ideal_slice][k] = 0.0;
+      end
     strobe_skew_ps = 0.0;
     expect_failure = 1'b0;
     case (case_name)
@@ -224,6 +233,24 @@ module tb_byte;
                $countones(odd_coarse[i]), odd_fine[i], odd_delay_ps[i], value[1:0], value[7:4], value[9:8]);
     end
 
+    // the codes applied to one slice's ports, as the lane takes them (signed values from sign and magnitude)
+    begin
+      string names [8] = '{"e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"};
+      read_register(10'h100 + 10'(16 * code_slice + 10), value);
+      $display("code slice %0d references %0d %0d %0d %0d pairing %0d", code_slice, reference_code[code_slice][0],
+               reference_code[code_slice][1], reference_code[code_slice][2], reference_code[code_slice][3], value[1:0]);
+      $display("code slice %0d strobe even %0d %0d %b %.2f", code_slice, $countones(even_coarse[code_slice]),
+               even_fine[code_slice], even_coarse[code_slice], even_delay_ps[code_slice]);
+      $display("code slice %0d strobe odd %0d %0d %b %.2f", code_slice, $countones(odd_coarse[code_slice]),
+               odd_fine[code_slice], odd_coarse[code_slice], odd_delay_ps[code_slice]);
+      for (int k = 0; k < 8; k++)
+        $display("code slice %0d summer %s %0d %0d %0d", code_slice, names[k],
+                 threshold_sign[code_slice][k] ? -int'(threshold_magnitude[code_slice][k])
+                                               : int'(threshold_magnitude[code_slice][k]),
+                 trim_sign[code_slice][k] ? -int'(trim_magnitude[code_slice][k]) : int'(trim_magnitude[code_slice][k]),
+                 int'(weight_code[code_slice][k]));
+    end
+
     if (expect_failure) begin
       check(training_failed && !training_done, "calibration beyond the trim range ends in failed");
       check(status == 8'h22, $sformatf("status %02h, expected 22 (offset step, out of range)", status));
@@ -267,8 +294,11 @@ module tb_byte;
       // read data: every slice delivers the sent words with one latency
       repeat (16) @(negedge clk);
       for (int i = 0; i < 8; i++)
-        for (int k = 0; k < 8; k++)
+        for (int k = 0; k < 8; k++) begin
           smallest_mv[i][k] = 1.0e9;
+          above_mv[i][k] = 1.0e9;
+          below_mv[i][k] = 1.0e9;
+        end
       watching = 1'b1;
       write_clear = 1'b0;
       wrong_words = 0;
@@ -312,6 +342,12 @@ module tb_byte;
               least = smallest_mv[i][k];
         $display("smallest data slicer margin = %.2f mV at the pad, %.1f mV at the summer output (model estimate, noise %.2f mV rms and jitter %.2f ps rms assumed, %0d symbols a slice)",
                  least, least * gain, noise_mv, jitter_ps, 16 * CHECK_WORDS);
+        for (int k = 0; k < 8; k++)
+          if (k % 4 != 3)
+            $display("code slice %0d margin %s %.2f mV at the pad, %.1f mV at the summer output, eye %.1f mV there",
+                     code_slice, (k < 4) ? $sformatf("e%0d", k) : $sformatf("o%0d", k - 4),
+                     smallest_mv[code_slice][k], smallest_mv[code_slice][k] * gain,
+                     (above_mv[code_slice][k] + below_mv[code_slice][k]) * gain);
       end
     end
 

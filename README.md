@@ -59,6 +59,9 @@ and ff lanes use the tt codes, as no logic trains the codes at those corners yet
 | Sampling delay range of each phase, tt / ss / ff | 275 / 350 / 234 ps | 210 ps | rx_strobe bench |
 | Largest fine step of the sampling delay, tt / ss / ff | 1.66 / 2.10 (odd), 3.42 (even, suspect reading) / 1.47 ps | 2 ps | rx_strobe bench |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
+| Read path PRBS7 symbol errors with codes trained on the model, tt / ss (hand runs, not yet in CI) | 0 of 260 / 0 of 268 symbols | 0 | model bench then lane with `--codes`, tt and ss |
+| Smallest read eye and slicer margin with codes trained on the model, ss (hand run) | 122.0 mV, 0.47 UI; 40.9 mV | 40 mV, 0.30 UI | model bench then lane with `--codes`, ss |
+| Model's eye height at the summer outputs, slice 0, tt / ss | 263.6 / 183.4 mV, 48 % and 50 % above the lanes' | within 20 % at ss (unmet) | model bench (model) |
 | Byte logic bench: failed checks, cases | 0 failures in 4 cases (tt and ss parameters, strobe half a UI off, an offset beyond the trim range that fails cleanly) | 0, at least 4 | logic bench (model) |
 | Outputs unknown after reset | 0 of 2072 output bits | 0 | logic bench, Icarus reset test |
 | Training of the byte from reset, tt / ss parameters | 11.5 / 10.3 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
@@ -94,8 +97,11 @@ the DRAM load, from the tt lane of the table above, 3 ps steps, schematic).
 and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL. `make lane CORNER=tt` runs the
 whole transistor lane at one corner outside the sign-off tool, prints its figures and writes the eye
 plots. `make codes CORNER=tt` (`python3 -m escarp.codes --corner tt`) repeats the bench search that
-made `benches/lane_codes.toml`. `make logic` runs the byte bench and the reset test, and `make
-model-params CORNER=ss` writes the model's parameter file from the block benches. `make crossed` runs each block bench at the locked corners and at four
+made `benches/lane_codes.toml`. `make logic` runs the byte bench and the reset test, `make
+model-params CORNER=ss` writes the model's parameter file from the block benches, and `make model
+CORNER=ss` runs the model bench: the block benches at the corner, the byte's training on the model,
+and slice 0's trained codes in the codes file's format, which `python3 -m escarp.lane --corner ss
+--codes FILE` takes. `make crossed` runs each block bench at the locked corners and at four
 crossings of them and writes `doc/crossed_corners.rst`. A block bench runs at a corner with
 `signoff sim signoff/escarp.toml rx_summer --corner ss`.
 
