@@ -144,7 +144,10 @@ Xdivider clk_even rst clk1g vdd_load 0 rx_clkdiv
 Xload_1g clk1g vdd_load 0 clk1g_load
 
 .csparam code_level = {vdd}
-.tran 5p 149n
+
+* Steps of up to 5 ps move single delay steps by up to 0.25 ps against a run at 1 ps, so the
+* time step is held to 2 ps.
+.tran 5p 205n 0 2p
 
 .control
 * scan plan
@@ -205,11 +208,12 @@ if k <> windows
 end
 
 * window timing
-* Codes change just after a strobe rising edge, and each window is five strobe periods long.
-* The measured pair of edges enters two periods after the change, when the edges before it
-* already see the new code.
+* Codes change just after a strobe rising edge, and each window is seven strobe periods long.
+* The measured pair of edges enters four periods after the change. An edge that passes a leg as
+* it switches moves by up to 20 ps, and the line carries part of that into the next two edges, so
+* the pair two periods after the change read up to 1.5 ps early on the even phase at ss.
 let period = 250p
-let window = 1.25n
+let window = 1.75n
 let t_restart = 6.2n
 let t_first = t_restart + 1.75n + 25p
 let t_edge = 20p
@@ -366,6 +370,8 @@ let guess_odd = t_o - t_n
 let delay_even = vector(windows)*0
 let delay_odd = vector(windows)*0
 let late_edges = 0
+let high_min = 1
+let high_max = 0
 let j = 0
 while j < windows
   if j = 0
@@ -379,25 +385,44 @@ while j < windows
       let guess_odd = delay_odd[plan_reference[j]]
     end
   end
-  let t_search = t_window + 400p
+  let t_start = t_window + 900p
+  if j = 0
+    let t_start = t_window + 400p
+  end
   let t_p = -1
   let t_n = -1
   let t_e = -1
   let t_o = -1
-  meas tran t_p when vd=0 rise=1 td=$&t_search
+  meas tran t_p when vd=0 rise=1 td=$&t_start
   meas tran t_n when vd=0 fall=1 td=$&t_p
-  let t_search = t_p + guess_even - 0.5*period
-  meas tran t_e when v(clk_even)=$&vh rise=1 td=$&t_search
-  let t_search = t_n + guess_odd - 0.5*period
-  meas tran t_o when v(clk_odd)=$&vh rise=1 td=$&t_search
+  let t_search_even = t_p + guess_even - 0.5*period
+  meas tran t_e when v(clk_even)=$&vh rise=1 td=$&t_search_even
+  let t_search_odd = t_n + guess_odd - 0.5*period
+  meas tran t_o when v(clk_odd)=$&vh rise=1 td=$&t_search_odd
   if t_p < 0 | t_n < 0 | t_e < 0 | t_o < 0
     let failures = failures + 1
   end
   if t_e > t_next | t_o > t_next
     let late_edges = late_edges + 1
   end
-  let delay_even[j] = t_e - t_p
-  let delay_odd[j] = t_o - t_n
+
+  * A meas result keeps seven digits, which is only 0.1 ps past 100 ns, so each delay and high
+  * time is measured as a difference.
+  let d_e = -1
+  let d_o = -1
+  let h_e = -1
+  let h_o = -1
+  meas tran d_e trig vd val=0 rise=1 td=$&t_start targ v(clk_even) val=$&vh rise=1 td=$&t_search_even
+  meas tran d_o trig vd val=0 fall=1 td=$&t_p targ v(clk_odd) val=$&vh rise=1 td=$&t_search_odd
+  meas tran h_e trig v(clk_even) val=$&vh rise=1 td=$&t_search_even targ v(clk_even) val=$&vh fall=1 td=$&t_e
+  meas tran h_o trig v(clk_odd) val=$&vh rise=1 td=$&t_search_odd targ v(clk_odd) val=$&vh fall=1 td=$&t_o
+  if d_e < 0 | d_o < 0 | h_e < 0 | h_o < 0
+    let failures = failures + 1
+  end
+  let delay_even[j] = d_e
+  let delay_odd[j] = d_o
+  let high_min = min(high_min, min(h_e, h_o))
+  let high_max = max(high_max, max(h_e, h_o))
   if j = 1
     let input_skew = t_n - t_p - 0.5*period
   end
@@ -409,6 +434,8 @@ let failures = failures + late_edges
 let strobe_delay = delay_even[1]
 let delay_odd_middle = delay_odd[1]
 let duty_error = delay_odd[1] - delay_even[1] + input_skew
+let clock_high_min_ps = 1e12*high_min
+let clock_high_max_ps = 1e12*high_max
 
 * delay by code, the odd phase from 352 on
 let table = vector(704)*0 - 1
@@ -554,6 +581,8 @@ print duty_error_trained
 print trained_odd_coarse
 print trained_odd_fine
 print clk_edge
+print clock_high_min_ps
+print clock_high_max_ps
 print code_ripple_mv
 print strobe_power
 print idle_power

@@ -22,8 +22,8 @@ Cw_tail_gate tail_gate vss {0.15f*cfactor}
 Nin1 cml_n dqs_p cml_s vss nmos_slvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ slvt for a 0.33 V input common mode at ss
 Nin2 cml_p dqs_n cml_s vss nmos_slvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 Ntail1 cml_s tail_gate vss vss nmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06 $ triode at ss (source at 55 mV), about 170 uA
-Rl1 vdd cml_n {2400*rfactor} $ 0.34 V single-ended swing at ss
-Rl2 vdd cml_p {2400*rfactor}
+Rl1 vdd cml_n {3200*rfactor} $ 0.39 V single-ended swing at ss, 0.27 V with fast passives
+Rl2 vdd cml_p {3200*rfactor}
 Cw_cml_n cml_n vss {0.15f*cfactor}
 Cw_cml_p cml_p vss {0.15f*cfactor}
 Cw_cml_s cml_s vss {0.15f*cfactor}
@@ -53,9 +53,12 @@ Nho co_o en vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08
 * sampling delay
 * Each trim leg is a pmos capacitor behind an nmos switch gated by its code bit, and a 1-fin pmos
 * holds the plate at vdd while the leg is off. Code lines see only gates, and every plate stays
-* driven. The plate swings between ground and vdd-Vt, where the pmos is inverted, so the leg loads
-* both edges near the switching point. The step grows about 40 % from ff to ss, where gate delay
-* grows 75 %.
+* driven. The step grows about 40 % from ff to ss, where gate delay grows 75 %.
+* The switch passes the plate only up to about vdd-Vt, so a leg loads the rising edge of its tap
+* about twice as much as the falling one, and a loaded tap is high about 30 ps less than it is low
+* at ss. A clock that enters the coarse taps more than a few ps off 50 % duty narrows from tap to
+* tap until it is lost, so the CML loads are sized to switch the CML-to-CMOS stage fully at fast
+* passives.
 * Coarse cell k loads taps k and k+1, so every inner tap carries two cells. Rising and falling
 * edges then move alike, and the thermometer code changes one cell a step.
 
@@ -70,36 +73,36 @@ Neven_tap3_p even_tap3 even_tap2 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 ade
 Neven_tap3_n even_tap3 even_tap2 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 Neven_tap4_p even_tap4 even_tap3 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 Neven_tap4_n even_tap4 even_tap3 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Neven_fine0_switch_a even_tap3 even_fine0 even_fine0_plate_a vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ switch a quarter of the cap
+Neven_fine0_switch_a even_tap3 even_fine0 even_fine0_plate_a vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ switch about a quarter of the cap, one fin at least
 Neven_fine0_hold_a even_fine0_plate_a even_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine0_cap_a vdd even_fine0_plate_a vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07 $ about 0.5 ps a leg at tt
+Neven_fine0_cap_a vdd even_fine0_plate_a vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ leg sizes from simulation against about three fins of fixed load a leg
 Neven_fine0_switch_b even_tap4 even_fine0 even_fine0_plate_b vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Neven_fine0_hold_b even_fine0_plate_b even_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine0_cap_b vdd even_fine0_plate_b vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Neven_fine0_cap_b vdd even_fine0_plate_b vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07
 Neven_fine1_switch_a even_tap3 even_fine1 even_fine1_plate_a vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Neven_fine1_hold_a even_fine1_plate_a even_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine1_cap_a vdd even_fine1_plate_a vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine1_cap_a vdd even_fine1_plate_a vdd vdd pmos_lvt l=20n nfin=9 asej=6.57e-15 adej=6.57e-15 psej=4.86e-07 pdej=4.86e-07
 Neven_fine1_switch_b even_tap4 even_fine1 even_fine1_plate_b vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Neven_fine1_hold_b even_fine1_plate_b even_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine1_cap_b vdd even_fine1_plate_b vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine1_cap_b vdd even_fine1_plate_b vdd vdd pmos_lvt l=20n nfin=9 asej=6.57e-15 adej=6.57e-15 psej=4.86e-07 pdej=4.86e-07
 Neven_fine2_switch_a even_tap3 even_fine2 even_fine2_plate_a vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
 Neven_fine2_hold_a even_fine2_plate_a even_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Neven_fine2_cap_a vdd even_fine2_plate_a vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
 Neven_fine2_switch_b even_tap4 even_fine2 even_fine2_plate_b vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
 Neven_fine2_hold_b even_fine2_plate_b even_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Neven_fine2_cap_b vdd even_fine2_plate_b vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
-Neven_fine3_switch_a even_tap3 even_fine3 even_fine3_plate_a vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine3_switch_a even_tap3 even_fine3 even_fine3_plate_a vss nmos_lvt l=20n nfin=11 asej=8.03e-15 adej=8.03e-15 psej=5.94e-07 pdej=5.94e-07
 Neven_fine3_hold_a even_fine3_plate_a even_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine3_cap_a vdd even_fine3_plate_a vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Neven_fine3_switch_b even_tap4 even_fine3 even_fine3_plate_b vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Neven_fine3_cap_a vdd even_fine3_plate_a vdd vdd pmos_lvt l=20n nfin=42 asej=3.066e-14 adej=3.066e-14 psej=2.268e-06 pdej=2.268e-06
+Neven_fine3_switch_b even_tap4 even_fine3 even_fine3_plate_b vss nmos_lvt l=20n nfin=11 asej=8.03e-15 adej=8.03e-15 psej=5.94e-07 pdej=5.94e-07
 Neven_fine3_hold_b even_fine3_plate_b even_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine3_cap_b vdd even_fine3_plate_b vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Neven_fine4_switch_a even_tap3 even_fine4 even_fine4_plate_a vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Neven_fine3_cap_b vdd even_fine3_plate_b vdd vdd pmos_lvt l=20n nfin=42 asej=3.066e-14 adej=3.066e-14 psej=2.268e-06 pdej=2.268e-06
+Neven_fine4_switch_a even_tap3 even_fine4 even_fine4_plate_a vss nmos_lvt l=20n nfin=22 asej=1.606e-14 adej=1.606e-14 psej=1.188e-06 pdej=1.188e-06
 Neven_fine4_hold_a even_fine4_plate_a even_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine4_cap_a vdd even_fine4_plate_a vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06 $ 4 fins over binary, so that 01111 to 10000 stays a step up at ss
-Neven_fine4_switch_b even_tap4 even_fine4 even_fine4_plate_b vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Neven_fine4_cap_a vdd even_fine4_plate_a vdd vdd pmos_lvt l=20n nfin=87 asej=6.351e-14 adej=6.351e-14 psej=4.698e-06 pdej=4.698e-06 $ carries from 0111 to 1000 and 01111 to 10000 step 1.3 to 1.7 ps at ss
+Neven_fine4_switch_b even_tap4 even_fine4 even_fine4_plate_b vss nmos_lvt l=20n nfin=22 asej=1.606e-14 adej=1.606e-14 psej=1.188e-06 pdej=1.188e-06
 Neven_fine4_hold_b even_fine4_plate_b even_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Neven_fine4_cap_b vdd even_fine4_plate_b vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06
+Neven_fine4_cap_b vdd even_fine4_plate_b vdd vdd pmos_lvt l=20n nfin=87 asej=6.351e-14 adej=6.351e-14 psej=4.698e-06 pdej=4.698e-06
 
 * even phase: thermometer coarse
 Neven_tap5_p even_tap5 even_tap4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ weak taps, so each coarse leg moves the delay by about 12 ps at tt
@@ -202,36 +205,36 @@ Nodd_tap3_p odd_tap3 odd_tap2 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5
 Nodd_tap3_n odd_tap3 odd_tap2 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 Nodd_tap4_p odd_tap4 odd_tap3 vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 Nodd_tap4_n odd_tap4 odd_tap3 vss vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nodd_fine0_switch_a odd_tap3 odd_fine0 odd_fine0_plate_a vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ switch a quarter of the cap
+Nodd_fine0_switch_a odd_tap3 odd_fine0 odd_fine0_plate_a vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ switch about a quarter of the cap, one fin at least
 Nodd_fine0_hold_a odd_fine0_plate_a odd_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine0_cap_a vdd odd_fine0_plate_a vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07 $ about 0.5 ps a leg at tt
+Nodd_fine0_cap_a vdd odd_fine0_plate_a vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ leg sizes from simulation against about three fins of fixed load a leg
 Nodd_fine0_switch_b odd_tap4 odd_fine0 odd_fine0_plate_b vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nodd_fine0_hold_b odd_fine0_plate_b odd_fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine0_cap_b vdd odd_fine0_plate_b vdd vdd pmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
+Nodd_fine0_cap_b vdd odd_fine0_plate_b vdd vdd pmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07
 Nodd_fine1_switch_a odd_tap3 odd_fine1 odd_fine1_plate_a vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nodd_fine1_hold_a odd_fine1_plate_a odd_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine1_cap_a vdd odd_fine1_plate_a vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine1_cap_a vdd odd_fine1_plate_a vdd vdd pmos_lvt l=20n nfin=9 asej=6.57e-15 adej=6.57e-15 psej=4.86e-07 pdej=4.86e-07
 Nodd_fine1_switch_b odd_tap4 odd_fine1 odd_fine1_plate_b vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
 Nodd_fine1_hold_b odd_fine1_plate_b odd_fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine1_cap_b vdd odd_fine1_plate_b vdd vdd pmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine1_cap_b vdd odd_fine1_plate_b vdd vdd pmos_lvt l=20n nfin=9 asej=6.57e-15 adej=6.57e-15 psej=4.86e-07 pdej=4.86e-07
 Nodd_fine2_switch_a odd_tap3 odd_fine2 odd_fine2_plate_a vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
 Nodd_fine2_hold_a odd_fine2_plate_a odd_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nodd_fine2_cap_a vdd odd_fine2_plate_a vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
 Nodd_fine2_switch_b odd_tap4 odd_fine2 odd_fine2_plate_b vss nmos_lvt l=20n nfin=5 asej=3.65e-15 adej=3.65e-15 psej=2.7e-07 pdej=2.7e-07
 Nodd_fine2_hold_b odd_fine2_plate_b odd_fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nodd_fine2_cap_b vdd odd_fine2_plate_b vdd vdd pmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06
-Nodd_fine3_switch_a odd_tap3 odd_fine3 odd_fine3_plate_a vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine3_switch_a odd_tap3 odd_fine3 odd_fine3_plate_a vss nmos_lvt l=20n nfin=11 asej=8.03e-15 adej=8.03e-15 psej=5.94e-07 pdej=5.94e-07
 Nodd_fine3_hold_a odd_fine3_plate_a odd_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine3_cap_a vdd odd_fine3_plate_a vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Nodd_fine3_switch_b odd_tap4 odd_fine3 odd_fine3_plate_b vss nmos_lvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07
+Nodd_fine3_cap_a vdd odd_fine3_plate_a vdd vdd pmos_lvt l=20n nfin=42 asej=3.066e-14 adej=3.066e-14 psej=2.268e-06 pdej=2.268e-06
+Nodd_fine3_switch_b odd_tap4 odd_fine3 odd_fine3_plate_b vss nmos_lvt l=20n nfin=11 asej=8.03e-15 adej=8.03e-15 psej=5.94e-07 pdej=5.94e-07
 Nodd_fine3_hold_b odd_fine3_plate_b odd_fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine3_cap_b vdd odd_fine3_plate_b vdd vdd pmos_lvt l=20n nfin=40 asej=2.92e-14 adej=2.92e-14 psej=2.16e-06 pdej=2.16e-06
-Nodd_fine4_switch_a odd_tap3 odd_fine4 odd_fine4_plate_a vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Nodd_fine3_cap_b vdd odd_fine3_plate_b vdd vdd pmos_lvt l=20n nfin=42 asej=3.066e-14 adej=3.066e-14 psej=2.268e-06 pdej=2.268e-06
+Nodd_fine4_switch_a odd_tap3 odd_fine4 odd_fine4_plate_a vss nmos_lvt l=20n nfin=22 asej=1.606e-14 adej=1.606e-14 psej=1.188e-06 pdej=1.188e-06
 Nodd_fine4_hold_a odd_fine4_plate_a odd_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine4_cap_a vdd odd_fine4_plate_a vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06 $ 4 fins over binary, so that 01111 to 10000 stays a step up at ss
-Nodd_fine4_switch_b odd_tap4 odd_fine4 odd_fine4_plate_b vss nmos_lvt l=20n nfin=21 asej=1.533e-14 adej=1.533e-14 psej=1.134e-06 pdej=1.134e-06
+Nodd_fine4_cap_a vdd odd_fine4_plate_a vdd vdd pmos_lvt l=20n nfin=87 asej=6.351e-14 adej=6.351e-14 psej=4.698e-06 pdej=4.698e-06 $ carries from 0111 to 1000 and 01111 to 10000 step 1.3 to 1.7 ps at ss
+Nodd_fine4_switch_b odd_tap4 odd_fine4 odd_fine4_plate_b vss nmos_lvt l=20n nfin=22 asej=1.606e-14 adej=1.606e-14 psej=1.188e-06 pdej=1.188e-06
 Nodd_fine4_hold_b odd_fine4_plate_b odd_fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nodd_fine4_cap_b vdd odd_fine4_plate_b vdd vdd pmos_lvt l=20n nfin=84 asej=6.132e-14 adej=6.132e-14 psej=4.536e-06 pdej=4.536e-06
+Nodd_fine4_cap_b vdd odd_fine4_plate_b vdd vdd pmos_lvt l=20n nfin=87 asej=6.351e-14 adej=6.351e-14 psej=4.698e-06 pdej=4.698e-06
 
 * odd phase: thermometer coarse
 Nodd_tap5_p odd_tap5 odd_tap4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ weak taps, so each coarse leg moves the delay by about 12 ps at tt

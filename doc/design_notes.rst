@@ -206,11 +206,30 @@ Sampling delay: fine MSB step
    With exactly binary fine legs, code 01111 to 10000 stepped back 0.1 to 0.7 ps at ss. An MSB leg of
    84 fins instead of 80 makes that step +0.4 to +0.6 ps.
 
-Sampling delay: fine step at ss (open)
-   At ss the fine LSB grows with the coarse code, and the odd phase has one step of 2.10 ps against
-   2 ps at coarse 10 (``benches/rx_strobe.sp``). Exact binary legs and the larger MSB leg did not take
-   it below 2 ps. Six fine bits, which halve the step, are the next attempt. It stands in the pending
-   list.
+Sampling delay: fine step at ss
+   At ss the odd phase had one fine step of 2.10 ps, and the even phase read 3.42 ps with four
+   backward steps; exact binary legs and a larger MSB leg did not take the step below 2 ps. Most of
+   it was the bench's reading. An edge that passes a leg while the leg switches moves by up to
+   20 ps, and the line carries part of that into the next two edges, so the pair of edges measured
+   two periods after a code change read up to 1.5 ps early on the even phase at ss. A measured time
+   past 100 ns kept seven digits, 0.1 ps, and steps of up to 5 ps moved single delay steps by up to
+   0.25 ps against a run at 1 ps. Each code now holds for 1.75 ns, the measured pair enters four
+   periods after the change, each delay and high time is measured as a difference, and the bench
+   holds its time step to 2 ps. The fine legs were then sized from simulation against about three
+   fins of fixed load a leg (3, 9, 20, 42 and 87 fins), so that the carries from 0111 to 1000 and
+   from 01111 to 10000 step 1.3 to 1.7 ps at ss. The largest fine step is now 1.43, 1.64 and 1.74 ps
+   at tt, ss and ff, with no backward step (``benches/rx_strobe.sp``, schematic).
+
+Sampling delay: duty at ss with fast passives
+   At ss with fast passives the even phase read fine steps up to 15.5 ps with 13 backward steps and
+   an even range of 542 ps. The switch passes a leg's plate only up to about vdd - Vt, so a leg
+   loads the rising edge of its tap about twice as much as the falling one, and a loaded tap is high
+   about 30 ps less than it is low at ss. A clock that enters the coarse taps more than a few ps off
+   50 % duty narrows from tap to tap until it is lost, and fast passives cut the CML swing that
+   switches the CML-to-CMOS stage by a fifth. The CML loads went from 2.4 to 3.2 kohm, which gives
+   0.39 V at ss and 0.27 V with fast passives, and the clocks' high times now
+   stay between 109 and 135 ps over tt, ss, ff and that crossing: 1.82 ps largest fine step and no
+   backward step there (``benches/rx_strobe.sp`` through ``escarp/crossed.py``, schematic).
 
 Strobe bench measuring a delay longer than a period
    The delay exceeds a strobe period at some codes, so the bench now pauses the strobe from 5.1 to

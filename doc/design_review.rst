@@ -172,7 +172,7 @@ CI in a clean clone and by short block benches at tt, ss and ff.
      - blocks the read and eye rows at ss and ff
      - Each phase's sampling delay covers at least 210 ps at every corner in steps of at most 2 ps,
        and training centres each phase modulo one UI. No open-loop padding.
-     - ``benches/rx_strobe.sp`` prints each phase's range: 275, 350 and 234 ps at tt, ss and ff
+     - ``benches/rx_strobe.sp`` prints each phase's range: 277.7, 353.4 and 238.2 ps at tt, ss and ff
        (schematic), and ``doc/crossed_corners.rst`` the crossings. The read and eye rows at ss and ff
        wait for codes that the logic trains, and stand in ``signoff/pending``.
    * - R14
@@ -254,7 +254,7 @@ through concrete cases.
        2 UI with the other phase held.
      - blocks the eye rows at some corners
      - At least 210 ps of range at every corner.
-     - ``benches/rx_strobe.sp``: at least 234 ps at tt, ss and ff, and ``doc/crossed_corners.rst`` at
+     - ``benches/rx_strobe.sp``: at least 238 ps at tt, ss and ff, and ``doc/crossed_corners.rst`` at
        the crossings.
    * - R22
      - A binary coarse step on unevenly loaded code lines passes through far codes, and coarse steps
@@ -262,9 +262,10 @@ through concrete cases.
      - breaks the scan and the word alignment
      - Thermometer coarse section, a fine range above the largest coarse step at every corner,
        scans in order of delay, word realignment after each coarse step.
-     - ``benches/rx_strobe.sp`` prints each phase's fine range against its largest coarse step (29.1
-       against 25.8 ps at tt, 38.8 against 32.4 at ss, 23.2 against 22.3 at ff) and every backward or
-       oversized step. One odd-phase fine step of 2.10 ps at ss stands in ``signoff/pending``.
+     - ``benches/rx_strobe.sp`` prints each phase's fine range against its largest coarse step (30.3
+       against 25.7 ps at tt, 40.4 against 32.6 at ss, 25.5 against 22.2 at ff) and every backward or
+       oversized step: none at tt, ss, ff or the four crossings, largest fine step 1.94 ps (ff hot
+       at low supply, schematic).
        ``rtl/strobe_train.sv`` scans in order of delay and realigns the words after each coarse step
        (``tb/tb_strobe_train.sv``).
    * - R23

@@ -56,8 +56,8 @@ and ff lanes use the tt codes, as no logic trains the codes at those corners yet
 | Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
 | Summer time constant, ss | 7.8 ps | budget 12 ps | rx_summer bench |
 | DFE loop, strobe edge to settled summer output, ss | 60.8 ps | budget 90 ps | dfe_loop bench |
-| Sampling delay range of each phase, tt / ss / ff | 275 / 350 / 234 ps | 210 ps | rx_strobe bench |
-| Largest fine step of the sampling delay, tt / ss / ff | 1.66 / 2.10 (odd), 3.42 (even, suspect reading) / 1.47 ps | 2 ps | rx_strobe bench |
+| Sampling delay range of each phase, tt / ss / ff | 277.7 / 353.4 / 238.2 ps | 210 ps | rx_strobe bench (schematic) |
+| Largest fine step of the sampling delay, tt / ss / ff; backward steps | 1.46 / 1.64 / 1.74 ps; none | 2 ps, none | rx_strobe bench (schematic) |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
 | Read path PRBS7 symbol errors with codes trained on the model, tt / ss (hand runs, not yet in CI) | 0 of 260 / 0 of 268 symbols | 0 | model bench then lane with `--codes`, tt and ss |
 | Smallest read eye and slicer margin with codes trained on the model, ss (hand run) | 122.0 mV, 0.47 UI; 40.9 mV | 40 mV, 0.30 UI | model bench then lane with `--codes`, ss |
