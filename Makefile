@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
 
-.PHONY: setup test unit signoff lane plots budget codes crossed logic model-params model clean
+.PHONY: setup test unit signoff lane plots budget crossed logic model-params model offset clean
 
 test: setup unit signoff
 
@@ -31,9 +31,6 @@ plots:
 budget:
 	$(PYTHON) model/budget.py --corner $(CORNER)
 
-codes:
-	$(PYTHON) -m escarp.codes --corner $(CORNER)
-
 # the byte logic around its model, and the reset test
 logic: setup
 	$(PYTHON) -m escarp.logic
@@ -45,6 +42,10 @@ model-params: setup
 # the model bench: block benches at the corner, training on the model, the trained codes of slice 0
 model: setup
 	$(PYTHON) -m escarp.model --corner $(CORNER)
+
+# the offset bench: mismatch seeds and the trim search (under build/offset)
+offset: setup
+	$(PYTHON) -m escarp.offset --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 crossed: setup

@@ -20,7 +20,6 @@ from escarp.pattern import gray_levels, prbs7, prbs11, segment_streams
 from escarp.waveform import crossings, read_wrdata, sample
 
 ROOT = spice.ROOT
-CODES = ROOT / "benches" / "lane_codes.toml"
 LEAF_CELLS = ["tx_clkbuf", "tx_ser4", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_bias", "rx_preamp",
               "rx_summer", "rx_slicer", "rx_deser4", "rx_strobe", "rx_clkdiv"]
 
@@ -47,7 +46,7 @@ CODE_OHMS = 5e3             # a small register output holding a static code or e
 
 # codes
 
-def load_codes(path=CODES):
+def load_codes(path):
     try:
         with open(path, "rb") as handle:
             codes = tomllib.load(handle)
@@ -417,6 +416,8 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
         np.save(folder / f"eye_{name}.npy", np.vstack([instants, above]))
     figures["eye_height_mv"] = 1e3 * min(heights)
     figures["eye_width_ui"] = min(widths)
+    figures["margin_share_min"] = margin_share([(figures[f"margin_{name}_mv"], figures[f"eye_{name}_mv"])
+                                                for name in DATA_SUMMERS])
 
     # energy over the compared read window
     start = READ_START + (WARMUP + 8) * UI
@@ -434,7 +435,37 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
     return figures
 
 
-def run(header, netlist, folder, codes_path=CODES):
+def trained_codes(corner, header_text, netlist, folder, command):
+    """The model bench at the lane's corner: its figures, the CPU seconds of its parts and the codes
+    file of the slice that the logic trained on the model there."""
+    from escarp import model
+    from model import params
+    try:
+        figures, seconds, _, codes_file = model.run(corner, header_text, netlist, folder, command)
+    except (model.ModelError, params.ParameterError, SimulationError, OSError) as error:
+        raise SimulationError(f"training on the model failed: {error}") from None
+    return figures, seconds, codes_file
+
+
+def model_error_pct(model_eye_mv, lane_eye_mv):
+    """The model's smallest eye height against the transistors', in percent of the transistors'; an
+    eye that the transistors shut gives inf."""
+    if lane_eye_mv <= 0:
+        return float("inf")
+    return 100.0 * abs(model_eye_mv - lane_eye_mv) / lane_eye_mv
+
+
+def margin_share(pairs):
+    """The least share of its own eye height that a slicer keeps as margin, from (margin, eye height)
+    pairs: 0.5 for a threshold on the eye's centre, 0 or less on its edge or outside a shut eye."""
+    if not pairs:
+        raise ValueError("no slicer margins")
+    return min(margin / eye if eye > 0 else -float("inf") for margin, eye in pairs)
+
+
+def run(header, netlist, folder, codes_path=None, corner=None):
+    """The lane at a corner. Without a codes file the codes are trained on the model at the corner
+    first, and the model's figures are printed beside the transistors'."""
     folder.mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
     if not Path(netlist).is_file():
@@ -448,9 +479,15 @@ def run(header, netlist, folder, codes_path=CODES):
         vdd, vddq = float(values["vdd"]), float(values["vddq"])
     except (KeyError, ValueError):
         raise SystemExit(f"lane: header {header} gives no vdd or vddq")
-    codes = load_codes(codes_path)
-
     started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    model_figures = {}
+    if codes_path is None:
+        if corner is None:
+            raise SystemExit("lane: no corner to train the codes at")
+        model_figures, model_seconds, codes_path = trained_codes(
+            corner, header_text, netlist, folder / "model", f"the lane bench at {corner} (python3 -m escarp.lane)")
+    codes = load_codes(codes_path)
+    lane_started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     pulse = write_cursors(header, netlist, folder, vdd, vddq)
     write, read, aggressors = patterns()
     cards = deck_head("* ESCARP lane: write and read paths", header, netlist) + supplies()
@@ -464,7 +501,14 @@ def run(header, netlist, folder, codes_path=CODES):
     wave = read_wrdata(folder / "lane.txt", lane_vectors())
     figures = measure(folder, wave, write, read, pulse, vdd, vddq)
     figures["main_step_ps"] = 1e12 * step
-    figures["cpu_seconds"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    now = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["cpu_seconds"] = now - started
+    figures["cpu_seconds_transistors"] = now - lane_started
+    if model_figures:
+        for name, value in model_figures.items():
+            figures[name if name.startswith("model_") else f"model_{name}"] = value
+        figures["cpu_seconds_model"] = model_seconds["total"]
+        figures["model_eye_error_pct"] = model_error_pct(model_figures["model_eye_height_mv"], figures["eye_height_mv"])
     figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
     return figures
 
@@ -491,9 +535,10 @@ def main(argv=None):
     parser.add_argument("--corner", help="hand run at a locked corner, without the sign-off tool")
     parser.add_argument("--out", default=None)
     parser.add_argument("--codes", default=None, metavar="FILE",
-                        help="codes file of a hand run, benches/lane_codes.toml if not given")
+                        help="codes file of a hand run; without it the codes are trained on the model at the corner")
     arguments = parser.parse_args(argv)
-    codes_path = CODES
+    codes_path = None
+    corner = arguments.corner
     if arguments.corner:
         folder = Path(arguments.out or ROOT / "build" / "lane" / arguments.corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -510,10 +555,11 @@ def main(argv=None):
             header = Path(os.environ["SIGNOFF_HEADER"])
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             folder = Path(os.environ["SIGNOFF_DIR"])
+            corner = os.environ["SIGNOFF_CORNER"]
         except KeyError as error:
             raise SystemExit(f"lane: {error.args[0]} is not set; give --corner for a hand run")
     try:
-        figures = run(header, netlist, folder, codes_path)
+        figures = run(header, netlist, folder, codes_path, corner)
     except (spice.SimulationError, ValueError) as error:
         raise SystemExit(f"lane: {error}")
     for name, value in figures.items():

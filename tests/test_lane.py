@@ -3,6 +3,9 @@ import pytest
 
 from escarp import cascade, lane
 
+# a codes file that the model bench wrote at tt
+CODES = lane.ROOT / "tests" / "cases" / "lane_codes_tt.toml"
+
 VDD = 0.7
 
 
@@ -17,7 +20,7 @@ def test_code_bits_are_lsb_first_with_a_sign_last():
 
 
 def test_code_ports_follow_the_port_order_of_rx_slice():
-    codes = lane.load_codes()
+    codes = lane.load_codes(CODES)
     ports = lane.code_ports(codes)
     assert len(ports) == 4 * 8 + 2 * (10 + 5) + 8 * (9 + 5 + 5)
     assert ports[:8] == [(f"v{index}", bit) for index, bit in enumerate(lane.bits(codes["vref"], 8))]
@@ -29,7 +32,7 @@ def test_code_ports_follow_the_port_order_of_rx_slice():
 
 
 def test_coarse_delay_code_is_a_thermometer():
-    codes = lane.load_codes()
+    codes = lane.load_codes(CODES)
     codes["strobe_even"] = {"coarse": 3, "fine": 6}
     ports = dict(lane.code_ports(codes))
     assert [ports[f"even_coarse{index}"] for index in range(1, 11)] == [1, 1, 1] + [0] * 7
@@ -37,7 +40,7 @@ def test_coarse_delay_code_is_a_thermometer():
 
 
 def test_load_codes_refuses_a_delay_without_its_fine_code(tmp_path):
-    text = lane.CODES.read_text().replace("[strobe_odd]\ncoarse", "[strobe_odd]\nwidth")
+    text = CODES.read_text().replace("[strobe_odd]\ncoarse", "[strobe_odd]\nwidth")
     path = tmp_path / "codes.toml"
     path.write_text(text)
     with pytest.raises(SystemExit):
@@ -105,7 +108,7 @@ def test_load_codes_refuses_a_missing_summer(tmp_path):
 
 def test_code_ports_are_the_ports_of_rx_slice():
     _, ports = cascade.subckt_ports(lane.ROOT / "circuits" / "rx_slice.sp")
-    names = [port for port, _ in lane.code_ports(lane.load_codes())]
+    names = [port for port, _ in lane.code_ports(lane.load_codes(CODES))]
     first = ports.index(names[0])
     assert ports[first:first + len(names)] == names
 
@@ -150,3 +153,34 @@ def test_main_run_raises_a_stop_at_the_last_step(tmp_path, monkeypatch):
     fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
     with pytest.raises(lane.SimulationError, match="Timestep too small"):
         lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2))
+
+
+def test_model_error_against_the_transistor_eye():
+    # 60 mV against 50 mV is 20 % of the transistors' eye, and 40 against 50 as well; a factor of
+    # two in either eye shows
+    assert lane.model_error_pct(60.0, 50.0) == pytest.approx(20.0)
+    assert lane.model_error_pct(40.0, 50.0) == pytest.approx(20.0)
+    assert lane.model_error_pct(50.0, 60.0) == pytest.approx(16.6667, rel=1e-4)
+    assert lane.model_error_pct(100.0, 50.0) == pytest.approx(100.0)
+    # a shut transistor eye can't agree with any model eye
+    assert lane.model_error_pct(50.0, 0.0) == float("inf")
+    assert lane.model_error_pct(50.0, -3.0) == float("inf")
+
+
+def test_lane_without_codes_needs_a_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param vddq=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in lane.LEAF_CELLS))
+    with pytest.raises(SystemExit, match="no corner"):
+        lane.run(header, netlist, tmp_path / "run")
+
+
+def test_margin_share_picks_the_least_centred_slicer():
+    # 20 mV of margin in a 100 mV eye is 0.2 of it; 30 in 60 is the centre, 0.5
+    assert lane.margin_share([(20.0, 100.0), (30.0, 60.0)]) == pytest.approx(0.2)
+    assert lane.margin_share([(30.0, 60.0), (20.0, 100.0)]) == pytest.approx(0.2)
+    assert lane.margin_share([(-5.0, 40.0), (20.0, 40.0)]) == pytest.approx(-0.125)
+    assert lane.margin_share([(10.0, 0.0), (20.0, 40.0)]) == -float("inf")
+    with pytest.raises(ValueError):
+        lane.margin_share([])

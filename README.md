@@ -95,13 +95,14 @@ the DRAM load, from the tt lane of the table above, 3 ps steps, schematic).
 
 `make test` installs what the project uses (the same step as CI, `.ci/setup`), runs the unit tests
 and then `signoff run signoff/escarp.toml`, and fails on SIGNOFF FAIL. `make lane CORNER=tt` runs the
-whole transistor lane at one corner outside the sign-off tool, prints its figures and writes the eye
-plots. `make codes CORNER=tt` (`python3 -m escarp.codes --corner tt`) repeats the bench search that
-made `benches/lane_codes.toml`. `make logic` runs the byte bench and the reset test, `make
-model-params CORNER=ss` writes the model's parameter file from the block benches, and `make model
-CORNER=ss` runs the model bench: the block benches at the corner, the byte's training on the model,
-and slice 0's trained codes in the codes file's format, which `python3 -m escarp.lane --corner ss
---codes FILE` takes. `make crossed` runs each block bench at the locked corners and at four
+whole lane at one corner outside the sign-off tool: the block benches at the corner, the byte's
+training on the model with the real logic, and the transistor deck on slice 0's trained codes; it
+prints the figures of both and writes the eye plots. `make logic` runs the byte bench and the reset
+test, `make model-params CORNER=ss` writes the model's parameter file from the block benches, and
+`make model CORNER=ss` runs the model bench alone and writes slice 0's trained codes as a codes
+file, which `python3 -m escarp.lane --corner ss --codes FILE` takes for a hand run. `make offset
+CORNER=ss` runs the offset bench: eight mismatch seeds, offset_cal's own trim search in each, and
+every slicer's residual offset. `make crossed` runs each block bench at the locked corners and at four
 crossings of them and writes `doc/crossed_corners.rst`. A block bench runs at a corner with
 `signoff sim signoff/escarp.toml rx_summer --corner ss`.
 
@@ -117,11 +118,11 @@ yet.
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a block, and the tops tx_slice and rx_slice |
-| benches | one ngspice bench a block, the generated channel, the lane's codes |
-| escarp | the lane bench, the code search, the cascade pulse response, the write-eye breakdown, the crossed-corner runner and the measurements |
+| benches | one ngspice bench a block and the generated channel |
+| escarp | the lane, model and offset benches, the cascade pulse response, the write-eye breakdown, the crossed-corner runner and the measurements |
 | rtl | the byte logic in SystemVerilog, one module a file; its registers in `doc/registers.rst` |
 | model | the real-number models of the blocks and the channel, their parameter generator, and the eye and power budget |
 | tb | the logic's unit benches, the byte bench and the reset test |
-| tests | unit tests of the measurements, the lane's decoding, the code search, the channel, the budget, the logic's benches and its synthesis, and the parameter sets of the logic bench (tests/cases) |
+| tests | unit tests of the measurements, the lane's decoding, the channel, the budget, the logic's benches and its synthesis, and the parameter sets of the logic bench (tests/cases) |
 | doc | design review, design notes, write-eye breakdown, crossed-corner table and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
