@@ -6,7 +6,9 @@
 // closed run nearest the middle of the range (the longest open one if none is closed), and the odd
 // phase the run nearest the even one, so that both sample neighbouring symbols. Fine centring walks
 // one phase at a time up and then down from its centre and puts it midway between the last clean
-// codes. Pairing tries the three ways of pairing even and odd samples into words. The checkers are
+// codes. A centre that the burst found clean can show errors on the data, whose eye is narrower and
+// sits elsewhere under crosstalk and the DFE: the walk then seeks the nearest clean code within one
+// coarse step above and then below the centre, and walks from there; none fails the step. Pairing tries the three ways of pairing even and odd samples into words. The checkers are
 // cleared after every code change, which realigns them on the new symbol boundary.
 `default_nettype none
 
@@ -64,7 +66,7 @@ module strobe_train #(
   logic [5:0] run_start;
   logic in_run, run_found, finding_odd;
   logic [8:0] even_index, odd_index, walk_index, edge_low, edge_high, index_max;
-  logic walking_odd;
+  logic walking_odd, seeking;
   logic [8:0] convert_rest;
   logic [3:0] convert_coarse;
   logic convert_odd;
@@ -139,6 +141,7 @@ module strobe_train #(
       edge_low <= '0;
       edge_high <= '0;
       walking_odd <= 1'b0;
+      seeking <= 1'b0;
       convert_rest <= '0;
       convert_coarse <= '0;
       convert_odd <= 1'b0;
@@ -321,6 +324,7 @@ module strobe_train #(
 
         // fine centring of the walking phase, the other held at its centre
         FINE_START: begin
+          seeking <= 1'b0;
           walk_index <= walking_odd ? odd_index : even_index;
           edge_high <= walking_odd ? odd_index : even_index;
           edge_low <= walking_odd ? odd_index : even_index;
@@ -332,17 +336,15 @@ module strobe_train #(
           state <= CONVERT;
         end
 
-        FINE_CENTRE:
-          if (walking_seen) begin
-            failed <= 1'b1;
-            cause <= walking_odd ? CAUSE_ODD_CENTRE : CAUSE_EVEN_CENTRE;
-            state <= FINISH;
-          end else begin
-            state <= FINE_UP;
-          end
+        // a centre with errors is kept in edge_low and edge_high while the walk seeks a clean code
+        FINE_CENTRE: begin
+          seeking <= walking_seen;
+          state <= FINE_UP;
+        end
 
         FINE_UP:
-          if (walk_index + STEP > index_max) begin
+          if (walk_index + STEP > index_max
+              || (seeking && walk_index + STEP > edge_low + 9'(fine_per_coarse))) begin
             state <= FINE_DOWN_START;
           end else begin
             walk_index <= walk_index + STEP;
@@ -355,20 +357,30 @@ module strobe_train #(
           end
 
         FINE_UP_CHECK:
-          if (walking_seen) begin
+          if (seeking) begin
+            // the first clean code above a dirty centre is the run's low edge
+            if (!walking_seen) begin
+              seeking <= 1'b0;
+              edge_low <= walk_index;
+              edge_high <= walk_index;
+            end
+            state <= FINE_UP;
+          end else if (walking_seen) begin
             state <= FINE_DOWN_START;
           end else begin
             edge_high <= walk_index;
             state <= FINE_UP;
           end
 
+        // down from the run's low edge, which is the centre unless the seek moved it
         FINE_DOWN_START: begin
-          walk_index <= walking_odd ? odd_index : even_index;
+          walk_index <= edge_low;
           state <= FINE_DOWN;
         end
 
         FINE_DOWN:
-          if (walk_index < STEP) begin
+          if (walk_index < STEP
+              || (seeking && walk_index + 9'(fine_per_coarse) < edge_high + STEP)) begin
             state <= FINE_PLACE;
           end else begin
             walk_index <= walk_index - STEP;
@@ -381,7 +393,15 @@ module strobe_train #(
           end
 
         FINE_DOWN_CHECK:
-          if (walking_seen) begin
+          if (seeking) begin
+            // the first clean code below a dirty centre is the run's high edge
+            if (!walking_seen) begin
+              seeking <= 1'b0;
+              edge_low <= walk_index;
+              edge_high <= walk_index;
+            end
+            state <= FINE_DOWN;
+          end else if (walking_seen) begin
             state <= FINE_PLACE;
           end else begin
             edge_low <= walk_index;
@@ -389,7 +409,11 @@ module strobe_train #(
           end
 
         // midway between the last clean codes; then the other phase
-        FINE_PLACE: begin
+        FINE_PLACE: if (seeking) begin
+          failed <= 1'b1;
+          cause <= walking_odd ? CAUSE_ODD_CENTRE : CAUSE_EVEN_CENTRE;
+          state <= FINISH;
+        end else begin
           if (walking_odd)
             odd_index <= 9'((10'(edge_low) + 10'(edge_high)) >> 1);
           else

@@ -115,7 +115,22 @@ module tb_strobe_train;
     train(2'd2, 1'b1);
     check(!failed && pairing == good_pairing, $sformatf("pairing %0d found", pairing));
 
-    // a centre that has moved off its eye fails the fine step
+    // a data eye 40 ps above the centre, beyond its half width: the walk seeks it upwards
+    even_centre = 270.0;
+    train(2'd1, 1'b1);
+    check(!failed, $sformatf("fine centring seeks an eye above a dirty centre (cause %0d)", cause));
+    check(magnitude(even_delay() - even_centre) < 2.0,
+          $sformatf("sought even delay %.2f ps, eye centre %.1f", even_delay(), even_centre));
+    // and back 40 ps below it, downwards
+    even_centre = 230.0;
+    train(2'd1, 1'b1);
+    check(!failed, $sformatf("fine centring seeks an eye below a dirty centre (cause %0d)", cause));
+    check(magnitude(even_delay() - even_centre) < 2.0,
+          $sformatf("sought even delay %.2f ps, eye centre %.1f", even_delay(), even_centre));
+    check(magnitude(odd_delay() - odd_centre) < 2.0,
+          $sformatf("odd delay %.2f ps stays on its eye centre %.1f", odd_delay(), odd_centre));
+
+    // a centre that has moved off its eye by more than a coarse step fails the fine step
     even_centre = 290.0;
     train(2'd1, 1'b1);
     check(failed && cause == 4'd6, $sformatf("even centre off its eye fails with cause 6 (cause %0d)", cause));
