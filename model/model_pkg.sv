@@ -12,15 +12,12 @@ package model_pkg;
   // block figures at the corner
   real vddq;
   real level_mv [4];
-  real gain;                  // summer output over pad between levels 1 and 2, for the budget; unused here
-  real pad_delay_ps, strobe_pad_delay_ps;
+  real gain;
+  real pad_delay_ps;
   real pulse_start_ps, pulse_step_ps;
   localparam int PULSE_POINTS = 1024;
   real pulse_mv [PULSE_POINTS];
   int pulse_points;
-  // one aggressor's one-level crosstalk pulse at the victim, on the pulse grid from its source edge
-  real crosstalk_mv [PULSE_POINTS];
-  int crosstalk_points;
   real vref_min_mv, vref_step_mv;
   real threshold_step_mv, threshold_full_mv;
   real trim_step_mv;
@@ -46,12 +43,6 @@ package model_pkg;
   real smallest_mv [SLICES][SUMMERS];
   // least distance of the samples above and below each threshold, whose sum is the eye height there
   real above_mv [SLICES][SUMMERS], below_mv [SLICES][SUMMERS];
-  // while the eye is watched, the least distances above and below each threshold, and each data
-  // slicer's samples of one slice written to a file: summer, time, input, threshold, the DFE's level
-  // and the side of the threshold, for the eye at the summer output at the slicer's codes
-  bit eye_watching = 1'b0;
-  int dump_slice = -1;
-  int sample_file = 0;
 
   // random numbers, xorshift from a fixed seed
   longint unsigned random_state = 64'h2545_f491_4f6c_dd1d;
@@ -72,10 +63,9 @@ package model_pkg;
   endfunction
 
   // parameter file: name index value, '#' to the end of a line
-  localparam int NAMES = 32;
+  localparam int NAMES = 30;
   string required [NAMES] = '{
-    "vddq", "level_mv", "gain", "pad_delay_ps", "strobe_pad_delay_ps", "pulse_start_ps", "pulse_step_ps",
-    "pulse_mv", "crosstalk_mv", "vref_min_mv",
+    "vddq", "level_mv", "gain", "pad_delay_ps", "pulse_start_ps", "pulse_step_ps", "pulse_mv", "vref_min_mv",
     "vref_step_mv", "threshold_step_mv", "threshold_full_mv", "trim_step_mv", "dfe_step_mv", "dfe_start_ps",
     "summer_tau_ps", "offset_sigma_mv", "slicer_delay_ps", "strobe_even_low_ps", "strobe_even_high_ps",
     "strobe_even_shape", "strobe_odd_low_ps", "strobe_odd_high_ps", "strobe_odd_shape", "wake_ps",
@@ -111,7 +101,6 @@ package model_pkg;
     end
     count = 0;
     pulse_points = 0;
-    crosstalk_points = 0;
     while (!$feof(file)) begin
       line = "";
       void'($fgets(line, file));
@@ -136,7 +125,6 @@ package model_pkg;
         "level_mv": level_mv[index] = value;
         "gain": gain = value;
         "pad_delay_ps": pad_delay_ps = value;
-        "strobe_pad_delay_ps": strobe_pad_delay_ps = value;
         "pulse_start_ps": pulse_start_ps = value;
         "pulse_step_ps": pulse_step_ps = value;
         "pulse_mv": begin
@@ -146,14 +134,6 @@ package model_pkg;
           end
           pulse_mv[index] = value;
           pulse_points++;
-        end
-        "crosstalk_mv": begin
-          if (index != crosstalk_points || index >= PULSE_POINTS) begin
-            $display("model: crosstalk_mv %0d out of order or past %0d points", index, PULSE_POINTS);
-            return -1;
-          end
-          crosstalk_mv[index] = value;
-          crosstalk_points++;
         end
         "vref_min_mv": vref_min_mv = value;
         "vref_step_mv": vref_step_mv = value;
@@ -192,9 +172,8 @@ package model_pkg;
       end
     if (seen["level_mv"] != 4 || seen["driver_level_mv"] != 4 || seen["strobe_even_low_ps"] != 11
         || seen["strobe_even_high_ps"] != 11 || seen["strobe_odd_low_ps"] != 11 || seen["strobe_odd_high_ps"] != 11
-        || seen["strobe_even_shape"] != 32 || seen["strobe_odd_shape"] != 32 || pulse_points < 100
-        || crosstalk_points < 100) begin
-      $display("model: %s lacks some levels, strobe codes, pulse or crosstalk points", path);
+        || seen["strobe_even_shape"] != 32 || seen["strobe_odd_shape"] != 32 || pulse_points < 100) begin
+      $display("model: %s lacks some levels, strobe codes or pulse points", path);
       return -1;
     end
 
@@ -232,17 +211,6 @@ package model_pkg;
       return 0.0;
     index = int'($floor(position));
     return pulse_mv[index] + (position - real'(index)) * (pulse_mv[index + 1] - pulse_mv[index]);
-  endfunction
-
-  // one aggressor's crosstalk at tau after its source edge, on the same grid from the edge
-  function automatic real crosstalk(input real tau_ps);
-    real position;
-    int index;
-    position = tau_ps / pulse_step_ps;
-    if (position < 0.0 || position >= real'(crosstalk_points - 1))
-      return 0.0;
-    index = int'($floor(position));
-    return crosstalk_mv[index] + (position - real'(index)) * (crosstalk_mv[index + 1] - crosstalk_mv[index]);
   endfunction
 
   // reference ladder

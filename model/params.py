@@ -22,20 +22,7 @@ PULSE_STEP_PS = 5.0
 PULSE_UI_BEFORE = 2          # UI of the pulse kept ahead of its rise
 PULSE_UI_LENGTH = 14
 COARSE, FINE = 10, 32
-SHAPE_COARSE = 5            # the coarse code whose whole fine curve the model takes
 PHASES = ("even", "odd")
-
-# What the model reads from each block bench, beside the strobe's delay table
-MODEL_FIGURES = {
-    "rx_summer": ["thr_step_zero_v", "thr_full_scale_v", "summer_tau_s"],
-    "rx_preamp": ["gain_thr_mid", "trim_range_pad_v", "dfe_h1_step_pad_v", "offset_sigma_pad_v"],
-    "rx_vref": ["vref_min", "vref_max"],
-    "rx_slicer": ["slicer_delay_20mv"],
-    "dfe_loop": ["dfe_loop_time"],
-    "rx_strobe": ["wake_time"],
-    "rx_clkdiv": ["clkdiv_delay", "clkdiv_start_a"],
-    "driver": ["level0", "level1", "level2", "level3"],
-}
 
 # Assumptions of the model, not bench figures; a rate or margin from the model states them.
 ASSUMED = [
@@ -60,8 +47,7 @@ def figure(figures, name, source):
 
 def strobe_table(text):
     """Each phase's delay (ps) by code from the rx_strobe bench's 'code COARSE FINE EVEN ODD' lines:
-    fine 0 and 31 at every coarse code, and the fine curve of coarse SHAPE_COARSE as a fraction of
-    its span."""
+    fine 0 and 31 at every coarse code, and the fine curve of coarse 5 as a fraction of its span."""
     measured = {}
     for line in text.splitlines():
         words = line.split()
@@ -74,8 +60,7 @@ def strobe_table(text):
             delays = float(words[3]), float(words[4])
         except ValueError as error:
             raise ParameterError(f"garbled strobe line {line!r}") from error
-        # a window whose edge the bench did not find reads as a delay of -1 s
-        if not (0 <= coarse <= COARSE and 0 <= fine < FINE) or not all(np.isfinite(delays)) or min(delays) <= 0:
+        if not (0 <= coarse <= COARSE and 0 <= fine < FINE) or not all(np.isfinite(delays)):
             raise ParameterError(f"strobe line out of range {line!r}")
         measured[(coarse, fine)] = delays
     table = {}
@@ -83,11 +68,11 @@ def strobe_table(text):
         try:
             low = [measured[(coarse, 0)][side] for coarse in range(COARSE + 1)]
             high = [measured[(coarse, FINE - 1)][side] for coarse in range(COARSE + 1)]
-            sweep = [measured[(SHAPE_COARSE, fine)][side] for fine in range(FINE)]
+            sweep = [measured[(5, fine)][side] for fine in range(FINE)]
         except KeyError as error:
             raise ParameterError(f"the rx_strobe bench printed no delay at code {error.args[0]}") from None
         if sweep[-1] <= sweep[0]:
-            raise ParameterError(f"the {phase} fine sweep at coarse {SHAPE_COARSE} does not grow")
+            raise ParameterError(f"the {phase} fine sweep at coarse 5 does not grow")
         shape = [(value - sweep[0]) / (sweep[-1] - sweep[0]) for value in sweep]
         table[phase] = (low, high, shape)
     return table
@@ -125,146 +110,28 @@ def shown_path(path):
         return path
 
 
-# Both aggressors of the read path step by one level at this instant, once the victim's step has
-# settled inside its pulse window, so that one transient gives the victim's pulse and the crosstalk.
-AGGRESSOR_STEP = 2.3e-9
-# Fine DC sweep of the bench driver for the transfer from pad to summer output, half a level beyond
-# levels 0 and 3; 0.5 mV at the pad a point, over which the transfer is straight to well under a
-# millivolt at the summer output.
-TRANSFER_STEP = 1e-3
-# The strobe pair as the lane drives it: a 4 GHz clock of the read driver's edges from 48 ohm, over a
-# copy of the victim line, into the receiver's 48 ohm a leg to its centre tap.
-STROBE_EDGES = 16
-
-
-def read_path_deck(header, vddq):
-    """The read-path step bench of escarp/cascade.py with both aggressors' near ends stepped by a level
-    at AGGRESSOR_STEP and a fine DC sweep from pad to summer output written to transfer.txt; a bench
-    whose aggressor or transient lines have changed fails."""
-    deck = cascade.read_path_deck(header, vddq)
-    level = vddq / 3
-    source = (f"Vagg aggdrive vq pwl(0 0 {AGGRESSOR_STEP:g} 0 {AGGRESSOR_STEP + cascade.EDGE:g} {{vddq/3}})\n")
-    sweep = (f"dc vlevel {-1.5 * level:.6g} {2.5 * level:.6g} {TRANSFER_STEP:g}\n"
-             "let vsumdc = v(sum_p) - v(sum_n)\n"
-             "wrdata transfer.txt v(pad) vsumdc\n")
-    tran = f"tran 1p {cascade.STOP:g} 0 1p\n"
-    cuts = [("Ragg0 agg1near vq 48\n", "Ragg0 agg1near aggdrive 48\n" + source),
-            ("Ragg2 agg2near vq 48\n", "Ragg2 agg2near aggdrive 48\n"),
-            (tran, "set wr_singlescale\nset wr_vecnames\n" + sweep + tran)]
-    for old, new in cuts:
-        if deck.count(old) != 1:
-            raise ParameterError(f"the read path bench has changed: no single {old.strip()!r}")
-        deck = deck.replace(old, new)
-    return deck
-
-
-def linearised(value, pad, out):
-    """The pad voltage whose settled summer output is value: the read path's summer output taken back
-    through its own DC transfer (pad, out), so that the pulse response sums linearly ahead of the
-    summer's compression. A transfer that does not rise everywhere, or an output outside it, fails."""
-    pad, out, value = (np.asarray(array, dtype=float) for array in (pad, out, value))
-    if pad.ndim != 1 or pad.shape != out.shape or pad.size < 10 or not np.all(np.diff(pad) > 0):
-        raise ParameterError("the pad-to-summer transfer is empty or its pad voltage does not rise")
-    if not np.all(np.diff(out) > 0):
-        raise ParameterError("the pad-to-summer transfer does not rise everywhere, so it has no inverse")
-    if value.min() < out[0] or value.max() > out[-1]:
-        raise ParameterError(f"the summer output {1e3 * value.min():.1f} to {1e3 * value.max():.1f} mV leaves its "
-                             f"DC transfer {1e3 * out[0]:.1f} to {1e3 * out[-1]:.1f} mV")
-    return np.interp(value, out, pad)
-
-
-def crosstalk_window(time, pulse, step=PULSE_STEP_PS * 1e-12):
-    """An aggressor's crosstalk pulse from its own source edge for PULSE_UI_LENGTH UI on a grid of step."""
-    grid = step * np.arange(int(round(PULSE_UI_LENGTH * UI_PS * 1e-12 / step)))
-    if grid[-1] > time[-1]:
-        raise ParameterError("the step record ends before the crosstalk window")
-    return np.interp(grid, time, pulse)
-
-
 def read_path(corner, folder, header=None):
-    """Pad levels, gain, linearised pulse response, crosstalk and pad delay of channel, termination,
-    preamp and summer (the read path step bench of escarp/cascade.py with its aggressors stepped),
-    referred to the pad. The summer output is taken back through the bench's own DC transfer from
-    pad to summer output, so that the pulses sum linearly ahead of the compression, which the model
-    applies at each slicer from the summers' transfer at their codes."""
+    """Pad levels, gain and pulse response of channel, termination, preamp and summer (the read path
+    step bench of escarp/cascade.py), referred to the pad. The channel's own pulse bench, which
+    escarp.cascade runs beside it, gives nothing here and is left out."""
     header = header or spice.corner_header(corner)
     vddq = float(spice.parameters(header).get("vddq", "0.7"))
     read_folder = Path(folder) / "read_path"
     read_folder.mkdir(parents=True, exist_ok=True)
-    log = spice.run(read_path_deck(header, vddq), read_folder, "read_path", 60, spice.init_folder(read_folder))
+    log = spice.run(cascade.read_path_deck(header, vddq), read_folder, "read_path", 60, spice.init_folder(read_folder))
     read = spice.values(log)
-    source = f"read path step bench at {corner} (escarp.cascade with its aggressors stepped, {shown_path(read_folder)})"
+    source = f"read path step bench at {corner} (escarp.cascade, {shown_path(read_folder)})"
     pads = [figure(read, f"pad_level{k}", source) for k in range(4)]
     outs = [figure(read, f"summer_level{k}", source) for k in range(4)]
     gain = (outs[2] - outs[1]) / (pads[2] - pads[1])
-    transfer = waveform.read_wrdata(read_folder / "transfer.txt", ["v(pad)", "vsumdc"], scale="v-sweep")
     record = waveform.read_wrdata(read_folder / "read_step.txt", ["v(pad)", "vsum"])
-    equivalent = linearised(record["vsum"], transfer["v(pad)"], transfer["vsumdc"])
-    time, pulse = cascade.pulse_from_step(record["time"], equivalent, cascade.STEP_START)
-    start, values = pulse_window(time, pulse)
-    if cascade.STEP_START + start + PULSE_UI_LENGTH * UI_PS * 1e-12 > AGGRESSOR_STEP:
-        raise ParameterError("the victim's pulse window reaches the aggressors' step")
-    time, step = cascade.pulse_from_step(record["time"], equivalent, AGGRESSOR_STEP)
-    # both aggressors stepped together, each coupled alike to the victim between them
-    crosstalk = crosstalk_window(time, step / 2)
+    time, pulse = cascade.pulse_from_step(record["time"], record["vsum"], cascade.STEP_START)
+    start, values = pulse_window(time, pulse / gain)
     pad = record["v(pad)"]
     after = record["time"] >= cascade.STEP_START
-    settled = np.interp(AGGRESSOR_STEP, record["time"], pad)
-    middle = (pad[after][0] + settled) / 2
+    middle = (pad[after][0] + pad[-1]) / 2
     pad_delay = crossing_time(record["time"][after], pad[after], middle) - cascade.STEP_START
-    return pads, gain, start, values, crosstalk, pad_delay, source
-
-
-def strobe_line_deck(header):
-    """One leg of the strobe pair as the lane drives it, into the receiver's termination."""
-    ui = cascade.UI
-    period = 2 * ui
-    edges = [f"{(k + 0.5) * ui:.6g} {{vddq*{k % 2}}} {(k + 0.5) * ui + cascade.EDGE:.6g} {{vddq*{(k + 1) % 2}}}"
-             for k in range(STROBE_EDGES)]
-    measures = []
-    for k in range(STROBE_EDGES // 2, STROBE_EDGES, 2):
-        # the pad starts low and crosses its middle on every edge, so rising edge k is crossing k/2 + 1
-        measures += [f"meas tran cross{k} when v(pad)=$&half rise={k // 2 + 1}",
-                     f"let delay{k} = cross{k} - {(k + 0.5) * ui:.6g}"]
-    names = " + ".join(f"delay{k}" for k in range(STROBE_EDGES // 2, STROBE_EDGES, 2))
-    return "\n".join([
-        "ESCARP strobe line: one leg of the read strobe from its 48 ohm source to its pad",
-        f".include {ROOT / 'benches' / 'channel.sp'}",
-        ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
-        "* the read driver's 25 ps edges, rising on even symbols, from 48 ohm with its 200 fF pad",
-        "Vs source 0 pwl(0 0 " + " ".join(edges) + ")",
-        "Rs source near 48",
-        "Cnear near 0 200f",
-        "Xline near pad 0 line",
-        "Cpad pad 0 200f",
-        "* the receiver's termination, 48 ohm a leg to a centre tap that the pair holds at vddq/2",
-        "Rterm pad tap {48*rfactor}",
-        "Vtap tap 0 {vddq/2}",
-        ".control",
-        f"tran 1p {(STROBE_EDGES + 1) * ui:.6g} 0 1p",
-        "let half = v(tap)[0]",
-        *measures,
-        f"let strobe_pad_delay = ({names})/{len(range(STROBE_EDGES // 2, STROBE_EDGES, 2))}",
-        "print strobe_pad_delay",
-        "echo escarp deck done",
-        ".endc",
-        "",
-        header.rstrip("\n"),
-        ".end",
-    ]) + "\n"
-
-
-def strobe_line(corner, folder, header=None):
-    """Delay from the strobe source's edge to the crossing at its pad, the 4 GHz clock over its line."""
-    header = header or spice.corner_header(corner)
-    line_folder = Path(folder) / "strobe_line"
-    line_folder.mkdir(parents=True, exist_ok=True)
-    log = spice.run(strobe_line_deck(header), line_folder, "strobe_line", 10, spice.init_folder(line_folder))
-    source = f"strobe line bench at {corner} (model/params.py, {shown_path(line_folder)})"
-    delay = figure(spice.values(log), "strobe_pad_delay", source)
-    if not 0 < delay < 1e-9:
-        raise ParameterError(f"{source} gave a strobe delay of {delay:g} s")
-    return delay, source
+    return pads, gain, start, values, pad_delay, source
 
 
 def bench_runs(corner, folder, reuse):
@@ -299,20 +166,14 @@ def parameters(corner, folder, reuse=None, runs=None, header=None):
         vddq_source = f"the header of corner {corner}"
     rows = [("vddq", 0, vddq, vddq_source)]
 
-    pads, gain, start, pulse, crosstalk, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
+    pads, gain, start, pulse, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
     rows += [("level_mv", k, 1e3 * value, read_source + ", settled pad level") for k, value in enumerate(pads)]
     rows.append(("gain", 0, gain, read_source + ", summer output over pad between levels 1 and 2"))
     rows.append(("pad_delay_ps", 0, 1e12 * pad_delay, read_source + ", bench source to pad midpoint"))
     rows.append(("pulse_start_ps", 0, 1e12 * start, read_source + ", one-level pulse from the source edge"))
-    rows.append(("pulse_step_ps", 0, PULSE_STEP_PS, "grid of the pulse response and the crosstalk"))
-    rows += [("pulse_mv", k, 1e3 * value, read_source + ", summer output taken back through its DC transfer")
+    rows.append(("pulse_step_ps", 0, PULSE_STEP_PS, "grid of the pulse response"))
+    rows += [("pulse_mv", k, 1e3 * value, read_source + ", summer output over gain")
              for k, value in enumerate(pulse)]
-    rows += [("crosstalk_mv", k, 1e3 * value, read_source + ", one aggressor's one-level pulse from its source edge, "
-              "half of both stepped together, summer output taken back through its DC transfer")
-             for k, value in enumerate(crosstalk)]
-    strobe_delay, strobe_source = strobe_line(corner, Path(folder) / "read_path", header)
-    rows.append(("strobe_pad_delay_ps", 0, 1e12 * strobe_delay,
-                 strobe_source + ", strobe source edge to its pad crossing, 4 GHz over its line"))
 
     figures, _, source = runs["rx_vref"]
     low, high = figure(figures, "vref_min", source), figure(figures, "vref_max", source)

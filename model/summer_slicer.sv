@@ -49,13 +49,10 @@ module summer_slicer #(
                   now - previous_edge_ps, 100.0 * settled);
     if (watching && smallest_mv[SLICE][SUMMER] > distance(input_mv - threshold))
       smallest_mv[SLICE][SUMMER] = distance(input_mv - threshold);
-    if (eye_watching && input_mv >= threshold && above_mv[SLICE][SUMMER] > input_mv - threshold)
+    if (watching && input_mv >= threshold && above_mv[SLICE][SUMMER] > input_mv - threshold)
       above_mv[SLICE][SUMMER] = input_mv - threshold;
-    if (eye_watching && input_mv < threshold && below_mv[SLICE][SUMMER] > threshold - input_mv)
+    if (watching && input_mv < threshold && below_mv[SLICE][SUMMER] > threshold - input_mv)
       below_mv[SLICE][SUMMER] = threshold - input_mv;
-    if (eye_watching && SLICE == dump_slice && SUMMER % 4 != 3 && sample_file != 0)
-      $fdisplay(sample_file, "sample %0d %.3f %.4f %.4f %0d %0d", SUMMER, now, input_mv, threshold,
-                previous_level, input_mv >= threshold);
     decision <= (input_mv - threshold + noise_mv * gaussian()) > 0.0;
   end
 

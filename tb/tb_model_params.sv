@@ -16,8 +16,6 @@ module tb_model_params;
     if (count < 0) $fatal(1, "parameters unreadable");
     $display("pulse_392 = %.6f", pulse(392.0));
     $display("pulse_before = %.6f", pulse(pulse_start_ps - 1.0));
-    $display("crosstalk_332 = %.6f", crosstalk(332.0));
-    $display("crosstalk_before = %.6f", crosstalk(-1.0));
     $display("reference_200 = %.6f", reference_mv(8'd200));
     $display("threshold_plus_32 = %.6f", threshold_mv(1'b0, 8'd32, 0.0));
     $display("threshold_minus_255 = %.6f", threshold_mv(1'b1, 8'd255, 0.0));
