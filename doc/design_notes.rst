@@ -436,10 +436,88 @@ Trims for a lane without mismatch
    have. The model bench now trains slice 0 without mismatch and the other slices with theirs.
 
 Model eye against the lane (open)
-   The model's eye for slice 0 is 263.6 mV at tt and 183.4 mV at ss at the summer outputs, against
-   the hand-run lanes' 178.2 and 122.0 mV on the same trained codes: 48 and 50 % high, against the
-   20 % row. Not yet diagnosed; the model channel carries no aggressors and the model sums a
-   one-level pulse linearly, so the summers' compression is missing.
+   The model's eye for slice 0 was 263.6 mV at tt and 183.4 mV at ss at the summer outputs, against
+   hand-run lanes' 178.2 and 122.0 mV on the same trained codes: 48 and 50 % high, against the 20 %
+   row. Fitting the lane's own samples and replaying its pad waveform into the transistor receiver
+   found four causes. The model's pulse was the summer output divided by a secant gain of 4.97, so
+   its main cursor was 81.7 mV against 74.5 mV when linearised, it peaked 9 ps late, and each
+   summer's compression at its own codes and DFE current was missing. The model channel had no
+   aggressors, about 10 % of the eye. The strobe crosses at its pads 287 ps after its source edge,
+   not at the data's 304 ps step delay. The model measured its eye over 2048 symbols a phase, the
+   lane over 128. A model with the pulses summed at the receiver input, the eye taken through each
+   summer's DC transfer at its trained codes, both PRBS11 aggressors, the strobe line's own delay
+   and 128-symbol eyes came within 2.1 % of the tt lane and 6.7 % of the ss lane on the earlier
+   codes files. But the codes trained on it put both sampling delays about 17 ps later, where the
+   transistor lanes' smallest eyes were 167.5 mV at tt and 89.8 mV at ss, with 2 read errors in 260
+   symbols at ss, against 180.2 and 134.1 mV and no errors on the codes of the model before it; on
+   its own codes that model's ss eye was 53 % above the lane's. It was taken back out, and its
+   commit stays in the history. The strobe's timing against the data in the model is the open
+   question.
+
+Strobe training on a dirty centre
+   With both aggressors in the model above, training at the ss parameters ended failed (status 97) in
+   slice 3, whose strobe skew is 30 ps: its coarse scan had two clean runs on the burst almost
+   equally far from the middle of the range, it took the earlier one at about 300 ps, and the odd
+   phase's centre there, clean on the burst of levels 0 and 3, showed errors on the data after the
+   DFE was trained. Fine centring now seeks the nearest clean code within one coarse step above and
+   then below a centre with errors and walks from there; a centre with no clean code within that
+   reach still fails with its cause (``tb/tb_strobe_train.sv`` has both).
+
+Model bench CPU time (open)
+   The block benches take about 12.6 CPU minutes a corner against the 5-minute budget, 8.3 of them
+   in the strobe bench. In the model taken back out above, coarser DC sweeps (16 times the benches'
+   step), a reference sweep at its end codes, coarser transient steps in the slicer, DFE loop and
+   divider benches, and the strobe's scan plan cut to the codes that the model reads at 5 ps steps
+   each moved a figure that the model takes by at most 0.3 % against the full bench at tt, but the
+   strobe's delays at 5 ps read 1.3 to 2.6 ps later than at the bench's 2 ps. That bench took 9.6
+   CPU minutes at tt on a loaded machine, an estimated 5.4 on a quiet one. The strobe bench ran
+   slower at 3 and 4 ps steps than at 2 ps, a cause not found.
+
+Offset calibration
+------------------
+
+Outer passes cancelling the threshold DAC (open)
+   The offset bench (``python3 -m escarp.offset``, 8 seeds, schematic) found the slicer offset at
+   the outer codes 37.2, 39.7 and 43.3 mV at the summer output at tt, ss and ff, against 10 mV.
+   Calibration passes 1 and 2 run under the calibration short with no input difference, so
+   offset_cal cancels the threshold DAC's own output at +-32 (34.5 to 36 mV, about 4.4 trim steps)
+   along with the offset. The byte applies those trims from threshold code 24 up and half of them
+   from 8 to 23, so the codes +-32 do almost nothing, the threshold steps backwards at codes 8 and
+   24, and the outer passes use up about four steps of trim range, which leaves 4.39 sigma at ff
+   against 4.5. Training still closes the lane, since the LMS loop places each threshold through
+   whatever the DAC does. The zero-code trim at every code would leave up to 14.5 mV at +-32 (tt,
+   seed 1), because the threshold DAC's gain differs by about 20 % between summers. The fix that
+   the second review asked for stands: calibrate each outer code against a known input difference,
+   for which the preamp's pad input needs a switch to a second reference.
+
+Search leaving up to a whole trim step (open)
+   At the zero code the residual is 12.9, 10.5 and 14.3 mV at tt, ss and ff, 1.4 to 1.9 trim steps
+   of about 7.8 mV. offset_cal keeps the last code that does not flip the slicer, so the residual
+   lies anywhere from zero to one step, on the side of the original offset (60 of 64 slicers at
+   tt), and a near tie costs a whole step because the slicer decides 0.3 to 0.65 mV differently
+   under the short than in operation. Moving the threshold code by half a step against the trim's
+   direction once pass 0 has its sign took the worst zero-code residual from 12.9 to 7.3 mV on tt
+   seeds 1 to 4 in simulation; it is not in the logic yet.
+
+Uneven trim steps (open)
+   Without mismatch the trim DAC's first step is 9.15 mV and its last about 5.7 mV at the summer
+   output, against a 7.9 mV mean, and with mismatch one summer's mean step was 5.3 mV. The unit
+   reference devices that set each summer's trim and threshold scale are one fin each, so their
+   mismatch scales the whole DAC; more fins there, at the same current, are the next change.
+
+Offset bench settling and reading
+   With one settling period a vote came 200 ps after a trim change and still carried 0.7 mV of
+   settling at ss; two periods leave less than 0.05 mV. Reading the outer codes from the summer
+   output instead of bisecting them at the pad missed by up to 4 mV, because the trims shift the
+   summer's common mode and the slicer's own offset moves with it, so every code is bisected at
+   the pad. Opening the short moves each reference by about 0.04 mV at the pad for about 36 ns.
+
+Offset bench CPU time (open)
+   At 2.1 to 2.4 CPU seconds a strobe period, eight seeds in 8 minutes allow about 25 periods a
+   seed, and the byte's own three-pass search needs at least 45. The bench runs 111 periods a seed,
+   with one vote a step (three votes gave the same trims on every step of a tt seed) and trapezoidal
+   integration at 5 ps (3 ps at ff, where 4 and 5 ps stopped in the solver): 35, 35.5 and 56.6 CPU
+   minutes at tt, ss and ff.
 
 Measurement code
 ----------------

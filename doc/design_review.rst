@@ -96,7 +96,10 @@ First review
      - costs calibration yield and CI time
      - rx_vref and rx_preamp with its calibration short head the offset bench, range at least
        4.5 sigma, one transient a seed.
-     - Not built yet (the offset bench is pending). ``rx_preamp`` has its calibration short.
+     - The offset bench (``python3 -m escarp.offset``, a sign-off bench) has rx_vref, rx_preamp with
+       its calibration short, the eight summers and slicers, 8 seeds and offset_cal's own search in
+       one transient a seed. Its trim range is 4.67, 5.16 and 4.39 sigma at tt, ss and ff
+       (schematic): short at ff, and the slicer_offset row fails, both in ``signoff/pending``.
    * - R12
      - The CPU table left out the build and the fault phase, so CI takes 28 to 38 minutes.
      - misses the 30-minute aim
@@ -140,8 +143,10 @@ A second reading of the plan found four more cases. Nothing was simulated for th
      - can exceed the slicer offset row at outer thresholds
      - Calibrate each threshold DAC at its outer operating codes too, with a known input difference,
        and report the offset row at those codes with mismatch in every DAC.
-     - ``rtl/offset_cal.sv`` trims at the outer threshold codes too (the byte bench's trim checks,
-       model). The offset row at those codes in transistors waits for the offset bench, pending.
+     - ``rtl/offset_cal.sv`` runs passes at the outer codes too, but under the short with no input
+       difference, so the offset bench (schematic) finds that they cancel the DAC's own output and
+       leave 37 to 43 mV at +-32: the known input difference is not built, and the row stands in
+       ``signoff/pending``.
    * - S4
      - 127 symbols show each receiver phase only half of the PRBS7 positions, so an eye of 38 mV can
        be reported as 42 mV.

@@ -167,14 +167,15 @@ def cut_strobe_plan(deck):
     """The strobe bench with the model's scan plan, its transient shorter by the windows left out; a
     bench whose plan or timing has changed fails."""
     deck = cut_text(deck, STROBE_CUT, "rx_strobe")
-    stop = re.findall(r"(?m)^\.tran 5p (\S+)$", deck)
+    stop = re.findall(r"(?m)^\.tran 5p (\S+)( 0 \S+)?$", deck)
     window = re.findall(r"(?m)^let window = (\S+)$", deck)
     if len(stop) != 1 or len(window) != 1:
         raise ModelError("the rx_strobe bench has no single .tran 5p line and window length")
-    shorter = spice_number(stop[0]) - (STROBE_WINDOWS - STROBE_KEPT) * spice_number(window[0])
+    (length, limit), = stop
+    shorter = spice_number(length) - (STROBE_WINDOWS - STROBE_KEPT) * spice_number(window[0])
     if not shorter > 0:
         raise ModelError("the rx_strobe bench's transient is shorter than the windows left out")
-    return deck.replace(f".tran 5p {stop[0]}\n", f".tran 5p {1e9 * shorter:.6g}n\n")
+    return deck.replace(f".tran 5p {length}{limit}\n", f".tran 5p {1e9 * shorter:.6g}n{limit}\n")
 
 
 def netlist_cells(netlist):

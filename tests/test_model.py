@@ -125,11 +125,14 @@ def test_strobe_plan_is_cut_and_a_changed_plan_fails():
     deck = sparams.bench_deck(ROOT / "benches" / "rx_strobe.sp", "")
     cut = model.cut_strobe_plan(deck)
     assert "let windows = 53\n" in cut and "while f >= 0\n  let plan_coarse[k] = 0" not in cut
-    # 60 windows fewer: 149 ns less 60 windows of 1.25 ns, or 205 ns less 60 of 1.75 ns
-    old = deck.replace(".tran 5p 205n", ".tran 5p 149n").replace("let window = 1.75n", "let window = 1.25n")
+    # 60 windows fewer: 205 ns less 60 windows of 1.75 ns, keeping the bench's largest step, or 149 ns
+    # less 60 of 1.25 ns on a transient line without one
+    assert ".tran 5p 205n 0 2p\n" in deck
+    assert ".tran 5p 100n 0 2p\n" in cut
+    old = deck.replace(".tran 5p 205n 0 2p", ".tran 5p 149n").replace("let window = 1.75n", "let window = 1.25n")
     assert ".tran 5p 74n\n" in model.cut_strobe_plan(old)
-    assert ".tran 5p 100n\n" in model.cut_strobe_plan(old.replace(".tran 5p 149n", ".tran 5p 205n")
-                                                       .replace("let window = 1.25n", "let window = 1.75n"))
+    with pytest.raises(model.ModelError):
+        model.cut_strobe_plan(deck.replace(".tran 5p 205n 0 2p", ".tran 5p 205n 0"))
     with pytest.raises(model.ModelError):
         model.cut_strobe_plan(deck.replace("let windows = 113", "let windows = 114"))
 

@@ -35,22 +35,26 @@ latch outputs loaded as in the slice (`benches/dfe_loop.sp`, schematic).
 ## Results
 
 Figures from the schematic (every block in transistors, pre-layout, estimated wire loads) unless a
-row says otherwise. Each names the run that made it. The lane runs were `python3 -m escarp.lane
---corner CORNER` with the codes of `benches/lane_codes.toml`, which come from a bench search at tt
-(`make codes`), with the fine sampling-delay codes then moved onto the eye of a tt lane run. The ss
-and ff lanes use the tt codes, as no logic trains the codes at those corners yet.
+row says otherwise. Each names the run that made it. The lane bench (`python3 -m escarp.lane`,
+`make lane CORNER=...`) first runs the model bench at its corner, which trains the byte on the model
+with the real logic, and then runs the transistor deck on slice 0's trained codes; nothing from a
+hand search is left in it. The lane figures below come from hand runs of that flow at each corner
+(the model bench, then `python3 -m escarp.lane --corner CORNER --codes FILE` on its codes file),
+with the circuits, logic and model of this tree.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Write path PRBS7 symbol errors, tt / ss / ff | 0 of 256 / 0 of 256 / 0 of 256 symbols | 0 | lane, tt, ss and ff |
-| Read path PRBS7 symbol errors, tt | 0 of 260 symbols | 0 | lane, tt |
-| Read path PRBS7 symbol errors, ss / ff, codes from tt | 2 of 268 / 136 of 261 symbols | 0 | lane, ss and ff |
-| Smallest read eye at the summer outputs, tt | 167.2 mV, 0.49 UI | none at tt | lane, tt |
-| Smallest read eye at the summer outputs, ss, codes from tt | 96.2 mV, 0.50 UI | 40 mV and 0.30 UI at ss | lane, ss |
-| Smallest slicer decision margin, tt / ss | 36.9 mV (odd lower slicer) / -22.5 mV (even upper slicer) | positive | lane, tt and ss |
-| Energy, transmit plus receive, tt / ss / ff | 0.57 / 0.46 / 0.74 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
+| Read path PRBS7 symbol errors, tt / ss / ff, codes trained on the model at each corner | 0 of 260 / 0 of 260 / 0 of 268 symbols | 0 | lane, tt, ss and ff |
+| Smallest read eye at the summer outputs, tt / ss / ff | 180.2 mV, 0.48 UI / 134.1 mV, 0.47 UI / 161.0 mV, 0.50 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
+| Smallest slicer decision margin, and its share of its own eye, tt / ss / ff | 38.6 mV, 21 % / 50.1 mV, 34 % / 35.1 mV, 20 % (lower even slicer at tt and ff) | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
+| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 256.4 / 202.2 / 273.4 mV: 42 / 51 / 70 % high | within 20 % at ss (unmet) | model bench (model) and lane |
+| Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
-| Lane CPU time, tt / ss, 3 ps steps, beside seven other simulations on 8 cores | 31.5 / 30.5 minutes (1.65 / 1.60 s a simulated bit) | 16, then 20 minutes (unmet) | lane, tt and ss |
+| Lane CPU time a corner: model bench plus transistor deck, 3 ps steps | 12.6 + 13.7 (tt), 11.4 + 19.9 (ss), 12.8 + 21.5 (ff) minutes, beside other runs | 20 minutes (unmet) | model bench and lane, tt, ss and ff |
+| Slicer offset after trim, worst of 8 seeds and all eight slicers, at the summer output, tt / ss / ff | 37.2 / 39.7 / 43.3 mV (outer codes +-32); 12.9 / 10.5 / 14.3 mV at the zero code | 10 mV (unmet) | offset bench, tt, ss and ff |
+| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 4.67 / 5.16 / 4.39 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ff) | offset bench |
+| Offset bench CPU time, tt / ss / ff | 35 / 35.5 / 56.6 minutes | 8 minutes (unmet) | offset bench |
 | Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
 | Preamp times summer gain around the low, middle and high thresholds, worst corner | 2.79 / 3.22 / 3.03 (ss with fast passives); 4.06 or more at ss | budget 2.5 | rx_preamp bench, `make crossed` |
 | Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
@@ -59,31 +63,28 @@ and ff lanes use the tt codes, as no logic trains the codes at those corners yet
 | Sampling delay range of each phase, tt / ss / ff | 277.7 / 353.4 / 238.2 ps | 210 ps | rx_strobe bench (schematic) |
 | Largest fine step of the sampling delay, tt / ss / ff; backward steps | 1.46 / 1.64 / 1.74 ps; none | 2 ps, none | rx_strobe bench (schematic) |
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
-| Read path PRBS7 symbol errors with codes trained on the model, tt / ss (hand runs, not yet in CI) | 0 of 260 / 0 of 268 symbols | 0 | model bench then lane with `--codes`, tt and ss |
-| Smallest read eye and slicer margin with codes trained on the model, ss (hand run) | 122.0 mV, 0.47 UI; 40.9 mV | 40 mV, 0.30 UI | model bench then lane with `--codes`, ss |
-| Model's eye height at the summer outputs, slice 0, tt / ss | 263.6 / 183.4 mV, 48 % and 50 % above the lanes' | within 20 % at ss (unmet) | model bench (model) |
 | Byte logic bench: failed checks, cases | 0 failures in 4 cases (tt and ss parameters, strobe half a UI off, an offset beyond the trim range that fails cleanly) | 0, at least 4 | logic bench (model) |
 | Outputs unknown after reset | 0 of 2072 output bits | 0 | logic bench, Icarus reset test |
 | Training of the byte from reset, tt / ss parameters | 11.5 / 10.3 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
 
-The tt and ss lanes ran with steps of up to 3 ps (`lane.main_step_ps = 3`). The ff figures come
-from an ff lane's own deck run again at 3 ps, after its run at 4 ps stopped in the solver at 23.3 ns;
-that main run took 29.6 CPU minutes. With the tt codes the ff read path shuts every eye at its
-sampling instant: the tt sampling delay lands on the transitions there. All lane figures are from
-the schematic.
+All three lanes ran through at steps of up to 3 ps (`lane.main_step_ps = 3`), and every read eye
+is open at every corner on codes trained at that corner. The lower even slicer keeps only a fifth
+of its eye as margin at tt and ff, because its threshold is placed on the model's eye, which is
+42 to 70 % larger than the transistors'. The plots' eyes are from the tt lane of the first table
+row. The tt lane ran on `tests/cases/lane_codes_tt.toml`, written by the model bench at tt.
 
 The lane's main run takes time steps of up to 3 ps at every corner; a run that stops in the solver
 ('timestep too small') is run again at 2 ps, and the lane prints the step it used as
 `lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
 transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
 `doc/design_notes.rst`. The CI run of a landing takes about 35 minutes on 8 cores, set by the
-lanes, against the 30-minute aim.
+lanes, against the 30-minute aim; with the model bench ahead of each lane and the offset bench
+beside them it takes longer.
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
 the PRBS7 pattern. The aggressors carry PRBS11. That proves no error rate: ngspice's devices are
-silent in a transient, and each run simulates about 540 bits on each path. The read rows at ss and
-ff are not met: they need codes that the logic trains on the model at each corner. Block benches at
+silent in a transient, and each run simulates about 540 bits on each path. Block benches at
 the crossed corners are in `doc/crossed_corners.rst`, and the write eye's breakdown at tt and ss in
 `doc/write_eye.rst`. Everything open is listed in `signoff/pending`.
 
