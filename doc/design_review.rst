@@ -49,7 +49,8 @@ First review
      - A 5-bit delay trim of about 2 ps a step on each phase's clock, trained after the DFE.
      - ``benches/rx_strobe.sp`` (step and range); ``rtl/strobe_train.sv`` trains both phases
        (``tb/tb_strobe_train.sv``, and the logic bench's case with the strobe half a UI off, model).
-       The lane still uses the delay codes from the bench search at tt.
+       The lane bench trains the delay codes on the model at each corner before its transistor
+       deck.
    * - R5
      - Crosstalk was budgeted at 8 mV while the channel allowed a 10 mV peak on both sides of the eye.
      - costs margin
@@ -77,7 +78,8 @@ First review
        levels in steps of at most 1 mV at the pad.
      - The lane prints each data slicer's decision margin. ``rtl/lms.sv`` measures the levels and
        places the thresholds (``tb/tb_lms.sv``, the logic bench at tt and ss parameters, model); the
-       lane's thresholds still come from the bench search at tt.
+       lane takes the thresholds trained on the model at its corner, where the least margin share is
+       20 to 34 % of its eye against 40 % (``signoff/pending``).
    * - R9
      - The corner factors applied to the channel give 8.4 to 9.3 dB at ss.
      - blocks the eye and PRBS rows at ss or ff
@@ -89,8 +91,9 @@ First review
      - blocks read_errors and model_agreement
      - The model's read path uses the transistor pulse response at each summer output.
      - ``model/summer_slicer.sv`` takes the pulse response at each summer output as a function of
-       sampling time from ``model/params.py``; the logic bench trains on it. The model bench and the
-       lane's model_agreement row are pending.
+       sampling time from ``model/params.py``; the logic bench trains on it, and the model bench
+       and the lane run it at every corner. The model's eye is 51 % above the lane's at ss, against
+       the model_agreement row's 20 %, which stands in ``signoff/pending``.
    * - R11
      - The offset bench had no preamp, so the trim range shrinks to 3.1 sigma of the product.
      - costs calibration yield and CI time

@@ -38,9 +38,10 @@ Figures from the schematic (every block in transistors, pre-layout, estimated wi
 row says otherwise. Each names the run that made it. The lane bench (`python3 -m escarp.lane`,
 `make lane CORNER=...`) first runs the model bench at its corner, which trains the byte on the model
 with the real logic, and then runs the transistor deck on slice 0's trained codes; nothing from a
-hand search is left in it. The lane figures below come from hand runs of that flow at each corner
-(the model bench, then `python3 -m escarp.lane --corner CORNER --codes FILE` on its codes file),
-with the circuits, logic and model of this tree.
+hand search is left in it. The lane, model and offset figures below come from the sign-off run
+(`signoff run signoff/escarp.toml`) of CI on a clean clone of commit d0d73d2, and the lane's equal
+the hand runs of the same flow (the model bench, then `python3 -m escarp.lane --corner CORNER
+--codes FILE` on its codes file) figure for figure.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
@@ -51,7 +52,7 @@ with the circuits, logic and model of this tree.
 | Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 256.4 / 202.2 / 273.4 mV: 42 / 51 / 70 % high | within 20 % at ss (unmet) | model bench (model) and lane |
 | Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
-| Lane CPU time a corner: model bench plus transistor deck, 3 ps steps | 12.6 + 13.7 (tt), 11.4 + 19.9 (ss), 12.8 + 21.5 (ff) minutes, beside other runs | 20 minutes (unmet) | model bench and lane, tt, ss and ff |
+| Lane CPU time a corner: model bench plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 15.9 + 22.8 (tt), 15.0 + 21.8 (ss), 18.2 + 24.1 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
 | Slicer offset after trim, worst of 8 seeds and all eight slicers, at the summer output, tt / ss / ff | 37.2 / 39.7 / 43.3 mV (outer codes +-32); 12.9 / 10.5 / 14.3 mV at the zero code | 10 mV (unmet) | offset bench, tt, ss and ff |
 | Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 4.67 / 5.16 / 4.39 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ff) | offset bench |
 | Offset bench CPU time, tt / ss / ff | 35 / 35.5 / 56.6 minutes | 8 minutes (unmet) | offset bench |
@@ -77,9 +78,9 @@ The lane's main run takes time steps of up to 3 ps at every corner; a run that s
 ('timestep too small') is run again at 2 ps, and the lane prints the step it used as
 `lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
 transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
-`doc/design_notes.rst`. The CI run of a landing takes about 35 minutes on 8 cores, set by the
-lanes, against the 30-minute aim; with the model bench ahead of each lane and the offset bench
-beside them it takes longer.
+`doc/design_notes.rst`. The CI run of d0d73d2 took 53 minutes on 8 cores, against the 30-minute
+aim: the lanes, each with its model bench ahead of it, and the offset bench beside them (56.7 CPU
+minutes at ff).
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
