@@ -541,23 +541,12 @@ def main(argv=None):
     corner = arguments.corner
     if arguments.corner:
         folder = Path(arguments.out or ROOT / "build" / "lane" / arguments.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(spice.corner_header(arguments.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
-        spice.init_folder(folder)
+        header, netlist = spice.hand_folder(folder, arguments.corner, LEAF_CELLS)
         os.environ.update(spice.init_folder(folder))
         if arguments.codes:
             codes_path = Path(arguments.codes).resolve()
     else:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            corner = os.environ["SIGNOFF_CORNER"]
-        except KeyError as error:
-            raise SystemExit(f"lane: {error.args[0]} is not set; give --corner for a hand run")
+        header, netlist, folder, corner = spice.signoff_inputs("lane", "SIGNOFF_CORNER")
     try:
         figures = run(header, netlist, folder, codes_path, corner)
     except (spice.SimulationError, ValueError) as error:

@@ -1,7 +1,6 @@
 """Slicer offsets after trim with mismatch: python3 -m escarp.offset, or --corner NAME for a hand run."""
 
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -1075,18 +1074,9 @@ def main(argv=None):
     hand = bool(arguments.corner)
     if hand:
         folder = Path(arguments.out or ROOT / "build" / "offset" / arguments.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(spice.corner_header(arguments.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+        header, netlist = spice.hand_folder(folder, arguments.corner, CELLS)
     else:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as error:
-            raise SystemExit(f"offset: {error.args[0]} is not set; give --corner for a hand run")
+        header, netlist, folder = spice.signoff_inputs("offset")
     try:
         figures, lines, failures = bench_run(header, netlist, folder, arguments.rtl, SEEDS[:arguments.seeds],
                                              arguments.jobs, hand, arguments.no_mismatch)

@@ -41,6 +41,29 @@ def init_folder(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
+def hand_folder(folder, corner, cells, circuits=None):
+    """Writes a locked corner's header, the leaf cells' netlist and a .spiceinit into folder, for a
+    bench run outside the sign-off tool. Returns the header and netlist paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corner_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((Path(circuits or ROOT / "circuits") / f"{cell}.sp").read_text() for cell in cells))
+    init_folder(folder)
+    return header, netlist
+
+
+def signoff_inputs(program, *more):
+    """The header, netlist and run folder that the sign-off tool gives a command bench, then the
+    value of each further variable named in more."""
+    try:
+        paths = [Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+        return (*paths, *(os.environ[name] for name in more))
+    except KeyError as error:
+        raise SystemExit(f"{program}: {error.args[0]} is not set; give --corner for a hand run")
+
+
 def parameters(header_text):
     """The .param values of a header, later lines winning."""
     values = {}

@@ -277,11 +277,7 @@ def main(argv=None):
     results = {}
     for corner in arguments.corner:
         folder = Path(arguments.out).resolve() / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(spice.corner_header(corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((Path(arguments.circuits) / f"{cell}.sp").read_text() for cell in lane.LEAF_CELLS))
+        header, netlist = spice.hand_folder(folder, corner, lane.LEAF_CELLS, arguments.circuits)
         os.environ.update(spice.init_folder(folder))
         try:
             results[corner] = breakdown(header, netlist, arguments.circuits, folder)
