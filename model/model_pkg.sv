@@ -12,12 +12,15 @@ package model_pkg;
   // block figures at the corner
   real vddq;
   real level_mv [4];
-  real gain;
-  real pad_delay_ps;
+  real gain;                  // summer output over pad between levels 1 and 2, for the budget; unused here
+  real pad_delay_ps, strobe_pad_delay_ps;
   real pulse_start_ps, pulse_step_ps;
   localparam int PULSE_POINTS = 1024;
   real pulse_mv [PULSE_POINTS];
   int pulse_points;
+  // one aggressor's one-level crosstalk pulse at the victim, on the pulse grid from its source edge
+  real crosstalk_mv [PULSE_POINTS];
+  int crosstalk_points;
   real vref_min_mv, vref_step_mv;
   real threshold_step_mv, threshold_full_mv;
   real trim_step_mv;
@@ -27,6 +30,12 @@ package model_pkg;
   real strobe_low_ps [2][11];
   real strobe_high_ps [2][11];
   real strobe_shape [2][32];
+  // each phase's pad-to-clock delay in the slice, with its clock loads and the strobe's own edges,
+  // less the strobe bench's at the same code: the strobe receiver adds it to every code's delay in
+  // the bench's table (strobe_delay_ps)
+  real strobe_slice_ps [2];
+  // the slicer decides on its input this long after its clock crosses vdd/2, where the eye is taken
+  real aperture_ps;
   real wake_ps, divider_delay_ps, divider_start;
   real driver_level_mv [4];
   real noise_mv, jitter_ps, threshold_gain_sigma;
@@ -43,6 +52,16 @@ package model_pkg;
   real smallest_mv [SLICES][SUMMERS];
   // least distance of the samples above and below each threshold, whose sum is the eye height there
   real above_mv [SLICES][SUMMERS], below_mv [SLICES][SUMMERS];
+  // while the eye is watched, the least distances above and below each threshold, and each data
+  // slicer's samples of one slice written to a file: summer, time, input, threshold, the DFE's level
+  // and the side of the threshold, for the eye at the summer output at the slicer's codes
+  bit eye_watching = 1'b0;
+  // samples taken into each slicer's eye since the eye watch began; the eye holds the first
+  // EYE_SAMPLES of them, as the lane's holds 128 symbols of each phase
+  localparam int EYE_SAMPLES = 128;
+  int eye_count [SLICES][SUMMERS];
+  int dump_slice = -1;
+  int sample_file = 0;
 
   // random numbers, xorshift from a fixed seed
   longint unsigned random_state = 64'h2545_f491_4f6c_dd1d;
@@ -63,12 +82,14 @@ package model_pkg;
   endfunction
 
   // parameter file: name index value, '#' to the end of a line
-  localparam int NAMES = 30;
+  localparam int NAMES = 35;
   string required [NAMES] = '{
-    "vddq", "level_mv", "gain", "pad_delay_ps", "pulse_start_ps", "pulse_step_ps", "pulse_mv", "vref_min_mv",
+    "vddq", "level_mv", "gain", "pad_delay_ps", "strobe_pad_delay_ps", "pulse_start_ps", "pulse_step_ps",
+    "pulse_mv", "crosstalk_mv", "vref_min_mv",
     "vref_step_mv", "threshold_step_mv", "threshold_full_mv", "trim_step_mv", "dfe_step_mv", "dfe_start_ps",
     "summer_tau_ps", "offset_sigma_mv", "slicer_delay_ps", "strobe_even_low_ps", "strobe_even_high_ps",
-    "strobe_even_shape", "strobe_odd_low_ps", "strobe_odd_high_ps", "strobe_odd_shape", "wake_ps",
+    "strobe_even_shape", "strobe_odd_low_ps", "strobe_odd_high_ps", "strobe_odd_shape", "strobe_even_slice_ps",
+    "strobe_odd_slice_ps", "aperture_ps", "wake_ps",
     "divider_delay_ps", "divider_start", "driver_level_mv", "noise_mv", "jitter_ps", "threshold_gain_sigma"};
 
   // a whole number, or a real number with its digits, sign, point and exponent only
@@ -101,6 +122,7 @@ package model_pkg;
     end
     count = 0;
     pulse_points = 0;
+    crosstalk_points = 0;
     while (!$feof(file)) begin
       line = "";
       void'($fgets(line, file));
@@ -125,6 +147,7 @@ package model_pkg;
         "level_mv": level_mv[index] = value;
         "gain": gain = value;
         "pad_delay_ps": pad_delay_ps = value;
+        "strobe_pad_delay_ps": strobe_pad_delay_ps = value;
         "pulse_start_ps": pulse_start_ps = value;
         "pulse_step_ps": pulse_step_ps = value;
         "pulse_mv": begin
@@ -134,6 +157,14 @@ package model_pkg;
           end
           pulse_mv[index] = value;
           pulse_points++;
+        end
+        "crosstalk_mv": begin
+          if (index != crosstalk_points || index >= PULSE_POINTS) begin
+            $display("model: crosstalk_mv %0d out of order or past %0d points", index, PULSE_POINTS);
+            return -1;
+          end
+          crosstalk_mv[index] = value;
+          crosstalk_points++;
         end
         "vref_min_mv": vref_min_mv = value;
         "vref_step_mv": vref_step_mv = value;
@@ -151,6 +182,9 @@ package model_pkg;
         "strobe_odd_low_ps": strobe_low_ps[1][index] = value;
         "strobe_odd_high_ps": strobe_high_ps[1][index] = value;
         "strobe_odd_shape": strobe_shape[1][index] = value;
+        "strobe_even_slice_ps": strobe_slice_ps[0] = value;
+        "strobe_odd_slice_ps": strobe_slice_ps[1] = value;
+        "aperture_ps": aperture_ps = value;
         "wake_ps": wake_ps = value;
         "divider_delay_ps": divider_delay_ps = value;
         "divider_start": divider_start = value;
@@ -172,8 +206,9 @@ package model_pkg;
       end
     if (seen["level_mv"] != 4 || seen["driver_level_mv"] != 4 || seen["strobe_even_low_ps"] != 11
         || seen["strobe_even_high_ps"] != 11 || seen["strobe_odd_low_ps"] != 11 || seen["strobe_odd_high_ps"] != 11
-        || seen["strobe_even_shape"] != 32 || seen["strobe_odd_shape"] != 32 || pulse_points < 100) begin
-      $display("model: %s lacks some levels, strobe codes or pulse points", path);
+        || seen["strobe_even_shape"] != 32 || seen["strobe_odd_shape"] != 32 || pulse_points < 100
+        || crosstalk_points < 100) begin
+      $display("model: %s lacks some levels, strobe codes, pulse or crosstalk points", path);
       return -1;
     end
 
@@ -190,6 +225,13 @@ package model_pkg;
         assert (strobe_shape[phase][fine] >= strobe_shape[phase][fine - 1] - 0.02)
           else $error("model: phase %0d fine code %0d steps back", phase, fine);
     end
+    // the slicer decides within its own delay of its clock, and each phase's delay in the slice stays
+    // within a few steps of the bench's
+    assert (aperture_ps >= 0.0 && aperture_ps < slicer_delay_ps)
+      else $error("model: slicer aperture of %.1f ps outside 0 to its delay of %.1f ps", aperture_ps, slicer_delay_ps);
+    for (int phase = 0; phase < 2; phase++)
+      assert (strobe_slice_ps[phase] > -30.0 && strobe_slice_ps[phase] < 30.0)
+        else $error("model: phase %0d delay in the slice %.1f ps from the bench's", phase, strobe_slice_ps[phase]);
     // the DFE loop holds the slicer's own decision
     assert (dfe_start_ps + 2.3 * summer_tau_ps > slicer_delay_ps)
       else $error("model: DFE loop of %.1f ps is shorter than the slicer's %.1f ps", dfe_start_ps + 2.3 * summer_tau_ps,
@@ -211,6 +253,17 @@ package model_pkg;
       return 0.0;
     index = int'($floor(position));
     return pulse_mv[index] + (position - real'(index)) * (pulse_mv[index + 1] - pulse_mv[index]);
+  endfunction
+
+  // one aggressor's crosstalk at tau after its source edge, on the same grid from the edge
+  function automatic real crosstalk(input real tau_ps);
+    real position;
+    int index;
+    position = tau_ps / pulse_step_ps;
+    if (position < 0.0 || position >= real'(crosstalk_points - 1))
+      return 0.0;
+    index = int'($floor(position));
+    return crosstalk_mv[index] + (position - real'(index)) * (crosstalk_mv[index + 1] - crosstalk_mv[index]);
   endfunction
 
   // reference ladder

@@ -22,7 +22,24 @@ PULSE_STEP_PS = 5.0
 PULSE_UI_BEFORE = 2          # UI of the pulse kept ahead of its rise
 PULSE_UI_LENGTH = 14
 COARSE, FINE = 10, 32
+SHAPE_COARSE = 5            # the coarse code whose fine curve the model takes
+# the fine codes of that curve that the model measures; it interpolates the others, which moves no
+# code by more than 0.31 ps against the bench's whole curve at its 2 ps steps at tt and ss (spans of
+# 34 and 45 ps)
+SHAPE_FINES = tuple(range(0, 29, 4)) + (31,)
 PHASES = ("even", "odd")
+
+# What the model reads from each block bench, beside the strobe's delay table
+MODEL_FIGURES = {
+    "rx_summer": ["thr_step_zero_v", "thr_full_scale_v", "summer_tau_s"],
+    "rx_preamp": ["gain_thr_mid", "trim_range_pad_v", "dfe_h1_step_pad_v", "offset_sigma_pad_v"],
+    "rx_vref": ["vref_min", "vref_max"],
+    "rx_slicer": ["slicer_delay_20mv"],
+    "dfe_loop": ["dfe_loop_time"],
+    "rx_strobe": ["wake_time"],
+    "rx_clkdiv": ["clkdiv_delay", "clkdiv_start_a"],
+    "driver": ["level0", "level1", "level2", "level3"],
+}
 
 # Assumptions of the model, not bench figures; a rate or margin from the model states them.
 ASSUMED = [
@@ -45,9 +62,11 @@ def figure(figures, name, source):
     return float(value)
 
 
-def strobe_table(text):
+def strobe_table(text, fines=None):
     """Each phase's delay (ps) by code from the rx_strobe bench's 'code COARSE FINE EVEN ODD' lines:
-    fine 0 and 31 at every coarse code, and the fine curve of coarse 5 as a fraction of its span."""
+    fine 0 and 31 at every coarse code, and the fine curve of coarse SHAPE_COARSE as a fraction of
+    its span at every fine code: measured at each, or with fines (such as SHAPE_FINES, for the model
+    bench's cut of the scan) measured at those and interpolated between them."""
     measured = {}
     for line in text.splitlines():
         words = line.split()
@@ -60,7 +79,8 @@ def strobe_table(text):
             delays = float(words[3]), float(words[4])
         except ValueError as error:
             raise ParameterError(f"garbled strobe line {line!r}") from error
-        if not (0 <= coarse <= COARSE and 0 <= fine < FINE) or not all(np.isfinite(delays)):
+        # a window whose edge the bench did not find reads as a delay of -1 s
+        if not (0 <= coarse <= COARSE and 0 <= fine < FINE) or not all(np.isfinite(delays)) or min(delays) <= 0:
             raise ParameterError(f"strobe line out of range {line!r}")
         measured[(coarse, fine)] = delays
     table = {}
@@ -68,12 +88,13 @@ def strobe_table(text):
         try:
             low = [measured[(coarse, 0)][side] for coarse in range(COARSE + 1)]
             high = [measured[(coarse, FINE - 1)][side] for coarse in range(COARSE + 1)]
-            sweep = [measured[(5, fine)][side] for fine in range(FINE)]
+            taken = tuple(range(FINE)) if fines is None else tuple(fines)
+            sweep = np.interp(np.arange(FINE), taken, [measured[(SHAPE_COARSE, fine)][side] for fine in taken])
         except KeyError as error:
             raise ParameterError(f"the rx_strobe bench printed no delay at code {error.args[0]}") from None
         if sweep[-1] <= sweep[0]:
-            raise ParameterError(f"the {phase} fine sweep at coarse 5 does not grow")
-        shape = [(value - sweep[0]) / (sweep[-1] - sweep[0]) for value in sweep]
+            raise ParameterError(f"the {phase} fine sweep at coarse {SHAPE_COARSE} does not grow")
+        shape = [float((value - sweep[0]) / (sweep[-1] - sweep[0])) for value in sweep]
         table[phase] = (low, high, shape)
     return table
 
@@ -110,28 +131,358 @@ def shown_path(path):
         return path
 
 
+# Both aggressors of the read path step by one level at this instant, once the victim's step has
+# settled inside its pulse window, so that one transient gives the victim's pulse and the crosstalk.
+AGGRESSOR_STEP = 2.3e-9
+# Fine DC sweep of the bench driver for the transfer from pad to summer output, half a level beyond
+# levels 0 and 3; 0.5 mV at the pad a point, over which the transfer is straight to well under a
+# millivolt at the summer output.
+TRANSFER_STEP = 1e-3
+
+
+def read_path_deck(header, vddq):
+    """The read-path step bench of escarp/cascade.py with both aggressors' near ends stepped by a level
+    at AGGRESSOR_STEP and a fine DC sweep from pad to summer output written to transfer.txt; a bench
+    whose aggressor or transient lines have changed fails."""
+    deck = cascade.read_path_deck(header, vddq)
+    level = vddq / 3
+    source = (f"Vagg aggdrive vq pwl(0 0 {AGGRESSOR_STEP:g} 0 {AGGRESSOR_STEP + cascade.EDGE:g} {{vddq/3}})\n")
+    sweep = (f"dc vlevel {-1.5 * level:.6g} {2.5 * level:.6g} {TRANSFER_STEP:g}\n"
+             "let vsumdc = v(sum_p) - v(sum_n)\n"
+             "wrdata transfer.txt v(pad) vsumdc\n")
+    tran = f"tran 1p {cascade.STOP:g} 0 1p\n"
+    cuts = [("Ragg0 agg1near vq 48\n", "Ragg0 agg1near aggdrive 48\n" + source),
+            ("Ragg2 agg2near vq 48\n", "Ragg2 agg2near aggdrive 48\n"),
+            (tran, "set wr_singlescale\nset wr_vecnames\n" + sweep + tran)]
+    for old, new in cuts:
+        if deck.count(old) != 1:
+            raise ParameterError(f"the read path bench has changed: no single {old.strip()!r}")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def linearised(value, pad, out):
+    """The pad voltage whose settled summer output is value: the read path's summer output taken back
+    through its own DC transfer (pad, out), so that the pulse response sums linearly ahead of the
+    summer's compression. A transfer that does not rise everywhere, or an output outside it, fails."""
+    pad, out, value = (np.asarray(array, dtype=float) for array in (pad, out, value))
+    if pad.ndim != 1 or pad.shape != out.shape or pad.size < 10 or not np.all(np.diff(pad) > 0):
+        raise ParameterError("the pad-to-summer transfer is empty or its pad voltage does not rise")
+    if not np.all(np.diff(out) > 0):
+        raise ParameterError("the pad-to-summer transfer does not rise everywhere, so it has no inverse")
+    if value.min() < out[0] or value.max() > out[-1]:
+        raise ParameterError(f"the summer output {1e3 * value.min():.1f} to {1e3 * value.max():.1f} mV leaves its "
+                             f"DC transfer {1e3 * out[0]:.1f} to {1e3 * out[-1]:.1f} mV")
+    return np.interp(value, out, pad)
+
+
+def crosstalk_window(time, pulse, step=PULSE_STEP_PS * 1e-12):
+    """An aggressor's crosstalk pulse from its own source edge for PULSE_UI_LENGTH UI on a grid of step."""
+    grid = step * np.arange(int(round(PULSE_UI_LENGTH * UI_PS * 1e-12 / step)))
+    if grid[-1] > time[-1]:
+        raise ParameterError("the step record ends before the crosstalk window")
+    return np.interp(grid, time, pulse)
+
+
 def read_path(corner, folder, header=None):
-    """Pad levels, gain and pulse response of channel, termination, preamp and summer (the read path
-    step bench of escarp/cascade.py), referred to the pad. The channel's own pulse bench, which
-    escarp.cascade runs beside it, gives nothing here and is left out."""
+    """Pad levels, gain, linearised pulse response, crosstalk and pad delay of channel, termination,
+    preamp and summer (the read path step bench of escarp/cascade.py with its aggressors stepped),
+    referred to the pad. The summer output is taken back through the bench's own DC transfer from
+    pad to summer output, so that the pulses sum linearly ahead of the compression, which the model
+    applies at each slicer from the summers' transfer at their codes."""
     header = header or spice.corner_header(corner)
     vddq = float(spice.parameters(header).get("vddq", "0.7"))
     read_folder = Path(folder) / "read_path"
     read_folder.mkdir(parents=True, exist_ok=True)
-    log = spice.run(cascade.read_path_deck(header, vddq), read_folder, "read_path", 60, spice.init_folder(read_folder))
+    log = spice.run(read_path_deck(header, vddq), read_folder, "read_path", 60, spice.init_folder(read_folder))
     read = spice.values(log)
-    source = f"read path step bench at {corner} (escarp.cascade, {shown_path(read_folder)})"
+    source = f"read path step bench at {corner} (escarp.cascade with its aggressors stepped, {shown_path(read_folder)})"
     pads = [figure(read, f"pad_level{k}", source) for k in range(4)]
     outs = [figure(read, f"summer_level{k}", source) for k in range(4)]
     gain = (outs[2] - outs[1]) / (pads[2] - pads[1])
+    transfer = waveform.read_wrdata(read_folder / "transfer.txt", ["v(pad)", "vsumdc"], scale="v-sweep")
     record = waveform.read_wrdata(read_folder / "read_step.txt", ["v(pad)", "vsum"])
-    time, pulse = cascade.pulse_from_step(record["time"], record["vsum"], cascade.STEP_START)
-    start, values = pulse_window(time, pulse / gain)
+    equivalent = linearised(record["vsum"], transfer["v(pad)"], transfer["vsumdc"])
+    time, pulse = cascade.pulse_from_step(record["time"], equivalent, cascade.STEP_START)
+    start, values = pulse_window(time, pulse)
+    if cascade.STEP_START + start + PULSE_UI_LENGTH * UI_PS * 1e-12 > AGGRESSOR_STEP:
+        raise ParameterError("the victim's pulse window reaches the aggressors' step")
+    time, step = cascade.pulse_from_step(record["time"], equivalent, AGGRESSOR_STEP)
+    # both aggressors stepped together, each coupled alike to the victim between them
+    crosstalk = crosstalk_window(time, step / 2)
     pad = record["v(pad)"]
     after = record["time"] >= cascade.STEP_START
-    middle = (pad[after][0] + pad[-1]) / 2
+    settled = np.interp(AGGRESSOR_STEP, record["time"], pad)
+    middle = (pad[after][0] + settled) / 2
     pad_delay = crossing_time(record["time"][after], pad[after], middle) - cascade.STEP_START
-    return pads, gain, start, values, pad_delay, source
+    return pads, gain, start, values, crosstalk, pad_delay, source
+
+
+# The strobe and the slicers' sampling instant in the slice. The rx_strobe bench drives its pads
+# with ideal 40 ps edges and loads its clocks with inverters standing in for the slicers and
+# deserialisers; in the slice each clock drives four StrongARM slicers and four deserialisers, and
+# the pads see the read driver's edges over the strobe lines. At ss the clock came 7.4 ps later with
+# the slice's loads than with the bench's stand-ins (this deck at one code, run both ways), and its
+# 20-80 % rise took 23.5 ps against the bench's 11.4 ps; in all the clock comes 8.4, 11.4 and 7.3 ps
+# later at tt, ss and ff than the bench's table at the model's 5 ps steps gives at the same code.
+# The strobe deck gives the strobe's own line delay and each phase's pad-to-clock delay in the slice
+# at REFERENCE_CODE; the model adds that delay less the bench's at the same code to every code of
+# the bench's table.
+REFERENCE_CODE = (5, 16)     # the rx_strobe bench's middle code, held through its wake and pause
+STROBE_START = 1.1e-9        # the lane's read start; the strobe's edges are at the symbols' centres
+STROBE_SYMBOLS = 48
+STROBE_KEPT = 12             # the last edges of each phase, past the clocks' settling
+STROBE_STEP = 3e-12          # the lane's main step
+CODE_OHMS = 5e3              # a register output holding a static code, as in the lane
+
+
+def pwl_card(name, node, points):
+    pairs = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"{name} {node} 0 PWL({pairs})"
+
+
+def strobe_points(count, high):
+    """The lane's true strobe leg: high through the first symbol's centre, then a level each UI from
+    the symbols' centres with 25 ps edges, falling first."""
+    points = [(0.0, high)]
+    for k in range(1, count):
+        change = STROBE_START + UI_PS * 1e-12 / 2 + k * UI_PS * 1e-12
+        points += [(change, high * ((k - 1) % 2 == 0)), (change + cascade.EDGE, high * (k % 2 == 0))]
+    return points
+
+
+def held_code(port, bit):
+    return f"R{port} {port} {'code_high' if bit else 'code_low'} {CODE_OHMS:g}\nC{port} {port} 0 1f"
+
+
+def strobe_deck(header, vddq, code=REFERENCE_CODE):
+    """The strobe pair from the read driver over its lines into rx_strobe at one code for both phases,
+    with rx_bias, the divider and each clock's four slicers and four deserialisers and their routes
+    as the slice has them; strobe.txt holds the pads and both clocks."""
+    circuits = ROOT / "circuits"
+    coarse, fine = code
+    ports = []
+    for phase in PHASES:
+        ports += [(f"{phase}_coarse{k}", int(k <= coarse)) for k in range(1, COARSE + 1)]
+        ports += [(f"{phase}_fine{k}", (fine >> k) & 1) for k in range(5)]
+    stop = STROBE_START + STROBE_SYMBOLS * UI_PS * 1e-12
+    points = strobe_points(STROBE_SYMBOLS, vddq)
+    lines = ["ESCARP strobe in the slice: read driver over the strobe lines into rx_strobe and the slice's clock loads",
+             *[f".include {circuits / name}.sp" for name in ("rx_strobe", "rx_bias", "rx_clkdiv", "rx_slicer", "rx_deser4")],
+             f".include {ROOT / 'benches' / 'channel.sp'}",
+             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
+             "Vdd vdd 0 PWL(0 0 50p {vdd})", "Vhigh code_high 0 PWL(0 0 50p {vdd})", "Vlow code_low 0 0",
+             "* slicer inputs held at the summers' common mode with 20 mV between them",
+             "Vinp inp 0 {0.64*vdd+0.01}", "Vinn inn 0 {0.64*vdd-0.01}",
+             "* each leg from 48 ohm with its 200 fF near pad, over a copy of the victim line",
+             pwl_card("Vdqsp", "dqsp_src", points),
+             pwl_card("Vdqsn", "dqsn_src", [(t, vddq - v) for t, v in points]),
+             "Rdqsp dqsp_src dqsp_near 48", "Rdqsn dqsn_src dqsn_near 48",
+             "Cdqsp_near dqsp_near 0 200f", "Cdqsn_near dqsn_near 0 200f",
+             "Xlp dqsp_near dqs_p 0 line", "Xln dqsn_near dqs_n 0 line", "Cdqsp dqs_p 0 200f", "Cdqsn dqs_n 0 200f",
+             *[held_code(port, bit) for port, bit in ports + [("en", 1)]],
+             "Vrst rst_src 0 PWL(0 {vdd} 2n {vdd} 2.02n 0)", "Rrst rst_src rst 1k",
+             "Xbias en nbias vdd 0 rx_bias",
+             "Xstrobe dqs_p dqs_n en " + " ".join(port for port, _ in ports) + " nbias clk_even clk_odd vdd 0 rx_strobe",
+             "Cr_clk_even clk_even 0 {3f*cfactor}", "Cr_clk_odd clk_odd 0 {3f*cfactor}",
+             "Xdiv clk_even rst clk1g vdd 0 rx_clkdiv"]
+    for phase, clock in (("e", "clk_even"), ("o", "clk_odd")):
+        for k in range(4):
+            name = f"{phase}{k}"
+            lines += [f"Xk{name} inp inn {clock} {name}_q {name}_qb vdd 0 rx_slicer",
+                      f"Xd{name} {name}_q {clock} clk1g {name}_q0 {name}_q1 {name}_q2 {name}_q3 vdd 0 rx_deser4",
+                      f"Cr_{name}_q {name}_q 0 {{1f*cfactor}}", f"Cr_{name}_qb {name}_qb 0 {{1f*cfactor}}"]
+    lines += [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40 klu",
+              f".tran {STROBE_STEP:.3g} {stop:.6g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(dqs_p) v(dqs_n) v(clk_even) v(clk_odd)", "run",
+              "wrdata strobe.txt v(dqs_p) v(dqs_n) v(clk_even) v(clk_odd)", "echo escarp deck done", ".endc", "",
+              header.rstrip("\n"), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def strobe_timing(record, vdd):
+    """(strobe line delay, {phase: pad-to-clock delay}, clock 20-80 % rise) in s from the strobe deck's
+    record: the pads' differential crossings after each source edge, and each phase's clock crossing
+    vdd/2 after its own pad crossing (rising pads for the even clock, falling for the odd), over the
+    last STROBE_KEPT edges. A record with too few edges, or with a clock that does not follow its
+    pads within one strobe period, fails."""
+    time = record["time"]
+    pads = record["v(dqs_p)"] - record["v(dqs_n)"]
+    ui = UI_PS * 1e-12
+    first = STROBE_START + ui / 2
+    timing = {}
+    line = []
+    for phase, edge, clock, sense in (("even", "rise", "v(clk_even)", 2), ("odd", "fall", "v(clk_odd)", 1)):
+        crossings = waveform.crossings(time, pads, 0.0, edge)
+        # none comes before the first source edge but the lines' charging from a cold start
+        crossings = crossings[crossings > first + ui]
+        clocks = waveform.crossings(time, record[clock], vdd / 2, "rise")
+        if crossings.size < STROBE_KEPT + 2 or clocks.size < STROBE_KEPT:
+            raise ParameterError(f"the strobe deck has {crossings.size} {edge} pad crossings and {clocks.size} {phase} clocks")
+        delays = []
+        for clock_edge in clocks[-STROBE_KEPT:]:
+            # the clock follows its pad crossing by more than a strobe period at most codes
+            before = crossings[crossings < clock_edge]
+            if before.size < 3:
+                raise ParameterError(f"the {phase} clock at {clock_edge:.4g} s has no pad crossing ahead of it")
+            delays.append(clock_edge - before[-1])
+        # the true leg falls at the odd source edges, so crossing j of this sense follows edge sense + 2j
+        sources = first + ui * (sense + 2 * np.arange(crossings.size))
+        line += list((crossings - sources)[-STROBE_KEPT:])
+        timing[phase] = np.array(delays)
+    if np.ptp(line) > 3e-12:
+        raise ParameterError("the strobe's pad crossings move by more than 3 ps against their source edges")
+    line = float(np.mean(line))
+    if not 0.2e-9 < line < 0.4e-9:
+        raise ParameterError(f"the strobe's pad crossing lies {1e12 * line:.1f} ps after its source edge")
+    period = 2 * ui
+    # each delay is the whole delay less whole periods; the bench's table gives the whole periods
+    delays = {phase: float(np.mean(values)) for phase, values in timing.items()}
+    if any(np.ptp(values) > 3e-12 for values in timing.values()):
+        raise ParameterError("the strobe deck's clocks move by more than 3 ps over its last edges")
+    rising = waveform.crossings(time, record["v(clk_even)"], 0.2 * vdd, "rise")
+    upper = waveform.crossings(time, record["v(clk_even)"], 0.8 * vdd, "rise")
+    rise = float(np.mean([upper[upper > low][0] - low for low in rising[-STROBE_KEPT:-1]]))
+    if not 0 < rise < period / 4:
+        raise ParameterError(f"the even clock rises in {1e12 * rise:.1f} ps")
+    return line, delays, rise
+
+
+def strobe_in_slice(corner, folder, header=None):
+    """The strobe line delay, each phase's pad-to-clock delay modulo the strobe period at
+    REFERENCE_CODE, and the clock's rise, from the strobe deck; and the deck's source."""
+    header = header or spice.corner_header(corner)
+    values = spice.parameters(header)
+    vdd, vddq = float(values.get("vdd", "0.7")), float(values.get("vddq", "0.7"))
+    deck_folder = Path(folder) / "strobe_slice"
+    deck_folder.mkdir(parents=True, exist_ok=True)
+    spice.run(strobe_deck(header, vddq), deck_folder, "strobe_slice", 20, spice.init_folder(deck_folder))
+    record = waveform.read_wrdata(deck_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
+    source = f"strobe deck at {corner} (model/params.py, {shown_path(deck_folder)})"
+    line, delays, rise = strobe_timing(record, vdd)
+    return line, delays, rise, source
+
+
+def whole_delay(delay, bench_ps, period_ps=2 * UI_PS):
+    """A pad-to-clock delay known modulo the strobe period (ps), as the whole delay nearest the bench's."""
+    return delay + period_ps * round((bench_ps - delay) / period_ps)
+
+
+# The slicer's sampling instant against its clock. A StrongARM integrates its input from the moment
+# its tail turns on until it regenerates, so it decides on the summer output some picoseconds after
+# its clock crosses vdd/2, where the lane measures its eye. The aperture deck toggles the pad of one
+# preamp and two summers once each clock period, at a swept time; one summer feeds a clocked slicer,
+# the other one whose clock is held low, which gives the summer output's crossing free of kickback.
+# The sampling instant is where the decision flips from the new value to the old, against that
+# crossing. The clock is a ramp of the strobe deck's 20-80 % rise.
+APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 16e-12, 0.5e-12
+APERTURE_LEAD = 4            # clock periods ahead of the sweep
+APERTURE_PAD_MV = 15.0       # the pad's step either side of the reference, about 65 mV at the summer
+APERTURE_GUESS = 18e-12      # pad to summer-output crossing, to place the sweep; measured in the deck
+
+
+def aperture_deck(header, vddq, rise):
+    """The aperture deck at the corner, whose record aperture.txt holds the clock, the pad, both
+    summers' outputs and the clocked slicer's output; with the clock instants and the offsets swept."""
+    circuits = ROOT / "circuits"
+    period, ui = 2 * UI_PS * 1e-12, UI_PS * 1e-12
+    ramp = rise / 0.6
+    offsets = np.arange(APERTURE_FROM, APERTURE_TO + APERTURE_STEP / 2, APERTURE_STEP)
+    count = APERTURE_LEAD + offsets.size
+    clocks = [0.5e-9 + period * k for k in range(count)]
+    clock_points = [(0.0, 0.0)]
+    for instant in clocks:
+        clock_points += [(instant - ramp / 2, 0.0), (instant + ramp / 2, 1.0), (instant + ui - ramp / 2, 1.0),
+                         (instant + ui + ramp / 2, 0.0)]
+    reference = 0.75 * vddq
+    step = APERTURE_PAD_MV * 1e-3
+    pad_points, level = [(0.0, reference - step)], -1.0
+    for k, instant in enumerate(clocks):
+        offset = offsets[k - APERTURE_LEAD] if k >= APERTURE_LEAD else -60e-12
+        change = instant - APERTURE_GUESS + offset - cascade.EDGE / 2
+        pad_points += [(change, reference + level * step), (change + cascade.EDGE, reference - level * step)]
+        level = -level
+    zeros = " ".join(["lo"] * 19)
+    lines = ["ESCARP slicer aperture: the pad of a preamp and two summers toggled against the clock of one slicer",
+             *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_preamp", "rx_summer", "rx_slicer", "rx_deser4")],
+             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
+             "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Ven en 0 {vdd}",
+             "* the clock at the strobe deck's rise, as a fraction of vdd",
+             pwl_card("Vclock", "clock_unit", clock_points),
+             "Bclk clk 0 V={vdd}*v(clock_unit)",
+             "Vclk1g clk1g 0 0",
+             "* the pad from the channel's 24 ohm with its 200 fF, toggled once each clock period",
+             pwl_card("Vpad", "pad_src", pad_points), "Rpad pad_src pad 24", "Cpad pad 0 200f",
+             f"Vref vref 0 {reference:.6g}",
+             "Xbias en nbias vdd 0 rx_bias",
+             "Xpre pad vref lo pre_p pre_n nbias vdd 0 rx_preamp",
+             "Cr_pre_p pre_p 0 {2f*cfactor}", "Cr_pre_n pre_n 0 {2f*cfactor}",
+             f"Xsum_a pre_p pre_n a_p a_n {zeros} lo hi lo hi lo hi nbias vdd 0 rx_summer",
+             f"Xsum_b pre_p pre_n b_p b_n {zeros} lo hi lo hi lo hi nbias vdd 0 rx_summer",
+             "Xslc_a a_p a_n clk a_q a_qb vdd 0 rx_slicer",
+             "Xdes_a a_q clk clk1g a_q0 a_q1 a_q2 a_q3 vdd 0 rx_deser4",
+             "Xslc_b b_p b_n lo b_q b_qb vdd 0 rx_slicer",
+             *[f"Cr_{net} {net} 0 {{1f*cfactor}}" for net in ("a_q", "a_qb", "b_q", "b_qb")],
+             ".options method=gear noopiter rshunt=1e10 reltol=1e-3 klu",
+             f".tran 0.5p {clocks[-1] + period:.6g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
+             "save v(clk) v(a_p) v(a_n) v(b_p) v(b_n) v(a_q) v(pad)", "run",
+             "wrdata aperture.txt v(clk) v(a_p) v(a_n) v(b_p) v(b_n) v(a_q) v(pad)",
+             "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
+    return "\n".join(lines) + "\n", np.array(clocks), offsets
+
+
+def sampling_instant(record, clocks, offsets, vdd):
+    """The slicer's sampling instant after its clock crossing (s), and the pad-to-summer delay: for each
+    swept clock, the kickback-free summer output's crossing against the clock crossing and whether the
+    slicer took the new value. Taken on rising and falling toggles apart, the instant is midway between
+    the latest crossing decided new and the earliest decided old, averaged over the two senses. A
+    sweep whose decisions are not all new before and all old after, or which holds no flip, fails."""
+    time = record["time"]
+    clock_edges = waveform.crossings(time, record["v(clk)"], vdd / 2, "rise")
+    free = record["v(b_p)"] - record["v(b_n)"]
+    flips, delays = [], []
+    for sense, edge in ((1, "rise"), (-1, "fall")):
+        summer = waveform.crossings(time, free, 0.0, edge)
+        middle = (record["v(pad)"].max() + record["v(pad)"].min()) / 2
+        pads = waveform.crossings(time, record["v(pad)"] - middle, 0.0, edge)
+        rows = []
+        for k, instant in enumerate(clocks[APERTURE_LEAD:], APERTURE_LEAD):
+            # toggle k goes up when k is even
+            if (1 if k % 2 == 0 else -1) != sense:
+                continue
+            clock = clock_edges[np.argmin(np.abs(clock_edges - instant))]
+            near = summer[np.abs(summer - clock) < 60e-12]
+            if near.size != 1:
+                raise ParameterError(f"the aperture deck's summer crosses {near.size} times near the clock at {clock:.4g} s")
+            before = pads[pads < near[0]]
+            if before.size == 0:
+                raise ParameterError(f"the aperture deck's pad has no {edge} crossing ahead of its summer's at {near[0]:.4g} s")
+            pad = before[-1]
+            decided = waveform.sample(time, record["v(a_q)"], [clock + 80e-12])[0] > vdd / 2
+            rows.append((near[0] - clock, decided == (sense > 0)))
+            delays.append(near[0] - pad)
+        rows.sort()
+        taken = [new for _, new in rows]
+        flip = taken.index(False) if False in taken else len(taken)
+        if flip == 0 or flip == len(taken) or any(taken[flip:]) or not all(taken[:flip]):
+            raise ParameterError(f"the slicer's decisions on {edge} toggles do not flip once over the sweep: {taken}")
+        flips.append((rows[flip - 1][0] + rows[flip][0]) / 2)
+    return float(np.mean(flips)), float(np.mean(delays))
+
+
+def aperture(corner, folder, rise, header=None):
+    """The slicer's sampling instant after its clock crossing, the pad-to-summer delay, and the source."""
+    header = header or spice.corner_header(corner)
+    values = spice.parameters(header)
+    vdd, vddq = float(values.get("vdd", "0.7")), float(values.get("vddq", "0.7"))
+    deck_folder = Path(folder) / "aperture"
+    deck_folder.mkdir(parents=True, exist_ok=True)
+    deck, clocks, offsets = aperture_deck(header, vddq, rise)
+    spice.run(deck, deck_folder, "aperture", 20, spice.init_folder(deck_folder))
+    record = waveform.read_wrdata(deck_folder / "aperture.txt",
+                                  ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])
+    instant, delay = sampling_instant(record, clocks, offsets, vdd)
+    return instant, delay, f"aperture deck at {corner} (model/params.py, {shown_path(deck_folder)})"
 
 
 def bench_runs(corner, folder, reuse):
@@ -154,9 +505,10 @@ def bench_runs(corner, folder, reuse):
     return results
 
 
-def parameters(corner, folder, reuse=None, runs=None, header=None):
+def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=None):
     """(name, index, value, source) of every model parameter at the corner. runs, the block benches'
-    results as bench_runs gives them, and header, the corner's, may come from the caller."""
+    results as bench_runs gives them, and header, the corner's, may come from the caller; shape_fines
+    are the fine codes that the strobe bench's run measured at SHAPE_COARSE, if not all."""
     runs = runs if runs is not None else bench_runs(corner, Path(folder), reuse)
     if header is None:
         vddq = float(spice.corners()[corner]["params"]["vddq"])
@@ -166,14 +518,34 @@ def parameters(corner, folder, reuse=None, runs=None, header=None):
         vddq_source = f"the header of corner {corner}"
     rows = [("vddq", 0, vddq, vddq_source)]
 
-    pads, gain, start, pulse, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
+    pads, gain, start, pulse, crosstalk, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
     rows += [("level_mv", k, 1e3 * value, read_source + ", settled pad level") for k, value in enumerate(pads)]
     rows.append(("gain", 0, gain, read_source + ", summer output over pad between levels 1 and 2"))
     rows.append(("pad_delay_ps", 0, 1e12 * pad_delay, read_source + ", bench source to pad midpoint"))
     rows.append(("pulse_start_ps", 0, 1e12 * start, read_source + ", one-level pulse from the source edge"))
-    rows.append(("pulse_step_ps", 0, PULSE_STEP_PS, "grid of the pulse response"))
-    rows += [("pulse_mv", k, 1e3 * value, read_source + ", summer output over gain")
+    rows.append(("pulse_step_ps", 0, PULSE_STEP_PS, "grid of the pulse response and the crosstalk"))
+    rows += [("pulse_mv", k, 1e3 * value, read_source + ", summer output taken back through its DC transfer")
              for k, value in enumerate(pulse)]
+    rows += [("crosstalk_mv", k, 1e3 * value, read_source + ", one aggressor's one-level pulse from its source edge, "
+              "half of both stepped together, summer output taken back through its DC transfer")
+             for k, value in enumerate(crosstalk)]
+    strobe, strobe_text, strobe_bench = runs["rx_strobe"]
+    table = strobe_table(strobe_text, shape_fines)
+    line, slice_delays, rise, slice_source = strobe_in_slice(corner, Path(folder) / "read_path", header)
+    rows.append(("strobe_pad_delay_ps", 0, 1e12 * line,
+                 slice_source + ", strobe source edge to its pads' crossing over its lines"))
+    coarse, fine = REFERENCE_CODE
+    for phase in PHASES:
+        low, high, shape = table[phase]
+        bench = low[coarse] + shape[fine] * (high[coarse] - low[coarse])
+        whole = whole_delay(1e12 * slice_delays[phase], bench)
+        rows.append((f"strobe_{phase}_slice_ps", 0, whole - bench,
+                     slice_source + f", pad crossing to clock in the slice at code {coarse}/{fine}, "
+                     f"{whole:.2f} ps, less the rx_strobe bench's {bench:.2f} ps there"))
+    instant, summer_delay, aperture_source = aperture(corner, Path(folder) / "read_path", rise, header)
+    rows.append(("aperture_ps", 0, 1e12 * instant,
+                 aperture_source + f", slicer decision against its clock crossing, clock rising in "
+                 f"{1e12 * rise:.1f} ps (20-80 %), pad to summer output {1e12 * summer_delay:.1f} ps"))
 
     figures, _, source = runs["rx_vref"]
     low, high = figure(figures, "vref_min", source), figure(figures, "vref_max", source)
@@ -203,8 +575,8 @@ def parameters(corner, folder, reuse=None, runs=None, header=None):
     rows.append(("slicer_delay_ps", 0, 1e12 * figure(slicer, "slicer_delay_20mv", slicer_source),
                  slicer_source + ", slicer_delay_20mv"))
 
-    strobe, strobe_text, strobe_source = runs["rx_strobe"]
-    for phase, (low_codes, high_codes, shape) in strobe_table(strobe_text).items():
+    strobe_source = strobe_bench
+    for phase, (low_codes, high_codes, shape) in table.items():
         rows += [(f"strobe_{phase}_low_ps", c, value, strobe_source + ", pad crossing to clock, fine 0")
                  for c, value in enumerate(low_codes)]
         rows += [(f"strobe_{phase}_high_ps", c, value, strobe_source + ", fine 31")

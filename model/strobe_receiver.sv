@@ -1,6 +1,7 @@
 // Strobe receiver of one slice: each phase's clock edge follows its own strobe crossing at the pads
-// (rising for even, falling for odd) by the sampling delay of its codes, with random jitter. A clock
-// is modelled by its rising edges alone: each edge toggles the phase's sample signal.
+// (rising for even, falling for odd) by the sampling delay of its codes, the bench's table moved by
+// the phase's delay in the slice (its clock loads and the strobe's own edges), with random jitter. A
+// clock is modelled by its rising edges alone: each edge toggles the phase's sample signal.
 `timescale 1ps/1fs
 `default_nettype none
 
@@ -39,7 +40,7 @@ module strobe_receiver (
       // a thermometer code: cell k on for every coarse code k and above
       assert ((even_coarse & (even_coarse + 10'd1)) == 10'd0)
         else $error("even coarse code %b is no thermometer", even_coarse);
-      even_delay_ps = strobe_delay_ps(0, cells_on(even_coarse), even_fine);
+      even_delay_ps = strobe_delay_ps(0, cells_on(even_coarse), even_fine) + strobe_slice_ps[0];
       fork
         begin
           automatic real delay = even_delay_ps + jitter_ps * gaussian();
@@ -53,7 +54,7 @@ module strobe_receiver (
     if (enable) begin
       assert ((odd_coarse & (odd_coarse + 10'd1)) == 10'd0)
         else $error("odd coarse code %b is no thermometer", odd_coarse);
-      odd_delay_ps = strobe_delay_ps(1, cells_on(odd_coarse), odd_fine);
+      odd_delay_ps = strobe_delay_ps(1, cells_on(odd_coarse), odd_fine) + strobe_slice_ps[1];
       fork
         begin
           automatic real delay = odd_delay_ps + jitter_ps * gaussian();

@@ -14,6 +14,9 @@ module tb_byte;
   localparam int OUTER = 32;
   localparam int TRAIN_LIMIT_WORDS = 40000;
   localparam int CHECK_WORDS = 256;
+  // the eye is taken over the first 128 samples of each slicer in the check, as the lane takes it
+  // (model_pkg's EYE_SAMPLES); the watch ends after EYE_WORDS words, which hold more than that
+  localparam int EYE_WORDS = 20;
 
   int checks = 0, failures = 0;
   task automatic check(input bit condition, input string what);
@@ -47,6 +50,18 @@ module tb_byte;
   logic [7:0][9:0] even_coarse, odd_coarse;
   logic [7:0][4:0] even_fine, odd_fine;
 
+  // With +codes=FILE the code slice takes that file's codes once training has ended, in place of its
+  // own, so that its eye is taken on the codes that a transistor lane ran with.
+  bit applied = 1'b0;
+  int code_slice = 0;
+  logic [3:0][7:0] file_reference;
+  logic [7:0][7:0] file_threshold_magnitude;
+  logic [7:0] file_threshold_sign, file_trim_sign;
+  logic [7:0][3:0] file_trim_magnitude;
+  logic [7:0][4:0] file_weight;
+  logic [9:0] file_even_coarse, file_odd_coarse;
+  logic [4:0] file_even_fine, file_odd_fine;
+
   escarp_byte dut (
     .clk(clk), .clk2g(clk2g), .rst_n(rst_n), .reg_address(reg_address), .reg_write(reg_write),
     .reg_write_data(reg_write_data), .reg_read_data(reg_read_data), .tx_data(tx_data), .rx_data(rx_data),
@@ -64,12 +79,18 @@ module tb_byte;
   logic [7:0] clk1g;
   real even_delay_ps [8], odd_delay_ps [8];
   for (genvar i = 0; i < 8; i++) begin : slice
+    logic use_file;
+    assign use_file = applied && i == code_slice;
     rx_slice_model #(.SLICE(i)) receiver (
       .strobe(strobe), .enable(rx_enable), .cal(rx_cal), .divider_reset(rx_divider_reset),
-      .reference_code(reference_code[i]), .threshold_magnitude(threshold_magnitude[i]),
-      .threshold_sign(threshold_sign[i]), .trim_magnitude(trim_magnitude[i]), .trim_sign(trim_sign[i]),
-      .weight_code(weight_code[i]), .even_coarse(even_coarse[i]), .even_fine(even_fine[i]),
-      .odd_coarse(odd_coarse[i]), .odd_fine(odd_fine[i]), .clk1g(clk1g[i]), .deser(rx_deser[i]),
+      .reference_code(use_file ? file_reference : reference_code[i]),
+      .threshold_magnitude(use_file ? file_threshold_magnitude : threshold_magnitude[i]),
+      .threshold_sign(use_file ? file_threshold_sign : threshold_sign[i]),
+      .trim_magnitude(use_file ? file_trim_magnitude : trim_magnitude[i]),
+      .trim_sign(use_file ? file_trim_sign : trim_sign[i]), .weight_code(use_file ? file_weight : weight_code[i]),
+      .even_coarse(use_file ? file_even_coarse : even_coarse[i]), .even_fine(use_file ? file_even_fine : even_fine[i]),
+      .odd_coarse(use_file ? file_odd_coarse : odd_coarse[i]), .odd_fine(use_file ? file_odd_fine : odd_fine[i]),
+      .clk1g(clk1g[i]), .deser(rx_deser[i]),
       .even_delay_ps(even_delay_ps[i]), .odd_delay_ps(odd_delay_ps[i]));
     // the deserialiser outputs hold while clk1g is high, so the logic takes them at its falling edge
     assign rx_clock[i] = ~clk1g[i];
@@ -107,9 +128,16 @@ module tb_byte;
     end
 
   // with +trace=STEP (and +trace_slice=S), each word of that training step on one slice
-  int trace_step = -1, trace_slice = 0, code_slice = 0;
+  int trace_step = -1, trace_slice = 0;
+  string sample_path;
   initial begin
     void'($value$plusargs("code_slice=%d", code_slice));
+    // with +samples=FILE, the code slice's data slicer samples while the eye is watched
+    if ($value$plusargs("samples=%s", sample_path)) begin
+      sample_file = $fopen(sample_path, "w");
+      if (sample_file == 0) $fatal(1, "no sample file %s", sample_path);
+      dump_slice = code_slice;
+    end
     void'($value$plusargs("trace=%d", trace_step));
     void'($value$plusargs("trace_slice=%d", trace_slice));
   end
@@ -150,8 +178,58 @@ module tb_byte;
     return trim_mv(code[4], code[3:0]);
   endfunction
 
+  // a codes file of one slice: 'references R R R R', 'strobe even C F', 'strobe odd C F' and eight
+  // 'summer K THRESHOLD TRIM WEIGHT' lines, signed values as the lane's codes file holds them
+  function automatic bit read_codes(input string path);
+    int file, found, k, threshold, trim, weight, coarse, fine, lines;
+    int reference [4];
+    string word, phase;
+    file = $fopen(path, "r");
+    if (file == 0)
+      return 1'b0;
+    lines = 0;
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%s", word);
+      if (found != 1)
+        break;
+      if (word == "references") begin
+        if ($fscanf(file, "%d %d %d %d", reference[0], reference[1], reference[2], reference[3]) != 4)
+          return 1'b0;
+        for (int r = 0; r < 4; r++) begin
+          if (reference[r] < 0 || reference[r] > 255)
+            return 1'b0;
+          file_reference[r] = 8'(reference[r]);
+        end
+      end else if (word == "strobe") begin
+        if ($fscanf(file, "%s %d %d", phase, coarse, fine) != 3 || coarse < 0 || coarse > 10 || fine < 0 || fine > 31)
+          return 1'b0;
+        if (phase == "even") begin
+          file_even_coarse = 10'((1 << coarse) - 1);
+          file_even_fine = 5'(fine);
+        end else if (phase == "odd") begin
+          file_odd_coarse = 10'((1 << coarse) - 1);
+          file_odd_fine = 5'(fine);
+        end else
+          return 1'b0;
+      end else if (word == "summer") begin
+        if ($fscanf(file, "%d %d %d %d", k, threshold, trim, weight) != 4 || k < 0 || k > 7 || threshold < -255
+            || threshold > 255 || trim < -15 || trim > 15 || weight < 0 || weight > 31)
+          return 1'b0;
+        file_threshold_sign[k] = threshold < 0;
+        file_threshold_magnitude[k] = 8'((threshold < 0) ? -threshold : threshold);
+        file_trim_sign[k] = trim < 0;
+        file_trim_magnitude[k] = 4'((trim < 0) ? -trim : trim);
+        file_weight[k] = 5'(weight);
+      end else
+        return 1'b0;
+      lines++;
+    end
+    $fclose(file);
+    return lines == 11;
+  endfunction
+
   // case
-  string case_name, parameter_file;
+  string case_name, parameter_file, code_path;
   int lane_skew [8] = '{0, 17, -9, 30, 4, -21, 12, 40};
   int divider_skew [8] = '{0, 60, 130, 250, 20, 310, 90, 180};
 
@@ -251,6 +329,12 @@ module tb_byte;
                  int'(weight_code[code_slice][k]));
     end
 
+    if ($value$plusargs("codes=%s", code_path)) begin
+      if (!read_codes(code_path)) $fatal(1, "codes file %s unreadable", code_path);
+      applied = 1'b1;
+      $display("code slice %0d takes the codes of %s from %.3f us", code_slice, code_path, $realtime * 1.0e-6);
+    end
+
     if (expect_failure) begin
       check(training_failed && !training_done, "calibration beyond the trim range ends in failed");
       check(status == 8'h22, $sformatf("status %02h, expected 22 (offset step, out of range)", status));
@@ -298,14 +382,18 @@ module tb_byte;
           smallest_mv[i][k] = 1.0e9;
           above_mv[i][k] = 1.0e9;
           below_mv[i][k] = 1.0e9;
+          eye_count[i][k] = 0;
         end
       watching = 1'b1;
+      eye_watching = 1'b1;
       write_clear = 1'b0;
       wrong_words = 0;
       for (int i = 0; i < 8; i++)
         latency[i] = -1;
       for (int w = 0; w < CHECK_WORDS; w++) begin
         @(negedge clk);
+        if (w == EYE_WORDS - 1)
+          eye_watching = 1'b0;
         for (int i = 0; i < 8; i++) begin
           longint newest;
           newest = ends.symbol / 16 - 1;
@@ -340,17 +428,18 @@ module tb_byte;
           for (int k = 0; k < 8; k++)
             if (k % 4 != 3 && smallest_mv[i][k] < least)
               least = smallest_mv[i][k];
-        $display("smallest data slicer margin = %.2f mV at the pad, %.1f mV at the summer output (model estimate, noise %.2f mV rms and jitter %.2f ps rms assumed, %0d symbols a slice)",
-                 least, least * gain, noise_mv, jitter_ps, 16 * CHECK_WORDS);
+        $display("smallest data slicer margin = %.2f mV at the pad (model estimate, noise %.2f mV rms and jitter %.2f ps rms assumed, %0d symbols a slice)",
+                 least, noise_mv, jitter_ps, 16 * CHECK_WORDS);
         for (int k = 0; k < 8; k++)
           if (k % 4 != 3)
-            $display("code slice %0d margin %s %.2f mV at the pad, %.1f mV at the summer output, eye %.1f mV there",
+            $display("code slice %0d margin %s %.2f mV at the pad, eye %.2f mV at the pad over %0d symbols of its phase",
                      code_slice, (k < 4) ? $sformatf("e%0d", k) : $sformatf("o%0d", k - 4),
-                     smallest_mv[code_slice][k], smallest_mv[code_slice][k] * gain,
-                     (above_mv[code_slice][k] + below_mv[code_slice][k]) * gain);
+                     smallest_mv[code_slice][k], above_mv[code_slice][k] + below_mv[code_slice][k], eye_count[code_slice][k]);
       end
     end
 
+    if (sample_file != 0)
+      $fclose(sample_file);
     $display("case %s: checks = %0d failures = %0d", case_name, checks, failures);
     $display("bench done: checks = %0d failures = %0d", checks, failures);
     $finish;

@@ -1,8 +1,10 @@
 """The model bench's reading of the trained codes, the codes file for the lane, and its deck cuts."""
 
+import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from escarp import lane, model
@@ -19,27 +21,28 @@ def ports(codes, tmp_path):
 
 def test_codes_of_the_lane_slice():
     codes = model.trained_codes(TRAINING)
-    assert [codes[name] for name in model.REFERENCES] == [128, 53, 203, 18]
+    assert [codes[name] for name in model.REFERENCES] == [131, 62, 195, 28]
     assert codes["pairing"] == 1
-    assert codes["strobe_even"] == {"coarse": 4, "fine": 23, "model_delay_ps": 258.96}
-    assert codes["strobe_odd"]["fine"] == 22
-    assert codes["summer"]["e0"] == {"threshold": -64, "trim": 4, "weight": 23}
-    assert codes["summer"]["e2"] == {"threshold": 64, "trim": -4, "weight": 22}
+    assert codes["strobe_even"] == {"coarse": 5, "fine": 7, "model_delay_ps": 264.77}
+    assert codes["strobe_odd"]["fine"] == 9
+    assert codes["summer"]["e0"] == {"threshold": -64, "trim": 5, "weight": 24}
+    assert codes["summer"]["e2"] == {"threshold": 64, "trim": -5, "weight": 23}
     assert codes["summer"]["oe"]["threshold"] == -128
 
 
 def test_codes_reach_the_lane_ports_bit_for_bit(tmp_path):
     bits = ports(model.trained_codes(TRAINING), tmp_path)
-    # vref_low 53 = 0b00110101 on the vl lines, LSB first
-    assert [bits[f"vl{index}"] for index in range(8)] == [1, 0, 1, 0, 1, 1, 0, 0]
-    # threshold -64: t6 and the sign; trim -4 on e2: r2 and its sign; weight 23 = 0b10111
+    # vref_low 62 = 0b00111110 on the vl lines, LSB first
+    assert [bits[f"vl{index}"] for index in range(8)] == [0, 1, 1, 1, 1, 1, 0, 0]
+    # threshold -64: t6 and the sign; trim -5 on e2: r0, r2 and its sign; weight 24 = 0b11000
     assert [bits[f"e0_t{index}"] for index in range(8)] == [0, 0, 0, 0, 0, 0, 1, 0] and bits["e0_ts"] == 1
-    assert bits["e2_ts"] == 0 and bits["e2_r2"] == 1 and bits["e2_rs"] == 1 and bits["e0_rs"] == 0
-    assert [bits[f"e0_w{index}"] for index in range(5)] == [1, 1, 1, 0, 1]
-    # coarse count 4 is the first four thermometer cells, fine 23 = 0b10111
-    assert [bits[f"even_coarse{index}"] for index in range(1, 11)] == [1] * 4 + [0] * 6
-    assert [bits[f"even_fine{index}"] for index in range(5)] == [1, 1, 1, 0, 1]
-    assert [bits[f"odd_fine{index}"] for index in range(5)] == [0, 1, 1, 0, 1]
+    assert bits["e2_ts"] == 0 and [bits[f"e2_r{index}"] for index in range(4)] == [1, 0, 1, 0] and bits["e2_rs"] == 1
+    assert bits["e0_rs"] == 0
+    assert [bits[f"e0_w{index}"] for index in range(5)] == [0, 0, 0, 1, 1]
+    # coarse count 5 is the first five thermometer cells, fine 7 = 0b00111 and 9 = 0b01001
+    assert [bits[f"even_coarse{index}"] for index in range(1, 11)] == [1] * 5 + [0] * 5
+    assert [bits[f"even_fine{index}"] for index in range(5)] == [1, 1, 1, 0, 0]
+    assert [bits[f"odd_fine{index}"] for index in range(5)] == [1, 0, 0, 1, 0]
 
 
 def test_codes_file_names_its_generator(tmp_path):
@@ -49,14 +52,14 @@ def test_codes_file_names_its_generator(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    ("summer e2 64 -4 22", "summer e2 64 -4"),                             # garbled
-    ("code slice 0 summer oe -128 4 23\n", ""),                            # a summer missing
-    ("summer e1 0 0 24", "summer e1 0 0 32"),                              # weight past 5 bits
-    ("summer e1 0 0 24", "summer e1 0 16 24"),                             # trim past 4 bits
-    ("strobe even 4 23 0000001111", "strobe even 4 23 0000011111"),        # count against cells
-    ("strobe odd 4 22 0000001111", "strobe odd 4 22 0000001011"),          # no thermometer
-    ("code slice 0 strobe odd 4 22 0000001111 257.39\n", ""),              # a phase missing
-    ("references 128 53 203 18 pairing 1", "references 128 53 256 18 pairing 1"),
+    ("summer e2 64 -5 23", "summer e2 64 -5"),                             # garbled
+    ("code slice 0 summer oe -128 5 23\n", ""),                            # a summer missing
+    ("summer e1 0 0 22", "summer e1 0 0 32"),                              # weight past 5 bits
+    ("summer e1 0 0 22", "summer e1 0 16 22"),                             # trim past 4 bits
+    ("strobe even 5 7 0000011111", "strobe even 5 7 0000111111"),          # count against cells
+    ("strobe odd 5 9 0000011111", "strobe odd 5 9 0000010111"),            # no thermometer
+    ("code slice 0 strobe odd 5 9 0000011111 266.91\n", ""),               # a phase missing
+    ("references 131 62 195 28 pairing 1", "references 131 62 256 28 pairing 1"),
 ])
 def test_bad_codes_fail(change):
     old, new = change
@@ -72,21 +75,20 @@ def test_codes_of_another_slice_fail():
 
 def test_training_figures():
     figures, codes = model.training_figures(TRAINING)
-    assert figures["training_us"] == 11.486
-    assert figures["model_margin_pad_mv"] == 23.39 and figures["model_margin_summer_mv"] == 116.2
-    assert codes["summer"]["o1"]["weight"] == 24
-    assert figures["model_margin_e2_mv"] == 127.4 and figures["model_margin_o0_mv"] == 137.6
-    assert figures["model_eye_e2_mv"] == 263.6 and figures["model_eye_o0_mv"] == 301.3
-    assert figures["model_lane_margin_mv"] == 127.4 and figures["model_eye_height_mv"] == 263.6
+    assert figures["training_us"] == 10.846
+    assert figures["model_margin_pad_mv"] == 11.58
+    assert codes["summer"]["o1"]["weight"] == 20
+    assert figures["model_margin_pad_e2_mv"] == 15.10 and figures["model_margin_pad_o1_mv"] == 12.58
+    assert figures["model_eye_pad_e2_mv"] == 35.44 and figures["model_eye_pad_o0_mv"] == 42.51
 
 
 @pytest.mark.parametrize("change", [
     ("done 1 failed 0", "done 0 failed 1"),
-    ("training_us = 11.486\n", ""),
+    ("training_us = 10.846\n", ""),
     ("smallest data slicer margin", "least margin"),
     ("code slice 0 margin o2", "code slice 0 margin oe"),
-    ("code slice 0 margin e1 28.48 mV at the pad, 141.4 mV at the summer output, eye 287.1 mV there\n", ""),
-    ("summer output, eye 287.1 mV there", "summer output"),
+    ("code slice 0 margin e1 12.70 mV at the pad, eye 41.07 mV at the pad over 128 symbols of its phase\n", ""),
+    ("eye 41.07 mV at the pad over 128 symbols", "eye 41.07 mV at the pad over 4096 symbols"),
     ("failures = 0\nbench done: checks = 211 failures = 0", "failures = 1\nbench done: checks = 211 failures = 1\nFAIL x"),
 ])
 def test_failed_or_incomplete_training_fails(change):
@@ -119,30 +121,474 @@ def test_netlist_replaces_only_its_own_cells(tmp_path):
     assert lines[:2] == [f".include {netlist}", ".include /work/circuits/rx_deser4.sp"]
 
 
-def test_strobe_plan_is_cut_and_a_changed_plan_fails():
+def strobe_deck():
     from escarp import sparams
 
-    deck = sparams.bench_deck(ROOT / "benches" / "rx_strobe.sp", "")
+    return sparams.bench_deck(ROOT / "benches" / "rx_strobe.sp", "")
+
+
+def cut_plan(deck, tmp_path):
+    """The scan plan that the cut deck's control block builds, as ngspice runs it: [(coarse, fine,
+    reference)], or the log's error line."""
     cut = model.cut_strobe_plan(deck)
-    assert "let windows = 53\n" in cut and "while f >= 0\n  let plan_coarse[k] = 0" not in cut
-    # 60 windows fewer: 205 ns less 60 windows of 1.75 ns, keeping the bench's largest step, or 149 ns
-    # less 60 of 1.25 ns on a transient line without one
-    assert ".tran 5p 205n 0 2p\n" in deck
-    assert ".tran 5p 100n 0 2p\n" in cut
-    old = deck.replace(".tran 5p 205n 0 2p", ".tran 5p 149n").replace("let window = 1.75n", "let window = 1.25n")
-    assert ".tran 5p 74n\n" in model.cut_strobe_plan(old)
-    with pytest.raises(model.ModelError):
-        model.cut_strobe_plan(deck.replace(".tran 5p 205n 0 2p", ".tran 5p 205n 0"))
-    with pytest.raises(model.ModelError):
-        model.cut_strobe_plan(deck.replace("let windows = 113", "let windows = 114"))
+    control = cut[cut.index(".control"):]
+    control = control[:control.index(model.WINDOW_LINE.search(control).group(0))]
+    listing = ("let j = 0\nwhile j < windows\n  let c = plan_coarse[j]\n  let f = plan_fine[j]\n"
+               "  let r = plan_reference[j]\n  echo \"plan $&c $&f $&r\"\n  let j = j + 1\nend\n.endc\n.end\n")
+    (tmp_path / "plan.sp").write_text("plan\nV1 a 0 1\nR1 a 0 1\n" + control + listing)
+    done = subprocess.run(["ngspice", "-b", "plan.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    errors = [line for line in done.stdout.splitlines() if line.startswith("error")]
+    if errors:
+        return errors[0]
+    return [tuple(int(float(word)) for word in line.split()[1:]) for line in done.stdout.splitlines()
+            if line.startswith("plan ")]
 
 
-def test_least_lane_margin_in_either_order():
-    text = TRAINING.replace("margin e2 25.65 mV at the pad, 127.4 mV at the summer output, eye 263.6",
-                            "margin e2 30.00 mV at the pad, 150.0 mV at the summer output, eye 310.0")
-    figures = model.training_figures(text)[0]
-    assert figures["model_lane_margin_mv"] == 131.8 and figures["model_eye_height_mv"] == 264.2
-    text = text.replace("margin e0 28.67 mV at the pad, 142.4 mV at the summer output, eye 300.8",
-                        "margin e0 20.00 mV at the pad, 99.5 mV at the summer output, eye 199.0")
-    figures = model.training_figures(text)[0]
-    assert figures["model_lane_margin_mv"] == 99.5 and figures["model_eye_height_mv"] == 199.0
+def test_strobe_plan_keeps_the_model_codes_once(tmp_path):
+    deck = strobe_deck()
+    total = int(model.WINDOWS_LINE.search(deck).group(1))
+    plan = cut_plan(deck, tmp_path)
+    assert len(plan) == model.STROBE_KEPT == 30
+    codes = [(coarse, fine) for coarse, fine, _ in plan[1:]]
+    wanted = {(coarse, fine) for coarse in range(11) for fine in (0, 31)} | {(5, fine) for fine in range(0, 29, 4)}
+    assert len(codes) == len(set(codes)) and set(codes) == wanted
+    # the first window after the top coarse code goes back to the reference window of coarse 5, fine 0
+    back = [index for index, (_, _, reference) in enumerate(plan) if reference >= 0]
+    assert len(back) == 1 and plan[back[0] - 1][:2] == (10, 31) and plan[plan[back[0]][2]][:2] == (5, 0)
+    # the transient is shorter by the windows left out, at the cut's own largest step
+    window = model.spice_number(model.WINDOW_LINE.search(deck).group(1))
+    stop = model.spice_number(model.TRAN_LINE.search(deck).group(2))
+    line = model.TRAN_LINE.search(model.cut_strobe_plan(deck))
+    assert model.spice_number(line.group(2)) == pytest.approx(stop - (total - 30) * window, abs=1e-15)
+    assert line.group(1) == model.TRAN_LINE.search(deck).group(1) and line.group(3) == f" 0 {model.STROBE_STEP}"
+
+
+def test_a_reference_on_a_window_left_out_passes_to_the_next(tmp_path):
+    deck = strobe_deck().replace("let plan_reference[k] = window_middle_fine0\nlet c = 4",
+                                 "let plan_reference[k-2] = window_middle_fine0\nlet c = 4")
+    plan = cut_plan(deck, tmp_path)
+    back = [index for index, (_, _, reference) in enumerate(plan) if reference >= 0]
+    # coarse 10, fine 30 is left out, so coarse 10, fine 31 takes its reference
+    assert len(back) == 1 and plan[back[0]][:2] == (10, 31) and plan[plan[back[0]][2]][:2] == (5, 0)
+
+
+def test_a_plan_without_a_model_code_or_of_another_size_fails(tmp_path):
+    deck = strobe_deck()
+    missing = deck.replace("let f = 31\nwhile f >= 0", "let f = 30\nwhile f >= 0").replace(
+        "let windows = 113", "let windows = 112")
+    assert "29 of the model's 30" in cut_plan(missing, tmp_path)
+    assert "has 113 windows, not 114" in cut_plan(deck.replace("let windows = 113", "let windows = 114"), tmp_path)
+
+
+@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 59.75e-9),
+                                                     (".tran 5p 149n", "1.25n", 45.25e-9),
+                                                     (".tran 5p 149n 0", "1.25n", 45.25e-9)])
+def test_strobe_transient_follows_the_bench(tran, window, expected):
+    deck = strobe_deck().replace(".tran 5p 205n 0 2p", tran).replace("let window = 1.75n", f"let window = {window}")
+    line = model.TRAN_LINE.search(model.cut_strobe_plan(deck))
+    assert model.spice_number(line.group(2)) == pytest.approx(expected, abs=1e-15)
+    assert line.group(0).endswith(f" 0 {model.STROBE_STEP}")
+
+
+@pytest.mark.parametrize("change", [
+    ("let window = 1.75n\n", ""),                                     # no window length
+    ("let windows = 113\n", "let windows = 113\nlet windows = 113\n"),  # two plan sizes
+    (".tran 5p 205n 0 2p\n", ""),                                      # no transient
+    (".tran 5p 205n 0 2p\n", ".tran 5p 50n 0 2p\n"),                  # shorter than the windows left out
+    ("let window = 1.75n\n", "let window = 1.75n\nlet plan_fine[3] = 0\n"),   # plan built after the timing
+    ("let windows = 113\n", "let windows = 30\n"),                    # no more windows than the model's
+    (".tran 5p 205n 0 2p\n", ".tran 5p 205n 1n 2p\n"),                # a transient that starts late
+])
+def test_a_bench_that_cannot_be_cut_fails(change):
+    deck = strobe_deck()
+    assert change[0] in deck
+    with pytest.raises(model.ModelError):
+        model.cut_strobe_plan(deck.replace(*change))
+
+
+
+
+# the eye at the summer outputs
+
+# the case file's comment lines say where it comes from; the byte bench's own file has none
+SAMPLES = "\n".join(line for line in (ROOT / "tests" / "cases" / "model_samples.txt").read_text().splitlines()
+                    if not line.startswith("#"))
+
+
+def test_samples_of_the_lane_slice():
+    samples = model.read_samples(SAMPLES)
+    assert sorted(samples) == sorted(model.DATA_SUMMERS)
+    assert all(samples[name]["input"].size == model.EYE_SYMBOLS for name in samples)
+    # the three summers of a phase sample the same input at the same instant
+    assert np.array_equal(samples["e0"]["input"], samples["e2"]["input"])
+    assert np.array_equal(samples["o0"]["time"], samples["o1"]["time"])
+    assert not np.array_equal(samples["e0"]["time"], samples["o0"]["time"])
+    assert set(samples["e1"]["level"]) == {0, 1, 2, 3}
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("sample 4 ", "sample 4 x ", 1),                        # garbled
+    lambda text: "\n".join(text.splitlines()[1:]) + "\n",                           # a sample missing
+    lambda text: text + text.splitlines()[0] + "\n",                                 # one too many
+    lambda text: text.replace("sample 5 ", "sample 7 ", 1),                          # the error slicer
+    lambda text: text.replace(" 3 0\n", " 4 0\n", 1),                                # no DFE level
+])
+def test_garbled_or_incomplete_samples_fail(change):
+    with pytest.raises(model.ModelError):
+        model.read_samples(change(SAMPLES))
+
+
+def synthetic(rows):
+    """Samples of every data summer from (input, level, above) rows."""
+    array = np.array(rows, dtype=float)
+    sample = {"time": np.arange(len(rows), dtype=float), "input": array[:, 0], "threshold": np.full(len(rows), 500.0),
+              "level": array[:, 1].astype(int), "above": array[:, 2].astype(bool)}
+    return {name: sample for name in model.DATA_SUMMERS}
+
+
+def linear(gain=5.0, centre=500.0, shift=0.0):
+    """A transfer of each summer, out = gain (pad - centre) - shift L at DFE level L."""
+    pad = np.arange(300.0, 701.0, 2.0)
+    return {name: [(pad, gain * (pad - centre) - shift * level) for level in range(4)] for name in model.DATA_SUMMERS}
+
+
+def test_output_eye_of_a_known_transfer():
+    samples = synthetic([(520, 1, 1), (530, 2, 1), (475, 1, 0), (470, 2, 0)])
+    eye, margin = model.output_eyes(samples, linear())["e1"]
+    assert eye == pytest.approx(5 * (520 - 475)) and margin == pytest.approx(5 * 20)
+    # a gain of 2.5 halves both
+    eye, margin = model.output_eyes(samples, linear(gain=2.5))["e1"]
+    assert eye == pytest.approx(2.5 * 45) and margin == pytest.approx(2.5 * 20)
+
+
+def test_output_eye_takes_the_worst_level_in_either_order():
+    # at DFE level L the output is 30 L lower, so the worst above is the one at level 3 though its
+    # input is larger, and the worst below the one at level 0
+    first = synthetic([(520, 0, 1), (530, 3, 1), (480, 0, 0), (470, 3, 0)])
+    second = synthetic([(530, 3, 1), (520, 0, 1), (470, 3, 0), (480, 0, 0)])
+    for samples in (first, second):
+        eye, margin = model.output_eyes(samples, linear(shift=30.0))["o2"]
+        assert eye == pytest.approx(60 + 100) and margin == pytest.approx(60)
+    # the levels the other way round
+    samples = synthetic([(520, 3, 1), (545, 0, 1), (490, 3, 0), (470, 0, 0)])
+    eye, margin = model.output_eyes(samples, linear(shift=30.0))["o2"]
+    assert eye == pytest.approx(10 + 140) and margin == pytest.approx(10)
+
+
+def test_output_eye_fails_on_a_falling_transfer_an_input_outside_it_or_one_side():
+    samples = synthetic([(520, 1, 1), (475, 1, 0)])
+    with pytest.raises(model.ModelError):
+        model.output_eyes(samples, linear(gain=-5.0))
+    with pytest.raises(model.ModelError):
+        model.output_eyes(synthetic([(720, 1, 1), (475, 1, 0)]), linear())
+    with pytest.raises(model.ModelError):
+        model.output_eyes(synthetic([(520, 1, 1), (530, 2, 1)]), linear())
+
+
+def test_threshold_against_the_transfer_crossing():
+    samples = synthetic([(520, 1, 1), (475, 2, 0)])
+    samples["e0"] = dict(samples["e0"], threshold=np.array([503.0, 498.5]))
+    assert model.transfer_crossings(samples, linear()) == pytest.approx(3.0)
+    # the crossing moves by shift L / gain at level L
+    assert model.transfer_crossings(synthetic([(520, 2, 1), (475, 2, 0)]), linear(shift=10.0)) == pytest.approx(4.0)
+
+
+def test_eye_figures_pick_the_smallest_eye_and_margin():
+    tables = linear()
+    tables["o1"] = [(pad, 3.0 * (pad - 500.0)) for pad, _ in tables["o1"]]
+    figures = model.eye_figures(synthetic([(520, 1, 1), (475, 1, 0)]), tables)
+    assert figures["model_eye_e0_mv"] == pytest.approx(225) and figures["model_eye_o1_mv"] == pytest.approx(135)
+    assert figures["model_eye_height_mv"] == pytest.approx(135) and figures["model_lane_margin_mv"] == pytest.approx(60)
+
+
+def transfer_text(count=5, levels=4):
+    names = ["v-sweep"] + [f"{name}_out" for name in model.DATA_SUMMERS]
+    rows = [" ".join(names)]
+    for level in range(levels):
+        for k in range(count):
+            rows.append(" ".join(f"{value:.6e}" for value in [0.4 + 0.01 * k] + [0.1 * k - 0.01 * level] * 6))
+    return "\n".join(rows) + "\n"
+
+
+def test_transfer_record_is_cut_into_its_levels():
+    tables = model.split_transfers(transfer_text())
+    pad, value = tables["e2"][3]
+    assert list(np.round(pad, 6)) == [400, 410, 420, 430, 440] and value[1] == pytest.approx(100 - 30)
+
+
+@pytest.mark.parametrize("text", [transfer_text(levels=3), transfer_text().replace("o2_out", "o3_out"),
+                                  transfer_text().replace("4.100000e-01", "x", 1), transfer_text(count=2)])
+def test_garbled_transfer_record_fails(text):
+    with pytest.raises(model.ModelError):
+        model.split_transfers(text)
+
+
+def test_bench_codes_text_holds_every_code():
+    codes = model.trained_codes(TRAINING)
+    lines = model.bench_codes_text(codes).splitlines()
+    assert lines[0] == "references 131 62 195 28"
+    assert lines[1:3] == ["strobe even 5 7", "strobe odd 5 9"]
+    assert lines[3] == "summer 0 -64 5 24" and lines[10] == "summer 7 -128 5 23" and len(lines) == 11
+
+
+def test_transfer_deck_holds_the_codes():
+    codes = model.trained_codes(TRAINING)
+    deck = model.transfer_deck("* header\n", codes, 380.0, 690.0)
+    # vref_high 195 = 0b11000011; e2's trim -5 on r0 and r2 with its sign; weight 23 = 0b10111
+    assert [f"Rvref_high_c{k} vref_high_c{k} code_{'high' if bit else 'low'}" in deck
+            for k, bit in enumerate([1, 1, 0, 0, 0, 0, 1, 1])] == [True] * 8
+    assert "Re2_r0 e2_r0 code_high" in deck and "Re2_r1 e2_r1 code_low" in deck and "Re2_rs e2_rs code_high" in deck
+    assert "Ro2_w3 o2_w3 code_low" in deck and "Ro2_w4 o2_w4 code_high" in deck
+    assert "dc vpad 0.38 0.69 0.002 vlevel 0 3 1" in deck
+
+
+def test_cut_figures_are_compared():
+    full = ({"dfe_loop_time": 50e-12}, "", "")
+    cut = ({"dfe_loop_time": 51e-12}, "", "")
+    rows = model.compare_cut("dfe_loop", full, cut)
+    assert rows == [("dfe_loop_time", 50e-12, 51e-12, pytest.approx(0.02))]
+    with pytest.raises(model.ModelError):
+        model.compare_cut("dfe_loop", full, ({}, "", ""))
+
+
+# the model's read path
+
+def test_linearised_inverts_the_transfer():
+    from model import params
+
+    pad = np.arange(0.30, 0.75, 0.0005)
+    out = 0.4 * np.tanh((pad - 0.53) / 0.04)
+    value = 0.4 * np.tanh((np.array([0.55, 0.56, 0.50]) - 0.53) / 0.04)
+    assert params.linearised(value, pad, out) == pytest.approx([0.55, 0.56, 0.50], abs=1e-5)
+    with pytest.raises(params.ParameterError):
+        params.linearised(np.array([0.45]), pad, out)                       # past the transfer's top
+    dip = out.copy()
+    dip[400] = dip[398]
+    with pytest.raises(params.ParameterError):
+        params.linearised(value, pad, dip)
+
+
+def test_read_path_deck_steps_the_aggressors_and_sweeps_the_transfer(monkeypatch):
+    from escarp import cascade
+    from model import params
+
+    deck = params.read_path_deck("* header\n", 0.7)
+    assert "Ragg0 agg1near aggdrive 48\nVagg aggdrive vq pwl(0 0 2.3e-09 0 2.325e-09 {vddq/3})" in deck
+    assert "Ragg2 agg2near aggdrive 48" in deck and "Ragg1 agg1far vq 48" in deck
+    assert deck.index("wrdata transfer.txt v(pad) vsumdc") < deck.index(f"tran 1p {cascade.STOP:g} 0 1p")
+    changed = cascade.read_path_deck("* header\n", 0.7).replace("Ragg2 agg2near vq 48", "Ragg2 agg2near vq 50")
+    monkeypatch.setattr(cascade, "read_path_deck", lambda header, vddq: changed)
+    with pytest.raises(params.ParameterError):
+        params.read_path_deck("* header\n", 0.7)
+
+
+def test_crosstalk_window():
+    from model import params
+
+    time = np.arange(0, 3e-9, 1e-12)
+    window = params.crosstalk_window(time, np.sin(time / 1e-10))
+    assert window.size == params.PULSE_UI_LENGTH * 25 and window[20] == pytest.approx(np.sin(1.0))
+    with pytest.raises(params.ParameterError):
+        params.crosstalk_window(time[:1000], time[:1000])
+
+
+# the strobe and the sampling instant in the slice
+
+def strobe_record(line_ps=286.9, even_ps=379.2, odd_ps=371.4, vdd=0.7, rise_ps=20.0):
+    """A strobe deck's record: pads crossing line_ps after each source edge, and each phase's clock
+    crossing vdd/2 the given delay after its own pad crossing, rising linearly over rise_ps/0.6."""
+    from model import params
+    ui = params.UI_PS * 1e-12
+    time = np.arange(0, params.STROBE_START + params.STROBE_SYMBOLS * ui, 0.5e-12)
+    sources = params.STROBE_START + ui / 2 + ui * np.arange(1, params.STROBE_SYMBOLS)
+    crossings = sources + line_ps * 1e-12
+    # the pads' difference: +-0.2 V, high at the start and falling at the first source edge, 10 ps ramps
+    pads = np.full(time.size, 0.2)
+    for k, instant in enumerate(crossings, 1):
+        sign = 1.0 if k % 2 == 0 else -1.0
+        pads = np.where(time >= instant - 5e-12, np.clip(sign * 0.04e12 * (time - instant), -0.2, 0.2), pads)
+    record = {"time": time, "v(dqs_p)": 0.35 + pads / 2, "v(dqs_n)": 0.35 - pads / 2}
+    for name, delay, first in (("v(clk_even)", even_ps, 1), ("v(clk_odd)", odd_ps, 0)):
+        clock = np.zeros(time.size)
+        ramp = rise_ps / 0.6 * 1e-12
+        for instant in crossings[first::2] + delay * 1e-12:
+            up = np.clip((time - instant) / ramp + 0.5, 0, 1)
+            down = np.clip((time - instant - ui) / ramp + 0.5, 0, 1)
+            clock = np.where((time > instant - ramp) & (time < instant + ui + ramp), vdd * (up - down), clock)
+        record[name] = clock
+    return record
+
+
+def test_strobe_timing_of_a_known_record():
+    """Line delay, each phase's delay from its own pad crossing (modulo the strobe period, whole once
+    set against the bench's) and the 20-80 % rise, with unequal phases so a swap shows."""
+    from model import params
+    line, delays, rise = params.strobe_timing(strobe_record(), 0.7)
+    assert line == pytest.approx(286.9e-12, abs=0.05e-12)
+    assert params.whole_delay(1e12 * delays["even"], 367.8) == pytest.approx(379.2, abs=0.05)
+    assert params.whole_delay(1e12 * delays["odd"], 367.3) == pytest.approx(371.4, abs=0.05)
+    assert rise == pytest.approx(20e-12, abs=0.1e-12)
+    # a delay taken a period off by the bench's table would read 250 ps away
+    assert params.whole_delay(129.2, 130.0) == pytest.approx(129.2)
+
+
+@pytest.mark.parametrize("change", ["few", "moving", "late_line"])
+def test_strobe_timing_fails_on_a_bad_record(change):
+    from model import params
+    record = strobe_record(line_ps=420.0 if change == "late_line" else 286.9)
+    if change == "few":
+        cut = record["time"] < 3e-9
+        record = {name: values[cut] for name, values in record.items()}
+    elif change == "moving":
+        record["v(clk_even)"] = np.roll(record["v(clk_even)"], -np.arange(record["time"].size) // 2000)
+        record["v(clk_even)"] = np.interp(record["time"], record["time"] * (1 + 2e-3), strobe_record()["v(clk_even)"])
+    with pytest.raises(params.ParameterError):
+        params.strobe_timing(record, 0.7)
+
+
+def test_strobe_deck_runs_the_reference_code_with_the_slice_loads():
+    from model import params
+    deck = params.strobe_deck("* header\n", 0.7)
+    coarse, fine = params.REFERENCE_CODE
+    for phase in ("even", "odd"):
+        for k in range(1, 11):
+            assert f"R{phase}_coarse{k} {phase}_coarse{k} {'code_high' if k <= coarse else 'code_low'} 5000" in deck
+        for k in range(5):
+            assert f"R{phase}_fine{k} {phase}_fine{k} {'code_high' if (fine >> k) & 1 else 'code_low'} 5000" in deck
+    assert deck.count(" rx_slicer\n") == 8 and deck.count(" rx_deser4\n") == 8 and "Xlp dqsp_near dqs_p 0 line" in deck
+    assert deck.count("clk_even clk1g") == 4 and deck.count("clk_odd clk1g") == 4
+
+
+def aperture_record(instants, vdd=0.7, rising=7.0, falling=9.0, delay=18.0):
+    """An aperture deck's record: the free summer crosses at each clock plus its offset, and the
+    slicer takes the new value while that crossing is earlier than `rising` (or `falling`) ps."""
+    from model import params
+    clocks, offsets = instants
+    time = np.arange(0, clocks[-1] + 300e-12, 0.25e-12)
+    clock = np.zeros(time.size)
+    free = np.full(time.size, -0.05)
+    pad = np.full(time.size, 0.510)
+    decided = np.zeros(time.size)
+    level = 1.0
+    for k, instant in enumerate(clocks):
+        clock = np.where((time >= instant) & (time < instant + 100e-12), vdd, clock)
+        offset = offsets[k - params.APERTURE_LEAD] if k >= params.APERTURE_LEAD else -60e-12
+        crossing = instant + offset
+        free = np.where(time >= crossing, 0.05 * level, free)
+        pad = np.where(time >= crossing - delay * 1e-12, 0.525 + 0.015 * level, pad)
+        limit = (rising if level > 0 else falling) * 1e-12
+        value = level if offset < limit else -level
+        decided = np.where((time >= instant + 40e-12) & (time < instant + 140e-12), vdd * (value > 0), decided)
+        level = -level
+    return {"time": time, "v(clk)": clock, "v(a_p)": free, "v(a_n)": 0 * free, "v(b_p)": free, "v(b_n)": 0 * free,
+            "v(a_q)": decided, "v(pad)": pad}
+
+
+def test_sampling_instant_of_a_known_slicer():
+    """The flip on each sense of toggle, averaged: 7 ps rising and 9 ps falling give 8 ps."""
+    from model import params
+    _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12)
+    instant, delay = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
+    assert instant == pytest.approx(8e-12, abs=0.3e-12)
+    assert delay == pytest.approx(18e-12, abs=0.3e-12)
+    late, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=12.0, falling=12.0), clocks, offsets, 0.7)
+    assert late == pytest.approx(12e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("limits", [(-5.0, -5.0), (30.0, 30.0)])
+def test_sampling_instant_fails_without_a_flip_in_the_sweep(limits):
+    from model import params
+    _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12)
+    record = aperture_record((clocks, offsets), rising=limits[0], falling=limits[1])
+    with pytest.raises(params.ParameterError):
+        params.sampling_instant(record, clocks, offsets, 0.7)
+
+
+def test_sampling_instant_fails_on_a_decision_that_flips_back():
+    from model import params
+    _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12)
+    record = aperture_record((clocks, offsets))
+    # the decision at the first swept clock is taken the other way
+    first = clocks[params.APERTURE_LEAD]
+    window = (record["time"] >= first + 40e-12) & (record["time"] < first + 140e-12)
+    record["v(a_q)"] = np.where(window, 0.7 - record["v(a_q)"], record["v(a_q)"])
+    with pytest.raises(params.ParameterError):
+        params.sampling_instant(record, clocks, offsets, 0.7)
+
+
+def cut_strobe_log(skip=None):
+    """A cut bench's log: fine 0 and 31 at every coarse code, SHAPE_FINES at coarse 5, with even
+    = 100 + 20 c + f + f^2/31 (a curved fine sweep) and odd = 110 + 20 c + 2 f."""
+    from model import params
+    codes = {(c, f) for c in range(11) for f in (0, 31)} | {(5, f) for f in params.SHAPE_FINES}
+    lines = [f"code {c} {f} {100 + 20 * c + f + f * f / 31} {110 + 20 * c + 2 * f}" for c, f in sorted(codes)
+             if (c, f) != skip]
+    return "\n".join(lines) + "\n"
+
+
+def test_strobe_table_interpolates_the_cut_fine_curve():
+    from model import params
+    table = params.strobe_table(cut_strobe_log(), params.SHAPE_FINES)
+    _, _, shape = table["even"]
+    # between the measured codes 4 and 8 the curve is taken straight, over the even span of 62 ps
+    four, eight = 4 + 16 / 31, 8 + 64 / 31
+    assert shape[6] == pytest.approx((four + eight) / 2 / 62) and shape[8] == pytest.approx(eight / 62)
+    assert table["odd"][2][6] == pytest.approx(6 / 31)
+    with pytest.raises(params.ParameterError):
+        params.strobe_table(cut_strobe_log())            # the whole curve asked of a cut bench
+    with pytest.raises(params.ParameterError):
+        params.strobe_table(cut_strobe_log(skip=(5, 12)), params.SHAPE_FINES)
+
+
+def test_model_reads_the_slice_strobe_and_aperture(tmp_path):
+    """The parameter reader takes each phase's slice correction and the aperture from the committed
+    parameter set, and rejects an aperture beyond the slicer's own delay."""
+    from model import params
+    built = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--top-module", "tb_model_params", "-Mdir", str(tmp_path), "-o", "reader",
+                            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+                            str(ROOT / "model" / "model_pkg.sv"), str(ROOT / "tb" / "tb_model_params.sv")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr[-2000:]
+    path = ROOT / "tests" / "cases" / "model_params_tt.txt"
+    table = params.read(path)
+    run = subprocess.run([str(tmp_path / "reader"), f"+params={path}"], capture_output=True, text=True, timeout=60)
+    shown = {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines() if " = " in line)}
+    assert shown["strobe_even_slice"] == pytest.approx(table["strobe_even_slice_ps"][0], abs=1e-6)
+    assert shown["strobe_odd_slice"] == pytest.approx(table["strobe_odd_slice_ps"][0], abs=1e-6)
+    assert shown["strobe_even_slice"] != shown["strobe_odd_slice"]
+    assert shown["aperture"] == pytest.approx(table["aperture_ps"][0], abs=1e-6) and shown["aperture"] > 0
+    late = tmp_path / "late.txt"
+    late.write_text("\n".join(f"aperture_ps 0 {table['slicer_delay_ps'][0] + 1}" if line.startswith("aperture_ps ")
+                              else line for line in path.read_text().splitlines()) + "\n")
+    run = subprocess.run([str(tmp_path / "reader"), f"+params={late}"], capture_output=True, text=True, timeout=60)
+    assert "aperture" in run.stdout + run.stderr and run.returncode != 0
+
+
+def test_model_crosstalk_matches_the_file(tmp_path):
+    """The model's crosstalk pulse, read from the committed parameter set, at a point between grid
+    points and before its edge."""
+    from model import params
+
+    built = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--top-module", "tb_model_params", "-Mdir", str(tmp_path), "-o", "reader",
+                            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+                            str(ROOT / "model" / "model_pkg.sv"), str(ROOT / "tb" / "tb_model_params.sv")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr[-2000:]
+    path = ROOT / "tests" / "cases" / "model_params_tt.txt"
+    run = subprocess.run([str(tmp_path / "reader"), f"+params={path}"], capture_output=True, text=True, timeout=60)
+    shown = {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines() if " = " in line)}
+    table = params.read(path)
+    crosstalk = np.array([table["crosstalk_mv"][k] for k in range(len(table["crosstalk_mv"]))])
+    grid = table["pulse_step_ps"][0] * np.arange(crosstalk.size)
+    assert shown["crosstalk_332"] == pytest.approx(np.interp(332.0, grid, crosstalk), abs=1e-5)
+    assert shown["crosstalk_332"] > 0.5 and shown["crosstalk_before"] == 0
+
+
+def test_failed_training_carries_its_figures():
+    text = TRAINING.replace("done 1 failed 0 status e0", "done 0 failed 1 status 97")
+    with pytest.raises(model.TrainingFailed) as failure:
+        model.training_figures(text)
+    assert "status 97" in str(failure.value)
+    assert failure.value.figures["model_eye_pad_e1_mv"] == 41.07 and "training_us" not in failure.value.figures
