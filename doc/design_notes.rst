@@ -435,24 +435,52 @@ Trims for a lane without mismatch
    of +12 codes, about 14 mV at the pad, to cancel model offsets that the transistor lane does not
    have. The model bench now trains slice 0 without mismatch and the other slices with theirs.
 
-Model eye against the lane (open)
-   The model's eye for slice 0 was 263.6 mV at tt and 183.4 mV at ss at the summer outputs, against
-   hand-run lanes' 178.2 and 122.0 mV on the same trained codes: 48 and 50 % high, against the 20 %
-   row. Fitting the lane's own samples and replaying its pad waveform into the transistor receiver
-   found four causes. The model's pulse was the summer output divided by a secant gain of 4.97, so
-   its main cursor was 81.7 mV against 74.5 mV when linearised, it peaked 9 ps late, and each
-   summer's compression at its own codes and DFE current was missing. The model channel had no
-   aggressors, about 10 % of the eye. The strobe crosses at its pads 287 ps after its source edge,
-   not at the data's 304 ps step delay. The model measured its eye over 2048 symbols a phase, the
-   lane over 128. A model with the pulses summed at the receiver input, the eye taken through each
-   summer's DC transfer at its trained codes, both PRBS11 aggressors, the strobe line's own delay
-   and 128-symbol eyes came within 2.1 % of the tt lane and 6.7 % of the ss lane on the earlier
-   codes files. But the codes trained on it put both sampling delays about 17 ps later, where the
-   transistor lanes' smallest eyes were 167.5 mV at tt and 89.8 mV at ss, with 2 read errors in 260
-   symbols at ss, against 180.2 and 134.1 mV and no errors on the codes of the model before it; on
-   its own codes that model's ss eye was 53 % above the lane's. It was taken back out, and its
-   commit stays in the history. The strobe's timing against the data in the model is the open
-   question.
+Model eye against the lane
+   Attempt 1. The model's eye for slice 0 was 263.6 mV at tt and 183.4 mV at ss at the summer
+   outputs, against hand-run lanes' 178.2 and 122.0 mV on the same trained codes: 48 and 50 % high,
+   against the 20 % row. Fitting the lane's own samples and replaying its pad waveform into the
+   transistor receiver found four causes. The model's pulse was the summer output divided by a
+   secant gain of 4.97, so its main cursor was 81.7 mV against 74.5 mV when linearised, it peaked
+   9 ps late, and each summer's compression at its own codes and DFE current was missing. The model
+   channel had no aggressors, about 10 % of the eye. The strobe crosses at its pads 287 ps after its
+   source edge, not at the data's 304 ps step delay. The model measured its eye over 2048 symbols a
+   phase, the lane over 128. A model with the pulses summed at the receiver input, the eye taken
+   through each summer's DC transfer at its trained codes, both PRBS11 aggressors, the strobe line's
+   own delay and 128-symbol eyes came within 2.1 % of the tt lane and 6.7 % of the ss lane on the
+   earlier codes files. But the codes trained on it put both sampling delays about 17 ps later,
+   where the transistor lanes' smallest eyes were 167.5 mV at tt and 89.8 mV at ss, with 2 read
+   errors in 260 symbols at ss; it was taken back out.
+
+   Attempt 2. The transistor slicer decided 13 ps (tt) and 20 ps (ss) later than that model
+   assumed, from two causes. The StrongARM decides on its summer output 6.7, 8.8 and 4.3 ps after
+   its clock crosses half the supply at tt, ss and ff (a preamp, two summers and a clocked slicer
+   with the pad step swept against the clock; 9.5 ps at ss with the slice's own strobe clock), and
+   the model decided at the crossing. And the clock in the slice comes 8.4, 11.4 and 7.3 ps later
+   than the strobe bench's table says: at ss 7.4 ps of it is the bench's inverter stand-ins for the
+   clock loads, where in the slice each clock drives four slicers and four deserialisers, and about
+   1.9 ps the model's 5 ps step. The pad-to-summer delay was already in the model's pulse. The model
+   now decides at the clock plus the aperture, still takes its eye at the clock's crossing as the
+   lane does, and adds to every strobe code the slice's delay less the bench's, from a strobe deck
+   with the lane's strobe drive, lines, divider and real clock loads; that deck puts the model's
+   clock within 1.5 ps of the lanes' at tt and ss. On the model's own trained codes (hand runs of
+   ``python3 -m escarp.model`` and the lane with ``--codes`` from them, schematic lane) the model's
+   smallest eye is 179.0, 138.3 and 208.3 mV against the lane's 168.8, 123.8 and 177.8 mV at tt,
+   ss and ff: 6.1, 11.7 and 17.1 %, with no read errors at any corner. The ff model clock is still
+   3.8 ps later than the lane's: 1.3 ps because the correction is measured at one code and not at
+   the trained one, and 2.5 ps not explained.
+
+Margin share at the trained codes (open)
+   Each data slicer's margin is to be at least 40 % of its eye height. On the codes of the first
+   model (CI of d0d73d2, schematic lane) the lower even slicer kept 21 % at tt and 20 % at ff and the
+   least at ss was 34 %, since the thresholds were placed on the model's eye, which sat 42 to 70 %
+   above the lane's. On the codes of the model with the slicer's aperture and the slice's strobe
+   delay (hand runs) the least shares are 0.394 at tt, 0.437 at ss and 0.336 at ff, o2 at tt and ff;
+   there o2's share shrinks from 0.47 to 0.39 as the instant moves towards the clock, which points
+   at the eye's asymmetry in time more than at a threshold placed off its centre.
+
+Model eye counted by words
+   The model counted its eye samples by words, so moving the clock by 11 ps left one phase with 127
+   samples and the model bench stopped. The eye is now taken over 128 samples of each slicer.
 
 Strobe training on a dirty centre
    With both aggressors in the model above, training at the ss parameters ended failed (status 97) in
@@ -464,14 +492,15 @@ Strobe training on a dirty centre
    reach still fails with its cause (``tb/tb_strobe_train.sv`` has both).
 
 Model bench CPU time (open)
-   The block benches take about 12.6 CPU minutes a corner against the 5-minute budget, 8.3 of them
-   in the strobe bench. In the model taken back out above, coarser DC sweeps (16 times the benches'
-   step), a reference sweep at its end codes, coarser transient steps in the slicer, DFE loop and
-   divider benches, and the strobe's scan plan cut to the codes that the model reads at 5 ps steps
-   each moved a figure that the model takes by at most 0.3 % against the full bench at tt, but the
-   strobe's delays at 5 ps read 1.3 to 2.6 ps later than at the bench's 2 ps. That bench took 9.6
-   CPU minutes at tt on a loaded machine, an estimated 5.4 on a quiet one. The strobe bench ran
-   slower at 3 and 4 ps steps than at 2 ps, a cause not found.
+   The block benches took about 12.6 CPU minutes a corner against the 5-minute budget, 8.3 of them
+   in the strobe bench. Coarser DC sweeps (16 times the benches' step), a reference sweep at its end
+   codes, coarser transient steps in the slicer, DFE loop and divider benches, the strobe's scan plan
+   cut to the codes the model reads at 5 ps steps, and its fine curve read at 9 codes and
+   interpolated (no code moves by more than 0.31 ps against the full bench at 2 ps, tt and ss) took
+   the strobe plan from 53 windows to 30. The strobe deck and the aperture deck of the note above
+   add about 100 CPU seconds. Hand runs took 420, 389 and 561 CPU seconds at tt, ss and ff on a
+   lightly loaded machine (rx_strobe 139 to 226, read path decks 98 to 135, preamp 36 to 70,
+   training 42 to 60), 509 and 444 under load: 6.5 to 9.4 minutes against 5.
 
 Offset calibration
 ------------------
