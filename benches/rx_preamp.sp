@@ -70,7 +70,8 @@ Vpad padsrc 0 dc {0.75*vddq} ac 1 pwl(0 {0.75*vddq-vstep/2} 1n {0.75*vddq-vstep/
 Rpad padsrc pad 48
 Vcal calsrc 0 dc 0
 Rcal calsrc cal 1k
-Xpre pad vref cal outp outn nbias vddpre 0 rx_preamp
+* the calibration reference on vref itself: under the short the output is the preamp's own offset
+Xpre pad vref vref cal outp outn nbias vddpre 0 rx_preamp
 
 * route to the two summers, previous decisions all high at the even summer and all low at the odd one
 Cr_outp outp 0 {2f*cfactor}

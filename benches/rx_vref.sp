@@ -32,7 +32,7 @@ Vpad padsrc 0 dc {0.75*vddq}
 Rpad padsrc pad 48
 Vcal calsrc 0 dc 0
 Rcal calsrc cal 1k
-Xpre pad vref cal outp outn nbias vdd 0 rx_preamp
+Xpre pad vref vref cal outp outn nbias vdd 0 rx_preamp
 
 .control
 * one operating point per code, results kept in the first plot

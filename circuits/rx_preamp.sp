@@ -1,5 +1,5 @@
-* rx_preamp: pad against one threshold's vref to differential, with calibration short
-.subckt rx_preamp pad vref cal outp outn nbias vdd vss
+* rx_preamp: pad against one threshold's vref to differential, with calibration short to vcal
+.subckt rx_preamp pad vref vcal cal outp outn nbias vdd vss
 
 * calibration inverter
 Ncalp calb cal vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
@@ -9,9 +9,10 @@ Ncaln calb cal vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.
 Npadn gate calb pad vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ carries the low levels, where the pmos is weak
 Npadp gate cal pad vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ scaled with the input pair, the gate pole stays far above the output pole
 
-* calibration short
-Nshortn gate cal vref vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ holds the error from pad switch leakage at 105 C near 0.25 mV
-Nshortp gate calb vref vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+* calibration short: the pad-side gate to the calibration reference, which sits on vref's code for
+* the zero-code pass and a known difference away from it for the outer codes
+Nshortn gate cal vcal vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ holds the error from pad switch leakage at 105 C near 0.25 mV
+Nshortp gate calb vcal vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 
 * input pair
 Ninpad outn gate sourcepad vss nmos_lvt l=20n nfin=80 asej=5.84e-14 adej=5.84e-14 psej=4.32e-06 pdej=4.32e-06 $ lvt keeps the tail saturated at the low threshold cold and the pad device at the high one hot

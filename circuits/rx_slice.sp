@@ -1,7 +1,7 @@
 * rx_slice: receiver of one data slice, half-rate on the forwarded strobe
 .subckt rx_slice pad dqs_p dqs_n en cal rst
 + v0 v1 v2 v3 v4 v5 v6 v7 vl0 vl1 vl2 vl3 vl4 vl5 vl6 vl7 vh0 vh1 vh2 vh3 vh4 vh5 vh6 vh7
-+ ve0 ve1 ve2 ve3 ve4 ve5 ve6 ve7
++ ve0 ve1 ve2 ve3 ve4 ve5 ve6 ve7 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
 + even_coarse1 even_coarse2 even_coarse3 even_coarse4 even_coarse5 even_coarse6 even_coarse7 even_coarse8 even_coarse9 even_coarse10 even_fine0 even_fine1 even_fine2 even_fine3 even_fine4
 + odd_coarse1 odd_coarse2 odd_coarse3 odd_coarse4 odd_coarse5 odd_coarse6 odd_coarse7 odd_coarse8 odd_coarse9 odd_coarse10 odd_fine0 odd_fine1 odd_fine2 odd_fine3 odd_fine4
 + e0_t0 e0_t1 e0_t2 e0_t3 e0_t4 e0_t5 e0_t6 e0_t7 e0_ts e0_r0 e0_r1 e0_r2 e0_r3 e0_rs e0_w0 e0_w1 e0_w2 e0_w3 e0_w4
@@ -16,17 +16,19 @@
 + o0_q0 o0_q1 o0_q2 o0_q3 o1_q0 o1_q1 o1_q2 o1_q3 o2_q0 o2_q1 o2_q2 o2_q3 oe_q0 oe_q1 oe_q2 oe_q3
 + clk1g vdd vddq vss
 
-* front end: a reference and a preamp for each threshold and for the error slicer
+* front end: a reference and a preamp for each threshold and for the error slicer, and the
+* calibration reference that every preamp's pad-side gate takes under cal
 xterm pad en vddq vss rx_term
 xbias en nbias vdd vss rx_bias
 xvref v0 v1 v2 v3 v4 v5 v6 v7 vref vddq vss rx_vref
 xvref_low vl0 vl1 vl2 vl3 vl4 vl5 vl6 vl7 vref_low vddq vss rx_vref
 xvref_high vh0 vh1 vh2 vh3 vh4 vh5 vh6 vh7 vref_high vddq vss rx_vref
 xvref_err ve0 ve1 ve2 ve3 ve4 ve5 ve6 ve7 vref_err vddq vss rx_vref
-xpre pad vref cal pre_p pre_n nbias vdd vss rx_preamp
-xpre_low pad vref_low cal pre_low_p pre_low_n nbias vdd vss rx_preamp
-xpre_high pad vref_high cal pre_high_p pre_high_n nbias vdd vss rx_preamp
-xpre_err pad vref_err cal pre_err_p pre_err_n nbias vdd vss rx_preamp
+xvref_cal vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vcal vddq vss rx_vref
+xpre pad vref vcal cal pre_p pre_n nbias vdd vss rx_preamp
+xpre_low pad vref_low vcal cal pre_low_p pre_low_n nbias vdd vss rx_preamp
+xpre_high pad vref_high vcal cal pre_high_p pre_high_n nbias vdd vss rx_preamp
+xpre_err pad vref_err vcal cal pre_err_p pre_err_n nbias vdd vss rx_preamp
 
 * estimated routes: each preamp to its two summers, clocks to four slicers and four deserialisers
 Cr_pre_p pre_p vss {2f*cfactor}

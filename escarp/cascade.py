@@ -228,7 +228,8 @@ def read_path_deck(header, vddq):
         "* receiver",
         instance("term", circuits / "rx_term.sp", {"pad": "pad", "en": "hiq", "vddq": "vddq_term", "vss": "0"}),
         instance("bias", circuits / "rx_bias.sp", {"en": "hi", "nbias": "nbias", "vdd": "vdd_bias", "vss": "0"}),
-        instance("pre", circuits / "rx_preamp.sp", {"pad": "pad", "vref": "vref", "cal": "lo", "outp": "pre_p",
+        # the calibration short is open; its reference side sits on vref, where the calibration reference rests
+        instance("pre", circuits / "rx_preamp.sp", {"pad": "pad", "vref": "vref", "vcal": "vref", "cal": "lo", "outp": "pre_p",
                                                     "outn": "pre_n", "nbias": "nbias", "vdd": "vdd_pre",
                                                     "vss": "0"}),
         "* routes from the middle threshold's preamp to its two summers, as estimated for the slice",

@@ -40,6 +40,9 @@ DATA_SUMMERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 AGGRESSOR_SEEDS = (0x35, 0x4B2)   # PRBS11 states, so the crosstalk is not the victim's own pattern
 # code name, rx_slice port prefix and reference node of each threshold's reference
 REFERENCES = {"vref": "v", "vref_low": "vl", "vref_high": "vh", "vref_err": "ve"}
+# the calibration reference (rx_slice ports vc0 to vc7, node vcal): the byte holds it on the middle code
+# outside offset calibration, and with the short open it loads only the short devices
+CALIBRATION = ("vcal", "vc", 128)
 COARSE, FINE = 10, 5        # thermometer coarse cells and binary fine bits of each phase's sampling delay
 CODE_OHMS = 5e3             # a small register output holding a static code or enable
 
@@ -86,6 +89,7 @@ def code_ports(codes):
     ports = []
     for key, prefix in REFERENCES.items():
         ports += named(prefix, bits(codes[key], 8))
+    ports += named(CALIBRATION[1], bits(CALIBRATION[2], 8))
     for phase in ("even", "odd"):
         delay = codes[f"strobe_{phase}"]
         ports += [(f"{phase}_coarse{index}", int(index <= delay["coarse"])) for index in range(1, COARSE + 1)]
@@ -186,7 +190,7 @@ def write_path(levels, vdd, vddq, aggressors):
     cards += held_cards
     cards += [f"xtx ck0_in ck90_in ck180_in ck270_in m0 m1 m2 m3 l0 l1 l2 l3 {oe} wpad vdd_tx vddq_tx 0 tx_slice",
               f"xwterm wpad {term} vddq_rx 0 rx_term",
-              *[f"xwpre{index} wpad wvref {cal} wpre{index}_p wpre{index}_n {pre_bias} vdd_rx 0 rx_preamp"
+              *[f"xwpre{index} wpad wvref wvref {cal} wpre{index}_p wpre{index}_n {pre_bias} vdd_rx 0 rx_preamp"
                 for index in range(len(REFERENCES))],
               "Rwvref wvref vbench 1k",
               "Cwpad wpad 0 200f", "xwch wpad wfar wa1 wa1f wa2 wa2f 0 channel", "Cwfar wfar 0 200f",
@@ -263,12 +267,16 @@ def front_end_start(header, netlist, folder, codes):
     for key, prefix in REFERENCES.items():
         ties, held_cards = held_ports([(f"{prefix}{index}", bit) for index, bit in enumerate(bits(codes[key], 8))])
         cards += held_cards + [f"x{key} {' '.join(ties)} {key} vddq 0 rx_vref"]
+    key, prefix, code = CALIBRATION
+    ties, held_cards = held_ports([(f"{prefix}{index}", bit) for index, bit in enumerate(bits(code, 8))])
+    cards += held_cards + [f"x{key} {' '.join(ties)} {key} vddq 0 rx_vref"]
+    started = [*REFERENCES, key]
     cards += [".options noopiter", ".control", "op", "let start_nbias = v(nbias)", "print start_nbias"]
-    cards += [line for key in REFERENCES for line in (f"let start_{key} = v({key})", f"print start_{key}")]
+    cards += [line for key in started for line in (f"let start_{key} = v({key})", f"print start_{key}")]
     cards += ["echo escarp deck done", ".endc", ".end"]
     values = spice.values(spice.run("\n".join(cards) + "\n", folder, "start"))
     try:
-        return [(f"xrx.{key}", values[f"start_{key}"]) for key in REFERENCES] + [("xrx.nbias", values["start_nbias"])]
+        return [(f"xrx.{key}", values[f"start_{key}"]) for key in started] + [("xrx.nbias", values["start_nbias"])]
     except KeyError as error:
         raise SimulationError(f"the reference operating point printed no {error.args[0]}")
 

@@ -33,10 +33,15 @@ TRIM_CODES = 15           # trim magnitude full scale
 VOTES = 1
 SETTLE = 2
 
-# The byte's three calibration passes in its order, at threshold codes zero, +OUTER_CODE and
-# -OUTER_CODE. A summer at the zero code gets the first pass's trim and one at an outer code the trim
-# of the pass at its sign.
+# The byte's three calibration passes, at threshold code zero and at each summer kind's outer code of
+# either sign: DATA_OUTER_CODE for the data summers, ERROR_OUTER_CODE for the error summers. Under
+# calibration every preamp's pad-side gate sits on the calibration reference: on CAL_CODE with every
+# reference for the zero pass, and on CAL_PLUS_CODE or CAL_MINUS_CODE for the outer passes, with the
+# data references CAL_DIFFERENCE steps from it against the pass's sign and the error reference twice as
+# far. A summer at the zero code gets the first pass's trim and one at an
+# outer code the trim of the pass at its sign.
 PASSES = ("zero", "plus", "minus")
+PASS_SIGN = {"zero": 0, "plus": 1, "minus": -1}
 
 # threshold: its reference code and node, its preamp, and its two summers
 THRESHOLDS = {
@@ -46,6 +51,19 @@ THRESHOLDS = {
     "err": ("vref_err", "pre_err", ("ee", "oe")),
 }
 THRESHOLD_OF = {summer: name for name, (_, _, pair) in THRESHOLDS.items() for summer in pair}
+CALIBRATION = "vcal"      # node of the calibration reference, as in rx_slice
+REFERENCE_NODES = [reference for reference, _, _ in THRESHOLDS.values()] + [CALIBRATION]
+# calibration differences that each reference's outer code stands for
+DIFFERENCES = {"vref_low": 1, "vref": 1, "vref_high": 1, "vref_err": 2, CALIBRATION: 1}
+
+# Where the byte operates each summer (rtl/lms.sv): the middle data summers at zero, the low ones at
+# minus and the high ones at plus the data outer code, the error summers at minus the error outer code
+# for level 0, plus for level 3 and zero for levels 1 and 2. Each window reads every summer, and the
+# product figures take each summer's operating windows.
+OPERATING = {"e0": ("minus",), "e1": ("zero",), "e2": ("plus",), "ee": ("zero", "plus", "minus"),
+             "o0": ("minus",), "o1": ("zero",), "o2": ("plus",), "oe": ("zero", "plus", "minus")}
+# the level that the error reference sits on in each window: level 1 at the zero code, 3 at plus, 0 at minus
+ERROR_LEVEL = {"zero": 1, "plus": 3, "minus": 0}
 
 # The deserialisers are left out to save CPU time. Their d and clk4g pins measure 0.7 fF each at tt,
 # and that load stands in for them.
@@ -62,10 +80,18 @@ EDGE = 25e-12
 LOGIC_LAG = 270e-12
 START_CLOCK = 1
 
-# After the passes the short opens and each summer is read in these windows, in this order, each
-# with the code of a pass and the trim of a pass: the byte applies each pass's trim at that pass's
-# code. A window with the zero-code trim at an outer code, MEASURED["plus_zero_trim"] = ("plus",
-# "zero"), would show the threshold DACs' own mismatch.
+# Each pass runs in a transient of its own from the operating point with its codes applied. The byte
+# holds every pass's references for 256 words (512 ns, 14 time constants of a reference's decoupling)
+# before it starts the pass, and the operating point stands for that wait, which the transient could
+# not afford (about 2 CPU seconds a period). The windows that read the offsets run after them, each in
+# a transient of its own from the operating point with the short open and the references on the
+# operating codes of its code's pass: the error reference sits on level 1 for the zero code, on level 3
+# for plus and on level 0 for minus, and it would take 36 ns a time constant to move between them.
+#
+# After the passes each summer is read in these windows, each with the code of a pass and the trim of
+# a pass: the byte applies each pass's trim at that pass's code. A window with the
+# zero-code trim at an outer code, MEASURED["plus_zero_trim"] = ("plus", "zero"), would show the
+# threshold DACs' own mismatch.
 MEASURED = {"zero": ("zero", "zero"), "plus": ("plus", "plus"), "minus": ("minus", "minus")}
 PRODUCT = ("zero", "plus", "minus")
 
@@ -73,10 +99,7 @@ PRODUCT = ("zero", "plus", "minus")
 # period before each decision: the decisions of a phase are read READ_LAG after its clock source edge,
 # once a slow decision has latched, and the pads take that phase's next candidates then. The two
 # slicers of a preamp share its pad, so the even slicers are bisected first and the odd ones after
-# them. A window left out of BISECTED is read with every pad on its nominal threshold, from the
-# change of each summer's output since the zero code, the slicer's own offset taken as the same; at
-# the outer codes that misses the bisection by up to 4 mV at tt, since the trims move the summer's
-# output common mode and the slicer's offset with it.
+# them.
 READ_LAG = 130e-12
 BISECTED = ("zero", "plus", "minus")
 WINDOWS = {"zero": 4e-3, "plus": 10e-3, "minus": 10e-3}       # each side of the nominal threshold
@@ -84,9 +107,10 @@ STEPS = {"zero": 7, "plus": 8, "minus": 8}
 # Periods held in a window before its first reading. The last two are compared, and a summer output
 # that moves by more than SETTLED and a twentieth of itself is refused: with the DFE weights at zero
 # the other phase's decisions, when they disagree, bridge the summer outputs through the DFE pairs. The
-# zero window follows the opening of the short and the threshold DACs' switch from -OUTER_CODE, whose
-# half-unit bias lines take about a nanosecond to recover.
-HOLD = {name: 4 if name == "zero" else 3 for name in MEASURED}
+# threshold DACs' half-unit bias lines take about a nanosecond to recover from a code change. The zero
+# window starts from the operating point, its codes applied, and is held from the first period.
+HOLD = {name: 3 for name in MEASURED}
+MEASURE_START = -1
 SETTLED = 0.5e-3
 
 # The largest time step of each process corner. A transient that stops with 'timestep too small',
@@ -99,22 +123,43 @@ class OffsetError(RuntimeError):
     pass
 
 
-def outer_code(path=BYTE_RTL):
-    """The byte's outer calibration code, from its RTL."""
+def byte_parameter(name, path=BYTE_RTL):
+    """A whole-number parameter of the byte, from its RTL."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise OffsetError(f"{path}: {error}")
-    found = re.search(r"parameter\s+logic\s*\[7:0\]\s*OUTER_CODE\s*=\s*8'd(\d+)", text)
+    found = re.search(rf"parameter\s+(?:logic\s*\[7:0\]|int)\s*{name}\s*=\s*(?:8'd)?(\d+)\s*[,)\n]", text)
     if not found:
-        raise OffsetError(f"{path} gives no OUTER_CODE")
+        raise OffsetError(f"{path} gives no {name}")
     return int(found.group(1))
 
 
+def outer_codes(path=BYTE_RTL):
+    """The byte's outer calibration code of each summer kind, from its RTL."""
+    return {"data": byte_parameter("DATA_OUTER_CODE", path), "error": byte_parameter("ERROR_OUTER_CODE", path)}
+
+
+def kind_of(summer):
+    return "error" if THRESHOLD_OF[summer] == "err" else "data"
+
+
+def calibration_codes(path=BYTE_RTL):
+    """The byte's calibration code, the difference in reference steps that the outer codes stand for,
+    and the threshold codes that the search moves by."""
+    return byte_parameter("CAL_CODE", path), byte_parameter("CAL_DIFFERENCE", path), byte_parameter("CAL_NUDGE", path)
+
+
+def pass_centres(path=BYTE_RTL):
+    """The calibration reference's code in each pass, from the byte's RTL."""
+    return {"zero": byte_parameter("CAL_CODE", path), "plus": byte_parameter("CAL_PLUS_CODE", path),
+            "minus": byte_parameter("CAL_MINUS_CODE", path)}
+
+
 def reference_codes(path=LMS_RTL):
-    """Reference codes while the byte calibrates, before any training: the LMS's starting level
-    estimates put each data reference midway between its two levels, rounded up, and the error
-    reference on level 0."""
+    """Operating reference codes of each window, from the LMS's starting level estimates: each data
+    reference midway between its two levels, rounded up, and the error reference on the window's
+    level (ERROR_LEVEL)."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -123,8 +168,9 @@ def reference_codes(path=LMS_RTL):
     if not found:
         raise OffsetError(f"{path} gives no LEVEL_START")
     levels = [int(value) for value in reversed(found.groups())]
-    return {"vref_low": (levels[0] + levels[1] + 1) // 2, "vref": (levels[1] + levels[2] + 1) // 2,
-            "vref_high": (levels[2] + levels[3] + 1) // 2, "vref_err": levels[0]}
+    data = {"vref_low": (levels[0] + levels[1] + 1) // 2, "vref": (levels[1] + levels[2] + 1) // 2,
+            "vref_high": (levels[2] + levels[3] + 1) // 2}
+    return {name: dict(data, vref_err=levels[level]) for name, level in ERROR_LEVEL.items()}
 
 
 def process_of(header_text):
@@ -135,9 +181,32 @@ def process_of(header_text):
     return found.group(1).lower()
 
 
-def pass_code(name, outer):
-    """Signed threshold code of a calibration pass."""
-    return {"zero": 0, "plus": outer, "minus": -outer}[name]
+def pass_code(name, summer, outer):
+    """Signed threshold code of a summer in a calibration pass or window."""
+    return PASS_SIGN[name] * outer[kind_of(summer)]
+
+
+def pass_references(name, calibration, centres):
+    """Reference codes under a pass: the calibration reference on the pass's code (centres), the data
+    references the difference from it against the pass's sign, and the error reference twice as far."""
+    _, difference, _ = calibration
+    centre, sign = centres[name], PASS_SIGN[name]
+    found = {reference: centre - sign * difference * DIFFERENCES[reference] for reference, _, _ in THRESHOLDS.values()}
+    found[CALIBRATION] = centre
+    if not all(0 <= code <= 255 for code in found.values()):
+        raise OffsetError(f"the {name} pass puts a reference out of range: {found}")
+    return found
+
+
+def target_steps(difference):
+    """Reference steps that each reference's outer code stands for."""
+    return {reference: multiple * difference for reference, multiple in DIFFERENCES.items()}
+
+
+def operating_references(codes, calibration):
+    """Reference codes while the offsets are read: each on its operating code, and the calibration
+    reference on the calibration code, where the byte holds it outside calibration."""
+    return dict(codes, **{CALIBRATION: calibration[0]})
 
 
 # timing in logic clocks and periods
@@ -159,30 +228,33 @@ STEP_CLOCKS = SETTLE + VOTES
 PASS_CLOCKS = 5 * STEP_CLOCKS + 2      # start, five steps, and the clock that sees done
 
 
-def pass_start(index):
-    """Logic clock at which a pass's threshold code is applied and its start is given."""
-    return START_CLOCK + index * PASS_CLOCKS
-
-
-def vote_periods(index):
-    """Periods whose decisions each step of a pass votes on, sign first."""
-    first = pass_start(index) + 1 + SETTLE + 1
+def vote_periods():
+    """Periods whose decisions each step of a pass votes on, sign first; the pass is started at logic
+    clock START_CLOCK and offset_cal sees the start a clock later."""
+    first = START_CLOCK + 1 + SETTLE + 1
     return [list(range(first + step * STEP_CLOCKS, first + step * STEP_CLOCKS + VOTES)) for step in range(5)]
 
 
-def pass_end(index):
+def pass_end():
     """Logic clock at which a pass's last step is decided."""
-    return pass_start(index) + 1 + 5 * STEP_CLOCKS
+    return START_CLOCK + 1 + 5 * STEP_CLOCKS
 
 
-CAL_END = pass_start(len(PASSES))      # the short opens and the measurement codes apply
+PASS_END = START_CLOCK + PASS_CLOCKS   # the logic clock at which the sequencer sees a pass's done
 
 
-def schedule():
-    """Periods of each measurement window: the logic clock that applies it, the periods held, and the
-    even and odd bisection periods of a bisected window."""
-    plan, switch = {}, CAL_END
-    for name in MEASURED:
+def pass_stop_time():
+    """The transient ends once the last step's decision, the trims and done are out of the logic."""
+    return logic_edge(pass_end()) + 200e-12
+
+
+def schedule(order=tuple(MEASURED)):
+    """Periods of each measurement window of a transient that runs the windows of order: the logic
+    clock that applies it, the periods held, and the even and odd bisection periods of a bisected
+    window. The first window's codes apply from the operating point, as if switched a clock before the
+    first period."""
+    plan, switch = {}, MEASURE_START
+    for name in order:
         held = list(range(switch + 2, switch + 2 + HOLD[name]))
         even = odd = []
         if name in BISECTED:
@@ -194,8 +266,8 @@ def schedule():
     return plan
 
 
-def stop_time():
-    return edge(schedule()[list(MEASURED)[-1]]["last"], "odd") + READ_LAG + 50e-12
+def stop_time(order=tuple(MEASURED)):
+    return edge(schedule(order)[list(order)[-1]]["last"], "odd") + READ_LAG + 50e-12
 
 
 # netlist and mismatch
@@ -224,12 +296,13 @@ def subcircuits(text):
 
 
 def instances():
-    """Every mismatched block of the bench as (instance, cell), in a fixed order."""
+    """Every mismatched block of the bench as (instance, cell), in a fixed order; the calibration
+    reference last, so that the other blocks draw what they drew before it was built."""
     placed = [(f"x{reference}", "rx_vref") for reference, _, _ in THRESHOLDS.values()]
     placed += [(f"x{preamp}", "rx_preamp") for _, preamp, _ in THRESHOLDS.values()]
     placed += [(f"xs{name}", "rx_summer") for name in SUMMERS]
     placed += [(f"xk{name}", "rx_slicer") for name in SUMMERS]
-    return placed
+    return placed + [(f"x{CALIBRATION}", "rx_vref")]
 
 
 def mismatch(seed, cells):
@@ -281,25 +354,46 @@ CLOCK_BUFFER = [
 ]
 
 
-def receiver(cells, codes, cal_source, threshold_source, trim_source):
-    """References, preamps, summers and slicers wired as in rx_slice, each preamp's pad input on its
-    own bench source. The sources name the driven level behind the calibration port and behind each
-    summer's threshold and trim ports."""
+def static_codes(codes):
+    """Code bits held on the rails: the level behind bit index of a reference's code."""
+    return lambda reference, index: "code_high" if lane.bits(codes[reference], 8)[index] else "code_low"
+
+
+def code_sources(codes, vdd):
+    """A DC source behind each reference code bit, for decks that alter the codes between analyses."""
+    return [f"Vcode_{reference}_{index} code_{reference}_{index} 0 dc {vdd * bit:g}"
+            for reference in REFERENCE_NODES for index, bit in enumerate(lane.bits(codes[reference], 8))]
+
+
+def code_alters(codes, vdd):
+    return [f"alter vcode_{reference}_{index} dc = {vdd * bit:g}"
+            for reference in REFERENCE_NODES for index, bit in enumerate(lane.bits(codes[reference], 8))]
+
+
+def altered_codes(reference, index):
+    return f"code_{reference}_{index}"
+
+
+def receiver(cells, code_source, cal_source, threshold_source, trim_source):
+    """References, calibration reference, preamps, summers and slicers wired as in rx_slice, each
+    preamp's pad input on its own bench source. The sources name the driven level behind each
+    reference code bit, the calibration port, and each summer's threshold and trim ports."""
     cards = list(CLOCK_BUFFER)
     enable, held = register("en", "code_high")
     cards += held + [instance_line("xbias", "rx_bias", cells, {"en": enable, "nbias": "nbias", "vdd": "vdd", "vss": "0"})]
     cal, held = register("cal", cal_source)
     cards += held
-    for name, (reference, preamp, _) in THRESHOLDS.items():
+    for reference in REFERENCE_NODES:
         nets = {"vref": reference, "vddq": "vddq", "vss": "0"}
-        for index, bit in enumerate(lane.bits(codes[reference], 8)):
-            nets[f"c{index}"], held = register(f"{reference}{index}", "code_high" if bit else "code_low")
+        for index in range(8):
+            nets[f"c{index}"], held = register(f"{reference}{index}", code_source(reference, index))
             cards += held
         cards.append(instance_line(f"x{reference}", "rx_vref", cells, nets))
+    for name, (reference, preamp, _) in THRESHOLDS.items():
         cards += [f"Rpad_{name} pad_source_{name} pad_{name} 48", f"Cpad_{name} pad_{name} 0 200f"]
         cards.append(instance_line(f"x{preamp}", "rx_preamp", cells, {
-            "pad": f"pad_{name}", "vref": reference, "cal": cal, "outp": f"{preamp}_p", "outn": f"{preamp}_n",
-            "nbias": "nbias", "vdd": "vdd", "vss": "0"}))
+            "pad": f"pad_{name}", "vref": reference, "vcal": CALIBRATION, "cal": cal, "outp": f"{preamp}_p",
+            "outn": f"{preamp}_n", "nbias": "nbias", "vdd": "vdd", "vss": "0"}))
         cards += [f"Cr_{preamp}_p {preamp}_p 0 {{2f*cfactor}}", f"Cr_{preamp}_n {preamp}_n 0 {{2f*cfactor}}"]
 
     for summer in SUMMERS:
@@ -308,7 +402,7 @@ def receiver(cells, codes, cal_source, threshold_source, trim_source):
         nets = {"inp": f"{preamp}_p", "inn": f"{preamp}_n", "outp": f"{summer}_p", "outn": f"{summer}_n",
                 "nbias": "nbias", "vdd": "vdd", "vss": "0"}
         for port in THRESHOLD_PORTS:
-            nets[port], held = register(f"{summer}_{port}", threshold_source(port))
+            nets[port], held = register(f"{summer}_{port}", threshold_source(summer, port))
             cards += held
         for port in TRIM_PORTS:
             nets[port], held = register(f"{summer}_{port}", trim_source(summer, port))
@@ -342,39 +436,56 @@ def head(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"']
 
 
-def reference_deck(header, netlist, cells, codes):
-    """Operating point of the references and the bias without mismatch."""
-    cards = head("* ESCARP offset bench: reference operating point", header, netlist) + supplies()
+def offset_codes(codes, differences, sign):
+    """Every reference's code moved by its difference {reference: steps}."""
+    return {reference: code + sign * differences[reference] for reference, code in codes.items()}
+
+
+def reference_deck(header, netlist, cells, codes, differences, vdd):
+    """Operating point of the references and the bias without mismatch, at the operating codes and
+    each reference's difference {reference: steps} above and below them."""
+    cards = head("* ESCARP offset bench: reference operating points", header, netlist) + supplies()
+    cards += code_sources(codes, vdd)
     enable, held = register("en", "code_high")
     cards += held + [instance_line("xbias", "rx_bias", cells, {"en": enable, "nbias": "nbias", "vdd": "vdd", "vss": "0"})]
-    for reference, _, _ in THRESHOLDS.values():
+    for reference in REFERENCE_NODES:
         nets = {"vref": reference, "vddq": "vddq", "vss": "0"}
-        for index, bit in enumerate(lane.bits(codes[reference], 8)):
-            nets[f"c{index}"], held = register(f"{reference}{index}", "code_high" if bit else "code_low")
+        for index in range(8):
+            nets[f"c{index}"], held = register(f"{reference}{index}", altered_codes(reference, index))
             cards += held
         cards.append(instance_line(f"x{reference}", "rx_vref", cells, nets))
-    cards += [".options noopiter", ".control", "op"]
-    for reference, _, _ in THRESHOLDS.values():
-        cards += [f"let x = v({reference})", f"echo \"nominal_{reference} = $&x\""]
+    cards += [".options noopiter", ".control"]
+    for tag, sign in (("nominal", 0), ("above", 1), ("below", -1)):
+        cards += code_alters(offset_codes(codes, differences, sign), vdd) + ["op"]
+        cards += [line for reference in REFERENCE_NODES
+                  for line in (f"let x = v({reference})", f"echo \"{tag}_{reference} = $&x\"")]
     cards += ["echo escarp deck done", ".endc", ".end"]
     return "\n".join(cards) + "\n"
 
 
 def references_of(text):
+    """Each reference at its operating code, and its nominal step to the difference above and below."""
     values = spice.values(text)
-    missing = [reference for reference, _, _ in THRESHOLDS.values() if f"nominal_{reference}" not in values]
+    tags = [f"{tag}_{reference}" for tag in ("nominal", "above", "below") for reference in REFERENCE_NODES]
+    missing = [tag for tag in tags if tag not in values]
     if missing:
-        raise OffsetError(f"the reference operating point printed no {', '.join(missing)}")
-    return {reference: values[f"nominal_{reference}"] for reference, _, _ in THRESHOLDS.values()}
+        raise OffsetError(f"the reference operating points printed no {', '.join(missing)}")
+    references = {reference: values[f"nominal_{reference}"] for reference in REFERENCE_NODES}
+    differences = {reference: (values[f"above_{reference}"] - references[reference],
+                               references[reference] - values[f"below_{reference}"]) for reference in REFERENCE_NODES}
+    for reference, (up, down) in differences.items():
+        if not (up > 0 and down > 0):
+            raise OffsetError(f"{reference} does not rise with its code ({up:.3g} V above, {down:.3g} V below)")
+    return references, differences
 
 
 # nominal receiver
 
 def sweeps(outer):
     """A common offset swept on every pad from its reference at each pass's code, around where the
-    nominal threshold lies (about 0.19 mV a code at tt); the crossing is taken from a cubic through the
-    four nearest points."""
-    reach = 0.4e-3 * outer + 1e-3
+    nominal threshold lies (about 0.17 mV a code at tt) for either kind's outer code; the crossing is
+    taken from a cubic through the four nearest points."""
+    reach = 0.4e-3 * max(outer.values()) + 1e-3
     return {"zero": (-2e-3, 2e-3, 0.5e-3), "plus": (1e-3, reach, 0.5e-3), "minus": (-reach, -1e-3, 0.5e-3)}
 
 
@@ -383,23 +494,36 @@ def code_levels(code, vdd):
     return {port: vdd * bit for port, bit in zip(THRESHOLD_PORTS, lane.bits(code, 8, signed=True))}
 
 
-def nominal_deck(header, netlist, cells, codes, references, vdd, outer):
-    """The receiver without mismatch at DC: each summer's pad threshold and gain at each pass's code,
-    and the summer outputs under the calibration short at each code and with the trim at full scale."""
+def threshold_alters(name, outer, vdd):
+    """Each summer kind's threshold sources on its code of a pass or window."""
+    return [f"alter vthr_{kind}_{port} dc = {level:g}" for kind, summer in (("data", "e1"), ("error", "ee"))
+            for port, level in code_levels(pass_code(name, summer, outer), vdd).items()]
+
+
+def nominal_deck(header, netlist, cells, codes, references, vdd, outer, calibration, centres):
+    """The receiver without mismatch at DC: each summer's pad threshold and gain at each window's code
+    with the references on the window's operating codes (codes and references {window: {reference:
+    ...}}); then under each pass's calibration, with the references on the calibration code and the
+    data and error references on the pass's codes (centres), the summer outputs at the pass's
+    code, and at the zero code with the trim at full scale."""
     cards = head("* ESCARP offset bench: receiver without mismatch at DC, thresholds and trim range", header, netlist)
     cards += supplies()
+    cards += code_sources(operating_references(codes["zero"], calibration), vdd)
     cards += ["Vsweep sweep 0 dc 0", "Vcal_level cal_level 0 dc 0", "Vtrim_level trim_level 0 dc 0",
               "Vtrim_sign trim_sign 0 dc 0"]
-    cards += [f"Vthr_{port} thr_{port} 0 dc 0" for port in THRESHOLD_PORTS]
-    cards += [f"Vpad_{name} pad_source_{name} sweep dc {references[reference]:.9g}"
+    cards += [f"Vthr_{kind}_{port} thr_{kind}_{port} 0 dc 0" for kind in ("data", "error") for port in THRESHOLD_PORTS]
+    cards += [f"Vpad_{name} pad_source_{name} sweep dc {references['zero'][reference]:.9g}"
               for name, (reference, _, _) in THRESHOLDS.items()]
     cards += ["Vclk_even clock_source_even 0 0", "Vclk_odd clock_source_odd 0 0"]
-    cards += receiver(cells, codes, "cal_level", lambda port: f"thr_{port}",
+    cards += receiver(cells, altered_codes, "cal_level", lambda summer, port: f"thr_{kind_of(summer)}_{port}",
                       lambda summer, port: "trim_sign" if port == "rs" else "trim_level")
     names = [f"s_{summer}" for summer in SUMMERS]
     cards += [".options noopiter", ".control", "set wr_singlescale", "set wr_vecnames"]
     for name, span in sweeps(outer).items():
-        cards += [f"alter vthr_{port} dc = {level:g}" for port, level in code_levels(pass_code(name, outer), vdd).items()]
+        cards += code_alters(operating_references(codes[name], calibration), vdd)
+        cards += [f"alter vpad_{threshold} dc = {references[name][reference]:.9g}"
+                  for threshold, (reference, _, _) in THRESHOLDS.items()]
+        cards += threshold_alters(name, outer, vdd)
         cards += ["dc vsweep {:g} {:g} {:g}".format(*span)]
         cards += [f"let s_{summer} = v({summer}_p) - v({summer}_n)" for summer in SUMMERS]
         cards += [f"wrdata nominal_{name}.txt v(sweep) " + " ".join(names)]
@@ -407,7 +531,8 @@ def nominal_deck(header, netlist, cells, codes, references, vdd, outer):
     shorted = [(f"short_{name}", name, 0, 0) for name in PASSES] + [("trim_up", "zero", vdd, vdd),
                                                                      ("trim_down", "zero", vdd, 0)]
     for tag, name, level, sign in shorted:
-        cards += [f"alter vthr_{port} dc = {value:g}" for port, value in code_levels(pass_code(name, outer), vdd).items()]
+        cards += code_alters(pass_references(name, calibration, centres), vdd)
+        cards += threshold_alters(name, outer, vdd)
         cards += [f"alter vtrim_level dc = {level:g}", f"alter vtrim_sign dc = {sign:g}", "op"]
         for summer in SUMMERS:
             cards += [f"let x = 1e3 * (v({summer}_p) - v({summer}_n))", f"echo \"{tag}_{summer}_mv = $&x\""]
@@ -463,106 +588,77 @@ def nominal_figures(folder, text):
     return thresholds, shifts, trim
 
 
-# calibration transient
+# calibration passes
 
-def wrapper(outer):
-    """Bench wrapper of offset_cal for d_cosim: the byte's three passes and its choice of threshold code
-    and trim for each summer. Icarus passes at most 32 bits a port, and the ports reach SPICE in
-    declaration order, inputs first, each vector MSB first."""
+GROUPS = (SUMMERS[0:3], SUMMERS[3:6], SUMMERS[6:8])    # summers whose threshold codes share a port
+
+
+def wrapper(codes, nudge):
+    """Bench wrapper of offset_cal for d_cosim: one pass at each summer's threshold code of the pass
+    ({summer: code}), started a clock after the bench's start as the sequencer starts it, with
+    offset_cal's own threshold code for each summer.
+    Icarus passes at most 32 bits a port, and the ports reach SPICE in declaration order, inputs first,
+    each vector MSB first."""
     count = len(SUMMERS)
+    word = "{" + ", ".join(f"{{1'b{int(codes[summer] < 0)}, 8'd{abs(codes[summer])}}}" for summer in reversed(SUMMERS)) + "}"
+    ports = ", ".join(f"output logic [{9 * len(group) - 1}:0] bench_threshold_{index}" for index, group in enumerate(GROUPS))
+    packed = "\n".join(
+        f"  assign bench_threshold_{index} = {{" + ", ".join(f"threshold[{SUMMERS.index(summer)}]" for summer in reversed(group)) + "};"
+        for index, group in enumerate(GROUPS))
     return f"""`timescale 1ps/1ps
-module offset_cal_bench (input logic [{count + 5}:0] bench_in, output logic [{count + 3}:0] bench_status,
-                         output logic [8:0] bench_threshold, output logic [{count - 1}:0] bench_sign,
-                         output logic [{4 * count - 1}:0] bench_magnitude);
-  localparam logic [7:0] OUTER = 8'd{outer};
-  logic clk, rst_n, start;
-  logic [2:0] select, selected;
-  logic [1:0] pass, code_of, trim_of;
-  logic [{count - 1}:0] decision;
-  assign {{clk, rst_n, start, select, decision}} = bench_in;
+module offset_cal_bench (input logic [{count + 2}:0] bench_in, output logic [{count + 2}:0] bench_status,
+                         {ports},
+                         output logic [{count - 1}:0] bench_sign, output logic [{4 * count - 1}:0] bench_magnitude);
+  logic clk, rst_n, start, offset_start, busy, done, failed;
+  logic [{count - 1}:0] decision, flagged;
+  logic [{count - 1}:0][8:0] threshold;
+  logic [{count - 1}:0][3:0] magnitude;
+  assign {{clk, rst_n, start, decision}} = bench_in;
 
-  logic offset_start, active, entered, done, failed, cal_busy, cal_done, cal_failed;
-  logic [{count - 1}:0] cal_sign, slicer_failed, flagged;
-  logic [{count - 1}:0][3:0] cal_magnitude;
-  logic [2:0][{count - 1}:0] stored_sign;
-  logic [2:0][{count - 1}:0][3:0] stored_magnitude;
-
-  offset_cal #(.SLICERS({count}), .VOTES({VOTES}), .HIGH_SIGN(1'b{HIGH_SIGN}), .SETTLE({SETTLE})) calibration (
-    .clk(clk), .rst_n(rst_n), .start(offset_start), .decision(decision), .trim_sign(cal_sign),
-    .trim_magnitude(cal_magnitude), .busy(cal_busy), .done(cal_done), .failed(cal_failed),
-    .slicer_failed(slicer_failed));
-
-  // passes as the training sequencer runs them, each stored when its done is seen
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n)
       offset_start <= 1'b0;
-      active <= 1'b0;
-      entered <= 1'b0;
-      done <= 1'b0;
-      failed <= 1'b0;
-      flagged <= '0;
-      pass <= 2'd0;
-      selected <= 3'd0;
-      stored_sign <= '0;
-      stored_magnitude <= '0;
-    end else begin
-      offset_start <= 1'b0;
-      selected <= (select[1:0] == 2'd3) ? 3'd0 : select;
-      if (active)
-        entered <= 1'b1;
-      if (start && !active && !done) begin
-        active <= 1'b1;
-        entered <= 1'b0;
-        pass <= 2'd0;
-        offset_start <= 1'b1;
-      end else if (active && entered && cal_done) begin
-        stored_sign[pass] <= cal_sign;
-        stored_magnitude[pass] <= cal_magnitude;
-        flagged <= flagged | slicer_failed;
-        failed <= failed | cal_failed;
-        entered <= 1'b0;
-        if (pass == 2'd2) begin
-          active <= 1'b0;
-          done <= 1'b1;
-        end else begin
-          pass <= pass + 2'd1;
-          offset_start <= 1'b1;
-        end
-      end
-    end
+    else
+      offset_start <= start;
 
-  // the pass's code while calibrating; after it the selected code with the trim that the byte
-  // applies there, or with the zero-code trim when select[2] is set
-  assign code_of = active ? pass : selected[1:0];
-  assign trim_of = selected[2] ? 2'd0 : selected[1:0];
-  assign bench_threshold = (code_of == 2'd1) ? {{1'b0, OUTER}} : (code_of == 2'd2) ? {{1'b1, OUTER}} : 9'd0;
-  assign bench_sign = active ? cal_sign : stored_sign[trim_of];
-  assign bench_magnitude = active ? cal_magnitude : stored_magnitude[trim_of];
-  assign bench_status = {{active, done, failed, active, flagged}};
+  offset_cal #(.SLICERS({count}), .VOTES({VOTES}), .HIGH_SIGN(1'b{HIGH_SIGN}), .SETTLE({SETTLE}), .NUDGE({nudge})) calibration (
+    .clk(clk), .rst_n(rst_n), .start(offset_start), .code({word}), .decision(decision), .threshold(threshold),
+    .trim_sign(bench_sign), .trim_magnitude(magnitude), .busy(busy), .done(done), .failed(failed),
+    .slicer_failed(flagged));
+
+{packed}
+  assign bench_magnitude = magnitude;
+  assign bench_status = {{busy, done, failed, flagged}};
 endmodule
 """
 
 
 def logic_inputs():
     """Analog nets ahead of the wrapper's input, in d_cosim's order."""
-    return (["logic_source", "reset_source", "start_source", "select_source_2", "select_source_1", "select_source_0"]
-            + [f"{summer}_q" for summer in reversed(SUMMERS)])
+    return ["logic_source", "reset_source", "start_source"] + [f"{summer}_q" for summer in reversed(SUMMERS)]
+
+
+def threshold_nets(summer):
+    """A summer's threshold code nets, sign first and then the magnitude from its MSB."""
+    return [f"thr_{summer}_ts"] + [f"thr_{summer}_t{index}" for index in range(7, -1, -1)]
 
 
 def logic_outputs():
     """Analog nets behind the wrapper's outputs, in d_cosim's order."""
     reverse = list(reversed(SUMMERS))
-    return (["level_busy", "level_done", "level_failed", "level_cal"] + [f"level_failed_{summer}" for summer in reverse]
-            + ["thr_ts"] + [f"thr_t{index}" for index in range(7, -1, -1)]
-            + [f"trim_{summer}_s" for summer in reverse]
+    found = ["level_busy", "level_done", "level_failed"] + [f"level_failed_{summer}" for summer in reverse]
+    for group in GROUPS:
+        found += [net for summer in reversed(group) for net in threshold_nets(summer)]
+    return (found + [f"trim_{summer}_s" for summer in reverse]
             + [f"trim_{summer}_{bit}" for summer in reverse for bit in (3, 2, 1, 0)])
 
 
-def compile_logic(folder, rtl, outer):
+def compile_logic(folder, rtl, codes, nudge):
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     if not Path(rtl).is_file():
         raise OffsetError(f"{rtl} is missing")
-    (folder / "offset_cal_bench.sv").write_text(wrapper(outer))
+    (folder / "offset_cal_bench.sv").write_text(wrapper(codes, nudge))
     try:
         done = subprocess.run(["iverilog", "-g2012", "-o", "offset_cal.vvp", "offset_cal_bench.sv", str(rtl)],
                               cwd=folder, capture_output=True, text=True, timeout=120)
@@ -573,25 +669,37 @@ def compile_logic(folder, rtl, outer):
     return folder / "offset_cal.vvp"
 
 
-def saved_vectors():
-    names = [f"v(pad_{name})" for name in THRESHOLDS] + ["v(clk_even)", "v(clk_odd)", "v(c_cal)"]
-    names += [f"v({summer}_{side})" for summer in SUMMERS for side in ("p", "n", "q")]
+def summer_vectors():
+    return [f"v({summer}_{side})" for summer in SUMMERS for side in ("p", "n", "q")]
+
+
+def pass_vectors():
+    names = ["v(clk_even)", "v(clk_odd)", "v(c_cal)"] + summer_vectors()
     names += [f"v({net})" for net in logic_outputs()]
-    names += [f"v({reference})" for reference, _, _ in THRESHOLDS.values()]
-    return names
+    return names + [f"v({reference})" for reference in REFERENCE_NODES]
 
 
-def calibration_deck(header, netlist, cells, codes, vvp, vdd, pads, shifts, step=STEPS_TRIED["tt"][0]):
-    """One seed: the byte's three trim passes of offset_cal under the calibration short, then each
-    slicer's pad threshold by bisection at the zero and outer codes, each with the trim that the byte
-    applies there."""
-    cards = head("* ESCARP offset bench: trim search of offset_cal and residual offsets of the eight slicers",
-                 header, netlist) + supplies()
-    cards += [f"Vpad_{name} pad_source_{name} 0 dc {pads['zero'][name]:.9g}" for name in THRESHOLDS]
+def transient_options(stepped_sources=True):
+    """Integration and the operating point ahead of a transient. Gear integration stopped at ff near
+    4.7 ns with 4 ps and with 3 ps. Trapezoidal runs there, and at tt it gives gear's trims and pad
+    thresholds and its summer outputs within 0.2 mV. With the slicers' latches undecided at DC, gmin
+    stepping failed at tt seed 1 and the operating point fell back to source stepping after 17 CPU
+    seconds of a pass's 70; source stepping alone took 2.5 s. A run whose operating point fails that
+    way runs again with ngspice's own sequence (stepped_sources False)."""
+    return [".options method=trap rshunt=1e10 reltol=1e-3 klu" + (" gminsteps=0" if stepped_sources else "")]
+
+
+def pass_deck(header, netlist, cells, references, vvp, vdd, pads, shifts, step=STEPS_TRIED["tt"][0],
+              stepped_sources=True):
+    """One pass of one seed: offset_cal's search under the calibration short, with the references on
+    the pass's codes from the operating point."""
+    cards = head("* ESCARP offset bench: one calibration pass of offset_cal under the short", header, netlist)
+    cards += supplies()
+    cards += [f"Vpad_{name} pad_source_{name} 0 dc {pads[name]:.9g}" for name in THRESHOLDS]
     for phase in ("even", "odd"):
         cards.append(f"Vclk_{phase} clock_source_{phase} 0 PULSE(0 {{vdd}} {edge(0, phase):.6g} {EDGE:g} {EDGE:g}"
                      f" {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
-    cards += receiver(cells, codes, "level_cal", lambda port: f"thr_{port}",
+    cards += receiver(cells, static_codes(references), "code_high", lambda summer, port: f"thr_{summer}_{port}",
                       lambda summer, port: f"trim_{summer}_{port[1]}")
 
     # offset_cal in Icarus, through bridges
@@ -603,68 +711,171 @@ def calibration_deck(header, netlist, cells, codes, vvp, vdd, pads, shifts, step
         f"Vlogic logic_source 0 PULSE(0 {{vdd}} {logic_edge(0):.6g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         f"Vreset reset_source 0 PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})",
         f"Vstart start_source 0 PWL(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {{vdd}} {fall:.6g} {{vdd}} {fall + EDGE:.6g} 0)",
-        "Vselect_2 select_source_2 0 dc 0", "Vselect_1 select_source_1 0 dc 0", "Vselect_0 select_source_0 0 dc 0",
         "aconvert [" + " ".join(logic_inputs()) + "] [" + " ".join(digital_in) + "] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
         "alogic [" + " ".join(digital_in) + "] [" + " ".join(digital_out) + "] calibration_logic",
         f'.model calibration_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
         "aback [" + " ".join(digital_out) + "] [" + " ".join(logic_outputs()) + "] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise={EDGE:g} t_fall={EDGE:g}",
-        # Gear integration stopped at ff near 4.7 ns with 4 ps and with 3 ps. Trapezoidal runs there, and at
-        # tt it gives gear's trims and pad thresholds and its summer outputs within 0.2 mV.
-        ".options method=trap rshunt=1e10 reltol=1e-3 klu",
-    ]
-    cards += control(vdd, pads, shifts, step)
+    ] + transient_options(stepped_sources)
+    # XSPICE would lower trtol to 1 for the whole circuit, which triples the time points
+    cards += [".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(pass_vectors())]
+    cards += alters(shifts)
+    cards += [f"tran {step:g} {pass_stop_time():.6g}", "wrdata pass.txt " + " ".join(pass_vectors()),
+              "echo escarp deck done", ".endc", ".end"]
     return "\n".join(cards) + "\n"
 
 
-def events():
+def summer_code(level, summer, instant):
+    """A summer's signed threshold code from its nets, each read through level(net, instant)."""
+    nets = threshold_nets(summer)
+    return signed_code([level(net, instant) for net in reversed(nets[1:])] + [level(nets[0], instant)])
+
+
+def summer_trim(level, summer, instant):
+    """A summer's signed trim from its nets."""
+    return signed_code([level(f"trim_{summer}_{bit}", instant) for bit in range(4)] + [level(f"trim_{summer}_s", instant)])
+
+
+def decided(value, vdd):
+    if abs(value - vdd / 2) < 0.3 * vdd:
+        return None
+    return value > vdd / 2
+
+
+def measure_pass(folder, name, bench):
+    """A pass's outcome for each summer: its trim, whether the search flagged it, and its summer output
+    under the short with zero trim at the sign vote, after the run's own checks."""
+    vdd = bench.vdd
+    try:
+        wave = read_wrdata(Path(folder) / "pass.txt", pass_vectors())
+    except (OSError, WaveformError) as error:
+        raise OffsetError(f"waveform of {folder}: {error}")
+    t = wave["time"]
+    edges = {phase: pin_edges(t, wave[f"v(clk_{phase})"], vdd) for phase in ("even", "odd")}
+    nudge = bench.calibration[2]
+
+    def level(net, instant):
+        found = decided(float(sample(t, wave[f"v({net})"], [instant])[0]), vdd)
+        if found is None:
+            raise OffsetError(f"{net} is undecided at {1e9 * instant:.3f} ns in the {name} pass")
+        return found
+
+    def before(summer, period):
+        instant = pin_edge(edges[phase_of(summer)], period, phase_of(summer)) - 2e-12
+        return float(sample(t, wave[f"v({summer}_p)"], [instant])[0] - sample(t, wave[f"v({summer}_n)"], [instant])[0])
+
+    votes = vote_periods()
+    sign_vote = edge(votes[0][0])
+    ended = logic_edge(pass_end()) + 150e-12
+    if not level("c_cal", sign_vote) or not level("level_busy", sign_vote):
+        raise OffsetError(f"the {name} pass is not running under the calibration short at its sign vote")
+    if not level("level_done", ended) or level("level_busy", ended):
+        raise OffsetError(f"the {name} pass has not finished by logic clock {pass_end()}")
+    found = {}
+    for summer in SUMMERS:
+        phase = phase_of(summer)
+        vote = edge(votes[0][0], phase)
+        code = pass_code(name, summer, bench.outer)
+        if summer_code(level, summer, vote) != code or summer_trim(level, summer, vote) != 0:
+            raise OffsetError(f"{summer} does not vote on its sign at code {code} with zero trim in the {name} pass")
+        # a slicer that read high has its code lowered while its trim is searched, one that read low raised
+        high = level(f"{summer}_q", vote + READ_LAG)
+        moved = max(-255, min(255, code - nudge if high else code + nudge))
+        if summer_code(level, summer, edge(votes[1][0], phase)) != moved:
+            raise OffsetError(f"{summer} is not at code {moved} while its trim is searched in the {name} pass")
+        found[summer] = {"trim": summer_trim(level, summer, logic_edge(pass_end()) + 150e-12),
+                         "failed": level(f"level_failed_{summer}", ended), "short": before(summer, votes[0][0]),
+                         "high": high}
+    return found
+
+
+# measurement transient
+
+def saved_vectors():
+    names = [f"v(pad_{name})" for name in THRESHOLDS] + ["v(clk_even)", "v(clk_odd)", "v(c_cal)"] + summer_vectors()
+    names += [f"v({net})" for summer in SUMMERS for net in threshold_nets(summer)]
+    names += [f"v(trim_{summer}_{bit})" for summer in SUMMERS for bit in ("s", 3, 2, 1, 0)]
+    return names + [f"v({reference})" for reference in REFERENCE_NODES]
+
+
+def window_levels(codes, vdd):
+    """Level of every summer's threshold and trim source for a window's {summer: (code, trim)}."""
+    levels = {}
+    for summer, (code, trim) in codes.items():
+        levels.update({f"vthr_{summer}_{port}": level for port, level in code_levels(code, vdd).items()})
+        bits = lane.bits(trim, 4, signed=True)
+        levels.update({f"vtrim_{summer}_{bit}": vdd * value for bit, value in zip(("0", "1", "2", "3", "s"), bits)})
+    return levels
+
+
+def window_codes(name, outer, trims):
+    """Each summer's threshold code and trim in a window."""
+    code, trim = MEASURED[name]
+    return {summer: (pass_code(code, summer, outer), trims[summer][trim]) for summer in SUMMERS}
+
+
+def measure_deck(header, netlist, cells, references, vdd, pads, shifts, codes, step=STEPS_TRIED["tt"][0],
+                 stepped_sources=True, order=tuple(MEASURED)):
+    """One seed's offsets after calibration in the windows of order: each slicer's pad threshold by
+    bisection at the window's codes, each with the trim that the byte applies there, the references on
+    the window's operating codes from the operating point and the short open. codes gives each
+    window's codes."""
+    cards = head("* ESCARP offset bench: residual offsets of the eight slicers after calibration", header, netlist)
+    cards += supplies()
+    cards += [f"Vpad_{name} pad_source_{name} 0 dc {pads[order[0]][name]:.9g}" for name in THRESHOLDS]
+    for phase in ("even", "odd"):
+        cards.append(f"Vclk_{phase} clock_source_{phase} 0 PULSE(0 {{vdd}} {edge(0, phase):.6g} {EDGE:g} {EDGE:g}"
+                     f" {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+    first = window_levels(codes[order[0]], vdd)
+    cards += [f"V{source[1:]} {source[1:]} 0 dc {level:g}" for source, level in first.items()]
+    cards += receiver(cells, static_codes(references), "code_low", lambda summer, port: f"thr_{summer}_{port}",
+                      lambda summer, port: f"trim_{summer}_{port[1]}")
+    cards += transient_options(stepped_sources)
+    cards += control(vdd, pads, shifts, step, codes, order)
+    return "\n".join(cards) + "\n"
+
+
+def events(order=tuple(MEASURED)):
     """(instant, action, window, phase, period) of every stop of the transient, in time order: a
-    bisection read of one phase, the select of the next window, or the pads onto the next window's
-    nominal thresholds."""
-    plan, found, order = schedule(), [], list(MEASURED)
+    bisection read of one phase, the pads onto the next window's nominal thresholds after the last odd
+    read, or the next window's codes at the logic clock that switches to it."""
+    plan, found, order = schedule(order), [], list(order)
     for index, name in enumerate(order):
         entry = plan[name]
         for phase in ("even", "odd"):
             found += [(edge(period, phase) + READ_LAG, "read", name, phase, period) for period in entry[phase]]
         if index + 1 < len(order):
             following = order[index + 1]
-            found.append((edge(entry["last"], "even") + READ_LAG, "select", following, "even", entry["last"]))
             found.append((edge(entry["last"], "odd") + READ_LAG, "pads", following, "odd", entry["last"]))
+            found.append((logic_edge(entry["last"]), "codes", following, "even", entry["last"]))
     found.sort(key=lambda event: (event[0], event[1] != "read"))
     return found
 
 
-def pads_after(name, phase, period):
+def pads_after(name, phase, period, order=tuple(MEASURED)):
     """Whose candidates the pads take after a bisection read: the same phase's until its last step, then
     the odd slicers' first, and none after the odd slicers' last step."""
-    periods = schedule()[name][phase]
+    periods = schedule(order)[name][phase]
     if period != periods[-1]:
         return phase
     return "odd" if phase == "even" else None
 
 
-def select_levels(name, vdd):
-    """Levels of the select inputs of a window: the code's pass in the two low bits, and the high bit
-    set for an outer code read with the zero-code trim."""
-    code, trim = MEASURED[name]
-    word = PASSES.index(code) | (4 if trim != code else 0)
-    return {f"vselect_{bit}": vdd * ((word >> bit) & 1) for bit in (2, 1, 0)}
-
-
-def control(vdd, pads, shifts, step):
+def control(vdd, pads, shifts, step, codes, order=tuple(MEASURED)):
     """The transient with the pad bisection run inside it: at each read the decisions of one phase move
-    its slicers' bounds, and each pad takes the next candidate of its slicer in that phase."""
-    # XSPICE would lower trtol to 1 for the whole circuit, which triples the time points
-    lines = [".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved_vectors())]
+    its slicers' bounds, and each pad takes the next candidate of its slicer in that phase; between
+    windows the code sources take the next window's codes."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved_vectors())]
     lines += alters(shifts)
-    for name in BISECTED:
+    bisected = [name for name in order if name in BISECTED]
+    for name in bisected:
         for summer in SUMMERS:
-            centre = pads[MEASURED[name][0]][THRESHOLD_OF[summer]]
+            centre = pads[name][THRESHOLD_OF[summer]]
             lines += [f"let low_{name}_{summer} = {centre - WINDOWS[name]:.9g}",
                       f"let high_{name}_{summer} = {centre + WINDOWS[name]:.9g}",
                       f"let candidate_{name}_{summer} = {centre:.9g}"]
-    stops = events()
+    stops = events(order)
     # The transient starts from the operating point. Started cold with .ic on the references, the
     # preamps' gates charged each 1 pF reference by about 0.8 mV, which takes 36 ns to leave.
     lines += [f"stop when time > {stops[0][0]:.6g}", f"tran {step:g} {stop_time():.6g}"]
@@ -677,24 +888,24 @@ def control(vdd, pads, shifts, step):
                           f"let high_{name}_{summer} = decided * candidate_{name}_{summer} + (1 - decided) * high_{name}_{summer}",
                           f"let low_{name}_{summer} = decided * low_{name}_{summer} + (1 - decided) * candidate_{name}_{summer}",
                           f"let candidate_{name}_{summer} = (low_{name}_{summer} + high_{name}_{summer}) / 2"]
-            following = pads_after(name, phase, period)
+            following = pads_after(name, phase, period, order)
             if following:
                 for threshold, (_, _, pair) in THRESHOLDS.items():
                     summer = pair[0] if following == "even" else pair[1]
                     lines.append(f"alter vpad_{threshold} dc = $&candidate_{name}_{summer}")
-        elif action == "select":
-            lines += [f"alter {source} dc = {level:g}" for source, level in select_levels(name, vdd).items()]
+        elif action == "codes":
+            lines += [f"alter {source} dc = {level:g}" for source, level in window_levels(codes[name], vdd).items()]
         else:
-            lines += [f"alter vpad_{threshold} dc = {pads[MEASURED[name][0]][threshold]:.9g}" for threshold in THRESHOLDS]
+            lines += [f"alter vpad_{threshold} dc = {pads[name][threshold]:.9g}" for threshold in THRESHOLDS]
         if index == len(stops) - 1:
             lines += ["delete all", "resume"]
             break
         lines += ["delete all", f"stop when time > {stops[index + 1][0]:.6g}", "resume"]
     lines += ["wrdata offset.txt " + " ".join(saved_vectors())]
     # bounds printed in microvolts from the centre, since echo keeps six digits
-    for name in BISECTED:
+    for name in bisected:
         for summer in SUMMERS:
-            centre = pads[MEASURED[name][0]][THRESHOLD_OF[summer]]
+            centre = pads[name][THRESHOLD_OF[summer]]
             for key in ("low", "high"):
                 lines += [f"let x = 1e6 * ({key}_{name}_{summer} - {centre:.9g})",
                           f"echo \"bisection_{key}_{name}_{summer}_uv = $&x\""]
@@ -754,142 +965,132 @@ def signed_code(levels):
     return -magnitude if levels[-1] else magnitude
 
 
-def measure(folder, text, bench):
-    """Offsets of every slicer of one run at the slicer input (mV, with the sign of a threshold shift),
-    and the run's own checks."""
-    vdd = bench.vdd
-    try:
-        wave = read_wrdata(Path(folder) / "offset.txt", saved_vectors())
-    except (OSError, WaveformError) as error:
-        raise OffsetError(f"waveform of {folder}: {error}")
-    printed = spice.values(text)
-    t = wave["time"]
-    edges = {phase: pin_edges(t, wave[f"v(clk_{phase})"], vdd) for phase in ("even", "odd")}
-    plan = schedule()
+class Window:
+    """One measurement transient's record: its waveform, printed values, clock edges and schedule."""
 
-    def value(net, instant):
-        return float(sample(t, wave[f"v({net})"], [instant])[0])
+    def __init__(self, name, folder, text, vdd):
+        try:
+            self.wave = read_wrdata(Path(folder) / "offset.txt", saved_vectors())
+        except (OSError, WaveformError) as error:
+            raise OffsetError(f"waveform of {folder}: {error}")
+        self.name, self.vdd, self.t = name, vdd, self.wave["time"]
+        self.printed = spice.values(text)
+        self.edges = {phase: pin_edges(self.t, self.wave[f"v(clk_{phase})"], vdd) for phase in ("even", "odd")}
+        self.plan = schedule((name,))
 
-    def level(net, instant):
-        found = value(net, instant)
-        if abs(found - vdd / 2) < 0.3 * vdd:
-            raise OffsetError(f"{net} is undecided at {1e9 * instant:.3f} ns ({found:.3f} V)")
-        return found > vdd / 2
+    def value(self, net, instant):
+        return float(sample(self.t, self.wave[f"v({net})"], [instant])[0])
 
-    def before(summer, period):
+    def level(self, net, instant):
+        found = decided(self.value(net, instant), self.vdd)
+        if found is None:
+            raise OffsetError(f"{net} is undecided at {1e9 * instant:.3f} ns in the {self.name} window")
+        return found
+
+    def clock(self, summer, period):
+        return pin_edge(self.edges[phase_of(summer)], period, phase_of(summer))
+
+    def before(self, summer, period):
         """Summer output just ahead of its slicer's clock edge."""
-        instant = pin_edge(edges[phase_of(summer)], period, phase_of(summer)) - 2e-12
-        return value(f"{summer}_p", instant) - value(f"{summer}_n", instant)
+        instant = self.clock(summer, period) - 2e-12
+        return self.value(f"{summer}_p", instant) - self.value(f"{summer}_n", instant)
 
-    def pad_at(summer, period):
-        return value(f"pad_{THRESHOLD_OF[summer]}", pin_edge(edges[phase_of(summer)], period, phase_of(summer)) - 2e-12)
+    def pad_at(self, summer, period):
+        return self.value(f"pad_{THRESHOLD_OF[summer]}", self.clock(summer, period) - 2e-12)
 
-    def decision(summer, period):
+    def decision(self, summer, period):
         """A bisection decision, read as the deck read it. One still resolving at the read came from a
         candidate within the slicer's metastable window of its threshold, so either outcome brackets
         the threshold; it is counted."""
-        found = value(f"{summer}_q", edge(period, phase_of(summer)) + READ_LAG)
-        return found > vdd / 2, abs(found - vdd / 2) < 0.3 * vdd
+        found = self.value(f"{summer}_q", edge(period, phase_of(summer)) + READ_LAG)
+        return found > self.vdd / 2, abs(found - self.vdd / 2) < 0.3 * self.vdd
 
-    def code_at(instant):
-        return signed_code([level(f"thr_t{index}", instant) for index in range(8)] + [level("thr_ts", instant)])
 
-    def trim_at(summer, instant):
-        return signed_code([level(f"trim_{summer}_{bit}", instant) for bit in range(4)] + [level(f"trim_{summer}_s", instant)])
-
-    # the three passes under the short, each at its code
-    for index, name in enumerate(PASSES):
-        first = edge(vote_periods(index)[0][0])
-        if code_at(first) != pass_code(name, bench.outer) or not level("c_cal", first):
-            raise OffsetError(f"pass {index} does not run at its {name} code under the calibration short")
-    ended = logic_edge(CAL_END) + 150e-12
-    if not level("level_done", ended) or level("level_busy", ended) or level("c_cal", ended + 100e-12):
-        raise OffsetError(f"the three passes have not finished by logic clock {CAL_END}")
+def measure(windows, bench, passes):
+    """Offsets of every slicer of one seed at the slicer input (mV, with the sign of a threshold shift)
+    from the measurement runs {window: (folder, printed text)} and the passes' outcomes {pass: {summer:
+    ...}}, and the runs' own checks. Each window's offset is the pad threshold less its target: the
+    slicer's own reference on the window's operating code, moved at an outer code by the steps that the
+    code stands for (the calibration difference, twice it for the error summers), at the pad and
+    through the summer's gain."""
+    vdd = bench.vdd
+    missing = [name for name in PASSES if name not in passes or set(passes[name]) != set(SUMMERS)]
+    if missing:
+        raise OffsetError(f"no outcome of the {', '.join(missing)} pass for every summer")
+    absent = [name for name in MEASURED if name not in windows]
+    if absent:
+        raise OffsetError(f"no measurement run of the {', '.join(absent)} window")
+    records = {name: Window(name, *windows[name], vdd) for name in MEASURED}
+    if "zero" not in BISECTED:
+        raise OffsetError("the zero window must be bisected")
 
     results = {}
     for summer in SUMMERS:
         phase, threshold = phase_of(summer), THRESHOLD_OF[summer]
         reference = THRESHOLDS[threshold][0]
-        row = {"search_failed": level(f"level_failed_{summer}", ended)}
-        searched = {name: trim_at(summer, logic_edge(pass_end(index)) + 150e-12) for index, name in enumerate(PASSES)}
-        for index, name in enumerate(PASSES):
-            if trim_at(summer, edge(vote_periods(index)[0][0], phase)) != 0:
-                raise OffsetError(f"the trim of {summer} is not zero at the sign vote of pass {index}")
+        row = {"search_failed": any(passes[name][summer]["failed"] for name in PASSES)}
+        searched = {name: passes[name][summer]["trim"] for name in PASSES}
+        for name in PASSES:
+            row[f"trim_{name}"] = searched[name]
 
-        # each window with its code and trim
+        # each window with its code and trim, the short open
         readings = {}
         for name, (code, trim) in MEASURED.items():
-            entry = plan[name]
-            instant = pin_edge(edges[phase], entry["held"][0], phase)
-            if code_at(instant) != pass_code(code, bench.outer) or level("c_cal", instant):
+            record, entry = records[name], records[name].plan[name]
+            instant = record.clock(summer, entry["held"][0])
+            if summer_code(record.level, summer, instant) != pass_code(code, summer, bench.outer) or record.level("c_cal", instant):
                 raise OffsetError(f"{summer} is not at its {code} code with the short open in period {entry['held'][0]}")
-            applied = trim_at(summer, instant)
+            applied = summer_trim(record.level, summer, instant)
             if applied != searched[trim]:
                 raise OffsetError(f"{summer} in the {name} window applies trim {applied}, not the {searched[trim]} "
                                   f"that the {trim} pass found")
-            last = before(summer, entry["held"][-1])
-            drift = abs(last - before(summer, entry["held"][-2]))
+            last = record.before(summer, entry["held"][-1])
+            drift = abs(last - record.before(summer, entry["held"][-2]))
             if drift > SETTLED + abs(last) / 20:
                 raise OffsetError(f"the output of {summer} in the {name} window still moves by {1e3 * drift:.2f} mV a period")
             row[f"{name}_drift_mv"] = 1e3 * drift
-            readings[name] = entry["held"][-1]
-            row[f"{name}_reference_mv"] = 1e3 * (value(reference, instant) - bench.references[reference])
-        for name in PASSES:
-            row[f"trim_{name}"] = searched[name]
+            readings[name] = record.value(reference, instant)
+            row[f"{name}_reference_mv"] = 1e3 * (readings[name] - bench.references[name][reference])
 
         # bisected windows: the pad threshold, the summer's gain there, and its output on the threshold
         output_at_threshold = None
         for name in BISECTED:
+            record = records[name]
             code = MEASURED[name][0]
-            periods = plan[name][phase]
-            pads = [pad_at(summer, period) for period in periods]
-            read = [decision(summer, period) for period in periods]
+            periods = record.plan[name][phase]
+            pads = [record.pad_at(summer, period) for period in periods]
+            read = [record.decision(summer, period) for period in periods]
             decisions = [decided for decided, _ in read]
             row[f"{name}_marginal"] = sum(int(marginal) for _, marginal in read)
-            centre = bench.pads[code][threshold]
+            centre = bench.pads[name][threshold]
             candidates, low, high = bisect_record(decisions, (centre - WINDOWS[name], centre + WINDOWS[name]))
             # the pad follows its candidate but for the preamp's gate leakage through the 48 ohm source
             if max(abs(pad - candidate) for pad, candidate in zip(pads, candidates)) > 5e-6:
                 raise OffsetError(f"the pad of {summer} did not follow its bisection in the {name} window")
             for key, bound in (("low", low), ("high", high)):
                 tag = f"bisection_{key}_{name}_{summer}_uv"
-                if tag not in printed:
+                if tag not in record.printed:
                     raise OffsetError(f"the deck printed no {key} bound for {summer} in the {name} window")
-                if abs(printed[tag] - 1e6 * (bound - centre)) > 0.01:
+                if abs(record.printed[tag] - 1e6 * (bound - centre)) > 0.01:
                     raise OffsetError(f"the {key} bound of {summer} in the {name} window in the deck differs from its decisions")
-            gain, intercept, scatter = line_fit(pads, [before(summer, period) for period in periods])
+            gain, intercept, scatter = line_fit(pads, [record.before(summer, period) for period in periods])
             found = (low + high) / 2
-            nominal = bench.references[reference] + bench.thresholds[(summer, code)][0]
+            up, down = bench.differences[name][reference]
+            target = readings[name] + {"zero": 0.0, "plus": up, "minus": -down}[code]
             row[f"{name}_gain"] = gain
-            row[f"{name}_pad_mv"] = 1e3 * (found - nominal)
+            row[f"{name}_pad_mv"] = 1e3 * (found - target)
             row[f"{name}_mv"] = gain * row[f"{name}_pad_mv"]
+            # from the nominal receiver's threshold at the window's code
+            row[f"{name}_nominal_mv"] = 1e3 * gain * (found - bench.references[name][reference]
+                                                      - bench.thresholds[(summer, code)][0])
             row[f"{name}_resolution_mv"] = 1e3 * gain * (high - low) / 2
             row[f"{name}_scatter_mv"] = 1e3 * scatter
             if name == "zero":
                 output_at_threshold = gain * found + intercept
-        if output_at_threshold is None:
-            raise OffsetError("the zero window must be bisected")
 
-        # The slicer decides on the summer output plus its own offset, which the bisection gives. A
-        # window held with its pads on the nominal thresholds gives the offset there from the summer
-        # output, and the shift of the pass's own threshold code is added back for its offset from the
-        # balance that the pass searched for under the short.
-        for name, (code, trim) in MEASURED.items():
-            threshold_offset, gain = bench.thresholds[(summer, code)]
-            nominal = bench.references[reference] + threshold_offset
-            held = output_at_threshold - (before(summer, readings[name]) + gain * (nominal - pad_at(summer, readings[name])))
-            row[f"{name}_held_mv"] = 1e3 * held
-            if name not in BISECTED:
-                row[f"{name}_gain"] = gain
-                row[f"{name}_mv"] = 1e3 * held
-                row[f"{name}_pad_mv"] = 1e3 * held / gain
-            row[f"{name}_own_mv"] = row[f"{name}_mv"] - row[f"{name}_gain"] * row[f"{name}_reference_mv"]
-            if code == trim:
-                row[f"{name}_balance_mv"] = row[f"{name}_own_mv"] + 1e3 * row[f"{name}_gain"] * threshold_offset
-
-        # under the short, trims zero, at each pass's sign vote
-        for index, name in enumerate(PASSES):
-            row[f"untrimmed_{name}_mv"] = 1e3 * (output_at_threshold - before(summer, vote_periods(index)[0][0]))
+        # under each pass's short, trims zero, at its sign vote
+        for name in PASSES:
+            row[f"untrimmed_{name}_mv"] = 1e3 * (output_at_threshold - passes[name][summer]["short"])
         results[summer] = row
     return results
 
@@ -917,7 +1118,9 @@ class Bench:
             raise OffsetError(f"the netlist lacks {', '.join(absent)}")
         self.codes = reference_codes()
         self.rtl = Path(rtl)
-        self.outer = outer_code()
+        self.outer = outer_codes()
+        self.calibration = calibration_codes()
+        self.centres = pass_centres()
 
     def run(self, deck, folder, name, minutes=30):
         folder = Path(folder)
@@ -925,48 +1128,92 @@ class Bench:
         return spice.run(deck, folder, name, minutes=minutes, env=spice.init_folder(folder) if self.hand else None)
 
     def nominal(self):
-        """Thresholds, gains, outer-code shifts and trim range of the receiver without mismatch."""
+        """Thresholds, gains, calibration shifts and trim range of the receiver without mismatch."""
         folder = self.folder / "nominal"
-        self.references = references = references_of(self.run(reference_deck(self.header, self.netlist, self.cells,
-                                                                                self.codes), folder, "references"))
-        text = self.run(nominal_deck(self.header, self.netlist, self.cells, self.codes, references, self.vdd, self.outer),
-                        folder, "nominal")
+        self.references, self.differences = {}, {}
+        for name, (code, _) in MEASURED.items():
+            self.references[name], self.differences[name] = references_of(self.run(reference_deck(
+                self.header, self.netlist, self.cells, operating_references(self.codes[code], self.calibration),
+                target_steps(self.calibration[1]), self.vdd), folder, f"references_{name}"))
+        text = self.run(nominal_deck(self.header, self.netlist, self.cells, self.codes, self.references, self.vdd,
+                                     self.outer, self.calibration, self.centres), folder, "nominal")
         self.thresholds, self.shifts, self.trim = nominal_figures(folder, text)
-        # each pad sits on its preamp's nominal threshold, the mean of its two summers'
-        self.pads = {name: {threshold: references[reference] + np.mean([self.thresholds[(summer, name)][0] for summer in pair])
-                            for threshold, (reference, _, pair) in THRESHOLDS.items()} for name in PASSES}
+        # each pad sits on its preamp's nominal threshold in each window, the mean of its two summers'
+        self.pads = {name: {threshold: self.references[name][reference]
+                            + np.mean([self.thresholds[(summer, code)][0] for summer in pair])
+                            for threshold, (reference, _, pair) in THRESHOLDS.items()}
+                     for name, (code, _) in MEASURED.items()}
+
+    def stepped(self, make, folder, name):
+        """A transient at the corner's largest step, run again at the next one if it stops with
+        'timestep too small'; one that fails otherwise runs once more with ngspice's own operating
+        point sequence. make(step, stepped_sources) gives the deck; the step used and the log."""
+        tried = 0
+        for step in self.steps:
+            for stepped_sources in (True, False):
+                label = name if tried == 0 else f"{name}_{tried}"
+                tried += 1
+                try:
+                    return step, self.run(make(step, stepped_sources), folder, label, minutes=60)
+                except spice.SimulationError as error:
+                    if "timestep too small" in str(error).lower():
+                        if step == self.steps[-1]:
+                            raise
+                        break
+                    if not stepped_sources:
+                        raise
+        raise OffsetError("no time step to try")
 
     def seed(self, seed):
         """Offsets of one mismatch sample; seed 0 runs the receiver without mismatch."""
         folder = self.folder / (f"seed_{seed}" if seed else "no_mismatch")
         folder.mkdir(parents=True, exist_ok=True)
         shifts = mismatch(seed, self.cells) if seed else {}
-        vvp = compile_logic(folder, self.rtl, self.outer)
-        for attempt, step in enumerate(self.steps):
-            deck = calibration_deck(self.header, self.netlist, self.cells, self.codes, vvp, self.vdd, self.pads, shifts, step)
-            try:
-                text = self.run(deck, folder, "calibration" if attempt == 0 else f"calibration_{attempt}", minutes=60)
-                break
-            except spice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(self.steps) - 1:
-                    raise
-        results = measure(folder, text, self)
+        passes, steps = {}, []
+        for name in PASSES:
+            where = folder / f"pass_{name}"
+            vvp = compile_logic(where, self.rtl, {summer: pass_code(name, summer, self.outer) for summer in SUMMERS},
+                                self.calibration[2])
+            references = pass_references(name, self.calibration, self.centres)
+            step, _ = self.stepped(lambda step, sources: pass_deck(self.header, self.netlist, self.cells, references, vvp,
+                                                                   self.vdd, self.pads["zero"], shifts, step, sources),
+                                   where, "pass")
+            passes[name] = measure_pass(where, name, self)
+            steps.append(step)
+        trims = {summer: {name: passes[name][summer]["trim"] for name in PASSES} for summer in SUMMERS}
+        codes = {name: window_codes(name, self.outer, trims) for name in MEASURED}
+        # each window in a transient of its own, from the operating point of its references
+        windows, measure_steps = {}, []
+        for name in MEASURED:
+            where = folder / f"measure_{name}"
+            operating = operating_references(self.codes[MEASURED[name][0]], self.calibration)
+            step, text = self.stepped(lambda step, sources: measure_deck(
+                self.header, self.netlist, self.cells, operating, self.vdd, self.pads, shifts, codes, step, sources,
+                (name,)), where, "measure")
+            windows[name] = (where, text)
+            measure_steps.append(step)
+        results = measure(windows, self, passes)
         for row in results.values():
-            row["step_ps"] = 1e12 * step
+            row["step_ps"] = 1e12 * min(measure_steps)
+            row["pass_step_ps"] = 1e12 * min(steps)
         return results
 
 
 COLUMNS = [("trim_zero", "trim 0", "{:+d}"), ("trim_plus", "trim +", "{:+d}"), ("trim_minus", "trim -", "{:+d}"),
            ("untrimmed_zero_mv", "untrimmed", "{:+.2f}"), ("zero_mv", "zero code", "{:+.2f}"),
            ("plus_mv", "+outer", "{:+.2f}"), ("minus_mv", "-outer", "{:+.2f}"),
-           ("zero_own_mv", "zero own", "{:+.2f}"), ("zero_reference_mv", "ref error", "{:+.3f}"),
-           ("zero_pad_mv", "zero pad", "{:+.3f}"), ("zero_gain", "gain", "{:.2f}"), ("step_ps", "step ps", "{:.0f}")]
+           ("zero_pad_mv", "zero pad", "{:+.3f}"), ("plus_pad_mv", "+outer pad", "{:+.3f}"),
+           ("minus_pad_mv", "-outer pad", "{:+.3f}"), ("zero_reference_mv", "ref error", "{:+.3f}"),
+           ("zero_gain", "gain", "{:.2f}"), ("step_ps", "step ps", "{:.0f}")]
 
 
 def table(results):
     """Each seed's offsets at the slicer input in mV, one line a slicer, never 'name = value'."""
-    lines = ["offsets at the slicer input in mV with the sign of a threshold shift, from the nominal threshold;",
-             "'own' from the seed's own reference, 'ref error' that reference at the pad in mV",
+    lines = ["offsets in mV with the sign of a threshold shift, from the slicer's own reference at the zero code",
+             "and from that reference moved by the calibration difference (twice it for the error slicers) at",
+             "the outer codes (+-64 data, +-128 error), at the slicer input and at the pad, every slicer in",
+             "every window; the figures take each slicer where the byte operates it. 'ref error' that",
+             "reference's error at the pad in the zero window",
              "seed  slicer " + " ".join(f"{title:>10s}" for _, title, _ in COLUMNS)]
     for seed, rows in results.items():
         for summer, row in rows.items():
@@ -977,7 +1224,8 @@ def table(results):
 
 def trim_margins(trim, shifts):
     """Untrimmed offset that each pass can still take out, the worse side, for each summer and pass
-    (V at the slicer input): the full-scale trims less the output that the pass's own code adds."""
+    (V at the slicer input): the full-scale trims less the output that the pass's own calibration
+    leaves beyond the zero pass's."""
     margins = {}
     for summer, (up, down) in trim.items():
         for name in PASSES:
@@ -991,17 +1239,30 @@ def summary(results, trim, shifts):
     rows = [row for rows in results.values() for row in rows.values()]
     if not rows:
         raise OffsetError("no seed gave offsets")
-    outer = [name for name in PRODUCT if name != "zero"]
     figures = {}
-    zero = [abs(row["zero_mv"]) for row in rows]
-    far = [abs(row[f"{name}_mv"]) for row in rows for name in outer]
-    figures["offset_mv"] = max(zero + far)
-    figures["offset_zero_mv"] = max(zero)
-    figures["offset_outer_mv"] = max(far)
-    figures["offset_pad_mv"] = max(abs(row[f"{name}_pad_mv"]) for row in rows for name in PRODUCT)
-    figures["offset_own_zero_mv"] = max(abs(row["zero_own_mv"]) for row in rows)
-    figures["offset_own_outer_mv"] = max(abs(row[f"{name}_own_mv"]) for row in rows for name in outer)
-    figures["offset_balance_outer_mv"] = max(abs(row[f"{name}_balance_mv"]) for row in rows for name in outer)
+
+    def worst(key, zero, outer, used=True):
+        """The worst |key| over the windows where each summer operates (or, used False, where it
+        does not), at the zero code, the outer codes or both."""
+        found = [abs(row[key.format(name)]) for rows_of_seed in results.values() for summer, row in rows_of_seed.items()
+                 for name in PRODUCT if (name in OPERATING[summer]) == used
+                 and ((name == "zero" and zero) or (name != "zero" and outer))]
+        return max(found) if found else float("nan")
+
+    figures["offset_mv"] = worst("{}_mv", True, True)
+    figures["offset_zero_mv"] = worst("{}_mv", True, False)
+    figures["offset_outer_mv"] = worst("{}_mv", False, True)
+    figures["offset_pad_mv"] = worst("{}_pad_mv", True, True)
+    figures["offset_zero_pad_mv"] = worst("{}_pad_mv", True, False)
+    figures["offset_outer_pad_mv"] = worst("{}_pad_mv", False, True)
+    figures["offset_data_outer_mv"] = max(abs(row[f"{name}_mv"]) for rows_of_seed in results.values()
+                                          for summer, row in rows_of_seed.items() if kind_of(summer) == "data"
+                                          for name in OPERATING[summer] if name != "zero")
+    figures["offset_error_outer_mv"] = max(abs(row[f"{name}_mv"]) for rows_of_seed in results.values()
+                                           for summer, row in rows_of_seed.items() if kind_of(summer) == "error"
+                                           for name in OPERATING[summer] if name != "zero")
+    figures["offset_unused_mv"] = worst("{}_mv", True, True, used=False)
+    figures["offset_nominal_mv"] = worst("{}_nominal_mv", True, True)
     extra = [name for name in MEASURED if name not in PRODUCT]
     if extra:
         figures["offset_outer_zero_trim_mv"] = max(abs(row[f"{name}_mv"]) for row in rows for name in extra)
@@ -1018,7 +1279,7 @@ def summary(results, trim, shifts):
     steps = {summer: 1e3 * (abs(up) + abs(down)) / (2 * TRIM_CODES) for summer, (up, down) in trim.items()}
     figures["trim_step_mv"] = float(np.mean(list(steps.values())))
     figures["outer_shift_mv"] = 1e3 * max(abs(shift) for (_, name), shift in shifts.items() if name != "zero")
-    figures["residual_zero_steps"] = max(abs(row["zero_own_mv"]) / steps[summer]
+    figures["residual_zero_steps"] = max(abs(row["zero_mv"]) / steps[summer]
                                          for rows in results.values() for summer, row in rows.items())
     figures["seeds"] = len(results)
     figures["sigma_one_fin_mv"] = 1e3 * SIGMA_ONE_FIN
@@ -1028,6 +1289,32 @@ def summary(results, trim, shifts):
     figures["resolution_mv"] = max(row[f"{name}_resolution_mv"] for row in rows for name in BISECTED)
     figures["scatter_mv"] = max(row[f"{name}_scatter_mv"] for row in rows for name in BISECTED)
     return figures
+
+
+def nominal_summary(bench):
+    """The nominal receiver's pad threshold at each outer code where the summer operates against its
+    target, the steps that the code stands for (mV at the summer output, the worst summer, and the
+    worst of every summer at both signs), the pad thresholds of each kind at its outer codes, and the
+    calibration difference at the pad."""
+    errors, used, pad = [], [], {"data": [], "error": []}
+    for summer in SUMMERS:
+        reference = THRESHOLDS[THRESHOLD_OF[summer]][0]
+        for name in ("plus", "minus"):
+            up, down = bench.differences[name][reference]
+            offset, gain = bench.thresholds[(summer, name)]
+            error = abs(1e3 * gain * (offset - (up if name == "plus" else -down)))
+            errors.append(error)
+            if name in OPERATING[summer]:
+                used.append(error)
+            pad[kind_of(summer)].append(1e3 * abs(offset))
+    mid = bench.differences["zero"][THRESHOLDS["mid"][0]]
+    return {"outer_code_error_mv": max(used), "outer_code_error_all_mv": max(errors),
+            "nominal_data_outer_pad_min_mv": min(pad["data"]), "nominal_data_outer_pad_max_mv": max(pad["data"]),
+            "nominal_error_outer_pad_min_mv": min(pad["error"]), "nominal_error_outer_pad_max_mv": max(pad["error"]),
+            "calibration_difference_pad_mv": 1e3 * (mid[0] + mid[1]) / 2,
+            "calibration_code": bench.calibration[0], "calibration_difference": bench.calibration[1],
+            "calibration_nudge": bench.calibration[2], "calibration_plus_code": bench.centres["plus"],
+            "calibration_minus_code": bench.centres["minus"]}
 
 
 # figures that the sign-off rows read; each must be a finite number
@@ -1052,9 +1339,11 @@ def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_r
     figures = summary(mismatched, bench.trim, bench.shifts) if mismatched else {}
     figures["seeds"] = len(mismatched)
     figures["sigma_one_fin_mv"] = 1e3 * SIGMA_ONE_FIN
+    figures.update(nominal_summary(bench))
     if 0 in results:
         rows = results[0].values()
-        figures["no_mismatch_offset_mv"] = max(abs(row[f"{name}_mv"]) for row in rows for name in PRODUCT)
+        figures["no_mismatch_offset_mv"] = max(abs(row[f"{name}_mv"]) for summer, row in results[0].items()
+                                               for name in OPERATING[summer])
     figures["failures"] = len(failures)
     figures["cpu_seconds"] = cpu
     figures["cpu_seconds_per_seed"] = cpu / max(len(runs), 1)

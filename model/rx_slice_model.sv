@@ -12,6 +12,7 @@ module rx_slice_model #(
   input  logic cal,
   input  logic divider_reset,
   input  logic [3:0][7:0] reference_code,
+  input  logic [7:0] calibration_code,
   input  logic [7:0][7:0] threshold_magnitude,
   input  logic [7:0] threshold_sign,
   input  logic [7:0][3:0] trim_magnitude,
@@ -67,6 +68,7 @@ module rx_slice_model #(
     assign sample = (k < 4) ? even_sample : odd_sample;
     summer_slicer #(.SLICE(SLICE), .SUMMER(k)) slicer (
       .sample(sample), .cal(cal), .reference_code(reference_code[REFERENCE]),
+      .calibration_code(calibration_code),
       .threshold_magnitude(threshold_magnitude[k]), .threshold_sign(threshold_sign[k]),
       .trim_magnitude(trim_magnitude[k]), .trim_sign(trim_sign[k]), .weight(weight_code[k]),
       .previous_level((k < 4) ? odd_level : even_level), .older_level((k < 4) ? odd_older : even_older),

@@ -1,5 +1,5 @@
 // One summer and its StrongARM slicer. At its clock edge the slicer decides the sign of the summer
-// input: the pad (or, with the calibration short, its own reference) less the reference, threshold
+// input: the pad (or, with the calibration short, the calibration reference) less the reference, threshold
 // DAC, trim DAC, DFE shift and offset, plus random noise. The DFE shift is the weight times the other
 // phase's last level from the centre, settled since that phase's edge, and the older level before.
 `timescale 1ps/1fs
@@ -12,6 +12,7 @@ module summer_slicer #(
   input  logic sample,
   input  logic cal,
   input  logic [7:0] reference_code,
+  input  logic [7:0] calibration_code,
   input  logic [7:0] threshold_magnitude,
   input  logic threshold_sign,
   input  logic [3:0] trim_magnitude,
@@ -38,10 +39,10 @@ module summer_slicer #(
     automatic real feedback = real'(weight) * dfe_step_mv
                               * ((real'(previous_level) - 1.5) * settled + (real'(older_level) - 1.5) * (1.0 - settled));
     automatic real reference = reference_mv(reference_code);
-    automatic real input_mv = cal ? reference : lanes[SLICE].value_mv(now);
+    automatic real input_mv = cal ? reference_mv(calibration_code) : lanes[SLICE].value_mv(now);
     automatic real threshold = reference + threshold_mv(threshold_sign, threshold_magnitude, threshold_gain[SLICE][SUMMER])
                                + trim_mv(trim_sign, trim_magnitude) + feedback + offset_mv[SLICE][SUMMER];
-    assert (!$isunknown({reference_code, threshold_magnitude, threshold_sign, trim_magnitude, trim_sign, weight}))
+    assert (!$isunknown({reference_code, calibration_code, threshold_magnitude, threshold_sign, trim_magnitude, trim_sign, weight}))
       else $error("slice %0d summer %0d has an unknown code", SLICE, SUMMER);
     // the DFE must have settled by the sample once the phases sit a UI apart
     assert (cal || weight == 0 || now - previous_edge_ps < UI_PS / 2.0 || settled > 0.95)

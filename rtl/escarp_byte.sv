@@ -5,7 +5,34 @@
 
 module escarp_byte #(
   parameter int SLICES = 8,
-  parameter logic [7:0] OUTER_CODE = 8'd32,
+  // Outer threshold codes at which the byte operates its DACs (lms.sv: the outer data summers at
+  // REACH/2, the error summer at REACH for levels 0 and 3), each calibrated there.
+  parameter logic [7:0] DATA_OUTER_CODE = 8'd64,
+  parameter logic [7:0] ERROR_OUTER_CODE = 8'd128,
+  // Under offset calibration every preamp's pad-side gate takes the calibration reference. The zero-code
+  // pass puts it and every reference on CAL_CODE. An outer pass puts it on CAL_PLUS_CODE or
+  // CAL_MINUS_CODE, the data references CAL_DIFFERENCE steps below or above it and the error reference
+  // twice as far, so that each preamp sees the difference that its kind's outer code stands for. The
+  // outer passes' codes put the error and outer data preamps near the common mode where they operate:
+  // the error preamp's gate near level 0 or 3 (the LMS's starting levels 24 and 232), the low and high
+  // data preamps' near their thresholds. Calibrated at CAL_CODE instead, the nominal receiver at tt read
+  // -1.14 mV at the pad at code -128 and +0.30 mV at +128 against the operating codes (ss: -2.16 and
+  // +2.00 mV), since the preamp's gain falls at the outer levels' common mode, and the low data summers
+  // -0.27 mV at -64. At 20 and 236 it reads -0.33 and +0.15 mV at -128 and +128, -0.22 mV at -64 and
+  // +0.08 mV at +64; at 4 and 252 the error summers' errors vanish but the low data summers' grow to
+  // -0.41 mV (offset bench, schematic, no mismatch).
+  //
+  // CAL_DIFFERENCE is the pad difference that DATA_OUTER_CODE stands for: 10 steps, 9.85 mV at the pad
+  // at 0.70 V. The nominal receiver at tt puts its thresholds 10.10 to 10.38 mV from their references
+  // at code 64 and 19.23 to 20.12 mV at code 128 (offset bench, schematic), so the outer trims take out
+  // 0.25 to 0.53 mV and -0.47 to +0.42 mV at the pad besides the mismatch; 11 steps would leave 0.45 to
+  // 0.73 mV and 1.54 to 2.43 mV. Every code stays in range: the references from 20 to 236, the
+  // threshold codes within 132 of zero.
+  parameter logic [7:0] CAL_CODE = 8'd128,
+  parameter logic [7:0] CAL_PLUS_CODE = 8'd236,
+  parameter logic [7:0] CAL_MINUS_CODE = 8'd20,
+  parameter logic [7:0] CAL_DIFFERENCE = 8'd10,
+  parameter int CAL_NUDGE = 4,
   // A code change reaches the decisions about nine words later (deserialiser, word pairing and three
   // FIFO entries), so calibration and checks wait twelve.
   parameter int OFFSET_SETTLE = 12,
@@ -45,6 +72,7 @@ module escarp_byte #(
 
   // codes of each slice
   output logic [SLICES-1:0][3:0][7:0] reference_code,
+  output logic [SLICES-1:0][7:0] calibration_code,
   output logic [SLICES-1:0][7:0][7:0] threshold_magnitude,
   output logic [SLICES-1:0][7:0] threshold_sign,
   output logic [SLICES-1:0][7:0][3:0] trim_magnitude,
@@ -56,19 +84,20 @@ module escarp_byte #(
   output logic [SLICES-1:0][4:0] odd_fine
 );
 
-  // Trim of a summer: the zero-code trim below a quarter of the outer code, the outer-code trim of
-  // the threshold's sign from three quarters on, and halfway between them in between. Codes are sign
-  // and magnitude.
-  function automatic logic [4:0] applied_trim(input logic [8:0] threshold, input logic [4:0] zero,
-                                              input logic [4:0] plus, input logic [4:0] minus);
+  // Trim of a summer: the zero-code trim below a quarter of its kind's outer code, the outer-code trim
+  // of the threshold's sign from three quarters on, and halfway between them in between. Codes are
+  // sign and magnitude.
+  function automatic logic [4:0] applied_trim(input logic [8:0] threshold, input logic [7:0] outer_code,
+                                              input logic [4:0] zero, input logic [4:0] plus,
+                                              input logic [4:0] minus);
     logic [4:0] outer;
     logic signed [5:0] zero_value, outer_value, value;
     outer = threshold[8] ? minus : plus;
     zero_value = zero[4] ? -$signed({2'b00, zero[3:0]}) : $signed({2'b00, zero[3:0]});
     outer_value = outer[4] ? -$signed({2'b00, outer[3:0]}) : $signed({2'b00, outer[3:0]});
-    if (threshold[7:0] >= OUTER_CODE - (OUTER_CODE >> 2))
+    if (threshold[7:0] >= outer_code - (outer_code >> 2))
       value = outer_value;
-    else if (threshold[7:0] >= (OUTER_CODE >> 2))
+    else if (threshold[7:0] >= (outer_code >> 2))
       value = (zero_value + outer_value) >>> 1;
     else
       value = zero_value;
@@ -175,6 +204,7 @@ module escarp_byte #(
     logic even_first_error, even_second_error, odd_first_error, odd_second_error, burst_stream_error, data_error;
     logic [7:0] trim_signs;
     logic [7:0][3:0] trim_magnitudes;
+    logic [7:0][8:0] pass_code, calibration_threshold;
 
     // the write side of the FIFO is held while the divider is
     reset_sync receive_reset (.clk(rx_clock[s]), .rst_n(rst_n && !rx_divider_reset), .synced_n(rx_rst_n));
@@ -217,8 +247,16 @@ module escarp_byte #(
       .locked(check_locked[s]), .word_error(data_error), .error_count(prbs_errors[s]));
     assign check_errors[s] = (prbs_errors[s] != 16'd0);
 
-    offset_cal #(.SLICERS(8), .VOTES(3), .SETTLE(OFFSET_SETTLE)) calibration (
-      .clk(clk), .rst_n(rst_n), .start(offset_start), .decision(decision),
+    // each summer's code in a pass: zero, or its kind's outer code of the pass's sign (the middle data
+    // summers' outer trims are not applied, but their search at the data code stays in range)
+    for (genvar k = 0; k < 8; k++) begin : pass
+      localparam logic [7:0] OUTER = (k % 4 == 3) ? ERROR_OUTER_CODE : DATA_OUTER_CODE;
+      assign pass_code[k] = (offset_pass == 2'd1) ? {1'b0, OUTER} : (offset_pass == 2'd2) ? {1'b1, OUTER} : 9'd0;
+    end
+
+    offset_cal #(.SLICERS(8), .VOTES(3), .SETTLE(OFFSET_SETTLE), .NUDGE(CAL_NUDGE)) calibration (
+      .clk(clk), .rst_n(rst_n), .start(offset_start), .code(pass_code), .decision(decision),
+      .threshold(calibration_threshold),
       .trim_sign(trim_signs), .trim_magnitude(trim_magnitudes), .busy(),
       .done(offset_done[s]), .failed(offset_failed[s]), .slicer_failed(slicer_failed[s]));
     assign offset_sign[s] = trim_signs;
@@ -241,18 +279,25 @@ module escarp_byte #(
       .odd_coarse(strobe_odd_coarse[s]), .odd_fine(strobe_odd_fine[s]),
       .busy(), .done(strobe_done[s]), .failed(strobe_failed[s]), .cause(strobe_cause[s]));
 
-    // codes to the slice
-    assign reference_code[s] = reference[s];
+    // codes to the slice: under calibration the calibration reference on the pass's code, the data
+    // references the difference from it against the pass's sign and the error reference twice as far
+    logic [7:0] centre, data_reference, error_reference;
+    assign centre = (offset_pass == 2'd1) ? CAL_PLUS_CODE : (offset_pass == 2'd2) ? CAL_MINUS_CODE : CAL_CODE;
+    assign data_reference = (offset_pass == 2'd1) ? centre - CAL_DIFFERENCE
+                          : (offset_pass == 2'd2) ? centre + CAL_DIFFERENCE : centre;
+    assign error_reference = (offset_pass == 2'd1) ? centre - 8'(2 * CAL_DIFFERENCE)
+                           : (offset_pass == 2'd2) ? centre + 8'(2 * CAL_DIFFERENCE) : centre;
+    assign reference_code[s] = offset_active ? {error_reference, {3{data_reference}}} : reference[s];
+    assign calibration_code[s] = offset_active ? centre : CAL_CODE;
     for (genvar k = 0; k < 8; k++) begin : summer
       logic [8:0] applied_threshold;
       logic [4:0] trim;
-      assign applied_threshold = !offset_active ? threshold[s][k]
-                               : (offset_pass == 2'd1) ? {1'b0, OUTER_CODE}
-                               : (offset_pass == 2'd2) ? {1'b1, OUTER_CODE} : 9'd0;
+      assign applied_threshold = offset_active ? calibration_threshold[k] : threshold[s][k];
       assign threshold_magnitude[s][k] = applied_threshold[7:0];
       assign threshold_sign[s][k] = applied_threshold[8];
       assign trim = offset_active ? {trim_signs[k], trim_magnitudes[k]}
-                                  : applied_trim(threshold[s][k], trim_zero[s][k], trim_plus[s][k], trim_minus[s][k]);
+                                  : applied_trim(threshold[s][k], (k % 4 == 3) ? ERROR_OUTER_CODE : DATA_OUTER_CODE,
+                                                 trim_zero[s][k], trim_plus[s][k], trim_minus[s][k]);
       assign trim_sign[s][k] = trim[4];
       assign trim_magnitude[s][k] = trim[3:0];
       assign weight_code[s][k] = weight[s][k];

@@ -2,6 +2,13 @@
 // approximation, the sign first and then the magnitude from its MSB, every step decided by a
 // majority of VOTES decisions taken after SETTLE clocks. A slicer whose decision has still not
 // flipped at the last trim code is flagged in slicer_failed, and any flag sets failed.
+//
+// Each slicer's threshold code is its own code of the pass, and during the magnitude steps that code
+// moved by NUDGE against the direction of the slicer's trim. The search keeps the last trim that does not flip
+// the decision, which alone leaves a residual between zero and a whole trim step on the side of the
+// original offset; moved by about half a step, the balance it searches for lies half a step over, and
+// the residual is centred on zero. The threshold code moves each slicer on its own, where a shared
+// reference could not, and at the summer output within a clock.
 `default_nettype none
 
 module offset_cal #(
@@ -12,12 +19,16 @@ module offset_cal #(
   parameter logic HIGH_SIGN = 1'b0,
   // clocks from a trim change to the first decision that sees it: 1 on a bare slicer, more
   // behind the deserialiser and the receive FIFO
-  parameter int SETTLE = 1
+  parameter int SETTLE = 1,
+  // threshold codes moved during the magnitude steps, about half a trim step
+  parameter int NUDGE = 0
 ) (
   input  logic clk,
   input  logic rst_n,
   input  logic start,
+  input  logic [SLICERS-1:0][8:0] code,      // each slicer's threshold code of the pass, sign and magnitude
   input  logic [SLICERS-1:0] decision,
+  output logic [SLICERS-1:0][8:0] threshold,  // each slicer's threshold code, sign and magnitude
   output logic [SLICERS-1:0] trim_sign,
   output logic [SLICERS-1:0][3:0] trim_magnitude,
   output logic busy,
@@ -40,6 +51,26 @@ module offset_cal #(
   logic [SLICERS-1:0] out_of_range;
   logic [SLICERS-1:0][3:0] tested_magnitude;
   logic last_vote;
+
+  // A slicer that reads high gets a trim that raises its threshold (a low threshold sign raises it
+  // too), so its code is lowered while the magnitude is searched, and raised for one that reads low.
+  logic searching;
+  assign searching = busy && (step != 3'd4);
+
+  always_comb
+    for (int i = 0; i < SLICERS; i++) begin
+      logic [8:0] own;
+      logic signed [9:0] value;
+      own = code[i];
+      value = own[8] ? -$signed({2'b00, own[7:0]}) : $signed({2'b00, own[7:0]});
+      if (searching)
+        value = first_high[i] ? value - 10'(NUDGE) : value + 10'(NUDGE);
+      if (value > 10'sd255)
+        value = 10'sd255;
+      else if (value < -10'sd255)
+        value = -10'sd255;
+      threshold[i] = (value < 0) ? {1'b1, 8'(-value)} : {1'b0, 8'(value)};
+    end
 
   // the vote of this clock is counted here, not yet in highs
   assign last_vote = (state == VOTING) && (count == WAIT_BITS'(VOTES - 1));

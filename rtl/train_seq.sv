@@ -4,12 +4,19 @@
 // pairs the phases, trains levels and references and then the DFE, centres the delays finely, pairs
 // again, trains the DFE once more, aligns the words on the marker frame and checks the PRBS. Every
 // step has a time-out, and a failure ends in failed with the step and its cause in status.
+//
+// Each calibration pass moves the references (all onto the calibration code, and the calibration
+// reference by the pass's difference), whose 1 pF decoupling behind about 36 kohm settles in 36 ns a
+// time constant. A pass therefore starts REFERENCE_SETTLE words after its step begins, and after the
+// last pass the references return to their operating codes for as long again before the sampling
+// delays are centred: 256 words, 512 ns, are 14 time constants, which leave 0.1 uV of a 100 mV move.
 `default_nettype none
 
 module train_seq #(
   parameter int SLICES = 8,
   parameter int ENABLE_WORDS = 16,
   parameter int CHECK_WORDS = 64,
+  parameter int REFERENCE_SETTLE = 256,
   parameter logic [15:0] LIMIT_START = 16'd512,
   parameter logic [15:0] LIMIT_OFFSET = 16'd512,
   parameter logic [15:0] LIMIT_COARSE = 16'd2048,
@@ -89,6 +96,7 @@ module train_seq #(
   logic [15:0] step_words, limit;
   logic entered;        // the clock after a step's start pulse, when engines have cleared done
   logic enabled;
+  logic releasing;      // the last pass is stored and the references return to their operating codes
 
   always_comb
     case (step)
@@ -105,7 +113,7 @@ module train_seq #(
   // controls of each step
   always_comb begin
     rx_enable = (step != IDLE) || done;
-    cal = (step == OFFSET) || (step == OUTER_PLUS) || (step == OUTER_MINUS);
+    cal = ((step == OFFSET) || (step == OUTER_PLUS) || (step == OUTER_MINUS)) && !releasing;
     offset_active = cal;
     case (step)
       OFFSET: offset_pass = 2'd0;
@@ -148,6 +156,7 @@ module train_seq #(
       step_words <= '0;
       entered <= 1'b0;
       enabled <= 1'b0;
+      releasing <= 1'b0;
       divider_reset <= 1'b1;
       offset_start <= 1'b0;
       offset_store <= 1'b0;
@@ -182,6 +191,7 @@ module train_seq #(
         status <= '0;
         training_words <= '0;
         enabled <= 1'b0;
+        releasing <= 1'b0;
         divider_reset <= 1'b1;
         enter(START);
       end else if (busy && step_words == limit) begin
@@ -198,26 +208,33 @@ module train_seq #(
                 divider_reset <= 1'b0;
               end
             end else if (gearbox_ready == '1) begin
-              offset_start <= 1'b1;
               enter(OFFSET);
             end
 
+          // each pass starts once its references have settled; its done is read from the second clock
+          // after its start, when the engines have cleared it
           OFFSET, OUTER_PLUS, OUTER_MINUS:
-            if (entered && offset_done == '1) begin
+            if (releasing) begin
+              if (step_words == 16'(REFERENCE_SETTLE)) begin
+                releasing <= 1'b0;
+                strobe_start <= 1'b1;
+                enter(CENTRE_COARSE);
+              end
+            end else if (step_words == 16'(REFERENCE_SETTLE)) begin
+              offset_start <= 1'b1;
+            end else if (step_words > 16'(REFERENCE_SETTLE + 1) && offset_done == '1) begin
               // the pass goes with the store, since the step moves on in the same clock
               offset_store <= 1'b1;
               store_pass <= offset_pass;
               if (offset_failed != '0) begin
                 fail(CAUSE_RANGE);
               end else if (step == OUTER_MINUS) begin
-                strobe_start <= 1'b1;
-                enter(CENTRE_COARSE);
+                releasing <= 1'b1;
+                step_words <= '0;
+              end else if (step == OFFSET) begin
+                enter(OUTER_PLUS);
               end else begin
-                offset_start <= 1'b1;
-                if (step == OFFSET)
-                  enter(OUTER_PLUS);
-                else
-                  enter(OUTER_MINUS);
+                enter(OUTER_MINUS);
               end
             end
 

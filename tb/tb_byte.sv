@@ -11,7 +11,11 @@ module tb_byte;
   import model_pkg::*;
   import channel_pkg::*;
 
-  localparam int OUTER = 32;
+  // the outer codes of the data and error summers, and the calibration reference's difference that the
+  // data code stands for, in reference steps (the error code stands for twice it)
+  localparam int DATA_OUTER = 64;
+  localparam int ERROR_OUTER = 128;
+  localparam int CAL_DIFFERENCE = 10;
   localparam int TRAIN_LIMIT_WORDS = 40000;
   localparam int CHECK_WORDS = 256;
 
@@ -40,6 +44,7 @@ module tb_byte;
   logic [7:0][7:0][3:0] rx_deser;
   logic [1:0] training_pattern;
   logic [7:0][3:0][7:0] reference_code;
+  logic [7:0][7:0] calibration_code;
   logic [7:0][7:0][7:0] threshold_magnitude;
   logic [7:0][7:0] threshold_sign, trim_sign;
   logic [7:0][7:0][3:0] trim_magnitude;
@@ -47,12 +52,14 @@ module tb_byte;
   logic [7:0][9:0] even_coarse, odd_coarse;
   logic [7:0][4:0] even_fine, odd_fine;
 
-  escarp_byte dut (
+  escarp_byte #(.DATA_OUTER_CODE(8'(DATA_OUTER)), .ERROR_OUTER_CODE(8'(ERROR_OUTER)),
+                .CAL_DIFFERENCE(8'(CAL_DIFFERENCE))) dut (
     .clk(clk), .clk2g(clk2g), .rst_n(rst_n), .reg_address(reg_address), .reg_write(reg_write),
     .reg_write_data(reg_write_data), .reg_read_data(reg_read_data), .tx_data(tx_data), .rx_data(rx_data),
     .rx_valid(rx_valid), .training_done(training_done), .training_failed(training_failed), .tx_msb(tx_msb),
     .tx_lsb(tx_lsb), .rx_clock(rx_clock), .rx_deser(rx_deser), .rx_enable(rx_enable), .rx_cal(rx_cal),
     .rx_divider_reset(rx_divider_reset), .training_pattern(training_pattern), .reference_code(reference_code),
+    .calibration_code(calibration_code),
     .threshold_magnitude(threshold_magnitude), .threshold_sign(threshold_sign), .trim_magnitude(trim_magnitude),
     .trim_sign(trim_sign), .weight_code(weight_code), .even_coarse(even_coarse), .even_fine(even_fine),
     .odd_coarse(odd_coarse), .odd_fine(odd_fine));
@@ -66,7 +73,7 @@ module tb_byte;
   for (genvar i = 0; i < 8; i++) begin : slice
     rx_slice_model #(.SLICE(i)) receiver (
       .strobe(strobe), .enable(rx_enable), .cal(rx_cal), .divider_reset(rx_divider_reset),
-      .reference_code(reference_code[i]), .threshold_magnitude(threshold_magnitude[i]),
+      .reference_code(reference_code[i]), .calibration_code(calibration_code[i]), .threshold_magnitude(threshold_magnitude[i]),
       .threshold_sign(threshold_sign[i]), .trim_magnitude(trim_magnitude[i]), .trim_sign(trim_sign[i]),
       .weight_code(weight_code[i]), .even_coarse(even_coarse[i]), .even_fine(even_fine[i]),
       .odd_coarse(odd_coarse[i]), .odd_fine(odd_fine[i]), .clk1g(clk1g[i]), .deser(rx_deser[i]),
@@ -160,7 +167,7 @@ module tb_byte;
     int words, latency [8], wrong_words, status;
     bit expect_failure;
     int ideal_slice;
-    real training_us, released_us, tolerance;
+    real training_us, released_us, tolerance, centring;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params");
@@ -262,9 +269,14 @@ module tb_byte;
       check(training_done && !training_failed, $sformatf("training ends in done (status %02h)", status));
       $display("training_us = %.3f", training_us);
 
-      // trims at threshold zero and at both outer codes, from the registers; a trim leaves at most a
-      // step, and the noise at its last decision can cost up to three sigma more
+      // trims at threshold zero and at both outer codes of each summer's kind, from the registers; a trim
+      // leaves at most a step, and the noise at its last decision can cost up to three sigma more. At an
+      // outer code the threshold is to lie the calibration difference from the reference, twice it for
+      // an error summer. The search's half-step move
+      // centres the zero-code residuals: on the side of each offset they average near zero, where the
+      // last code that does not flip alone would leave them half a step over.
       tolerance = trim_step_mv + 3.0 * noise_mv;
+      centring = 0.0;
       for (int i = 0; i < 8; i++) begin
         logic [31:0] outer [3];
         logic [31:0] summer [8];
@@ -274,22 +286,32 @@ module tb_byte;
           read_register(10'h100 + 10'(16 * i + 1 + k), summer[k]);
         for (int k = 0; k < 8; k++) begin
           logic [4:0] zero, plus, minus;
-          real left;
+          real left, difference_mv;
+          int outer_code;
+          outer_code = (k % 4 == 3) ? ERROR_OUTER : DATA_OUTER;
+          difference_mv = real'((k % 4 == 3) ? 2 * CAL_DIFFERENCE : CAL_DIFFERENCE) * vref_step_mv;
           zero = summer[k][13:9];
           plus = outer[k / 3][10 * (k % 3) +: 5];
           minus = outer[k / 3][10 * (k % 3) + 5 +: 5];
           left = offset_mv[i][k] + trim_of(zero);
+          centring += (offset_mv[i][k] < 0.0) ? -left : left;
           check(magnitude(left) <= tolerance,
                 $sformatf("slice %0d summer %0d: %.2f mV left at threshold zero (offset %.2f mV)", i, k, left,
                           offset_mv[i][k]));
-          left = offset_mv[i][k] + threshold_mv(1'b0, 8'(OUTER), threshold_gain[i][k]) + trim_of(plus);
+          left = offset_mv[i][k] + threshold_mv(1'b0, 8'(outer_code), threshold_gain[i][k]) + trim_of(plus)
+                 - difference_mv;
           check(magnitude(left) <= tolerance,
-                $sformatf("slice %0d summer %0d: %.2f mV left at threshold +%0d", i, k, left, OUTER));
-          left = offset_mv[i][k] + threshold_mv(1'b1, 8'(OUTER), threshold_gain[i][k]) + trim_of(minus);
+                $sformatf("slice %0d summer %0d: %.2f mV left at threshold +%0d", i, k, left, outer_code));
+          left = offset_mv[i][k] + threshold_mv(1'b1, 8'(outer_code), threshold_gain[i][k]) + trim_of(minus)
+                 + difference_mv;
           check(magnitude(left) <= tolerance,
-                $sformatf("slice %0d summer %0d: %.2f mV left at threshold -%0d", i, k, left, OUTER));
+                $sformatf("slice %0d summer %0d: %.2f mV left at threshold -%0d", i, k, left, outer_code));
         end
       end
+      centring = centring / 64.0;
+      $display("zero_code_residual_on_offset_side_mv = %.3f", centring);
+      check(magnitude(centring) <= 0.3 * trim_step_mv,
+            $sformatf("zero-code residuals average %.2f mV on the side of their offsets, more than 0.3 step", centring));
 
       // read data: every slice delivers the sent words with one latency
       repeat (16) @(negedge clk);

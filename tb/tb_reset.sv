@@ -22,6 +22,7 @@ module tb_reset;
   logic [SLICES-1:0][7:0][3:0] rx_deser = '0;
   logic [1:0] training_pattern;
   logic [SLICES-1:0][3:0][7:0] reference_code;
+  logic [SLICES-1:0][7:0] calibration_code;
   logic [SLICES-1:0][7:0][7:0] threshold_magnitude;
   logic [SLICES-1:0][7:0] threshold_sign, trim_sign;
   logic [SLICES-1:0][7:0][3:0] trim_magnitude;
@@ -35,16 +36,18 @@ module tb_reset;
     .rx_valid(rx_valid), .training_done(training_done), .training_failed(training_failed), .tx_msb(tx_msb),
     .tx_lsb(tx_lsb), .rx_clock(rx_clock), .rx_deser(rx_deser), .rx_enable(rx_enable), .rx_cal(rx_cal),
     .rx_divider_reset(rx_divider_reset), .training_pattern(training_pattern), .reference_code(reference_code),
+    .calibration_code(calibration_code),
     .threshold_magnitude(threshold_magnitude), .threshold_sign(threshold_sign), .trim_magnitude(trim_magnitude),
     .trim_sign(trim_sign), .weight_code(weight_code), .even_coarse(even_coarse), .even_fine(even_fine),
     .odd_coarse(odd_coarse), .odd_fine(odd_fine));
 
   // every output, bit by bit
-  localparam int BITS = 32 + SLICES * 32 + 3 + 2 * SLICES * 4 + 3 + 2 + SLICES * 32 + SLICES * 64 + SLICES * 8
+  localparam int BITS = 32 + SLICES * 32 + 3 + 2 * SLICES * 4 + 3 + 2 + SLICES * 32 + SLICES * 8 + SLICES * 64 + SLICES * 8
                         + SLICES * 32 + SLICES * 8 + SLICES * 40 + 2 * SLICES * 10 + 2 * SLICES * 5;
   logic [BITS-1:0] outputs;
   assign outputs = {reg_read_data, rx_data, rx_valid, training_done, training_failed, tx_msb, tx_lsb, rx_enable,
-                    rx_cal, rx_divider_reset, training_pattern, reference_code, threshold_magnitude,
+                    rx_cal, rx_divider_reset, training_pattern, reference_code, calibration_code,
+                    threshold_magnitude,
                     threshold_sign, trim_magnitude, trim_sign, weight_code, even_coarse, odd_coarse, even_fine,
                     odd_fine};
 

@@ -1,6 +1,8 @@
 // Unit bench of train_seq with stand-in engines that finish a few clocks after each start: a full
 // pass, then each step held back in turn, which must end in failed with that step and cause 1
-// (time-out), and the failures that engines report, each with its own step and cause
+// (time-out), and the failures that engines report, each with its own step and cause. Each offset
+// pass must start SETTLE words into its step, with cal and offset_active up since the step began, and
+// after the last pass cal must be down for SETTLE words before the sampling delays are centred.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -8,6 +10,7 @@ module tb_train_seq;
 
   localparam int SLICES = 8;
   localparam logic [15:0] LIMIT = 16'd200;
+  localparam int SETTLE = 20;
 
   logic clk = 1'b0, rst_n = 1'b1;
   always #1000 clk = ~clk;
@@ -50,7 +53,7 @@ module tb_train_seq;
 
   train_seq #(.SLICES(SLICES), .LIMIT_START(LIMIT), .LIMIT_OFFSET(LIMIT), .LIMIT_COARSE(LIMIT),
               .LIMIT_PAIR(LIMIT), .LIMIT_LMS(LIMIT), .LIMIT_FINE(LIMIT), .LIMIT_ALIGN(LIMIT),
-              .LIMIT_CHECK(LIMIT)) dut (
+              .LIMIT_CHECK(LIMIT), .REFERENCE_SETTLE(SETTLE)) dut (
     .clk(clk), .rst_n(rst_n), .train_start(train_start), .rx_enable(rx_enable), .cal(cal),
     .divider_reset(divider_reset), .training_pattern(training_pattern), .gearbox_ready(gearbox_ready),
     .fifo_error(fifo_error), .offset_start(offset_start), .offset_active(offset_active),
@@ -70,6 +73,10 @@ module tb_train_seq;
   int steps_seen [16];
   int stores [8];
   int stored = 0;
+  int previous_step = 0;
+  int held_words = 0, released_words = 0, released_at_centring = -1, cal_mismatch = 0;
+  int starts_after [8];
+  int started = 0;
   always @(posedge clk) begin
     int current;
     current = int'(dut.step);
@@ -124,6 +131,29 @@ module tb_train_seq;
     end
     if (offset_store)
       stores[stored++] = int'(store_pass);
+    // offset steps: clocks held under cal before each start, and released before the centring
+    if (current != previous_step)
+      held_words = 0;
+    previous_step = current;
+    if (current >= 2 && current <= 4) begin
+      if (cal && offset_active)
+        held_words++;
+      else
+        released_words++;
+      if (cal != offset_active)
+        cal_mismatch++;
+    end else begin
+      held_words = 0;
+    end
+    if (offset_start) begin
+      starts_after[started++] = held_words;
+      held_words = 0;
+    end
+    // the start is seen in the clock after the step moved on
+    if (strobe_start && current == 5 && released_words > 0)
+      released_at_centring = released_words;
+    if (current < 2 || (current > 4 && !strobe_start))
+      released_words = 0;
     check_locked <= (current == 13 && stall_step != 13) ? '1 : '0;
     check_errors <= (prbs_bad && current == 13) ? 8'h01 : '0;
   end
@@ -154,7 +184,15 @@ module tb_train_seq;
     check(!busy && !done && !failed && !rx_enable && divider_reset, "idle after reset");
 
     stored = 0;
+    started = 0;
     train("full pass", 8'he0, 1'b1);
+    // counted at each rising edge through the one that sees the start: the references have held for
+    // SETTLE words and the clock that raises the start
+    check(started == 3 && starts_after[0] == SETTLE + 2 && starts_after[1] == SETTLE + 2 && starts_after[2] == SETTLE + 2,
+          $sformatf("passes started after %0d %0d %0d words under cal (%0d starts)", starts_after[0], starts_after[1],
+                    starts_after[2], started));
+    check(released_at_centring == SETTLE + 1, $sformatf("centring started %0d words after cal fell", released_at_centring));
+    check(cal_mismatch == 0, "offset_active follows cal");
     check(stored == 3 && stores[0] == 0 && stores[1] == 1 && stores[2] == 2,
           $sformatf("trims stored for passes %0d %0d %0d (%0d stores)", stores[0], stores[1], stores[2], stored));
     for (int s = 1; s <= 13; s++)

@@ -139,3 +139,13 @@ def test_summer_codes_are_static():
     assert [net(port) for port in ("inp", "t3", "ts", "r0", "w4", "d1", "d1b", "nbias")] == \
         ["pp", "lo", "lo", "lo", "lo", "lo", "hi", "nbias"]
     assert net("unknown") is None
+
+
+def test_read_path_deck_connects_every_preamp_port():
+    # the preamp's calibration short sits on the reference: the short is open and both its sides on vref
+    deck = cascade.read_path_deck("header.spice", 0.7)
+    line = next(line for line in deck.split("\n") if line.startswith("Xpre "))
+    ports = cascade.subckt_ports(cascade.ROOT / "circuits" / "rx_preamp.sp")[1]
+    nets = dict(zip(ports, line.split()[1:-1]))
+    assert nets["vref"] == nets["vcal"] == "vref" and nets["cal"] == "lo" and nets["pad"] == "pad"
+    assert line.split()[-1] == "rx_preamp" and len(line.split()) == len(ports) + 2

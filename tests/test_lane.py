@@ -22,9 +22,11 @@ def test_code_bits_are_lsb_first_with_a_sign_last():
 def test_code_ports_follow_the_port_order_of_rx_slice():
     codes = lane.load_codes(CODES)
     ports = lane.code_ports(codes)
-    assert len(ports) == 4 * 8 + 2 * (10 + 5) + 8 * (9 + 5 + 5)
+    assert len(ports) == 5 * 8 + 2 * (10 + 5) + 8 * (9 + 5 + 5)
     assert ports[:8] == [(f"v{index}", bit) for index, bit in enumerate(lane.bits(codes["vref"], 8))]
     assert ports[8:16] == [(f"vl{index}", bit) for index, bit in enumerate(lane.bits(codes["vref_low"], 8))]
+    # the calibration reference after the four references, on the middle code 128 (vc7 alone)
+    assert ports[32:40] == [(f"vc{index}", int(index == 7)) for index in range(8)]
     summer = codes["summer"]["e0"]
     first = ports.index(("e0_t0", lane.bits(summer["threshold"], 8, signed=True)[0]))
     assert [port for port, _ in ports[first:first + 19]] == \
@@ -184,3 +186,13 @@ def test_margin_share_picks_the_least_centred_slicer():
     assert lane.margin_share([(10.0, 0.0), (20.0, 40.0)]) == -float("inf")
     with pytest.raises(ValueError):
         lane.margin_share([])
+
+
+def test_write_side_preamps_connect_every_port_with_the_short_on_their_own_reference():
+    _, ports = cascade.subckt_ports(lane.ROOT / "circuits" / "rx_preamp.sp")
+    cards = [card for card in lane.write_path([0, 1, 2, 3], 0.7, 0.7, []) if card.startswith("xwpre")]
+    assert len(cards) == len(lane.REFERENCES)
+    for card in cards:
+        nets = dict(zip(ports, card.split()[1:-1]))
+        assert len(card.split()) == len(ports) + 2 and card.split()[-1] == "rx_preamp"
+        assert nets["pad"] == "wpad" and nets["vref"] == nets["vcal"] == "wvref"
