@@ -417,7 +417,7 @@ def transfer_deck(header, codes, low_mv, high_mv):
         nets = [f"{reference}_c{index}" for index in range(8)]
         lines += [held(net, bit) for net, bit in zip(nets, magnitude)]
         lines.append(f"X{reference} {' '.join(nets)} {reference} vddq 0 rx_vref")
-        lines.append(f"Xpre_{reference} pad {reference} cal {reference}_p {reference}_n nbias vdd 0 rx_preamp")
+        lines.append(f"Xpre_{reference} pad {reference} {reference} cal {reference}_p {reference}_n nbias vdd 0 rx_preamp")
         for name in pair:
             summer = codes["summer"][name]
             threshold, threshold_sign = code_bits(summer["threshold"], 8)

@@ -415,7 +415,7 @@ def aperture_deck(header, vddq, rise):
              pwl_card("Vpad", "pad_src", pad_points), "Rpad pad_src pad 24", "Cpad pad 0 200f",
              f"Vref vref 0 {reference:.6g}",
              "Xbias en nbias vdd 0 rx_bias",
-             "Xpre pad vref lo pre_p pre_n nbias vdd 0 rx_preamp",
+             "Xpre pad vref vref lo pre_p pre_n nbias vdd 0 rx_preamp",
              "Cr_pre_p pre_p 0 {2f*cfactor}", "Cr_pre_n pre_n 0 {2f*cfactor}",
              f"Xsum_a pre_p pre_n a_p a_n {zeros} lo hi lo hi lo hi nbias vdd 0 rx_summer",
              f"Xsum_b pre_p pre_n b_p b_n {zeros} lo hi lo hi lo hi nbias vdd 0 rx_summer",

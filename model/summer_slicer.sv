@@ -1,8 +1,8 @@
 // One summer and its StrongARM slicer. The slicer decides the sign of the summer input as it stands
-// the slicer's aperture after its clock edge: the pad (or, with the calibration short, its own
-// reference) less the reference, threshold DAC, trim DAC, DFE shift and offset, plus random noise.
-// The DFE shift is the weight times the other phase's last level from the centre, settled since that
-// phase's edge, and the older level before.
+// the slicer's aperture after its clock edge: the pad (or, with the calibration short, the
+// calibration reference) less the reference, threshold DAC, trim DAC, DFE shift and offset, plus
+// random noise. The DFE shift is the weight times the other phase's last level from the centre,
+// settled since that phase's edge, and the older level before.
 `timescale 1ps/1fs
 `default_nettype none
 
@@ -13,6 +13,7 @@ module summer_slicer #(
   input  logic sample,
   input  logic cal,
   input  logic [7:0] reference_code,
+  input  logic [7:0] calibration_code,
   input  logic [7:0] threshold_magnitude,
   input  logic threshold_sign,
   input  logic [3:0] trim_magnitude,
@@ -48,10 +49,9 @@ module summer_slicer #(
   always @(sample) begin
     automatic real now = $realtime;
     automatic real instant = now + aperture_ps;
-    automatic real reference = reference_mv(reference_code);
-    automatic real input_mv = cal ? reference : lanes[SLICE].value_mv(instant);
+    automatic real input_mv = cal ? reference_mv(calibration_code) : lanes[SLICE].value_mv(instant);
     automatic real threshold = threshold_at(instant);
-    assert (!$isunknown({reference_code, threshold_magnitude, threshold_sign, trim_magnitude, trim_sign, weight}))
+    assert (!$isunknown({reference_code, calibration_code, threshold_magnitude, threshold_sign, trim_magnitude, trim_sign, weight}))
       else $error("slice %0d summer %0d has an unknown code", SLICE, SUMMER);
     // the DFE must have settled by the decision once the phases sit a UI apart
     assert (cal || weight == 0 || now - previous_edge_ps < UI_PS / 2.0 || dfe_settled(instant - previous_edge_ps) > 0.95)
