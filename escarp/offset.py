@@ -122,16 +122,22 @@ class OffsetError(RuntimeError):
     pass
 
 
-def byte_parameter(name, path=BYTE_RTL):
-    """A whole-number parameter of the byte, from its RTL."""
+def rtl_match(path, pattern, what):
+    """The first match of pattern in an RTL file; a missing file or match names what was sought."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise OffsetError(f"{path}: {error}")
-    found = re.search(rf"parameter\s+(?:logic\s*\[7:0\]|int)\s*{name}\s*=\s*(?:8'd)?(\d+)\s*[,)\n]", text)
+    found = re.search(pattern, text)
     if not found:
-        raise OffsetError(f"{path} gives no {name}")
-    return int(found.group(1))
+        raise OffsetError(f"{path} gives no {what}")
+    return found
+
+
+def byte_parameter(name, path=BYTE_RTL):
+    """A whole-number parameter of the byte, from its RTL."""
+    pattern = rf"parameter\s+(?:logic\s*\[7:0\]|int)\s*{name}\s*=\s*(?:8'd)?(\d+)\s*[,)\n]"
+    return int(rtl_match(path, pattern, name).group(1))
 
 
 def outer_codes(path=BYTE_RTL):
@@ -159,13 +165,7 @@ def reference_codes(path=LMS_RTL):
     """Operating reference codes of each window, from the LMS's starting level estimates: each data
     reference midway between its two levels, rounded up, and the error reference on the window's
     level (ERROR_LEVEL)."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise OffsetError(f"{path}: {error}")
-    found = re.search(r"LEVEL_START\s*=\s*\{\s*8'd(\d+)\s*,\s*8'd(\d+)\s*,\s*8'd(\d+)\s*,\s*8'd(\d+)\s*\}", text)
-    if not found:
-        raise OffsetError(f"{path} gives no LEVEL_START")
+    found = rtl_match(path, r"LEVEL_START\s*=\s*\{\s*8'd(\d+)\s*,\s*8'd(\d+)\s*,\s*8'd(\d+)\s*,\s*8'd(\d+)\s*\}", "LEVEL_START")
     levels = [int(value) for value in reversed(found.groups())]
     data = {"vref_low": (levels[0] + levels[1] + 1) // 2, "vref": (levels[1] + levels[2] + 1) // 2,
             "vref_high": (levels[2] + levels[3] + 1) // 2}
