@@ -505,34 +505,47 @@ Model bench CPU time (open)
 Offset calibration
 ------------------
 
-Outer passes cancelling the threshold DAC (open)
-   The offset bench (``python3 -m escarp.offset``, 8 seeds, schematic) found the slicer offset at
-   the outer codes 37.2, 39.7 and 43.3 mV at the summer output at tt, ss and ff, against 10 mV.
-   Calibration passes 1 and 2 run under the calibration short with no input difference, so
-   offset_cal cancels the threshold DAC's own output at +-32 (34.5 to 36 mV, about 4.4 trim steps)
-   along with the offset. The byte applies those trims from threshold code 24 up and half of them
-   from 8 to 23, so the codes +-32 do almost nothing, the threshold steps backwards at codes 8 and
-   24, and the outer passes use up about four steps of trim range, which leaves 4.39 sigma at ff
-   against 4.5. Training still closes the lane, since the LMS loop places each threshold through
-   whatever the DAC does. The zero-code trim at every code would leave up to 14.5 mV at +-32 (tt,
-   seed 1), because the threshold DAC's gain differs by about 20 % between summers. The fix that
-   the second review asked for stands: calibrate each outer code against a known input difference,
-   for which the preamp's pad input needs a switch to a second reference.
+Slicer offset after trim (open): three attempts
+   The row is the worst residual of all eight slicers and eight seeds at the summer output, at
+   every code that the byte operates a summer at (offset bench, ``python3 -m escarp.offset``,
+   schematic).
 
-Search leaving up to a whole trim step (open)
-   At the zero code the residual is 12.9, 10.5 and 14.3 mV at tt, ss and ff, 1.4 to 1.9 trim steps
-   of about 7.8 mV. offset_cal keeps the last code that does not flip the slicer, so the residual
-   lies anywhere from zero to one step, on the side of the original offset (60 of 64 slicers at
-   tt), and a near tie costs a whole step because the slicer decides 0.3 to 0.65 mV differently
-   under the short than in operation. Moving the threshold code by half a step against the trim's
-   direction once pass 0 has its sign took the worst zero-code residual from 12.9 to 7.3 mV on tt
-   seeds 1 to 4 in simulation; it is not in the logic yet.
+   Attempt 1. offset_cal ran its passes at threshold codes +-32 under the calibration short with
+   no input difference, so it cancelled the threshold DAC's own output there (34.5 to 36 mV, about
+   4.4 trim steps) along with the offset: 37.2, 39.7 and 43.3 mV at tt, ss and ff (CI of d0d73d2),
+   12.9, 10.5 and 14.3 mV at the zero code, and a trim range of 4.39 sigma at ff, since the outer
+   passes used up about four steps of it.
 
-Uneven trim steps (open)
-   Without mismatch the trim DAC's first step is 9.15 mV and its last about 5.7 mV at the summer
-   output, against a 7.9 mV mean, and with mismatch one summer's mean step was 5.3 mV. The unit
-   reference devices that set each summer's trim and threshold scale are one fin each, so their
-   mismatch scales the whole DAC; more fins there, at the same current, are the next change.
+   Attempt 2. A fifth rx_vref, the calibration reference, drives every preamp's short, so an outer
+   pass sees a known input difference: under calibration every reference sat on code 128 and the
+   calibration reference 5 steps (4.92 mV at the pad) above or below for +-32. The search keeps
+   the last trim that does not flip, which leaves a residual from zero to a whole step on the side
+   of the offset, so offset_cal now moves each slicer's threshold code by 4 codes (about half a
+   trim step) against its trim's direction while it searches. 13.9, 9.5 and 14.4 mV at tt, ss and
+   ff (hand runs, 8 seeds), trim range 6.25 sigma or more.
+
+   Attempt 3. The byte never runs a DAC at +-32: the LMS loop holds the low and high data summers
+   at -64 and +64 and the error summers at -128 and +128 for levels 0 and 3, and takes a data DAC
+   at 64 to be half an error DAC at 128 at the pad (design review R8). The outer passes now run at
+   those codes, with each preamp's own reference D = 10 steps (9.85 mV at the pad; code 64 lands
+   at 10.10 to 10.38 mV on the nominal receiver at tt, code 128 at 19.23 to 20.12 mV) from the
+   calibration reference, and 2D for the error preamp, and the bench measures every summer at its
+   operating codes against that target. With every pass's common mode on code 128: 11.5, 14.9 and
+   14.4 mV at tt, ss and ff (hand runs, 8 seeds). The error summers kept a systematic part (mean
+   -6.55 mV at -128 and +1.69 mV at +128 at tt, -9.74 and +7.73 mV at ss), because the error
+   preamp's gain falls at the common mode of levels 0 and 3; the outer passes now put the
+   calibration reference on codes 20 and 236, near the operating common mode, where the nominal
+   deck at tt leaves -0.33 and +0.15 mV at the error codes. No hand run of this last change
+   finished; its figures are those of the sign-off run named in the README.
+
+   What is left at the zero code, 10.4 mV at tt and 14.4 mV at ff, is seed 5's o1: its trim step
+   from code 3 to 4 is 16.2 mV, where the steps the searches met run from 4.1 to 10.4 mV (10th to
+   90th percentile, median 7.5 mV, about 0.35 of a step in sigma, as the bit sources' mismatch
+   gives). A search moved by N leaves between -N and the step less N, so no fixed move centres
+   such a step. The next change is a fine pass on the threshold code itself (about 1.1 mV a code at
+   the summer output) that stores each summer's residual as a threshold-code offset, or bit sources
+   with more fins. Common mode adds 0.12 mV to that slicer (a window with the references on code
+   128 read -10.30 mV against -10.42).
 
 Offset bench settling and reading
    With one settling period a vote came 200 ps after a trim change and still carried 0.7 mV of
@@ -543,10 +556,24 @@ Offset bench settling and reading
 
 Offset bench CPU time (open)
    At 2.1 to 2.4 CPU seconds a strobe period, eight seeds in 8 minutes allow about 25 periods a
-   seed, and the byte's own three-pass search needs at least 45. The bench runs 111 periods a seed,
-   with one vote a step (three votes gave the same trims on every step of a tt seed) and trapezoidal
-   integration at 5 ps (3 ps at ff, where 4 and 5 ps stopped in the solver): 35, 35.5 and 56.6 CPU
-   minutes at tt, ss and ff.
+   seed, and the byte's own three-pass search needs at least 45. The bench runs one vote a step
+   (three votes gave the same trims on every step of a tt seed) and trapezoidal integration at 5 ps
+   (3 ps at ff). Each pass is now a transient of its own from the operating point, since the
+   references move between passes behind their 36 ns decoupling, and each window another; the
+   operating point tries source stepping first, which took 17 of a pass's 70 CPU seconds off gmin
+   stepping. With 72 threshold bits a seed through the logic bridges a pass period costs about
+   2.9 CPU seconds: 60, 60 and 79 CPU minutes at tt, ss and ff (hand runs, 8 seeds), against 35,
+   35.5 and 56.6 before and 8 budgeted.
+
+Error DAC calibrated at the wrong common mode
+   With every reference on code 128 during calibration, the error DAC, used at the common mode of
+   levels 0 and 3, kept -1.14 mV at the pad at tt and -2.16 mV at ss from the preamp's gain
+   falling there. The outer passes now sit near the operating common mode.
+
+Packed port index in Icarus
+   Icarus rejected ``code[i][7:0]`` on a packed two-dimensional port inside an ``always_comb``
+   loop, and the first runs of the offset bench stopped on it; the word is copied into a local
+   variable first.
 
 Measurement code
 ----------------

@@ -78,8 +78,11 @@ First review
        levels in steps of at most 1 mV at the pad.
      - The lane prints each data slicer's decision margin. ``rtl/lms.sv`` measures the levels and
        places the thresholds (``tb/tb_lms.sv``, the logic bench at tt and ss parameters, model); the
-       lane takes the thresholds trained on the model at its corner, where the least margin share is
-       20 to 34 % of its eye against 40 % (``signoff/pending``).
+       lane takes the thresholds trained on the model at its corner. Each DAC is calibrated at its
+       operating code against a known input difference, so a data DAC at 64 is half an error DAC at
+       128 at the pad, as the LMS loop takes it (S3). The least margin share is 0.394, 0.437 and
+       0.336 of the eye at tt, ss and ff in hand runs on the model's codes, against 0.40
+       (``signoff/pending``).
    * - R9
      - The corner factors applied to the channel give 8.4 to 9.3 dB at ss.
      - blocks the eye and PRBS rows at ss or ff
@@ -92,17 +95,22 @@ First review
      - The model's read path uses the transistor pulse response at each summer output.
      - ``model/summer_slicer.sv`` takes the pulse response at each summer output as a function of
        sampling time from ``model/params.py``; the logic bench trains on it, and the model bench
-       and the lane run it at every corner. The model's eye is 51 % above the lane's at ss, against
-       the model_agreement row's 20 %, which stands in ``signoff/pending``.
+       and the lane run it at every corner. The slicer decides at its aperture after the clock
+       (``model/summer_slicer.sv``), and each strobe code carries the slice's own delay from a strobe
+       deck with the slice's clock loads (``model/params.py``): the model's eye on its own trained
+       codes is 6.1, 11.7 and 17.1 % above the lane's at tt, ss and ff (hand runs), against the
+       model_agreement row's 20 % at ss.
    * - R11
      - The offset bench had no preamp, so the trim range shrinks to 3.1 sigma of the product.
      - costs calibration yield and CI time
      - rx_vref and rx_preamp with its calibration short head the offset bench, range at least
        4.5 sigma, one transient a seed.
      - The offset bench (``python3 -m escarp.offset``, a sign-off bench) has rx_vref, rx_preamp with
-       its calibration short, the eight summers and slicers, 8 seeds and offset_cal's own search in
-       one transient a seed. Its trim range is 4.67, 5.16 and 4.39 sigma at tt, ss and ff
-       (schematic): short at ff, and the slicer_offset row fails, both in ``signoff/pending``.
+       its calibration short and the calibration reference, the eight summers and slicers, 8 seeds
+       and offset_cal's own search, a transient a pass. Its trim range is 5.45 sigma or more at tt,
+       ss and ff (hand runs, schematic). The slicer_offset row and the bench's CPU time, a
+       transient a pass instead of one a seed and 60 to 79 minutes a corner against 8, stand in
+       ``signoff/pending``.
    * - R12
      - The CPU table left out the build and the fault phase, so CI takes 28 to 38 minutes.
      - misses the 30-minute aim
@@ -146,10 +154,12 @@ A second reading of the plan found four more cases. Nothing was simulated for th
      - can exceed the slicer offset row at outer thresholds
      - Calibrate each threshold DAC at its outer operating codes too, with a known input difference,
        and report the offset row at those codes with mismatch in every DAC.
-     - ``rtl/offset_cal.sv`` runs passes at the outer codes too, but under the short with no input
-       difference, so the offset bench (schematic) finds that they cancel the DAC's own output and
-       leave 37 to 43 mV at +-32: the known input difference is not built, and the row stands in
-       ``signoff/pending``.
+     - A calibration reference drives every preamp's short, and ``rtl/escarp_byte.sv`` runs the
+       outer passes at each summer's operating codes (+-64 for the low and high data summers,
+       +-128 for the error summers) with each preamp's own reference D or 2D steps from it
+       (``tb/tb_offset_cal.sv``, ``tb/tb_byte.sv``). The offset bench (schematic) measures every
+       summer at its operating codes with mismatch in every DAC; the row is still missed and stands
+       in ``signoff/pending``.
    * - S4
      - 127 symbols show each receiver phase only half of the PRBS7 positions, so an eye of 38 mV can
        be reported as 42 mV.
