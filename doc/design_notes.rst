@@ -467,16 +467,31 @@ Model eye against the lane
    smallest eye is 179.0, 138.3 and 208.3 mV against the lane's 168.8, 123.8 and 177.8 mV at tt,
    ss and ff: 6.1, 11.7 and 17.1 %, with no read errors at any corner. The ff model clock is still
    3.8 ps later than the lane's: 1.3 ps because the correction is measured at one code and not at
-   the trained one, and 2.5 ps not explained.
+   the trained one, and 2.5 ps not explained. In the CI run of fa28b8d, with the offset calibration
+   at the operating codes, the model's smallest eye is 137.1, 122.1 and 170.2 mV against the
+   lane's 162.3, 123.0 and 170.8 mV: 15.5, 0.7 and 0.4 %.
 
 Margin share at the trained codes (open)
-   Each data slicer's margin is to be at least 40 % of its eye height. On the codes of the first
-   model (CI of d0d73d2, schematic lane) the lower even slicer kept 21 % at tt and 20 % at ff and the
-   least at ss was 34 %, since the thresholds were placed on the model's eye, which sat 42 to 70 %
-   above the lane's. On the codes of the model with the slicer's aperture and the slice's strobe
-   delay (hand runs) the least shares are 0.394 at tt, 0.437 at ss and 0.336 at ff, o2 at tt and ff;
-   there o2's share shrinks from 0.47 to 0.39 as the instant moves towards the clock, which points
-   at the eye's asymmetry in time more than at a threshold placed off its centre.
+   Each data slicer's margin is to be at least 40 % of its eye height; three attempts so far.
+   Attempt 1: on the codes of the first model (CI of d0d73d2, schematic lane) the lower even slicer
+   kept 21 % at tt and 20 % at ff and the least at ss was 34 %, since the thresholds were placed on
+   the model's eye, which sat 42 to 70 % above the lane's. Attempt 2: on the codes of the model with
+   the slicer's aperture and the slice's strobe delay (hand runs) the least shares are 0.394 at tt,
+   0.437 at ss and 0.336 at ff, o2 at tt and ff; there o2's share shrinks from 0.47 to 0.39 as the
+   instant moves towards the clock, which points at the eye's asymmetry in time more than at a
+   threshold placed off its centre. Attempt 3: with the offset calibration at the operating codes
+   added, the CI run of fa28b8d keeps 0.306, 0.275 and 0.328 at tt, ss and ff, the lower slicers of
+   a phase each time (e0 53.7 of 175.4 mV at tt, o0 35.2 of 127.9 mV at ss), on codes from a
+   training whose DFE weights spread as the note below says.
+
+DFE weights spread by training (open)
+   The sign-sign LMS loop leaves the DFE weights of one byte spread over 19 to 25 codes at tt (the
+   logic bench's typical case and the model bench, both before and after the calibration's change
+   under Offset calibration), where the pulse response is the same for every slice. In the model
+   bench at tt after that change slice 0's middle even weight came out 19, against 23 in a hand run
+   of the model bench before it, and that summer's eye in the model was 137.1 mV, against 203.6 mV
+   in a model bench run before the change. The loop's last gear and its vote count set how far a
+   weight wanders; they are not changed yet.
 
 Model eye counted by words
    The model counted its eye samples by words, so moving the clock by 11 ps left one phase with 127
@@ -500,7 +515,8 @@ Model bench CPU time (open)
    the strobe plan from 53 windows to 30. The strobe deck and the aperture deck of the note above
    add about 100 CPU seconds. Hand runs took 420, 389 and 561 CPU seconds at tt, ss and ff on a
    lightly loaded machine (rx_strobe 139 to 226, read path decks 98 to 135, preamp 36 to 70,
-   training 42 to 60), 509 and 444 under load: 6.5 to 9.4 minutes against 5.
+   training 42 to 60), 509 and 444 under load: 6.5 to 9.4 minutes against 5. In the CI run of
+   fa28b8d the bench took 440.5, 404.8 and 477.1 CPU seconds at tt, ss and ff.
 
 Offset calibration
 ------------------
@@ -535,8 +551,10 @@ Slicer offset after trim (open): three attempts
    -6.55 mV at -128 and +1.69 mV at +128 at tt, -9.74 and +7.73 mV at ss), because the error
    preamp's gain falls at the common mode of levels 0 and 3; the outer passes now put the
    calibration reference on codes 20 and 236, near the operating common mode, where the nominal
-   deck at tt leaves -0.33 and +0.15 mV at the error codes. No hand run of this last change
-   finished; its figures are those of the sign-off run named in the README.
+   deck at tt leaves -0.33 and +0.15 mV at the error codes. The CI run of fa28b8d (8 seeds,
+   schematic) gives 10.42, 10.47 and 15.46 mV at tt, ss and ff: the zero code 10.42, 8.77 and
+   14.36, the data summers at +-64 10.01, 10.47 and 10.84, and the error summers at +-128 10.32,
+   8.45 and 15.46 mV, where the common-mode codes 20 and 236 were chosen at tt only.
 
    What is left at the zero code, 10.4 mV at tt and 14.4 mV at ff, is seed 5's o1: its trim step
    from code 3 to 4 is 16.2 mV, where the steps the searches met run from 4.1 to 10.4 mV (10th to

@@ -80,8 +80,8 @@ First review
        places the thresholds (``tb/tb_lms.sv``, the logic bench at tt and ss parameters, model); the
        lane takes the thresholds trained on the model at its corner. Each DAC is calibrated at its
        operating code against a known input difference, so a data DAC at 64 is half an error DAC at
-       128 at the pad, as the LMS loop takes it (S3). The least margin share is 0.394, 0.437 and
-       0.336 of the eye at tt, ss and ff in hand runs on the model's codes, against 0.40
+       128 at the pad, as the LMS loop takes it (S3). The least margin share is 0.306, 0.275 and
+       0.328 of the eye at tt, ss and ff (CI of fa28b8d, schematic lane), against 0.40
        (``signoff/pending``).
    * - R9
      - The corner factors applied to the channel give 8.4 to 9.3 dB at ss.
@@ -98,8 +98,8 @@ First review
        and the lane run it at every corner. The slicer decides at its aperture after the clock
        (``model/summer_slicer.sv``), and each strobe code carries the slice's own delay from a strobe
        deck with the slice's clock loads (``model/params.py``): the model's eye on its own trained
-       codes is 6.1, 11.7 and 17.1 % above the lane's at tt, ss and ff (hand runs), against the
-       model_agreement row's 20 % at ss.
+       codes is 15.5, 0.7 and 0.4 % from the lane's at tt, ss and ff (CI of fa28b8d), which meets
+       the model_agreement row's 20 % at ss.
    * - R11
      - The offset bench had no preamp, so the trim range shrinks to 3.1 sigma of the product.
      - costs calibration yield and CI time
@@ -107,9 +107,9 @@ First review
        4.5 sigma, one transient a seed.
      - The offset bench (``python3 -m escarp.offset``, a sign-off bench) has rx_vref, rx_preamp with
        its calibration short and the calibration reference, the eight summers and slicers, 8 seeds
-       and offset_cal's own search, a transient a pass. Its trim range is 5.45 sigma or more at tt,
-       ss and ff (hand runs, schematic). The slicer_offset row and the bench's CPU time, a
-       transient a pass instead of one a seed and 60 to 79 minutes a corner against 8, stand in
+       and offset_cal's own search, a transient a pass. Its trim range is 6.58, 5.10 and 5.51 sigma
+       at tt, ss and ff (CI of fa28b8d, schematic). The slicer_offset row and the bench's CPU time, a
+       transient a pass instead of one a seed and 58 to 70 minutes a corner against 8, stand in
        ``signoff/pending``.
    * - R12
      - The CPU table left out the build and the fault phase, so CI takes 28 to 38 minutes.

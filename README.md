@@ -39,23 +39,21 @@ row says otherwise. Each names the run that made it. The lane bench (`python3 -m
 `make lane CORNER=...`) first runs the model bench at its corner, which trains the byte on the model
 with the real logic, and then runs the transistor deck on slice 0's trained codes; nothing from a
 hand search is left in it. The lane, model and offset figures below come from the sign-off run
-(`signoff run signoff/escarp.toml`) of CI on a clean clone of commit d0d73d2, and the lane's equal
-the hand runs of the same flow (the model bench, then `python3 -m escarp.lane --corner CORNER
---codes FILE` on its codes file) figure for figure.
+(`signoff run signoff/escarp.toml`) of CI on a clean clone of commit fa28b8d.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Write path PRBS7 symbol errors, tt / ss / ff | 0 of 256 / 0 of 256 / 0 of 256 symbols | 0 | lane, tt, ss and ff |
-| Read path PRBS7 symbol errors, tt / ss / ff, codes trained on the model at each corner | 0 of 260 / 0 of 260 / 0 of 268 symbols | 0 | lane, tt, ss and ff |
-| Smallest read eye at the summer outputs, tt / ss / ff | 180.2 mV, 0.48 UI / 134.1 mV, 0.47 UI / 161.0 mV, 0.50 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
-| Smallest slicer decision margin, and its share of its own eye, tt / ss / ff | 38.6 mV, 21 % / 50.1 mV, 34 % / 35.1 mV, 20 % (lower even slicer at tt and ff) | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
-| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 256.4 / 202.2 / 273.4 mV: 42 / 51 / 70 % high | within 20 % at ss (unmet) | model bench (model) and lane |
+| Read path PRBS7 symbol errors, tt / ss / ff, codes trained on the model at each corner | 0 of 268 / 0 of 260 / 0 of 268 symbols | 0 | lane, tt, ss and ff |
+| Smallest read eye at the summer outputs, tt / ss / ff | 162.3 mV, 0.49 UI / 123.0 mV, 0.46 UI / 170.8 mV, 0.51 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
+| Smallest slicer decision margin, and its share of its own eye, tt / ss / ff | 53.7 mV, 31 % / 35.2 mV, 28 % / 63.7 mV, 33 % (lower even slicer at tt and ff, lower odd at ss) | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
+| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 137.1 / 122.1 / 170.2 mV against 162.3 / 123.0 / 170.8 mV: 15.5 / 0.7 / 0.4 % | within 20 % at ss | model bench (model) and lane |
 | Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
-| Lane CPU time a corner: model bench plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 15.9 + 22.8 (tt), 15.0 + 21.8 (ss), 18.2 + 24.1 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
-| Slicer offset after trim, worst of 8 seeds and all eight slicers, at the summer output, tt / ss / ff | 37.2 / 39.7 / 43.3 mV (outer codes +-32); 12.9 / 10.5 / 14.3 mV at the zero code | 10 mV (unmet) | offset bench, tt, ss and ff |
-| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 4.67 / 5.16 / 4.39 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ff) | offset bench |
-| Offset bench CPU time, tt / ss / ff | 35 / 35.5 / 56.6 minutes | 8 minutes (unmet) | offset bench |
+| Lane CPU time a corner: model bench plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 7.3 + 19.0 (tt), 6.9 + 18.2 (ss), 7.9 + 20.1 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
+| Slicer offset after trim, worst of 8 seeds and all eight slicers, at the summer output, tt / ss / ff | 10.42 / 10.47 / 15.46 mV at each summer's operating codes (zero code 10.42 / 8.77 / 14.36 mV) | 10 mV (unmet) | offset bench, tt, ss and ff |
+| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 6.58 / 5.10 / 5.51 sigma | at least 8, 10 mV; 4.5 sigma | offset bench |
+| Offset bench CPU time, tt / ss / ff | 58.2 / 58.0 / 69.9 minutes | 8 minutes (unmet) | offset bench |
 | Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
 | Preamp times summer gain around the low, middle and high thresholds, worst corner | 2.79 / 3.22 / 3.03 (ss with fast passives); 4.06 or more at ss | budget 2.5 | rx_preamp bench, `make crossed` |
 | Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
@@ -66,20 +64,24 @@ the hand runs of the same flow (the model bench, then `python3 -m escarp.lane --
 | Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
 | Byte logic bench: failed checks, cases | 0 failures in 4 cases (tt and ss parameters, strobe half a UI off, an offset beyond the trim range that fails cleanly) | 0, at least 4 | logic bench (model) |
 | Outputs unknown after reset | 0 of 2072 output bits | 0 | logic bench, Icarus reset test |
-| Training of the byte from reset, tt / ss parameters | 11.5 / 10.3 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
+| Training of the byte from reset, tt / ss parameters | 12.6 / 11.7 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
 
 All three lanes ran through at steps of up to 3 ps (`lane.main_step_ps = 3`), and every read eye
-is open at every corner on codes trained at that corner. The lower even slicer keeps only a fifth
-of its eye as margin at tt and ff, because its threshold is placed on the model's eye, which is
-42 to 70 % larger than the transistors'. The plots' eyes are from the tt lane of the first table
-row. The tt lane ran on `tests/cases/lane_codes_tt.toml`, written by the model bench at tt.
+is open at every corner on codes trained at that corner. The model decides at the slicer's aperture
+after its clock and carries the slice's own strobe delay, and its smallest eye lies within 16 % of
+the lane's at every corner. The lowest margin share is a lower data slicer's at each corner, 28 to
+33 % of its eye against the 40 % aimed at (`signoff/pending`). The slicer offset is calibrated at
+each summer's operating codes against a known input difference from a calibration reference, and
+the worst of 64 slicers keeps 10.4, 10.5 and 15.5 mV at tt, ss and ff against 10 (`doc/design_notes.rst`, Offset
+calibration). The plots' eyes are from the tt lane of the first table row. The unit tests' tt
+codes are in `tests/cases/lane_codes_tt.toml`, written by an earlier model bench at tt.
 
 The lane's main run takes time steps of up to 3 ps at every corner; a run that stops in the solver
 ('timestep too small') is run again at 2 ps, and the lane prints the step it used as
 `lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
 transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
-`doc/design_notes.rst`. The CI run of d0d73d2 took 53 minutes on 8 cores, against the 30-minute
-aim: the lanes, each with its model bench ahead of it, and the offset bench beside them (56.7 CPU
+`doc/design_notes.rst`. The CI run of fa28b8d took 44 minutes on 8 cores, against the 30-minute
+aim: the lanes, each with its model bench ahead of it, and the offset bench beside them (69.9 CPU
 minutes at ff).
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
