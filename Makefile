@@ -37,7 +37,7 @@ logic: setup
 
 # the model's parameter file at a corner, from the block benches (under build/, not committed)
 model-params: setup
-	$(PYTHON) model/params.py --corner $(CORNER)
+	$(PYTHON) -m escarp.params --corner $(CORNER)
 
 # the model bench: block benches at the corner, training on the model, the trained codes of slice 0
 model: setup

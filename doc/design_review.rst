@@ -94,10 +94,10 @@ First review
      - blocks read_errors and model_agreement
      - The model's read path uses the transistor pulse response at each summer output.
      - ``model/summer_slicer.sv`` takes the pulse response at each summer output as a function of
-       sampling time from ``model/params.py``; the logic bench trains on it, and the model bench
+       sampling time from ``escarp/params.py``; the logic bench trains on it, and the model bench
        and the lane run it at every corner. The slicer decides at its aperture after the clock
        (``model/summer_slicer.sv``), and each strobe code carries the slice's own delay from a strobe
-       deck with the slice's clock loads (``model/params.py``): the model's eye on its own trained
+       deck with the slice's clock loads (``escarp/params.py``): the model's eye on its own trained
        codes is 15.5, 0.7 and 0.4 % from the lane's at tt, ss and ff (CI of fa28b8d), which meets
        the model_agreement row's 20 % at ss.
    * - R11

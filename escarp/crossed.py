@@ -10,7 +10,6 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from escarp import sparams, spice
 
@@ -59,12 +58,9 @@ POST = {"driver": [sys.executable, "-m", "escarp.levels"]}
 
 
 def header(corner):
-    """The locked corner's header with the crossing's settings put after it, so that they win."""
+    """The header of a crossing: its locked corner's models with the crossing's settings."""
     locked, crossing = CORNERS[corner]
-    lines = [spice.corner_header(locked).rstrip("\n")]
-    for name, value in crossing.items():
-        lines.append(f".temp {value}" if name == "temp" else f".param {name}={value}")
-    return "\n".join(lines) + "\n"
+    return spice.corner_header(locked, crossing)
 
 
 def reread(bench, corner, folder):

@@ -5,12 +5,12 @@ import os
 import resource
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from escarp import spice
+from escarp import logic, params, spice, training
+from escarp.codes import DATA_SUMMERS, SUMMERS, CodesError, load_codes
 from escarp.spice import SimulationError
 from escarp.compare import align
 from escarp.dram import cursors, train, write_figures
@@ -35,8 +35,6 @@ WARMUP = 16
 COMPARED = 256            # each phase sees all 127 positions of the PRBS7
 READ_START = 1.1e-9
 RESET_RELEASE = 2.0e-9
-SUMMERS = ["e0", "e1", "e2", "ee", "o0", "o1", "o2", "oe"]
-DATA_SUMMERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 AGGRESSOR_SEEDS = (0x35, 0x4B2)   # PRBS11 states, so the crosstalk is not the victim's own pattern
 # code name, rx_slice port prefix and reference node of each threshold's reference
 REFERENCES = {"vref": "v", "vref_low": "vl", "vref_high": "vh", "vref_err": "ve"}
@@ -48,26 +46,6 @@ CODE_OHMS = 5e3             # a small register output holding a static code or e
 
 
 # codes
-
-def load_codes(path):
-    try:
-        with open(path, "rb") as handle:
-            codes = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SystemExit(f"lane: codes file {path} unreadable: {error}")
-    for key in (*REFERENCES, "strobe_even", "strobe_odd", "summer"):
-        if key not in codes:
-            raise SystemExit(f"lane: codes file {path} has no {key}")
-    for name in SUMMERS:
-        if name not in codes["summer"]:
-            raise SystemExit(f"lane: codes file {path} has no summer {name}")
-    for phase in ("even", "odd"):
-        delay = codes[f"strobe_{phase}"]
-        if not (isinstance(delay, dict) and 0 <= delay.get("coarse", -1) <= COARSE
-                and 0 <= delay.get("fine", -1) < 2 ** FINE):
-            raise SystemExit(f"lane: codes file {path} has no coarse and fine code for strobe_{phase}")
-    return codes
-
 
 def bits(value, count, signed=False):
     """Code bits, LSB first, and a sign bit for sign-magnitude codes."""
@@ -444,13 +422,12 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
 
 
 def trained_codes(corner, header_text, netlist, folder, command):
-    """The model bench at the lane's corner: its figures, the CPU seconds of its parts and the codes
-    file of the slice that the logic trained on the model there."""
-    from escarp import model
-    from model import params
+    """Training on the model at the lane's corner, as the model bench runs it: its figures, the CPU
+    seconds of its parts and the codes file of the slice that the logic trained there."""
     try:
-        figures, seconds, _, codes_file = model.run(corner, header_text, netlist, folder, command)
-    except (model.ModelError, params.ParameterError, SimulationError, OSError) as error:
+        figures, seconds, _, codes_file = training.run(corner, header_text, netlist, folder, command)
+    except (training.ModelError, CodesError, params.ParameterError, logic.LogicError, SimulationError,
+            OSError) as error:
         raise SimulationError(f"training on the model failed: {error}") from None
     return figures, seconds, codes_file
 

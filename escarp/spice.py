@@ -19,16 +19,22 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def corner_header(name):
-    """Models, temperature and parameters of a locked corner, for runs outside the sign-off tool."""
+def corner_header(name, crossing=None):
+    """Models, temperature and parameters of a locked corner, for runs outside the sign-off tool, with
+    a crossing's settings (temp, vdd, vddq, rfactor, cfactor) in place of the locked ones."""
     table = corners()
     if name not in table:
         raise SimulationError(f"no corner {name!r} in {LIMITS.name}")
     corner = table[name]
+    settings = {"temp": corner["temp"], "vdd": corner["vdd"], **corner.get("params", {})}
+    unknown = sorted(set(crossing or {}) - set(settings))
+    if unknown:
+        raise SimulationError(f"a crossing of {name} sets {', '.join(unknown)}, which the corner has not")
+    settings.update(crossing or {})
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-    lines = [f".include {kit}/models/ngspice/7nm_{corner['process'].upper()}.pm",
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    lines = [f".include {kit}/models/ngspice/7nm_{corner['process'].upper()}.pm", ".option seed=1",
+             f".temp {settings.pop('temp')}"]
+    lines += [f".param {key}={value}" for key, value in settings.items()]
     return "\n".join(lines) + "\n"
 
 

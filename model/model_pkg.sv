@@ -1,4 +1,4 @@
-// Parameters of the byte model, read from the file that model/params.py writes, and the block
+// Parameters of the byte model, read from the file that escarp/params.py writes, and the block
 // equations that use them; voltages in mV referred to the pad, times in ps
 `timescale 1ps/1fs
 `default_nettype none

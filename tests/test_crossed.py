@@ -1,18 +1,21 @@
-from escarp import crossed
+import pytest
+
+from escarp import crossed, spice
 
 
 def test_crossing_settings_follow_the_locked_header():
     lines = crossed.header("ff hot, low supply").strip().split("\n")
     assert "7nm_FF.pm" in lines[0]
-    assert lines.index(".temp 105") > lines.index(".temp 0")
-    assert lines.index(".param vdd=0.665") > lines.index(".param vdd=0.735")
-    assert lines[-3:] == [".temp 105", ".param vdd=0.665", ".param vddq=0.665"]
+    assert ".temp 105" in lines and ".temp 0" not in lines
+    assert ".param vdd=0.665" in lines and ".param vddq=0.665" in lines and ".param vdd=0.735" not in lines
+    assert ".param rfactor=0.8" in lines and len(lines) == 2 + 5
 
 
 def test_passive_crossing_keeps_the_locked_models():
     lines = crossed.header("ss, fast passives").strip().split("\n")
     assert "7nm_SS.pm" in lines[0]
-    assert lines[-2:] == [".param rfactor=0.8", ".param cfactor=0.8"]
+    assert ".param rfactor=0.8" in lines and ".param cfactor=0.8" in lines and ".param rfactor=1.2" not in lines
+    assert ".temp 105" in lines and ".param vdd=0.665" in lines
 
 
 def test_verdict_on_both_bounds():
@@ -31,3 +34,8 @@ def test_table_marks_a_missing_run_and_a_miss(monkeypatch):
     text, misses = crossed.table(results)
     assert sorted(misses) == ["rx_bias settle_time at ff: miss", "rx_bias settle_time at ss cold: no figure (ngspice exit 1)"]
     assert "25 (miss)" in text and "5\n" in text
+
+
+def test_a_crossing_of_an_unknown_setting_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.corner_header("tt", {"wirefactor": 2})

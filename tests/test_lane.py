@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from escarp import cascade, lane
+from escarp import codes as slice_codes
 
 # a codes file that the model bench wrote at tt
 CODES = lane.ROOT / "tests" / "cases" / "lane_codes_tt.toml"
@@ -20,7 +21,7 @@ def test_code_bits_are_lsb_first_with_a_sign_last():
 
 
 def test_code_ports_follow_the_port_order_of_rx_slice():
-    codes = lane.load_codes(CODES)
+    codes = slice_codes.load_codes(CODES)
     ports = lane.code_ports(codes)
     assert len(ports) == 5 * 8 + 2 * (10 + 5) + 8 * (9 + 5 + 5)
     assert ports[:8] == [(f"v{index}", bit) for index, bit in enumerate(lane.bits(codes["vref"], 8))]
@@ -34,7 +35,7 @@ def test_code_ports_follow_the_port_order_of_rx_slice():
 
 
 def test_coarse_delay_code_is_a_thermometer():
-    codes = lane.load_codes(CODES)
+    codes = slice_codes.load_codes(CODES)
     codes["strobe_even"] = {"coarse": 3, "fine": 6}
     ports = dict(lane.code_ports(codes))
     assert [ports[f"even_coarse{index}"] for index in range(1, 11)] == [1, 1, 1] + [0] * 7
@@ -45,8 +46,8 @@ def test_load_codes_refuses_a_delay_without_its_fine_code(tmp_path):
     text = CODES.read_text().replace("[strobe_odd]\ncoarse", "[strobe_odd]\nwidth")
     path = tmp_path / "codes.toml"
     path.write_text(text)
-    with pytest.raises(SystemExit):
-        lane.load_codes(path)
+    with pytest.raises(slice_codes.CodesError):
+        slice_codes.load_codes(path)
 
 
 def test_every_code_port_has_its_own_register_output():
@@ -104,13 +105,13 @@ def test_read_decisions_without_a_divider_clock_fail(monkeypatch):
 def test_load_codes_refuses_a_missing_summer(tmp_path):
     path = tmp_path / "codes.toml"
     path.write_text("vref = 128\nstrobe_even = 9\nstrobe_odd = 9\n[summer.e0]\nthreshold = 1\ntrim = 0\nweight = 3\n")
-    with pytest.raises(SystemExit):
-        lane.load_codes(path)
+    with pytest.raises(slice_codes.CodesError):
+        slice_codes.load_codes(path)
 
 
 def test_code_ports_are_the_ports_of_rx_slice():
     _, ports = cascade.subckt_ports(lane.ROOT / "circuits" / "rx_slice.sp")
-    names = [port for port, _ in lane.code_ports(lane.load_codes(CODES))]
+    names = [port for port, _ in lane.code_ports(slice_codes.load_codes(CODES))]
     first = ports.index(names[0])
     assert ports[first:first + len(names)] == names
 

@@ -1,4 +1,4 @@
-"""Parameters of the byte model at one corner, from the block benches: python3 model/params.py --corner tt
+"""Parameters of the byte model at one corner, from the block benches: python3 -m escarp.params --corner tt
 
 Writes build/model/params_CORNER.txt, or with --case the small file tests/cases/model_params_CORNER.txt
 that the logic bench reads. Every line is `name index value`, followed by the bench run it came from.
@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from escarp import cascade, crossed, spice, waveform
 
-from escarp import cascade, crossed, spice, waveform  # noqa: E402
+ROOT = spice.ROOT
 
 BENCHES = ["rx_summer", "rx_preamp", "rx_vref", "rx_slicer", "dfe_loop", "rx_strobe", "rx_clkdiv", "driver"]
 UI_PS = 125.0
@@ -358,7 +357,7 @@ def strobe_in_slice(corner, folder, header=None):
     deck_folder.mkdir(parents=True, exist_ok=True)
     spice.run(strobe_deck(header, vddq), deck_folder, "strobe_slice", 20, spice.init_folder(deck_folder))
     record = waveform.read_wrdata(deck_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
-    source = f"strobe deck at {corner} (model/params.py, {shown_path(deck_folder)})"
+    source = f"strobe deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
     line, delays, rise = strobe_timing(record, vdd)
     return line, delays, rise, source
 
@@ -482,7 +481,7 @@ def aperture(corner, folder, rise, header=None):
     record = waveform.read_wrdata(deck_folder / "aperture.txt",
                                   ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])
     instant, delay = sampling_instant(record, clocks, offsets, vdd)
-    return instant, delay, f"aperture deck at {corner} (model/params.py, {shown_path(deck_folder)})"
+    return instant, delay, f"aperture deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
 
 
 def bench_runs(corner, folder, reuse):
@@ -496,7 +495,7 @@ def bench_runs(corner, folder, reuse):
         else:
             run_folder = Path(folder) / bench
             figures, error = crossed.run(bench, corner, run_folder)
-            how = "python3 model/params.py"
+            how = "python3 -m escarp.params"
         if error:
             raise ParameterError(f"{bench} bench at {corner}: {error}")
         text = (run_folder / "run.log").read_text()
@@ -633,7 +632,7 @@ def read(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 model/params.py")
+    parser = argparse.ArgumentParser(prog="python3 -m escarp.params")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
     parser.add_argument("--case", action="store_true", help="write tests/cases/model_params_CORNER.txt")
@@ -642,7 +641,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     folder = ROOT / "build" / "model" / corner
-    command = f"python3 model/params.py --corner {corner}" + (" --case" if arguments.case else "")
+    command = f"python3 -m escarp.params --corner {corner}" + (" --case" if arguments.case else "")
     if arguments.reuse:
         command += f" --reuse {arguments.reuse}"
     try:

@@ -1,0 +1,615 @@
+"""Training on the model at a corner: block benches, the model's parameters, the byte trained with the
+real logic, and the lane slice's eye at its summer outputs from the summers' DC transfer at the
+trained codes. The model bench and the lane bench both run it."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from escarp import crossed, logic, params, sparams, spice
+from escarp.codes import DATA_SUMMERS, LANE_SLICE, SUMMERS, bench_codes_text, codes_text, trained_codes
+
+ROOT = spice.ROOT
+
+MINUTES = 20
+
+MARGIN = re.compile(r"^smallest data slicer margin = ([-0-9.]+) mV at the pad \(model estimate", re.M)
+SLICE_MARGIN = re.compile(r"^code slice (\d+) margin ([eo][012]) ([-0-9.]+) mV at the pad, eye ([-0-9.]+) mV at the "
+                          r"pad over (\d+) symbols of its phase\s*$", re.M)
+SAMPLE = re.compile(r"^sample (\d) (\S+) (\S+) (\S+) ([0-3]) ([01])$")
+EYE_SYMBOLS = 128            # the lane's eye: 128 symbols of each phase at its sampling instant
+STATUS = re.compile(r"^training: done ([01]) failed ([01]) status ([0-9a-f]{2}),", re.M)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def single(pattern, text, what):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the byte bench printed {len(found)} {what} lines, expected one")
+    return found[0]
+
+
+# block benches
+
+# Every DC sweep of these benches is run at a step this many times coarser. The model takes only
+# differences of crossings from them (DAC steps and ranges, the DFE step, the offset each device's
+# shift gives), the slope at the middle crossing (the preamp's gain), and linear interpolation
+# between points a few millivolts apart keeps those within 1 % of the bench's own sweeps at tt
+# (python3 -m escarp.model --proof). The sweeps are most of the two benches' time.
+DC_STEP_FACTOR = {"rx_summer": 16, "rx_preamp": 16}
+DC_SWEEP = re.compile(r"(?im)^(\s*dc\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip())
+    if not match:
+        raise ModelError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def coarsen_sweeps(deck, factor):
+    """The deck with every DC sweep step multiplied by factor; a deck with no DC sweep fails."""
+    count = 0
+
+    def coarser(match):
+        nonlocal count
+        count += 1
+        return f"{match.group(1)}{spice_number(match.group(2)) * factor:.6g}{match.group(3)}"
+
+    text = DC_SWEEP.sub(coarser, deck)
+    if count == 0:
+        raise ModelError("no DC sweep to coarsen")
+    return text
+
+
+# The strobe bench's scan plan cut to the codes that the model reads: fine 0 and 31 at every coarse
+# code and the fine codes params.SHAPE_FINES at coarse params.SHAPE_COARSE, each at its first window, with the
+# bench's window 0 (the middle code held through wake and the pause) kept ahead of them. The cut runs
+# in the bench's own control block once its plan is built, so it follows whatever order the bench
+# scans in; each kept window's reference window is carried to its new index, and the reference of a
+# window left out passes to the next one kept. The transient ends earlier by the windows left out.
+# The bench's fine-step and monotonicity figures are not valid in this plan, and the model reads none.
+STROBE_KEPT = 1 + 2 * (params.COARSE + 1) + len(params.SHAPE_FINES) - 2
+STROBE_CUT = """* model bench: the scan plan cut to the codes that the model reads
+if k <> windows
+  echo "error: the rx_strobe scan plan has $&k windows, not $&windows"
+  quit
+end
+let model_seen = vector({cells})*0
+let model_index = vector(windows)*0 - 1
+let model_windows = 0
+let j = 0
+while j < windows
+  let model_cell = {fine}*plan_coarse[j] + plan_fine[j]
+  if j = 0 | ((plan_fine[j] = 0 | plan_fine[j] = {last} | (plan_coarse[j] = {shape} & plan_fine[j] = {every}*floor(plan_fine[j]/{every}))) & model_seen[model_cell] = 0)
+    if j > 0
+      let model_seen[model_cell] = 1
+    end
+    let model_index[j] = model_windows
+    let model_windows = model_windows + 1
+  end
+  let j = j + 1
+end
+if model_windows <> {kept}
+  echo "error: the rx_strobe scan plan holds $&model_windows of the model's {kept} windows"
+  quit
+end
+let model_coarse = vector(model_windows)*0
+let model_fine = vector(model_windows)*0
+let model_reference = vector(model_windows)*0 - 1
+let model_carried = -1
+let j = 0
+while j < windows
+  if plan_reference[j] >= 0
+    let model_carried = plan_reference[j]
+  end
+  if model_index[j] >= 0
+    let n = model_index[j]
+    let model_coarse[n] = plan_coarse[j]
+    let model_fine[n] = plan_fine[j]
+    if model_carried >= 0
+      let model_target = model_index[model_carried]
+      if model_target < 0
+        echo "error: rx_strobe window $&j refers to window $&model_carried, which the cut leaves out"
+        quit
+      end
+      let model_reference[n] = model_target
+    end
+    let model_carried = -1
+  end
+  let j = j + 1
+end
+let windows = model_windows
+let plan_coarse = model_coarse
+let plan_fine = model_fine
+let plan_reference = model_reference
+echo "model_strobe_windows = $&windows"
+""".format(cells=(params.COARSE + 1) * params.FINE, fine=params.FINE, last=params.FINE - 1,
+           shape=params.SHAPE_COARSE, every=params.SHAPE_FINES[1], kept=STROBE_KEPT)
+WINDOWS_LINE = re.compile(r"(?m)^let windows = (\d+)[ \t]*$")
+WINDOW_LINE = re.compile(r"(?m)^let window = (\S+)[ \t]*$")
+TRAN_LINE = re.compile(r"(?im)^(\.tran\s+\S+\s+)(\S+)(.*)$")
+PLAN_LINE = re.compile(r"(?m)^\s*let plan_(coarse|fine|reference)\b")
+
+
+# Transients at a larger step than the bench's: the model reads only times of crossings from them,
+# which interpolate within the step (the DFE loop time, the slicer's delay, the divider's delay and
+# start count), each within a fraction of a picosecond of the bench's own step at tt (--proof):
+# the loop time 0.08 ps longer, the slicer delay 0.01 ps and the divider delay 0.3 ps.
+STEP_CUT = {"dfe_loop": [("tran 0.25p 1100p\n", "tran 2p 1100p\n")],
+            "rx_slicer": [("tran 0.2p 1600p\n", "tran 1p 1600p\n")],
+            "rx_clkdiv": [(".tran 1p 8n\n", ".tran 4p 8n\n")]}
+# The reference ladder at codes 0 and 255 only: the model takes its least and greatest voltage and
+# steps evenly between them. The bench's step and failure figures are not valid in this cut.
+CODE_CUT = {"rx_vref": [("  let code = code + 1\n", "  let code = code + 255\n")]}
+# The strobe bench's largest time step in the model's cut, for its time: at 5 ps the delays read 1.3
+# to 2.6 ps later than at the bench's 2 ps, which itself reads 0.2 to 0.5 ps later than 1 ps, and the
+# lane, at 3 ps, 0.4 to 0.8 ps later than 2 ps (short scans of seven codes at tt, and --proof).
+STROBE_STEP = "5p"
+
+
+def cut_text(deck, cuts, bench):
+    for old, new in cuts:
+        if deck.count(old) != 1:
+            raise ModelError(f"the {bench} bench has changed: no single {old.splitlines()[0]!r}")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def cut_strobe_plan(deck):
+    """The strobe bench with the model's scan plan (STROBE_CUT) put in once the plan is built, ahead
+    of its window timing, and its transient shorter by the windows left out. The plan's size, the
+    window length and the transient are read from the bench; a bench without a single one of each,
+    or whose plan is still being built after its window timing, fails."""
+    windows, window, tran = WINDOWS_LINE.findall(deck), WINDOW_LINE.findall(deck), TRAN_LINE.findall(deck)
+    if len(windows) != 1 or len(window) != 1 or len(tran) != 1:
+        raise ModelError("the rx_strobe bench has no single 'let windows', 'let window' and .tran line")
+    timing = WINDOW_LINE.search(deck).start()
+    if timing < WINDOWS_LINE.search(deck).start() or PLAN_LINE.search(deck, timing):
+        raise ModelError("the rx_strobe bench builds its scan plan after its window timing")
+    removed = int(windows[0]) - STROBE_KEPT
+    if removed <= 0:
+        raise ModelError(f"the rx_strobe bench scans {windows[0]} windows, no more than the model's {STROBE_KEPT}")
+    stop = spice_number(tran[0][1])
+    shorter = stop - removed * spice_number(window[0])
+    if not shorter > 0:
+        raise ModelError("the rx_strobe bench's transient is shorter than the windows left out")
+    deck = deck[:timing] + STROBE_CUT + deck[timing:]
+    rest = tran[0][2].split()
+    if len(rest) > 2 or (rest and spice_number(rest[0]) != 0):
+        raise ModelError(f"the rx_strobe bench's transient has fields {rest} after its stop, not a start of 0 and a step")
+    return TRAN_LINE.sub(lambda match: f"{match.group(1)}{1e9 * shorter:.6g}n 0 {STROBE_STEP}", deck, count=1)
+
+
+def netlist_cells(netlist):
+    return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
+
+
+def use_netlist(deck, netlist):
+    """The deck with each .include of a circuit that the netlist holds replaced by the netlist, once."""
+    cells = {cell.lower() for cell in netlist_cells(netlist)}
+    lines, included = [], False
+    for line in deck.split("\n"):
+        match = re.match(r"(?i)^\s*\.include\s+\S*/circuits/(\w+)\.sp\s*$", line)
+        if match and match.group(1).lower() in cells:
+            if not included:
+                lines.append(f".include {netlist}")
+                included = True
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def run_bench(bench, header, netlist, folder, full=False):
+    """Figures, log text and source of one block bench at the corner, with its cuts unless full."""
+    folder = Path(folder) / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = sparams.bench_deck(ROOT / "benches" / f"{bench}.sp", header)
+    if netlist:
+        deck = use_netlist(deck, netlist)
+    cut = ""
+    if full:
+        cut = ", the bench as it stands"
+    elif bench in DC_STEP_FACTOR:
+        deck = coarsen_sweeps(deck, DC_STEP_FACTOR[bench])
+        cut = f", DC sweeps at {DC_STEP_FACTOR[bench]} times the bench's step"
+    if bench == "rx_strobe" and not full:
+        deck = cut_strobe_plan(deck)
+        cut = f", {STROBE_KEPT} scan windows at {STROBE_STEP} steps"
+    if bench in STEP_CUT and not full:
+        deck = cut_text(deck, STEP_CUT[bench], bench)
+        cut = f", transient at {STEP_CUT[bench][0][1].split()[1]} steps"
+    if bench in CODE_CUT and not full:
+        deck = cut_text(deck, CODE_CUT[bench], bench)
+        cut = ", codes 0 and 255 only"
+    (folder / "run.sp").write_text(deck)
+    # each bench runs in its own folder below the bench's, so it gets its own .spiceinit there
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", **spice.init_folder(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=60 * MINUTES)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"the {bench} bench ran past {MINUTES} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    faults = [line.strip() for line in text.split("\n") if crossed.FATAL.search(line)]
+    if done.returncode != 0 or faults:
+        raise ModelError(f"the {bench} bench failed: {faults[0] if faults else f'exit {done.returncode}'} "
+                         f"(log {folder / 'run.log'})")
+    figures = spice.values(text)
+    if bench in crossed.POST:
+        post = subprocess.run(crossed.POST[bench] + [str(folder / "run.log")], cwd=ROOT, capture_output=True, text=True)
+        if post.returncode != 0:
+            raise ModelError(f"the {bench} bench's post script failed: {(post.stdout + post.stderr).strip()[-200:]}")
+        figures.update(spice.values(post.stdout))
+    return figures, text, f"{bench} bench (python3 -m escarp.model{cut})"
+
+
+# The cuts against the benches as they stand: python3 -m escarp.model --proof --corner tt
+
+CUT_BENCHES = sorted(set(DC_STEP_FACTOR) | set(STEP_CUT) | set(CODE_CUT) | {"rx_strobe"})
+
+
+def compare_cut(bench, full, cut):
+    """[(figure, full value, cut value, difference)] of what the model reads from the bench, the
+    difference relative for a figure and in ps for the strobe's delays (the largest over its codes);
+    a figure or code that either run lacks fails."""
+    rows = []
+    for name in params.MODEL_FIGURES[bench]:
+        if name not in full[0] or name not in cut[0]:
+            raise ModelError(f"the {bench} bench printed no {name} in one of the runs")
+        rows.append((name, full[0][name], cut[0][name], (cut[0][name] - full[0][name]) / abs(full[0][name])))
+    if bench == "rx_strobe":
+        tables = [params.strobe_table(full[1]), params.strobe_table(cut[1], params.SHAPE_FINES)]
+        for phase in params.PHASES:
+            (full_low, full_high, full_shape), (cut_low, cut_high, cut_shape) = (table[phase] for table in tables)
+            full_delays = np.concatenate([full_low, full_high])
+            cut_delays = np.concatenate([cut_low, cut_high])
+            worst = int(np.argmax(np.abs(cut_delays - full_delays)))
+            rows.append((f"{phase}_delay_ps", full_delays[worst], cut_delays[worst], cut_delays[worst] - full_delays[worst]))
+            span = full_high[params.SHAPE_COARSE] - full_low[params.SHAPE_COARSE]
+            shape = np.abs(np.array(cut_shape) - np.array(full_shape)) * span
+            rows.append((f"{phase}_fine_curve_ps", 0.0, float(shape.max()), float(shape.max())))
+    return rows
+
+
+def proof(corner, folder, jobs=3):
+    """Each cut bench and the bench as it stands at the corner, side by side, jobs at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    header = spice.corner_header(corner)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {(bench, full): pool.submit(run_bench, bench, header, None, Path(folder) / ("full" if full else "cut"), full)
+                for bench in CUT_BENCHES for full in (True, False)}
+        results = {key: future.result() for key, future in runs.items()}
+    lines = []
+    for bench in CUT_BENCHES:
+        for name, whole, cut, difference in compare_cut(bench, results[(bench, True)], results[(bench, False)]):
+            unit = "ps" if name.endswith("_ps") else "relative"
+            lines.append(f"proof {corner} {bench} {name}: bench {whole:.6g}, cut {cut:.6g}, difference {difference:+.4g} {unit}")
+    return lines
+
+
+# the eye at the summer outputs
+
+# Each data summer's DC transfer from the pad to its output, at the trained codes of its preamp's
+# reference and of its own threshold, trim and weight, with its DFE pairs held at each level 0 to 3
+# of the other phase: the compression that the model applies at each slicer to the pad-referred sum
+# of pulses. Since each transfer rises, a summer's eye and margin are set by its sample nearest its
+# threshold on either side at each DFE level, so the sweep spans those samples' inputs with
+# TRANSFER_MARGIN beyond them, at TRANSFER_STEP, over which the transfer is straight to about 0.1 mV
+# at the output where it is steepest. The slicers are left out: at DC their inputs draw no current.
+TRANSFER_STEP = 2e-3
+TRANSFER_MARGIN = 4e-3
+PREAMPS = {"vref_low": ("e0", "o0"), "vref": ("e1", "o1"), "vref_high": ("e2", "o2")}
+CODE_OHMS = 5e3              # a register output holding a static code, as in the lane
+
+
+def code_bits(value, count):
+    """Sign and magnitude bits of a code, LSB first: (magnitude bits, sign bit)."""
+    magnitude = abs(int(value))
+    if magnitude >= 2 ** count:
+        raise ModelError(f"code {value} does not fit {count} bits")
+    return [(magnitude >> index) & 1 for index in range(count)], int(value < 0)
+
+
+def transfer_deck(header, codes, low_mv, high_mv):
+    """One DC sweep of the pad into the three data preamps and their six summers at the slice's codes,
+    nested in a sweep of the DFE level 0 to 3 that sets the other phase's three decisions as a
+    thermometer; transfer.txt holds the six differential outputs, level by level."""
+    circuits = ROOT / "circuits"
+    lines = ["ESCARP model: DC transfer from the pad to each data summer's output at its trained codes",
+             *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_vref", "rx_preamp", "rx_summer")],
+             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}", "Vhigh code_high 0 {vdd}", "Vlow code_low 0 0",
+             "Vpad pad 0 dc 0.5", "Ven en 0 {vdd}", "Vcal cal 0 0", "Xbias en nbias vdd 0 rx_bias",
+             "* the other phase's data decisions d0 to d2, on for levels above 0, 1 and 2",
+             "Vlevel level 0 dc 0",
+             *[f"Bd{k} d{k} 0 V={{vdd}}*u(v(level)-{k + 0.5})\nBd{k}b d{k}b 0 V={{vdd}}*u({k + 0.5}-v(level))"
+               for k in range(3)]]
+
+    def held(net, bit):
+        return f"R{net} {net} {'code_high' if bit else 'code_low'} {CODE_OHMS:g}"
+
+    for reference, pair in PREAMPS.items():
+        magnitude, _ = code_bits(codes[reference], 8)
+        nets = [f"{reference}_c{index}" for index in range(8)]
+        lines += [held(net, bit) for net, bit in zip(nets, magnitude)]
+        lines.append(f"X{reference} {' '.join(nets)} {reference} vddq 0 rx_vref")
+        lines.append(f"Xpre_{reference} pad {reference} {reference} cal {reference}_p {reference}_n nbias vdd 0 rx_preamp")
+        for name in pair:
+            summer = codes["summer"][name]
+            threshold, threshold_sign = code_bits(summer["threshold"], 8)
+            trim, trim_sign = code_bits(summer["trim"], 4)
+            weight, _ = code_bits(summer["weight"], 5)
+            ports = ([(f"{name}_t{k}", bit) for k, bit in enumerate(threshold)] + [(f"{name}_ts", threshold_sign)]
+                     + [(f"{name}_r{k}", bit) for k, bit in enumerate(trim)] + [(f"{name}_rs", trim_sign)]
+                     + [(f"{name}_w{k}", bit) for k, bit in enumerate(weight)])
+            lines += [held(net, bit) for net, bit in ports]
+            lines.append(f"X{name} {reference}_p {reference}_n {name}_p {name}_n {' '.join(net for net, _ in ports)} "
+                         "d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer")
+    outputs = " ".join(f"{name}_out" for name in DATA_SUMMERS)
+    lines += [".options noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g} vlevel 0 3 1",
+              *[f"let {name}_out = v({name}_p) - v({name}_n)" for name in DATA_SUMMERS],
+              f"wrdata transfer.txt {outputs}", "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nearest(samples):
+    """For each data summer and DFE level, the samples nearest its threshold on either side: {summer:
+    {level: (least input above or None, greatest input below or None)}}."""
+    found = {}
+    for name in DATA_SUMMERS:
+        sample = samples[name]
+        found[name] = {}
+        for level in range(4):
+            chosen = sample["level"] == level
+            above = sample["input"][chosen & sample["above"]]
+            below = sample["input"][chosen & ~sample["above"]]
+            found[name][level] = (above.min() if above.size else None, below.max() if below.size else None)
+    return found
+
+
+def summer_transfers(header, netlist, codes, samples, folder):
+    """{summer: [(pad mV, output mV) for DFE levels 0 to 3]} at the slice's codes, over the inputs of
+    the samples nearest each threshold."""
+    folder = Path(folder) / "transfer"
+    folder.mkdir(parents=True, exist_ok=True)
+    inputs = [value for levels in nearest(samples).values() for pair in levels.values() for value in pair
+              if value is not None]
+    low, high = min(inputs) - 1e3 * TRANSFER_MARGIN, max(inputs) + 1e3 * TRANSFER_MARGIN
+    deck = transfer_deck(header, codes, low, high)
+    if netlist:
+        deck = use_netlist(deck, netlist)
+    try:
+        spice.run(deck, folder, "transfer", 20, spice.init_folder(folder))
+        text = (folder / "transfer.txt").read_text()
+    except (spice.SimulationError, OSError) as error:
+        raise ModelError(f"the transfer bench failed: {error}") from None
+    return split_transfers(text)
+
+
+def split_transfers(text):
+    """The nested sweep's wrdata text (v-sweep and the six outputs) cut into its four DFE levels; a
+    record that is garbled or not four equal sweeps of a rising pad voltage fails."""
+    lines = text.splitlines()
+    names = ["v-sweep"] + [f"{name}_out" for name in DATA_SUMMERS]
+    if not lines or [word.lower() for word in lines[0].split()] != names:
+        raise ModelError(f"the transfer record's columns are not {' '.join(names)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise ModelError("the transfer record holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ModelError("the transfer record is garbled")
+    record = {name: data[:, index] for index, name in enumerate(names)}
+    pad = 1e3 * record["v-sweep"]
+    count = pad.size // 4
+    if count < 3 or pad.size != 4 * count or not all(np.allclose(pad[k * count:(k + 1) * count], pad[:count])
+                                                     for k in range(4)) or not np.all(np.diff(pad[:count]) > 0):
+        raise ModelError(f"the transfer bench's {pad.size} points are not four sweeps of the pad")
+    return {name: [(pad[:count], 1e3 * record[f"{name}_out"][k * count:(k + 1) * count]) for k in range(4)]
+            for name in DATA_SUMMERS}
+
+
+def read_samples(text):
+    """The code slice's data slicer samples from the byte bench's sample file, {summer: arrays}."""
+    found = {name: [] for name in DATA_SUMMERS}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = SAMPLE.match(line.strip())
+        if not match:
+            raise ModelError(f"garbled sample line {number}: {line!r}")
+        summer = int(match.group(1))
+        if summer % 4 == 3:
+            raise ModelError(f"sample line {number} is of the error slicer")
+        name = SUMMERS[summer]
+        try:
+            values = [float(match.group(k)) for k in (2, 3, 4)]
+        except ValueError:
+            raise ModelError(f"garbled sample line {number}: {line!r}") from None
+        found[name].append((*values, int(match.group(5)), int(match.group(6))))
+    samples = {}
+    for name, rows in found.items():
+        if len(rows) != EYE_SYMBOLS:
+            raise ModelError(f"summer {name} has {len(rows)} samples, not {EYE_SYMBOLS}")
+        array = np.array(rows)
+        samples[name] = {"time": array[:, 0], "input": array[:, 1], "threshold": array[:, 2],
+                         "level": array[:, 3].astype(int), "above": array[:, 4].astype(bool)}
+    return samples
+
+
+def output_eyes(samples, tables):
+    """Each data summer's eye and margin at its output (mV): the inputs of its samples nearest its
+    threshold at each DFE level through its DC transfer at that level. Eye height is the least output
+    above the threshold less the greatest below it, and the margin the smaller of the two taken from
+    zero. A transfer that does not rise over the sweep, an input outside it, or a summer with one
+    side empty fails."""
+    figures = {}
+    for name, levels in nearest(samples).items():
+        above, below = [], []
+        for level, (least, greatest) in levels.items():
+            pad, value = tables[name][level]
+            if not np.all(np.diff(value) > 0):
+                raise ModelError(f"summer {name}'s transfer at DFE level {level} does not rise over the sweep")
+            for sample, side in ((least, above), (greatest, below)):
+                if sample is None:
+                    continue
+                if not pad[0] <= sample <= pad[-1]:
+                    raise ModelError(f"summer {name}: an input of {sample:.1f} mV leaves its transfer at DFE "
+                                     f"level {level}")
+                side.append(float(np.interp(sample, pad, value)))
+        if not above or not below:
+            raise ModelError(f"summer {name} has samples on one side of its threshold only")
+        figures[name] = (min(above) - max(below), min(min(above), -max(below)))
+    return figures
+
+
+def transfer_crossings(samples, tables):
+    """Largest distance (mV at the pad) between the model's pad-referred threshold at a DFE level and
+    the input at which the summer's transfer at the slice's codes crosses zero there."""
+    worst = 0.0
+    for name in DATA_SUMMERS:
+        for level in range(4):
+            chosen = samples[name]["level"] == level
+            if not chosen.any():
+                continue
+            pad, value = tables[name][level]
+            if not value[0] < 0 < value[-1]:
+                raise ModelError(f"summer {name}'s transfer at DFE level {level} does not cross zero")
+            crossing = float(np.interp(0.0, value, pad))
+            worst = max(worst, float(np.max(np.abs(samples[name]["threshold"][chosen] - crossing))))
+    return worst
+
+
+def train(parameter_file, folder, codes=None):
+    """The byte trained on the model: the byte bench's typical case at these parameters, with the
+    lane's slice free of mismatch, and with codes (as escarp.codes.load_codes reads them) put on that
+    slice once training has ended. Returns (figures, trained codes, samples, log text)."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    program = logic.build(folder)
+    case = Path(folder) / "training"
+    case.mkdir(parents=True, exist_ok=True)
+    extra = []
+    if codes is not None:
+        (case / "codes.txt").write_text(bench_codes_text(codes))
+        extra = ["+codes=codes.txt"]
+    try:
+        done = subprocess.run([str(program), "+case=typical", f"+params={parameter_file}", f"+ideal_slice={LANE_SLICE}",
+                               f"+code_slice={LANE_SLICE}", "+samples=samples.txt", *extra], capture_output=True,
+                              text=True, cwd=case, timeout=60 * logic.CASE_MINUTES)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"training ran past {logic.CASE_MINUTES} minutes") from None
+    text = done.stdout + done.stderr
+    (case / "run.log").write_text(text)
+    if done.returncode != 0:
+        raise ModelError(f"the byte bench stopped with exit code {done.returncode} (log {case / 'run.log'})")
+    try:
+        samples = read_samples((case / "samples.txt").read_text())
+    except OSError as error:
+        raise ModelError(f"the byte bench wrote no sample file: {error}") from None
+    try:
+        figures, trained = training_figures(text)
+    except TrainingFailed as error:
+        if codes is None:
+            raise
+        # on given codes the eye is still taken; the failure is reported beside it
+        figures, trained = dict(error.figures, model_training_failed=1.0), None
+        print(f"model: {error}", file=sys.stderr)
+    return figures, trained, samples, text
+
+
+class TrainingFailed(ModelError):
+    """Training on the model ended in failed or failed a check; figures holds what the run printed."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def training_figures(text):
+    """Figures and lane codes of a training run. A run that did not end in done, or failed a check,
+    raises TrainingFailed, which carries the figures that it printed; a run whose lines are missing or
+    garbled raises ModelError."""
+    try:
+        checks, failures, training_us = logic.parse_case(text)
+    except logic.LogicError as error:
+        raise ModelError(str(error)) from None
+    done, failed, status = single(STATUS, text, "training status")
+    figures = {"model_checks": checks, "model_failures": failures,
+               "model_margin_pad_mv": float(single(MARGIN, text, "margin"))}
+    found = SLICE_MARGIN.findall(text)
+    lane_margins = {name: (float(margin), float(eye)) for index, name, margin, eye, symbols in found
+                    if int(index) == LANE_SLICE and int(symbols) == EYE_SYMBOLS}
+    if sorted(lane_margins) != sorted(DATA_SUMMERS) or len(found) != len(DATA_SUMMERS):
+        raise ModelError(f"the byte bench printed no single margin and eye over {EYE_SYMBOLS} symbols of each data "
+                         f"slicer of slice {LANE_SLICE}")
+    for name in DATA_SUMMERS:
+        figures[f"model_margin_pad_{name}_mv"], figures[f"model_eye_pad_{name}_mv"] = lane_margins[name]
+    if failed == "1" or done != "1":
+        raise TrainingFailed(f"training ended in failed (status {status})", figures)
+    if training_us is None:
+        raise ModelError("the training run printed no training time")
+    if failures:
+        raise TrainingFailed(f"the trained byte failed {failures} of {checks} checks", figures)
+    return {"training_us": training_us, **figures}, trained_codes(text)
+
+
+def eye_figures(samples, tables):
+    """The lane slice's figures at the summer outputs: each data slicer's eye and margin, the smallest
+    eye, the least margin, and the largest distance of the model's thresholds from the transfers'."""
+    eyes = output_eyes(samples, tables)
+    figures = {}
+    for name in DATA_SUMMERS:
+        figures[f"model_eye_{name}_mv"], figures[f"model_margin_{name}_mv"] = eyes[name]
+    figures["model_eye_height_mv"] = min(eye for eye, _ in eyes.values())
+    figures["model_lane_margin_mv"] = min(margin for _, margin in eyes.values())
+    figures["model_threshold_error_mv"] = transfer_crossings(samples, tables)
+    return figures
+
+
+def run(corner, header_text, netlist, folder, command, codes=None):
+    """Block benches, parameter file, training and codes file at one corner: (figures, CPU seconds of
+    each part, parameter file, codes file). The lane bench calls this before its own deck. With codes
+    (a lane codes file's contents) the lane slice takes them after training, and the eye figures are
+    on those codes; the codes file written is still the trained one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    seconds = {}
+
+    def lap(name, since):
+        now = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        seconds[name] = now - since
+        return now
+
+    mark = started
+    runs = {}
+    for bench in params.BENCHES:
+        runs[bench] = run_bench(bench, header_text, netlist, folder / "benches")
+        mark = lap(bench, mark)
+    rows = params.parameters(corner, folder / "benches", runs=runs, header=header_text, shape_fines=params.SHAPE_FINES)
+    parameter_file = params.write(rows, folder / f"params_{corner}.txt", corner, command)
+    mark = lap("read_path", mark)
+    figures, trained, samples, _ = train(parameter_file, folder / "logic", codes)
+    mark = lap("training", mark)
+    tables = summer_transfers(header_text, netlist, trained if codes is None else codes, samples, folder / "benches")
+    figures.update(eye_figures(samples, tables))
+    lap("summer_transfer", mark)
+    codes_file = folder / f"lane_codes_{corner}.toml"
+    if trained is None:
+        codes_file = None
+    else:
+        codes_file.write_text(codes_text(trained, corner, command, f"Model parameters in {parameter_file.name} beside it."))
+    seconds["total"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    return figures, seconds, parameter_file, codes_file
