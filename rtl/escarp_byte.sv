@@ -255,9 +255,9 @@ module escarp_byte #(
     end
 
     offset_cal #(.SLICERS(8), .VOTES(3), .SETTLE(OFFSET_SETTLE), .NUDGE(CAL_NUDGE)) calibration (
-      .clk(clk), .rst_n(rst_n), .start(offset_start), .code(pass_code), .decision(decision),
+      .clk(clk), .rst_n(rst_n), .start(offset_start), .fine_only(1'b0), .code(pass_code), .decision(decision),
       .threshold(calibration_threshold),
-      .trim_sign(trim_signs), .trim_magnitude(trim_magnitudes), .busy(),
+      .trim_sign(trim_signs), .trim_magnitude(trim_magnitudes), .vernier(), .busy(),
       .done(offset_done[s]), .failed(offset_failed[s]), .slicer_failed(slicer_failed[s]));
     assign offset_sign[s] = trim_signs;
     assign offset_magnitude[s] = trim_magnitudes;
