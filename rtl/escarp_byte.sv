@@ -33,6 +33,13 @@ module escarp_byte #(
   parameter logic [7:0] CAL_MINUS_CODE = 8'd20,
   parameter logic [7:0] CAL_DIFFERENCE = 8'd10,
   parameter int CAL_NUDGE = 4,
+  // Threshold codes, in eighths, that one weight code's DFE step moves at threshold code zero: the
+  // model's DFE step over its threshold step is 4.71 at tt and 5.01 at ss (rx_preamp and rx_summer
+  // benches, schematic). Each weights-on search starts half a DFE step from zero, where its level
+  // puts the balance, so that the vernier's +-63 codes go to the offset and to this figure's error:
+  // at weight 31 the search starts 78 codes out, where the model's balance lies 82 codes out at tt
+  // and 90 at ss on the DAC's curve.
+  parameter int DFE_SHIFT_EIGHTHS = 40,
   // A code change reaches the decisions about nine words later (deserialiser, word pairing and three
   // FIFO entries), so calibration and checks wait twelve.
   parameter int OFFSET_SETTLE = 12,
@@ -84,28 +91,34 @@ module escarp_byte #(
   output logic [SLICES-1:0][4:0] odd_fine
 );
 
-  // Trim of a summer: the zero-code trim below a quarter of its kind's outer code, the outer-code trim
-  // of the threshold's sign from three quarters on, and halfway between them in between. Codes are
-  // sign and magnitude.
-  function automatic logic [4:0] applied_trim(input logic [8:0] threshold, input logic [7:0] outer_code,
-                                              input logic [4:0] zero, input logic [4:0] plus,
-                                              input logic [4:0] minus);
-    logic [4:0] outer;
-    logic signed [5:0] zero_value, outer_value, value;
+  // sign and magnitude codes as signed values, and back with the magnitude clamped
+  function automatic logic signed [9:0] value_of(input logic sign, input logic [7:0] magnitude);
+    return sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
+  endfunction
+
+  function automatic logic [8:0] code_of(input logic signed [9:0] value, input logic [7:0] largest);
+    logic signed [9:0] clamped;
+    clamped = value;
+    if (clamped > $signed({2'b00, largest}))
+      clamped = $signed({2'b00, largest});
+    else if (clamped < -$signed({2'b00, largest}))
+      clamped = -$signed({2'b00, largest});
+    return (clamped < 0) ? {1'b1, 8'(-clamped)} : {1'b0, 8'(clamped)};
+  endfunction
+
+  // Trim or vernier of a summer: the zero-code one below a quarter of its kind's outer code, the
+  // outer-code one of the threshold's sign from three quarters on, and halfway between them in
+  // between.
+  function automatic logic signed [9:0] applied(input logic [8:0] threshold, input logic [7:0] outer_code,
+                                                input logic signed [9:0] zero, input logic signed [9:0] plus,
+                                                input logic signed [9:0] minus);
+    logic signed [9:0] outer;
     outer = threshold[8] ? minus : plus;
-    zero_value = zero[4] ? -$signed({2'b00, zero[3:0]}) : $signed({2'b00, zero[3:0]});
-    outer_value = outer[4] ? -$signed({2'b00, outer[3:0]}) : $signed({2'b00, outer[3:0]});
     if (threshold[7:0] >= outer_code - (outer_code >> 2))
-      value = outer_value;
+      return outer;
     else if (threshold[7:0] >= (outer_code >> 2))
-      value = (zero_value + outer_value) >>> 1;
-    else
-      value = zero_value;
-    if (value > 6'sd15)
-      value = 6'sd15;
-    else if (value < -6'sd15)
-      value = -6'sd15;
-    return (value < 0) ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
+      return (zero + outer) >>> 1;
+    return zero;
   endfunction
 
   // reset in the other clock domains
@@ -119,8 +132,8 @@ module escarp_byte #(
   logic [7:0] status;
   logic [31:0] training_words;
 
-  logic offset_start, offset_active, offset_store;
-  logic [1:0] offset_pass, store_pass;
+  logic offset_start, offset_fine, offset_active, offset_store;
+  logic [1:0] offset_pass, store_pass, weights_search, store_search;
   logic strobe_start, data_checks;
   logic [1:0] strobe_mode;
   logic lms_start, lms_fresh, lms_adapt_weights;
@@ -134,6 +147,8 @@ module escarp_byte #(
   logic [SLICES-1:0][3:0] strobe_cause;
   logic [SLICES-1:0][7:0] slicer_failed, offset_sign;
   logic [SLICES-1:0][7:0][3:0] offset_magnitude;
+  logic [SLICES-1:0][7:0][6:0] offset_vernier, vernier_zero, vernier_plus, vernier_minus;
+  logic [SLICES-1:0][7:0][7:0] weights_change, dfe_change;
 
   logic [SLICES-1:0][3:0][7:0] lms_reference, reference;
   logic [SLICES-1:0][7:0][4:0] lms_weight, weight, trim_zero, trim_plus, trim_minus;
@@ -152,8 +167,9 @@ module escarp_byte #(
     .clk(clk), .rst_n(rst_n), .train_start(train_start),
     .rx_enable(rx_enable), .cal(rx_cal), .divider_reset(rx_divider_reset), .training_pattern(training_pattern),
     .gearbox_ready(gearbox_ready), .fifo_error(fifo_error),
-    .offset_start(offset_start), .offset_active(offset_active), .offset_pass(offset_pass),
-    .offset_store(offset_store), .store_pass(store_pass), .offset_done(offset_done),
+    .offset_start(offset_start), .offset_fine(offset_fine), .offset_active(offset_active),
+    .offset_pass(offset_pass), .weights_search(weights_search), .offset_store(offset_store),
+    .store_pass(store_pass), .store_search(store_search), .offset_done(offset_done),
     .offset_failed(offset_failed),
     .strobe_start(strobe_start), .strobe_mode(strobe_mode), .data_checks(data_checks),
     .strobe_done(strobe_done), .strobe_failed(strobe_failed), .strobe_cause(strobe_cause),
@@ -173,11 +189,13 @@ module escarp_byte #(
     .strobe_even_coarse(strobe_even_coarse), .strobe_even_fine(strobe_even_fine),
     .strobe_odd_coarse(strobe_odd_coarse), .strobe_odd_fine(strobe_odd_fine), .strobe_pairing(strobe_pairing),
     .align_slip(align_slip), .align_word_delay(align_word_delay),
-    .offset_store(offset_store), .store_pass(store_pass), .offset_sign(offset_sign),
-    .offset_magnitude(offset_magnitude), .prbs_errors(prbs_errors), .prbs_locked(check_locked),
+    .offset_store(offset_store), .store_pass(store_pass), .store_search(store_search),
+    .offset_sign(offset_sign), .offset_magnitude(offset_magnitude), .offset_vernier(offset_vernier),
+    .weights_change(weights_change), .prbs_errors(prbs_errors), .prbs_locked(check_locked),
     .reference(reference), .threshold(threshold), .trim_zero(trim_zero), .trim_plus(trim_plus),
-    .trim_minus(trim_minus), .weight(weight), .even_coarse(even_count), .even_fine(even_fine),
-    .odd_coarse(odd_count), .odd_fine(odd_fine), .pairing(pairing), .slip(slip), .word_delay(word_delay));
+    .trim_minus(trim_minus), .vernier_zero(vernier_zero), .vernier_plus(vernier_plus),
+    .vernier_minus(vernier_minus), .dfe_change(dfe_change), .weight(weight), .even_coarse(even_count),
+    .even_fine(even_fine), .odd_coarse(odd_count), .odd_fine(odd_fine), .pairing(pairing), .slip(slip), .word_delay(word_delay));
 
   word_align #(.SLICES(SLICES)) aligner (
     .clk(clk), .rst_n(rst_n), .start(align_start), .valid(gearbox_valid), .marker_found(marker_found),
@@ -202,9 +220,11 @@ module escarp_byte #(
     logic [15:0] bubble, error;
     logic clear_checks, checks_clear;
     logic even_first_error, even_second_error, odd_first_error, odd_second_error, burst_stream_error, data_error;
-    logic [7:0] trim_signs;
+    logic [7:0] trim_signs, raw_failed, failure_mask, stored_mask;
     logic [7:0][3:0] trim_magnitudes;
     logic [7:0][8:0] pass_code, calibration_threshold;
+    logic weights_on, searched_odd, level_two;
+    logic [7:0] held;
 
     // the write side of the FIFO is held while the divider is
     reset_sync receive_reset (.clk(rx_clock[s]), .rst_n(rst_n && !rx_divider_reset), .synced_n(rx_rst_n));
@@ -247,20 +267,66 @@ module escarp_byte #(
       .locked(check_locked[s]), .word_error(data_error), .error_count(prbs_errors[s]));
     assign check_errors[s] = (prbs_errors[s] != 16'd0);
 
+    // With the weights on, one phase is searched while the other's data slicers hold level 1 (low
+    // slicer high, middle and high low) or level 2 (middle high too) at full-scale threshold codes,
+    // with their own weights at zero so that the searched phase's decisions can't move them.
+    assign weights_on = offset_active && offset_pass == 2'd3;
+    assign searched_odd = weights_search[1];
+    assign level_two = weights_search[0];
+    assign held = weights_on ? (searched_odd ? 8'h0f : 8'hf0) : 8'h00;
+
     // each summer's code in a pass: zero, or its kind's outer code of the pass's sign (the middle data
-    // summers' outer trims are not applied, but their search at the data code stays in range)
+    // summers' outer trims are not applied, but their search at the data code stays in range); with
+    // the weights on, half its DFE step up against level 1's term and down against level 2's
     for (genvar k = 0; k < 8; k++) begin : pass
       localparam logic [7:0] OUTER = (k % 4 == 3) ? ERROR_OUTER_CODE : DATA_OUTER_CODE;
-      assign pass_code[k] = (offset_pass == 2'd1) ? {1'b0, OUTER} : (offset_pass == 2'd2) ? {1'b1, OUTER} : 9'd0;
+      logic [13:0] scaled;
+      logic [7:0] shift;
+      assign scaled = 14'(weight[s][k]) * 14'(DFE_SHIFT_EIGHTHS) + 14'd8;
+      assign shift = (scaled[13:4] > 10'd255) ? 8'd255 : scaled[11:4];
+      always_comb
+        case (offset_pass)
+          2'd1: pass_code[k] = {1'b0, OUTER};
+          2'd2: pass_code[k] = {1'b1, OUTER};
+          2'd3: pass_code[k] = {level_two, shift};
+          default: pass_code[k] = 9'd0;
+        endcase
     end
 
     offset_cal #(.SLICERS(8), .VOTES(3), .SETTLE(OFFSET_SETTLE), .NUDGE(CAL_NUDGE)) calibration (
-      .clk(clk), .rst_n(rst_n), .start(offset_start), .fine_only(1'b0), .code(pass_code), .decision(decision),
-      .threshold(calibration_threshold),
-      .trim_sign(trim_signs), .trim_magnitude(trim_magnitudes), .vernier(), .busy(),
-      .done(offset_done[s]), .failed(offset_failed[s]), .slicer_failed(slicer_failed[s]));
+      .clk(clk), .rst_n(rst_n), .start(offset_start), .fine_only(offset_fine), .code(pass_code),
+      .decision(decision), .threshold(calibration_threshold), .trim_sign(trim_signs),
+      .trim_magnitude(trim_magnitudes), .vernier(offset_vernier[s]), .busy(), .done(offset_done[s]),
+      .failed(), .slicer_failed(raw_failed));
     assign offset_sign[s] = trim_signs;
     assign offset_magnitude[s] = trim_magnitudes;
+
+    // a held slicer's search runs to the end of its range and is not a failure
+    assign failure_mask = ~held;
+    assign offset_failed[s] = ((raw_failed & failure_mask) != '0);
+    assign stored_mask = (store_pass != 2'd3) ? 8'hff : store_search[1] ? 8'hf0 : 8'h0f;
+
+    // Each pass's flags are kept when it is stored. The first weights-on search of a phase is kept
+    // until the second, and the mean of the two less the zero-code vernier is the change.
+    logic [7:0][6:0] first_search;
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        slicer_failed[s] <= '0;
+        first_search <= '0;
+      end else if (offset_store) begin
+        slicer_failed[s] <= raw_failed & stored_mask;
+        if (store_pass == 2'd3 && !store_search[0])
+          first_search <= offset_vernier[s];
+      end
+
+    for (genvar k = 0; k < 8; k++) begin : change
+      logic signed [9:0] mean;
+      logic [8:0] found;
+      assign mean = (value_of(first_search[k][6], {2'b00, first_search[k][5:0]})
+                     + value_of(offset_vernier[s][k][6], {2'b00, offset_vernier[s][k][5:0]})) >>> 1;
+      assign found = code_of(mean - value_of(vernier_zero[s][k][6], {2'b00, vernier_zero[s][k][5:0]}), 8'd127);
+      assign weights_change[s][k] = {found[8], found[6:0]};
+    end
 
     lms adaptation (
       .clk(clk), .rst_n(rst_n), .start(lms_start), .fresh(lms_fresh), .adapt_weights(lms_adapt_weights),
@@ -289,18 +355,36 @@ module escarp_byte #(
                            : (offset_pass == 2'd2) ? centre + 8'(2 * CAL_DIFFERENCE) : centre;
     assign reference_code[s] = offset_active ? {error_reference, {3{data_reference}}} : reference[s];
     assign calibration_code[s] = offset_active ? centre : CAL_CODE;
+
+    // Each summer in operation takes its trim and vernier for its threshold code, and the vernier's
+    // change with the weights on. Under calibration the passes take offset_cal's codes with every
+    // weight at zero; with the weights on, the trims at code zero, the held data slicers their
+    // full-scale codes and the searched summers their trained weights.
     for (genvar k = 0; k < 8; k++) begin : summer
-      logic [8:0] applied_threshold;
-      logic [4:0] trim;
-      assign applied_threshold = offset_active ? calibration_threshold[k] : threshold[s][k];
+      localparam logic [7:0] OUTER = (k % 4 == 3) ? ERROR_OUTER_CODE : DATA_OUTER_CODE;
+      logic [8:0] operating, held_code, applied_threshold, trim, operating_trim, zero_trim;
+      logic signed [9:0] vernier;
+      assign vernier = applied(threshold[s][k], OUTER,
+                               value_of(vernier_zero[s][k][6], {2'b00, vernier_zero[s][k][5:0]}),
+                               value_of(vernier_plus[s][k][6], {2'b00, vernier_plus[s][k][5:0]}),
+                               value_of(vernier_minus[s][k][6], {2'b00, vernier_minus[s][k][5:0]}))
+                       + value_of(dfe_change[s][k][7], {1'b0, dfe_change[s][k][6:0]});
+      assign operating = code_of(value_of(threshold[s][k][8], threshold[s][k][7:0]) + vernier, 8'd255);
+      assign held_code = (k % 4 == 0) ? {1'b1, 8'd255} : (k % 4 == 1) ? {level_two, 8'd255} : {1'b0, 8'd255};
+      assign applied_threshold = (held[k] && k % 4 != 3) ? held_code
+                               : offset_active ? calibration_threshold[k] : operating;
       assign threshold_magnitude[s][k] = applied_threshold[7:0];
       assign threshold_sign[s][k] = applied_threshold[8];
-      assign trim = offset_active ? {trim_signs[k], trim_magnitudes[k]}
-                                  : applied_trim(threshold[s][k], (k % 4 == 3) ? ERROR_OUTER_CODE : DATA_OUTER_CODE,
-                                                 trim_zero[s][k], trim_plus[s][k], trim_minus[s][k]);
-      assign trim_sign[s][k] = trim[4];
+
+      assign operating_trim = code_of(applied(threshold[s][k], OUTER,
+                                              value_of(trim_zero[s][k][4], {4'd0, trim_zero[s][k][3:0]}),
+                                              value_of(trim_plus[s][k][4], {4'd0, trim_plus[s][k][3:0]}),
+                                              value_of(trim_minus[s][k][4], {4'd0, trim_minus[s][k][3:0]})), 8'd15);
+      assign zero_trim = {trim_zero[s][k][4], 4'd0, trim_zero[s][k][3:0]};
+      assign trim = weights_on ? zero_trim : offset_active ? {trim_signs[k], 4'd0, trim_magnitudes[k]} : operating_trim;
+      assign trim_sign[s][k] = trim[8];
       assign trim_magnitude[s][k] = trim[3:0];
-      assign weight_code[s][k] = weight[s][k];
+      assign weight_code[s][k] = (offset_active && !weights_on) || held[k] ? 5'd0 : weight[s][k];
     end
 
     // thermometer coarse codes: cell k is on for coarse codes k and above

@@ -51,7 +51,8 @@ module offset_cal #(
   localparam logic [5:0] VERNIER_FULL = 6'((1 << VERNIER_BITS) - 1);
 
   initial
-    assert (VERNIER_BITS >= 1 && VERNIER_BITS <= 6) else $fatal(1, "offset_cal: VERNIER_BITS %0d outside 1 to 6", VERNIER_BITS);
+    assert (VERNIER_BITS >= 1 && VERNIER_BITS <= 6)
+      else $fatal(1, "offset_cal: VERNIER_BITS %0d outside 1 to 6", VERNIER_BITS);
 
   typedef enum logic [1:0] {IDLE, SETTLING, VOTING} state_type;
 

@@ -1,7 +1,8 @@
 // Register block of the byte on a 32-bit word-addressed bus, described in doc/registers.rst. Every
 // trained code is held here: while training runs, each code follows the engine that trains it (the
-// trims are stored at the end of each calibration pass) and bus writes to codes are ignored; at any
-// other time the bus reads and writes them.
+// trims and verniers are stored at the end of each calibration pass, and the verniers' change with
+// the DFE weights on at the end of each phase's second weights-on search) and bus writes to codes
+// are ignored; at any other time the bus reads and writes them.
 `default_nettype none
 
 module regs #(
@@ -41,8 +42,11 @@ module regs #(
   input  logic [SLICES-1:0][1:0] align_word_delay,
   input  logic offset_store,
   input  logic [1:0] store_pass,
+  input  logic [1:0] store_search,
   input  logic [SLICES-1:0][7:0] offset_sign,
   input  logic [SLICES-1:0][7:0][3:0] offset_magnitude,
+  input  logic [SLICES-1:0][7:0][6:0] offset_vernier,
+  input  logic [SLICES-1:0][7:0][7:0] weights_change,
   input  logic [SLICES-1:0][15:0] prbs_errors,
   input  logic [SLICES-1:0] prbs_locked,
 
@@ -52,6 +56,10 @@ module regs #(
   output logic [SLICES-1:0][7:0][4:0] trim_zero,
   output logic [SLICES-1:0][7:0][4:0] trim_plus,
   output logic [SLICES-1:0][7:0][4:0] trim_minus,
+  output logic [SLICES-1:0][7:0][6:0] vernier_zero,
+  output logic [SLICES-1:0][7:0][6:0] vernier_plus,
+  output logic [SLICES-1:0][7:0][6:0] vernier_minus,
+  output logic [SLICES-1:0][7:0][7:0] dfe_change,
   output logic [SLICES-1:0][7:0][4:0] weight,
   output logic [SLICES-1:0][3:0] even_coarse,
   output logic [SLICES-1:0][4:0] even_fine,
@@ -83,7 +91,7 @@ module regs #(
       end
     end
 
-  // codes of each slice, at 0x100 + 16 s
+  // codes of each slice, at 0x100 + 16 s, and its verniers at 0x200 + 16 s
   // Every field has its own register process with constant indexes, which keeps the logic (and its
   // simulation) small; the address picks the field.
   logic [SLICES-1:0][31:0] slice_read;
@@ -91,11 +99,13 @@ module regs #(
 
   for (genvar s = 0; s < SLICES; s++) begin : slice
     logic [3:0] offset;
-    logic selected, training_store;
+    logic selected, vernier_selected, training_store;
     logic [31:0] summer_word [8];
+    logic [31:0] vernier_word [8];
     assign selected = (address[9:8] == 2'b01) && (address[7:4] == 4'(s));
+    assign vernier_selected = (address[9:8] == 2'b10) && (address[7:4] == 4'(s)) && !address[3];
     assign offset = address[3:0];
-    assign slice_selected[s] = selected;
+    assign slice_selected[s] = selected || vernier_selected;
     assign training_store = busy && offset_store;
 
     // references, delays and alignment
@@ -168,23 +178,54 @@ module regs #(
         end
 
       assign summer_word[k] = {13'd0, weight[s][k], trim_zero[s][k], threshold[s][k]};
+
+      // verniers; a phase's change with the weights on is stored after its level-2 search
+      always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+          vernier_zero[s][k] <= '0;
+          vernier_plus[s][k] <= '0;
+          vernier_minus[s][k] <= '0;
+          dfe_change[s][k] <= '0;
+        end else if (training_store) begin
+          if (store_pass == 2'd0) begin
+            vernier_zero[s][k] <= offset_vernier[s][k];
+            dfe_change[s][k] <= '0;
+          end
+          if (store_pass == 2'd1)
+            vernier_plus[s][k] <= offset_vernier[s][k];
+          if (store_pass == 2'd2)
+            vernier_minus[s][k] <= offset_vernier[s][k];
+          if (store_pass == 2'd3 && store_search == {k >= 4, 1'b1})
+            dfe_change[s][k] <= weights_change[s][k];
+        end else if (bus_write && vernier_selected && offset == 4'(k)) begin
+          vernier_zero[s][k] <= write_data[6:0];
+          vernier_plus[s][k] <= write_data[14:8];
+          vernier_minus[s][k] <= write_data[22:16];
+          dfe_change[s][k] <= write_data[31:24];
+        end
+
+      assign vernier_word[k] = {dfe_change[s][k], 1'b0, vernier_minus[s][k], 1'b0, vernier_plus[s][k], 1'b0,
+                                vernier_zero[s][k]};
     end
 
     always_comb begin
       slice_read[s] = '0;
-      case (offset)
-        4'd0: slice_read[s] = reference[s];
-        4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8: slice_read[s] = summer_word[3'(offset - 4'd1)];
-        4'd9: slice_read[s] = {7'd0, odd_fine[s], odd_coarse[s], 7'd0, even_fine[s], even_coarse[s]};
-        4'd10: slice_read[s] = {22'd0, word_delay[s], slip[s], 2'd0, pairing[s]};
-        4'd11: slice_read[s] = {2'd0, trim_minus[s][2], trim_plus[s][2], trim_minus[s][1], trim_plus[s][1],
-                                trim_minus[s][0], trim_plus[s][0]};
-        4'd12: slice_read[s] = {2'd0, trim_minus[s][5], trim_plus[s][5], trim_minus[s][4], trim_plus[s][4],
-                                trim_minus[s][3], trim_plus[s][3]};
-        4'd13: slice_read[s] = {12'd0, trim_minus[s][7], trim_plus[s][7], trim_minus[s][6], trim_plus[s][6]};
-        4'd14: slice_read[s] = {15'd0, prbs_locked[s], prbs_errors[s]};
-        default: ;
-      endcase
+      if (vernier_selected)
+        slice_read[s] = vernier_word[3'(offset)];
+      else
+        case (offset)
+          4'd0: slice_read[s] = reference[s];
+          4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8: slice_read[s] = summer_word[3'(offset - 4'd1)];
+          4'd9: slice_read[s] = {7'd0, odd_fine[s], odd_coarse[s], 7'd0, even_fine[s], even_coarse[s]};
+          4'd10: slice_read[s] = {22'd0, word_delay[s], slip[s], 2'd0, pairing[s]};
+          4'd11: slice_read[s] = {2'd0, trim_minus[s][2], trim_plus[s][2], trim_minus[s][1], trim_plus[s][1],
+                                  trim_minus[s][0], trim_plus[s][0]};
+          4'd12: slice_read[s] = {2'd0, trim_minus[s][5], trim_plus[s][5], trim_minus[s][4], trim_plus[s][4],
+                                  trim_minus[s][3], trim_plus[s][3]};
+          4'd13: slice_read[s] = {12'd0, trim_minus[s][7], trim_plus[s][7], trim_minus[s][6], trim_plus[s][6]};
+          4'd14: slice_read[s] = {15'd0, prbs_locked[s], prbs_errors[s]};
+          default: ;
+        endcase
     end
   end
 

@@ -2,14 +2,19 @@
 // dividers, trims every slicer with its inputs shorted at threshold code zero and at both outer
 // codes, centres the sampling delays coarsely on the burst of levels 0 and 3 with the DFE off,
 // pairs the phases, trains levels and references and then the DFE, centres the delays finely, pairs
-// again, trains the DFE once more, aligns the words on the marker frame and checks the PRBS. Every
-// step has a time-out, and a failure ends in failed with the step and its cause in status.
+// again, trains the DFE once more, calibrates the verniers again with the DFE weights on, aligns the
+// words on the marker frame and checks the PRBS. Every step and every search in it has a time-out,
+// and a failure ends in failed with the step and its cause in status.
 //
 // Each calibration pass moves the references (all onto the calibration code, and the calibration
 // reference by the pass's difference), whose 1 pF decoupling behind about 36 kohm settles in 36 ns a
 // time constant. A pass therefore starts REFERENCE_SETTLE words after its step begins, and after the
 // last pass the references return to their operating codes for as long again before the sampling
 // delays are centred: 256 words, 512 ns, are 14 time constants, which leave 0.1 uV of a 100 mV move.
+//
+// With the DFE weights on, the vernier is searched four times under the zero-code pass's references:
+// each phase in turn, while the other phase's data slicers hold level 1 and then level 2, whose
+// ideal DFE terms are equal and opposite. Each search restarts the step's time-out.
 `default_nettype none
 
 module train_seq #(
@@ -38,12 +43,17 @@ module train_seq #(
   input  logic [SLICES-1:0] gearbox_ready,
   input  logic [SLICES-1:0] fifo_error,
 
-  // offset calibration: pass 0 at threshold zero, 1 at +outer, 2 at -outer
+  // offset calibration: pass 0 at threshold zero, 1 at +outer, 2 at -outer, 3 with the weights on
+  // (offset_fine: the vernier alone); the weights-on searches, searched phase in 1 (odd) and the
+  // other phase's held level in 0 (level 1 or 2)
   output logic offset_start,
+  output logic offset_fine,
   output logic offset_active,
   output logic [1:0] offset_pass,
+  output logic [1:0] weights_search,
   output logic offset_store,
   output logic [1:0] store_pass,
+  output logic [1:0] store_search,
   input  logic [SLICES-1:0] offset_done,
   input  logic [SLICES-1:0] offset_failed,
 
@@ -84,12 +94,13 @@ module train_seq #(
   localparam logic [1:0] STROBE_COARSE = 2'd0, STROBE_FINE = 2'd1, STROBE_PAIR = 2'd2;
   localparam logic [3:0] CAUSE_TIMEOUT = 4'd1, CAUSE_RANGE = 4'd2, CAUSE_ERRORS = 4'd3, CAUSE_FIFO = 4'd8;
 
-  // step numbers, reported in status[7:4]
-  typedef enum logic [3:0] {
-    IDLE = 4'd0, START = 4'd1, OFFSET = 4'd2, OUTER_PLUS = 4'd3, OUTER_MINUS = 4'd4,
-    CENTRE_COARSE = 4'd5, PAIR_BURST = 4'd6, LEVELS = 4'd7, DFE_ADAPT = 4'd8, CENTRE_FINE = 4'd9,
-    PAIR_DATA = 4'd10, DFE_AGAIN = 4'd11, WORD_ALIGN = 4'd12, PRBS_CHECK = 4'd13, DONE = 4'd14,
-    FAILED = 4'd15
+  // step numbers, reported in status[7:4]; the failed state itself is never reported, so every
+  // reported step fits four bits
+  typedef enum logic [4:0] {
+    IDLE = 5'd0, START = 5'd1, OFFSET = 5'd2, OUTER_PLUS = 5'd3, OUTER_MINUS = 5'd4,
+    CENTRE_COARSE = 5'd5, PAIR_BURST = 5'd6, LEVELS = 5'd7, DFE_ADAPT = 5'd8, CENTRE_FINE = 5'd9,
+    PAIR_DATA = 5'd10, DFE_AGAIN = 5'd11, WEIGHTS_ON = 5'd12, WORD_ALIGN = 5'd13, PRBS_CHECK = 5'd14,
+    DONE = 5'd15, FAILED = 5'd16
   } step_type;
 
   step_type step;
@@ -97,11 +108,12 @@ module train_seq #(
   logic entered;        // the clock after a step's start pulse, when engines have cleared done
   logic enabled;
   logic releasing;      // the last pass is stored and the references return to their operating codes
+  logic [1:0] search;   // weights-on search: the odd phase searched in 1, level 2 held in 0
 
   always_comb
     case (step)
       START: limit = LIMIT_START;
-      OFFSET, OUTER_PLUS, OUTER_MINUS: limit = LIMIT_OFFSET;
+      OFFSET, OUTER_PLUS, OUTER_MINUS, WEIGHTS_ON: limit = LIMIT_OFFSET;
       CENTRE_COARSE: limit = LIMIT_COARSE;
       PAIR_BURST, PAIR_DATA: limit = LIMIT_PAIR;
       LEVELS, DFE_ADAPT, DFE_AGAIN: limit = LIMIT_LMS;
@@ -113,14 +125,18 @@ module train_seq #(
   // controls of each step
   always_comb begin
     rx_enable = (step != IDLE) || done;
-    cal = ((step == OFFSET) || (step == OUTER_PLUS) || (step == OUTER_MINUS)) && !releasing;
+    cal = ((step == OFFSET) || (step == OUTER_PLUS) || (step == OUTER_MINUS) || (step == WEIGHTS_ON))
+          && !releasing;
     offset_active = cal;
     case (step)
       OFFSET: offset_pass = 2'd0;
       OUTER_PLUS: offset_pass = 2'd1;
       OUTER_MINUS: offset_pass = 2'd2;
+      WEIGHTS_ON: offset_pass = 2'd3;
       default: offset_pass = 2'd0;
     endcase
+    offset_fine = (step == WEIGHTS_ON);
+    weights_search = search;
     case (step)
       CENTRE_COARSE, PAIR_BURST: training_pattern = PATTERN_BURST;
       WORD_ALIGN: training_pattern = PATTERN_MARKER;
@@ -144,7 +160,7 @@ module train_seq #(
   endtask
 
   task automatic fail(input logic [3:0] cause);
-    status <= {step, cause};
+    status <= {step[3:0], cause};
     failed <= 1'b1;
     busy <= 1'b0;
     step <= FAILED;
@@ -157,10 +173,12 @@ module train_seq #(
       entered <= 1'b0;
       enabled <= 1'b0;
       releasing <= 1'b0;
+      search <= '0;
       divider_reset <= 1'b1;
       offset_start <= 1'b0;
       offset_store <= 1'b0;
       store_pass <= '0;
+      store_search <= '0;
       strobe_start <= 1'b0;
       lms_start <= 1'b0;
       align_start <= 1'b0;
@@ -192,6 +210,7 @@ module train_seq #(
         training_words <= '0;
         enabled <= 1'b0;
         releasing <= 1'b0;
+        search <= '0;
         divider_reset <= 1'b1;
         enter(START);
       end else if (busy && step_words == limit) begin
@@ -238,12 +257,38 @@ module train_seq #(
               end
             end
 
+          // each search starts as the references have settled or as the last search is stored, and
+          // the step's time-out restarts with it
+          WEIGHTS_ON:
+            if (releasing) begin
+              if (step_words == 16'(REFERENCE_SETTLE)) begin
+                releasing <= 1'b0;
+                align_start <= 1'b1;
+                enter(WORD_ALIGN);
+              end
+            end else if (step_words == 16'(REFERENCE_SETTLE)) begin
+              offset_start <= 1'b1;
+            end else if (step_words > 16'(REFERENCE_SETTLE + 1) && offset_done == '1) begin
+              offset_store <= 1'b1;
+              store_pass <= offset_pass;
+              store_search <= search;
+              if (offset_failed != '0) begin
+                fail(CAUSE_RANGE);
+              end else if (search == 2'd3) begin
+                releasing <= 1'b1;
+                step_words <= '0;
+              end else begin
+                search <= search + 1'b1;
+                step_words <= 16'(REFERENCE_SETTLE);
+              end
+            end
+
           CENTRE_COARSE, PAIR_BURST, CENTRE_FINE, PAIR_DATA:
             if (entered && strobe_done == '1) begin
               if (strobe_failed != '0) begin
                 for (int i = SLICES - 1; i >= 0; i--)
                   if (strobe_failed[i])
-                    status <= {step, strobe_cause[i]};
+                    status <= {step[3:0], strobe_cause[i]};
                 failed <= 1'b1;
                 busy <= 1'b0;
                 step <= FAILED;
@@ -271,8 +316,8 @@ module train_seq #(
                 strobe_start <= 1'b1;
                 enter(CENTRE_FINE);
               end else begin
-                align_start <= 1'b1;
-                enter(WORD_ALIGN);
+                search <= '0;
+                enter(WEIGHTS_ON);
               end
             end
 
@@ -297,7 +342,7 @@ module train_seq #(
                 step <= DONE;
                 done <= 1'b1;
                 busy <= 1'b0;
-                status <= {DONE, 4'd0};
+                status <= {DONE[3:0], 4'd0};
               end
             end
 

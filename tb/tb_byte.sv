@@ -1,7 +1,8 @@
 // Byte bench: the RTL closed around the real-number model of eight slices, their channels, the far
 // end and the write path. One case a run (+case=NAME, +params=FILE). A training case must end in
-// done, deliver the sent words in every slice with one latency, write without error and leave every
-// slicer trimmed within a step (and the noise) at threshold zero and at both outer codes. The
+// done, deliver the sent words in every slice with one latency, write without error, leave every
+// slicer trimmed within a step (and the noise) at threshold zero and at both outer codes, and its
+// vernier within two threshold codes (and the noise) there and with the DFE weights on. The
 // calibration case must end in failed with the offset step's status and flag its one slicer.
 `timescale 1ps/1fs
 `default_nettype none
@@ -125,6 +126,30 @@ module tb_byte;
                  dut.slice[i].sampling.odd_pass);
   end
 
+  // While the verniers are searched with the weights on, the held phase's data slicers decide level
+  // 1 in the first search of each phase and level 2 in the second, with their weights at zero, and
+  // the searched summers carry their trained weights; counted at each vote of slice calibrations.
+  int held_votes = 0, held_wrong = 0;
+  for (genvar i = 0; i < 8; i++) begin : held_watch
+    always @(posedge clk)
+      if (int'(dut.sequencer.step) == 12 && dut.slice[i].calibration.state == 2'd2) begin
+        int held_level, wanted;
+        bit odd_held;
+        odd_held = !dut.sequencer.search[1];
+        wanted = dut.sequencer.search[0] ? 2 : 1;
+        held_level = odd_held ? int'(slice[i].receiver.decision[4]) + int'(slice[i].receiver.decision[5])
+                                + int'(slice[i].receiver.decision[6])
+                              : int'(slice[i].receiver.decision[0]) + int'(slice[i].receiver.decision[1])
+                                + int'(slice[i].receiver.decision[2]);
+        held_votes++;
+        for (int k = 0; k < 8; k++)
+          if ((k >= 4) == odd_held ? weight_code[i][k] != 5'd0 : (k % 4 != 3 && weight_code[i][k] == 5'd0))
+            held_wrong++;
+        if (held_level != wanted)
+          held_wrong++;
+      end
+  end
+
   // a run can be cut short for a look at its first steps
   real stop_us;
   initial
@@ -183,6 +208,24 @@ module tb_byte;
   // trim of a 5-bit sign and magnitude code
   function automatic real trim_of(input logic [4:0] code);
     return trim_mv(code[4], code[3:0]);
+  endfunction
+
+  // signed value of a sign and magnitude code of 7 or 8 bits
+  function automatic int vernier_of(input logic [7:0] code, input int bits);
+    logic [7:0] magnitude_bits;
+    magnitude_bits = code & ~(8'hff << (bits - 1));
+    return code[bits - 1] ? -int'(magnitude_bits) : int'(magnitude_bits);
+  endfunction
+
+  // a summer's threshold DAC at a signed code, and its step there
+  function automatic real code_mv(input int code, input real gain_error);
+    int clamped;
+    clamped = (code > 255) ? 255 : (code < -255) ? -255 : code;
+    return threshold_mv(clamped < 0, 8'((clamped < 0) ? -clamped : clamped), gain_error);
+  endfunction
+
+  function automatic real step_mv(input int code, input real gain_error);
+    return magnitude(code_mv(code + 1, gain_error) - code_mv(code, gain_error));
   endfunction
 
   // a codes file of one slice: 'references R R R R', 'strobe even C F', 'strobe odd C F' and eight
@@ -396,6 +439,77 @@ module tb_byte;
       $display("zero_code_residual_on_offset_side_mv = %.3f", centring);
       check(magnitude(centring) <= 0.3 * trim_step_mv,
             $sformatf("zero-code residuals average %.2f mV on the side of their offsets, more than 0.3 step", centring));
+
+      // Verniers: each leaves less than two of its threshold codes and the noise, at threshold zero
+      // and at both outer codes, and so does each with its change with the weights on, which the
+      // model, without the DFE's own offsets, should find near zero. Residuals at the pad.
+      begin
+        real trim_square, vernier_square, weights_square, largest_change;
+        trim_square = 0.0;
+        vernier_square = 0.0;
+        weights_square = 0.0;
+        largest_change = 0.0;
+        for (int i = 0; i < 8; i++) begin
+          logic [31:0] outer [3];
+          logic [31:0] summer [8];
+          logic [31:0] verniers [8];
+          for (int r = 0; r < 3; r++)
+            read_register(10'h100 + 10'(16 * i + 11 + r), outer[r]);
+          for (int k = 0; k < 8; k++) begin
+            read_register(10'h100 + 10'(16 * i + 1 + k), summer[k]);
+            read_register(10'h200 + 10'(16 * i + k), verniers[k]);
+          end
+          for (int k = 0; k < 8; k++) begin
+            int outer_code, zero_vernier, plus_vernier, minus_vernier, change;
+            real gain, difference_mv, trim_zero_mv, left, allowed, change_mv;
+            outer_code = (k % 4 == 3) ? ERROR_OUTER : DATA_OUTER;
+            difference_mv = real'((k % 4 == 3) ? 2 * CAL_DIFFERENCE : CAL_DIFFERENCE) * vref_step_mv;
+            gain = threshold_gain[i][k];
+            zero_vernier = vernier_of({1'b0, verniers[k][6:0]}, 7);
+            plus_vernier = vernier_of({1'b0, verniers[k][14:8]}, 7);
+            minus_vernier = vernier_of({1'b0, verniers[k][22:16]}, 7);
+            change = vernier_of(verniers[k][31:24], 8);
+            $display("slice %0d summer %0d verniers zero %0d plus %0d minus %0d, change with the weights on %0d", i, k,
+                     zero_vernier, plus_vernier, minus_vernier, change);
+            trim_zero_mv = offset_mv[i][k] + trim_of(summer[k][13:9]);
+            trim_square += trim_zero_mv * trim_zero_mv;
+
+            allowed = 2.0 * step_mv(zero_vernier, gain) + 3.0 * noise_mv;
+            left = trim_zero_mv + code_mv(zero_vernier, gain);
+            vernier_square += left * left;
+            check(magnitude(left) <= allowed,
+                  $sformatf("slice %0d summer %0d: %.2f mV left at threshold zero by vernier %0d", i, k, left, zero_vernier));
+            left = trim_zero_mv + code_mv(zero_vernier + change, gain);
+            weights_square += left * left;
+            check(magnitude(left) <= allowed,
+                  $sformatf("slice %0d summer %0d: %.2f mV left at threshold zero with the weights on", i, k, left));
+            change_mv = code_mv(zero_vernier + change, gain) - code_mv(zero_vernier, gain);
+            if (magnitude(change_mv) > largest_change)
+              largest_change = magnitude(change_mv);
+            check(magnitude(change_mv) <= allowed,
+                  $sformatf("slice %0d summer %0d: the weights on moved the vernier by %0d codes, %.2f mV", i, k, change,
+                            change_mv));
+
+            allowed = 2.0 * step_mv(outer_code + plus_vernier, gain) + 3.0 * noise_mv;
+            left = offset_mv[i][k] + code_mv(outer_code + plus_vernier, gain)
+                   + trim_of(outer[k / 3][10 * (k % 3) +: 5]) - difference_mv;
+            check(magnitude(left) <= allowed,
+                  $sformatf("slice %0d summer %0d: %.2f mV left at threshold +%0d by vernier %0d", i, k, left, outer_code,
+                            plus_vernier));
+            allowed = 2.0 * step_mv(-outer_code + minus_vernier, gain) + 3.0 * noise_mv;
+            left = offset_mv[i][k] + code_mv(-outer_code + minus_vernier, gain)
+                   + trim_of(outer[k / 3][10 * (k % 3) + 5 +: 5]) + difference_mv;
+            check(magnitude(left) <= allowed,
+                  $sformatf("slice %0d summer %0d: %.2f mV left at threshold -%0d by vernier %0d", i, k, left, outer_code,
+                            minus_vernier));
+          end
+        end
+        $display("zero_code_residual_rms_mv = %.3f after the trims, %.3f after the verniers, %.3f with the weights on",
+                 $sqrt(trim_square / 64.0), $sqrt(vernier_square / 64.0), $sqrt(weights_square / 64.0));
+        $display("largest_weights_on_change_mv = %.3f", largest_change);
+        check(held_votes > 0 && held_wrong == 0,
+              $sformatf("held phase off its level or weights wrong at %0d of %0d weights-on votes", held_wrong, held_votes));
+      end
 
       // read data: every slice delivers the sent words with one latency
       repeat (16) @(negedge clk);

@@ -1,6 +1,7 @@
 // Unit bench of regs: every code register written and read back through the bus and seen on its
-// outputs, writes ignored while training, codes following the engines while training, trims stored
-// by calibration pass, and the read-only status registers
+// outputs, writes ignored while training, codes following the engines while training, trims and
+// verniers stored by calibration pass, each phase's vernier change stored after its level-2
+// weights-on search, and the read-only status registers
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -36,9 +37,13 @@ module tb_regs;
   logic [SLICES-1:0][4:0] strobe_even_fine = '0, strobe_odd_fine = '0;
   logic [SLICES-1:0][1:0] strobe_pairing = '0, align_word_delay = '0;
   logic offset_store = 1'b0;
-  logic [1:0] store_pass = '0;
+  logic [1:0] store_pass = '0, store_search = '0;
   logic [SLICES-1:0][7:0] offset_sign = '0;
   logic [SLICES-1:0][7:0][3:0] offset_magnitude = '0;
+  logic [SLICES-1:0][7:0][6:0] offset_vernier = '0;
+  logic [SLICES-1:0][7:0][7:0] weights_change = '0;
+  logic [SLICES-1:0][7:0][6:0] vernier_zero, vernier_plus, vernier_minus;
+  logic [SLICES-1:0][7:0][7:0] dfe_change;
   logic [SLICES-1:0][15:0] prbs_errors = '0;
   logic [SLICES-1:0] prbs_locked = '0;
   logic [SLICES-1:0][3:0][7:0] reference;
@@ -57,7 +62,10 @@ module tb_regs;
     .strobe_even_coarse(strobe_even_coarse), .strobe_even_fine(strobe_even_fine),
     .strobe_odd_coarse(strobe_odd_coarse), .strobe_odd_fine(strobe_odd_fine), .strobe_pairing(strobe_pairing),
     .align_slip(align_slip), .align_word_delay(align_word_delay), .offset_store(offset_store),
-    .store_pass(store_pass), .offset_sign(offset_sign), .offset_magnitude(offset_magnitude),
+    .store_pass(store_pass), .store_search(store_search), .offset_sign(offset_sign),
+    .offset_magnitude(offset_magnitude), .offset_vernier(offset_vernier), .weights_change(weights_change),
+    .vernier_zero(vernier_zero), .vernier_plus(vernier_plus), .vernier_minus(vernier_minus),
+    .dfe_change(dfe_change),
     .prbs_errors(prbs_errors), .prbs_locked(prbs_locked), .reference(reference), .threshold(threshold),
     .trim_zero(trim_zero), .trim_plus(trim_plus), .trim_minus(trim_minus), .weight(weight),
     .even_coarse(even_coarse), .even_fine(even_fine), .odd_coarse(odd_coarse), .odd_fine(odd_fine),
@@ -96,6 +104,7 @@ module tb_regs;
 
   initial begin
     logic [31:0] value;
+    logic [63:0] row;
     #1;
     rst_n = 1'b0;
     repeat (2) @(negedge clk);
@@ -142,6 +151,21 @@ module tb_regs;
     value = pattern(3, 12);
     check(trim_plus[3][4] == value[14:10] && trim_minus[3][4] == value[19:15], "outer trims of o0 on the outputs");
 
+    // verniers of every summer of every slice; the unused bits read 0
+    for (int s = 0; s < SLICES; s++)
+      for (int k = 0; k < 8; k++)
+        bus_write(10'h200 + 10'(16 * s + k), pattern(s, 16 + k) | 32'h0080_8080);
+    for (int s = 0; s < SLICES; s++)
+      for (int k = 0; k < 8; k++)
+        expect_read(10'h200 + 10'(16 * s + k), pattern(s, 16 + k) & 32'hff7f_7f7f,
+                    $sformatf("slice %0d verniers of summer %0d", s, k));
+    expect_read(10'h208, 32'd0, "no vernier register past summer 7");
+    value = pattern(4, 16 + 6);
+    check(vernier_zero[4][6] == value[6:0] && vernier_plus[4][6] == value[14:8] && vernier_minus[4][6] == value[22:16]
+          && dfe_change[4][6] == value[31:24], "verniers of o2 on the outputs");
+    value = pattern(4, 16 + 5);
+    check(vernier_zero[4][5] == value[6:0] && dfe_change[4][5] == value[31:24], "verniers of o1 on the outputs");
+
     // out-of-range codes are clamped
     bus_write(10'h109, 32'h000f_000f);
     check(even_coarse[0] == 4'd10 && odd_coarse[0] == 4'd10, "coarse codes above 10 are clamped");
@@ -171,10 +195,11 @@ module tb_regs;
     check(!train_start, "no train start while training");
     write = 1'b0;
 
-    // trims stored by pass
+    // trims and verniers stored by pass; the zero-code pass clears the change with the weights on
     for (int pass = 0; pass < 3; pass++) begin
       offset_sign = {SLICES{8'(8'h55 << pass)}};
       offset_magnitude = {SLICES * 8{4'(pass + 3)}};
+      offset_vernier = {SLICES * 8{7'(7'h41 + 7 * pass)}};
       store_pass = 2'(pass);
       @(negedge clk);
       offset_store = 1'b1;
@@ -183,6 +208,28 @@ module tb_regs;
     end
     check(trim_zero[5][0] == {1'b1, 4'd3} && trim_zero[5][1] == {1'b0, 4'd3}, "zero-code trims stored");
     check(trim_plus[5][1] == {1'b1, 4'd4} && trim_minus[5][2] == {1'b1, 4'd5}, "outer trims stored");
+    check(vernier_zero[5][3] == 7'h41 && vernier_plus[5][3] == 7'h48 && vernier_minus[5][3] == 7'h4f,
+          "verniers stored by pass");
+    check(dfe_change == '0, "changes with the weights on cleared by the zero-code pass");
+
+    // the four weights-on searches: only a level-2 search stores, and only its searched phase
+    for (int search = 0; search < 4; search++) begin
+      for (int k = 0; k < 8; k++)
+        row[8 * k +: 8] = 8'(16 * search + k + 1);
+      weights_change = {SLICES{row}};
+      store_pass = 2'd3;
+      store_search = 2'(search);
+      @(negedge clk);
+      offset_store = 1'b1;
+      @(negedge clk);
+      offset_store = 1'b0;
+      if (search == 1)
+        check(dfe_change[2][0] == 8'd17 && dfe_change[2][3] == 8'd20 && dfe_change[2][4] == 8'd0,
+              "even phase's changes stored after its level-2 search, odd phase's untouched");
+    end
+    check(dfe_change[2][0] == 8'd17 && dfe_change[7][4] == 8'd53 && dfe_change[7][7] == 8'd56,
+          "odd phase's changes stored after its level-2 search, even phase's kept");
+    check(vernier_zero[5][3] == 7'h41 && trim_zero[5][0] == {1'b1, 4'd3}, "weights-on stores leave the passes' codes");
     busy = 1'b0;
 
     prbs_errors[6] = 16'd77;

@@ -146,7 +146,7 @@ def test_word_align_failures(tmp_path, scenario):
 
 def test_offset_cal(tmp_path):
     output, checks, failures = simulate(tmp_path, "tb_offset_cal")
-    passed(output, checks, failures, 40)
+    passed(output, checks, failures, 240)
 
 
 def test_lms(tmp_path):
@@ -161,12 +161,12 @@ def test_strobe_train(tmp_path):
 
 def test_train_seq(tmp_path):
     output, checks, failures = simulate(tmp_path, "tb_train_seq")
-    passed(output, checks, failures, 76)
+    passed(output, checks, failures, 110)
 
 
 def test_regs(tmp_path):
     output, checks, failures = simulate(tmp_path, "tb_regs")
-    passed(output, checks, failures, 125)
+    passed(output, checks, failures, 200)
 
 
 def test_reset(tmp_path):
