@@ -565,6 +565,48 @@ Slicer offset after trim (open): three attempts
    with more fins. Common mode adds 0.12 mV to that slicer (a window with the references on code
    128 read -10.30 mV against -10.42).
 
+Vernier on the threshold code
+   offset_cal now follows each trim's search with a search of a signed vernier on the slicer's own
+   threshold code, up to 63 codes either way, so the residual is set by a threshold code (0.19 mV at
+   the pad near code zero at tt, about 0.9 mV at the summer output) and not by the trim step. The
+   half-step nudge of the trim's search is kept, so the vernier starts within about half a step
+   either side. In the logic bench (``python3 -m escarp.logic``, model, 64 slicers with the model's
+   2.81 mV sigma of offset and 0.5 mV rms of noise a decision) the zero-code residual falls from
+   0.507 mV rms at the pad after the trims to 0.208 mV after the verniers at tt, and from 0.541 to
+   0.231 mV at ss. Majority votes of three noisy decisions set that floor in the model; the offset
+   bench's transistor decks carry no noise. Each pass takes seven more steps, about 0.2 us.
+
+Vernier with the DFE weights on
+   With the trained weights on, each slicer's threshold moves by half a DFE step either way when the
+   other phase's previous symbol is level 1 or 2, about 10 mV at the pad at weight 23, and the mean
+   of the two balances is the threshold without the DFE's ideal term. The threshold DAC compresses
+   toward full scale, so a mean of codes is not a mean of thresholds: at code +64 and weight 23 the
+   model's DAC at tt balances at codes 138 and 4, whose mean lies 7 codes (1.1 mV at the pad) above
+   the balance without the DFE. A sign and magnitude DAC is odd about code zero, so the weights-on
+   searches run there, under the zero-code pass's references, and the change they find from the
+   zero-code vernier is added to every vernier of that summer. Each phase is searched while the
+   other's data slicers hold level 1 and then level 2 at full-scale threshold codes, with their own
+   weights at zero so that the searched phase's decisions can't move them, and each search starts
+   at 2.5 codes a weight code from zero (the model's DFE step is 4.71 threshold codes at tt and 5.01
+   at ss). The model has no offset from the DFE's own sources, so the logic bench shows only that
+   the ideal terms cancel: the largest change is 0.92 mV at the pad at tt and 0.68 mV at ss, the
+   noise of two searches, and the residual with the weights on 0.231 and 0.220 mV rms. The step
+   adds about 1.9 us, and training took 14.94 us at tt and 14.17 us at ss from the release of reset
+   (logic bench, model), against 12.59 and 11.69 us in the same bench before the verniers.
+
+Weights left on during a retrain's calibration
+   The calibration passes ran with whatever weights the registers held, which on a retrain are the
+   last training's, so under the short each threshold moved with the other phase's random
+   decisions. This was found by reading; the logic bench trains once from reset, so no run showed
+   it. The passes now hold every weight at zero.
+
+Slicer flag at the edge of its range in noise
+   The unit bench of offset_cal expected the nudged search to flag a slicer at 14.6 trim steps,
+   0.1 step past the range less half a step, with decisions uncertain over 0.8 step. The vernier's
+   extra decisions moved the bench's random sequence and the slicer was not flagged. Within the
+   noise of that edge either outcome is right, and the bench now checks only that such a slicer
+   ends at trim 14 or 15.
+
 Offset bench settling and reading
    With one settling period a vote came 200 ps after a trim change and still carried 0.7 mV of
    settling at ss; two periods leave less than 0.05 mV. Reading the outer codes from the summer

@@ -7,8 +7,9 @@ clock. Reads are combinational. Every trained code of the eight slices is held h
 slice's code ports, so that idle and wake keep it and a lane run can take it as trained.
 
 While training runs (``STATUS.busy``), each code follows the engine that trains it, and bus writes to
-codes and to ``CONTROL`` are ignored, except ``CONTROL.transmit_prbs``. The trims are stored at the end
-of each calibration pass. At any other time the bus reads and writes every code, so a code found on
+codes and to ``CONTROL`` are ignored, except ``CONTROL.transmit_prbs``. The trims and verniers are
+stored at the end of each calibration pass, and each phase's vernier change with the DFE weights on
+at the end of its second search with the weights on. At any other time the bus reads and writes every code, so a code found on
 the model can be loaded into a slice, or a trained one read out for a lane run. Unused bits read 0.
 
 Byte registers
@@ -41,7 +42,8 @@ Byte registers
      - ``SLICER_FAILED_LOW``
      - read
      - Calibration flags of slices 0 to 3, one byte a slice (bit k is summer k), set when a slicer
-       could not be trimmed.
+       could not be trimmed or its vernier reached the end of its range, in the last pass or search
+       stored.
    * - 0x004
      - ``SLICER_FAILED_HIGH``
      - read
@@ -85,8 +87,8 @@ magnitude codes have the sign in their top bit. A low sign moves the threshold u
    * - 0xB
      - ``OUTER_TRIMS_A``
      - read, write
-     - Trims of summers 0 to 2 at the outer threshold codes: summer j in [10 j + 4 : 10 j] at +32 and
-       [10 j + 9 : 10 j + 5] at -32.
+     - Trims of summers 0 to 2 at the outer threshold codes of their kind: summer j in
+       [10 j + 4 : 10 j] at the plus code and [10 j + 9 : 10 j + 5] at the minus code.
    * - 0xC
      - ``OUTER_TRIMS_B``
      - read, write
@@ -102,11 +104,46 @@ magnitude codes have the sign in their top bit. A low sign moves the threshold u
 
 Training leaves the middle summers' threshold codes at zero and moves the outer ones by half the
 error summer's reach: the low summers to -64 and the high ones to +64, while the error summer takes
-level 0 at -128 and level 3 at +128. The sampled outer levels can lie past the ends of the reference
-range (level 0 by about 20 mV at ss), and a data threshold midway between two levels then needs half
-of the error summer's offset. A summer's trim port takes the trim at threshold zero while its
-threshold code is below 8, halfway to the outer trim of the threshold's sign from 8 to 23, and the
-outer trim from 24 on.
+level 0 at -128 and level 3 at +128. These are the outer codes of each kind, 64 for a data summer and
+128 for an error summer. The sampled outer levels can lie past the ends of the reference range (level
+0 by about 20 mV at ss), and a data threshold midway between two levels then needs half of the error
+summer's offset. A summer's trim port takes the trim at threshold zero while its threshold code's
+magnitude is below a quarter of its kind's outer code, halfway to the outer trim of the threshold's
+sign up to three quarters of it, and the outer trim from there on. Its vernier is chosen the same
+way, and the summer's threshold port takes its threshold code plus that vernier plus its change with
+the weights on, held within +-255.
+
+Vernier registers
+-----------------
+
+Summer k of slice s has its verniers at 0x200 + 16 s + k, for k from 0 to 7. A vernier is a signed
+offset on the threshold code, in sign and magnitude with the sign in its top bit, like the threshold
+code: a low sign raises the threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 8 60
+
+   * - Offset
+     - Register
+     - Access
+     - Fields
+   * - 0x0 to 0x7
+     - ``VERNIERS`` k
+     - read, write
+     - [6:0] vernier at threshold zero, [14:8] at the plus outer code, [22:16] at the minus outer code,
+       each up to +-63 codes; [31:24] the change of the zero-code vernier with the DFE weights on, up
+       to +-127 codes.
+
+Offset calibration searches each trim and then each vernier by successive approximation, at threshold
+code zero and at both outer codes of each summer's kind, with every DFE weight at zero. After the DFE
+is trained, the vernier is searched again at threshold code zero with the trained weights on: four
+searches, each phase in turn while the other phase's data slicers hold level 1 and then level 2 at
+full-scale threshold codes, with their own weights at zero. The two levels' DFE terms are equal and
+opposite, and the mean of the two searches less the zero-code vernier is the change, which every
+threshold of that summer then takes. Each weights-on search starts half a DFE step from zero, at the
+weight times 2.5 codes, so that the vernier's range covers the offset and the error of that figure.
+
 
 Status codes
 ------------
@@ -123,10 +160,10 @@ Status codes
      - Enables the receiver, holds the dividers in reset for 16 words, then waits for every FIFO
    * - 2
      - offset
-     - Trims every slicer at threshold zero with the inputs shorted
+     - Trims every slicer and then its vernier at threshold zero with the inputs shorted
    * - 3, 4
      - outer plus, outer minus
-     - The same at threshold +32 and -32
+     - The same at the plus and minus outer codes of each summer's kind
    * - 5
      - coarse centring
      - Coarse sampling delays on the burst of levels 0 and 3, middle slicer alone, DFE off
@@ -149,12 +186,16 @@ Status codes
      - DFE again
      - LMS from its second gear
    * - 12
+     - verniers with the weights on
+     - The verniers searched again at threshold zero with the trained DFE weights on, each phase with
+       the other held at level 1 and then level 2
+   * - 13
      - word alignment
      - Slips and word delays on the marker frame, every slice delivering the marker together
-   * - 13
+   * - 14
      - PRBS check
      - 64 words of PRBS7 in every slice, locked and without error
-   * - 14
+   * - 15
      - done
      - Training passed
 
@@ -167,8 +208,9 @@ Status codes
    * - 1
      - The step ran past its time-out
    * - 2
-     - A slicer could not be trimmed (offset steps), no even eye was found (sampling steps), or a slice
-       did not see the marker (word alignment)
+     - A slicer could not be trimmed or its vernier reached the end of its range (offset steps and
+       verniers with the weights on), no even eye was found (sampling steps), or a slice did not see
+       the marker (word alignment)
    * - 3
      - No odd eye was found, the PRBS check found errors or no lock, or the slices lie too far apart
        to align
