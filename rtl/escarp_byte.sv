@@ -91,34 +91,55 @@ module escarp_byte #(
   output logic [SLICES-1:0][4:0] odd_fine
 );
 
-  // sign and magnitude codes as signed values, and back with the magnitude clamped
-  function automatic logic signed [9:0] value_of(input logic sign, input logic [7:0] magnitude);
-    return sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
-  endfunction
-
-  function automatic logic [8:0] code_of(input logic signed [9:0] value, input logic [7:0] largest);
-    logic signed [9:0] clamped;
-    clamped = value;
-    if (clamped > $signed({2'b00, largest}))
-      clamped = $signed({2'b00, largest});
-    else if (clamped < -$signed({2'b00, largest}))
-      clamped = -$signed({2'b00, largest});
-    return (clamped < 0) ? {1'b1, 8'(-clamped)} : {1'b0, 8'(clamped)};
-  endfunction
-
-  // Trim or vernier of a summer: the zero-code one below a quarter of its kind's outer code, the
-  // outer-code one of the threshold's sign from three quarters on, and halfway between them in
-  // between.
-  function automatic logic signed [9:0] applied(input logic [8:0] threshold, input logic [7:0] outer_code,
-                                                input logic signed [9:0] zero, input logic signed [9:0] plus,
-                                                input logic signed [9:0] minus);
-    logic signed [9:0] outer;
+  // Trim of a summer: the zero-code trim below a quarter of its kind's outer code, the outer-code trim
+  // of the threshold's sign from three quarters on, and halfway between them in between. Codes are
+  // sign and magnitude.
+  function automatic logic [4:0] applied_trim(input logic [8:0] threshold, input logic [7:0] outer_code,
+                                              input logic [4:0] zero, input logic [4:0] plus,
+                                              input logic [4:0] minus);
+    logic [4:0] outer;
+    logic signed [5:0] zero_value, outer_value, value;
     outer = threshold[8] ? minus : plus;
+    zero_value = zero[4] ? -$signed({2'b00, zero[3:0]}) : $signed({2'b00, zero[3:0]});
+    outer_value = outer[4] ? -$signed({2'b00, outer[3:0]}) : $signed({2'b00, outer[3:0]});
+    if (threshold[7:0] >= outer_code - (outer_code >> 2))
+      value = outer_value;
+    else if (threshold[7:0] >= (outer_code >> 2))
+      value = (zero_value + outer_value) >>> 1;
+    else
+      value = zero_value;
+    return (value < 0) ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
+  endfunction
+
+  // a vernier's signed value, up to 63 either way
+  function automatic logic signed [7:0] vernier_value(input logic [6:0] code);
+    return code[6] ? -$signed({2'b00, code[5:0]}) : $signed({2'b00, code[5:0]});
+  endfunction
+
+  // vernier of a summer, chosen as its trim is
+  function automatic logic signed [7:0] applied_vernier(input logic [8:0] threshold, input logic [7:0] outer_code,
+                                                       input logic [6:0] zero, input logic [6:0] plus,
+                                                       input logic [6:0] minus);
+    logic signed [7:0] outer;
+    outer = vernier_value(threshold[8] ? minus : plus);
     if (threshold[7:0] >= outer_code - (outer_code >> 2))
       return outer;
     else if (threshold[7:0] >= (outer_code >> 2))
-      return (zero + outer) >>> 1;
-    return zero;
+      return (vernier_value(zero) + outer) >>> 1;
+    return vernier_value(zero);
+  endfunction
+
+  // threshold code moved by a vernier and a change, held within +-255
+  function automatic logic [8:0] moved_threshold(input logic [8:0] threshold, input logic signed [7:0] vernier,
+                                                 input logic [7:0] change);
+    logic signed [10:0] value;
+    value = threshold[8] ? -$signed({3'b000, threshold[7:0]}) : $signed({3'b000, threshold[7:0]});
+    value = value + 11'(vernier) + (change[7] ? -$signed({4'b0000, change[6:0]}) : $signed({4'b0000, change[6:0]}));
+    if (value > 11'sd255)
+      value = 11'sd255;
+    else if (value < -11'sd255)
+      value = -11'sd255;
+    return (value < 0) ? {1'b1, 8'(-value)} : {1'b0, 8'(value)};
   endfunction
 
   // reset in the other clock domains
@@ -320,12 +341,10 @@ module escarp_byte #(
       end
 
     for (genvar k = 0; k < 8; k++) begin : change
-      logic signed [9:0] mean;
-      logic [8:0] found;
-      assign mean = (value_of(first_search[k][6], {2'b00, first_search[k][5:0]})
-                     + value_of(offset_vernier[s][k][6], {2'b00, offset_vernier[s][k][5:0]})) >>> 1;
-      assign found = code_of(mean - value_of(vernier_zero[s][k][6], {2'b00, vernier_zero[s][k][5:0]}), 8'd127);
-      assign weights_change[s][k] = {found[8], found[6:0]};
+      logic signed [7:0] mean, difference;
+      assign mean = (vernier_value(first_search[k]) + vernier_value(offset_vernier[s][k])) >>> 1;
+      assign difference = mean - vernier_value(vernier_zero[s][k]);
+      assign weights_change[s][k] = (difference < 0) ? {1'b1, 7'(-difference)} : {1'b0, 7'(difference)};
     end
 
     lms adaptation (
@@ -362,27 +381,21 @@ module escarp_byte #(
     // full-scale codes and the searched summers their trained weights.
     for (genvar k = 0; k < 8; k++) begin : summer
       localparam logic [7:0] OUTER = (k % 4 == 3) ? ERROR_OUTER_CODE : DATA_OUTER_CODE;
-      logic [8:0] operating, held_code, applied_threshold, trim, operating_trim, zero_trim;
-      logic signed [9:0] vernier;
-      assign vernier = applied(threshold[s][k], OUTER,
-                               value_of(vernier_zero[s][k][6], {2'b00, vernier_zero[s][k][5:0]}),
-                               value_of(vernier_plus[s][k][6], {2'b00, vernier_plus[s][k][5:0]}),
-                               value_of(vernier_minus[s][k][6], {2'b00, vernier_minus[s][k][5:0]}))
-                       + value_of(dfe_change[s][k][7], {1'b0, dfe_change[s][k][6:0]});
-      assign operating = code_of(value_of(threshold[s][k][8], threshold[s][k][7:0]) + vernier, 8'd255);
+      logic [8:0] operating, held_code, applied_threshold;
+      logic [4:0] trim;
+      assign operating = moved_threshold(threshold[s][k], applied_vernier(threshold[s][k], OUTER, vernier_zero[s][k],
+                                                                          vernier_plus[s][k], vernier_minus[s][k]),
+                                         dfe_change[s][k]);
       assign held_code = (k % 4 == 0) ? {1'b1, 8'd255} : (k % 4 == 1) ? {level_two, 8'd255} : {1'b0, 8'd255};
       assign applied_threshold = (held[k] && k % 4 != 3) ? held_code
                                : offset_active ? calibration_threshold[k] : operating;
       assign threshold_magnitude[s][k] = applied_threshold[7:0];
       assign threshold_sign[s][k] = applied_threshold[8];
 
-      assign operating_trim = code_of(applied(threshold[s][k], OUTER,
-                                              value_of(trim_zero[s][k][4], {4'd0, trim_zero[s][k][3:0]}),
-                                              value_of(trim_plus[s][k][4], {4'd0, trim_plus[s][k][3:0]}),
-                                              value_of(trim_minus[s][k][4], {4'd0, trim_minus[s][k][3:0]})), 8'd15);
-      assign zero_trim = {trim_zero[s][k][4], 4'd0, trim_zero[s][k][3:0]};
-      assign trim = weights_on ? zero_trim : offset_active ? {trim_signs[k], 4'd0, trim_magnitudes[k]} : operating_trim;
-      assign trim_sign[s][k] = trim[8];
+      assign trim = weights_on ? trim_zero[s][k]
+                  : offset_active ? {trim_signs[k], trim_magnitudes[k]}
+                  : applied_trim(threshold[s][k], OUTER, trim_zero[s][k], trim_plus[s][k], trim_minus[s][k]);
+      assign trim_sign[s][k] = trim[4];
       assign trim_magnitude[s][k] = trim[3:0];
       assign weight_code[s][k] = (offset_active && !weights_on) || held[k] ? 5'd0 : weight[s][k];
     end
