@@ -603,11 +603,12 @@ Weights left on during a retrain's calibration
 Verniers' cost in cells (open)
    Yosys's generic synthesis of the byte (``synth -top escarp_byte -flatten``, not mapped onto the
    kit's cells) grew from 90,847 cells and 16,531 flops to 142,978 cells and 19,417 flops with the
-   verniers. Of the 52,100 cells, each slice's offset_cal takes 11,800 over the byte, the change's
-   mean and difference 8,600, the vernier registers 9,300, and the adders that put each summer's
-   threshold code, vernier and change on its port 17,700. The first two are engine logic that
-   serving the slices from one set of engines would share; the registers and port adders stay in
-   every slice unless the registers hold each summer's port code with its vernier already added.
+   verniers. Of the 52,100 cells, the eight offset_cal instances take 11,800 more, the change's mean
+   and difference 8,600, the vernier registers 9,300, the adders that put each summer's threshold
+   code, vernier and change on its port 17,700, and the weights-on codes and flags most of the rest.
+   The first two are engine logic that serving the slices from one set of engines would share; the
+   registers and port adders stay in every slice unless the registers hold each summer's port code
+   with its vernier already added.
 
 Slicer flag at the edge of its range in noise
    The unit bench of offset_cal expected the nudged search to flag a slicer at 14.6 trim steps,
