@@ -9,8 +9,9 @@ slice's code ports, so that idle and wake keep it and a lane run can take it as 
 While training runs (``STATUS.busy``), each code follows the engine that trains it, and bus writes to
 codes and to ``CONTROL`` are ignored, except ``CONTROL.transmit_prbs``. The trims and verniers are
 stored at the end of each calibration pass, and each phase's vernier change with the DFE weights on
-at the end of its second search with the weights on. At any other time the bus reads and writes every code, so a code found on
-the model can be loaded into a slice, or a trained one read out for a lane run. Unused bits read 0.
+at the end of its second search with the weights on. At any other time the bus reads and writes
+every code, so a code found on the model can be loaded into a slice, or a trained one read out for a
+lane run. Unused bits read 0.
 
 Byte registers
 --------------
@@ -143,7 +144,6 @@ full-scale threshold codes, with their own weights at zero. The two levels' DFE 
 opposite, and the mean of the two searches less the zero-code vernier is the change, which every
 threshold of that summer then takes. Each weights-on search starts half a DFE step from zero, at the
 weight times 2.5 codes, so that the vernier's range covers the offset and the error of that figure.
-
 
 Status codes
 ------------
