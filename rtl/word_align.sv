@@ -1,14 +1,19 @@
-// Word alignment of the byte on the marker frame, one marker word in every eight. Each slice first
-// takes the slip at which its gearbox saw the marker and the word clock (modulo 8) in which it did.
-// Arrivals are then taken against slice 0 within four words either way, and every slice is delayed
-// to the latest. The alignment holds when, over two frames, every slice delivers the marker in the
-// same words and no slice delivers it alone.
+// Word alignment of the byte on the marker frame, one marker word in every eight. Each slice takes
+// the slip at which its gearbox saw the marker together with the word clock (modulo 8) in which it
+// did, and every slice is delayed so that all deliver the marker in one word, the latest arrival's
+// plus a spare word. A later search can then move a slice across a word boundary by changing slip
+// and delay together. The alignment holds when, in each of the verify frames, every slice delivers
+// the marker in the same word and no slice delivers it alone.
 `default_nettype none
 
 module word_align #(
   parameter int SLICES = 8,
   parameter logic [31:0] MARKER = 32'h40454051,
-  parameter int SEARCH_WORDS = 64
+  parameter int SEARCH_WORDS = 64,
+  parameter int VERIFY_FRAMES = 4,
+  // Any other 16 symbols of the frame differ from the marker in six symbols or more, so a marker
+  // with two wrong symbols is still taken; a slice that loses more has no eye for the frame.
+  parameter int MARKER_ERRORS = 2
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -26,6 +31,7 @@ module word_align #(
 );
 
   localparam logic [3:0] CAUSE_NOT_FOUND = 4'd2, CAUSE_SKEW = 4'd3, CAUSE_VERIFY = 4'd4;
+  localparam int VERIFY_WORDS = 8 * VERIFY_FRAMES;
 
   typedef enum logic [2:0] {IDLE, SEARCH, PLACE, SETTLE, VERIFY, FINISH} state_type;
 
@@ -34,30 +40,45 @@ module word_align #(
   logic [2:0] frame;
   logic [SLICES-1:0] found;
   logic [SLICES-1:0][2:0] arrival;
+  logic [3:0] markers_seen;
+
+  // symbols of a word that differ from the marker
+  function automatic logic [4:0] marker_errors(input logic [31:0] word);
+    logic [4:0] count;
+    count = '0;
+    for (int k = 0; k < 16; k++)
+      if (word[2 * k +: 2] != MARKER[2 * k +: 2])
+        count = count + 1'b1;
+    return count;
+  endfunction
+
   logic [SLICES-1:0] at_marker;
-  logic seen;
+  always_comb
+    for (int i = 0; i < SLICES; i++)
+      at_marker[i] = valid[i] && (marker_errors(data[i]) <= 5'(MARKER_ERRORS));
 
   // arrivals against slice 0, from -4 to +3 words
   logic [SLICES-1:0][3:0] relative;
-  logic signed [3:0] latest;
+  logic signed [3:0] latest, earliest;
   logic [SLICES-1:0][3:0] needed;
   logic too_far;
 
   always_comb begin
     latest = -4'sd4;
-    too_far = 1'b0;
+    earliest = 4'sd3;
     for (int i = 0; i < SLICES; i++) begin
       relative[i] = {(arrival[i] - arrival[0]) >= 3'd4, arrival[i] - arrival[0]};
       if ($signed(relative[i]) > latest)
         latest = $signed(relative[i]);
+      if ($signed(relative[i]) < earliest)
+        earliest = $signed(relative[i]);
     end
-    for (int i = 0; i < SLICES; i++) begin
-      needed[i] = 4'(latest) - relative[i];
-      if (needed[i] > 4'd3)
-        too_far = 1'b1;
-    end
+
+    // Arrivals over two words leave every slice a spare word each way. Over three, the earliest
+    // slice takes the longest delay and has no spare above it.
+    too_far = (latest - earliest) > 4'sd2;
     for (int i = 0; i < SLICES; i++)
-      at_marker[i] = valid[i] && (data[i] == MARKER);
+      needed[i] = 4'(latest) - relative[i] + 4'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -67,7 +88,7 @@ module word_align #(
       frame <= '0;
       found <= '0;
       arrival <= '0;
-      seen <= 1'b0;
+      markers_seen <= '0;
       slip <= '0;
       word_delay <= '0;
       busy <= 1'b0;
@@ -89,6 +110,7 @@ module word_align #(
             state <= SEARCH;
           end
 
+        // slip and arrival from the same marker
         SEARCH: begin
           for (int i = 0; i < SLICES; i++)
             if (!found[i] && marker_found[i]) begin
@@ -121,29 +143,28 @@ module word_align #(
         // the new slips and delays reach the outputs within a few words
         SETTLE: begin
           words <= words + 1'b1;
-          seen <= 1'b0;
+          markers_seen <= '0;
           if (words == 7'd7) begin
             words <= '0;
             state <= VERIFY;
           end
         end
 
+        // the marker in one word of every frame, in all slices at once
         VERIFY: begin
           words <= words + 1'b1;
+          if (at_marker == '1)
+            markers_seen <= markers_seen + 1'b1;
           if (at_marker != '0 && at_marker != '1) begin
             failed <= 1'b1;
             cause <= CAUSE_VERIFY;
             state <= FINISH;
-          end else begin
-            if (at_marker == '1)
-              seen <= 1'b1;
-            if (words == 7'd15) begin
-              if (!(seen || at_marker == '1)) begin
-                failed <= 1'b1;
-                cause <= CAUSE_VERIFY;
-              end
-              state <= FINISH;
+          end else if (words == 7'(VERIFY_WORDS - 1)) begin
+            if (markers_seen + 4'(at_marker == '1) != 4'(VERIFY_FRAMES)) begin
+              failed <= 1'b1;
+              cause <= CAUSE_VERIFY;
             end
+            state <= FINISH;
           end
         end
 

@@ -1,6 +1,7 @@
 // Unit bench of the marker alignment across eight rx_gearboxes. Each slice sees the marker frame
 // (one marker word, seven words of level 0) late by its own number of symbols and on its own 1 GHz
-// clock phase and start; after alignment every slice must deliver the frame in the same words.
+// clock phase and start; after alignment every slice must deliver the frame in the same words, with
+// a word of delay to spare below it.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -18,7 +19,7 @@ module tb_word_align;
     end
   endtask
 
-  int order, scenario;
+  int order, scenario, wrong_symbols;
   int skew [SLICES];
   int phase [SLICES];
   int forward [SLICES] = '{0, 3, 9, 14, 5, 20, 1, 11};
@@ -33,18 +34,24 @@ module tb_word_align;
     // scenario 2 puts slice 6 four words late, half a frame, which needs more delay than a gearbox has
     if (scenario == 2)
       skew[6] = 64;
+    // scenarios 3 and 4 send slice 5 two and three wrong symbols in every second marker
+    wrong_symbols = (scenario == 3) ? 2 : (scenario == 4) ? 3 : 0;
   end
 
-  // level of symbol n of the frame as sent
-  function automatic logic [1:0] frame_level(input int n);
+  // level of symbol n of the frame as slice i receives it
+  function automatic logic [1:0] frame_level(input int i, input int n);
     int word, symbol;
+    logic [1:0] level;
     if (n < 0)
       return 2'd0;
     word = (n / 16) % 8;
     symbol = n % 16;
     if (word != 0)
       return 2'd0;
-    return MARKER[2 * symbol] ? 2'd3 : 2'd0;
+    level = MARKER[2 * symbol] ? 2'd3 : 2'd0;
+    if (i == 5 && (n / 128) % 2 == 1 && symbol < wrong_symbols)
+      level = MARKER[2 * symbol] ? 2'd2 : 2'd1;
+    return level;
   endfunction
 
   logic clk = 1'b0, rst_n = 1'b1;
@@ -75,8 +82,8 @@ module tb_word_align;
       last = ($time - 500 - phase[i]) / 125;
       word = '0;
       for (int j = 0; j < 4; j++) begin
-        even_level = (scenario == 1 && i == 3) ? 2'd0 : frame_level(last - 8 + 2 * j - skew[i]);
-        odd_level = (scenario == 1 && i == 3) ? 2'd0 : frame_level(last - 7 + 2 * j - skew[i]);
+        even_level = (scenario == 1 && i == 3) ? 2'd0 : frame_level(i, last - 8 + 2 * j - skew[i]);
+        odd_level = (scenario == 1 && i == 3) ? 2'd0 : frame_level(i, last - 7 + 2 * j - skew[i]);
         for (int s = 0; s < 3; s++) begin
           word[4 * s + j] = (even_level > s);
           word[4 * (4 + s) + j] = (odd_level > s);
@@ -112,8 +119,16 @@ module tb_word_align;
       @(negedge clk);
     check(done, "alignment ends");
 
-    if (scenario == 0) begin
+    for (int i = 0; i < SLICES; i++)
+      $display("slice %0d: slip %0d word delay %0d", i, slip[i], word_delay[i]);
+
+    if (scenario == 0 || scenario == 3) begin
       check(!failed, $sformatf("alignment passes (cause %0d)", cause));
+      for (int i = 0; i < SLICES; i++)
+        check(word_delay[i] >= 2'd1, $sformatf("slice %0d keeps a word of delay to spare below", i));
+    end
+
+    if (scenario == 0) begin
       // every slice delivers the frame in the same words: the marker, then seven words of zeros
       markers = 0;
       mixed = 0;
@@ -133,8 +148,10 @@ module tb_word_align;
       check(wrong == 0, $sformatf("%0d words neither marker nor zero", wrong));
     end else if (scenario == 1) begin
       check(failed && cause == 4'd2, $sformatf("a slice without the marker fails with cause 2 (cause %0d)", cause));
-    end else begin
-      check(failed, $sformatf("a slice four words late fails (cause %0d)", cause));
+    end else if (scenario == 2) begin
+      check(failed && cause == 4'd3, $sformatf("a slice four words late fails with cause 3 (cause %0d)", cause));
+    end else if (scenario == 4) begin
+      check(failed && cause == 4'd4, $sformatf("three wrong marker symbols fail with cause 4 (cause %0d)", cause));
     end
 
     $display("bench done: checks = %0d failures = %0d", checks, failures);

@@ -135,11 +135,18 @@ def test_rx_gearbox_wrong_pairing_fails(tmp_path):
 @pytest.mark.parametrize("order", [0, 1])
 def test_word_align(tmp_path, order):
     output, checks, failures = simulate(tmp_path, "tb_word_align", f"+order={order}", "+scenario=0")
-    passed(output, checks, failures, 5)
+    passed(output, checks, failures, 13)
 
 
-@pytest.mark.parametrize("scenario", [1, 2])
+@pytest.mark.parametrize("order", [0, 1])
+def test_word_align_takes_a_marker_with_two_wrong_symbols(tmp_path, order):
+    output, checks, failures = simulate(tmp_path, "tb_word_align", f"+order={order}", "+scenario=3")
+    passed(output, checks, failures, 10)
+
+
+@pytest.mark.parametrize("scenario", [1, 2, 4])
 def test_word_align_failures(tmp_path, scenario):
+    """No marker in one slice, a slice four words late, three wrong symbols in every second marker."""
     output, checks, failures = simulate(tmp_path, "tb_word_align", "+order=0", f"+scenario={scenario}")
     passed(output, checks, failures, 2)
 
