@@ -21,6 +21,8 @@ module train_seq #(
   parameter int SLICES = 8,
   parameter int ENABLE_WORDS = 16,
   parameter int CHECK_WORDS = 64,
+  // the read pipeline's longest latency, all three words of the gearbox's delay included
+  parameter int REFILL_WORDS = 16,
   parameter int REFERENCE_SETTLE = 256,
   parameter logic [15:0] LIMIT_START = 16'd512,
   parameter logic [15:0] LIMIT_OFFSET = 16'd512,
@@ -333,9 +335,9 @@ module train_seq #(
 
           // the checkers are cleared while the PRBS refills the pipeline, then watched
           PRBS_CHECK:
-            if (step_words == 16'd8) begin
+            if (step_words == 16'(REFILL_WORDS)) begin
               check_clear <= 1'b0;
-            end else if (step_words == 16'(8 + CHECK_WORDS)) begin
+            end else if (step_words == 16'(REFILL_WORDS + CHECK_WORDS)) begin
               if (check_locked != '1 || check_errors != '0) begin
                 fail(CAUSE_ERRORS);
               end else begin
