@@ -1,4 +1,4 @@
-"""The logic bench: the byte's RTL closed around its real-number model in Verilator, four cases, and
+"""The logic bench: the byte's RTL closed around its real-number model in Verilator, six cases, and
 the reset test in Icarus: python3 -m escarp.logic"""
 
 import argparse
@@ -18,6 +18,8 @@ CASES_FOLDER = ROOT / "tests" / "cases"
 CASES = [
     ("typical", "model_params_tt.txt"),
     ("slow", "model_params_ss.txt"),
+    ("slow_doubled", "model_params_ss_doubled.txt"),
+    ("lanes_most_of_ui", "model_params_tt.txt"),
     ("strobe_half_ui", "model_params_tt.txt"),
     ("offset_beyond_trim", "model_params_tt.txt"),
 ]

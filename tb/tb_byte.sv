@@ -281,12 +281,14 @@ module tb_byte;
   // case
   string case_name, parameter_file, code_path;
   int lane_skew [8] = '{0, 17, -9, 30, 4, -21, 12, 40};
+  // lanes spread over most of a UI, so that the slices' sampling delays differ by as much
+  int lane_spread [8] = '{0, 95, 25, 110, 50, 80, 10, 65};
   int divider_skew [8] = '{0, 60, 130, 250, 20, 310, 90, 180};
 
   initial begin
     logic [31:0] value;
     int words, latency [8], wrong_words, status;
-    bit expect_failure;
+    bit expect_failure, spread_lanes;
     int ideal_slice;
     real training_us, released_us, tolerance, centring;
 
@@ -296,9 +298,10 @@ module tb_byte;
     build();
 
     // mismatch and skews of the case, from a fixed seed
+    spread_lanes = case_name == "lanes_most_of_ui";
     seed(64'd20261219);
     for (int i = 0; i < 8; i++) begin
-      lane_skew_ps[i] = real'(lane_skew[i]);
+      lane_skew_ps[i] = real'(spread_lanes ? lane_spread[i] : lane_skew[i]);
       divider_skew_ps[i] = real'(divider_skew[i]);
       for (int k = 0; k < 8; k++) begin
         offset_mv[i][k] = offset_sigma_mv * gaussian();
@@ -315,7 +318,7 @@ module tb_byte;
     strobe_skew_ps = 0.0;
     expect_failure = 1'b0;
     case (case_name)
-      "typical", "slow": ;
+      "typical", "slow", "slow_doubled", "lanes_most_of_ui": ;
       "strobe_half_ui": strobe_skew_ps = UI_PS / 2.0;
       "offset_beyond_trim": begin
         // past the trim range on slice 2's middle even slicer
@@ -359,6 +362,22 @@ module tb_byte;
                weight_code[i][0], weight_code[i][1], weight_code[i][2], weight_code[i][4], weight_code[i][5],
                weight_code[i][6], $countones(even_coarse[i]), even_fine[i], even_delay_ps[i],
                $countones(odd_coarse[i]), odd_fine[i], odd_delay_ps[i], value[1:0], value[7:4], value[9:8]);
+    end
+
+    // the spread lanes' own premise, sampling delays that differ by most of a UI
+    if (spread_lanes) begin
+      real earliest, latest;
+      earliest = even_delay_ps[0];
+      latest = even_delay_ps[0];
+      for (int i = 1; i < 8; i++) begin
+        if (even_delay_ps[i] < earliest)
+          earliest = even_delay_ps[i];
+        if (even_delay_ps[i] > latest)
+          latest = even_delay_ps[i];
+      end
+      $display("sampling_delay_spread_ps = %.1f", latest - earliest);
+      check(latest - earliest >= 0.6 * UI_PS,
+            $sformatf("sampling delays differ by %.1f ps, less than 0.6 UI", latest - earliest));
     end
 
     // the codes applied to one slice's ports, as the lane takes them (signed values from sign and magnitude)
