@@ -506,6 +506,39 @@ Strobe training on a dirty centre
    then below a centre with errors and walks from there; a centre with no clean code within that
    reach still fails with its cause (``tb/tb_strobe_train.sv`` has both).
 
+Word alignment lost on one marker symbol
+   The byte's training on the model at ss, with the model's parameters from block benches at doubled
+   wire loads (``tests/cases/model_params_ss_doubled.txt``), ended failed at word alignment (status
+   c4, the verify window) on the RTL before the vernier steps, in the byte bench run as the model
+   bench runs it (``+case=typical +ideal_slice=0``). Slice 7 had centred on the eye one UI before the
+   others' (about 300 ps against 365 to 420 ps), so its slip was 15 where theirs were 12 and 14, and
+   every slice found the marker in the same word with no word delay. In the second frame of the
+   verify window slice 7 read the marker's first symbol, the level 3 after the frame's 112 symbols
+   of level 0, as level 2 (40454053 for 40454051), so the window saw the marker in seven slices and
+   failed. The placing was right and 256 words read without an error after it. With the aligner
+   below, the same run trains, and slice 7 loses that symbol in 2 of the 4 verify frames. The
+   aligner now takes a delivered word as the marker with up to two wrong symbols, as any other 16
+   symbols of the frame differ from it in six or more, and wants the marker in every slice at once
+   in each of four frames. It also delays every slice by a spare word beyond the latest arrival, so
+   that a search at wake can move a slice across a word boundary by changing slip and delay
+   together. Arrivals over three words leave the earliest slice no spare word above it, which the
+   gearbox's three delay words can't give, and arrivals over four fail with cause 3.
+   ``tb/tb_word_align.sv`` sends two and three wrong symbols in every second marker of one
+   slice; two pass and three fail with the verify cause. The gearbox's search still matches the
+   marker exactly, so a slice that loses a symbol in every frame fails with cause 2. The logic bench
+   trains on that parameter file (case slow_doubled) and on lanes spread over most of a UI (case
+   lanes_most_of_ui, trained sampling delays 105.2 ps apart); on today's RTL both pass with the old
+   aligner too, so the unit bench is the check that holds the fault. All runs here are of the model.
+
+Refill shorter than the aligned pipeline
+   With the spare word, the logic bench's case of lanes spread over 0 to 110 ps put seven slices at
+   two words of delay and the read latency at 10 words, and training failed at the PRBS check (status
+   e3), although 256 words read without an error after it. The checkers were cleared for 8 words
+   after the far end changed to the PRBS, so the last words of the marker frame reached them. They
+   are now cleared for 16 words, which covers all three words of the gearbox's delay. The logic bench
+   (``python3 -m escarp.logic``, model) then passes its six cases with no failure, and training at
+   tt takes 14.990 us.
+
 Model bench CPU time (open)
    The block benches took about 12.6 CPU minutes a corner against the 5-minute budget, 8.3 of them
    in the strobe bench. Coarser DC sweeps (16 times the benches' step), a reference sweep at its end
