@@ -8,6 +8,7 @@ import select
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -94,7 +95,7 @@ STEPS_TRIED = {"tt": (5e-12, 2e-12), "ss": (5e-12, 2e-12), "ff": (5e-12, 2e-12)}
 
 # The residual is read on a DC sweep of every pad across its target at the final codes. At level 1 or 2
 # the DFE term puts the crossing 8 to 12 mV from the target at tt. A cubic through samples 8 mV apart
-# found every crossing of a tt seed within 2 uV of one through samples 2 mV apart.
+# found every crossing of a tt seed within 2 uV of one through samples 4 mV apart.
 SWEEP = (-24e-3, 24e-3, 8e-3)
 LOOP_CLOCKS = 4000        # clocks that a pass may take before it counts as hung
 PIPE_SECONDS = 300        # longest wait for one answer of ngspice or the logic
@@ -179,7 +180,6 @@ def logic_parameters(byte=BYTE_RTL, rtl=RTL):
 
 def trained_weights(path=WEIGHT_CODES):
     """Each summer's trained DFE weight from a codes file."""
-    import tomllib
     try:
         with open(path, "rb") as handle:
             codes = tomllib.load(handle)
@@ -870,15 +870,19 @@ def applied_threshold(code, vernier):
     return max(-255, min(255, code + vernier))
 
 
-def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, fine_only=False, held=None):
+def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="whole", held=None):
     """One pass of offset_cal with its decisions from the front end's operating points at levels
     (references, short, pads, DFE pairs): started at the pass's codes, each clock decides at the codes
-    that offset_cal drives then, one operating point for each new set of codes. Without fine_only the
-    pass ends where offset_cal turns from its trims to its vernier, and offset_cal is reset there: the
-    byte searches every vernier again with the weights on, which starts it afresh, so the vernier at
-    weight zero sets nothing that the bench reads. With fine_only only the vernier is searched, to the
-    pass's end, and the summers take the trims of held {summer: (sign, magnitude)} as the byte applies
-    a stored pass's trims. Each summer's outcome, and the clocks taken."""
+    that offset_cal drives then, one operating point for each new set of codes. A whole pass searches
+    the trims and then the verniers, to its end. A pass of the trims ends where offset_cal turns to its
+    verniers, and offset_cal is reset there, for a run that searches every vernier again with the
+    weights on: that search starts afresh, so a vernier at weight zero would set nothing that the bench
+    reads. A pass of the verniers searches them alone (fine_only) with the summers on the trims of held
+    {summer: (sign, magnitude)}, as the byte applies a stored pass's trims. Each summer's outcome, and
+    the clocks taken."""
+    if mode not in ("whole", "trims", "verniers"):
+        raise OffsetError(f"no pass of kind {mode}")
+    fine_only = mode == "verniers"
     codes = {summer: pass_code(name, summer, outer) for summer in SUMMERS}
     state = logic.clock(False, True, fine_only, {summer: False for summer in SUMMERS}, codes)
     if not state["busy"]:
@@ -888,7 +892,7 @@ def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, fine_only
             raise OffsetError(f"offset_cal starts {summer} of the {name} pass at code {outputs['threshold']}, "
                               f"vernier {outputs['vernier']} and trim {outputs['trim']}")
     cache, first, clocks = {}, None, 0
-    while (not state["done"] or state["busy"]) if fine_only else not state["fine"]:
+    while not state["fine"] if mode == "trims" else (not state["done"] or state["busy"]):
         clocks += 1
         if clocks > LOOP_CLOCKS:
             raise OffsetError(f"the {name} pass did not end within {LOOP_CLOCKS} clocks")
@@ -905,9 +909,10 @@ def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, fine_only
             first = margins
         state = logic.clock(False, False, fine_only, decisions, codes)
     outcome = {summer: {"trim": held[summer] if fine_only else outputs["trim"], "vernier": outputs["vernier"],
-                        "failed": outputs["failed"] if fine_only else outputs["trim_failed"], "margin": first[summer]}
+                        "failed": outputs["trim_failed"] if mode == "trims" else outputs["failed"],
+                        "margin": first[summer]}
                for summer, outputs in state["summers"].items()}
-    if not fine_only:
+    if mode == "trims":
         logic.clock(True, False, False, {summer: False for summer in SUMMERS}, codes)
     return outcome, clocks
 
@@ -978,8 +983,9 @@ def trim_margins(trim, shifts):
 # runs
 
 class Bench:
-    def __init__(self, header, netlist, folder, rtl=RTL, hand=False):
+    def __init__(self, header, netlist, folder, rtl=RTL, hand=False, dfe_vernier=False):
         self.header, self.netlist = Path(header), Path(netlist)
+        self.dfe_vernier = dfe_vernier
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.hand = hand
@@ -1112,17 +1118,20 @@ class Bench:
             passes, dfe, clocks, points = {}, {}, 0, 0
             for name in PASSES:
                 passes[name], taken = run_pass(logic, front, slicers, name, self.pass_levels(name), self.outer, zero,
-                                                  self.vdd)
+                                               self.vdd, "trims" if self.dfe_vernier else "whole")
                 clocks += taken
             trims = {name: {summer: passes[name][summer]["trim"] for summer in SUMMERS} for name in PASSES}
-            # the vernier again with the weights on, the other phase on level 1 and then 2, and the mean kept
-            for name in PASSES:
-                for level in DFE_LEVELS:
-                    dfe[(name, level)], taken = run_pass(logic, front, slicers, name, self.pass_levels(name, level),
-                                                            self.outer, self.weights, self.vdd, True, trims[name])
-                    clocks += taken
-            verniers = {name: {summer: mean_vernier(dfe[(name, 1)][summer]["vernier"], dfe[(name, 2)][summer]["vernier"])
-                               for summer in SUMMERS} for name in PASSES}
+            verniers = {name: {summer: passes[name][summer]["vernier"] for summer in SUMMERS} for name in PASSES}
+            if self.dfe_vernier:
+                # the vernier again with the weights on, the other phase on level 1 and then 2, the mean kept
+                for name in PASSES:
+                    for level in DFE_LEVELS:
+                        dfe[(name, level)], taken = run_pass(logic, front, slicers, name, self.pass_levels(name, level),
+                                                             self.outer, self.weights, self.vdd, "verniers", trims[name])
+                        clocks += taken
+                verniers = {name: {summer: mean_vernier(dfe[(name, 1)][summer]["vernier"],
+                                                        dfe[(name, 2)][summer]["vernier"])
+                                   for summer in SUMMERS} for name in PASSES}
             windows = {}
             for name in PASSES:
                 for level in STATES:
@@ -1142,7 +1151,8 @@ class Bench:
             for name in PASSES:
                 row[f"trim_{name}"] = trim_value(trims[name][summer])
                 for level in DFE_LEVELS:
-                    row[f"vernier_{name}_{level}"] = dfe[(name, level)][summer]["vernier"]
+                    if (name, level) in dfe:
+                        row[f"vernier_{name}_{level}"] = dfe[(name, level)][summer]["vernier"]
                 row[f"vernier_{name}"] = verniers[name][summer]
                 for state in STATES:
                     for key, value in windows[(name, state)][summer].items():
@@ -1158,13 +1168,16 @@ def slicer_vectors():
 
 
 COLUMNS = [("trim_zero", "trim 0", "{:+d}"), ("trim_plus", "trim +", "{:+d}"), ("trim_minus", "trim -", "{:+d}"),
-           ("vernier_zero_1", "vern 0 L1", "{:+d}"), ("vernier_zero_2", "vern 0 L2", "{:+d}"),
            ("vernier_zero", "vern 0", "{:+d}"), ("vernier_plus", "vern +", "{:+d}"),
            ("vernier_minus", "vern -", "{:+d}"), ("untrimmed_mv", "untrimmed", "{:+.2f}"),
            ("slicer_mv", "strongarm", "{:+.2f}"),
            ("zero_1_mv", "zero L1", "{:+.2f}"), ("zero_2_mv", "zero L2", "{:+.2f}"), ("zero_mv", "zero code", "{:+.2f}"),
            ("plus_mv", "+outer", "{:+.2f}"), ("minus_mv", "-outer", "{:+.2f}"), ("zero_pad_mv", "zero pad", "{:+.3f}"),
            ("plus_pad_mv", "+outer pad", "{:+.3f}"), ("minus_pad_mv", "-outer pad", "{:+.3f}"), ("zero_gain", "gain", "{:.2f}")]
+
+
+DFE_COLUMNS = [(f"vernier_{name}_{level}", f"vern {sign} L{level}") for name, sign in (("zero", "0"), ("plus", "+"), ("minus", "-"))
+               for level in DFE_LEVELS]
 
 
 def table(results):
@@ -1174,11 +1187,16 @@ def table(results):
              "difference (twice it for the error slicers) at the outer codes (+-64 data, +-128 error), all at",
              "the final codes with the trained DFE weights on, L1 and L2 with the other phase's previous symbol",
              "at level 1 or 2 and the figures their mean; 'strongarm' the slicer's",
-             "own threshold at the lower common mode; verniers the means of the passes with the weights on",
-             "seed  slicer " + " ".join(f"{title:>10s}" for _, title, _ in COLUMNS)]
+             "own threshold at the lower common mode; verniers those applied, the mean of each level's where",
+             "the verniers were searched again with the weights on",
+             "seed  slicer " + " ".join(f"{title:>10s}" for _, title, _ in COLUMNS)
+             + "".join(f" {title:>10s}" for key, title in DFE_COLUMNS
+                       if any(key in row for rows in results.values() for row in rows.values()))]
     for seed, rows in results.items():
         for summer, row in rows.items():
             cells = [form.format(int(row[key]) if form == "{:+d}" else float(row[key])) for key, _, form in COLUMNS]
+            # the verniers of each level where they were searched again with the weights on
+            cells += [f"{row[key]:+d}" for key, _ in DFE_COLUMNS if key in row]
             lines.append(f"{seed:>4}  {summer:6s} " + " ".join(f"{cell:>10s}" for cell in cells))
     return lines
 
@@ -1226,8 +1244,8 @@ def summary(results, trim, shifts):
     figures["trim_range_sigma"] = min(figures["trim_range_zero_sigma"], figures["trim_range_outer_sigma"])
     figures["trim_step_mv"] = float(np.mean([1e3 * (abs(up) + abs(down)) / (2 * TRIM_CODES) for up, down in trim.values()]))
     figures["outer_shift_mv"] = 1e3 * max(abs(shift) for (_, name), shift in shifts.items() if name != "zero")
-    figures["vernier_largest_codes"] = max(abs(row[f"vernier_{name}_{level}"]) for row in rows for name in PASSES
-                                           for level in DFE_LEVELS)
+    figures["vernier_largest_codes"] = max(abs(value) for row in rows for key, value in row.items()
+                                           if key.startswith("vernier_"))
     figures["search_failures"] = sum(int(row["search_failed"]) for row in rows)
     figures["marginal_decisions"] = sum(rows_of_seed[SUMMERS[0]]["marginal"] for rows_of_seed in results.values())
     figures["operating_points_per_seed"] = max(row["points"] for row in rows)
@@ -1248,9 +1266,9 @@ def cpu_seconds():
 REQUIRED = ("offset_mv", "seeds", "sigma_one_fin_mv", "trim_range_sigma")
 
 
-def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False):
+def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False, dfe_vernier=False):
     started = cpu_seconds()
-    bench = Bench(header, netlist, folder, rtl, hand)
+    bench = Bench(header, netlist, folder, rtl, hand, dfe_vernier)
     bench.nominal()
     results, failures = {}, []
     runs = ([0] if reference_run else []) + list(seeds)
@@ -1274,7 +1292,7 @@ def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_r
                     "calibration_minus_code": bench.centres["minus"], "votes": bench.settings["VOTES"],
                     "settle_clocks": bench.settings["SETTLE"], "weight_min": min(bench.weights.values()),
                     "weight_max": max(bench.weights.values()), "common_mode_low_mv": 1e3 * bench.commons[0],
-                    "common_mode_high_mv": 1e3 * bench.commons[1]})
+                    "common_mode_high_mv": 1e3 * bench.commons[1], "dfe_vernier_passes": int(dfe_vernier)})
     figures["failures"] = len(failures)
     figures["cpu_seconds"] = cpu
     figures["cpu_seconds_per_seed"] = cpu / max(len(runs), 1)
@@ -1294,6 +1312,8 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
     parser.add_argument("--jobs", type=int, default=2, help="seeds run at a time")
     parser.add_argument("--no-mismatch", action="store_true", help="also run the receiver without mismatch")
+    parser.add_argument("--dfe-vernier", action="store_true",
+                        help="search every vernier again with the trained weights on at levels 1 and 2 and keep the mean")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.seeds <= len(SEEDS):
         raise SystemExit(f"offset: --seeds must lie between 1 and {len(SEEDS)}")
@@ -1307,7 +1327,7 @@ def main(argv=None):
         header, netlist, folder = spice.signoff_inputs("offset")
     try:
         figures, lines, failures = bench_run(header, netlist, folder, arguments.rtl, SEEDS[:arguments.seeds],
-                                             arguments.jobs, hand, arguments.no_mismatch)
+                                             arguments.jobs, hand, arguments.no_mismatch, arguments.dfe_vernier)
     except (spice.SimulationError, OffsetError, WaveformError, ValueError, SystemExit) as error:
         raise SystemExit(f"offset: {error}")
     print("\n".join(lines + PLANE))

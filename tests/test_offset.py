@@ -534,9 +534,10 @@ def test_the_loop_trims_and_then_verniers_every_summer_to_within_a_code(tmp_path
     levels = offset.dfe_levels(1, VDD)
     zero = dict.fromkeys(offset.SUMMERS, 0)
     try:
-        found, clocks = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD)
+        found, clocks = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD, "trims")
         trims = {summer: outcome["trim"] for summer, outcome in found.items()}
-        tuned, _ = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD, True, trims)
+        tuned, _ = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD, "verniers", trims)
+        whole, _ = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD)
     finally:
         logic.close()
     assert 0 < clocks < offset.LOOP_CLOCKS
@@ -549,13 +550,17 @@ def test_the_loop_trims_and_then_verniers_every_summer_to_within_a_code(tmp_path
         assert abs(seen - 1e-3 - Loop.TRIM_STEP * trim) <= Loop.TRIM_STEP, summer
         assert not found[summer]["failed"] and not tuned[summer]["failed"], summer
         assert tuned[summer]["trim"] == trims[summer]
+        # a whole pass finds the same trim and vernier in one run
+        assert (whole[summer]["trim"], whole[summer]["vernier"]) == (trims[summer], tuned[summer]["vernier"]), summer
+    with pytest.raises(offset.OffsetError):
+        offset.run_pass(None, front, SLICERS, "zero", levels, OUTER, zero, VDD, "coarse")
 
 
 def test_the_loop_flags_a_summer_beyond_its_trim_range(tmp_path):
     logic = loop_logic(tmp_path)
     try:
         found, _ = offset.run_pass(logic, Loop(dict(OFFSETS, o1=0.2)), SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER,
-                                   dict.fromkeys(offset.SUMMERS, 0), VDD)
+                                   dict.fromkeys(offset.SUMMERS, 0), VDD, "trims")
     finally:
         logic.close()
     assert found["o1"]["failed"] and found["o1"]["trim"] == (0, 15)
@@ -568,10 +573,10 @@ def test_the_mean_of_the_dfe_levels_takes_out_the_dfe_term(tmp_path):
     weights = dict.fromkeys(offset.SUMMERS, 20)
     zero = dict.fromkeys(offset.SUMMERS, 0)
     try:
-        found, _ = offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER, zero, VDD)
+        found, _ = offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER, zero, VDD, "trims")
         trims = {summer: outcome["trim"] for summer, outcome in found.items()}
         tuned = [offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(level, VDD), OUTER, weights, VDD,
-                                 True, trims)[0] for level in (1, 2)]
+                                 "verniers", trims)[0] for level in (1, 2)]
     finally:
         logic.close()
     for summer, seen in OFFSETS.items():
@@ -743,6 +748,12 @@ def test_table_lines_are_never_read_as_figures():
     lines = offset.table({1: seed_rows([{"zero_mv": 1.234, "trim_zero": -3, "plus_pad_mv": 0.25}], ["e0"])})
     assert not any(" = " in line for line in lines)
     assert "-3" in lines[-1] and "+1.23" in lines[-1] and "+0.250" in lines[-1]
+    # each level's vernier shows only where the verniers were searched again with the weights on
+    assert "L1" in lines[-2] and lines[-1].split()[-6:] == ["-40", "+40", "-40", "+40", "-40", "+40"]
+    plain = {key: value for key, value in seed_rows([{}], ["e0"])["e0"].items() if not key[-2:] in ("_1", "_2")
+             or not key.startswith("vernier")}
+    lines = offset.table({1: {"e0": plain}})
+    assert "L1" not in lines[-2] and len(lines[-1].split()) == len(offset.COLUMNS) + 2
 
 
 # running it
