@@ -749,11 +749,11 @@ def test_table_lines_are_never_read_as_figures():
     assert not any(" = " in line for line in lines)
     assert "-3" in lines[-1] and "+1.23" in lines[-1] and "+0.250" in lines[-1]
     # each level's vernier shows only where the verniers were searched again with the weights on
-    assert "L1" in lines[-2] and lines[-1].split()[-6:] == ["-40", "+40", "-40", "+40", "-40", "+40"]
+    assert "vern 0 L1" in lines[-2] and lines[-1].split()[-6:] == ["-40", "+40", "-40", "+40", "-40", "+40"]
     plain = {key: value for key, value in seed_rows([{}], ["e0"])["e0"].items() if not key[-2:] in ("_1", "_2")
              or not key.startswith("vernier")}
     lines = offset.table({1: {"e0": plain}})
-    assert "L1" not in lines[-2] and len(lines[-1].split()) == len(offset.COLUMNS) + 2
+    assert "vern 0 L1" not in lines[-2] and len(lines[-1].split()) == len(offset.COLUMNS) + 2
 
 
 # running it
