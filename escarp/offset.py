@@ -71,7 +71,7 @@ ERROR_LEVEL = {"zero": 1, "plus": 3, "minus": 0}
 # cancel in the mean.
 DFE_LEVELS = {1: (1, 0, 0), 2: (1, 1, 0)}
 # the closing window's states: the weights on, with the other phase at each level
-STATES = (1, 2)
+STATES = tuple(DFE_LEVELS)
 
 # The StrongARMs' own offsets come from one transient a seed: every slicer from its own source through
 # the summer's 6 kohm load, its clock through the slice's last clock buffer with four slicers and four
