@@ -563,25 +563,56 @@ Slicer offset after trim (open): three attempts
    such a step. The next change is a fine pass on the threshold code itself (about 1.1 mV a code at
    the summer output) that stores each summer's residual as a threshold-code offset, or bit sources
    with more fins. Common mode adds 0.12 mV to that slicer (a window with the references on code
-   128 read -10.30 mV against -10.42).
+   128 read -10.30 mV against -10.42). offset_cal now ends each pass with that vernier (the notes
+   below).
 
-Offset bench settling and reading
-   With one settling period a vote came 200 ps after a trim change and still carried 0.7 mV of
-   settling at ss; two periods leave less than 0.05 mV. Reading the outer codes from the summer
-   output instead of bisecting them at the pad missed by up to 4 mV, because the trims shift the
-   summer's common mode and the slicer's own offset moves with it, so every code is bisected at
-   the pad. Opening the short moves each reference by about 0.04 mV at the pad for about 36 ns.
+Offset bench on DC operating points
+   The bench no longer runs its passes and windows as transients. Each seed's StrongARMs are
+   bisected in one transient of their own, each behind the summer's 6 kohm loads and clocked
+   through the slice's last clock buffer with four slicers and four deserialiser pins a clock, at
+   two input common modes that span the nominal summers' outputs under every pass with zero and
+   full-scale trims (408 and 499 mV at tt). The transient bench had found that the trims move the
+   summer's common mode and the slicer's offset with it (up to 4 mV when an outer code was read at
+   the summer output), so each decision takes the slicer's threshold on the line through its two
+   common modes at the summer's own; it moves by at most 2.1 mV across them at tt. The front end
+   (five rx_vref, four rx_preamp, eight rx_summer and rx_bias, every device mismatched) runs in one
+   ngspice on pipes for each seed, offset_cal in Icarus beside it under ``tb/offset_loop.sv``, one
+   clock a line with the byte's votes, settling clocks and nudge, and each new set of codes is one
+   operating point. Each slicer decides on the sign of its summer's output less its own threshold.
+   The residual is read where that margin crosses zero on a DC sweep of the pads at the final codes.
+
+Slicer offset with the trained DFE weights on (open)
+   The row is now read with the trained weights on (tt's, 22 and 23, at every corner, since no
+   codes trained at ss or ff are kept), as the mean of the other phase's previous symbol at level 1
+   and at level 2, at the summer output. With the trims and verniers found at weight zero, the
+   worst slicer keeps 13.79, 13.22 and 14.71 mV at tt, ss and ff (hand runs of
+   ``python3 -m escarp.offset --corner X`` on commit 7c96612, 8 seeds, schematic), at the zero code
+   13.76, 10.20 and 14.63 mV, with every vernier within 16 codes. The levels' terms are unequal on
+   a slicer by up to 27.5 mV (seed 4's o1 at tt: -63.9 mV at level 1 and +36.4 mV at level 2), the
+   mismatch of the one-fin DFE pairs and two-fin injectors of design review R33, and their mean is
+   what is left. The same seed with the weights at zero keeps at most 1.55 mV at its operating
+   codes (the odd error summer at -128), about one vernier code.
+
+   The byte is to search every vernier again with the weights on, once at each level, and keep the
+   mean (``--dfe-vernier``). On today's circuits that search runs out of range: each level's
+   vernier has to hold that level's whole DFE term, 30 to 71 mV at the summer output at tt at the
+   zero code, up to about 80 codes at 0.9 mV a code, against the vernier's 63. 61, 55 and 63 of 64
+   slicers were flagged at tt, ss and ff, and the mean of verniers at their ends left 9.11, 8.60
+   and 14.93 mV (hand runs on commit 12ce25b, 8 seeds, schematic). Each level's search needs its
+   ideal term taken out first, for example by starting it from the code that the trained weight
+   stands for, or a vernier wide enough for both.
 
 Offset bench CPU time (open)
-   At 2.1 to 2.4 CPU seconds a strobe period, eight seeds in 8 minutes allow about 25 periods a
-   seed, and the byte's own three-pass search needs at least 45. The bench runs one vote a step
-   (three votes gave the same trims on every step of a tt seed) and trapezoidal integration at 5 ps
-   (3 ps at ff). Each pass is now a transient of its own from the operating point, since the
-   references move between passes behind their 36 ns decoupling, and each window another; the
-   operating point tries source stepping first, which took 17 of a pass's 70 CPU seconds off gmin
-   stepping. With 72 threshold bits a seed through the logic bridges a pass period costs about
-   2.9 CPU seconds: 60, 60 and 79 CPU minutes at tt, ss and ff (hand runs, 8 seeds), against 35,
-   35.5 and 56.6 before and 8 budgeted.
+   The transient bench took 58 to 70 CPU minutes a corner. An operating point of the mismatched
+   front end takes 0.6 to 0.9 CPU seconds, about 75 Newton iterations, with source stepping alone:
+   gmin stepping took twice as long, a transient resumed after each code change was no cheaper and
+   settled only to 0.05 mV, and node sets from a nominal operating point made the changed codes
+   slower still. A pass needs 12 of them (the trim's sign and four bits, the vernier's sign and six
+   bits) whatever the votes and settling clocks, and a sweep point after the first costs about a
+   tenth of one. A seed takes its slicers' transient (7 to 15 CPU seconds), 36 operating points
+   and six sweeps of seven points: 6.9, 5.1 and 6.4 CPU minutes at tt, ss and ff beside the other
+   workers (load average 8.5 on 8 cores), against 8 and the 5 aimed at. The verniers searched again
+   with the weights on add 42 operating points a seed: 7.7, 6.0 and 10.1 minutes.
 
 Error DAC calibrated at the wrong common mode
    With every reference on code 128 during calibration, the error DAC, used at the common mode of
