@@ -574,12 +574,17 @@ Offset bench on DC operating points
    full-scale trims (408 and 499 mV at tt). The transient bench had found that the trims move the
    summer's common mode and the slicer's offset with it (up to 4 mV when an outer code was read at
    the summer output), so each decision takes the slicer's threshold on the line through its two
-   common modes at the summer's own; it moves by at most 2.1 mV across them at tt. The front end
-   (five rx_vref, four rx_preamp, eight rx_summer and rx_bias, every device mismatched) runs in one
-   ngspice on pipes for each seed, offset_cal in Icarus beside it under ``tb/offset_loop.sv``, one
-   clock a line with the byte's votes, settling clocks and nudge, and each new set of codes is one
-   operating point. Each slicer decides on the sign of its summer's output less its own threshold.
-   The residual is read where that margin crosses zero on a DC sweep of the pads at the final codes.
+   common modes at the summer's own; it moves by at most 2.1 mV across them at tt. The bench's
+   clock rises in 13.9, 20.0 and 11.0 ps (20 to 80 %) at tt, ss and ff against the slice's 16.8,
+   23.5 and 13.7 ps; a source edge of 70 ps instead of 25 ps slowed it to 14.5 ps at tt and moved
+   no threshold of seed 1 by a bisection step (0.19 mV). The front end (five rx_vref, four
+   rx_preamp, eight rx_summer and rx_bias, every device mismatched) runs in one ngspice on pipes for
+   each seed, offset_cal in Icarus beside it under ``tb/offset_loop.sv``, one clock a line with the
+   byte's votes, settling clocks and nudge, and each new set of codes is one operating point. Each
+   slicer decides on the sign of its summer's output less its own threshold. The residual is read
+   where that margin crosses zero on a DC sweep of the pads at the final codes. Without mismatch it
+   is at most 1.17 mV at tt (an error summer at -128, one vernier code), the threshold DAC's
+   placement at +-64 taken out by verniers of -3 and +5 codes.
 
 Slicer offset with the trained DFE weights on (open)
    The row is now read with the trained weights on (tt's, 22 and 23, at every corner, since no
