@@ -870,7 +870,7 @@ def applied_threshold(code, vernier):
     return max(-255, min(255, code + vernier))
 
 
-def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="whole", held=None):
+def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="whole", held=None, codes=None):
     """One pass of offset_cal with its decisions from the front end's operating points at levels
     (references, short, pads, DFE pairs): started at the pass's codes, each clock decides at the codes
     that offset_cal drives then, one operating point for each new set of codes. A whole pass searches
@@ -878,12 +878,12 @@ def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="who
     verniers, and offset_cal is reset there, for a run that searches every vernier again with the
     weights on: that search starts afresh, so a vernier at weight zero would set nothing that the bench
     reads. A pass of the verniers searches them alone (fine_only) with the summers on the trims of held
-    {summer: (sign, magnitude)}, as the byte applies a stored pass's trims. Each summer's outcome, and
-    the clocks taken."""
+    {summer: (sign, magnitude)}, as the byte applies a stored pass's trims. codes, where given, replace
+    the pass's own threshold codes. Each summer's outcome, and the clocks taken."""
     if mode not in ("whole", "trims", "verniers"):
         raise OffsetError(f"no pass of kind {mode}")
     fine_only = mode == "verniers"
-    codes = {summer: pass_code(name, summer, outer) for summer in SUMMERS}
+    codes = codes or {summer: pass_code(name, summer, outer) for summer in SUMMERS}
     state = logic.clock(False, True, fine_only, {summer: False for summer in SUMMERS}, codes)
     if not state["busy"]:
         raise OffsetError(f"offset_cal does not start the {name} pass")
@@ -963,6 +963,12 @@ def zero_crossing(x, y):
     return float(crossing), float(polynomial.deriv()(crossing))
 
 
+def dfe_shift(weight, eighths):
+    """The threshold code that a weights-on search starts from, as the byte sets it: half the DFE step
+    of the weight, at eighths of a threshold code a weight code, rounded and held within the DAC."""
+    return min(255, (weight * eighths + 8) >> 4)
+
+
 def mean_vernier(first, second):
     """The mean of two verniers, rounded down as the byte halves a signed sum."""
     return (first + second) >> 1
@@ -983,7 +989,7 @@ def trim_margins(trim, shifts):
 # runs
 
 class Bench:
-    def __init__(self, header, netlist, folder, rtl=RTL, hand=False, dfe_vernier=False):
+    def __init__(self, header, netlist, folder, rtl=RTL, hand=False, dfe_vernier=False, byte=BYTE_RTL):
         self.header, self.netlist = Path(header), Path(netlist)
         self.dfe_vernier = dfe_vernier
         self.folder = Path(folder)
@@ -1004,10 +1010,11 @@ class Bench:
             raise OffsetError(f"the netlist lacks {', '.join(absent)}")
         self.codes = reference_codes()
         self.rtl = Path(rtl)
-        self.outer = outer_codes()
-        self.calibration = calibration_codes()
-        self.centres = pass_centres()
-        self.settings = logic_parameters(rtl=self.rtl)
+        self.outer = outer_codes(byte)
+        self.calibration = calibration_codes(byte)
+        self.centres = pass_centres(byte)
+        self.settings = logic_parameters(byte, self.rtl)
+        self.shift_eighths = byte_parameter("DFE_SHIFT_EIGHTHS", byte) if dfe_vernier else None
         self.weights = trained_weights()
         self.program = compile_logic(self.folder / "logic", self.rtl, self.settings)
 
@@ -1118,20 +1125,25 @@ class Bench:
             passes, dfe, clocks, points = {}, {}, 0, 0
             for name in PASSES:
                 passes[name], taken = run_pass(logic, front, slicers, name, self.pass_levels(name), self.outer, zero,
-                                               self.vdd, "trims" if self.dfe_vernier else "whole")
+                                               self.vdd)
                 clocks += taken
             trims = {name: {summer: passes[name][summer]["trim"] for summer in SUMMERS} for name in PASSES}
             verniers = {name: {summer: passes[name][summer]["vernier"] for summer in SUMMERS} for name in PASSES}
             if self.dfe_vernier:
-                # the vernier again with the weights on, the other phase on level 1 and then 2, the mean kept
-                for name in PASSES:
-                    for level in DFE_LEVELS:
-                        dfe[(name, level)], taken = run_pass(logic, front, slicers, name, self.pass_levels(name, level),
-                                                             self.outer, self.weights, self.vdd, "verniers", trims[name])
-                        clocks += taken
-                verniers = {name: {summer: mean_vernier(dfe[(name, 1)][summer]["vernier"],
-                                                        dfe[(name, 2)][summer]["vernier"])
-                                   for summer in SUMMERS} for name in PASSES}
+                # the byte's weights-on step: under the zero pass's short with the zero-code trims, each
+                # vernier searched with the other phase on level 1 and on level 2, from half the trained
+                # weight's DFE step against that level's term; the mean less the zero-code vernier is a
+                # change that every code takes
+                for level in DFE_LEVELS:
+                    codes = {summer: dfe_shift(self.weights[summer], self.shift_eighths) * (1 if level == 1 else -1)
+                             for summer in SUMMERS}
+                    dfe[level], taken = run_pass(logic, front, slicers, "zero", self.pass_levels("zero", level),
+                                                 self.outer, self.weights, self.vdd, "verniers", trims["zero"], codes)
+                    clocks += taken
+                change = {summer: mean_vernier(dfe[1][summer]["vernier"], dfe[2][summer]["vernier"])
+                          - verniers["zero"][summer] for summer in SUMMERS}
+                verniers = {name: {summer: verniers[name][summer] + change[summer] for summer in SUMMERS}
+                            for name in PASSES}
             windows = {}
             for name in PASSES:
                 for level in STATES:
@@ -1148,11 +1160,10 @@ class Bench:
                    "untrimmed_mv": -1e3 * passes["zero"][summer]["margin"],
                    "slicer_mv": 1e3 * slicers[summer][0][1], "slicer_high_mv": 1e3 * slicers[summer][1][1],
                    "marginal": marginal, "step_ps": 1e12 * step, "clocks": clocks, "points": points}
+            for level in dfe:
+                row[f"vernier_level_{level}"] = dfe[level][summer]["vernier"]
             for name in PASSES:
                 row[f"trim_{name}"] = trim_value(trims[name][summer])
-                for level in DFE_LEVELS:
-                    if (name, level) in dfe:
-                        row[f"vernier_{name}_{level}"] = dfe[(name, level)][summer]["vernier"]
                 row[f"vernier_{name}"] = verniers[name][summer]
                 for state in STATES:
                     for key, value in windows[(name, state)][summer].items():
@@ -1176,8 +1187,7 @@ COLUMNS = [("trim_zero", "trim 0", "{:+d}"), ("trim_plus", "trim +", "{:+d}"), (
            ("plus_pad_mv", "+outer pad", "{:+.3f}"), ("minus_pad_mv", "-outer pad", "{:+.3f}"), ("zero_gain", "gain", "{:.2f}")]
 
 
-DFE_COLUMNS = [(f"vernier_{name}_{level}", f"vern {sign} L{level}") for name, sign in (("zero", "0"), ("plus", "+"), ("minus", "-"))
-               for level in DFE_LEVELS]
+DFE_COLUMNS = [(f"vernier_level_{level}", f"vern L{level}") for level in DFE_LEVELS]
 
 
 def table(results):
@@ -1187,8 +1197,8 @@ def table(results):
              "difference (twice it for the error slicers) at the outer codes (+-64 data, +-128 error), all at",
              "the final codes with the trained DFE weights on, L1 and L2 with the other phase's previous symbol",
              "at level 1 or 2 and the figures their mean; 'strongarm' the slicer's",
-             "own threshold at the lower common mode; verniers those applied, the mean of each level's where",
-             "the verniers were searched again with the weights on",
+             "own threshold at the lower common mode; verniers those applied, with the change of the",
+             "weights-on step where it ran ('vern L1', 'vern L2' its searches)",
              "seed  slicer " + " ".join(f"{title:>10s}" for _, title, _ in COLUMNS)
              + "".join(f" {title:>10s}" for key, title in DFE_COLUMNS
                        if any(key in row for rows in results.values() for row in rows.values()))]
@@ -1266,9 +1276,10 @@ def cpu_seconds():
 REQUIRED = ("offset_mv", "seeds", "sigma_one_fin_mv", "trim_range_sigma")
 
 
-def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False, dfe_vernier=False):
+def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False, dfe_vernier=False,
+              byte=BYTE_RTL):
     started = cpu_seconds()
-    bench = Bench(header, netlist, folder, rtl, hand, dfe_vernier)
+    bench = Bench(header, netlist, folder, rtl, hand, dfe_vernier, byte)
     bench.nominal()
     results, failures = {}, []
     runs = ([0] if reference_run else []) + list(seeds)
@@ -1312,8 +1323,10 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
     parser.add_argument("--jobs", type=int, default=2, help="seeds run at a time")
     parser.add_argument("--no-mismatch", action="store_true", help="also run the receiver without mismatch")
+    parser.add_argument("--byte", default=str(BYTE_RTL), help="the byte's source, for its calibration settings")
     parser.add_argument("--dfe-vernier", action="store_true",
-                        help="search every vernier again with the trained weights on at levels 1 and 2 and keep the mean")
+                        help="the byte's weights-on step: the verniers searched with the trained weights on at levels 1 "
+                             "and 2, and the change of their mean applied")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.seeds <= len(SEEDS):
         raise SystemExit(f"offset: --seeds must lie between 1 and {len(SEEDS)}")
@@ -1327,7 +1340,8 @@ def main(argv=None):
         header, netlist, folder = spice.signoff_inputs("offset")
     try:
         figures, lines, failures = bench_run(header, netlist, folder, arguments.rtl, SEEDS[:arguments.seeds],
-                                             arguments.jobs, hand, arguments.no_mismatch, arguments.dfe_vernier)
+                                             arguments.jobs, hand, arguments.no_mismatch, arguments.dfe_vernier,
+                                             arguments.byte)
     except (spice.SimulationError, OffsetError, WaveformError, ValueError, SystemExit) as error:
         raise SystemExit(f"offset: {error}")
     print("\n".join(lines + PLANE))

@@ -482,6 +482,13 @@ def test_logic_state_refuses_a_garbled_line(line):
         offset.logic_state(line)
 
 
+def test_dfe_shift_is_half_the_weight_s_step_in_threshold_codes():
+    # 40 eighths a weight code: 2.5 codes a weight code for half a step, rounded
+    assert offset.dfe_shift(23, 40) == 58 and offset.dfe_shift(22, 40) == 55 and offset.dfe_shift(0, 40) == 0
+    assert offset.dfe_shift(31, 40) == 78 and offset.dfe_shift(1, 40) == 3
+    assert offset.dfe_shift(31, 200) == 255
+
+
 def test_mean_vernier_and_applied_threshold():
     assert offset.mean_vernier(7, 4) == 5 and offset.mean_vernier(-7, -4) == -6 and offset.mean_vernier(-63, 63) == 0
     assert offset.applied_threshold(-128, -5) == -133 and offset.applied_threshold(250, 20) == 255
@@ -510,7 +517,8 @@ class Loop:
             trim = code_of(self.levels, summer, "trim", ["r0", "r1", "r2", "r3"], "rs")
             code = code_of(self.levels, summer, "thr", [f"t{index}" for index in range(8)], "ts")
             weight = sum(int(self.levels[f"vweight_{summer}_w{index}"] > VDD / 2) << index for index in range(5))
-            dfe = self.dfe * weight * (1 if level == 2 else -1)
+            # a previous symbol at level 1 raises the output, as the circuit's DFE does
+            dfe = self.dfe * weight * (1 if level == 1 else -1)
             found["difference"][summer] = self.offsets[summer] + dfe - self.TRIM_STEP * trim - self.CODE_STEP * code
         return found
 
@@ -568,23 +576,28 @@ def test_the_loop_flags_a_summer_beyond_its_trim_range(tmp_path):
 
 
 def test_the_mean_of_the_dfe_levels_takes_out_the_dfe_term(tmp_path):
+    # each level's search starts from the code that half the weight's step stands for, as the byte's does
     logic = loop_logic(tmp_path)
-    front = Loop(OFFSETS, dfe=0.5e-3)
+    front = Loop(OFFSETS, dfe=2.5e-3)
     weights = dict.fromkeys(offset.SUMMERS, 20)
     zero = dict.fromkeys(offset.SUMMERS, 0)
+    shift = round(2.5e-3 * 20 / Loop.CODE_STEP)
     try:
         found, _ = offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER, zero, VDD, "trims")
         trims = {summer: outcome["trim"] for summer, outcome in found.items()}
         tuned = [offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(level, VDD), OUTER, weights, VDD,
-                                 "verniers", trims)[0] for level in (1, 2)]
+                                 "verniers", trims, dict.fromkeys(offset.SUMMERS, sign * shift))[0]
+                 for level, sign in ((1, 1), (2, -1))]
     finally:
         logic.close()
     for summer, seen in OFFSETS.items():
         first, second = (outcome[summer]["vernier"] for outcome in tuned)
-        assert second - first == pytest.approx(2 * 10e-3 / Loop.CODE_STEP, abs=2)
+        assert not tuned[0][summer]["failed"] and not tuned[1][summer]["failed"], summer
         mean = offset.mean_vernier(first, second)
         residual = seen - 1e-3 - Loop.TRIM_STEP * offset.trim_value(trims[summer]) - Loop.CODE_STEP * mean
         assert abs(residual) <= 1.5 * Loop.CODE_STEP, summer
+        # the levels' terms, 50 mV each way, lie in the codes the searches started from
+        assert abs(second - first) <= 2, summer
 
 
 def test_compile_logic_refuses_a_missing_source(tmp_path):
@@ -693,7 +706,7 @@ def seed_rows(values, names):
     base = {"search_failed": False, "untrimmed_mv": 0.0, "slicer_mv": 1.0, "slicer_high_mv": 1.5, "marginal": 0,
             "step_ps": 5.0, "clocks": 800, "points": 120}
     for name in offset.PASSES:
-        base.update({f"trim_{name}": 0, f"vernier_{name}": 0, f"vernier_{name}_1": -40, f"vernier_{name}_2": 40})
+        base.update({f"trim_{name}": 0, f"vernier_{name}": 0, "vernier_level_1": -40, "vernier_level_2": 40})
         for key in ("mv", "pad_mv", "gain"):
             base.update({f"{name}_{key}": 5.5 if key == "gain" else 0.0})
             base.update({f"{name}_{level}_{key}": 5.5 if key == "gain" else 0.0 for level in offset.STATES})
@@ -710,7 +723,7 @@ def test_summary_takes_the_worst_magnitude_in_either_order(order):
     # each summer's largest figure where the byte does not operate it, which never enters the row
     values = {"e1": {"zero_mv": 3.0, "zero_pad_mv": 0.5, "untrimmed_mv": 10.0, "plus_mv": 40.0, "zero_gain": 6.0},
               "e0": {"minus_mv": -7.5, "minus_pad_mv": -1.5, "untrimmed_mv": -10.0, "zero_mv": 30.0,
-                     "minus_1_mv": -60.0, "minus_gain": 5.0, "vernier_minus_2": 63},
+                     "minus_1_mv": -60.0, "minus_gain": 5.0, "vernier_level_2": 63},
               "o2": {"plus_mv": 2.0, "plus_pad_mv": 0.9, "untrimmed_mv": 20.0, "minus_mv": -35.0, "search_failed": True,
                      "plus_2_mv": 61.0, "slicer_mv": -3.0, "slicer_high_mv": -1.0},
               "oe": {"zero_pad_mv": -0.7, "plus_mv": 6.5, "minus_mv": -2.0, "zero_mv": 2.5, "plus_gain": 4.5}}
@@ -749,11 +762,10 @@ def test_table_lines_are_never_read_as_figures():
     assert not any(" = " in line for line in lines)
     assert "-3" in lines[-1] and "+1.23" in lines[-1] and "+0.250" in lines[-1]
     # each level's vernier shows only where the verniers were searched again with the weights on
-    assert "vern 0 L1" in lines[-2] and lines[-1].split()[-6:] == ["-40", "+40", "-40", "+40", "-40", "+40"]
-    plain = {key: value for key, value in seed_rows([{}], ["e0"])["e0"].items() if not key[-2:] in ("_1", "_2")
-             or not key.startswith("vernier")}
+    assert "vern L1" in lines[-2] and lines[-1].split()[-2:] == ["-40", "+40"]
+    plain = {key: value for key, value in seed_rows([{}], ["e0"])["e0"].items() if not key.startswith("vernier_level")}
     lines = offset.table({1: {"e0": plain}})
-    assert "vern 0 L1" not in lines[-2] and len(lines[-1].split()) == len(offset.COLUMNS) + 2
+    assert "vern L1" not in lines[-2] and len(lines[-1].split()) == len(offset.COLUMNS) + 2
 
 
 # running it
