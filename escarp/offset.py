@@ -989,9 +989,8 @@ def trim_margins(trim, shifts):
 # runs
 
 class Bench:
-    def __init__(self, header, netlist, folder, rtl=RTL, hand=False, dfe_vernier=False, byte=BYTE_RTL):
+    def __init__(self, header, netlist, folder, rtl=RTL, hand=False, dfe_vernier=None, byte=BYTE_RTL):
         self.header, self.netlist = Path(header), Path(netlist)
-        self.dfe_vernier = dfe_vernier
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.hand = hand
@@ -1014,6 +1013,10 @@ class Bench:
         self.calibration = calibration_codes(byte)
         self.centres = pass_centres(byte)
         self.settings = logic_parameters(byte, self.rtl)
+        # the byte's weights-on step runs where the byte has one, or where it is asked for
+        if dfe_vernier is None:
+            dfe_vernier = "DFE_SHIFT_EIGHTHS" in Path(byte).read_text()
+        self.dfe_vernier = dfe_vernier
         self.shift_eighths = byte_parameter("DFE_SHIFT_EIGHTHS", byte) if dfe_vernier else None
         self.weights = trained_weights()
         self.program = compile_logic(self.folder / "logic", self.rtl, self.settings)
@@ -1276,7 +1279,7 @@ def cpu_seconds():
 REQUIRED = ("offset_mv", "seeds", "sigma_one_fin_mv", "trim_range_sigma")
 
 
-def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False, dfe_vernier=False,
+def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False, dfe_vernier=None,
               byte=BYTE_RTL):
     started = cpu_seconds()
     bench = Bench(header, netlist, folder, rtl, hand, dfe_vernier, byte)
@@ -1303,7 +1306,7 @@ def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_r
                     "calibration_minus_code": bench.centres["minus"], "votes": bench.settings["VOTES"],
                     "settle_clocks": bench.settings["SETTLE"], "weight_min": min(bench.weights.values()),
                     "weight_max": max(bench.weights.values()), "common_mode_low_mv": 1e3 * bench.commons[0],
-                    "common_mode_high_mv": 1e3 * bench.commons[1], "dfe_vernier_passes": int(dfe_vernier)})
+                    "common_mode_high_mv": 1e3 * bench.commons[1], "weights_on_step": int(bench.dfe_vernier)})
     figures["failures"] = len(failures)
     figures["cpu_seconds"] = cpu
     figures["cpu_seconds_per_seed"] = cpu / max(len(runs), 1)
@@ -1324,9 +1327,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="seeds run at a time")
     parser.add_argument("--no-mismatch", action="store_true", help="also run the receiver without mismatch")
     parser.add_argument("--byte", default=str(BYTE_RTL), help="the byte's source, for its calibration settings")
-    parser.add_argument("--dfe-vernier", action="store_true",
-                        help="the byte's weights-on step: the verniers searched with the trained weights on at levels 1 "
-                             "and 2, and the change of their mean applied")
+    parser.add_argument("--dfe-vernier", action="store_true", default=None,
+                        help="the byte's weights-on step, the verniers searched with the trained weights on at levels 1 "
+                             "and 2 and the change of their mean applied, which runs by default where the byte has it")
+    parser.add_argument("--no-dfe-vernier", dest="dfe_vernier", action="store_false", help="leave the weights-on step out")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.seeds <= len(SEEDS):
         raise SystemExit(f"offset: --seeds must lie between 1 and {len(SEEDS)}")

@@ -803,3 +803,20 @@ def test_main_fails_when_a_seed_failed(monkeypatch, tmp_path):
     monkeypatch.setattr(offset, "bench_run", lambda *arguments: (figures, [], ["seed 3: timestep too small"]))
     with pytest.raises(SystemExit):
         offset.main([])
+
+
+@pytest.mark.parametrize("arguments, expected", [([], None), (["--dfe-vernier"], True), (["--no-dfe-vernier"], False)])
+def test_main_runs_the_weights_on_step_where_the_byte_has_it_unless_told(monkeypatch, tmp_path, arguments, expected):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = {}
+    figures = {"offset_mv": 5.0, "seeds": 8, "sigma_one_fin_mv": 10.0, "trim_range_sigma": 5.0}
+
+    def run(*given):
+        seen["step"] = given[8]
+        return figures, [], []
+
+    monkeypatch.setattr(offset, "bench_run", run)
+    assert offset.main(arguments) == 0
+    assert seen["step"] is expected
