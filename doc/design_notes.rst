@@ -598,14 +598,19 @@ Slicer offset with the trained DFE weights on (open)
    what is left. The same seed with the weights at zero keeps at most 1.55 mV at its operating
    codes (the odd error summer at -128), about one vernier code.
 
-   The byte is to search every vernier again with the weights on, once at each level, and keep the
-   mean (``--dfe-vernier``). On today's circuits that search runs out of range: each level's
-   vernier has to hold that level's whole DFE term, 30 to 71 mV at the summer output at tt at the
-   zero code, up to about 80 codes at 0.9 mV a code, against the vernier's 63. 61, 55 and 63 of 64
-   slicers were flagged at tt, ss and ff, and the mean of verniers at their ends left 9.11, 8.60
-   and 14.93 mV (hand runs on commit 12ce25b, 8 seeds, schematic). Each level's search needs its
-   ideal term taken out first, for example by starting it from the code that the trained weight
-   stands for, or a vernier wide enough for both.
+   The byte searches every vernier again with the weights on, once with the other phase on each
+   level under the zero pass's short, and applies the change of their mean at every code. Searched
+   from the pass's own code, each level's vernier has to hold that level's whole DFE term, 30 to 71
+   mV at the summer output at tt, up to about 80 codes at 0.9 mV a code, against the vernier's 63:
+   61, 55 and 63 of 64 slicers ran to the end of the range at tt, ss and ff (hand runs on commit
+   12ce25b, searches at all three pass codes, 8 seeds, schematic). The byte's step therefore starts
+   each level's search half the trained weight's DFE step out (DFE_SHIFT_EIGHTHS, 58 codes at weight
+   23). The bench runs that step where the byte has it. With a byte that has it (given by
+   ``--byte``) the worst slicer keeps 8.64, 9.26 and 10.06 mV at tt, ss and ff with no slicer
+   flagged and every vernier within 37 codes (hand runs on commit b24a0d2, 8 seeds, schematic).
+   What it leaves, up to 4.7 mV on a tt slicer whose two searches agree with its vernier at weight
+   zero (seed 1's o1), lies between the short at codes +-58 where the step searches and the open
+   pad at code zero where the slicer works.
 
 Offset bench CPU time (open)
    The transient bench took 58 to 70 CPU minutes a corner. An operating point of the mismatched
@@ -616,8 +621,11 @@ Offset bench CPU time (open)
    bits) whatever the votes and settling clocks, and a sweep point after the first costs about a
    tenth of one. A seed takes its slicers' transient (7 to 15 CPU seconds), 36 operating points
    and six sweeps of seven points: 6.9, 5.1 and 6.4 CPU minutes at tt, ss and ff beside the other
-   workers (load average 8.5 on 8 cores), against 8 and the 5 aimed at. The verniers searched again
-   with the weights on add 42 operating points a seed: 7.7, 6.0 and 10.1 minutes.
+   workers (load average 8.5 on 8 cores), against 8 and the 5 aimed at, and 6.2 minutes at tt under
+   ``signoff sim``. The byte's weights-on step adds 14 operating points a seed: 8.8, 7.2 and 10.1
+   minutes. An operating point with the weights on took no more iterations than one without (81 a
+   point at ff), so the step's share at ff is mostly the machine's load, which moves a run's CPU
+   time by a quarter.
 
 Error DAC calibrated at the wrong common mode
    With every reference on code 128 during calibration, the error DAC, used at the common mode of
