@@ -814,20 +814,19 @@ def code_word(codes):
 
 
 def logic_state(text):
-    """offset_cal's outputs from one harness line: busy, done, failed, whether the trim search has
-    ended, and each summer's flags, trim (sign, magnitude), threshold code and vernier."""
+    """offset_cal's outputs from one harness line: busy, done, failed, and each summer's flag, trim
+    (sign, magnitude), threshold code and vernier."""
     fields = text.split()
-    if len(fields) != 11 or fields[0] != "clock":
+    if len(fields) != 9 or fields[0] != "clock":
         raise OffsetError(f"garbled line from the logic: {text!r}")
     try:
-        busy, done, failed, flagged, signs, magnitudes, thresholds, verniers, fine, trim_failed = (
-            int(field, 16) for field in fields[1:])
+        busy, done, failed, flagged, signs, magnitudes, thresholds, verniers = (int(field, 16) for field in fields[1:])
     except ValueError:
         raise OffsetError(f"unknown or garbled bits from the logic: {text!r}") from None
-    state = {"busy": bool(busy), "done": bool(done), "failed": bool(failed), "fine": bool(fine), "summers": {}}
+    state = {"busy": bool(busy), "done": bool(done), "failed": bool(failed), "summers": {}}
     for index, summer in enumerate(SUMMERS):
         state["summers"][summer] = {
-            "failed": bool((flagged >> index) & 1), "trim_failed": bool((trim_failed >> index) & 1),
+            "failed": bool((flagged >> index) & 1),
             "trim": ((signs >> index) & 1, (magnitudes >> (4 * index)) & 0xF),
             "threshold": sign_magnitude(thresholds >> (9 * index), 8),
             "vernier": sign_magnitude(verniers >> (7 * index), 6)}
@@ -874,13 +873,11 @@ def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="who
     """One pass of offset_cal with its decisions from the front end's operating points at levels
     (references, short, pads, DFE pairs): started at the pass's codes, each clock decides at the codes
     that offset_cal drives then, one operating point for each new set of codes. A whole pass searches
-    the trims and then the verniers, to its end. A pass of the trims ends where offset_cal turns to its
-    verniers, and offset_cal is reset there, for a run that searches every vernier again with the
-    weights on: that search starts afresh, so a vernier at weight zero would set nothing that the bench
-    reads. A pass of the verniers searches them alone (fine_only) with the summers on the trims of held
-    {summer: (sign, magnitude)}, as the byte applies a stored pass's trims. codes, where given, replace
-    the pass's own threshold codes. Each summer's outcome, and the clocks taken."""
-    if mode not in ("whole", "trims", "verniers"):
+    the trims and then the verniers. A pass of the verniers searches them alone (fine_only) with the
+    summers on the trims of held {summer: (sign, magnitude)}, as the byte applies a stored pass's
+    trims. codes, where given, replace the pass's own threshold codes. Each summer's outcome, and the
+    clocks taken."""
+    if mode not in ("whole", "verniers"):
         raise OffsetError(f"no pass of kind {mode}")
     fine_only = mode == "verniers"
     codes = codes or {summer: pass_code(name, summer, outer) for summer in SUMMERS}
@@ -892,7 +889,7 @@ def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="who
             raise OffsetError(f"offset_cal starts {summer} of the {name} pass at code {outputs['threshold']}, "
                               f"vernier {outputs['vernier']} and trim {outputs['trim']}")
     cache, first, clocks = {}, None, 0
-    while not state["fine"] if mode == "trims" else (not state["done"] or state["busy"]):
+    while not state["done"] or state["busy"]:
         clocks += 1
         if clocks > LOOP_CLOCKS:
             raise OffsetError(f"the {name} pass did not end within {LOOP_CLOCKS} clocks")
@@ -909,11 +906,8 @@ def run_pass(logic, front, slicers, name, levels, outer, weights, vdd, mode="who
             first = margins
         state = logic.clock(False, False, fine_only, decisions, codes)
     outcome = {summer: {"trim": held[summer] if fine_only else outputs["trim"], "vernier": outputs["vernier"],
-                        "failed": outputs["trim_failed"] if mode == "trims" else outputs["failed"],
-                        "margin": first[summer]}
+                        "failed": outputs["failed"], "margin": first[summer]}
                for summer, outputs in state["summers"].items()}
-    if mode == "trims":
-        logic.clock(True, False, False, {summer: False for summer in SUMMERS}, codes)
     return outcome, clocks
 
 

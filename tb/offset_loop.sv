@@ -1,7 +1,6 @@
 // offset_cal one clock at a time for the offset bench, which decides each slicer from DC operating
 // points. Each line on the standard input is one clock: rst_n, start, fine_only, the decisions and
-// the pass's threshold codes, in hex. After the clock's edge the outputs are written as one line,
-// with offset_cal's own flags that its trim search has ended and which trims ran out of range.
+// the pass's threshold codes, in hex. After the clock's edge the outputs are written as one line.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -45,8 +44,8 @@ module offset_loop #(
       code = code_word;
       #500 clk = 1'b1;
       #500 clk = 1'b0;
-      $display("clock %h %h %h %h %h %h %h %h %h %h", busy, done, failed, slicer_failed, trim_sign, trim_magnitude,
-               threshold, vernier, calibration.fine, calibration.trim_failed);
+      $display("clock %h %h %h %h %h %h %h %h", busy, done, failed, slicer_failed, trim_sign, trim_magnitude,
+               threshold, vernier);
       $fflush();
     end
 

@@ -463,20 +463,18 @@ def test_code_word_and_logic_state_round_the_packing():
     with pytest.raises(offset.OffsetError):
         offset.code_word(dict(codes, e0=256))
     # summer 1 flagged; summer 0 trim -3 and vernier -33, summer 7 trim +15 and vernier +5, its code -2
-    line = "clock 0 1 1 02 01 f0000003 {:018x} {:014x} 1 80".format(
-        (0x102 << 63), (0x61 << 0) | (0x05 << 49))
+    line = "clock 0 1 1 02 01 f0000003 {:018x} {:014x}".format((0x102 << 63), (0x61 << 0) | (0x05 << 49))
     state = offset.logic_state(line)
-    assert state["done"] and state["failed"] and not state["busy"] and state["fine"]
+    assert state["done"] and state["failed"] and not state["busy"]
     assert state["summers"]["e1"]["failed"] and not state["summers"]["e0"]["failed"]
-    assert state["summers"]["oe"]["trim_failed"] and not state["summers"]["o2"]["trim_failed"]
     assert state["summers"]["e0"]["trim"] == (1, 3) and offset.trim_value((1, 3)) == -3
     assert state["summers"]["oe"]["trim"] == (0, 15)
     assert state["summers"]["e0"]["vernier"] == -33 and state["summers"]["oe"]["vernier"] == 5
     assert state["summers"]["oe"]["threshold"] == -2 and state["summers"]["e0"]["threshold"] == 0
 
 
-@pytest.mark.parametrize("line", ["clock 0 1 0 00 00 00000000 0 0 0", "clock 0 1 0 00 00 0000000x 0 0 0 00",
-                                  "", "ticks 0 1 0 00 00 00000000 0 0 0 00"])
+@pytest.mark.parametrize("line", ["clock 0 1 0 00 00 00000000 0", "clock 0 1 0 00 00 0000000x 0 0",
+                                  "", "ticks 0 1 0 00 00 00000000 0 0", "clock 0 1 0 00 00 00000000 0 0 1"])
 def test_logic_state_refuses_a_garbled_line(line):
     with pytest.raises(offset.OffsetError):
         offset.logic_state(line)
@@ -542,10 +540,9 @@ def test_the_loop_trims_and_then_verniers_every_summer_to_within_a_code(tmp_path
     levels = offset.dfe_levels(1, VDD)
     zero = dict.fromkeys(offset.SUMMERS, 0)
     try:
-        found, clocks = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD, "trims")
+        found, clocks = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD)
         trims = {summer: outcome["trim"] for summer, outcome in found.items()}
         tuned, _ = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD, "verniers", trims)
-        whole, _ = offset.run_pass(logic, front, SLICERS, "zero", levels, OUTER, zero, VDD)
     finally:
         logic.close()
     assert 0 < clocks < offset.LOOP_CLOCKS
@@ -553,13 +550,12 @@ def test_the_loop_trims_and_then_verniers_every_summer_to_within_a_code(tmp_path
     assert found["e0"]["margin"] == pytest.approx(29e-3)
     for summer, seen in OFFSETS.items():
         trim = offset.trim_value(trims[summer])
-        residual = seen - 1e-3 - Loop.TRIM_STEP * trim - Loop.CODE_STEP * tuned[summer]["vernier"]
+        residual = seen - 1e-3 - Loop.TRIM_STEP * trim - Loop.CODE_STEP * found[summer]["vernier"]
         assert abs(residual) <= Loop.CODE_STEP, summer
         assert abs(seen - 1e-3 - Loop.TRIM_STEP * trim) <= Loop.TRIM_STEP, summer
         assert not found[summer]["failed"] and not tuned[summer]["failed"], summer
-        assert tuned[summer]["trim"] == trims[summer]
-        # a whole pass finds the same trim and vernier in one run
-        assert (whole[summer]["trim"], whole[summer]["vernier"]) == (trims[summer], tuned[summer]["vernier"]), summer
+        # the vernier alone at the trims held finds the whole pass's vernier again
+        assert tuned[summer]["trim"] == trims[summer] and tuned[summer]["vernier"] == found[summer]["vernier"], summer
     with pytest.raises(offset.OffsetError):
         offset.run_pass(None, front, SLICERS, "zero", levels, OUTER, zero, VDD, "coarse")
 
@@ -568,7 +564,7 @@ def test_the_loop_flags_a_summer_beyond_its_trim_range(tmp_path):
     logic = loop_logic(tmp_path)
     try:
         found, _ = offset.run_pass(logic, Loop(dict(OFFSETS, o1=0.2)), SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER,
-                                   dict.fromkeys(offset.SUMMERS, 0), VDD, "trims")
+                                   dict.fromkeys(offset.SUMMERS, 0), VDD)
     finally:
         logic.close()
     assert found["o1"]["failed"] and found["o1"]["trim"] == (0, 15)
@@ -583,7 +579,7 @@ def test_the_mean_of_the_dfe_levels_takes_out_the_dfe_term(tmp_path):
     zero = dict.fromkeys(offset.SUMMERS, 0)
     shift = round(2.5e-3 * 20 / Loop.CODE_STEP)
     try:
-        found, _ = offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER, zero, VDD, "trims")
+        found, _ = offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(1, VDD), OUTER, zero, VDD)
         trims = {summer: outcome["trim"] for summer, outcome in found.items()}
         tuned = [offset.run_pass(logic, front, SLICERS, "zero", offset.dfe_levels(level, VDD), OUTER, weights, VDD,
                                  "verniers", trims, dict.fromkeys(offset.SUMMERS, sign * shift))[0]
