@@ -607,7 +607,8 @@ Slicer offset with the trained DFE weights on (open)
    each level's search half the trained weight's DFE step out (DFE_SHIFT_EIGHTHS, 58 codes at weight
    23). The bench runs that step where the byte has it. With a byte that has it (given by
    ``--byte``) the worst slicer keeps 8.64, 9.26 and 10.06 mV at tt, ss and ff with no slicer
-   flagged and every vernier within 37 codes (hand runs on commit b24a0d2, 8 seeds, schematic).
+   flagged and every vernier within 37 codes (hand runs on commits b24a0d2 at tt and ss and c1e6ac8
+   at ff, which measure alike, 8 seeds, schematic).
    What it leaves, up to 4.7 mV on a tt slicer whose two searches agree with its vernier at weight
    zero (seed 1's o1), lies between the short at codes +-58 where the step searches and the open
    pad at code zero where the slicer works.
