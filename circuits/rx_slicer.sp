@@ -1,5 +1,5 @@
 * rx_slicer: StrongARM comparator with NAND SR latch
-.subckt rx_slicer inp inn clk q qb vdd vss
+.subckt rx_slicer inp inn clk q qb vdd vss params: wire_factor=2
 
 * strongarm, evaluates while clk is high
 Ntail tail clk vss vss nmos_lvt l=20n nfin=20 asej=1.46e-14 adej=1.46e-14 psej=1.08e-06 pdej=1.08e-06 $ tail strength sets the regeneration start, 19 ps to decision at ss
@@ -26,14 +26,14 @@ Npqb2 qb q vdd vdd pmos_slvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e
 Nqb1 qb q sqb vss nmos_slvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ matches Nq1
 Nqb2 sqb resetb vss vss nmos_slvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ matches Nq1
 
-* wire loads
-Cw_tail tail vss {0.15f*cfactor}
-Cw_xp xp vss {0.15f*cfactor}
-Cw_xn xn vss {0.15f*cfactor}
-Cw_setb setb vss {0.15f*cfactor}
-Cw_resetb resetb vss {0.15f*cfactor}
-Cw_sq sq vss {0.15f*cfactor}
-Cw_sqb sqb vss {0.15f*cfactor}
-Cw_q q vss {0.15f*cfactor}
-Cw_qb qb vss {0.15f*cfactor}
+* wire loads, times wire_factor
+Cw_tail tail vss {0.15f*cfactor*wire_factor}
+Cw_xp xp vss {0.15f*cfactor*wire_factor}
+Cw_xn xn vss {0.15f*cfactor*wire_factor}
+Cw_setb setb vss {0.15f*cfactor*wire_factor}
+Cw_resetb resetb vss {0.15f*cfactor*wire_factor}
+Cw_sq sq vss {0.15f*cfactor*wire_factor}
+Cw_sqb sqb vss {0.15f*cfactor*wire_factor}
+Cw_q q vss {0.15f*cfactor*wire_factor}
+Cw_qb qb vss {0.15f*cfactor*wire_factor}
 .ends

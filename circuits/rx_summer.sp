@@ -1,5 +1,5 @@
 * rx_summer: current-steering summer with threshold vernier, trim and DFE currents
-.subckt rx_summer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd vss
+.subckt rx_summer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd vss params: wire_factor=2
 
 * loads
 Rloadp vdd outp {6k*rfactor} $ output pole near 24 GHz at ss with the slicer load
@@ -117,47 +117,47 @@ Ndfe2p outp d2 dfetail vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=
 Ndfe2n outn d2b dfetail vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 
 * wire loads
-Cw_outp outp vss {0.15f*cfactor}
-Cw_outn outn vss {0.15f*cfactor}
-Cw_sourcep sourcep vss {0.15f*cfactor}
-Cw_sourcen sourcen vss {0.15f*cfactor}
-Cw_punit punit vss {0.15f*cfactor}
-Cw_nlow nlow vss {0.15f*cfactor}
-Cw_nhalf nhalf vss {0.15f*cfactor}
-Cw_vcas vcas vss {0.15f*cfactor}
-Cw_tson tson vss {0.15f*cfactor}
-Cw_rson rson vss {0.15f*cfactor}
-Cw_pthr pthr vss {0.15f*cfactor}
-Cw_thrsum thrsum vss {0.15f*cfactor}
-Cw_tsbar tsbar vss {0.15f*cfactor}
-Cw_trimsum trimsum vss {0.15f*cfactor}
-Cw_rsbar rsbar vss {0.15f*cfactor}
-Cw_pdfe pdfe vss {0.15f*cfactor}
-Cw_dfetail dfetail vss {0.15f*cfactor}
-Cw_thrbit0 thrbit0 vss {0.15f*cfactor}
-Cw_thrbit1 thrbit1 vss {0.15f*cfactor}
-Cw_thrbit2 thrbit2 vss {0.15f*cfactor}
-Cw_thrbit3 thrbit3 vss {0.15f*cfactor}
-Cw_thrbit4 thrbit4 vss {0.15f*cfactor}
-Cw_thrbit5 thrbit5 vss {0.15f*cfactor}
-Cw_thrbit6 thrbit6 vss {0.15f*cfactor}
-Cw_thrbit7 thrbit7 vss {0.15f*cfactor}
-Cw_replicabit4 replicabit4 vss {0.15f*cfactor}
-Cw_replicabit5 replicabit5 vss {0.15f*cfactor}
-Cw_replicabit6 replicabit6 vss {0.15f*cfactor}
-Cw_replicabit7 replicabit7 vss {0.15f*cfactor}
-Cw_trimbit0 trimbit0 vss {0.15f*cfactor}
-Cw_trimbit1 trimbit1 vss {0.15f*cfactor}
-Cw_trimbit2 trimbit2 vss {0.15f*cfactor}
-Cw_trimbit3 trimbit3 vss {0.15f*cfactor}
-Cw_dfebit0 dfebit0 vss {0.15f*cfactor}
-Cw_dfebit1 dfebit1 vss {0.15f*cfactor}
-Cw_dfebit2 dfebit2 vss {0.15f*cfactor}
-Cw_dfebit3 dfebit3 vss {0.15f*cfactor}
-Cw_dfebit4 dfebit4 vss {0.15f*cfactor}
-Cw_dfereplicabit0 dfereplicabit0 vss {0.15f*cfactor}
-Cw_dfereplicabit1 dfereplicabit1 vss {0.15f*cfactor}
-Cw_dfereplicabit2 dfereplicabit2 vss {0.15f*cfactor}
-Cw_dfereplicabit3 dfereplicabit3 vss {0.15f*cfactor}
-Cw_dfereplicabit4 dfereplicabit4 vss {0.15f*cfactor}
+Cw_outp outp vss {0.15f*cfactor*wire_factor}
+Cw_outn outn vss {0.15f*cfactor*wire_factor}
+Cw_sourcep sourcep vss {0.15f*cfactor*wire_factor}
+Cw_sourcen sourcen vss {0.15f*cfactor*wire_factor}
+Cw_punit punit vss {0.15f*cfactor*wire_factor}
+Cw_nlow nlow vss {0.15f*cfactor*wire_factor}
+Cw_nhalf nhalf vss {0.15f*cfactor*wire_factor}
+Cw_vcas vcas vss {0.15f*cfactor*wire_factor}
+Cw_tson tson vss {0.15f*cfactor*wire_factor}
+Cw_rson rson vss {0.15f*cfactor*wire_factor}
+Cw_pthr pthr vss {0.15f*cfactor*wire_factor}
+Cw_thrsum thrsum vss {0.15f*cfactor*wire_factor}
+Cw_tsbar tsbar vss {0.15f*cfactor*wire_factor}
+Cw_trimsum trimsum vss {0.15f*cfactor*wire_factor}
+Cw_rsbar rsbar vss {0.15f*cfactor*wire_factor}
+Cw_pdfe pdfe vss {0.15f*cfactor*wire_factor}
+Cw_dfetail dfetail vss {0.15f*cfactor*wire_factor}
+Cw_thrbit0 thrbit0 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit1 thrbit1 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit2 thrbit2 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit3 thrbit3 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit4 thrbit4 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit5 thrbit5 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit6 thrbit6 vss {0.15f*cfactor*wire_factor}
+Cw_thrbit7 thrbit7 vss {0.15f*cfactor*wire_factor}
+Cw_replicabit4 replicabit4 vss {0.15f*cfactor*wire_factor}
+Cw_replicabit5 replicabit5 vss {0.15f*cfactor*wire_factor}
+Cw_replicabit6 replicabit6 vss {0.15f*cfactor*wire_factor}
+Cw_replicabit7 replicabit7 vss {0.15f*cfactor*wire_factor}
+Cw_trimbit0 trimbit0 vss {0.15f*cfactor*wire_factor}
+Cw_trimbit1 trimbit1 vss {0.15f*cfactor*wire_factor}
+Cw_trimbit2 trimbit2 vss {0.15f*cfactor*wire_factor}
+Cw_trimbit3 trimbit3 vss {0.15f*cfactor*wire_factor}
+Cw_dfebit0 dfebit0 vss {0.15f*cfactor*wire_factor}
+Cw_dfebit1 dfebit1 vss {0.15f*cfactor*wire_factor}
+Cw_dfebit2 dfebit2 vss {0.15f*cfactor*wire_factor}
+Cw_dfebit3 dfebit3 vss {0.15f*cfactor*wire_factor}
+Cw_dfebit4 dfebit4 vss {0.15f*cfactor*wire_factor}
+Cw_dfereplicabit0 dfereplicabit0 vss {0.15f*cfactor*wire_factor}
+Cw_dfereplicabit1 dfereplicabit1 vss {0.15f*cfactor*wire_factor}
+Cw_dfereplicabit2 dfereplicabit2 vss {0.15f*cfactor*wire_factor}
+Cw_dfereplicabit3 dfereplicabit3 vss {0.15f*cfactor*wire_factor}
+Cw_dfereplicabit4 dfereplicabit4 vss {0.15f*cfactor*wire_factor}
 .ends rx_summer
