@@ -1,5 +1,7 @@
 DFE loop: strobe edge to settled summer output, latch outputs loaded as in the slice
 .param vcm=0.5
+* the slicer bank's wire loads: 2 for sign-off, 1 for the estimated view
+.param wire_factor=2
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 .include ../circuits/rx_summer.sp
 .include ../circuits/rx_slicer.sp
@@ -53,7 +55,7 @@ Cw1 w1 vss 1f
 Cw2 w2 vss 1f
 Cw3 w3 vss 1f
 Cw4 w4 vss 1f
-Xsummer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd vss rx_summer
+Xsummer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd vss rx_summer wire_factor={wire_factor}
 .ends
 
 * deserialiser outputs into the logic
@@ -94,7 +96,7 @@ Rprecharge precharge 0 5k
 
 * first summer and the slicer under test, no DFE weight
 Xsummera inp inn outpa outna high low low high high low nbias vdd 0 coded_summer weight=0
-Xslicera outpa outna clk q qb vdd 0 rx_slicer
+Xslicera outpa outna clk q qb vdd 0 rx_slicer wire_factor={wire_factor}
 
 * latch outputs loaded as in the slice: the d0 pairs of four summers of the other phase,
 * a deserialiser input and 1 fF routes
@@ -102,8 +104,8 @@ Xsummerb cm cm outpb outnb q qb high low low high nbias vdd 0 coded_summer weigh
 Xsummerc cm cm outpc outnc q qb high low low high nbias vdd 0 coded_summer weight=31
 Xsummerd cm cm outpd outnd q qb high low low high nbias vdd 0 coded_summer weight=31
 Xsummere cm cm outpe outne q qb high low low high nbias vdd 0 coded_summer weight=31
-Cr_q q 0 {1f*cfactor}
-Cr_qb qb 0 {1f*cfactor}
+Cr_q q 0 {1f*cfactor*wire_factor}
+Cr_qb qb 0 {1f*cfactor*wire_factor}
 Xdeser q clk clk1g w0 w1 w2 w3 vdd 0 rx_deser4
 Xword0 w0 vdd 0 word_load
 Xword1 w1 vdd 0 word_load
@@ -111,10 +113,10 @@ Xword2 w2 vdd 0 word_load
 Xword3 w3 vdd 0 word_load
 
 * each loaded summer's own slicer, held in precharge
-Xslicerb outpb outnb precharge qsb qbsb vdd 0 rx_slicer
-Xslicerc outpc outnc precharge qsc qbsc vdd 0 rx_slicer
-Xslicerd outpd outnd precharge qsd qbsd vdd 0 rx_slicer
-Xslicere outpe outne precharge qse qbse vdd 0 rx_slicer
+Xslicerb outpb outnb precharge qsb qbsb vdd 0 rx_slicer wire_factor={wire_factor}
+Xslicerc outpc outnc precharge qsc qbsc vdd 0 rx_slicer wire_factor={wire_factor}
+Xslicerd outpd outnd precharge qsd qbsd vdd 0 rx_slicer wire_factor={wire_factor}
+Xslicere outpe outne precharge qse qbse vdd 0 rx_slicer wire_factor={wire_factor}
 
 .control
 set noaskquit

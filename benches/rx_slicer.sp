@@ -1,5 +1,7 @@
 rx_slicer bench: decision delay, latch delay, kickback and energy
 .param vcm=0.45
+* the slicer bank's wire loads: 2 for sign-off, 1 for the estimated view
+.param wire_factor=2
 
 * The TSPC nodes of rx_deser4 float at DC, so a 10 GOhm shunt on every node lets the operating point converge.
 .option rshunt=1e10
@@ -21,8 +23,8 @@ Rt1 t1 vss 3k
 Rt2 t2 vss 3k
 Rt3 t3 vss 3k
 Rt4 t4 vss 3k
-Cwq q vss {0.5f*cfactor}
-Cwqb qb vss {0.5f*cfactor}
+Cwq q vss {0.5f*cfactor*wire_factor}
+Cwqb qb vss {0.5f*cfactor*wire_factor}
 .ends
 
 * supplies
@@ -46,8 +48,8 @@ Rpb pb inpb {100*rfactor}
 Rnb nb innb {100*rfactor}
 
 * slicers at 20 mV and 5 mV with their loads
-Xa inpa inna clk qa qba vdda vss rx_slicer
-Xb inpb innb clk qb qbb vdd vss rx_slicer
+Xa inpa inna clk qa qba vdda vss rx_slicer wire_factor={wire_factor}
+Xb inpb innb clk qb qbb vdd vss rx_slicer wire_factor={wire_factor}
 Xla qa qba vdd vss dfe_load
 Xlb qb qbb vdd vss dfe_load
 Vclk1 clk1src 0 pulse(0 {vdd} 180p 15p 15p 485p 1000p)

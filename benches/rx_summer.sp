@@ -1,5 +1,7 @@
 rx_summer bench: gain at the operating codes, DAC steps and ranges, output tau and DFE settling
 .param thr=0 trim=0 weight=0 dzero=0 done=0 dtwo=0 cmshift=0 xop=0
+* the slicer bank's wire loads: 2 for sign-off, 1 for the estimated view
+.param wire_factor=2
 .include ../circuits/rx_summer.sp
 .include ../circuits/rx_slicer.sp
 
@@ -60,11 +62,11 @@ Vd2b d2bdrive 0 dc {vdd*(1-dtwo)}
 Rd2 d2drive d2 200
 Rd2b d2bdrive d2b 200
 
-Xsummer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer
+Xsummer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer wire_factor={wire_factor}
 
 * real slicer as load, held in precharge
 Vclk clk 0 0
-Xslicer outp outn clk q qb vdd 0 rx_slicer
+Xslicer outp outn clk q qb vdd 0 rx_slicer wire_factor={wire_factor}
 
 .control
 set noaskquit
