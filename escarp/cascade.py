@@ -156,7 +156,7 @@ def subckt_ports(path):
     if len(found) != 1:
         raise CascadeError(f"{path} holds {len(found)} subcircuits, expected one")
     name, rest = found[0]
-    rest = rest.split("$")[0]
+    rest = re.split(r"(?i)\bparams:", rest.split("$")[0])[0]
     return name, [word for word in rest.split() if "=" not in word]
 
 

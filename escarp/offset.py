@@ -277,6 +277,7 @@ def subcircuits(text):
     found = {}
     for match in re.finditer(r"(?ims)^\s*\.subckt\s+(\S+)([^\n]*)\n(.*?)^\s*\.ends\b", text):
         name, ports, body = match.group(1).lower(), match.group(2).split("$")[0], match.group(3)
+        ports = re.split(r"(?i)\bparams:", ports)[0]
         devices = []
         for line in body.split("\n"):
             line = line.split("$")[0].strip()
