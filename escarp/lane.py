@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -180,8 +181,9 @@ def write_path(levels, vdd, vddq, aggressors):
     return cards
 
 
-def read_path(levels, vddq, codes, aggressors):
-    """Bench POD driver and centred strobe through the channel into the receiver, a disabled driver on its pin."""
+def read_path(levels, vddq, codes, aggressors, wire_factor=None):
+    """Bench POD driver and centred strobe through the channel into the receiver, a disabled driver on its
+    pin. wire_factor scales the slicer bank's wire loads; without it rx_slice keeps its own, the doubled ones."""
     cards = pam4_driver("rdrv", "rnear", levels, vddq, READ_START)
     cards += ["Crnear rnear 0 200f", "xrch rnear rpad ra1 ra1f ra2 ra2f 0 channel", "Crpad rpad 0 200f"]
     for index, pattern in enumerate(aggressors):
@@ -206,7 +208,8 @@ def read_path(levels, vddq, codes, aggressors):
     cards += held_cards + code_cards
     ports = ["rpad", "dqs_p", "dqs_n", enable, cal, "rst", *code_nets, *outputs, "clk1g", "vdd_rx", "vddq_rx", "0"]
     cards.append("xrx " + " ".join(ports[:12]))
-    cards += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)] + ["+ rx_slice"]
+    slice_card = "+ rx_slice" if wire_factor is None else f"+ rx_slice wire_factor={wire_factor:g}"
+    cards += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)] + [slice_card]
     # the same pin's driver, held off
     (data, oe), held_cards = held_ports([("r_data", 0), ("r_oe", 0)])
     cards += held_cards
@@ -356,7 +359,60 @@ def slicer_decisions(wave, vdd):
     return found
 
 
-def measure(folder, wave, write, read, pulse, vdd, vddq):
+# The model's aperture deck gives 4 to 9 ps over the corners; an aperture outside this range is a
+# garbled parameter file or a unit slip, not a slicer.
+APERTURE_RANGE = (1e-12, UI / 4)
+PARAMETERS_NOTE = re.compile(r"^# Model parameters in (\S+) beside it\.\s*$", re.M)
+
+
+def aperture_from(parameter_file):
+    """The slicer's aperture delay (s) from the aperture_ps row of a model parameter file."""
+    path = Path(parameter_file)
+    if not path.is_file():
+        raise ValueError(f"no model parameter file {path} for the slicer's aperture")
+    try:
+        row = params.read(path).get("aperture_ps")
+    except params.ParameterError as error:
+        raise ValueError(str(error)) from None
+    if row is None or list(row) != [0]:
+        raise ValueError(f"{path} holds no single aperture_ps row")
+    aperture = 1e-12 * row[0]
+    if not APERTURE_RANGE[0] < aperture < APERTURE_RANGE[1]:
+        raise ValueError(f"{path} gives an aperture of {row[0]:g} ps, outside 0 to {1e12 * APERTURE_RANGE[1]:g} ps")
+    return aperture
+
+
+def parameters_beside(codes_path):
+    """The model parameter file that a codes file names as lying beside it."""
+    text = Path(codes_path).read_text()
+    found = PARAMETERS_NOTE.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{codes_path} names no model parameter file beside it")
+    return Path(codes_path).parent / found[0]
+
+
+def slicer_eye(t, difference, edges, above, aperture):
+    """(eye height, width in UI, margin) of one slicer at its decision instants, each its clock's
+    50 % crossing plus the aperture delay."""
+    instants = np.asarray(edges, dtype=float) + aperture
+    height, width = eye_height_width(t, difference, instants, above, UI, 1e-12)
+    values = sample(t, difference, instants)
+    margin = min(values[above].min(), -values[~above].max())
+    return height, width, margin
+
+
+def worst_eye(figures, instant=""):
+    """The smallest height and the smallest width over the data slicers, each from its own slicer."""
+    heights = [figures[f"eye_{name}{instant}_mv"] for name in DATA_SUMMERS]
+    widths = [figures[f"eye_{name}{instant}_ui"] for name in DATA_SUMMERS]
+    return min(heights), min(widths)
+
+
+def measure(folder, wave, write, read, pulse, vdd, vddq, aperture):
+    """The lane's figures. Each eye and margin is read at its slicer's decision instant, its clock's
+    50 % crossing plus aperture (s); the same figures at the crossing carry the suffix _crossing."""
+    if aperture is None or not APERTURE_RANGE[0] < aperture < APERTURE_RANGE[1]:
+        raise ValueError(f"no slicer aperture to place the decision instant ({aperture!r})")
     t = wave["time"]
     figures = {}
     cursor, training = pulse
@@ -377,33 +433,32 @@ def measure(folder, wave, write, read, pulse, vdd, vddq):
     figures["read_symbols"] = compared
     figures["read_latency"] = latency
 
-    # read eye at the summer outputs, at each slicer's own clock edge
+    # read eye at the summer outputs, at each slicer's decision instant and at its clock's crossing
     edges = slicer_decisions(wave, vdd)
     first_sent = max(0, int((edges[0][0] - READ_START) / UI))
     offset, _, _ = align(read[first_sent:], [level for _, _, level in edges], 48)
     offset -= first_sent
-    heights, widths = [], []
+    figures["aperture_ps"] = 1e12 * aperture
     for name in DATA_SUMMERS:
         phase, k = name[0], int(name[1])
         chosen = [(edge, read[index - offset]) for index, (edge, which, _) in enumerate(edges)
                   if which == phase and 0 <= index - offset < len(read) and index - offset >= WARMUP]
         chosen = chosen[:COMPARED // 2]
-        instants = np.array([edge for edge, _ in chosen])
+        crossings_at = np.array([edge for edge, _ in chosen])
         above = np.array([level > k for _, level in chosen])
         difference = wave[f"v(xrx.{name}_p)"] - wave[f"v(xrx.{name}_n)"]
-        height, width = eye_height_width(t, difference, instants, above, UI, 1e-12)
-        values = sample(t, difference, instants)
-        margin = min(values[above].min(), -values[~above].max())
-        figures[f"margin_{name}_mv"] = 1e3 * margin
-        figures[f"eye_{name}_mv"] = 1e3 * height
-        figures[f"eye_{name}_ui"] = width
-        heights.append(height)
-        widths.append(width)
-        np.save(folder / f"eye_{name}.npy", np.vstack([instants, above]))
-    figures["eye_height_mv"] = 1e3 * min(heights)
-    figures["eye_width_ui"] = min(widths)
-    figures["margin_share_min"] = margin_share([(figures[f"margin_{name}_mv"], figures[f"eye_{name}_mv"])
-                                                for name in DATA_SUMMERS])
+        for suffix, delay in (("", aperture), ("_crossing", 0.0)):
+            height, width, margin = slicer_eye(t, difference, crossings_at, above, delay)
+            figures[f"margin_{name}{suffix}_mv"] = 1e3 * margin
+            figures[f"eye_{name}{suffix}_mv"] = 1e3 * height
+            figures[f"eye_{name}{suffix}_ui"] = width
+        np.save(folder / f"eye_{name}.npy", np.vstack([crossings_at + aperture, above]))
+    for suffix in ("", "_crossing"):
+        height, width = worst_eye(figures, suffix)
+        figures[f"eye_height{suffix}_mv"] = height
+        figures[f"eye_width{suffix}_ui"] = width
+        figures[f"margin_share_min{suffix}"] = margin_share(
+            [(figures[f"margin_{name}{suffix}_mv"], figures[f"eye_{name}{suffix}_mv"]) for name in DATA_SUMMERS])
 
     # energy over the compared read window
     start = READ_START + (WARMUP + 8) * UI
@@ -448,9 +503,10 @@ def margin_share(pairs):
     return min(margin / eye if eye > 0 else -float("inf") for margin, eye in pairs)
 
 
-def run(header, netlist, folder, codes_path=None, corner=None):
+def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None, parameter_file=None):
     """The lane at a corner. Without a codes file the codes are trained on the model at the corner
-    first, and the model's figures are printed beside the transistors'."""
+    first, and the model's figures are printed beside the transistors'. The slicers' aperture comes
+    from parameter_file, or else from the model parameter file beside the codes file."""
     folder.mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
     if not Path(netlist).is_file():
@@ -472,19 +528,20 @@ def run(header, netlist, folder, codes_path=None, corner=None):
         model_figures, model_seconds, codes_path = trained_codes(
             corner, header_text, netlist, folder / "model", f"the lane bench at {corner} (python3 -m escarp.lane)")
     codes = load_codes(codes_path)
+    aperture = aperture_from(parameter_file or parameters_beside(codes_path))
     lane_started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     pulse = write_cursors(header, netlist, folder, vdd, vddq)
     write, read, aggressors = patterns()
     cards = deck_head("* ESCARP lane: write and read paths", header, netlist) + supplies()
     cards += write_path(write, vdd, vddq, aggressors)
-    cards += read_path(read, vddq, codes, aggressors)
+    cards += read_path(read, vddq, codes, aggressors, wire_factor)
     stop = READ_START + (WARMUP + COMPARED + 16) * UI + 2.0e-9
     start = front_end_start(header, netlist, folder, codes)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     step = main_run(cards, stop, start, folder)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     wave = read_wrdata(folder / "lane.txt", lane_vectors())
-    figures = measure(folder, wave, write, read, pulse, vdd, vddq)
+    figures = measure(folder, wave, write, read, pulse, vdd, vddq, aperture)
     figures["main_step_ps"] = 1e12 * step
     now = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["cpu_seconds"] = now - started
@@ -521,7 +578,15 @@ def main(argv=None):
     parser.add_argument("--out", default=None)
     parser.add_argument("--codes", default=None, metavar="FILE",
                         help="codes file of a hand run; without it the codes are trained on the model at the corner")
+    parser.add_argument("--params", default=None, metavar="FILE",
+                        help="model parameter file whose aperture_ps places the decision instant; without it the "
+                        "one that the codes file names beside it")
+    parser.add_argument("--wire-factor", type=float, default=None, metavar="FACTOR",
+                        help="the slicer bank's wire loads against the estimated ones (1 for the estimated view); "
+                        "without it rx_slice's own doubled loads, the sign-off view")
     arguments = parser.parse_args(argv)
+    if arguments.wire_factor is not None and not arguments.wire_factor > 0:
+        raise SystemExit(f"lane: wire factor {arguments.wire_factor} is not positive")
     codes_path = None
     corner = arguments.corner
     if arguments.corner:
@@ -533,7 +598,8 @@ def main(argv=None):
     else:
         header, netlist, folder, corner = spice.signoff_inputs("lane", "SIGNOFF_CORNER")
     try:
-        figures = run(header, netlist, folder, codes_path, corner)
+        parameter_file = Path(arguments.params).resolve() if arguments.params else None
+        figures = run(header, netlist, folder, codes_path, corner, arguments.wire_factor, parameter_file)
     except (spice.SimulationError, ValueError) as error:
         raise SystemExit(f"lane: {error}")
     for name, value in figures.items():

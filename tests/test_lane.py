@@ -197,3 +197,127 @@ def test_write_side_preamps_connect_every_port_with_the_short_on_their_own_refer
         nets = dict(zip(ports, card.split()[1:-1]))
         assert len(card.split()) == len(ports) + 2 and card.split()[-1] == "rx_preamp"
         assert nets["pad"] == "wpad" and nets["vref"] == nets["vcal"] == "wvref"
+
+
+# the eye at the slicer's decision instant
+SLOPE = 1e9                  # 1 mV a ps
+OPEN = 10e-3                 # the eye's half height at the clock's crossing
+
+
+def decision_record(edges, above, ui=lane.UI):
+    """A summer difference that opens as SLOPE from each clock crossing: each symbol is sign*(OPEN +
+    SLOPE*(t - edge)) within a UI of its crossing, so the eye at offset d from the crossing is
+    2*(OPEN + SLOPE*d) high."""
+    t = np.arange(edges[0] - ui, edges[-1] + ui, 0.5e-12)
+    v = np.zeros_like(t)
+    for edge, up in zip(edges, above):
+        near = np.abs(t - edge) < ui
+        v[near] = (1 if up else -1) * (OPEN + SLOPE * (t[near] - edge))
+    return t, v
+
+
+def clocked_wave(edges, high=VDD):
+    """The even and odd clocks rising through vdd/2 at the given even edges and half a period later,
+    high for a quarter of the period so a falling edge lands elsewhere, and three data slicers each."""
+    t = np.arange(0.0, edges[-1] + 300e-12, 0.5e-12)
+    wave = {"time": t}
+    for name, shift in (("v(xrx.clk_even)", 0.0), ("v(xrx.clk_odd)", lane.UI)):
+        clock = np.zeros_like(t)
+        for edge in edges:
+            clock += high * np.clip((t - (edge + shift) + 5e-12) / 10e-12, 0, 1)
+            clock -= high * np.clip((t - (edge + shift + lane.UI / 2) + 5e-12) / 10e-12, 0, 1)
+        wave[name] = clock
+    for phase in "eo":
+        for k in range(3):
+            wave[f"v(xrx.{phase}{k}_q)"] = np.full_like(t, VDD * (k == 0))
+    return wave
+
+
+def test_slicer_eye_is_read_at_the_crossing_plus_the_aperture():
+    edges = 2e-9 + 2 * lane.UI * np.arange(12)
+    above = np.array([True, False] * 6)
+    t, v = decision_record(edges, above)
+    aperture = 8e-12
+    height, width, margin = lane.slicer_eye(t, v, edges, above, aperture)
+    # 36 mV at the decision instant; 20 mV at the crossing, 4 mV before it and 52 mV at twice the delay
+    assert height == pytest.approx(2 * (OPEN + SLOPE * aperture), abs=0.2e-3)
+    assert margin == pytest.approx(OPEN + SLOPE * aperture, abs=0.1e-3)
+    assert lane.slicer_eye(t, v, edges, above, 0.0)[0] == pytest.approx(2 * OPEN, abs=0.2e-3)
+    # open from 10 ps before the crossing to the search's end half a UI after the instant
+    assert width == pytest.approx((OPEN / SLOPE + aperture + lane.UI / 2) / lane.UI, abs=0.01)
+
+
+def test_decision_instants_follow_the_rising_clock_at_half_vdd():
+    edges = 2e-9 + 2 * lane.UI * np.arange(12)
+    wave = clocked_wave(edges)
+    found = lane.slicer_decisions(wave, VDD)
+    even = np.array([edge for edge, phase, _ in found if phase == "e"])
+    odd = np.array([edge for edge, phase, _ in found if phase == "o"])
+    # each phase's rising crossing, neither the falling one a quarter period later nor the other phase's
+    assert even[:10] == pytest.approx(edges[:10], abs=0.2e-12)
+    assert odd[:10] == pytest.approx(edges[:10] + lane.UI, abs=0.2e-12)
+    assert all(level == 1 for _, _, level in found)
+    above = np.array([True, False] * 6)
+    t, v = decision_record(edges, above)
+    height, _, _ = lane.slicer_eye(t, v, even[:12], above, 6e-12)
+    assert height == pytest.approx(2 * (OPEN + SLOPE * 6e-12), abs=0.3e-3)
+
+
+def test_worst_eye_takes_each_figure_from_its_own_slicer_in_either_order():
+    figures = {}
+    for index, name in enumerate(lane.DATA_SUMMERS):
+        figures[f"eye_{name}_mv"] = 100.0 + index
+        figures[f"eye_{name}_ui"] = 0.50 - 0.01 * index
+    figures["eye_e1_mv"] = 60.0
+    figures["eye_o0_ui"] = 0.31
+    assert lane.worst_eye(figures) == (60.0, pytest.approx(0.31))
+    figures["eye_o2_mv"], figures["eye_e1_mv"] = 55.0, 120.0
+    figures["eye_o0_ui"], figures["eye_e0_ui"] = 0.52, 0.30
+    assert lane.worst_eye(figures) == (55.0, pytest.approx(0.30))
+    figures.update({f"eye_{name}_crossing_mv": 80.0 for name in lane.DATA_SUMMERS})
+    figures.update({f"eye_{name}_crossing_ui": 0.4 for name in lane.DATA_SUMMERS})
+    assert lane.worst_eye(figures, "_crossing") == (80.0, 0.4)
+    del figures["eye_o1_mv"]
+    with pytest.raises(KeyError):
+        lane.worst_eye(figures)
+
+
+def test_aperture_comes_from_the_model_parameter_file(tmp_path):
+    # the committed ss set's 8.80 ps, in seconds
+    assert lane.aperture_from(lane.ROOT / "tests" / "cases" / "model_params_ss.txt") == pytest.approx(8.79671e-12)
+    with pytest.raises(ValueError, match="no model parameter file"):
+        lane.aperture_from(tmp_path / "absent.txt")
+    for text, reason in (("slicer_delay_ps 0 22\n", "no single aperture_ps"),
+                         ("aperture_ps 0 8.8\naperture_ps 1 8.8\n", "no single aperture_ps"),
+                         ("aperture_ps 0 8.8e-12\n", "outside"),
+                         ("aperture_ps 0 40\n", "outside"),
+                         ("aperture_ps zero 8.8\n", "garbled")):
+        path = tmp_path / "params.txt"
+        path.write_text(text)
+        with pytest.raises(ValueError, match=reason):
+            lane.aperture_from(path)
+
+
+def test_codes_file_names_its_parameter_file(tmp_path):
+    assert lane.parameters_beside(CODES) == CODES.parent / "params_tt.txt"
+    path = tmp_path / "codes.toml"
+    path.write_text("\n".join(line for line in CODES.read_text().splitlines() if "beside it" not in line))
+    with pytest.raises(ValueError, match="names no model parameter file"):
+        lane.parameters_beside(path)
+
+
+def test_measure_without_an_aperture_fails(tmp_path):
+    for aperture in (None, 0.0, 8e-24, -5e-12, 40e-12):
+        with pytest.raises(ValueError, match="no slicer aperture"):
+            lane.measure(tmp_path, {"time": np.arange(3.0)}, [], [], None, VDD, VDD, aperture)
+
+
+def test_read_path_passes_the_wire_factor_to_the_slice_alone():
+    codes = slice_codes.load_codes(CODES)
+    levels = [0, 1, 2, 3]
+    plain = lane.read_path(levels, VDD, codes, [], None)
+    estimated = lane.read_path(levels, VDD, codes, [], 1)
+    assert "+ rx_slice" in plain and not any("wire_factor" in card for card in plain)
+    assert "+ rx_slice wire_factor=1" in estimated
+    assert [card for card in plain if card != "+ rx_slice"] == [card for card in estimated
+                                                                 if card != "+ rx_slice wire_factor=1"]
