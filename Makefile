@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
 
-.PHONY: setup test unit signoff lane plots budget crossed logic model-params model offset clean
+.PHONY: setup test unit signoff lane plots budget crossed margins logic model-params model offset clean
 
 test: setup unit signoff
 
@@ -50,6 +50,12 @@ offset: setup
 # block benches at the crossed corners, outside CI
 crossed: setup
 	$(PYTHON) -m escarp.crossed
+
+# margins at the estimated and the doubled wire loads, outside CI: two lanes and six block benches a
+# corner, about 45 CPU minutes, written to doc/margins.rst
+MARGIN_CORNERS ?= ss
+margins: setup
+	$(PYTHON) -m escarp.margins $(foreach corner,$(MARGIN_CORNERS),--corner $(corner))
 
 clean:
 	rm -rf build

@@ -604,3 +604,9 @@ ngspice wrdata without a single time column
 Empty waveform files
    numpy's text reader only warns on a file with a header and no data. The reader counts the data
    rows itself and raises on none.
+
+A params: section read as a port
+   With ``params: wire_factor=2`` on the summer's and slicer's ``.subckt`` lines, the port readers of
+   the read-path deck and the offset bench took ``params:`` for a last port, which no net maps, so
+   the model's read-path deck would stop at its summer instance. Both readers now stop at
+   ``params:``. The lane at ss that first met it was stopped before that step and run again.

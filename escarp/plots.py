@@ -34,7 +34,7 @@ def read_eye(run, wave, target):
         axis.set_title(f"summer {name}", fontsize=9)
         axis.set_ylabel("mV")
     for axis in axes[-1]:
-        axis.set_xlabel("UI from the slicer clock edge")
+        axis.set_xlabel("UI from the slicer's decision instant")
     figure.suptitle(f"Read eye at the summer outputs, DFE applied (schematic, lane run at {run.name})", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=64)
@@ -50,6 +50,27 @@ def write_eye(run, wave, target):
     axis.set_xlabel("UI from the sampling instant")
     axis.set_ylabel("far-end pad, mV")
     axis.set_title(f"Write eye at the DRAM load, before the DFE (schematic, lane run at {run.name})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=64)
+    plt.close(figure)
+
+
+def bathtub(phases, corner, target):
+    """Each phase's eye against its sampling-delay code: the model's at every code, coloured by its
+    coarse code, and the lane's at the trained code in each view."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, (phase, (rows, trained, at, lane_eyes)) in zip(axes, phases.items()):
+        rows = np.array(rows)
+        axis.scatter(rows[:, 2], rows[:, 3], s=3, c=rows[:, 0], cmap="viridis")
+        for (view, eye), marker in zip(lane_eyes.items(), ("s", "o")):
+            axis.plot([at], [eye], marker, color="tab:red", fillstyle="none", label=f"lane, {view} loads")
+        axis.axhline(0, color="k", linewidth=0.6)
+        axis.set_title(f"{phase} phase, trained code {trained[0]}/{trained[1]}", fontsize=9)
+        axis.set_xlabel("sampling delay of the code, ps")
+    axes[0].set_ylabel("smallest eye at the summers, mV")
+    axes[-1].legend(fontsize=7)
+    figure.suptitle(f"Eye against the sampling-delay code at {corner}: model (pad eye times its gain, a dot a code) "
+                    "and lane (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=64)
     plt.close(figure)
