@@ -1,6 +1,7 @@
 """Margins at the estimated and the doubled wire loads of the slicer bank: python3 -m escarp.margins"""
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -56,6 +57,53 @@ def bench_figures(bench, corner, factor, folder, reuse=False):
     return figures
 
 
+# The model's strobe and aperture decks hold the slice's routes and blocks at their own values; a view
+# passes its factor to every summer and slicer and scales every route card (Cr_) by it.
+BLOCK_CARD = re.compile(r"(?im)^(X\S+ .* (?:rx_summer|rx_slicer))[ \t]*$")
+ROUTE_CARD = re.compile(r"(?im)^(Cr_\S+ \S+ \S+ \{[^}]*\*cfactor)\}[ \t]*$")
+
+
+def view_deck(deck, factor):
+    """A deck of the model's with the slicer bank's wire loads at factor; a deck with no block fails."""
+    blocks = len(BLOCK_CARD.findall(deck))
+    if not blocks:
+        raise MarginError("the deck holds no summer or slicer to pass the wire factor to")
+    deck = BLOCK_CARD.sub(lambda match: f"{match.group(1)} wire_factor={factor:g}", deck)
+    return ROUTE_CARD.sub(lambda match: f"{match.group(1)}*{factor:g}}}", deck)
+
+
+def view_aperture(corner, factor, folder):
+    """The slicer's aperture delay (s) in one view: the model's strobe deck for the clock's rise and its
+    aperture deck, both with the bank's loads at factor."""
+    header = spice.corner_header(corner)
+    values = spice.parameters(header)
+    vdd, vddq = float(values["vdd"]), float(values["vddq"])
+    folder = Path(folder)
+    strobe_folder, aperture_folder = folder / "strobe_slice", folder / "aperture"
+    strobe_folder.mkdir(parents=True, exist_ok=True)
+    aperture_folder.mkdir(parents=True, exist_ok=True)
+    spice.run(view_deck(params.strobe_deck(header, vddq), factor), strobe_folder, "strobe_slice", 20,
+              spice.init_folder(strobe_folder))
+    record = read_wrdata(strobe_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
+    _, _, rise = params.strobe_timing(record, vdd)
+    deck, clocks, offsets = params.aperture_deck(header, vddq, rise)
+    spice.run(view_deck(deck, factor), aperture_folder, "aperture", 20, spice.init_folder(aperture_folder))
+    record = read_wrdata(aperture_folder / "aperture.txt",
+                         ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])
+    instant, _ = params.sampling_instant(record, clocks, offsets, vdd)
+    (folder / "aperture.out").write_text(f"aperture_s = {instant:.6g}\nrise_s = {rise:.6g}\n")
+    return instant, rise
+
+
+def reread_aperture(folder):
+    """The aperture and rise (s) that an earlier view_aperture wrote in folder."""
+    path = Path(folder) / "aperture.out"
+    found = spice.values(path.read_text()) if path.is_file() else {}
+    if "aperture_s" not in found or "rise_s" not in found:
+        raise MarginError(f"no aperture of an earlier run in {path}")
+    return found["aperture_s"], found["rise_s"]
+
+
 def run_folder(runs, corner, view):
     return Path(runs) / f"{corner}_{view}"
 
@@ -82,9 +130,10 @@ def model_files(runs, corner):
     return model / f"lane_codes_{corner}.toml", model / f"params_{corner}.txt"
 
 
-def lane_figures(runs, corner, view):
+def lane_figures(runs, corner, view, aperture):
     """A finished lane run's figures, its eyes and margins measured again from its record at the
-    decision instant; the model's figures are those that the doubled view's run printed."""
+    decision instant, aperture (s) after each clock crossing; the model's figures are those that the
+    doubled view's run printed."""
     folder = run_folder(runs, corner, view)
     printed_path = folder / "lane.out"
     if not printed_path.is_file():
@@ -95,11 +144,9 @@ def lane_figures(runs, corner, view):
             raise MarginError(f"the lane at {corner}, {view} view, printed no {name} ({printed_path})")
     header = spice.parameters((folder / "header.spice").read_text())
     vdd, vddq = float(header["vdd"]), float(header["vddq"])
-    _, parameter_file = model_files(runs, corner)
     wave = read_wrdata(folder / "lane.txt", lane.lane_vectors())
     write, read, _ = lane.patterns()
-    measured = lane.measure(folder, wave, write, read, lane.pulse_figures(folder), vdd, vddq,
-                            lane.aperture_from(parameter_file))
+    measured = lane.measure(folder, wave, write, read, lane.pulse_figures(folder), vdd, vddq, aperture)
     figures = {**printed, **measured}
     model = spice.values((run_folder(runs, corner, "doubled") / "lane.out").read_text()).get("model_eye_height_mv")
     if model is None:
@@ -251,11 +298,16 @@ def generated(results, missing, command):
              "bench as it stands, at the corner, in each view.", ""]
     ran = ", ".join(results) if results else "none"
     lines += [f"Corners that ran: {ran}. Corners that did not run: {', '.join(missing) if missing else 'none'}.", ""]
-    for corner, (rows, checks, aperture, symbols) in results.items():
+    for corner, (rows, checks, apertures, model_aperture, symbols) in results.items():
         title = f"Corner {corner}"
+        (estimated, estimated_rise), (doubled, doubled_rise) = apertures["estimated"], apertures["doubled"]
         lines += [title, "-" * len(title), "",
-                  f"Aperture delay {aperture:.2f} ps. The read path compared {symbols[0]:.0f} symbols in the estimated "
-                  f"view and {symbols[1]:.0f} in the doubled view.", "",
+                  f"The decision instant is {1e12 * estimated:.2f} ps after the clock's crossing with the estimated loads "
+                  f"and {1e12 * doubled:.2f} ps with the doubled ones, from the model's aperture deck with the bank's "
+                  f"loads of each view, the clock rising in {1e12 * estimated_rise:.1f} and {1e12 * doubled_rise:.1f} ps "
+                  f"(20-80 %) in the model's strobe deck of each view. The model's own parameter file, whose decks keep "
+                  f"the routes at their estimate, gives {1e12 * model_aperture:.2f} ps. The read path compared "
+                  f"{symbols[0]:.0f} symbols in the estimated view and {symbols[1]:.0f} in the doubled view.", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Figure", "     - Unit", "     - Estimated loads", "     - Doubled loads", "     - Change"]
         for label, unit, estimated, doubled in rows:
@@ -320,14 +372,19 @@ def main(argv=None):
             if not arguments.reuse:
                 for view in ("doubled", "estimated"):
                     lane_run(corner, view, runs)
-            views = {view: lane_figures(runs, corner, view) for view in VIEWS}
+            apertures = {}
+            for view, factor in VIEWS.items():
+                folder = runs / f"{corner}_decks_{view}"
+                apertures[view] = reread_aperture(folder) if arguments.reuse else view_aperture(corner, factor, folder)
+            views = {view: lane_figures(runs, corner, view, apertures[view][0]) for view in VIEWS}
+            model_aperture = lane.aperture_from(model_files(runs, corner)[1])
             benches = {bench: {view: bench_figures(bench, corner, factor, runs / f"{corner}_benches_{view}",
                                                    arguments.reuse)
                                for view, factor in VIEWS.items()} for bench in BENCH_FIGURES}
             rows = table_rows(views, benches)
             checks = met(views["doubled"], lane_rows(corner))
             symbols = (views["estimated"]["read_symbols"], views["doubled"]["read_symbols"])
-            results[corner] = (rows, checks, views["doubled"]["aperture_ps"], symbols)
+            results[corner] = (rows, checks, apertures, model_aperture, symbols)
             lane_plots(corner, runs, views)
             for name, value, _, _, _, good in checks:
                 if not good:

@@ -111,12 +111,12 @@ def test_view_header_sets_the_wire_factor_after_the_corner():
 
 def test_missing_lane_run_fails(tmp_path):
     with pytest.raises(margins.MarginError, match="no lane run"):
-        margins.lane_figures(tmp_path, "ss", "estimated")
+        margins.lane_figures(tmp_path, "ss", "estimated", 8e-12)
     folder = tmp_path / "ss_estimated"
     folder.mkdir()
     (folder / "lane.out").write_text("read_errors = 0\nwrite_errors = 0\nread_symbols = 256\n")
     with pytest.raises(margins.MarginError, match="write_symbols"):
-        margins.lane_figures(tmp_path, "ss", "estimated")
+        margins.lane_figures(tmp_path, "ss", "estimated", 8e-12)
 
 
 def test_document_without_its_marker_is_not_overwritten(tmp_path):
@@ -127,3 +127,23 @@ def test_document_without_its_marker_is_not_overwritten(tmp_path):
     path.write_text("Margins\n=======\n\nWritten text.\n\n" + margins.MARKER + "\nold table\n")
     margins.write_document(margins.MARKER + "\nnew table\n", path)
     assert path.read_text() == "Margins\n=======\n\nWritten text.\n\n" + margins.MARKER + "\nnew table\n"
+
+
+def test_view_deck_scales_blocks_and_routes():
+    deck = "\n".join(["title", "Xk a b clk q qb vdd 0 rx_slicer", "Xs a b c d nbias vdd 0 rx_summer ",
+                      "Xd q clk c q0 q1 q2 q3 vdd 0 rx_deser4", "Cr_q q 0 {1f*cfactor}", "Cpad pad 0 200f"])
+    lines = margins.view_deck(deck, 1).split("\n")
+    assert lines[1].endswith("rx_slicer wire_factor=1") and lines[2].endswith("rx_summer wire_factor=1")
+    assert lines[3].endswith("rx_deser4") and lines[4] == "Cr_q q 0 {1f*cfactor*1}" and lines[5] == "Cpad pad 0 200f"
+    with pytest.raises(margins.MarginError, match="no summer or slicer"):
+        margins.view_deck("title\nCr_q q 0 {1f*cfactor}\n", 2)
+
+
+def test_aperture_of_an_earlier_run(tmp_path):
+    with pytest.raises(margins.MarginError, match="no aperture"):
+        margins.reread_aperture(tmp_path)
+    (tmp_path / "aperture.out").write_text("aperture_s = 9.5e-12\nrise_s = 2.3e-11\n")
+    assert margins.reread_aperture(tmp_path) == (pytest.approx(9.5e-12), pytest.approx(2.3e-11))
+    (tmp_path / "aperture.out").write_text("aperture_s = 9.5e-12\n")
+    with pytest.raises(margins.MarginError):
+        margins.reread_aperture(tmp_path)
