@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from escarp import cascade, crossed, lane, params, spice, training
+from escarp import codes as slice_codes
 from escarp.codes import DATA_SUMMERS, load_codes
 from escarp.waveform import read_wrdata
 
@@ -110,18 +111,47 @@ def run_folder(runs, corner, view):
 
 def lane_run(corner, view, runs):
     """The lane at the corner in one view: the doubled view trains its codes on the model, and the
-    estimated view runs on those codes, so the two differ by the wire loads alone."""
+    estimated view runs on those codes, so the two differ by the wire loads alone. Where the byte's
+    training ends failed, the lane slice's codes of that run are taken as they stand (untrained_codes)."""
     folder = run_folder(runs, corner, view)
     command = [sys.executable, "-m", "escarp.lane", "--corner", corner, "--out", str(folder)]
+    codes, parameter_file = model_files(runs, corner)
     if view == "estimated":
-        model = run_folder(runs, corner, "doubled") / "model"
-        command += ["--wire-factor", f"{VIEWS[view]:g}", "--codes", str(model / f"lane_codes_{corner}.toml"),
-                    "--params", str(model / f"params_{corner}.txt")]
+        command += ["--wire-factor", f"{VIEWS[view]:g}", "--codes", str(codes), "--params", str(parameter_file)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lane.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 and view == "doubled" and "training on the model failed: training ended in failed" in text:
+        print(f"margins: {corner}: {text.strip()}; the lane runs on the lane slice's codes of that run")
+        model = untrained_codes(corner, runs)
+        done = subprocess.run(command + ["--codes", str(codes), "--params", str(parameter_file)], cwd=ROOT,
+                              capture_output=True, text=True)
+        text = f"{text.strip()}\n" + done.stdout + done.stderr + "".join(f"{name} = {value:.6g}\n"
+                                                                       for name, value in model.items())
+    (folder / "lane.out").write_text(text)
     if done.returncode != 0:
-        raise MarginError(f"the lane at {corner}, {view} view, failed: {(done.stdout + done.stderr).strip()[-300:]}")
+        raise MarginError(f"the lane at {corner}, {view} view, failed: {text.strip()[-300:]}")
+
+
+def untrained_codes(corner, runs):
+    """After a training that ended failed in the doubled view's lane: the lane slice's codes as that run
+    printed them, written where a trained codes file would be, and the model's figures at the summer
+    outputs on them, from the run's own samples."""
+    folder = run_folder(runs, corner, "doubled")
+    log = folder / "model" / "logic" / "training" / "run.log"
+    text = log.read_text()
+    codes, parameter_file = model_files(runs, corner)
+    command = f"python3 -m escarp.margins --corner {corner}"
+    codes.write_text(slice_codes.codes_text(
+        slice_codes.trained_codes(text), corner, command,
+        f"Model parameters in {parameter_file.name} beside it. The byte's training ended failed; these are the "
+        "lane slice's codes as it ended."))
+    header = (folder / "header.spice").read_text()
+    samples = training.read_samples((log.parent / "samples.txt").read_text())
+    tables = training.summer_transfers(header, folder / "cells.spice", load_codes(codes), samples, folder / "model")
+    figures = training.eye_figures(samples, tables)
+    figures["model_training_failed"] = 1.0
+    return figures
 
 
 def model_files(runs, corner):
