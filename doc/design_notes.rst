@@ -518,6 +518,15 @@ Model bench CPU time (open)
    training 42 to 60), 509 and 444 under load: 6.5 to 9.4 minutes against 5. In the CI run of
    fa28b8d the bench took 440.5, 404.8 and 477.1 CPU seconds at tt, ss and ff.
 
+Word alignment at ss with doubled wire loads
+   The byte's training on the model at ss, with block benches in the doubled view, ended failed at
+   word alignment (status c4, the verify window) in the lane run of ``python3 -m escarp.margins``
+   (``build/margins/ss_doubled``), although every slice read 256 words without an error after it and
+   slice 0's codes were sane. The same training on the estimated benches at ss passed with the same
+   choice of a coarse code three cells lower on slice 7. The margins table therefore runs the lane on
+   slice 0's codes as the failed training left them, and says so. The lane bench under sign-off stops
+   at that failure, so its ss rows cannot pass until the alignment is fixed.
+
 Offset calibration
 ------------------
 

@@ -147,3 +147,14 @@ def test_aperture_of_an_earlier_run(tmp_path):
     (tmp_path / "aperture.out").write_text("aperture_s = 9.5e-12\n")
     with pytest.raises(margins.MarginError):
         margins.reread_aperture(tmp_path)
+
+
+def test_codes_of_a_failed_training_need_its_log(tmp_path):
+    (tmp_path / "ss_doubled" / "model").mkdir(parents=True)
+    with pytest.raises(OSError):
+        margins.untrained_codes("ss", tmp_path)
+    log = tmp_path / "ss_doubled" / "model" / "logic" / "training" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("training: done 0 failed 1 status c4\n")
+    with pytest.raises(margins.slice_codes.CodesError):
+        margins.untrained_codes("ss", tmp_path)
