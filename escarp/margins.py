@@ -323,12 +323,12 @@ def generated(results, missing, command):
              "Both views are lane runs of the schematic (every block of the data path in transistors, pre-layout),",
              "in ngspice with steps of up to 3 ps, on the codes that the model trained at the corner in the doubled",
              "view. Eyes and margins are read at each slicer's decision instant, its clock's 50 % crossing plus",
-             "the aperture delay of the model's parameter file, unless a row says otherwise. The model rows are",
-             "the model's figures, trained on block benches in the doubled view. The bench rows are each block",
-             "bench as it stands, at the corner, in each view.", ""]
+             "the aperture delay that the model's aperture deck gives in that view, unless a row says otherwise.",
+             "The model rows are the model's figures, from block benches in the doubled view, so both views show",
+             "the same model. The bench rows are each block bench as it stands, at the corner, in each view.", ""]
     ran = ", ".join(results) if results else "none"
     lines += [f"Corners that ran: {ran}. Corners that did not run: {', '.join(missing) if missing else 'none'}.", ""]
-    for corner, (rows, checks, apertures, model_aperture, symbols) in results.items():
+    for corner, (rows, checks, apertures, model_aperture, symbols, failure) in results.items():
         title = f"Corner {corner}"
         (estimated, estimated_rise), (doubled, doubled_rise) = apertures["estimated"], apertures["doubled"]
         lines += [title, "-" * len(title), "",
@@ -337,8 +337,12 @@ def generated(results, missing, command):
                   f"loads of each view, the clock rising in {1e12 * estimated_rise:.1f} and {1e12 * doubled_rise:.1f} ps "
                   f"(20-80 %) in the model's strobe deck of each view. The model's own parameter file, whose decks keep "
                   f"the routes at their estimate, gives {1e12 * model_aperture:.2f} ps. The read path compared "
-                  f"{symbols[0]:.0f} symbols in the estimated view and {symbols[1]:.0f} in the doubled view.", "",
-                  ".. list-table::", "   :header-rows: 1", "",
+                  f"{symbols[0]:.0f} symbols in the estimated view and {symbols[1]:.0f} in the doubled view.", ""]
+        if failure:
+            lines += [f"The byte's training on the model at {corner} in the doubled view ended failed ({failure}), so both "
+                      "views ran on the lane slice's codes as that training left them, and the model's rows are its eyes "
+                      "on those codes. The lane bench under sign-off stops at that failure.", ""]
+        lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Figure", "     - Unit", "     - Estimated loads", "     - Doubled loads", "     - Change"]
         for label, unit, estimated, doubled in rows:
             lines += [f"   * - {label}", f"     - {unit}", f"     - {shown(estimated, unit)}",
@@ -414,7 +418,9 @@ def main(argv=None):
             rows = table_rows(views, benches)
             checks = met(views["doubled"], lane_rows(corner))
             symbols = (views["estimated"]["read_symbols"], views["doubled"]["read_symbols"])
-            results[corner] = (rows, checks, apertures, model_aperture, symbols)
+            printed = (run_folder(runs, corner, "doubled") / "lane.out").read_text()
+            failure = re.search(r"training on the model failed: ([^\n]*)", printed)
+            results[corner] = (rows, checks, apertures, model_aperture, symbols, failure.group(1) if failure else None)
             lane_plots(corner, runs, views)
             for name, value, _, _, _, good in checks:
                 if not good:
