@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -302,6 +303,8 @@ def table_rows(views, benches):
 def shown(value, unit):
     if value is None:
         return "none"
+    if unit == "symbols":
+        return f"{value:.0f}"
     if unit in ("UI", ""):
         return f"{value:.3f}" if not float(value).is_integer() else f"{value:.0f}"
     return f"{value:.1f}" if unit in ("mV", "%") else f"{value:.2f}"
@@ -331,25 +334,27 @@ def generated(results, missing, command):
     for corner, (rows, checks, apertures, model_aperture, symbols, failure) in results.items():
         title = f"Corner {corner}"
         (estimated, estimated_rise), (doubled, doubled_rise) = apertures["estimated"], apertures["doubled"]
-        lines += [title, "-" * len(title), "",
+        lines += [title, "-" * len(title), ""]
+        lines += [textwrap.fill(
                   f"The decision instant is {1e12 * estimated:.2f} ps after the clock's crossing with the estimated loads "
                   f"and {1e12 * doubled:.2f} ps with the doubled ones, from the model's aperture deck with the bank's "
                   f"loads of each view, the clock rising in {1e12 * estimated_rise:.1f} and {1e12 * doubled_rise:.1f} ps "
                   f"(20-80 %) in the model's strobe deck of each view. The model's own parameter file, whose decks keep "
                   f"the routes at their estimate, gives {1e12 * model_aperture:.2f} ps. The read path compared "
-                  f"{symbols[0]:.0f} symbols in the estimated view and {symbols[1]:.0f} in the doubled view.", ""]
+                  f"{symbols[0]:.0f} symbols in the estimated view and {symbols[1]:.0f} in the doubled view.", 100), ""]
         if failure:
-            lines += [f"The byte's training on the model at {corner} in the doubled view ended failed ({failure}), so both "
-                      "views ran on the lane slice's codes as that training left them, and the model's rows are its eyes "
-                      "on those codes. The lane bench under sign-off stops at that failure.", ""]
+            lines += [textwrap.fill(
+                f"The byte's training on the model at {corner} in the doubled view did not end in done (the lane "
+                f"printed '{failure}'), so both views ran on the lane slice's codes as that training left them, and the "
+                "model's rows are its eyes on those codes. The lane bench under sign-off stops at that failure.", 100), ""]
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Figure", "     - Unit", "     - Estimated loads", "     - Doubled loads", "     - Change"]
         for label, unit, estimated, doubled in rows:
             lines += [f"   * - {label}", f"     - {unit}", f"     - {shown(estimated, unit)}",
                       f"     - {shown(doubled, unit)}", f"     - {shown(change(estimated, doubled), unit)}"]
         label, estimated, doubled = moved_most(rows)
-        lines += ["", f"The largest move is the {label[0].lower() + label[1:]}, {estimated:.1f} mV with the estimated "
-                  f"loads against {doubled:.1f} mV doubled.", ""]
+        lines += ["", textwrap.fill(f"The largest move is the {label[0].lower() + label[1:]}, {estimated:.1f} mV with "
+                                    f"the estimated loads against {doubled:.1f} mV doubled.", 100), ""]
         lines += ["Lane rows of the specification in the doubled view:", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Figure", "     - Value", "     - Limit", "     - Met"]

@@ -65,6 +65,8 @@ def bathtub(phases, corner, target):
         for (view, eye), marker in zip(lane_eyes.items(), ("s", "o")):
             axis.plot([at], [eye], marker, color="tab:red", fillstyle="none", label=f"lane, {view} loads")
         axis.axhline(0, color="k", linewidth=0.6)
+        # closed eyes run to several hundred millivolts below zero and would flatten the open ones
+        axis.set_ylim(-100, 1.15 * max(rows[:, 3].max(), *lane_eyes.values()))
         axis.set_title(f"{phase} phase, trained code {trained[0]}/{trained[1]}", fontsize=9)
         axis.set_xlabel("sampling delay of the code, ps")
     axes[0].set_ylabel("smallest eye at the summers, mV")
