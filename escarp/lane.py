@@ -359,8 +359,8 @@ def slicer_decisions(wave, vdd):
     return found
 
 
-# The model's aperture deck gives 4 to 9 ps over the corners; an aperture outside this range is a
-# garbled parameter file or a unit slip, not a slicer.
+# The model's aperture deck gives about 4 to 10 ps over the corners and views; an aperture outside
+# this range is a garbled parameter file or a unit slip, not a slicer.
 APERTURE_RANGE = (1e-12, UI / 4)
 PARAMETERS_NOTE = re.compile(r"^# Model parameters in (\S+) beside it\.\s*$", re.M)
 
@@ -378,7 +378,8 @@ def aperture_from(parameter_file):
         raise ValueError(f"{path} holds no single aperture_ps row")
     aperture = 1e-12 * row[0]
     if not APERTURE_RANGE[0] < aperture < APERTURE_RANGE[1]:
-        raise ValueError(f"{path} gives an aperture of {row[0]:g} ps, outside 0 to {1e12 * APERTURE_RANGE[1]:g} ps")
+        raise ValueError(f"{path} gives an aperture of {row[0]:g} ps, outside {1e12 * APERTURE_RANGE[0]:g} to "
+                         f"{1e12 * APERTURE_RANGE[1]:g} ps")
     return aperture
 
 
