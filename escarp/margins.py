@@ -442,8 +442,11 @@ def lane_plots(corner, runs, views):
     from escarp import plots
 
     PLOTS.mkdir(parents=True, exist_ok=True)
-    folder = run_folder(runs, corner, "doubled")
-    plots.read_eye(folder, read_wrdata(folder / "lane.txt", lane.lane_vectors()), PLOTS / f"read_eye_{corner}.png")
+    # the read eye at the corner where the specification holds it
+    if corner == "ss":
+        folder = run_folder(runs, corner, "doubled")
+        plots.read_eye(folder, read_wrdata(folder / "lane.txt", lane.lane_vectors()),
+                       PLOTS / f"read_eye_{corner}_doubled.png")
     plots.bathtub(bathtub_points(corner, runs, views), corner, PLOTS / f"bathtub_{corner}.png")
 
 
