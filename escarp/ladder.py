@@ -31,8 +31,7 @@ COMMITTED = Ladder(sections=36, inductance=11.15e-9, capacitance=4.154e-12, dc_r
                    skin_ohms_at_4g=25.69, dielectric_farads=0.5985e-12, note="")
 # The same 7.0 dB at 4 GHz, 48 ohm and 270 ps from another ladder: 30 sections of 9 ps, and about
 # two thirds of the loss at 4 GHz in the dielectric (channel_ac bench: 7.00 dB, 48.0 ohm, 269.7 ps),
-# so that the model's agreement with the
-# transistors does not rest on one realisation of the channel.
+# so that the model's agreement with the transistors does not rest on one realisation.
 SECOND = Ladder(sections=30, inductance=12.2e-9, capacitance=3.40e-12, dc_resistance=1.0,
                 skin_ohms_at_4g=17.0, dielectric_farads=0.79e-12,
                 note="second realisation: 30 sections, two thirds of the 4 GHz loss in the dielectric")

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from escarp import cascade
+from escarp import cascade, ladder, sparams, spice
 
+ROOT = cascade.ROOT
 UI = 125e-12
 TIME = np.arange(3000) * 1e-12
 
@@ -149,3 +150,25 @@ def test_read_path_deck_connects_every_preamp_port():
     nets = dict(zip(ports, line.split()[1:-1]))
     assert nets["vref"] == nets["vcal"] == "vref" and nets["cal"] == "lo" and nets["pad"] == "pad"
     assert line.split()[-1] == "rx_preamp" and len(line.split()) == len(ports) + 2
+
+
+# the second realisation of the channel
+
+def test_second_channel_file_is_generated_from_its_ladder():
+    text = (ROOT / "benches" / "channel_second.sp").read_text()
+    assert text == ladder.channel_text(ladder.SECOND)
+    assert text.startswith("* channel, second realisation") and "python3 -m escarp.ladder --second" in text.splitlines()[1]
+    assert ladder.SECOND.sections != ladder.COMMITTED.sections
+    assert ladder.SECOND.skin_ohms_at_4g < 0.8 * ladder.COMMITTED.skin_ohms_at_4g
+    assert ladder.channel_text() == (ROOT / "benches" / "channel.sp").read_text()
+
+
+def test_second_channel_has_the_same_loss_impedance_and_delay(tmp_path):
+    deck = sparams.bench_deck(ROOT / "benches" / "channel_ac.sp").replace(
+        str((ROOT / "benches" / "channel.sp").resolve()), str((ROOT / "benches" / "channel_second.sp").resolve()))
+    assert "channel_second.sp" in deck
+    figures = spice.values(spice.run(deck, tmp_path, "channel_second_ac"))
+    assert figures["loss_4g_db"] == pytest.approx(7.0, abs=0.05)
+    assert figures["z0_ohm"] == pytest.approx(48, rel=0.02)
+    assert figures["delay_s"] == pytest.approx(270e-12, rel=0.02)
+    assert figures["delay_s"] / ladder.SECOND.sections <= 10e-12
