@@ -496,6 +496,16 @@ def model_error_pct(model_eye_mv, lane_eye_mv):
     return 100.0 * abs(model_eye_mv - lane_eye_mv) / lane_eye_mv
 
 
+def slicer_errors_pct(model_eyes, lane_eyes):
+    """Each data slicer's model eye height against the same slicer's lane eye, in percent of the
+    lane's, and the worst of them as (slicer, percent); a slicer missing on either side fails."""
+    if sorted(model_eyes) != sorted(DATA_SUMMERS) or sorted(lane_eyes) != sorted(DATA_SUMMERS):
+        raise ValueError("model and lane eyes must name every data slicer")
+    errors = {name: model_error_pct(model_eyes[name], lane_eyes[name]) for name in DATA_SUMMERS}
+    worst = max(DATA_SUMMERS, key=lambda name: errors[name])
+    return errors, (worst, errors[worst])
+
+
 def margin_share(pairs):
     """The least share of its own eye height that a slicer keeps as margin, from (margin, eye height)
     pairs: 0.5 for a threshold on the eye's centre, 0 or less on its edge or outside a shut eye."""
@@ -552,6 +562,12 @@ def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None,
             figures[name if name.startswith("model_") else f"model_{name}"] = value
         figures["cpu_seconds_model"] = model_seconds["total"]
         figures["model_eye_error_pct"] = model_error_pct(model_figures["model_eye_height_mv"], figures["eye_height_mv"])
+        errors, (_, percent) = slicer_errors_pct(
+            {name: model_figures[f"model_eye_{name}_mv"] for name in DATA_SUMMERS},
+            {name: figures[f"eye_{name}_mv"] for name in DATA_SUMMERS})
+        for name, value in errors.items():
+            figures[f"model_eye_error_{name}_pct"] = value
+        figures["model_eye_error_worst_slicer_pct"] = percent
     figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
     return figures
 

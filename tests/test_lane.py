@@ -321,3 +321,21 @@ def test_read_path_passes_the_wire_factor_to_the_slice_alone():
     assert "+ rx_slice wire_factor=1" in estimated
     assert [card for card in plain if card != "+ rx_slice"] == [card for card in estimated
                                                                  if card != "+ rx_slice wire_factor=1"]
+
+
+def test_slicer_errors_compare_each_slicer_with_itself():
+    model = {"e0": 100.0, "e1": 150.0, "e2": 120.0, "o0": 100.0, "o1": 150.0, "o2": 120.0}
+    lane_eyes = dict(model, e2=100.0, o0=200.0)
+    errors, worst = lane.slicer_errors_pct(model, lane_eyes)
+    assert errors["e2"] == pytest.approx(20.0) and errors["o0"] == pytest.approx(50.0) and errors["e1"] == 0
+    assert worst == ("o0", pytest.approx(50.0))
+    # both smallest eyes are 100 mV here, which the slicer figure must not hide
+    swapped = dict(lane_eyes, e2=200.0, o0=100.0)
+    assert lane.slicer_errors_pct(model, swapped)[1] == ("e2", pytest.approx(40.0))
+
+
+def test_slicer_errors_need_every_slicer():
+    model = {"e0": 100.0, "e1": 150.0, "e2": 120.0, "o0": 100.0, "o1": 150.0, "o2": 120.0}
+    with pytest.raises(ValueError):
+        lane.slicer_errors_pct(model, {name: 1.0 for name in ("e0", "e1", "e2", "o0", "o1")})
+    assert lane.slicer_errors_pct(model, dict(model, o2=0.0))[1] == ("o2", float("inf"))
