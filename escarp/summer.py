@@ -41,15 +41,8 @@ SUM_NODES = {
     "weight": ("dfetail", "pdfe"),
 }
 
-# SR latch output stage of rx_slicer (Npq1 and the Nq1/Nq2 stack), which drives every DFE input
-LATCH_OUTPUT = [
-    ".subckt latch_output in out vdd vss",
-    "Nup out in vdd vdd pmos_slvt l=20n nfin=10 asej=7.3e-15 adej=7.3e-15 psej=5.4e-07 pdej=5.4e-07",
-    "Ndowna out in stack vss nmos_slvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07",
-    "Ndownb stack in vss vss nmos_slvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07",
-    "Cw_stack stack vss {0.15f*cfactor}",
-    ".ends",
-]
+# the SR latch's output resistance at tt, behind which every DFE input is held at DC
+LATCH_OHMS = 1e3
 
 POINT = re.compile(r"^point (\w+) (-?\d+) ([b0-3]) (.*)$", re.M)
 GAIN_LINE = re.compile(r"^gain_point (-1|0|1) (.*)$", re.M)
@@ -124,14 +117,13 @@ def mismatch(seed, cells):
             for device, fins in cells["rx_summer"][1]}
 
 
-def circuit(header_text, netlist, cells, held):
-    """The bench's cards, with the code sources at the held codes and the DFE pairs balanced."""
+def circuit(header_text, netlist, cells, levels, pad):
+    """The bench's cards, with the code and DFE sources at levels and the pad source at pad volts."""
     ports = cells.get("rx_summer", ([], []))[0]
     if not ports:
         raise SummerError("the netlist has no rx_summer")
     cards = ["ESCARP summer DAC curves at operating points", header_text.rstrip("\n"), f'.include "{netlist}"',
-             *LATCH_OUTPUT, "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode_high code_high 0 {vdd}",
-             "Vcode_low code_low 0 0", ""]
+             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0", ""]
 
     # bias and the middle reference from register outputs
     enable, lines = lane.held("en", 1)
@@ -145,30 +137,23 @@ def circuit(header_text, netlist, cells, held):
 
     # pad behind 48 ohm into the preamp, its route to the two summers it drives in the slice
     cal, lines = lane.held("cal", 0)
-    cards += lines + ["Vpad pad_source 0 dc 0.5", "Rpad pad_source pad 48",
+    cards += lines + [f"Vpad pad_source 0 dc {pad:.9g}", "Rpad pad_source pad 48",
                       offset.instance_line("xpre", "rx_preamp", cells, {
                           "pad": "pad", "vref": "vref", "vcal": "vref", "cal": cal, "outp": "inp", "outn": "inn",
                           "nbias": "nbias", "vdd": "vdd", "vss": "0"}),
                       "Cr_inp inp 0 {2f*cfactor}", "Cr_inn inn 0 {2f*cfactor}"]
 
-    # code ports behind register outputs and DFE inputs behind latch outputs, each on its own source
-    first = point_levels("threshold", held["threshold"], None, held)
+    # code ports behind register outputs, DFE inputs behind the latch's output resistance
     nets = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
-    for port, bit in first.items():
-        if port.startswith("d"):
-            # the latch output inverts its input
-            cards += [f"Vcode_{port} code_{port} 0 dc {{vdd*{1 - bit}}}",
-                      f"xlatch_{port} code_{port} {port} vdd 0 latch_output"]
-            nets[port] = port
-        else:
-            cards += [f"Vcode_{port} code_{port} 0 dc {{vdd*{bit}}}",
-                      f"Rc_{port} code_{port} c_{port} {lane.CODE_OHMS:g}", f"Cc_{port} c_{port} 0 1f"]
-            nets[port] = f"c_{port}"
+    for port, bit in levels.items():
+        ohms = LATCH_OHMS if port.startswith("d") else lane.CODE_OHMS
+        cards += [f"Vcode_{port} code_{port} 0 dc {{vdd*{bit}}}", f"Rc_{port} code_{port} c_{port} {ohms:g}",
+                  f"Cc_{port} c_{port} 0 1f"]
+        nets[port] = f"c_{port}"
     cards.append(offset.instance_line("xsummer", "rx_summer", cells, nets))
     cards += ["Vclk_level clk_level 0 dc 0", f"Rclk clk_level clk {lane.CODE_OHMS:g}",
               offset.instance_line("xslicer", "rx_slicer", cells, {"inp": "outp", "inn": "outn", "clk": "clk",
                                                                   "q": "q", "qb": "qb", "vdd": "vdd", "vss": "0"})]
-
     return cards
 
 
@@ -176,38 +161,52 @@ def mismatch_alters(shifts):
     return [f"alter @{device}[delvtrand] = {value:.6e}" for device, value in shifts.items()]
 
 
-NODE_LINE = re.compile(r"^([\w.]+) = ([-+0-9.eE]+)\s*$", re.M)
+def group_of(point):
+    """Points that share every rail-to-rail net: a DAC's sign, or the weight's DFE level."""
+    dac, code, level = point
+    return f"{dac}_{level}" if dac == "weight" else f"{dac}_{'minus' if code < 0 else 'plus'}"
 
 
-def nodesets(text):
-    """A .nodeset card for every node voltage that a 'print all' of an operating point wrote."""
-    found = NODE_LINE.findall(text)
-    if not found:
-        raise SummerError("the first operating point printed no node voltages")
-    return [f".nodeset v({node})={value}" for node, value in found]
+def groups(points):
+    found = {}
+    for point in points:
+        found.setdefault(group_of(point), []).append(point)
+    return found
 
 
-def start_deck(header_text, netlist, cells, shifts, held):
-    """One operating point at the held codes with every node voltage printed, whose values start each
-    operating point of the curve run."""
-    cards = circuit(header_text, netlist, cells, held)
-    control = [".control", "set noaskquit", *mismatch_alters(shifts), "op", "let level = v(vref)",
-               "alter vpad dc = $&level", "op", "set width=300", "print all", "echo \"escarp deck done\"", ".endc",
-               ".end"]
-    return "\n".join(cards + [""] + control) + "\n"
+def alter_lines(old, new, vdd):
+    return [f"alter vcode_{port} dc = {vdd * bit:g}" for port, bit in new.items() if old.get(port) != bit]
 
 
-def deck(header_text, netlist, cells, shifts, points, held, starts=()):
-    """The curve run: the operating input, the gain around it, then every point."""
-    cards = circuit(header_text, netlist, cells, held) + list(starts)
-    vdd = float(spice.parameters(header_text).get("vdd", "nan"))
+def supply_volts(header_text):
+    try:
+        vdd = float(spice.parameters(header_text).get("vdd", "nan"))
+    except ValueError:
+        vdd = float("nan")
     if not np.isfinite(vdd):
         raise SummerError("the header sets no vdd")
-    probes = sorted({node for nodes in SUM_NODES.values() for node in nodes})
+    return vdd
+
+
+def probe_lines(probes):
     record = ["let out_mv = 1e3*(v(outp) - v(outn))", "let in_mv = 1e3*(v(inp) - v(inn))",
               *[f"let node_{node} = 1e3*v(xsummer.{node})" for node in probes]]
-    fields = "$&in_mv $&out_mv " + " ".join(f"$&node_{node}" for node in probes)
-    control = [".control", "set noaskquit", *mismatch_alters(shifts), "op", "let level = v(vref)",
+    return record, "$&in_mv $&out_mv " + " ".join(f"$&node_{node}" for node in probes)
+
+
+PROBES = sorted({node for nodes in SUM_NODES.values() for node in nodes})
+
+
+# Each operating point starts from node voltages of its own group. From zero every point fell back to
+# gmin stepping at about 260 Newton iterations, and so did every point whose sign inverters or DFE
+# inputs stood at the other rail from its start values, where the others take about ten.
+def start_deck(header_text, netlist, cells, shifts, held, starts):
+    """Full operating points: the pad level where the preamp's inputs are equal, the summer's gain
+    around it at the held codes, then at each group's first point every node voltage."""
+    vdd = supply_volts(header_text)
+    levels = point_levels("threshold", held["threshold"], None, held)
+    record, fields = probe_lines(PROBES)
+    control = [".control", "set noaskquit", "set width=300", *mismatch_alters(shifts), "op", "let level = v(vref)",
                "set pad_level = $&level", "destroy all"]
     for side in (-1, 1, 0):
         control += [f"let level = $pad_level + {side * GAIN_STEP:g}", "set pad_now = $&level",
@@ -215,18 +214,50 @@ def deck(header_text, netlist, cells, shifts, points, held, starts=()):
                     "let common_in = (v(inp) + v(inn))/2", "let common_out = (v(outp) + v(outn))/2",
                     "let supply = -1e3*i(vvdd)",
                     f"echo \"gain_point {side} $pad_now {fields} $&common_in $&common_out $&supply\"", "destroy all"]
-    levels = point_levels("threshold", held["threshold"], None, held)
+    for name, point in starts.items():
+        now = point_levels(*point, held)
+        control += alter_lines(levels, now, vdd) + ["op", f"echo \"nodes_begin {name}\"", "print all",
+                                                    f"echo \"nodes_end {name}\"", "destroy all"]
+        levels = now
+    control += ["echo \"escarp deck done\"", ".endc", ".end"]
+    cards = circuit(header_text, netlist, cells, point_levels("threshold", held["threshold"], None, held), 0.5)
+    return "\n".join(cards + [""] + control) + "\n"
+
+
+NODE_LINE = re.compile(r"^([\w.]+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def start_values(text, names):
+    """The pad level of the operating input and each group's node voltages from a start run."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^nodes_begin {name}\n(.*?)^nodes_end {name}$", text, re.M | re.S)
+        nodes = NODE_LINE.findall(match.group(1)) if match else []
+        if not nodes:
+            raise SummerError(f"the start run printed no node voltages for {name}")
+        found[name] = nodes
+    pad = re.search(r"^gain_point 0 (\S+)", text, re.M)
+    if not pad:
+        raise SummerError("the start run printed no operating input")
+    return float(pad.group(1)), found
+
+
+def deck(header_text, netlist, cells, shifts, points, held, pad, start, nodes):
+    """One group's points, each an operating point from the node voltages at its start point."""
+    vdd = supply_volts(header_text)
+    levels = point_levels(*start, held)
+    cards = circuit(header_text, netlist, cells, levels, pad)
+    cards += [f".nodeset v({node})={value}" for node, value in nodes]
+    record, fields = probe_lines(PROBES)
+    control = [".control", "set noaskquit", *mismatch_alters(shifts)]
     for dac, code, level in points:
         now = point_levels(dac, code, level, held)
-        for port, bit in now.items():
-            if levels.get(port) != bit:
-                # a latch output inverts its input
-                control.append(f"alter vcode_{port} dc = {vdd * (1 - bit if port.startswith('d') else bit):g}")
+        control += alter_lines(levels, now, vdd)
         levels = now
         control += ["op", *record, f"echo \"point {dac} {code} {'b' if level is None else level} {fields}\"",
                     "destroy all"]
     control += ["echo \"escarp deck done\"", ".endc", ".end"]
-    return "\n".join(cards + [""] + control) + "\n", probes
+    return "\n".join(cards + [""] + control) + "\n"
 
 
 # reading a run
@@ -314,12 +345,18 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
     held = held_codes(codes)
     name = "nominal" if seed is None else f"seed{seed}"
     environment = spice.init_folder(folder)
-    start = spice.run(start_deck(header_text, netlist_path, cells, shifts, held), folder, name=f"{name}_start",
-                      minutes=5, env=environment)
-    text, probes = deck(header_text, netlist_path, cells, shifts, points, held, nodesets(start))
-    log = spice.run(text, folder, name=name, minutes=20, env=environment)
-    gain, operating, found = read_run(log, probes, points)
-    return curves(gain, operating, found, probes)
+    parts = groups(points)
+    # from a group's full code Newton converges at every code of it, from code zero not at most
+    starts = {group: max(members, key=lambda point: abs(point[1])) for group, members in parts.items()}
+    logs = [spice.run(start_deck(header_text, netlist_path, cells, shifts, held, starts), folder,
+                      name=f"{name}_start", minutes=5, env=environment)]
+    pad, nodes = start_values(logs[0], starts)
+    for group, members in parts.items():
+        logs.append(spice.run(deck(header_text, netlist_path, cells, shifts, members, held, pad, starts[group],
+                                   nodes[group]),
+                              folder, name=f"{name}_{group}", minutes=10, env=environment))
+    gain, operating, found = read_run("\n".join(logs), PROBES, points)
+    return curves(gain, operating, found, PROBES)
 
 
 # measurements
