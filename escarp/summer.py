@@ -37,12 +37,13 @@ DFE_PORTS = ("d0", "d1", "d2")
 # the DFE pairs, and the diode of its common-mode copy
 SUM_NODES = {
     "threshold": ("thrsum", "pthr"),
-    "trim": ("trimsum",),
+    "trim": ("trimsum", "ptrim"),
     "weight": ("dfetail", "pdfe"),
 }
 
-# the SR latch's output resistance at tt, behind which every DFE input is held at DC
-LATCH_OHMS = 1e3
+# the SR latch's output resistance at tt (Npq1 655 ohm, the Nq1 and Nq2 stack 618 ohm), behind which every
+# DFE input is held at DC
+LATCH_OHMS = 650
 
 POINT = re.compile(r"^point (\w+) (-?\d+) ([b0-3]) (.*)$", re.M)
 GAIN_LINE = re.compile(r"^gain_point (-1|0|1) (.*)$", re.M)
@@ -161,10 +162,18 @@ def mismatch_alters(shifts):
     return [f"alter @{device}[delvtrand] = {value:.6e}" for device, value in shifts.items()]
 
 
+# Bands of code magnitude that start from one operating point: Newton found every code of a band from
+# its top code at ss, and from the full code it reached down only 10 to 100 codes.
+BANDS = {"threshold": (15, 63, 127, 255), "trim": (15,), "weight": (7, 15, 31)}
+
+
 def group_of(point):
-    """Points that share every rail-to-rail net: a DAC's sign, or the weight's DFE level."""
+    """Points that share every rail-to-rail net, a DAC's sign or the weight's DFE level, and a band of
+    code magnitude."""
     dac, code, level = point
-    return f"{dac}_{level}" if dac == "weight" else f"{dac}_{'minus' if code < 0 else 'plus'}"
+    band = next(top for top in BANDS[dac] if abs(code) <= top)
+    side = level if dac == "weight" else "minus" if code < 0 else "plus"
+    return f"{dac}_{side}_{band}"
 
 
 def groups(points):
@@ -336,7 +345,8 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = Path(netlist_path).resolve()
-    cells = offset.subcircuits(netlist_path.read_text())
+    cells = {name: ([port for port in ports if port.lower() != "params:"], devices)
+             for name, (ports, devices) in offset.subcircuits(netlist_path.read_text()).items()}
     missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise SummerError(f"the netlist has no {', '.join(missing)}")
@@ -346,7 +356,6 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
     name = "nominal" if seed is None else f"seed{seed}"
     environment = spice.init_folder(folder)
     parts = groups(points)
-    # from a group's full code Newton converges at every code of it, from code zero not at most
     starts = {group: max(members, key=lambda point: abs(point[1])) for group, members in parts.items()}
     logs = [spice.run(start_deck(header_text, netlist_path, cells, shifts, held, starts), folder,
                       name=f"{name}_start", minutes=5, env=environment)]

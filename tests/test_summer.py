@@ -71,7 +71,7 @@ def test_worst_takes_each_figure_from_its_own_run_in_either_order():
 
 # reading a run
 
-PROBES = ["dfetail", "pdfe", "pthr", "thrsum", "trimsum"]
+PROBES = summer.PROBES
 
 
 def run_text(points, output=lambda dac, code, level: 0.5 * code, finished=True):
@@ -93,7 +93,7 @@ def test_read_run_gives_the_gain_and_every_curve():
     assert np.allclose(output, 0.5 * codes)
     codes, output = result["weight"]
     assert output.shape == (4, 32)
-    assert result["trim_sum_nodes_mv"] == {"trimsum": 200.0}
+    assert result["trim_sum_nodes_mv"] == {"trimsum": 200.0, "ptrim": 200.0}
 
 
 def test_read_run_fails_on_a_missing_or_garbled_output():
