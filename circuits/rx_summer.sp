@@ -2,13 +2,13 @@
 .subckt rx_summer inp inn outp outn t0 t1 t2 t3 t4 t5 t6 t7 ts r0 r1 r2 r3 rs w0 w1 w2 w3 w4 d0 d0b d1 d1b d2 d2b nbias vdd vss params: wire_factor=2
 
 * loads
-Rloadp vdd outp {6k*rfactor} $ output pole near 24 GHz at ss with the slicer load
+Rloadp vdd outp {6k*rfactor} $ output pole near 21 GHz at ss with the slicer load
 Rloadn vdd outn {6k*rfactor}
 
 * input pair on split tails
 Ninp outn inp sourcep vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ lvt, since an slvt pair went into triode with the preamp output near 0.55 V
 Ninn outp inn sourcen vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Rdegen sourcep sourcen {1.1k*rfactor} $ gain near 2.1 at ss, held over the 50 mV of DFE offset at the crossing
+Rdegen sourcep sourcen {1.1k*rfactor} $ gain near 1.7 at ss, held over the 50 mV of DFE offset at the crossing
 Ntailp sourcep nbias vss vss nmos_lvt l=20n nfin=9 asej=6.57e-15 adej=6.57e-15 psej=4.86e-07 pdej=4.86e-07 $ 90 uA a side at 10 uA per fin
 Ntailn sourcen nbias vss vss nmos_lvt l=20n nfin=9 asej=6.57e-15 adej=6.57e-15 psej=4.86e-07 pdej=4.86e-07
 
@@ -17,7 +17,7 @@ Nunitref punit nbias vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 pse
 Nunitrefp punit punit vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nunitmirror nlow punit vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 10 uA into the unit diode
 Ncasmirror vcas punit vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 10 uA into the sign-switch gate diode
-Ncasdiode vcas vcas casfoot vss nmos_rvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ two stacked rvt fins, near 0.52 V at ss: 150 mV on the sum nodes at full code
+Ncasdiode vcas vcas casfoot vss nmos_rvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ two stacked rvt fins put vcas near 0.52 V at ss, which leaves 150 mV on the sum nodes at full code
 Ncasfoot casfoot vcas vss vss nmos_rvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nunitdiode nlow nlow vss vss nmos_lvt l=20n nfin=19 m=4 asej=1.387e-14 adej=1.387e-14 psej=1.026e-06 pdej=1.026e-06 $ 0.13 uA per fin, a trim step is 16 fins, near 3.8 mV at the input
 Nhalfmirror nhalf punit vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 10 uA into the half-unit diode
@@ -63,7 +63,7 @@ Nreplicasrc2 replicabit2 nhalf vss vss nmos_lvt l=20n nfin=12 asej=8.76e-15 adej
 Nreplicasw2 pthr t2 replicabit2 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nreplicasrc3 replicabit3 nhalf vss vss nmos_lvt l=20n nfin=25 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
 Nreplicasw3 pthr t3 replicabit3 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nreplicasrc4 replicabit4 nhalf vss vss nmos_lvt l=20n nfin=25 m=2 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06 $ 25 fins a step, as the threshold's current on the weight's diode
+Nreplicasrc4 replicabit4 nhalf vss vss nmos_lvt l=20n nfin=25 m=2 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06 $ 25 fins a half unit carry the threshold's current on the weight's diode
 Nreplicasw4 pthr t4 replicabit4 vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 Nreplicasrc5 replicabit5 nhalf vss vss nmos_lvt l=20n nfin=25 m=4 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
 Nreplicasw5 pthr t5 replicabit5 vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
@@ -71,12 +71,12 @@ Nreplicasrc6 replicabit6 nhalf vss vss nmos_lvt l=20n nfin=25 m=8 asej=1.825e-14
 Nreplicasw6 pthr t6 replicabit6 vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 Nreplicasrc7 replicabit7 nhalf vss vss nmos_lvt l=20n nfin=25 m=16 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
 Nreplicasw7 pthr t7 replicabit7 vss nmos_lvt l=20n nfin=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
-Nthrdiode pthr pthr vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ about 9 uA per fin at full scale
+Nthrdiode pthr pthr vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ about 7 uA per fin at full scale
 Nthrinjp outp pthr vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ half the threshold current into each side holds the common mode
 Nthrinjn outn pthr vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
 
 * trim DAC
-Ntrimsrc0 trimbit0 nlow vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ LSB near 2.6 mV at the input, range over 6 sigma of the slice offset
+Ntrimsrc0 trimbit0 nlow vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ step near 3.9 mV at the input at ss, 16 fins against mismatch
 Ntrimsw0 trimsum r0 trimbit0 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ grows with the bit so its drop stays small
 Ntrimsrc1 trimbit1 nlow vss vss nmos_lvt l=20n nfin=16 m=2 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
 Ntrimsw1 trimsum r1 trimbit1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
@@ -110,7 +110,7 @@ Nbleedp outp punit vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 pse
 Nbleedn outn punit vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
 
 * DFE weight
-Ndfesrc0 dfebit0 nhalf vss vss nmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06 $ 0.8 mV a step at the input, sunk straight from the pair tail so the steps stay even
+Ndfesrc0 dfebit0 nhalf vss vss nmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06 $ near 1.2 mV a step at the input at ss, sunk straight from the pair tail so the steps stay even
 Ndfesw0 dfetail w0 dfebit0 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ grows with the bit so its drop stays small
 Ndfesrc1 dfebit1 nhalf vss vss nmos_lvt l=20n nfin=28 m=2 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
 Ndfesw1 dfetail w1 dfebit1 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07

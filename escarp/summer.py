@@ -1,9 +1,10 @@
 """Summer DAC curves from operating points: python3 -m escarp.summer, or --corner NAME for a hand run.
 
 The summer sits behind the real middle rx_preamp and rx_vref, biased from rx_bias and loaded by its
-slicer held in precharge, with every code port behind a register output and the DFE inputs behind an
-SR latch's output stage. One ngspice run a seed alters the code sources and takes an operating point
-at every code of each DAC, at the pad level where the preamp's inputs are equal.
+slicer held in precharge, with every code port behind a register output and the DFE inputs behind the
+SR latch's output resistance. For each seed a start run finds the pad level where the preamp's inputs
+are equal and the node voltages at the top code of each band of codes, and a run for each band alters
+the code sources and takes an operating point at every code of it from those voltages.
 """
 
 import argparse
@@ -162,9 +163,10 @@ def mismatch_alters(shifts):
     return [f"alter @{device}[delvtrand] = {value:.6e}" for device, value in shifts.items()]
 
 
-# Bands of code magnitude that start from one operating point: Newton found every code of a band from
-# its top code at ss, and from the full code it reached down only 10 to 100 codes.
-BANDS = {"threshold": (15, 63, 127, 255), "trim": (15,), "weight": (7, 15, 31)}
+# Bands of code magnitude, each started from the operating point at its top code: from one start a sign,
+# Newton converged only within 10 to 100 codes of it and the rest fell back to gmin stepping, and
+# threshold bands of 64 and 128 codes still left most of them to it at ss.
+BANDS = {"threshold": tuple(range(15, 256, 16)), "trim": (15,), "weight": (7, 15, 31)}
 
 
 def group_of(point):
