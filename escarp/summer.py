@@ -78,11 +78,13 @@ def dfe_levels(level):
     return levels
 
 
-def sweep_points():
+def sweep_points(dacs=tuple(DACS)):
     """(dac, code, DFE level or None) of every operating point of one run: threshold and trim with
     the DFE inputs balanced, the weight at each DFE level."""
-    points = [(dac, code, None) for dac, low in (("threshold", -255), ("trim", -15)) for code in range(low, -low + 1)]
-    points += [("weight", code, level) for level in DFE_LEVELS for code in range(32)]
+    points = [(dac, code, None) for dac, low in (("threshold", -255), ("trim", -15)) if dac in dacs
+              for code in range(low, -low + 1)]
+    if "weight" in dacs:
+        points += [("weight", code, level) for level in DFE_LEVELS for code in range(32)]
     return points
 
 
@@ -316,10 +318,10 @@ def read_run(text, probes, points):
     return gain, operating, found
 
 
-def curves(gain, operating, found, probes):
+def curves(gain, operating, found, probes, dacs=tuple(DACS)):
     """The dict that dac_curves returns."""
     result = {"gain": gain, "operating_point": operating}
-    for dac, (_, sign, full) in DACS.items():
+    for dac, (_, sign, full) in ((dac, DACS[dac]) for dac in dacs):
         codes = np.arange(-full if sign else 0, full + 1)
         if dac == "weight":
             output = np.array([[found[(dac, code, level)][1] for code in codes] for level in DFE_LEVELS])
@@ -335,7 +337,7 @@ def curves(gain, operating, found, probes):
     return result
 
 
-def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
+def dac_curves(header_text, netlist_path, folder, seed=None, codes=None, dacs=tuple(DACS)):
     """Each DAC's curve from operating points: {"threshold", "trim", "weight": (codes, output mV)},
     the output the summer's differential output at the operating input (the pad at the middle
     reference, so the preamp's inputs are equal). The weight's output has a row for each DFE level 0
@@ -343,7 +345,10 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
     ({dac: code}, zero by default) and, for threshold and trim, the DFE pairs balanced with both
     inputs high. Also "gain", the summer's small-signal differential gain there, "operating_point",
     and each DAC's least sum-node voltages at full code. seed None is the nominal circuit, else every
-    rx_summer device gets its threshold shift of that seed."""
+    rx_summer device gets its threshold shift of that seed. dacs names the DACs swept, all by default."""
+    unknown = sorted(set(dacs) - set(DACS))
+    if unknown or not dacs:
+        raise SummerError(f"no DAC to sweep in {', '.join(unknown) or 'an empty list'}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = Path(netlist_path).resolve()
@@ -353,7 +358,7 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
     if missing:
         raise SummerError(f"the netlist has no {', '.join(missing)}")
     shifts = {} if seed is None else mismatch(seed, cells)
-    points = sweep_points()
+    points = sweep_points(dacs)
     held = held_codes(codes)
     name = "nominal" if seed is None else f"seed{seed}"
     environment = spice.init_folder(folder)
@@ -367,7 +372,7 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None):
                                    nodes[group]),
                               folder, name=f"{name}_{group}", minutes=10, env=environment))
     gain, operating, found = read_run("\n".join(logs), PROBES, points)
-    return curves(gain, operating, found, PROBES)
+    return curves(gain, operating, found, PROBES, dacs)
 
 
 # measurements
@@ -406,7 +411,7 @@ def run_figures(result):
     """Each DAC's step figures over every curve it has, at the summer output and referred to its
     input through the gain, and its least sum node at full code."""
     figures = {}
-    for dac in DACS:
+    for dac in (dac for dac in DACS if dac in result):
         codes, output = result[dac]
         rows = [step_figures(codes, curve) for curve in np.atleast_2d(output)]
         figures[dac] = {"step_max": max(row["step_max"] for row in rows),
@@ -416,13 +421,13 @@ def run_figures(result):
     return figures
 
 
-def bench_run(header, netlist, folder, seeds, jobs):
+def bench_run(header, netlist, folder, seeds, jobs, dacs=tuple(DACS)):
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     header_text = Path(header).read_text()
     runs = [None] + list(seeds)
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {seed: pool.submit(dac_curves, header_text, netlist, folder, seed) for seed in runs}
+        futures = {seed: pool.submit(dac_curves, header_text, netlist, folder, seed, None, dacs) for seed in runs}
         for seed, future in futures.items():
             try:
                 results[seed] = future.result()
@@ -433,12 +438,12 @@ def bench_run(header, netlist, folder, seeds, jobs):
     if None in results:
         nominal = results[None]
         figures["summer_gain"] = nominal["gain"]
-        for dac in DACS:
+        for dac in dacs:
             codes, output = nominal[dac]
             span = np.atleast_2d(output)
             figures[f"summer_{dac}_full_scale_mv"] = float(np.max(np.abs(span[:, -1] - span[:, 0]))) / 2
     per_run = {seed: run_figures(result) for seed, result in results.items()}
-    for dac in DACS:
+    for dac in dacs:
         rows = [figure[dac] for figure in per_run.values()]
         if rows:
             taken = worst(rows)
@@ -449,8 +454,8 @@ def bench_run(header, netlist, folder, seeds, jobs):
             figures[f"summer_{dac}_backward_steps"] = taken["backward"]
             figures[f"summer_{dac}_sum_node_min_mv"] = taken["sum_node"]
     if per_run:
-        figures["summer_backward_steps"] = sum(figures[f"summer_{dac}_backward_steps"] for dac in DACS)
-        figures["summer_sum_node_min_mv"] = min(figures[f"summer_{dac}_sum_node_min_mv"] for dac in DACS)
+        figures["summer_backward_steps"] = sum(figures[f"summer_{dac}_backward_steps"] for dac in dacs)
+        figures["summer_sum_node_min_mv"] = min(figures[f"summer_{dac}_sum_node_min_mv"] for dac in dacs)
     figures["seeds"] = len([seed for seed in results if seed is not None])
     figures["sigma_one_fin_mv"] = 1e3 * SIGMA_ONE_FIN
     figures["failures"] = len(failures)
@@ -467,7 +472,11 @@ def main(argv=None):
     parser.add_argument("--out", default=None)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--dacs", default=",".join(DACS), help="the DACs swept, comma-separated")
     arguments = parser.parse_args(argv)
+    dacs = tuple(name for name in arguments.dacs.split(",") if name)
+    if not dacs or any(name not in DACS for name in dacs):
+        raise SystemExit(f"summer: --dacs takes names from {', '.join(DACS)}")
     if not 0 <= arguments.seeds <= len(SEEDS):
         raise SystemExit(f"summer: --seeds must lie between 0 and {len(SEEDS)}")
     if arguments.corner:
@@ -475,7 +484,7 @@ def main(argv=None):
         header, netlist = spice.hand_folder(folder, arguments.corner, CELLS)
     else:
         header, netlist, folder = spice.signoff_inputs("summer")
-    figures, failures = bench_run(header, netlist, folder, SEEDS[:arguments.seeds], arguments.jobs)
+    figures, failures = bench_run(header, netlist, folder, SEEDS[:arguments.seeds], arguments.jobs, dacs)
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     if failures:

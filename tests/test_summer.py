@@ -111,3 +111,11 @@ def test_read_run_fails_on_a_missing_or_garbled_output():
         summer.read_run(run_text(points).replace("gain_point 1", "gain_point 2"), PROBES, points)
     with pytest.raises(summer.SummerError):
         summer.read_run("", PROBES, points)
+
+
+def test_a_run_sweeps_only_the_dacs_named():
+    points = summer.sweep_points(("trim",))
+    assert len(points) == 31 and {dac for dac, _, _ in points} == {"trim"}
+    assert len(summer.sweep_points(("weight",))) == 4 * 32
+    with pytest.raises(summer.SummerError):
+        summer.dac_curves("", "/nonexistent", "/tmp", dacs=("vernier",))
