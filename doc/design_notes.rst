@@ -171,6 +171,58 @@ PMOS instance names
    An instance name starting with P is a coupled transmission line to ngspice. Every device name
    starts with N.
 
+Summer DAC sum nodes at full code
+   The threshold DAC's sum node sat at 72 mV at code 255 at ss, the trim's at 99 mV at code 15 and
+   dfetail at 97 mV at weight 31, and the diodes of the threshold and weight copies at 142 and
+   141 mV, so the bit sources left saturation toward full code (``python3 -m escarp.summer --corner
+   ss``, nominal, schematic of aba3c45). The sign switches take their gates from two stacked rvt
+   fins (0.52 V at ss) and are 12 and 6 fins wide, the DFE pairs 2 fins, and the copies' diodes
+   8 fins. Over 8 mismatch seeds the least sum node at full code is now 192.5 mV at ss and
+   210.1 mV at tt and 212.9 mV at ff (threshold), with the trim's at 215.8, 222.0 and 225.7 mV and
+   the weight's at 198.9, 254.8 and 284.1 mV (``python3 -m escarp.summer --corner X``, schematic).
+
+Sign switches in triode at small codes
+   With the higher gate level and wider switches the threshold's sum node rose to 0.41 V at code 2
+   at ss, 30 mV below the outputs. The on switch sat in triode and tied the output to the sum
+   node's capacitance, and the summer's bandwidth fell from 26 to 17 GHz and its DFE settling from
+   17 to 58 ps (summer bench at ss, schematic). A constant current on the sum node, cancelled
+   through a second pair of switches, kept the switch saturated but its sources' capacitance left
+   15 GHz. The bleed now takes 80 uA, which lifts the output common mode by 56 mV at ss: 21.0 GHz
+   and 22.4 ps, with the summer's gain at the middle threshold falling from 1.97 to 1.56 at ss
+   (summer bench at ss, schematic, against the circuit of aba3c45 in the same bench).
+
+Carry steps through one-fin bit switches
+   Bits 4 and 5 of the threshold DAC ran 5 and 10 uA through one-fin switches, and the curve fell
+   back at every carry into bit 4 and above, by up to 2.1 mV at the summer output at ss with no
+   mismatch. Each bit switch now grows with its bit.
+
+Leakage of wide slvt bit switches
+   Scaled slvt bit switches leaked about seven steps at threshold code zero at ss, which read as a
+   4 mV step where the sign turns. The switches are lvt.
+
+Threshold DAC mismatch
+   With four fins a half unit, the threshold curve stepped back 48 times over 8 seeds of 10 mV on
+   one fin at ss, by up to 1.69 mV at the summer output, at the major carries. The sources have 32
+   fins a half unit on a reference of their own. Over the same 8 seeds the curve still steps back
+   twice at ss (seed 2 at 191 to 192 and -192 to -191, by 0.008 and 0.005 mV), 21 times at tt
+   (seeds 1, 2, 6 and 7, at carries on multiples of 32 codes, by up to 0.20 mV) and 22 times at ff
+   (by up to 0.32 mV). Cold, the sources' gm/Id is higher than at 105 C, and a binary DAC of this range needs about 280 fins a half unit,
+   or source degeneration that the sum node's headroom does not leave, or unary upper bits, to hold
+   the major carries under 0.3 of a step. The trim and weight curves step back at no code at any of
+   the three corners.
+
+Copy currents at the DAC's own output swing
+   The curve is taken at a fixed input, where a large code swings the outputs apart and the two PMOS
+   injectors of the common-mode copy return unequal currents. With a copy of the upper four bits
+   only, the curve stepped back 0.13 to 0.48 mV at every carry into bit 4 from code 79 at ss. The
+   copy now carries every bit, so the injectors' share moves smoothly with the code.
+
+Summer time constant through the real preamp
+   Driven through the real preamp, a step carries the preamp's own pole, near 10 ps at ss, and a
+   step from the DFE carries the latch output's edge: the circuit of aba3c45 read 22.9 ps that way
+   where its step from an ideal source read 7.8 ps. The bench takes the time constant from the
+   summer's own transfer, output over input, as 1/(2 pi f3dB): 6.1 ps for that circuit at ss.
+
 Strobe receiver
 ---------------
 
@@ -604,3 +656,11 @@ ngspice wrdata without a single time column
 Empty waveform files
    numpy's text reader only warns on a file with a header and no data. The reader counts the data
    rows itself and raises on none.
+
+Operating points of the summer's DAC curves
+   Every operating point of ``escarp/summer.py`` started from zero node voltages ran direct Newton
+   past its limit and then gmin stepping, 260 to 420 iterations a point, and a nominal run at ss
+   took 235 CPU seconds. Each band of codes of one sign or DFE level now starts from the node
+   voltages of a full operating point at its top code, given as nodesets. Leaving the rail-to-rail
+   nets out of the nodesets made every point fall back again. With the larger DAC sources most
+   threshold codes still fall back, and a run takes 120 to 150 CPU seconds at ss.
