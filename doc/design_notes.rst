@@ -223,6 +223,20 @@ Summer time constant through the real preamp
    where its step from an ideal source read 7.8 ps. The bench takes the time constant from the
    summer's own transfer, output over input, as 1/(2 pi f3dB): 6.1 ps for that circuit at ss.
 
+Benches in the slice's clock (open)
+   The rx_slicer and DFE loop benches clock their slicers from a 15 ps ideal ramp, and the rx_strobe
+   bench and the model's strobe and aperture decks take an ideal 40 uA bias or, in the aperture
+   deck, a behavioural clock. Rebuilt to clock every slicer through rx_strobe with the slice's
+   loads (four slicers, four deserialisers and the route a clock) and to bias from rx_bias, the
+   slicer's clock rose in 16.2, 22.9 and 12.9 ps at tt, ss and ff against the slice's 16.8, 23.5
+   and 13.7 ps, the 20 mV decision took 19.3, 25.4 and 15.3 ps (from the summer's 6 kohm outputs)
+   and the DFE loop 40.3, 53.1 and 32.0 ps (hand runs of ``signoff sim``, estimated wire loads,
+   schematic). Each of these benches then simulates the strobe path and waits for rx_bias and the
+   clocks to settle: the strobe bench's full scan ran past 30 CPU minutes at ss, its cut inside
+   the model bench took 483 CPU seconds at ss and 0 C, and the deserialiser bench 9 minutes a
+   corner, against a model bench of 4 minutes. The rebuilt benches are not merged until the
+   slicer and divider delays can come from one strobe deck run.
+
 Strobe receiver
 ---------------
 
@@ -522,6 +536,26 @@ Model eye against the lane
    the trained one, and 2.5 ps not explained. In the CI run of fa28b8d, with the offset calibration
    at the operating codes, the model's smallest eye is 137.1, 122.1 and 170.2 mV against the
    lane's 162.3, 123.0 and 170.8 mV: 15.5, 0.7 and 0.4 %.
+
+Each summer at its own operating code (open)
+   The model takes one pad-referred pulse and the middle summer's DFE step for all eight summers,
+   and each DAC as a line of its average step. We tried a model with five kinds of summer at
+   threshold codes -128, -64, 0, 64 and 128, each with its own transfer at every DFE level, its
+   small-signal pulse at its crossing and its DFE time constant from a summers deck on the read
+   path, and each DAC as its curve over every code from ``escarp/summer.py``. Its thresholds missed
+   the transfer deck's crossings by at most 2.5 mV at ss. But on its trained codes the ss lane's
+   smallest eye fell to 92.1 mV (o2), where the CI of fa28b8d had 123.0 mV on the codes of the
+   present model, and slicer by slicer the model was up to 41.9 % high (o2 130.7 against 92.1 mV;
+   hand runs of that model bench at ss and of the lane with ``--codes`` from it, schematic, 3 ps
+   steps, 0 read errors in 260 symbols). On the second channel realisation
+   (``benches/channel_second.sp``, the same 7.0 dB at 4 GHz with two thirds of its loss in the
+   dielectric) the worst slicer was 33.3 % high (o2 171.5 against 128.7 mV), and the model was the
+   larger at every slicer but one on both channels. That model bench also took 685 CPU seconds at
+   ss, 880 at tt and 1058 at ff, against the 4 minutes aimed at, with the strobe decks about 340 s
+   of it. The cause of the outer slicers' error is not found, so the per-kind model was set aside
+   and the present model stays. The lane now prints each slicer's model eye against the same
+   slicer's lane eye (``model_eye_error_SLICER_pct`` and ``model_eye_error_worst_slicer_pct``)
+   beside the smallest-eye figure that the row reads.
 
 Margin share at the trained codes (open)
    Each data slicer's margin is to be at least 40 % of its eye height; three attempts so far.
