@@ -302,3 +302,84 @@ through concrete cases.
        3 ps, a run that stops in the solver again at 2 ps (``tests/test_lane.py``). It keeps 256
        symbols a path. Its CPU time, above 20 minutes a corner, and the CI duration are in the README
        and the pending list.
+
+Review of the trained lane
+--------------------------
+
+The lane trained on the model was reviewed after it closed at every corner, by reading its
+netlists, benches, model and logic, by rerunning CI in a clean clone, by block benches at ss and ff
+with the slice's own bias and source impedances, by a DC mismatch sweep of ``rx_summer`` and by a
+Yosys synthesis of the byte logic. A second review worked the changed plan through concrete cases.
+The rows below are the findings that the slicer bank, its benches, the offset calibration and the
+model carry. R29 to R32 and R34 to R36 (the LMS loop, failure paths, the shared engines and wake)
+belong with the logic's rework and stand in ``signoff/pending`` until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The summer's DACs leave saturation toward full code. At ss with ``rx_bias`` one trim step is
+       8.8 mV at the summer output near code 0 and 3.7 mV at +-15, the trim's sum node sits at 98 mV
+       at code 15, the output common mode falls 63 mV under the trim, and under mismatch the trim
+       steps back. A successive-approximation search then leaves 6 to 7 mV.
+     - blocks slicer_offset
+     - Every bit source saturated with at least 150 mV on its sum node at full code (sign switches
+       gated from a stacked rvt pair, bit sources with four to eight times the fins), a common-mode
+       return for the trim and for every threshold bit, and a vernier pass on the threshold code at
+       the end of each calibration pass.
+     - ``python3 -m escarp.summer`` over every code, nominal and 8 seeds: rows
+       summer_trim_backward_steps and summer_trim_sum_node at every corner, summer_sum_node and the
+       weight's backward steps at ss. Hand runs gave sum nodes of at least 192.5 mV at ss and no
+       backward trim or weight step at any corner. The threshold DAC still steps back at carries on
+       multiples of 32 codes (2, 21 and 22 steps at ss, tt and ff, at most 0.32 mV), which stands in
+       ``signoff/pending``.
+   * - R26
+     - The offset bench runs three pass and three window transients a seed, 58 to 70 CPU minutes a
+       corner against 8, and holds every DFE weight at 0, so the row leaves out the DFE pairs'
+       mismatch.
+     - misses the offset bench's budget; the row omits a term of operation
+     - StrongARM offsets from one transient a seed at two common modes, the front end on DC
+       operating points with offset_cal's RTL in the loop, and a closing window with the trained
+       weights on.
+     - ``escarp/offset.py`` with ``tb/offset_loop.sv``, slicer_offset, offset_seeds and offset_sigma
+       rows. Its CPU time is in the README.
+   * - R27
+     - The benches that give the model its parameters take an ideal bias, drive the slicer from
+       100 ohm and clock it from a 15 ps ramp, and the aperture deck clocks from a B source.
+     - breaks the bench rule; puts the trained codes at risk
+     - Every bench biases from ``rx_bias``, drives each block from its real previous stage and clocks
+       a slicer through the slice's own clock buffers.
+     - Done for ``benches/rx_summer.sp`` (real ``rx_bias``, ``rx_vref`` and ``rx_preamp``, latch
+       output stages on the DFE inputs) and the offset bench's StrongARM transient (the slice's last
+       clock stages and loads). The slicer, DFE loop, strobe and divider benches and the aperture
+       deck rebuilt the same way took too much CPU inside the model bench, so they stand in
+       ``signoff/pending`` (bench_conditions, slicer_clock_ramp, strobe_bench_loads).
+   * - R28
+     - The model takes the trim DAC as linear at its average step and one pulse response and DFE
+       step for all eight summers.
+     - costs margin share and model fidelity
+     - Each DAC's curve over every code and each summer's pulse at its own operating code.
+     - Not built. A model with five kinds of summer and DAC curves from ``escarp/summer.py`` was
+       tried and set aside (``doc/design_notes.rst``, Each summer at its own operating code); the
+       lane prints each slicer's model eye against the same slicer's lane eye.
+   * - R33
+     - Trims and the vernier are set at weight 0 while the row is read with the trained weights on,
+       where one DFE injector's mismatch moves a threshold by up to 4.3 mV at the summer output.
+     - blocks slicer_offset
+     - After DFE training the vernier pass is repeated with the weights on, with the other phase's
+       previous symbol held at level 1 and at level 2, and the mean is kept.
+     - Step 12 of ``rtl/train_seq.sv`` with the logic bench's checks of the held level, and the
+       offset bench's weights-on step and closing window (slicer_offset row).
+   * - R37
+     - The model bench runs inside each lane, as its own bench and for a wake fault: about 190 CPU
+       minutes of CI against 180.
+     - misses the CPU budget and CI time
+     - The model bench at most 4 CPU minutes a corner, its DAC curves from DC operating points.
+     - Not met: the model bench takes about 7 CPU minutes a corner (README). The offset bench's
+       change from transients to operating points took about 150 CPU minutes out of CI.

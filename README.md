@@ -105,10 +105,20 @@ prints the figures of both and writes the eye plots. `make logic` runs the byte 
 test, `make model-params CORNER=ss` writes the model's parameter file from the block benches, and
 `make model CORNER=ss` runs the model bench alone and writes slice 0's trained codes as a codes
 file, which `python3 -m escarp.lane --corner ss --codes FILE` takes for a hand run. `make offset
-CORNER=ss` runs the offset bench: eight mismatch seeds, offset_cal's own trim search in each, and
-every slicer's residual offset. `make crossed` runs each block bench at the locked corners and at four
-crossings of them and writes `doc/crossed_corners.rst`. A block bench runs at a corner with
-`signoff sim signoff/escarp.toml rx_summer --corner ss`.
+CORNER=ss` runs the offset bench: eight mismatch seeds, each with its StrongARMs' own offsets from
+one short transient and its front end on DC operating points with offset_cal's RTL deciding in the
+loop, then a closing window with the trained DFE weights on. `python3 -m escarp.summer --corner ss`
+gives each summer DAC's curve over every code from operating points, nominal and over eight seeds
+(`--dacs trim` for one DAC). `make crossed` runs each block bench at the locked corners and at four
+crossings of them and writes `doc/crossed_corners.rst`. `make margins` runs the lane and the slicer
+bank's benches at the estimated and the doubled wire loads and writes `doc/margins.rst`. A block
+bench runs at a corner with `signoff sim signoff/escarp.toml rx_summer --corner ss`.
+
+The slicer bank (the eight summers and slicers, and in rx_slice the routes from the preamps, to the
+slicers, from the slicer outputs and of the clocks) carries twice the estimated wire loads, the
+view that is signed off, because nothing analog is drawn on this kit. The subcircuit parameter
+`wire_factor` (2 by default) selects it, so `--wire-factor 1` on the lane, or `.param
+wire_factor=1` after a bench's own, gives the estimated view from the same netlists.
 
 The project needs these tools on the machine: ngspice 45 with the BSIM-CMG OSDI model and the ASAP7
 models under `$PDK_ROOT/asap7`, Verilator 5, Icarus Verilog, Yosys with its SystemVerilog reader, Python 3.11 with numpy, scipy, matplotlib and pytest (installed by
@@ -123,10 +133,10 @@ yet.
 |---|---|
 | circuits | one subcircuit a block, and the tops tx_slice and rx_slice |
 | benches | one ngspice bench a block and the generated channel |
-| escarp | the lane, model and offset benches, the cascade pulse response, the write-eye breakdown, the crossed-corner runner and the measurements |
+| escarp | the lane, model, offset and summer benches, training on the model, the model's parameter generator, the codes file, the cascade pulse response, the write-eye breakdown, the crossed-corner and margin runners and the measurements |
 | rtl | the byte logic in SystemVerilog, one module a file; its registers in `doc/registers.rst` |
-| model | the real-number models of the blocks and the channel, their parameter generator, and the eye and power budget |
+| model | the real-number models of the blocks and the channel, and the eye and power budget |
 | tb | the logic's unit benches, the byte bench and the reset test |
-| tests | unit tests of the measurements, the lane's decoding, the channel, the budget, the logic's benches and its synthesis, and the parameter sets of the logic bench (tests/cases) |
-| doc | design review, design notes, write-eye breakdown, crossed-corner table and plots |
+| tests | unit tests of the measurements, the lane's decoding, the channel, the budget, the logic's benches and its synthesis, the parameter sets of the logic bench (tests/cases) and the planted faults (tests/faults) |
+| doc | design review, design notes, write-eye breakdown, crossed-corner and margin tables and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
