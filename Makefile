@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/escarp.toml
 CORNER ?= tt
 
-.PHONY: setup test unit signoff lane plots budget crossed margins logic model-params model offset clean
+.PHONY: setup test unit signoff lane plots budget crossed margins logic model-params model offset summer-curves clean
 
 test: setup unit signoff
 
@@ -46,6 +46,10 @@ model: setup
 # the offset bench: mismatch seeds and the trim search (under build/offset)
 offset: setup
 	$(PYTHON) -m escarp.offset --corner $(CORNER)
+
+# every summer DAC's curve over every code, nominal and 8 seeds, outside CI (10 to 31 CPU minutes)
+summer-curves: setup
+	$(PYTHON) -m escarp.summer --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 crossed: setup
