@@ -34,55 +34,63 @@ latch outputs loaded as in the slice (`benches/dfe_loop.sp`, schematic).
 
 ## Results
 
-Figures from the schematic (every block in transistors, pre-layout, estimated wire loads) unless a
-row says otherwise. Each names the run that made it. The lane bench (`python3 -m escarp.lane`,
-`make lane CORNER=...`) first runs the model bench at its corner, which trains the byte on the model
-with the real logic, and then runs the transistor deck on slice 0's trained codes; nothing from a
-hand search is left in it. The lane, model and offset figures below come from the sign-off run
-(`signoff run signoff/escarp.toml`) of CI on a clean clone of commit fa28b8d.
+Figures from the schematic (every block in transistors, pre-layout) unless a row says otherwise, with
+the slicer bank at twice its estimated wire loads, the view that is signed off. Each names the run
+that made it. The lane bench (`python3 -m escarp.lane`, `make lane CORNER=...`) first trains the byte
+on the model with the real logic at its corner, and then runs the transistor deck on slice 0's
+trained codes; nothing from a hand search is left in it. The lane, model, offset, summer and block
+figures below come from the sign-off run (`signoff run signoff/escarp.toml`) of a CI run on a clean
+clone of commit bedbded unless the row names another run.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Write path PRBS7 symbol errors, tt / ss / ff | 0 of 256 / 0 of 256 / 0 of 256 symbols | 0 | lane, tt, ss and ff |
-| Read path PRBS7 symbol errors, tt / ss / ff, codes trained on the model at each corner | 0 of 268 / 0 of 260 / 0 of 268 symbols | 0 | lane, tt, ss and ff |
-| Smallest read eye at the summer outputs, tt / ss / ff | 162.3 mV, 0.49 UI / 123.0 mV, 0.46 UI / 170.8 mV, 0.51 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
-| Smallest slicer decision margin, and its share of its own eye, tt / ss / ff | 53.7 mV, 31 % / 35.2 mV, 28 % / 63.7 mV, 33 % (lower even slicer at tt and ff, lower odd at ss) | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
-| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 137.1 / 122.1 / 170.2 mV against 162.3 / 123.0 / 170.8 mV: 15.5 / 0.7 / 0.4 % | within 20 % at ss | model bench (model) and lane |
+| Read path PRBS7 symbol errors, tt / ss / ff, codes trained on the model at each corner | 0 of 260 / 0 of 260 / 0 of 268 symbols | 0 | lane, tt, ss and ff |
+| Smallest read eye at the summer outputs, at the slicer's decision instant, tt / ss / ff | 124.1 mV, 0.43 UI / 97.3 mV, 0.41 UI / 147.7 mV, 0.47 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
+| Smallest slicer decision margin, and the least share of a slicer's own eye, tt / ss / ff | 48.8 mV, 34 % / 26.0 mV, 24 % / 43.7 mV, 29 % | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
+| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 136.7 / 113.7 / 155.3 mV: 10.2 / 16.9 / 5.1 %; slicer by slicer at worst 13.4 / 23.5 / 20.9 % | within 20 % at ss (smallest eye) | model bench (model) and lane |
 | Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
-| Lane CPU time a corner: model bench plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 7.3 + 19.0 (tt), 6.9 + 18.2 (ss), 7.9 + 20.1 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
-| Slicer offset after trim, worst of 8 seeds and all eight slicers, at the summer output, tt / ss / ff | 10.42 / 10.47 / 15.46 mV at each summer's operating codes (zero code 10.42 / 8.77 / 14.36 mV) | 10 mV (unmet) | offset bench, tt, ss and ff |
-| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 6.58 / 5.10 / 5.51 sigma | at least 8, 10 mV; 4.5 sigma | offset bench |
-| Offset bench CPU time, tt / ss / ff | 58.2 / 58.0 / 69.9 minutes | 8 minutes (unmet) | offset bench |
-| Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench |
-| Preamp times summer gain around the low, middle and high thresholds, worst corner | 2.79 / 3.22 / 3.03 (ss with fast passives); 4.06 or more at ss | budget 2.5 | rx_preamp bench, `make crossed` |
-| Preamp bandwidth into its two summers, ss | 15.4 GHz | budget 12 GHz | rx_preamp bench |
-| Summer time constant, ss | 7.8 ps | budget 12 ps | rx_summer bench |
-| DFE loop, strobe edge to settled summer output, ss | 60.8 ps | budget 90 ps | dfe_loop bench |
-| Sampling delay range of each phase, tt / ss / ff | 277.7 / 353.4 / 238.2 ps | 210 ps | rx_strobe bench (schematic) |
-| Largest fine step of the sampling delay, tt / ss / ff; backward steps | 1.46 / 1.64 / 1.74 ps; none | 2 ps, none | rx_strobe bench (schematic) |
-| Channel insertion loss at 4 GHz, 48 ohm ports | 7.00 dB | 7 dB | channel_ac bench (channel model) |
-| Byte logic bench: failed checks, cases | 0 failures in 4 cases (tt and ss parameters, strobe half a UI off, an offset beyond the trim range that fails cleanly) | 0, at least 4 | logic bench (model) |
-| Outputs unknown after reset | 0 of 2072 output bits | 0 | logic bench, Icarus reset test |
-| Training of the byte from reset, tt / ss parameters | 12.6 / 11.7 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | logic bench (model) |
+| Lane CPU time a corner: training on the model plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 11.8 + 21.3 (tt), 10.6 + 20.3 (ss), 12.8 + 22.3 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
+| Model bench CPU time, tt / ss / ff | 11.9 / 10.5 / 11.6 minutes | 4 minutes (unmet) | model bench |
+| Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.59 / 6.86 / 5.62 mV (1.62 / 1.55 / 1.50 mV at the pad); at the zero code 4.00 / 3.04 / 4.76 mV | 10 mV | offset bench, tt, ss and ff |
+| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 5.51 / 4.34 / 4.58 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ss) | offset bench |
+| Offset bench CPU time, tt / ss / ff | 9.5 / 9.1 / 11.7 minutes | 8 minutes (unmet) | offset bench |
+| Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
+| Summer DFE weight DAC at each DFE level and threshold DAC, nominal and 8 seeds, ss: backward steps, least sum node | weight 0, 198.9 mV (hand run); threshold 2 steps of at most 0.008 mV, 192.5 mV (21 and 22 steps at tt and ff, hand runs) | 0; 150 mV | summer bench, `make summer-curves` |
+| Summer time constant, ss | 7.58 ps | budget 12 ps | rx_summer bench |
+| DFE loop, strobe edge to settled summer output, ss | 60.6 ps | budget 90 ps | dfe_loop bench |
+| Slicer decision at 20 mV overdrive, ss | 20.9 ps | budget 40 ps | rx_slicer bench |
+| Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench (CI of fa28b8d) |
+| Preamp times summer gain around the low, middle and high thresholds, ss | 3.42 / 3.58 / 3.19 | budget 2.5 | rx_preamp bench (hand run, `signoff sim`) |
+| Preamp bandwidth into its two summers, ss | 15.7 GHz | budget 12 GHz | rx_preamp bench (hand run, `signoff sim`) |
+| Sampling delay range of each phase, tt / ss / ff | 277.7 / 353.4 / 238.2 ps | 210 ps | rx_strobe bench (earlier hand runs, estimated loads) |
+| Largest fine step of the sampling delay, tt / ss / ff; backward steps | 1.46 / 1.64 / 1.74 ps; none | 2 ps, none | rx_strobe bench (earlier hand runs, estimated loads) |
+| Channel insertion loss at 4 GHz, 48 ohm ports, bench channel and second realisation | 7.00 dB and 7.00 dB | 7 dB | channel_ac bench (channel model) |
+| Byte logic bench: failed checks, cases | 0 failures in 6 cases (tt and ss parameters, ss parameters from the doubled wire loads, slices spread over most of a UI, strobe half a UI off, an offset beyond the trim range that fails cleanly) | 0, at least 4 | logic bench (model) |
+| Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
+| Training of the byte from reset, tt / ss / ff | 14.8 / 14.1 / 15.9 us (estimate, 0.5 mV rms noise and 0.5 ps rms jitter) | 20 us (stretch) | model bench (model) |
 
 All three lanes ran through at steps of up to 3 ps (`lane.main_step_ps = 3`), and every read eye
-is open at every corner on codes trained at that corner. The model decides at the slicer's aperture
-after its clock and carries the slice's own strobe delay, and its smallest eye lies within 16 % of
-the lane's at every corner. The lowest margin share is a lower data slicer's at each corner, 28 to
-33 % of its eye against the 40 % aimed at (`signoff/pending`). The slicer offset is calibrated at
-each summer's operating codes against a known input difference from a calibration reference, and
-the worst of 64 slicers keeps 10.4, 10.5 and 15.5 mV at tt, ss and ff against 10 (`doc/design_notes.rst`, Offset
-calibration). The plots' eyes are from the tt lane of the first table row. The unit tests' tt
-codes are in `tests/cases/lane_codes_tt.toml`, written by an earlier model bench at tt.
+is open at every corner on codes trained at that corner. Each eye and margin is read at the slicer's
+decision instant, the 50 % crossing of its clock plus the aperture delay that the model's aperture
+deck measures, and the lane prints the same figures at the crossing with the suffix `_crossing`.
+The offset is given at the summer output, which is the slicer's input, with the trained DFE weights
+on and the other phase's previous symbol at level 1 and at level 2. Offset calibration searches each
+slicer's trim and then a vernier on its threshold code at zero and at each summer's operating codes,
+and after the DFE is trained searches the vernier again with the weights on. The pad figure divides
+by each summer's measured preamp and summer gain. The lowest margin share is 24 to 34 % of a
+slicer's eye against the 40 % aimed at (`signoff/pending`). How each margin moved from the estimated
+to the doubled wire loads at ss and tt is in `doc/margins.rst`. The unit tests' tt codes are in
+`tests/cases/lane_codes_tt.toml`, written by an earlier model bench at tt.
 
 The lane's main run takes time steps of up to 3 ps at every corner; a run that stops in the solver
 ('timestep too small') is run again at 2 ps, and the lane prints the step it used as
 `lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
 transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
-`doc/design_notes.rst`. The CI run of fa28b8d took 44 minutes on 8 cores, against the 30-minute
-aim: the lanes, each with its model bench ahead of it, and the offset bench beside them (69.9 CPU
-minutes at ff).
+`doc/design_notes.rst`. The CI run of bedbded took about 43 minutes on 8 cores against the 30-minute
+aim, and about 188 CPU minutes against 180 once the summer bench's threshold curve moved out of CI
+to `make summer-curves`.
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
@@ -92,8 +100,9 @@ the crossed corners are in `doc/crossed_corners.rst`, and the write eye's breakd
 `doc/write_eye.rst`. Everything open is listed in `signoff/pending`.
 
 The plots in `doc/plots` are made by `make plots` (the channel's insertion loss, from the
-channel_ac bench) and `make lane` (the read eye at the six data summer outputs and the write eye at
-the DRAM load, from the tt lane of the table above, 3 ps steps, schematic).
+channel_ac bench), `make lane` (the read eye at the six data summer outputs and the write eye at the
+DRAM load, from a tt lane at 3 ps steps, schematic) and `make margins` (each phase's eye against its
+sampling-delay code and the read eye at ss, doubled wire loads).
 
 ## Using it
 
