@@ -40,7 +40,8 @@ that made it. The lane bench (`python3 -m escarp.lane`, `make lane CORNER=...`) 
 on the model with the real logic at its corner, and then runs the transistor deck on slice 0's
 trained codes; nothing from a hand search is left in it. The lane, model, offset, summer and block
 figures below come from the sign-off run (`signoff run signoff/escarp.toml`) of a CI run on a clean
-clone of commit bedbded unless the row names another run.
+clone of commit bedbded unless the row names another run. The CI run of a91046a, after the summer
+bench's threshold curve moved out of CI, gave the same figures but for CPU times.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
@@ -55,7 +56,7 @@ clone of commit bedbded unless the row names another run.
 | Model bench CPU time, tt / ss / ff | 11.9 / 10.5 / 11.6 minutes | 4 minutes (unmet) | model bench |
 | Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.59 / 6.86 / 5.62 mV (1.62 / 1.55 / 1.50 mV at the pad); at the zero code 4.00 / 3.04 / 4.76 mV | 10 mV | offset bench, tt, ss and ff |
 | Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 5.51 / 4.34 / 4.58 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ss) | offset bench |
-| Offset bench CPU time, tt / ss / ff | 9.5 / 9.1 / 11.7 minutes | 8 minutes (unmet) | offset bench |
+| Offset bench CPU time, tt / ss / ff | 9.5 / 9.1 / 11.7 minutes (8.5 / 8.3 / 10.2 in the CI run of a91046a) | 8 minutes (unmet) | offset bench |
 | Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
 | Summer DFE weight DAC at each DFE level and threshold DAC, nominal and 8 seeds, ss: backward steps, least sum node | weight 0, 198.9 mV (hand run); threshold 2 steps of at most 0.008 mV, 192.5 mV (21 and 22 steps at tt and ff, hand runs) | 0; 150 mV | summer bench, `make summer-curves` |
 | Summer time constant, ss | 7.58 ps | budget 12 ps | rx_summer bench |
@@ -88,9 +89,9 @@ The lane's main run takes time steps of up to 3 ps at every corner; a run that s
 ('timestep too small') is run again at 2 ps, and the lane prints the step it used as
 `lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
 transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
-`doc/design_notes.rst`. The CI run of bedbded took about 43 minutes on 8 cores against the 30-minute
-aim, and about 188 CPU minutes against 180 once the summer bench's threshold curve moved out of CI
-to `make summer-curves`.
+`doc/design_notes.rst`. The CI run of a91046a took 43.5 minutes on 8 cores against the 30-minute
+aim, and about 182 CPU minutes against 180: the lanes 101, the model benches 33, the offset benches
+27, the summer benches 9, the faults' reruns 6 and the rest about 6.
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
