@@ -310,9 +310,9 @@ The lane trained on the model was reviewed after it closed at every corner, by r
 netlists, benches, model and logic, by rerunning CI in a clean clone, by block benches at ss and ff
 with the slice's own bias and source impedances, by a DC mismatch sweep of ``rx_summer`` and by a
 Yosys synthesis of the byte logic. A second review worked the changed plan through concrete cases.
-The rows below are the findings that the slicer bank, its benches, the offset calibration and the
+Most rows below are the findings that the slicer bank, its benches, the offset calibration and the
 model carry. R29 to R32 and R34 to R36 (the LMS loop, failure paths, the shared engines and wake)
-belong with the logic's rework and stand in ``signoff/pending`` until it lands.
+belong with the logic's rework, and their rows say what covers them so far.
 
 .. list-table::
    :header-rows: 1
@@ -383,3 +383,48 @@ belong with the logic's rework and stand in ``signoff/pending`` until it lands.
      - The model bench at most 4 CPU minutes a corner, its DAC curves from DC operating points.
      - Not met: the model bench takes about 7 CPU minutes a corner (README). The offset bench's
        change from transients to operating points took about 150 CPU minutes out of CI.
+   * - R29
+     - The sign-sign LMS loop steps faster than its own delay and leaves the byte's DFE weights
+       spread over 18 to 26 codes at tt.
+     - costs margin share and repeatability of the trained codes
+     - Votes summed over blocks of at least 12 words, the loop delay skipped after every change, a
+       last gear of at least 512 words, failure if a weight dithers by more than one code.
+     - Not built; ``signoff/pending`` (dfe_weight_spread, margin_share).
+   * - R30
+     - A failure leaves check_clear set and strobe_train running, and the word-clock flops leave
+       reset without a synchroniser.
+     - training's failure flag and status; recovery
+     - check_clear cleared on every failure and at start, an abort to every engine, one reset
+       synchroniser on the word clock, a retrain-after-failure case.
+     - Not built; ``signoff/pending`` (logic). The calibration passes now hold every weight at zero
+       on a retrain, which the logic bench checks at each weights-on vote.
+   * - R31
+     - The byte logic synthesises to 100,385 ASAP7 cells with an engine set in every slice, ten
+       times the flow's register-heavy case.
+     - blocks the flow rows and CI time
+     - One set of training engines for the byte, at most 25,000 ASAP7 cells.
+     - Not built; ``signoff/pending`` (flow, logic_size). The verniers grew the byte to 142,978
+       generic cells in Yosys.
+   * - R32
+     - There is no idle or wake, and wake on today's steps takes more than 64 word clocks.
+     - blocks the wake row
+     - A wake path of its own with the divider released in a known phase and a marker slip search.
+     - Not built; ``signoff/pending`` (escarp:spec:wake, idle_wake).
+   * - R34
+     - The wake slip search can't cross a word boundary, so a slice can run a word behind the others.
+     - blocks the wake row
+     - Slip and word delay chosen together, with a spare word of delay each way.
+     - Word alignment in training now takes slip and word delay from the same marker and adds a
+       spare word (``tb/tb_word_align.sv``, the logic bench's lanes_most_of_ui case). Wake is not
+       built.
+   * - R35
+     - Each slice's gearbox, checkers and register copy leave about 70,300 cells in the slices.
+     - blocks the flow rows and CI time
+     - A FIFO of four words, the marker on the middle slicer, the checkers in the shared set.
+     - Not built; ``signoff/pending`` (flow, logic_size).
+   * - R36
+     - Serving the slices in turn makes the last LMS gears alone take 49 us.
+     - misses the training_time stretch row
+     - One LMS control with the vote counters in each slice.
+     - Not built; training takes 14.8 / 14.1 / 15.9 us at tt / ss / ff today (model bench, model).
+
