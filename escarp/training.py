@@ -40,13 +40,6 @@ def single(pattern, text, what):
 
 # block benches
 
-# Every DC sweep of these benches is run at a step this many times coarser. The model takes only
-# differences of crossings from them (DAC steps and ranges, the DFE step, the offset each device's
-# shift gives), the slope at the middle crossing (the preamp's gain), and linear interpolation
-# between points a few millivolts apart keeps those within 1 % of the bench's own sweeps at tt
-# (python3 -m escarp.model --proof). The sweeps are most of the two benches' time.
-DC_STEP_FACTOR = {"rx_summer": 16, "rx_preamp": 16}
-DC_SWEEP = re.compile(r"(?im)^(\s*dc\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -57,19 +50,241 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
 
 
-def coarsen_sweeps(deck, factor):
-    """The deck with every DC sweep step multiplied by factor; a deck with no DC sweep fails."""
-    count = 0
+# What the model reads from the summer and preamp benches
 
-    def coarser(match):
-        nonlocal count
-        count += 1
-        return f"{match.group(1)}{spice_number(match.group(2)) * factor:.6g}{match.group(3)}"
+# The model reads three figures of the rx_summer bench and four of the rx_preamp bench, which the
+# benches take from 19 and 27 pad sweeps and a long transient each. The model's decks take them from
+# a few sweeps under each bench's own netlist, so in the bench's conditions (rx_bias, rx_vref, the
+# real preamp, the latch output stages on the summer's DFE inputs, the slicers as loads) and at the
+# bench's codes, which the deck checks in the bench's control block. A sweep's first operating point
+# costs over a CPU second and each further point about 7 ms, so each condition gets one sweep, codes
+# 0 and 1 of the threshold DAC share one as a second sweep of bit 0's register, and each mismatched
+# device sweeps only a few millivolts about the unshifted crossing. Crossings and slopes come from a
+# cubic through the four points around them. Source stepping alone finds each operating point in a
+# sixth of the CPU time of ngspice's gmin stepping, as in the offset bench, within 0.01 % here.
+SUMMER_WINDOW = 0.08         # the bench's sweep either side of the reference
+SUMMER_STEP = 0.8e-3         # four times the bench's step
+PREAMP_WINDOW = 0.06         # the bench's gain sweep either side of the middle threshold
+PREAMP_STEP = 1e-3
+WEIGHT_WINDOW = 6e-3         # either side of the middle threshold, for weights 0 and 1
+WEIGHT_STEP = 0.2e-3
+OFFSET_WINDOW = 12e-3        # either side of the unshifted crossing, for each device's shift
+OFFSET_STEP = 0.5e-3
+TRIM_WINDOW = 0.08           # the bench's sweep either side of the middle reference, for trim 15 and -15
+TRIM_STEP = 1e-3
+# lines of each bench's control block that set the conditions these decks copy
+SUMMER_ANCHORS = [
+    "alterparam vcode=$code_mid\nalterparam thr=0\nalterparam weight=0\nalterparam dzero=0\nalterparam done=1\n"
+    "alterparam dtwo=0\n",
+    "let thr_step_zero = $x_thr1 - $x_zero\n", "let thr_full_scale = $x_thr255 - $x_zero\n",
+    "alterparam thr=2\nalterparam weight=21\nalterparam dzero=0\nalterparam done=1\nalterparam dtwo=1\nreset\n",
+    "let x = v(vref) - 0.08\n", "let vin = v(inp) - v(inn)\n", "meas dc pad_step when vo=0\n",
+    "ac dec 20 1e8 1e11\n", "let gac = mag((v(outp) - v(outn))/(v(inp) - v(inn)))\n",
+    "meas ac bw when gac=g3 fall=1\n", "let tau = 1/(2*pi*bw)\n"]
+PREAMP_ANCHORS = [
+    ".param vcode=128 thr=2 weight=21 trim=0\n", "foreach side -1 1 0\n", "  let x = target - 0.06\n",
+    "  let pre = v(outp) - v(outn)\n", "  let even = v(evenp) - v(evenn)\n", "  let odd = v(oddp) - v(oddn)\n",
+    "  let gs = product/gp\n", "foreach code 0 1 31\n", "  let x = (xeven - xodd)/3\n",
+    "let x = $h1_1 - $h1_0\nset dfe_h1_step = $&x\n", "alterparam trim = 0\nalterparam weight = 21\nreset\n",
+    "let x = $vq*0.75 - 0.08\n", "foreach code 15 -15\n", "  let x = abs(x - $base)\n"]
+PREAMP_CODE = re.compile(r"(?m)^\s*let code = (floor\(\(target/\$vq - [0-9.]+\)\*256/[0-9.]+ \+ 0\.5\))\s*$")
+PREAMP_SLICER = re.compile(r"(?m)^let x = sqrt\(\$sum \+ \(([0-9.]+)/\$product_mid\)\^2\)\s*$")
+PREAMP_SHIFT = re.compile(r"(?m)^alter (@n\.[\w.]+\[delvtrand\]) = ([0-9.eE+-]+)\s*$")
+SOLVER = ".options noopiter gminsteps=0"
+DFE_PAIRS = 3                # (xeven - xodd)/3 in the bench: all three pairs high against all three low
+PURPOSE_DECKS = ("rx_summer", "rx_preamp")
 
-    text = DC_SWEEP.sub(coarser, deck)
-    if count == 0:
-        raise ModelError("no DC sweep to coarsen")
-    return text
+
+def bench_parts(bench, header, netlist, anchors):
+    """A bench's deck at the corner cut at its control block: (netlist ahead of it, its control text,
+    the rest). A bench without one control block, or without each anchor in it (in its netlist for
+    an anchor that starts with a dot), fails."""
+    deck = sparams.bench_deck(ROOT / "benches" / f"{bench}.sp", header)
+    if netlist:
+        deck = use_netlist(deck, netlist)
+    blocks = list(re.finditer(r"(?ims)^\.control[ \t]*\n(.*?)^\.endc[ \t]*$", deck))
+    if len(blocks) != 1:
+        raise ModelError(f"the {bench} bench has {len(blocks)} control blocks, not one")
+    control = blocks[0].group(1)
+    for anchor in anchors:
+        if anchor not in (deck if anchor.startswith(".") else control):
+            raise ModelError(f"the {bench} bench has changed: no {anchor.splitlines()[0].strip()!r}")
+    return deck[:blocks[0].start()], control, deck[blocks[0].end():]
+
+
+def control_prefix(control, stop, bench):
+    """The control block's lines ahead of the first line that starts with stop and the comments over
+    it: the bench's own setup."""
+    match = re.search(rf"(?m)^\s*{re.escape(stop)}", control)
+    if not match:
+        raise ModelError(f"the {bench} bench has changed: no {stop!r} line")
+    lines = control[:match.start()].split("\n")
+    while lines and (not lines[-1].strip() or lines[-1].lstrip().startswith("*")):
+        lines.pop()
+    return "\n".join(lines)
+
+
+def summer_deck(header, netlist):
+    """The summer deck: the rx_summer bench's netlist, its threshold DAC at codes 0, 1 and 255, and its
+    time constant at the operating codes from the pad at the crossing."""
+    before, control, after = bench_parts("rx_summer", header, netlist, SUMMER_ANCHORS)
+    sweep = f"dc vpad $from $to {SUMMER_STEP:g}"
+    lines = [control_prefix(control, "alterparam", "rx_summer"), "set wr_singlescale", "set wr_vecnames",
+             "", "* threshold DAC at codes 0 and 1, bit 0 as a second sweep, at the middle reference",
+             "alterparam vcode=$code_mid", "alterparam thr=0", "alterparam weight=0", "alterparam trim=0",
+             "alterparam dzero=0", "alterparam done=1", "alterparam dtwo=0", "reset", "op",
+             f"let x = v(vref) - {SUMMER_WINDOW:g}", "set from = $&x", f"let x = v(vref) + {SUMMER_WINDOW:g}",
+             "set to = $&x", "let x = v(vdd)", "set high = $&x", f"{sweep} v.xt0.vlevel 0 $high $high",
+             "let vo = v(outp) - v(outn)", "let vin = v(inp) - v(inn)", "wrdata threshold_low.txt vo vin",
+             "", "* threshold DAC at code 255", "alterparam thr=255", "reset", sweep,
+             "let vo = v(outp) - v(outn)", "let vin = v(inp) - v(inn)", "wrdata threshold_full.txt vo vin",
+             "", "* time constant at the operating codes, pad at the crossing", "alterparam thr=2",
+             "alterparam weight=21", "alterparam done=1", "alterparam dtwo=1", "reset", sweep,
+             "let vo = v(outp) - v(outn)", "let pad_step = -1", "meas dc pad_step when vo=0",
+             "set pad_step = $&pad_step", "alter vpad dc = $pad_step", "op", "ac dec 20 1e8 1e11",
+             "let gac = mag((v(outp) - v(outn))/(v(inp) - v(inn)))", "let g3 = gac[0]/sqrt(2)", "let bw = -1",
+             "meas ac bw when gac=g3 fall=1", "let tau = 1/(2*pi*bw)", 'echo "summer_pad_crossing_v = $pad_step"',
+             'echo "summer_bw_hz = $&bw"', 'echo "summer_tau_s = $&tau"', "echo escarp deck done"]
+    return before + SOLVER + "\n.control\n" + "\n".join(lines) + "\n.endc" + after
+
+
+def preamp_deck(header, netlist):
+    """The preamp deck: the rx_preamp bench's netlist at the middle threshold's reference code, its two
+    summers' crossings and gains at the operating codes, each device's mismatch shift, the DFE weights
+    0 and 1 and the trim at 15 and -15; and the bench's mismatched devices and slicer offset."""
+    before, control, after = bench_parts("rx_preamp", header, netlist, PREAMP_ANCHORS)
+    code = PREAMP_CODE.findall(control)
+    slicer = PREAMP_SLICER.findall(control)
+    shifts = [(device, value) for device, value in PREAMP_SHIFT.findall(control) if float(value) != 0]
+    if len(code) != 1 or len(slicer) != 1 or not shifts:
+        raise ModelError("the rx_preamp bench has changed: no single reference code, slicer offset or shifted device")
+    if any(control.count(f"alter {device} = 0\n") != 1 for device, _ in shifts):
+        raise ModelError("the rx_preamp bench has changed: a shifted device is not set back")
+    lines = [control_prefix(control, "foreach side", "rx_preamp"), "set wr_singlescale", "set wr_vecnames", "",
+             "* middle threshold at the operating codes", "let target = $centre", f"let code = {code[0]}",
+             "set code = $&code", "alterparam vcode = $code", "alterparam weight = 21", "alterparam trim = 0", "reset",
+             f"let x = $centre - {PREAMP_WINDOW:g}", "set from = $&x", f"let x = $centre + {PREAMP_WINDOW:g}",
+             "set to = $&x", f"dc vpad $from $to {PREAMP_STEP:g}", "let pre = v(outp) - v(outn)",
+             "let even = v(evenp) - v(evenn)", "let odd = v(oddp) - v(oddn)", "wrdata middle.txt pre even odd",
+             "let base = -1", "meas dc base when even=0", "set base = $&base", "let odd_base = -1",
+             "meas dc odd_base when odd=0", "let x = (base + odd_base)/2", "set middle = $&x",
+             "", "* each device's shift about the even summer's crossing",
+             f"let x = $base - {OFFSET_WINDOW:g}", "set from = $&x", f"let x = $base + {OFFSET_WINDOW:g}",
+             "set to = $&x"]
+    for index, (device, value) in enumerate(shifts):
+        lines += [f"alter {device} = {value}", f"dc vpad $from $to {OFFSET_STEP:g}", "let even = v(evenp) - v(evenn)",
+                  f"wrdata offset{index}.txt even", f"alter {device} = 0"]
+    lines += ["", "* DFE weights 0 and 1 about the middle threshold",
+              f"let x = $middle - {WEIGHT_WINDOW:g}", "set from = $&x", f"let x = $middle + {WEIGHT_WINDOW:g}",
+              "set to = $&x"]
+    for weight in (0, 1):
+        lines += [f"alterparam weight = {weight}", "reset", f"dc vpad $from $to {WEIGHT_STEP:g}",
+                  "let even = v(evenp) - v(evenn)", "let odd = v(oddp) - v(oddn)", f"wrdata weight{weight}.txt even odd"]
+    lines += ["", "* trim at both ends", "alterparam weight = 21", f"let x = $vq*0.75 - {TRIM_WINDOW:g}", "set from = $&x",
+              f"let x = $vq*0.75 + {TRIM_WINDOW:g}", "set to = $&x"]
+    for trim, name in ((15, "up"), (-15, "down")):
+        lines += [f"alterparam trim = {trim}", "reset", f"dc vpad $from $to {TRIM_STEP:g}",
+                  "let even = v(evenp) - v(evenn)", f"wrdata trim_{name}.txt even"]
+    lines.append("echo escarp deck done")
+    deck = before + SOLVER + "\n.control\n" + "\n".join(lines) + "\n.endc" + after
+    return deck, [device for device, _ in shifts], float(slicer[0])
+
+
+def split_sweeps(text, names, count):
+    """A wrdata record of a sweep nested count times (its scale and then names) as count dicts of
+    arrays, each with its scale under 'sweep'; a record that is garbled or not count equal sweeps of
+    a rising scale fails."""
+    lines = text.splitlines()
+    columns = ["v-sweep"] + list(names)
+    if not lines or [word.lower() for word in lines[0].split()] != [name.lower() for name in columns]:
+        raise ModelError(f"the record's columns are not {' '.join(columns)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise ModelError("the record holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise ModelError("the record is garbled")
+    length = data.shape[0] // count
+    scale = data[:length, 0]
+    if length < 4 or data.shape[0] != count * length or not np.all(np.diff(scale) > 0) or not all(
+            np.allclose(data[k * length:(k + 1) * length, 0], scale) for k in range(count)):
+        raise ModelError(f"the record's {data.shape[0]} points are not {count} sweeps of a rising scale")
+    return [{"sweep": scale, **{name: data[k * length:(k + 1) * length, index + 1] for index, name in enumerate(names)}}
+            for k in range(count)]
+
+
+def crossing(record, name, at=()):
+    """Where record[name] rises through zero: the sweep's value there, the slope of name against the
+    sweep, and the value and slope of each column in at. An output that does not rise through zero
+    once inside the sweep fails."""
+    # offset imports the lane, which imports this module
+    from escarp.offset import OffsetError, zero_crossing
+    try:
+        where, slope = zero_crossing(record["sweep"], record[name])
+        found = {}
+        for other in at:
+            level = float(np.interp(where, record["sweep"], record[other]))
+            found[other] = (level, zero_crossing(record["sweep"], record[other] - level)[1])
+    except OffsetError as error:
+        raise ModelError(f"{name}: {error}") from None
+    return where, slope, found
+
+
+def read_sweeps(folder, name, names, count=1):
+    try:
+        return split_sweeps((Path(folder) / f"{name}.txt").read_text(), names, count)
+    except OSError as error:
+        raise ModelError(f"no record {name}: {error}") from None
+
+
+def summer_figures(folder, text):
+    """The figures that the model reads from the summer deck's records and log."""
+    zero, one = read_sweeps(folder, "threshold_low", ["vo", "vin"], 2)
+    full, = read_sweeps(folder, "threshold_full", ["vo", "vin"])
+    inputs = [crossing(record, "vo", ["vin"])[2]["vin"][0] for record in (zero, one, full)]
+    tau = spice.values(text).get("summer_tau_s", -1.0)
+    if not 0 < tau < 1e-9:
+        raise ModelError(f"the summer deck's time constant is {tau:g} s")
+    return {"thr_step_zero_v": inputs[1] - inputs[0], "thr_full_scale_v": inputs[2] - inputs[0], "summer_tau_s": tau}
+
+
+def preamp_figures(folder, count, slicer):
+    """The figures that the model reads from the preamp deck's records: the preamp's gain at the
+    crossing of the summer with the lower gain, the DFE step at the pad, the trim range at the pad and
+    the offset sigma at the pad from count devices' shifts and the slicer's own offset."""
+    middle, = read_sweeps(folder, "middle", ["pre", "even", "odd"])
+    crossings = {name: crossing(middle, name, ["pre"]) for name in ("even", "odd")}
+    lower = min(crossings, key=lambda name: crossings[name][1])
+    product = crossings[lower][1]
+    gain = crossings[lower][2]["pre"][1]
+    base = crossings["even"][0]
+    steps = []
+    for weight in (0, 1):
+        record, = read_sweeps(folder, f"weight{weight}", ["even", "odd"])
+        steps.append((crossing(record, "even")[0] - crossing(record, "odd")[0]) / DFE_PAIRS)
+    shifts = [crossing(read_sweeps(folder, f"offset{index}", ["even"])[0], "even")[0] - base for index in range(count)]
+    trims = [abs(crossing(read_sweeps(folder, f"trim_{name}", ["even"])[0], "even")[0] - base) for name in ("up", "down")]
+    if not product > 0 or not gain > 0:
+        raise ModelError(f"the preamp deck's gains are {gain:g} and {product:g} at its crossing")
+    sigma = float(np.sqrt(np.sum(np.square(shifts)) + (slicer / product) ** 2))
+    return {"gain_thr_mid": gain, "product_gain_thr_mid": product, "dfe_h1_step_pad_v": steps[1] - steps[0],
+            "trim_range_pad_v": min(trims), "offset_sigma_pad_v": sigma}
+
+
+def run_purpose(bench, header, netlist, folder):
+    """Figures, log text and source of the model's deck in place of the summer or preamp bench."""
+    folder = Path(folder) / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    if bench == "rx_summer":
+        deck = summer_deck(header, netlist)
+    else:
+        deck, devices, slicer = preamp_deck(header, netlist)
+    try:
+        text = spice.run(deck, folder, "run", MINUTES, spice.init_folder(folder))
+    except spice.SimulationError as error:
+        raise ModelError(f"the model's {bench} deck failed: {error}") from None
+    figures = summer_figures(folder, text) if bench == "rx_summer" else preamp_figures(folder, len(devices), slicer)
+    return figures, text, f"{bench} deck of the model (python3 -m escarp.model, the bench's netlist, {folder.name})"
 
 
 # The strobe bench's scan plan cut to the codes that the model reads: fine 0 and 31 at every coarse
@@ -211,7 +426,10 @@ def use_netlist(deck, netlist):
 
 
 def run_bench(bench, header, netlist, folder, full=False):
-    """Figures, log text and source of one block bench at the corner, with its cuts unless full."""
+    """Figures, log text and source of one block bench at the corner, with its cuts unless full, or of
+    the model's own deck in its place."""
+    if bench in PURPOSE_DECKS and not full:
+        return run_purpose(bench, header, netlist, folder)
     folder = Path(folder) / bench
     folder.mkdir(parents=True, exist_ok=True)
     deck = sparams.bench_deck(ROOT / "benches" / f"{bench}.sp", header)
@@ -220,9 +438,6 @@ def run_bench(bench, header, netlist, folder, full=False):
     cut = ""
     if full:
         cut = ", the bench as it stands"
-    elif bench in DC_STEP_FACTOR:
-        deck = coarsen_sweeps(deck, DC_STEP_FACTOR[bench])
-        cut = f", DC sweeps at {DC_STEP_FACTOR[bench]} times the bench's step"
     if bench == "rx_strobe" and not full:
         deck = cut_strobe_plan(deck)
         cut = f", {STROBE_KEPT} scan windows at {STROBE_STEP} steps"
@@ -259,7 +474,7 @@ def run_bench(bench, header, netlist, folder, full=False):
 
 # The cuts against the benches as they stand: python3 -m escarp.model --proof --corner tt
 
-CUT_BENCHES = sorted(set(DC_STEP_FACTOR) | set(STEP_CUT) | set(CODE_CUT) | {"rx_strobe"})
+CUT_BENCHES = sorted(set(PURPOSE_DECKS) | set(STEP_CUT) | set(CODE_CUT) | {"rx_strobe"})
 
 
 def compare_cut(bench, full, cut):

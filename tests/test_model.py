@@ -99,19 +99,128 @@ def test_failed_or_incomplete_training_fails(change):
         training.training_figures(TRAINING.replace(old, new))
 
 
-def test_sweeps_are_coarsened_by_the_factor():
-    deck = "* bench\n  dc vpad $from $to 0.2m\ndc vdiff -0.15 0.15 0.00015\ntran 1p 10n\n"
-    text = training.coarsen_sweeps(deck, 4)
-    assert "  dc vpad $from $to 0.0008\n" in text
-    assert "dc vdiff -0.15 0.15 0.0006\n" in text
-    assert "tran 1p 10n" in text
+# the model's summer and preamp decks
+
+def sweep_text(names, columns, count=1):
+    """A wrdata record of count nested sweeps from 0.37 to 0.45 V; columns(level, pad) gives each row."""
+    rows = [" ".join(["v-sweep", *names])]
+    for level in range(count):
+        for pad in np.arange(0.37, 0.4501, 0.001):
+            rows.append(" ".join(f"{value:.9e}" for value in [pad, *columns(level, pad)]))
+    return "\n".join(rows) + "\n"
 
 
-def test_a_deck_without_sweeps_or_with_a_garbled_step_fails():
+def write_record(folder, name, names, columns, count=1):
+    (folder / f"{name}.txt").write_text(sweep_text(names, columns, count))
+
+
+def test_sweeps_are_split_and_garbled_records_fail():
+    records = training.split_sweeps(sweep_text(["vo"], lambda level, pad: [pad + level], 2), ["vo"], 2)
+    assert len(records) == 2 and records[1]["vo"][0] == pytest.approx(1.37)
+    assert records[0]["sweep"][-1] == pytest.approx(0.45)
+    for text, count in [(sweep_text(["vo"], lambda level, pad: [pad], 2), 3),
+                        (sweep_text(["vi"], lambda level, pad: [pad]), 1),
+                        (sweep_text(["vo"], lambda level, pad: [pad]).replace("4.100000000e-01", "x", 1), 1),
+                        (sweep_text(["vo"], lambda level, pad: [pad]).replace("4.100000000e-01", "3.000000000e-01", 1), 1)]:
+        with pytest.raises(training.ModelError):
+            training.split_sweeps(text, ["vo"], count)
+
+
+def test_crossing_of_a_known_transfer():
+    pad = np.arange(0.40, 0.44, 0.001)
+    record = {"sweep": pad, "vo": 0.3 * np.tanh((pad - 0.4213) / 0.02), "vin": 2.0 * (pad - 0.42)}
+    where, slope, found = training.crossing(record, "vo", ["vin"])
+    assert where == pytest.approx(0.4213, abs=1e-6)
+    assert slope == pytest.approx(15.0, rel=1e-3)
+    assert found["vin"][0] == pytest.approx(2.6e-3, abs=1e-6) and found["vin"][1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("output", [lambda pad: pad - 0.5, lambda pad: 0.42 - pad,
+                                    lambda pad: (pad - 0.41) * (pad - 0.43)])
+def test_crossing_fails_without_one_rising_crossing(output):
+    pad = np.arange(0.40, 0.44, 0.001)
     with pytest.raises(training.ModelError):
-        training.coarsen_sweeps("* bench\ntran 1p 10n\n", 4)
+        training.crossing({"sweep": pad, "vo": output(pad)}, "vo")
+
+
+def test_summer_figures_of_known_records(tmp_path):
+    # code 1 moves the crossing by 0.2 mV at the pad and 255 by 30 mV; the summer input is twice the pad
+    write_record(tmp_path, "threshold_low", ["vo", "vin"],
+                 lambda level, pad: [pad - 0.42 - 0.0002 * level, 2 * (pad - 0.41)], 2)
+    write_record(tmp_path, "threshold_full", ["vo", "vin"], lambda level, pad: [(pad - 0.43) * 5, 2 * (pad - 0.40)])
+    figures = training.summer_figures(tmp_path, "summer_tau_s = 7.1e-12\n")
+    assert figures["thr_step_zero_v"] == pytest.approx(0.0004, abs=1e-9)
+    assert figures["thr_full_scale_v"] == pytest.approx(0.04, abs=1e-9)
+    assert figures["summer_tau_s"] == 7.1e-12
     with pytest.raises(training.ModelError):
-        training.coarsen_sweeps("dc vpad 0 1 0.2x\n", 4)
+        training.summer_figures(tmp_path, "summer_tau_s = -1\n")
+    (tmp_path / "threshold_full.txt").unlink()
+    with pytest.raises(training.ModelError):
+        training.summer_figures(tmp_path, "summer_tau_s = 7.1e-12\n")
+
+
+def preamp_records(folder, even_gain, odd_gain, shifts=(0.001, -0.002)):
+    """Middle crossings at 0.41 (even) and 0.43 (odd) V; the preamp's gain 2.5 at the even crossing
+    and 2.0 at the odd one; weight 1 splits the crossings by 3 mV more than weight 0; trims at +25
+    and -20 mV."""
+    write_record(folder, "middle", ["pre", "even", "odd"],
+                 lambda level, pad: [2.5 * pad - 12.5 * (pad - 0.41) ** 2, even_gain * (pad - 0.41),
+                                     odd_gain * (pad - 0.43)])
+    write_record(folder, "weight0", ["even", "odd"], lambda level, pad: [pad - 0.4205, pad - 0.4195])
+    write_record(folder, "weight1", ["even", "odd"], lambda level, pad: [pad - 0.422, pad - 0.418])
+    for index, shift in enumerate(shifts):
+        write_record(folder, f"offset{index}", ["even"], lambda level, pad, shift=shift: [pad - 0.41 - shift])
+    write_record(folder, "trim_up", ["even"], lambda level, pad: [pad - 0.435])
+    write_record(folder, "trim_down", ["even"], lambda level, pad: [pad - 0.39])
+
+
+@pytest.mark.parametrize("even_gain, odd_gain, preamp_gain", [(4.0, 5.0, 2.5), (5.0, 4.0, 2.0)])
+def test_preamp_figures_of_known_records(tmp_path, even_gain, odd_gain, preamp_gain):
+    preamp_records(tmp_path, even_gain, odd_gain)
+    figures = training.preamp_figures(tmp_path, 2, 0.0042)
+    assert figures["product_gain_thr_mid"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["gain_thr_mid"] == pytest.approx(preamp_gain, rel=1e-6)
+    assert figures["dfe_h1_step_pad_v"] == pytest.approx(0.001, abs=1e-9)
+    assert figures["trim_range_pad_v"] == pytest.approx(0.020, abs=1e-9)
+    assert figures["offset_sigma_pad_v"] == pytest.approx(np.sqrt(0.001 ** 2 + 0.002 ** 2 + (0.0042 / 4) ** 2), rel=1e-6)
+
+
+def test_preamp_figures_fail_on_a_missing_device(tmp_path):
+    preamp_records(tmp_path, 4.0, 5.0)
+    with pytest.raises(training.ModelError):
+        training.preamp_figures(tmp_path, 3, 0.0042)
+
+
+def test_summer_deck_keeps_the_bench_netlist_and_sweeps_its_codes():
+    deck = training.summer_deck("* corner\n", None)
+    bench = (ROOT / "benches" / "rx_summer.sp").read_text()
+    netlist = bench[:bench.index(".control")]
+    for line in netlist.splitlines()[1:]:
+        if line.strip() and not line.startswith(".include"):
+            assert line in deck
+    control = deck[deck.index(".control"):]
+    assert "dc vpad $from $to 0.0008 v.xt0.vlevel 0 $high $high\n" in control
+    assert "alterparam thr=255\nreset\n" in control and "ac dec 20 1e8 1e11\n" in control
+    assert "tran" not in control and training.SOLVER in deck
+    elements = deck[:deck.index(".control")].splitlines()
+    assert not [line for line in elements if line[:1].lower() in "befgh" and line[:1].strip()]
+
+
+def test_preamp_deck_shifts_every_bench_device_once():
+    deck, devices, slicer = training.preamp_deck("* corner\n", None)
+    assert len(devices) == 18 and devices[0] == "@n.xpre.ninpad[delvtrand]" and slicer == 0.0042
+    for index, device in enumerate(devices):
+        assert deck.count(f"alter {device} = 0\n") == 1 and f"wrdata offset{index}.txt even" in deck
+    assert "alterparam trim = -15\nreset\n" in deck and "wrdata weight1.txt even odd" in deck
+
+
+@pytest.mark.parametrize("change", ["  let x = (xeven - xodd)/3\n", "foreach code 15 -15\n",
+                                    "alter @n.xpre.ninref[delvtrand] = 0\n"])
+def test_a_preamp_bench_that_has_changed_fails(monkeypatch, change):
+    original = training.sparams.bench_deck
+    monkeypatch.setattr(training.sparams, "bench_deck", lambda bench, header: original(bench, header).replace(change, ""))
+    with pytest.raises(training.ModelError):
+        training.preamp_deck("* corner\n", None)
 
 
 def test_netlist_replaces_only_its_own_cells(tmp_path):
