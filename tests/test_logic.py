@@ -1,5 +1,6 @@
 """The logic bench's reading of its cases and of the reset test, and the model's parameter generator."""
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -208,3 +209,19 @@ def test_model_reader_rejects_a_garbled_or_incomplete_file(model_reader, tmp_pat
     path.write_text("\n".join(lines) + "\n")
     code, shown = read_model(model_reader, path)
     assert code != 0 and shown.get("load", -1) < 0
+
+
+def test_build_flags(monkeypatch, tmp_path):
+    seen = []
+
+    def run(command, **options):
+        seen.append(command)
+        return subprocess.CompletedProcess(command, 1, "", "%Error: stopped here")
+
+    monkeypatch.setattr(logic.subprocess, "run", run)
+    with pytest.raises(logic.LogicError):
+        logic.build(tmp_path)
+    command = seen[0]
+    assert not any("march" in word for word in command)
+    assert command[command.index("--unroll-count") + 1] == "1" and command[command.index("--unroll-stmts") + 1] == "1"
+    assert "OPT_FAST=-Og OPT_SLOW=-O0 OPT_GLOBAL=-O0" in command
