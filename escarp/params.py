@@ -61,34 +61,59 @@ def figure(figures, name, source):
     return float(value)
 
 
-def strobe_table(text, fines=None):
-    """Each phase's delay (ps) by code from the rx_strobe bench's 'code COARSE FINE EVEN ODD' lines:
-    fine 0 and 31 at every coarse code, and the fine curve of coarse SHAPE_COARSE as a fraction of
-    its span at every fine code: measured at each, or with fines (such as SHAPE_FINES, for the model
-    bench's cut of the scan) measured at those and interpolated between them."""
-    measured = {}
+def strobe_delays(text):
+    """Each phase's delay (ps) by code, {phase: {(coarse, fine): delay}}, from the rx_strobe bench's
+    'code COARSE FINE EVEN ODD' lines, or from the model's cut of it, whose phases scan codes of their
+    own ('even code COARSE FINE DELAY' and 'odd code ...' lines): a code that one phase lacks is then
+    the other phase's delay there less the phases' mean difference at the codes that both measured."""
+    found = {phase: {} for phase in PHASES}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != "code":
+        if words[:1] == ["code"]:
+            phases, numbers = PHASES, words[1:]
+        elif words[:2] in (["even", "code"], ["odd", "code"]):
+            phases, numbers = (words[0],), words[2:]
+        else:
             continue
-        if len(words) != 5:
+        if len(numbers) != 2 + len(phases):
             raise ParameterError(f"garbled strobe line {line!r}")
         try:
-            coarse, fine = int(words[1]), int(words[2])
-            delays = float(words[3]), float(words[4])
+            coarse, fine = int(numbers[0]), int(numbers[1])
+            delays = [float(number) for number in numbers[2:]]
         except ValueError as error:
             raise ParameterError(f"garbled strobe line {line!r}") from error
         # a window whose edge the bench did not find reads as a delay of -1 s
         if not (0 <= coarse <= COARSE and 0 <= fine < FINE) or not all(np.isfinite(delays)) or min(delays) <= 0:
             raise ParameterError(f"strobe line out of range {line!r}")
-        measured[(coarse, fine)] = delays
+        for phase, delay in zip(phases, delays):
+            found[phase][(coarse, fine)] = delay
+    even, odd = (found[phase] for phase in PHASES)
+    if set(even) != set(odd):
+        shared = set(even) & set(odd)
+        if not shared:
+            raise ParameterError("the rx_strobe run's phases share no code, so one phase's delays cannot fill the other's")
+        difference = float(np.mean([odd[code] - even[code] for code in shared]))
+        for code in set(odd) - set(even):
+            even[code] = odd[code] - difference
+        for code in set(even) - set(odd):
+            odd[code] = even[code] + difference
+    return found
+
+
+def strobe_table(text, fines=None):
+    """Each phase's delay (ps) by code from the rx_strobe bench's lines (strobe_delays): fine 0 and 31
+    at every coarse code, and the fine curve of coarse SHAPE_COARSE as a fraction of its span at every
+    fine code: measured at each, or with fines (such as SHAPE_FINES, for the model bench's cut of the
+    scan) measured at those and interpolated between them."""
+    measured = strobe_delays(text)
     table = {}
-    for side, phase in enumerate(PHASES):
+    for phase in PHASES:
+        delays = measured[phase]
         try:
-            low = [measured[(coarse, 0)][side] for coarse in range(COARSE + 1)]
-            high = [measured[(coarse, FINE - 1)][side] for coarse in range(COARSE + 1)]
+            low = [delays[(coarse, 0)] for coarse in range(COARSE + 1)]
+            high = [delays[(coarse, FINE - 1)] for coarse in range(COARSE + 1)]
             taken = tuple(range(FINE)) if fines is None else tuple(fines)
-            sweep = np.interp(np.arange(FINE), taken, [measured[(SHAPE_COARSE, fine)][side] for fine in taken])
+            sweep = np.interp(np.arange(FINE), taken, [delays[(SHAPE_COARSE, fine)] for fine in taken])
         except KeyError as error:
             raise ParameterError(f"the rx_strobe bench printed no delay at code {error.args[0]}") from None
         if sweep[-1] <= sweep[0]:

@@ -288,69 +288,67 @@ def run_purpose(bench, header, netlist, folder):
 
 
 # The strobe bench's scan plan cut to the codes that the model reads: fine 0 and 31 at every coarse
-# code and the fine codes params.SHAPE_FINES at coarse params.SHAPE_COARSE, each at its first window, with the
-# bench's window 0 (the middle code held through wake and the pause) kept ahead of them. The cut runs
-# in the bench's own control block once its plan is built, so it follows whatever order the bench
-# scans in; each kept window's reference window is carried to its new index, and the reference of a
-# window left out passes to the next one kept. The transient ends earlier by the windows left out.
-# The bench's fine-step and monotonicity figures are not valid in this plan, and the model reads none.
-STROBE_KEPT = 1 + 2 * (params.COARSE + 1) + len(params.SHAPE_FINES) - 2
-STROBE_CUT = """* model bench: the scan plan cut to the codes that the model reads
-if k <> windows
-  echo "error: the rx_strobe scan plan has $&k windows, not $&windows"
-  quit
-end
-let model_seen = vector({cells})*0
-let model_index = vector(windows)*0 - 1
-let model_windows = 0
-let j = 0
-while j < windows
-  let model_cell = {fine}*plan_coarse[j] + plan_fine[j]
-  if j = 0 | ((plan_fine[j] = 0 | plan_fine[j] = {last} | (plan_coarse[j] = {shape} & plan_fine[j] = {every}*floor(plan_fine[j]/{every}))) & model_seen[model_cell] = 0)
-    if j > 0
-      let model_seen[model_cell] = 1
-    end
-    let model_index[j] = model_windows
-    let model_windows = model_windows + 1
-  end
-  let j = j + 1
-end
-if model_windows <> {kept}
-  echo "error: the rx_strobe scan plan holds $&model_windows of the model's {kept} windows"
-  quit
-end
-let model_coarse = vector(model_windows)*0
-let model_fine = vector(model_windows)*0
-let model_reference = vector(model_windows)*0 - 1
-let model_carried = -1
-let j = 0
-while j < windows
-  if plan_reference[j] >= 0
-    let model_carried = plan_reference[j]
-  end
-  if model_index[j] >= 0
-    let n = model_index[j]
-    let model_coarse[n] = plan_coarse[j]
-    let model_fine[n] = plan_fine[j]
-    if model_carried >= 0
-      let model_target = model_index[model_carried]
-      if model_target < 0
-        echo "error: rx_strobe window $&j refers to window $&model_carried, which the cut leaves out"
-        quit
-      end
-      let model_reference[n] = model_target
-    end
-    let model_carried = -1
-  end
-  let j = j + 1
-end
-let windows = model_windows
-let plan_coarse = model_coarse
-let plan_fine = model_fine
-let plan_reference = model_reference
-echo "model_strobe_windows = $&windows"
-""".format(cells=(params.COARSE + 1) * params.FINE, fine=params.FINE, last=params.FINE - 1,
-           shape=params.SHAPE_COARSE, every=params.SHAPE_FINES[1], kept=STROBE_KEPT)
+# code and the fine codes params.SHAPE_FINES at coarse params.SHAPE_COARSE. The two phases' delay
+# lines are copies of one cell on one strobe receiver, and their delays differ by the same amount at
+# every code (odd less even -0.30 +- 0.05 ps at tt and -0.39 +- 0.06 ps at ss over the 29 codes of
+# the earlier cut). So after the bench's window 0, which holds the middle code on both phases through
+# wake and the pause, each window sets one code on the even phase and the next code on the odd
+# phase, and params.strobe_table fills each phase's other codes from the other phase less that
+# difference at window 0. The windows climb from the middle code to the top, go back to window 0's
+# delay and climb down to the bottom, each phase's codes a fine range or a coarse step apart, as the
+# bench needs for its search. The cut runs in the bench's own control block once its plan is built;
+# the odd phase's code waveforms and the table lines then follow the odd plan. The transient ends
+# earlier by the windows left out. The bench's fine-step, monotonicity and duty figures are not valid
+# in this plan, and the model reads none of them.
+
+
+def strobe_windows():
+    """[(even code, odd code)] of each window after window 0, and the index of the window that goes
+    back to window 0's delay."""
+    coarse, fine = params.REFERENCE_CODE
+    ends = (0, params.FINE - 1)
+    up = [(coarse, value) for value in params.SHAPE_FINES if value > fine]
+    up += [(level, value) for level in range(coarse + 1, params.COARSE + 1) for value in ends]
+    down = [(coarse, value) for value in reversed(params.SHAPE_FINES) if value < fine]
+    down += [(level, value) for level in range(coarse - 1, -1, -1) for value in reversed(ends)]
+    pairs = []
+    for run in (up, down):
+        run = run + run[-1:] * (len(run) % 2)
+        pairs += list(zip(run[0::2], run[1::2]))
+    return pairs, 1 + (len(up) + 1) // 2
+
+
+STROBE_PAIRS, STROBE_BACK = strobe_windows()
+STROBE_KEPT = 1 + len(STROBE_PAIRS)
+
+
+def strobe_cut_text():
+    coarse, fine = params.REFERENCE_CODE
+    lines = ["* model bench: the model's codes, each phase on codes of its own after window 0",
+             "if k <> windows", '  echo "error: the rx_strobe scan plan has $&k windows, not $&windows"', "  quit", "end",
+             f"if plan_coarse[0] <> {coarse} | plan_fine[0] <> {fine}",
+             f'  echo "error: the rx_strobe bench\'s window 0 is not at coarse {coarse}, fine {fine}"', "  quit", "end",
+             f"let windows = {STROBE_KEPT}"]
+    for name in ("plan_coarse", "plan_fine", "plan_odd_coarse", "plan_odd_fine"):
+        lines.append(f"let {name} = vector(windows)*0")
+    lines += ["let plan_reference = vector(windows)*0 - 1", f"let plan_reference[{STROBE_BACK}] = 0"]
+    for index, codes in enumerate([(params.REFERENCE_CODE, params.REFERENCE_CODE)] + STROBE_PAIRS):
+        for phase, (level, value) in zip(("", "odd_"), codes):
+            lines += [f"let plan_{phase}coarse[{index}] = {level}", f"let plan_{phase}fine[{index}] = {value}"]
+    lines.append('echo "model_strobe_windows = $&windows"')
+    return "\n".join(lines) + "\n"
+
+
+STROBE_CUT = strobe_cut_text()
+# the odd phase's code waveforms and the table lines on the odd plan
+ODD_WAVEFORMS = ("      let level = plan_coarse[j] >= bit\n    else\n"
+                 "      let level = floor(plan_fine[j]/2^(bit - 11)) - 2*floor(plan_fine[j]/2^(bit - 10))\n")
+TABLE_LINE = ('  let shown_coarse = plan_coarse[j]\n  let shown_fine = plan_fine[j]\n'
+              '  echo "code $&shown_coarse $&shown_fine $&shown_even $&shown_odd"\n')
+SPLIT_TABLE_LINES = ('  let shown_coarse = plan_coarse[j]\n  let shown_fine = plan_fine[j]\n'
+                     '  echo "even code $&shown_coarse $&shown_fine $&shown_even"\n'
+                     '  let shown_coarse = plan_odd_coarse[j]\n  let shown_fine = plan_odd_fine[j]\n'
+                     '  echo "odd code $&shown_coarse $&shown_fine $&shown_odd"\n')
 WINDOWS_LINE = re.compile(r"(?m)^let windows = (\d+)[ \t]*$")
 WINDOW_LINE = re.compile(r"(?m)^let window = (\S+)[ \t]*$")
 TRAN_LINE = re.compile(r"(?im)^(\.tran\s+\S+\s+)(\S+)(.*)$")
@@ -383,7 +381,8 @@ def cut_text(deck, cuts, bench):
 
 def cut_strobe_plan(deck):
     """The strobe bench with the model's scan plan (STROBE_CUT) put in once the plan is built, ahead
-    of its window timing, and its transient shorter by the windows left out. The plan's size, the
+    of its window timing, the odd phase's waveforms and the table lines on the odd plan, and its
+    transient shorter by the windows left out. The plan's size, the
     window length and the transient are read from the bench; a bench without a single one of each,
     or whose plan is still being built after its window timing, fails."""
     windows, window, tran = WINDOWS_LINE.findall(deck), WINDOW_LINE.findall(deck), TRAN_LINE.findall(deck)
@@ -399,6 +398,12 @@ def cut_strobe_plan(deck):
     shorter = stop - removed * spice_number(window[0])
     if not shorter > 0:
         raise ModelError("the rx_strobe bench's transient is shorter than the windows left out")
+    odd = deck.find("foreach port odd_coarse1 ")
+    if odd < 0 or deck.count(ODD_WAVEFORMS) != 2 or deck.find(ODD_WAVEFORMS, odd) < 0 or deck.count(TABLE_LINE) != 1:
+        raise ModelError("the rx_strobe bench has changed: no single odd code waveform loop or table line")
+    place = deck.find(ODD_WAVEFORMS, odd)
+    deck = (deck[:place] + ODD_WAVEFORMS.replace("plan_", "plan_odd_") + deck[place + len(ODD_WAVEFORMS):]).replace(
+        TABLE_LINE, SPLIT_TABLE_LINES)
     deck = deck[:timing] + STROBE_CUT + deck[timing:]
     rest = tran[0][2].split()
     if len(rest) > 2 or (rest and spice_number(rest[0]) != 0):

@@ -91,6 +91,35 @@ def test_strobe_table_missing_or_garbled_fails(skip, extra):
         params.strobe_table(strobe_log(skip, extra))
 
 
+def split_log(shared=((5, 16),)):
+    """A cut's lines with the odd phase 0.3 ps early: each code on one phase but the shared ones."""
+    lines = []
+    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in range(4, 29, 4)]
+    for index, (coarse, fine) in enumerate(codes + list(shared)):
+        delay = 140 + 25 * coarse + fine
+        if (coarse, fine) in shared:
+            lines += [f"even code {coarse} {fine} {delay}", f"odd code {coarse} {fine} {delay - 0.3}"]
+        else:
+            lines.append(f"{'even' if index % 2 else 'odd'} code {coarse} {fine} {delay - 0.3 * (index % 2 == 0)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_strobe_table_of_a_split_scan_fills_each_phase_from_the_other():
+    even, odd = (params.strobe_delays(split_log())[phase] for phase in params.PHASES)
+    assert set(even) == set(odd) and len(even) == 29
+    assert even[(3, 0)] == pytest.approx(215) and odd[(3, 0)] == pytest.approx(214.7)
+    assert even[(3, 31)] == pytest.approx(246) and odd[(3, 31)] == pytest.approx(245.7)
+    low, high, shape = params.strobe_table(split_log(), params.SHAPE_FINES)["odd"]
+    assert low[2] == pytest.approx(189.7) and high[2] == pytest.approx(220.7) and shape[8] == pytest.approx(8 / 31)
+
+
+def test_a_split_scan_without_a_shared_code_fails():
+    with pytest.raises(params.ParameterError):
+        params.strobe_delays(split_log(shared=()))
+    with pytest.raises(params.ParameterError):
+        params.strobe_delays(split_log() + "odd code 3 1\n")
+
+
 def test_pulse_window():
     time = np.arange(0, 4e-9, 1e-12)
     pulse = np.interp(time, [0, 300e-12, 400e-12, 500e-12, 4e-9], [0, 0, 0.1, 0, 0])

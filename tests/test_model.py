@@ -238,13 +238,14 @@ def strobe_deck():
 
 
 def cut_plan(deck, tmp_path):
-    """The scan plan that the cut deck's control block builds, as ngspice runs it: [(coarse, fine,
-    reference)], or the log's error line."""
+    """The scan plan that the cut deck's control block builds, as ngspice runs it: [(even coarse, even
+    fine, odd coarse, odd fine, reference)], or the log's error line."""
     cut = training.cut_strobe_plan(deck)
     control = cut[cut.index(".control"):]
     control = control[:control.index(training.WINDOW_LINE.search(control).group(0))]
     listing = ("let j = 0\nwhile j < windows\n  let c = plan_coarse[j]\n  let f = plan_fine[j]\n"
-               "  let r = plan_reference[j]\n  echo \"plan $&c $&f $&r\"\n  let j = j + 1\nend\n.endc\n.end\n")
+               "  let d = plan_odd_coarse[j]\n  let g = plan_odd_fine[j]\n"
+               "  let r = plan_reference[j]\n  echo \"plan $&c $&f $&d $&g $&r\"\n  let j = j + 1\nend\n.endc\n.end\n")
     (tmp_path / "plan.sp").write_text("plan\nV1 a 0 1\nR1 a 0 1\n" + control + listing)
     done = subprocess.run(["ngspice", "-b", "plan.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     errors = [line for line in done.stdout.splitlines() if line.startswith("error")]
@@ -254,45 +255,53 @@ def cut_plan(deck, tmp_path):
             if line.startswith("plan ")]
 
 
-def test_strobe_plan_keeps_the_model_codes_once(tmp_path):
+def nominal_delay(coarse, fine):
+    """About the tt bench's delay (ps): 25 ps a coarse cell and 1.1 ps a fine code."""
+    return 140 + 25 * coarse + 1.1 * fine
+
+
+def test_strobe_plan_puts_each_model_code_on_one_phase(tmp_path):
     deck = strobe_deck()
     total = int(training.WINDOWS_LINE.search(deck).group(1))
     plan = cut_plan(deck, tmp_path)
-    assert len(plan) == training.STROBE_KEPT == 30
-    codes = [(coarse, fine) for coarse, fine, _ in plan[1:]]
+    assert len(plan) == training.STROBE_KEPT == 15
+    assert plan[0][:4] == (5, 16, 5, 16)
+    codes = [code for row in plan[1:] for code in (row[:2], row[2:4])]
     wanted = {(coarse, fine) for coarse in range(11) for fine in (0, 31)} | {(5, fine) for fine in range(0, 29, 4)}
-    assert len(codes) == len(set(codes)) and set(codes) == wanted
-    # the first window after the top coarse code goes back to the reference window of coarse 5, fine 0
-    back = [index for index, (_, _, reference) in enumerate(plan) if reference >= 0]
-    assert len(back) == 1 and plan[back[0] - 1][:2] == (10, 31) and plan[plan[back[0]][2]][:2] == (5, 0)
+    assert len(codes) == len(set(codes)) and set(codes) | {(5, 16)} == wanted
+    # each phase's search starts near its last delay: codes a coarse step apart, or back to window 0
+    back = [index for index, row in enumerate(plan) if row[4] >= 0]
+    assert back == [training.STROBE_BACK] and plan[back[0]][4] == 0 and plan[back[0] - 1][:4] == (10, 0, 10, 31)
+    for index in range(1, len(plan)):
+        before = plan[plan[index][4]] if plan[index][4] >= 0 else plan[index - 1]
+        for phase in (0, 2):
+            assert abs(nominal_delay(*plan[index][phase:phase + 2]) - nominal_delay(*before[phase:phase + 2])) < 40
     # the transient is shorter by the windows left out, at the cut's own largest step
     window = training.spice_number(training.WINDOW_LINE.search(deck).group(1))
     stop = training.spice_number(training.TRAN_LINE.search(deck).group(2))
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
-    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 30) * window, abs=1e-15)
+    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 15) * window, abs=1e-15)
     assert line.group(1) == training.TRAN_LINE.search(deck).group(1) and line.group(3) == f" 0 {training.STROBE_STEP}"
 
 
-def test_a_reference_on_a_window_left_out_passes_to_the_next(tmp_path):
-    deck = strobe_deck().replace("let plan_reference[k] = window_middle_fine0\nlet c = 4",
-                                 "let plan_reference[k-2] = window_middle_fine0\nlet c = 4")
-    plan = cut_plan(deck, tmp_path)
-    back = [index for index, (_, _, reference) in enumerate(plan) if reference >= 0]
-    # coarse 10, fine 30 is left out, so coarse 10, fine 31 takes its reference
-    assert len(back) == 1 and plan[back[0]][:2] == (10, 31) and plan[plan[back[0]][2]][:2] == (5, 0)
+def test_odd_waveforms_and_table_lines_follow_the_odd_plan():
+    cut = training.cut_strobe_plan(strobe_deck())
+    even, odd = cut.index("foreach port even_coarse1 "), cut.index("foreach port odd_coarse1 ")
+    assert "plan_odd_" not in cut[even:odd] and cut[odd:].count("let level = plan_odd_coarse[j] >= bit") == 1
+    assert 'echo "odd code $&shown_coarse $&shown_fine $&shown_odd"' in cut
+    assert 'echo "code $&shown_coarse' not in cut
 
 
-def test_a_plan_without_a_model_code_or_of_another_size_fails(tmp_path):
+def test_a_plan_of_another_size_or_middle_fails(tmp_path):
     deck = strobe_deck()
-    missing = deck.replace("let f = 31\nwhile f >= 0", "let f = 30\nwhile f >= 0").replace(
-        "let windows = 113", "let windows = 112")
-    assert "29 of the model's 30" in cut_plan(missing, tmp_path)
     assert "has 113 windows, not 114" in cut_plan(deck.replace("let windows = 113", "let windows = 114"), tmp_path)
+    moved = deck.replace("let plan_fine[0] = 16", "let plan_fine[0] = 15")
+    assert "window 0 is not at coarse 5, fine 16" in cut_plan(moved, tmp_path)
 
 
-@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 59.75e-9),
-                                                     (".tran 5p 149n", "1.25n", 45.25e-9),
-                                                     (".tran 5p 149n 0", "1.25n", 45.25e-9)])
+@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 33.5e-9),
+                                                     (".tran 5p 149n", "1.25n", 26.5e-9),
+                                                     (".tran 5p 149n 0", "1.25n", 26.5e-9)])
 def test_strobe_transient_follows_the_bench(tran, window, expected):
     deck = strobe_deck().replace(".tran 5p 205n 0 2p", tran).replace("let window = 1.75n", f"let window = {window}")
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
@@ -306,7 +315,8 @@ def test_strobe_transient_follows_the_bench(tran, window, expected):
     (".tran 5p 205n 0 2p\n", ""),                                      # no transient
     (".tran 5p 205n 0 2p\n", ".tran 5p 50n 0 2p\n"),                  # shorter than the windows left out
     ("let window = 1.75n\n", "let window = 1.75n\nlet plan_fine[3] = 0\n"),   # plan built after the timing
-    ("let windows = 113\n", "let windows = 30\n"),                    # no more windows than the model's
+    ("let windows = 113\n", "let windows = 15\n"),                    # no more windows than the model's
+    ('  echo "code $&shown_coarse $&shown_fine $&shown_even $&shown_odd"\n', ""),   # no table line
     (".tran 5p 205n 0 2p\n", ".tran 5p 205n 1n 2p\n"),                # a transient that starts late
 ])
 def test_a_bench_that_cannot_be_cut_fails(change):
