@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from escarp import logic, params, spice, training
+from escarp import logic, params, spice, training, waveform
 from escarp.codes import LANE_SLICE, CodesError, load_codes
 
 
@@ -17,6 +17,8 @@ def main(argv=None):
     parser.add_argument("--out", default=None)
     parser.add_argument("--proof", action="store_true",
                         help="run each cut bench and the bench as it stands at --corner and compare what the model reads")
+    parser.add_argument("--reuse", default=None, metavar="FOLDER",
+                        help="with --proof, read the benches as they stand from an earlier proof's FOLDER where it holds their logs")
     parser.add_argument("--codes", default=None, metavar="FILE",
                         help="a lane codes file that the lane slice takes after training, for its eye on those codes")
     arguments = parser.parse_args(argv)
@@ -25,8 +27,9 @@ def main(argv=None):
             raise SystemExit("model: --proof needs --corner")
         folder = Path(arguments.out or spice.ROOT / "build" / "model" / "proof" / arguments.corner).resolve()
         try:
-            print("\n".join(training.proof(arguments.corner, folder)))
-        except (training.ModelError, params.ParameterError, spice.SimulationError, OSError) as error:
+            print("\n".join(training.proof(arguments.corner, folder, reuse=arguments.reuse)))
+        except (training.ModelError, params.ParameterError, spice.SimulationError, waveform.WaveformError,
+                OSError) as error:
             raise SystemExit(f"model: {error}")
         return 0
     if arguments.corner:

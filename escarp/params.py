@@ -162,12 +162,15 @@ AGGRESSOR_STEP = 2.3e-9
 # levels 0 and 3; 0.5 mV at the pad a point, over which the transfer is straight to well under a
 # millivolt at the summer output.
 TRANSFER_STEP = 1e-3
+# The model's transient of the read path at steps of up to 2 ps, where the bench takes 1 ps; --proof
+# runs it both ways (READ_STEP_FULL).
+READ_STEP, READ_STEP_FULL = 2e-12, 1e-12
 
 
-def read_path_deck(header, vddq):
+def read_path_deck(header, vddq, step=READ_STEP):
     """The read-path step bench of escarp/cascade.py with both aggressors' near ends stepped by a level
-    at AGGRESSOR_STEP and a fine DC sweep from pad to summer output written to transfer.txt; a bench
-    whose aggressor or transient lines have changed fails."""
+    at AGGRESSOR_STEP, a fine DC sweep from pad to summer output written to transfer.txt, and its
+    transient at steps of up to step; a bench whose aggressor or transient lines have changed fails."""
     deck = cascade.read_path_deck(header, vddq)
     level = vddq / 3
     source = (f"Vagg aggdrive vq pwl(0 0 {AGGRESSOR_STEP:g} 0 {AGGRESSOR_STEP + cascade.EDGE:g} {{vddq/3}})\n")
@@ -177,7 +180,7 @@ def read_path_deck(header, vddq):
     tran = f"tran 1p {cascade.STOP:g} 0 1p\n"
     cuts = [("Ragg0 agg1near vq 48\n", "Ragg0 agg1near aggdrive 48\n" + source),
             ("Ragg2 agg2near vq 48\n", "Ragg2 agg2near aggdrive 48\n"),
-            (tran, "set wr_singlescale\nset wr_vecnames\n" + sweep + tran)]
+            (tran, "set wr_singlescale\nset wr_vecnames\n" + sweep + f"tran 1p {cascade.STOP:g} 0 {step:g}\n")]
     for old, new in cuts:
         if deck.count(old) != 1:
             raise ParameterError(f"the read path bench has changed: no single {old.strip()!r}")
@@ -208,7 +211,7 @@ def crosstalk_window(time, pulse, step=PULSE_STEP_PS * 1e-12):
     return np.interp(grid, time, pulse)
 
 
-def read_path(corner, folder, header=None):
+def read_path(corner, folder, header=None, step=READ_STEP):
     """Pad levels, gain, linearised pulse response, crosstalk and pad delay of channel, termination,
     preamp and summer (the read path step bench of escarp/cascade.py with its aggressors stepped),
     referred to the pad. The summer output is taken back through the bench's own DC transfer from
@@ -218,7 +221,7 @@ def read_path(corner, folder, header=None):
     vddq = float(spice.parameters(header).get("vddq", "0.7"))
     read_folder = Path(folder) / "read_path"
     read_folder.mkdir(parents=True, exist_ok=True)
-    log = spice.run(read_path_deck(header, vddq), read_folder, "read_path", 60, spice.init_folder(read_folder))
+    log = spice.run(read_path_deck(header, vddq, step), read_folder, "read_path", 60, spice.init_folder(read_folder))
     read = spice.values(log)
     source = f"read path step bench at {corner} (escarp.cascade with its aggressors stepped, {shown_path(read_folder)})"
     pads = [figure(read, f"pad_level{k}", source) for k in range(4)]
@@ -254,8 +257,13 @@ def read_path(corner, folder, header=None):
 # the bench's table.
 REFERENCE_CODE = (5, 16)     # the rx_strobe bench's middle code, held through its wake and pause
 STROBE_START = 1.1e-9        # the lane's read start; the strobe's edges are at the symbols' centres
-STROBE_SYMBOLS = 48
-STROBE_KEPT = 12             # the last edges of each phase, past the clocks' settling
+# The clocks settle slowly after the cold start, by about 0.01 ps a symbol at its end: over 36 symbols
+# and their last 8 edges the deck's delays come within 0.26 ps at tt and ss of those over 48 symbols
+# and their last 12 (the earlier deck's records at both corners, cut after the run). --proof runs
+# both (STROBE_FULL).
+STROBE_SYMBOLS = 36
+STROBE_KEPT = 8              # the last edges of each phase, past the clocks' settling
+STROBE_FULL = (48, 12)
 STROBE_STEP = 3e-12          # the lane's main step
 CODE_OHMS = 5e3              # a register output holding a static code, as in the lane
 
@@ -279,7 +287,7 @@ def held_code(port, bit):
     return f"R{port} {port} {'code_high' if bit else 'code_low'} {CODE_OHMS:g}\nC{port} {port} 0 1f"
 
 
-def strobe_deck(header, vddq, code=REFERENCE_CODE):
+def strobe_deck(header, vddq, code=REFERENCE_CODE, symbols=STROBE_SYMBOLS):
     """The strobe pair from the read driver over its lines into rx_strobe at one code for both phases,
     with rx_bias, the divider and each clock's four slicers and four deserialisers and their routes
     as the slice has them; strobe.txt holds the pads and both clocks."""
@@ -289,8 +297,8 @@ def strobe_deck(header, vddq, code=REFERENCE_CODE):
     for phase in PHASES:
         ports += [(f"{phase}_coarse{k}", int(k <= coarse)) for k in range(1, COARSE + 1)]
         ports += [(f"{phase}_fine{k}", (fine >> k) & 1) for k in range(5)]
-    stop = STROBE_START + STROBE_SYMBOLS * UI_PS * 1e-12
-    points = strobe_points(STROBE_SYMBOLS, vddq)
+    stop = STROBE_START + symbols * UI_PS * 1e-12
+    points = strobe_points(symbols, vddq)
     lines = ["ESCARP strobe in the slice: read driver over the strobe lines into rx_strobe and the slice's clock loads",
              *[f".include {circuits / name}.sp" for name in ("rx_strobe", "rx_bias", "rx_clkdiv", "rx_slicer", "rx_deser4")],
              f".include {ROOT / 'benches' / 'channel.sp'}",
@@ -324,11 +332,11 @@ def strobe_deck(header, vddq, code=REFERENCE_CODE):
     return "\n".join(lines) + "\n"
 
 
-def strobe_timing(record, vdd):
+def strobe_timing(record, vdd, kept=STROBE_KEPT):
     """(strobe line delay, {phase: pad-to-clock delay}, clock 20-80 % rise) in s from the strobe deck's
     record: the pads' differential crossings after each source edge, and each phase's clock crossing
     vdd/2 after its own pad crossing (rising pads for the even clock, falling for the odd), over the
-    last STROBE_KEPT edges. A record with too few edges, or with a clock that does not follow its
+    last kept edges. A record with too few edges, or with a clock that does not follow its
     pads within one strobe period, fails."""
     time = record["time"]
     pads = record["v(dqs_p)"] - record["v(dqs_n)"]
@@ -341,10 +349,10 @@ def strobe_timing(record, vdd):
         # none comes before the first source edge but the lines' charging from a cold start
         crossings = crossings[crossings > first + ui]
         clocks = waveform.crossings(time, record[clock], vdd / 2, "rise")
-        if crossings.size < STROBE_KEPT + 2 or clocks.size < STROBE_KEPT:
+        if crossings.size < kept + 2 or clocks.size < kept:
             raise ParameterError(f"the strobe deck has {crossings.size} {edge} pad crossings and {clocks.size} {phase} clocks")
         delays = []
-        for clock_edge in clocks[-STROBE_KEPT:]:
+        for clock_edge in clocks[-kept:]:
             # the clock follows its pad crossing by more than a strobe period at most codes
             before = crossings[crossings < clock_edge]
             if before.size < 3:
@@ -352,7 +360,7 @@ def strobe_timing(record, vdd):
             delays.append(clock_edge - before[-1])
         # the true leg falls at the odd source edges, so crossing j of this sense follows edge sense + 2j
         sources = first + ui * (sense + 2 * np.arange(crossings.size))
-        line += list((crossings - sources)[-STROBE_KEPT:])
+        line += list((crossings - sources)[-kept:])
         timing[phase] = np.array(delays)
     if np.ptp(line) > 3e-12:
         raise ParameterError("the strobe's pad crossings move by more than 3 ps against their source edges")
@@ -366,24 +374,25 @@ def strobe_timing(record, vdd):
         raise ParameterError("the strobe deck's clocks move by more than 3 ps over its last edges")
     rising = waveform.crossings(time, record["v(clk_even)"], 0.2 * vdd, "rise")
     upper = waveform.crossings(time, record["v(clk_even)"], 0.8 * vdd, "rise")
-    rise = float(np.mean([upper[upper > low][0] - low for low in rising[-STROBE_KEPT:-1]]))
+    rise = float(np.mean([upper[upper > low][0] - low for low in rising[-kept:-1]]))
     if not 0 < rise < period / 4:
         raise ParameterError(f"the even clock rises in {1e12 * rise:.1f} ps")
     return line, delays, rise
 
 
-def strobe_in_slice(corner, folder, header=None):
+def strobe_in_slice(corner, folder, header=None, symbols=STROBE_SYMBOLS, kept=STROBE_KEPT):
     """The strobe line delay, each phase's pad-to-clock delay modulo the strobe period at
-    REFERENCE_CODE, and the clock's rise, from the strobe deck; and the deck's source."""
+    REFERENCE_CODE, and the clock's rise, from the strobe deck over symbols and its last kept edges;
+    and the deck's source."""
     header = header or spice.corner_header(corner)
     values = spice.parameters(header)
     vdd, vddq = float(values.get("vdd", "0.7")), float(values.get("vddq", "0.7"))
     deck_folder = Path(folder) / "strobe_slice"
     deck_folder.mkdir(parents=True, exist_ok=True)
-    spice.run(strobe_deck(header, vddq), deck_folder, "strobe_slice", 20, spice.init_folder(deck_folder))
+    spice.run(strobe_deck(header, vddq, symbols=symbols), deck_folder, "strobe_slice", 20, spice.init_folder(deck_folder))
     record = waveform.read_wrdata(deck_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
     source = f"strobe deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
-    line, delays, rise = strobe_timing(record, vdd)
+    line, delays, rise = strobe_timing(record, vdd, kept)
     return line, delays, rise, source
 
 
@@ -398,20 +407,24 @@ def whole_delay(delay, bench_ps, period_ps=2 * UI_PS):
 # preamp and two summers once each clock period, at a swept time; one summer feeds a clocked slicer,
 # the other one whose clock is held low, which gives the summer output's crossing free of kickback.
 # The sampling instant is where the decision flips from the new value to the old, against that
-# crossing. The clock is a ramp of the strobe deck's 20-80 % rise.
-APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 16e-12, 0.5e-12
+# crossing. The clock is a ramp of the strobe deck's 20-80 % rise. The toggles step by 1 ps, so each
+# sense steps by 2 ps and the two senses' steps lie 1 ps apart; that moved the instant by 0.5 ps at tt
+# and ss against steps of 0.5 ps (the earlier deck's records with every other toggle of each sense).
+# --proof runs both (APERTURE_STEP_FULL).
+APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 16e-12, 1e-12
+APERTURE_STEP_FULL = 0.5e-12
 APERTURE_LEAD = 4            # clock periods ahead of the sweep
 APERTURE_PAD_MV = 15.0       # the pad's step either side of the reference, about 65 mV at the summer
 APERTURE_GUESS = 18e-12      # pad to summer-output crossing, to place the sweep; measured in the deck
 
 
-def aperture_deck(header, vddq, rise):
+def aperture_deck(header, vddq, rise, step=APERTURE_STEP):
     """The aperture deck at the corner, whose record aperture.txt holds the clock, the pad, both
     summers' outputs and the clocked slicer's output; with the clock instants and the offsets swept."""
     circuits = ROOT / "circuits"
     period, ui = 2 * UI_PS * 1e-12, UI_PS * 1e-12
     ramp = rise / 0.6
-    offsets = np.arange(APERTURE_FROM, APERTURE_TO + APERTURE_STEP / 2, APERTURE_STEP)
+    offsets = np.arange(APERTURE_FROM, APERTURE_TO + step / 2, step)
     count = APERTURE_LEAD + offsets.size
     clocks = [0.5e-9 + period * k for k in range(count)]
     clock_points = [(0.0, 0.0)]
@@ -494,14 +507,14 @@ def sampling_instant(record, clocks, offsets, vdd):
     return float(np.mean(flips)), float(np.mean(delays))
 
 
-def aperture(corner, folder, rise, header=None):
+def aperture(corner, folder, rise, header=None, step=APERTURE_STEP):
     """The slicer's sampling instant after its clock crossing, the pad-to-summer delay, and the source."""
     header = header or spice.corner_header(corner)
     values = spice.parameters(header)
     vdd, vddq = float(values.get("vdd", "0.7")), float(values.get("vddq", "0.7"))
     deck_folder = Path(folder) / "aperture"
     deck_folder.mkdir(parents=True, exist_ok=True)
-    deck, clocks, offsets = aperture_deck(header, vddq, rise)
+    deck, clocks, offsets = aperture_deck(header, vddq, rise, step)
     spice.run(deck, deck_folder, "aperture", 20, spice.init_folder(deck_folder))
     record = waveform.read_wrdata(deck_folder / "aperture.txt",
                                   ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])

@@ -18,6 +18,7 @@ from escarp.codes import DATA_SUMMERS, LANE_SLICE, SUMMERS, bench_codes_text, co
 ROOT = spice.ROOT
 
 MINUTES = 20
+FULL_MINUTES = 120           # the strobe bench as it stands ran past 20 CPU minutes at tt beside other runs
 
 MARGIN = re.compile(r"^smallest data slicer margin = ([-0-9.]+) mV at the pad \(model estimate", re.M)
 SLICE_MARGIN = re.compile(r"^code slice (\d+) margin ([eo][012]) ([-0-9.]+) mV at the pad, eye ([-0-9.]+) mV at the "
@@ -432,7 +433,7 @@ def use_netlist(deck, netlist):
 
 def run_bench(bench, header, netlist, folder, full=False):
     """Figures, log text and source of one block bench at the corner, with its cuts unless full, or of
-    the model's own deck in its place."""
+    the model's own deck in its place. A bench as it stands may run for FULL_MINUTES."""
     if bench in PURPOSE_DECKS and not full:
         return run_purpose(bench, header, netlist, folder)
     folder = Path(folder) / bench
@@ -455,18 +456,25 @@ def run_bench(bench, header, netlist, folder, full=False):
     (folder / "run.sp").write_text(deck)
     # each bench runs in its own folder below the bench's, so it gets its own .spiceinit there
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", **spice.init_folder(folder))
+    limit = FULL_MINUTES if full else MINUTES
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=60 * MINUTES)
+                              timeout=60 * limit)
     except FileNotFoundError:
         raise ModelError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise ModelError(f"the {bench} bench ran past {MINUTES} minutes") from None
+        raise ModelError(f"the {bench} bench ran past {limit} minutes") from None
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
+    return bench_result(bench, folder, text, done.returncode, f"{bench} bench (python3 -m escarp.model{cut})")
+
+
+def bench_result(bench, folder, text, code, source):
+    """Figures, log text and source of a block bench's run in folder from its log and exit code; a
+    fatal line, an exit code other than 0 or a failed post script fails."""
     faults = [line.strip() for line in text.split("\n") if crossed.FATAL.search(line)]
-    if done.returncode != 0 or faults:
-        raise ModelError(f"the {bench} bench failed: {faults[0] if faults else f'exit {done.returncode}'} "
+    if code != 0 or faults:
+        raise ModelError(f"the {bench} bench failed: {faults[0] if faults else f'exit {code}'} "
                          f"(log {folder / 'run.log'})")
     figures = spice.values(text)
     if bench in crossed.POST:
@@ -474,7 +482,7 @@ def run_bench(bench, header, netlist, folder, full=False):
         if post.returncode != 0:
             raise ModelError(f"the {bench} bench's post script failed: {(post.stdout + post.stderr).strip()[-200:]}")
         figures.update(spice.values(post.stdout))
-    return figures, text, f"{bench} bench (python3 -m escarp.model{cut})"
+    return figures, text, source
 
 
 # The cuts against the benches as they stand: python3 -m escarp.model --proof --corner tt
@@ -484,7 +492,8 @@ CUT_BENCHES = sorted(set(PURPOSE_DECKS) | set(STEP_CUT) | set(CODE_CUT) | {"rx_s
 
 def compare_cut(bench, full, cut):
     """[(figure, full value, cut value, difference)] of what the model reads from the bench, the
-    difference relative for a figure and in ps for the strobe's delays (the largest over its codes);
+    difference relative for a figure and in ps for the strobe's delays (the largest over its codes,
+    as they stand and from the middle code, whose delay the strobe deck in the slice replaces);
     a figure or code that either run lacks fails."""
     rows = []
     for name in params.MODEL_FIGURES[bench]:
@@ -493,31 +502,102 @@ def compare_cut(bench, full, cut):
         rows.append((name, full[0][name], cut[0][name], (cut[0][name] - full[0][name]) / abs(full[0][name])))
     if bench == "rx_strobe":
         tables = [params.strobe_table(full[1]), params.strobe_table(cut[1], params.SHAPE_FINES)]
+        coarse, fine = params.REFERENCE_CODE
         for phase in params.PHASES:
             (full_low, full_high, full_shape), (cut_low, cut_high, cut_shape) = (table[phase] for table in tables)
             full_delays = np.concatenate([full_low, full_high])
             cut_delays = np.concatenate([cut_low, cut_high])
             worst = int(np.argmax(np.abs(cut_delays - full_delays)))
             rows.append((f"{phase}_delay_ps", full_delays[worst], cut_delays[worst], cut_delays[worst] - full_delays[worst]))
+            middle = [low[coarse] + shape[fine] * (high[coarse] - low[coarse])
+                      for low, high, shape in ((full_low, full_high, full_shape), (cut_low, cut_high, cut_shape))]
+            moved = (cut_delays - middle[1]) - (full_delays - middle[0])
+            worst = int(np.argmax(np.abs(moved)))
+            rows.append((f"{phase}_delay_from_middle_ps", full_delays[worst] - middle[0], cut_delays[worst] - middle[1],
+                         float(moved[worst])))
             span = full_high[params.SHAPE_COARSE] - full_low[params.SHAPE_COARSE]
             shape = np.abs(np.array(cut_shape) - np.array(full_shape)) * span
             rows.append((f"{phase}_fine_curve_ps", 0.0, float(shape.max()), float(shape.max())))
     return rows
 
 
-def proof(corner, folder, jobs=3):
-    """Each cut bench and the bench as it stands at the corner, side by side, jobs at a time."""
+def read_bench(bench, folder):
+    """A block bench's figures, log and source from an earlier run's log in folder/bench."""
+    log = Path(folder) / bench / "run.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise ModelError(f"no log of the {bench} bench: {error}") from None
+    return bench_result(bench, log.parent, text, 0, f"{bench} bench as it stands ({log})")
+
+
+# The model's read-path decks as it runs them against the decks as first built, by what the model
+# reads from each: (name, unit, scale, figure from the result)
+READ_FIGURES = {
+    "read_path": [("pad_level_mv", "mV", 1e3, lambda result: np.array(result[0])), ("gain", "relative", 1, lambda result: result[1]),
+                  ("pulse_start_ps", "ps", 1e12, lambda result: result[2]), ("pulse_mv", "mV", 1e3, lambda result: result[3]),
+                  ("crosstalk_mv", "mV", 1e3, lambda result: result[4]), ("pad_delay_ps", "ps", 1e12, lambda result: result[5])],
+    "strobe_slice": [("strobe_pad_delay_ps", "ps", 1e12, lambda result: result[0]),
+                     ("strobe_even_ps", "ps", 1e12, lambda result: result[1]["even"]),
+                     ("strobe_odd_ps", "ps", 1e12, lambda result: result[1]["odd"]),
+                     ("clock_rise_ps", "ps", 1e12, lambda result: result[2])],
+    "aperture": [("aperture_ps", "ps", 1e12, lambda result: result[0]), ("summer_delay_ps", "ps", 1e12, lambda result: result[1])],
+}
+
+
+def compare_read(deck, full, cut):
+    """[(figure, full value, cut value, difference, unit)] of a read-path deck, the largest difference
+    over an array's points, relative for the gain."""
+    rows = []
+    for name, unit, scale, pick in READ_FIGURES[deck]:
+        whole, part = np.atleast_1d(scale * np.asarray(pick(full), dtype=float)), np.atleast_1d(scale * np.asarray(pick(cut), dtype=float))
+        if whole.shape != part.shape:
+            raise ModelError(f"the {deck} deck's {name} has {whole.size} points as built and {part.size} as cut")
+        worst = int(np.argmax(np.abs(part - whole)))
+        difference = part[worst] - whole[worst]
+        rows.append((name, whole[worst], part[worst], difference / abs(whole[worst]) if unit == "relative" else difference, unit))
+    return rows
+
+
+def read_decks(corner, header, folder, full):
+    """The model's read-path decks at the corner as it runs them, or as first built if full."""
+    folder = Path(folder) / ("full" if full else "cut")
+    step = params.READ_STEP_FULL if full else params.READ_STEP
+    symbols, kept = params.STROBE_FULL if full else (params.STROBE_SYMBOLS, params.STROBE_KEPT)
+    results = {"read_path": params.read_path(corner, folder, header, step)}
+    results["strobe_slice"] = params.strobe_in_slice(corner, folder, header, symbols, kept)
+    rise = results["strobe_slice"][2]
+    results["aperture"] = params.aperture(corner, folder, rise, header,
+                                          params.APERTURE_STEP_FULL if full else params.APERTURE_STEP)
+    return results
+
+
+def proof(corner, folder, jobs=2, reuse=None):
+    """Each cut bench and the bench as it stands at the corner, and the model's read-path decks cut
+    and as first built, side by side, jobs at a time; with reuse, the benches as they stand are read
+    from that earlier proof's folder where it holds their logs."""
     from concurrent.futures import ThreadPoolExecutor
     header = spice.corner_header(corner)
+    folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {(bench, full): pool.submit(run_bench, bench, header, None, Path(folder) / ("full" if full else "cut"), full)
-                for bench in CUT_BENCHES for full in (True, False)}
+        runs = {}
+        for bench in CUT_BENCHES:
+            if reuse and (Path(reuse) / "full" / bench / "run.log").is_file():
+                runs[(bench, True)] = pool.submit(read_bench, bench, Path(reuse) / "full")
+            else:
+                runs[(bench, True)] = pool.submit(run_bench, bench, header, None, folder / "full", True)
+            runs[(bench, False)] = pool.submit(run_bench, bench, header, None, folder / "cut", False)
+        decks = {full: pool.submit(read_decks, corner, header, folder / "read", full) for full in (True, False)}
         results = {key: future.result() for key, future in runs.items()}
+        decks = {key: future.result() for key, future in decks.items()}
     lines = []
     for bench in CUT_BENCHES:
         for name, whole, cut, difference in compare_cut(bench, results[(bench, True)], results[(bench, False)]):
             unit = "ps" if name.endswith("_ps") else "relative"
             lines.append(f"proof {corner} {bench} {name}: bench {whole:.6g}, cut {cut:.6g}, difference {difference:+.4g} {unit}")
+    for deck in READ_FIGURES:
+        for name, whole, cut, difference, unit in compare_read(deck, decks[True][deck], decks[False][deck]):
+            lines.append(f"proof {corner} {deck} {name}: as built {whole:.6g}, cut {cut:.6g}, difference {difference:+.4g} {unit}")
     return lines
 
 

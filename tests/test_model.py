@@ -471,6 +471,57 @@ def test_cut_figures_are_compared():
         training.compare_cut("dfe_loop", full, ({}, "", ""))
 
 
+def strobe_lines(shift=0.0, split=False):
+    """Strobe table lines of a known delay line, 140 + 25 c + f ps, odd 0.3 ps early, all later by
+    shift: as the bench prints them, or as the model's cut does with each code on one phase."""
+    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in range(4, 29, 4)]
+    if not split:
+        codes += [(coarse, fine) for coarse in (0, 5, 10) for fine in range(32)]
+        return "".join(f"code {c} {f} {140 + 25 * c + f + shift} {139.7 + 25 * c + f + shift}\n" for c, f in codes)
+    lines = [f"even code 5 16 {281 + shift}", f"odd code 5 16 {280.7 + shift}"]
+    for index, (c, f) in enumerate(codes):
+        phase, early = ("even", 0) if index % 2 else ("odd", 0.3)
+        lines.append(f"{phase} code {c} {f} {140 + 25 * c + f + shift - early}")
+    return "\n".join(lines) + "\n"
+
+
+def test_strobe_cut_is_compared_as_it_stands_and_from_the_middle_code():
+    figures = {"wake_time": 7e-10}
+    rows = {row[0]: row for row in training.compare_cut("rx_strobe", (figures, strobe_lines(), ""),
+                                                        (figures, strobe_lines(2.0, split=True), ""))}
+    assert rows["even_delay_ps"][3] == pytest.approx(2.0) and rows["odd_delay_ps"][3] == pytest.approx(2.0)
+    assert rows["even_delay_from_middle_ps"][3] == pytest.approx(0, abs=1e-9)
+    assert rows["odd_fine_curve_ps"][3] == pytest.approx(0, abs=1e-9)
+    rows = {row[0]: row for row in training.compare_cut("rx_strobe", (figures, strobe_lines(2.0), ""),
+                                                        (figures, strobe_lines(split=True), ""))}
+    assert rows["odd_delay_ps"][3] == pytest.approx(-2.0) and rows["odd_delay_from_middle_ps"][3] == pytest.approx(0, abs=1e-9)
+
+
+def test_read_decks_are_compared_at_their_worst_point():
+    full = ([350.0e-3, 470e-3, 585e-3, 700e-3], 5.0, 0.0, np.array([0.0, 10e-3, 80e-3, 5e-3]), np.zeros(4), 300e-12)
+    cut = ([350.1e-3, 470e-3, 585e-3, 700e-3], 5.1, 0.0, np.array([0.0, 10e-3, 79.5e-3, 5.2e-3]), np.zeros(4), 301e-12)
+    rows = {row[0]: row for row in training.compare_read("read_path", full, cut)}
+    assert rows["pulse_mv"][1:4] == pytest.approx((80.0, 79.5, -0.5))
+    assert rows["pad_level_mv"][3] == pytest.approx(0.1) and rows["gain"][3] == pytest.approx(0.02)
+    assert rows["pad_delay_ps"][3] == pytest.approx(1.0)
+    rows = {row[0]: row for row in training.compare_read("read_path", cut, full)}
+    assert rows["pulse_mv"][3] == pytest.approx(0.5)
+    with pytest.raises(training.ModelError):
+        training.compare_read("read_path", full, cut[:3] + (np.zeros(5),) + cut[4:])
+
+
+def test_a_bench_log_is_read_and_a_failed_one_fails(tmp_path):
+    (tmp_path / "rx_slicer").mkdir()
+    (tmp_path / "rx_slicer" / "run.log").write_text("slicer_delay_20mv = 2.1e-11\n")
+    figures, _, source = training.read_bench("rx_slicer", tmp_path)
+    assert figures["slicer_delay_20mv"] == 2.1e-11 and "as it stands" in source
+    (tmp_path / "rx_slicer" / "run.log").write_text("Error: no such vector x\nslicer_delay_20mv = 2.1e-11\n")
+    with pytest.raises(training.ModelError):
+        training.read_bench("rx_slicer", tmp_path)
+    with pytest.raises(training.ModelError):
+        training.read_bench("dfe_loop", tmp_path)
+
+
 # the model's read path
 
 def test_linearised_inverts_the_transfer():
@@ -493,7 +544,8 @@ def test_read_path_deck_steps_the_aggressors_and_sweeps_the_transfer(monkeypatch
     deck = params.read_path_deck("* header\n", 0.7)
     assert "Ragg0 agg1near aggdrive 48\nVagg aggdrive vq pwl(0 0 2.3e-09 0 2.325e-09 {vddq/3})" in deck
     assert "Ragg2 agg2near aggdrive 48" in deck and "Ragg1 agg1far vq 48" in deck
-    assert deck.index("wrdata transfer.txt v(pad) vsumdc") < deck.index(f"tran 1p {cascade.STOP:g} 0 1p")
+    assert deck.index("wrdata transfer.txt v(pad) vsumdc") < deck.index(f"tran 1p {cascade.STOP:g} 0 2e-12")
+    assert f"tran 1p {cascade.STOP:g} 0 1e-12\n" in params.read_path_deck("* header\n", 0.7, params.READ_STEP_FULL)
     changed = cascade.read_path_deck("* header\n", 0.7).replace("Ragg2 agg2near vq 48", "Ragg2 agg2near vq 50")
     monkeypatch.setattr(cascade, "read_path_deck", lambda header, vddq: changed)
     with pytest.raises(params.ParameterError):
@@ -597,8 +649,12 @@ def aperture_record(instants, vdd=0.7, rising=7.0, falling=9.0, delay=18.0):
 
 
 def test_sampling_instant_of_a_known_slicer():
-    """The flip on each sense of toggle, averaged: 7 ps rising and 9 ps falling give 8 ps."""
+    """The flip on each sense of toggle, averaged: 7 ps rising and 9 ps falling give 8 ps, within a
+    quarter of the full sweep's step and within the model's own step."""
     _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12)
+    instant, _ = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
+    assert instant == pytest.approx(8e-12, abs=params.APERTURE_STEP)
+    _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12, params.APERTURE_STEP_FULL)
     instant, delay = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
     assert instant == pytest.approx(8e-12, abs=0.3e-12)
     assert delay == pytest.approx(18e-12, abs=0.3e-12)
