@@ -162,9 +162,12 @@ AGGRESSOR_STEP = 2.3e-9
 # levels 0 and 3; 0.5 mV at the pad a point, over which the transfer is straight to well under a
 # millivolt at the summer output.
 TRANSFER_STEP = 1e-3
-# The model's transient of the read path at steps of up to 2 ps, where the bench takes 1 ps; --proof
-# runs it both ways (READ_STEP_FULL).
+# The model's transient of the read path at steps of up to 2 ps, where the bench takes 1 ps, and its
+# operating points by source stepping alone (SOLVER); --proof runs it both ways (READ_STEP_FULL).
 READ_STEP, READ_STEP_FULL = 2e-12, 1e-12
+# Source stepping alone, without ngspice's gmin stepping, as in the offset bench: each operating point
+# in about a sixth of the CPU time, within 0.01 % at the summer deck's crossings at tt.
+SOLVER = ".options noopiter gminsteps=0"
 
 
 def read_path_deck(header, vddq, step=READ_STEP):
@@ -181,6 +184,8 @@ def read_path_deck(header, vddq, step=READ_STEP):
     cuts = [("Ragg0 agg1near vq 48\n", "Ragg0 agg1near aggdrive 48\n" + source),
             ("Ragg2 agg2near vq 48\n", "Ragg2 agg2near aggdrive 48\n"),
             (tran, "set wr_singlescale\nset wr_vecnames\n" + sweep + f"tran 1p {cascade.STOP:g} 0 {step:g}\n")]
+    if step != READ_STEP_FULL:
+        cuts.append((".control\n", SOLVER + "\n.control\n"))
     for old, new in cuts:
         if deck.count(old) != 1:
             raise ParameterError(f"the read path bench has changed: no single {old.strip()!r}")

@@ -61,8 +61,8 @@ def spice_number(text):
 # costs over a CPU second and each further point about 7 ms, so each condition gets one sweep, codes
 # 0 and 1 of the threshold DAC share one as a second sweep of bit 0's register, and each mismatched
 # device sweeps only a few millivolts about the unshifted crossing. Crossings and slopes come from a
-# cubic through the four points around them. Source stepping alone finds each operating point in a
-# sixth of the CPU time of ngspice's gmin stepping, as in the offset bench, within 0.01 % here.
+# cubic through the four points around them. Source stepping alone (params.SOLVER) finds each
+# operating point in a sixth of the CPU time of ngspice's gmin stepping, within 0.01 % here.
 SUMMER_WINDOW = 0.08         # the bench's sweep either side of the reference
 SUMMER_STEP = 0.8e-3         # four times the bench's step
 PREAMP_WINDOW = 0.06         # the bench's gain sweep either side of the middle threshold
@@ -91,7 +91,6 @@ PREAMP_ANCHORS = [
 PREAMP_CODE = re.compile(r"(?m)^\s*let code = (floor\(\(target/\$vq - [0-9.]+\)\*256/[0-9.]+ \+ 0\.5\))\s*$")
 PREAMP_SLICER = re.compile(r"(?m)^let x = sqrt\(\$sum \+ \(([0-9.]+)/\$product_mid\)\^2\)\s*$")
 PREAMP_SHIFT = re.compile(r"(?m)^alter (@n\.[\w.]+\[delvtrand\]) = ([0-9.eE+-]+)\s*$")
-SOLVER = ".options noopiter gminsteps=0"
 DFE_PAIRS = 3                # (xeven - xodd)/3 in the bench: all three pairs high against all three low
 PURPOSE_DECKS = ("rx_summer", "rx_preamp")
 
@@ -146,7 +145,7 @@ def summer_deck(header, netlist):
              "let gac = mag((v(outp) - v(outn))/(v(inp) - v(inn)))", "let g3 = gac[0]/sqrt(2)", "let bw = -1",
              "meas ac bw when gac=g3 fall=1", "let tau = 1/(2*pi*bw)", 'echo "summer_pad_crossing_v = $pad_step"',
              'echo "summer_bw_hz = $&bw"', 'echo "summer_tau_s = $&tau"', "echo escarp deck done"]
-    return before + SOLVER + "\n.control\n" + "\n".join(lines) + "\n.endc" + after
+    return before + params.SOLVER + "\n.control\n" + "\n".join(lines) + "\n.endc" + after
 
 
 def preamp_deck(header, netlist):
@@ -187,7 +186,7 @@ def preamp_deck(header, netlist):
         lines += [f"alterparam trim = {trim}", "reset", f"dc vpad $from $to {TRIM_STEP:g}",
                   "let even = v(evenp) - v(evenn)", f"wrdata trim_{name}.txt even"]
     lines.append("echo escarp deck done")
-    deck = before + SOLVER + "\n.control\n" + "\n".join(lines) + "\n.endc" + after
+    deck = before + params.SOLVER + "\n.control\n" + "\n".join(lines) + "\n.endc" + after
     return deck, [device for device, _ in shifts], float(slicer[0])
 
 
@@ -300,7 +299,10 @@ def run_purpose(bench, header, netlist, folder):
 # bench needs for its search. The cut runs in the bench's own control block once its plan is built;
 # the odd phase's code waveforms and the table lines then follow the odd plan. The transient ends
 # earlier by the windows left out. The bench's fine-step, monotonicity and duty figures are not valid
-# in this plan, and the model reads none of them.
+# in this plan, and the model reads none of them. Each window is 1.5 ns long where the bench's is 1.75
+# ns, and its pair of edges enters three strobe periods after the change where the bench's enters
+# four: the edge that passes a leg as it switches carries part of its move into the next two edges
+# only, and the delays moved by 0.06 ps at most at tt (the cut at both window lengths).
 
 
 def strobe_windows():
@@ -341,6 +343,8 @@ def strobe_cut_text():
 
 
 STROBE_CUT = strobe_cut_text()
+STROBE_WINDOW = 1.5e-9
+STROBE_ENTRY = ("  let t_start = t_window + 900p\n", "  let t_start = t_window + 650p\n")
 # the odd phase's code waveforms and the table lines on the odd plan
 ODD_WAVEFORMS = ("      let level = plan_coarse[j] >= bit\n    else\n"
                  "      let level = floor(plan_fine[j]/2^(bit - 11)) - 2*floor(plan_fine[j]/2^(bit - 10))\n")
@@ -360,7 +364,7 @@ PLAN_LINE = re.compile(r"(?m)^\s*let plan_(coarse|fine|reference)\b")
 # which interpolate within the step (the DFE loop time, the slicer's delay, the divider's delay and
 # start count), each within a fraction of a picosecond of the bench's own step at tt (--proof):
 # the loop time 0.08 ps longer, the slicer delay 0.01 ps and the divider delay 0.3 ps.
-STEP_CUT = {"dfe_loop": [("tran 0.25p 1100p\n", "tran 2p 1100p\n")],
+STEP_CUT = {"dfe_loop": [("tran 0.25p 1100p\n", "tran 4p 1100p\n")],
             "rx_slicer": [("tran 0.2p 1600p\n", "tran 1p 1600p\n")],
             "rx_clkdiv": [(".tran 1p 8n\n", ".tran 4p 8n\n")]}
 # The reference ladder at codes 0 and 255 only: the model takes its least and greatest voltage and
@@ -382,23 +386,28 @@ def cut_text(deck, cuts, bench):
 
 def cut_strobe_plan(deck):
     """The strobe bench with the model's scan plan (STROBE_CUT) put in once the plan is built, ahead
-    of its window timing, the odd phase's waveforms and the table lines on the odd plan, and its
-    transient shorter by the windows left out. The plan's size, the
-    window length and the transient are read from the bench; a bench without a single one of each,
-    or whose plan is still being built after its window timing, fails."""
+    of its window timing, the odd phase's waveforms and the table lines on the odd plan, its windows
+    STROBE_WINDOW long with their edges entering earlier (STROBE_ENTRY), and its transient shorter by
+    the windows left out and the shorter ones. The plan's size, the window length and the transient
+    are read from the bench; a bench without a single one of each, or whose plan is still being built
+    after its window timing, fails."""
     windows, window, tran = WINDOWS_LINE.findall(deck), WINDOW_LINE.findall(deck), TRAN_LINE.findall(deck)
     if len(windows) != 1 or len(window) != 1 or len(tran) != 1:
         raise ModelError("the rx_strobe bench has no single 'let windows', 'let window' and .tran line")
     timing = WINDOW_LINE.search(deck).start()
     if timing < WINDOWS_LINE.search(deck).start() or PLAN_LINE.search(deck, timing):
         raise ModelError("the rx_strobe bench builds its scan plan after its window timing")
-    removed = int(windows[0]) - STROBE_KEPT
-    if removed <= 0:
+    if int(windows[0]) <= STROBE_KEPT:
         raise ModelError(f"the rx_strobe bench scans {windows[0]} windows, no more than the model's {STROBE_KEPT}")
+    # the bench's time ahead of its windows and after its last, then the model's windows
     stop = spice_number(tran[0][1])
-    shorter = stop - removed * spice_number(window[0])
-    if not shorter > 0:
-        raise ModelError("the rx_strobe bench's transient is shorter than the windows left out")
+    shorter = stop - (int(windows[0]) - 1) * spice_number(window[0]) + (STROBE_KEPT - 1) * STROBE_WINDOW
+    if not stop - (int(windows[0]) - 1) * spice_number(window[0]) > 0:
+        raise ModelError("the rx_strobe bench's transient is shorter than its windows")
+    if deck.count(STROBE_ENTRY[0]) != 1:
+        raise ModelError(f"the rx_strobe bench has changed: no single {STROBE_ENTRY[0].strip()!r}")
+    deck = WINDOW_LINE.sub(f"let window = {1e9 * STROBE_WINDOW:g}n", deck.replace(*STROBE_ENTRY), count=1)
+    timing = WINDOW_LINE.search(deck).start()
     odd = deck.find("foreach port odd_coarse1 ")
     if odd < 0 or deck.count(ODD_WAVEFORMS) != 2 or deck.find(ODD_WAVEFORMS, odd) < 0 or deck.count(TABLE_LINE) != 1:
         raise ModelError("the rx_strobe bench has changed: no single odd code waveform loop or table line")
@@ -659,7 +668,7 @@ def transfer_deck(header, codes, low_mv, high_mv):
             lines.append(f"X{name} {reference}_p {reference}_n {name}_p {name}_n {' '.join(net for net, _ in ports)} "
                          "d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer")
     outputs = " ".join(f"{name}_out" for name in DATA_SUMMERS)
-    lines += [".options noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [params.SOLVER, ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g} vlevel 0 3 1",
               *[f"let {name}_out = v({name}_p) - v({name}_n)" for name in DATA_SUMMERS],
               f"wrdata transfer.txt {outputs}", "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]

@@ -201,7 +201,7 @@ def test_summer_deck_keeps_the_bench_netlist_and_sweeps_its_codes():
     control = deck[deck.index(".control"):]
     assert "dc vpad $from $to 0.0008 v.xt0.vlevel 0 $high $high\n" in control
     assert "alterparam thr=255\nreset\n" in control and "ac dec 20 1e8 1e11\n" in control
-    assert "tran" not in control and training.SOLVER in deck
+    assert "tran" not in control and params.SOLVER in deck
     elements = deck[:deck.index(".control")].splitlines()
     assert not [line for line in elements if line[:1].lower() in "befgh" and line[:1].strip()]
 
@@ -280,7 +280,8 @@ def test_strobe_plan_puts_each_model_code_on_one_phase(tmp_path):
     window = training.spice_number(training.WINDOW_LINE.search(deck).group(1))
     stop = training.spice_number(training.TRAN_LINE.search(deck).group(2))
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
-    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 15) * window, abs=1e-15)
+    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 1) * window + 14 * 1.5e-9, abs=1e-15)
+    assert "let window = 1.5n\n" in line.string and "  let t_start = t_window + 650p\n" in line.string
     assert line.group(1) == training.TRAN_LINE.search(deck).group(1) and line.group(3) == f" 0 {training.STROBE_STEP}"
 
 
@@ -299,9 +300,9 @@ def test_a_plan_of_another_size_or_middle_fails(tmp_path):
     assert "window 0 is not at coarse 5, fine 16" in cut_plan(moved, tmp_path)
 
 
-@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 33.5e-9),
-                                                     (".tran 5p 149n", "1.25n", 26.5e-9),
-                                                     (".tran 5p 149n 0", "1.25n", 26.5e-9)])
+@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 30e-9),
+                                                     (".tran 5p 149n", "1.25n", 30e-9),
+                                                     (".tran 5p 150n 0", "1.25n", 31e-9)])
 def test_strobe_transient_follows_the_bench(tran, window, expected):
     deck = strobe_deck().replace(".tran 5p 205n 0 2p", tran).replace("let window = 1.75n", f"let window = {window}")
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
@@ -313,7 +314,8 @@ def test_strobe_transient_follows_the_bench(tran, window, expected):
     ("let window = 1.75n\n", ""),                                     # no window length
     ("let windows = 113\n", "let windows = 113\nlet windows = 113\n"),  # two plan sizes
     (".tran 5p 205n 0 2p\n", ""),                                      # no transient
-    (".tran 5p 205n 0 2p\n", ".tran 5p 50n 0 2p\n"),                  # shorter than the windows left out
+    (".tran 5p 205n 0 2p\n", ".tran 5p 190n 0 2p\n"),                 # shorter than the bench's windows
+    ("  let t_start = t_window + 900p\n", "  let t_start = t_window + 800p\n"),  # its edges entering elsewhere
     ("let window = 1.75n\n", "let window = 1.75n\nlet plan_fine[3] = 0\n"),   # plan built after the timing
     ("let windows = 113\n", "let windows = 15\n"),                    # no more windows than the model's
     ('  echo "code $&shown_coarse $&shown_fine $&shown_even $&shown_odd"\n', ""),   # no table line
