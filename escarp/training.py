@@ -367,6 +367,10 @@ PLAN_LINE = re.compile(r"(?m)^\s*let plan_(coarse|fine|reference)\b")
 STEP_CUT = {"dfe_loop": [("tran 0.25p 1100p\n", "tran 4p 1100p\n")],
             "rx_slicer": [("tran 0.2p 1600p\n", "tran 1p 1600p\n")],
             "rx_clkdiv": [(".tran 1p 8n\n", ".tran 4p 8n\n")]}
+# The driver bench up to its four held levels only, which are all that the model reads: its transient
+# stops at 4.05 ns of 12.3 and its control block after the levels, whose values do not move.
+END_CUT = {"driver": [("tran 0.5p 12.3n 0 1p\n", "tran 0.5p 4.05n 0 1p\n")]}
+END_MARK = {"driver": ("* driver supply current at each level\n", "print level0 level1 level2 level3\n")}
 # The reference ladder at codes 0 and 255 only: the model takes its least and greatest voltage and
 # steps evenly between them. The bench's step and failure figures are not valid in this cut.
 CODE_CUT = {"rx_vref": [("  let code = code + 1\n", "  let code = code + 255\n")]}
@@ -382,6 +386,14 @@ def cut_text(deck, cuts, bench):
             raise ModelError(f"the {bench} bench has changed: no single {old.splitlines()[0]!r}")
         deck = deck.replace(old, new)
     return deck
+
+
+def end_control(deck, mark, last, bench):
+    """The deck with its control block ended at the single line mark, by last."""
+    start, end = deck.find(mark), deck.find("\n.endc")
+    if deck.count(mark) != 1 or not 0 <= start < end:
+        raise ModelError(f"the {bench} bench has changed: no single {mark.strip()!r} in its control block")
+    return deck[:start] + last + deck[end + 1:]
 
 
 def cut_strobe_plan(deck):
@@ -462,6 +474,9 @@ def run_bench(bench, header, netlist, folder, full=False):
     if bench in CODE_CUT and not full:
         deck = cut_text(deck, CODE_CUT[bench], bench)
         cut = ", codes 0 and 255 only"
+    if bench in END_CUT and not full:
+        deck = end_control(cut_text(deck, END_CUT[bench], bench), *END_MARK[bench], bench)
+        cut = ", up to its held levels"
     (folder / "run.sp").write_text(deck)
     # each bench runs in its own folder below the bench's, so it gets its own .spiceinit there
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", **spice.init_folder(folder))
@@ -496,7 +511,7 @@ def bench_result(bench, folder, text, code, source):
 
 # The cuts against the benches as they stand: python3 -m escarp.model --proof --corner tt
 
-CUT_BENCHES = sorted(set(PURPOSE_DECKS) | set(STEP_CUT) | set(CODE_CUT) | {"rx_strobe"})
+CUT_BENCHES = sorted(set(PURPOSE_DECKS) | set(STEP_CUT) | set(CODE_CUT) | set(END_CUT) | {"rx_strobe"})
 
 
 def compare_cut(bench, full, cut):

@@ -473,6 +473,18 @@ def test_cut_figures_are_compared():
         training.compare_cut("dfe_loop", full, ({}, "", ""))
 
 
+def test_driver_bench_ends_after_its_held_levels():
+    from escarp import sparams
+
+    deck = sparams.bench_deck(ROOT / "benches" / "driver.sp", "")
+    cut = training.end_control(training.cut_text(deck, training.END_CUT["driver"], "driver"), *training.END_MARK["driver"], "driver")
+    control = cut[cut.index(".control"):cut.index(".endc")]
+    assert "tran 0.5p 4.05n 0 1p\n" in control and "let level3 = pad_hold3\nprint level0 level1 level2 level3\n" in control
+    assert "meas tran pad_hold3 avg v(pad) from=3.8n to=4n" in control and "rise_time" not in control
+    with pytest.raises(training.ModelError):
+        training.end_control(deck.replace("* driver supply current at each level\n", ""), *training.END_MARK["driver"], "driver")
+
+
 def strobe_lines(shift=0.0, split=False):
     """Strobe table lines of a known delay line, 140 + 25 c + f ps, odd 0.3 ps early, all later by
     shift: as the bench prints them, or as the model's cut does with each code on one phase."""
