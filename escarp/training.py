@@ -727,24 +727,11 @@ def summer_transfers(header, netlist, codes, samples, folder):
 def split_transfers(text):
     """The nested sweep's wrdata text (v-sweep and the six outputs) cut into its four DFE levels; a
     record that is garbled or not four equal sweeps of a rising pad voltage fails."""
-    lines = text.splitlines()
-    names = ["v-sweep"] + [f"{name}_out" for name in DATA_SUMMERS]
-    if not lines or [word.lower() for word in lines[0].split()] != names:
-        raise ModelError(f"the transfer record's columns are not {' '.join(names)}")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise ModelError("the transfer record holds a value that is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise ModelError("the transfer record is garbled")
-    record = {name: data[:, index] for index, name in enumerate(names)}
-    pad = 1e3 * record["v-sweep"]
-    count = pad.size // 4
-    if count < 3 or pad.size != 4 * count or not all(np.allclose(pad[k * count:(k + 1) * count], pad[:count])
-                                                     for k in range(4)) or not np.all(np.diff(pad[:count]) > 0):
-        raise ModelError(f"the transfer bench's {pad.size} points are not four sweeps of the pad")
-    return {name: [(pad[:count], 1e3 * record[f"{name}_out"][k * count:(k + 1) * count]) for k in range(4)]
-            for name in DATA_SUMMERS}
+        levels = split_sweeps(text, [f"{name}_out" for name in DATA_SUMMERS], 4)
+    except ModelError as error:
+        raise ModelError(f"the transfer {error}") from None
+    return {name: [(1e3 * level["sweep"], 1e3 * level[f"{name}_out"]) for level in levels] for name in DATA_SUMMERS}
 
 
 def read_samples(text):

@@ -114,7 +114,12 @@ training on the model with the real logic, and the transistor deck on slice 0's 
 prints the figures of both and writes the eye plots. `make logic` runs the byte bench and the reset
 test, `make model-params CORNER=ss` writes the model's parameter file from the block benches, and
 `make model CORNER=ss` runs the model bench alone and writes slice 0's trained codes as a codes
-file, which `python3 -m escarp.lane --corner ss --codes FILE` takes for a hand run. `make offset
+file, which `python3 -m escarp.lane --corner ss --codes FILE` takes for a hand run. The model bench
+cuts the block benches to what it reads from them, takes the summer's and preamp's figures from
+small decks of its own under their benches' netlists, and runs its read-path decks shorter than
+first built; `python3 -m escarp.model --proof --corner ss` runs each cut and the bench or deck as it
+stands and prints what the model reads from both (`--reuse FOLDER` reads the benches as they stand
+from an earlier proof's folder). `make offset
 CORNER=ss` runs the offset bench: eight mismatch seeds, each with its StrongARMs' own offsets from
 one short transient and its front end on DC operating points with offset_cal's RTL deciding in the
 loop, then a closing window with the trained DFE weights on. `python3 -m escarp.summer --corner ss`
