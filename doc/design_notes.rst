@@ -637,6 +637,19 @@ Model bench CPU time (open)
    training 42 to 60), 509 and 444 under load: 6.5 to 9.4 minutes against 5. In the CI run of
    fa28b8d the bench took 440.5, 404.8 and 477.1 CPU seconds at tt, ss and ff.
 
+   A hand run of 2b97621 at tt took 708.6 CPU seconds beside other runs. The model now takes the
+   summer's and preamp's figures from decks of its own under their benches' netlists (a few pad
+   sweeps on source stepping), scans the strobe table in 15 windows of 1.5 ns with each phase on
+   codes of its own, builds the byte bench without loop unrolling, runs the read path at 2 ps steps,
+   the strobe deck over 36 symbols, the aperture sweep at 1 ps toggles, the DFE loop bench at 4 ps
+   and the driver bench up to its held levels. A hand run at tt before the driver cut took 413.7 CPU
+   seconds (strobe 109.4, read-path decks 133.5, training 74.5, DFE loop 24.6), against 240. The
+   proofs at tt and ss (``python3 -m escarp.model --proof``, schematic) keep the summer's and
+   preamp's figures within 0.012 %, the pulse within 0.10 mV of its 58 and 65 mV peak, the strobe
+   table within 1.08 ps of the full bench once the middle code's delay is taken out (0.76 ps before
+   these cuts at tt), the strobe deck within 0.25 ps and the aperture within 0.25 ps. At 10 ps steps
+   the strobe cut read up to 10.9 ps later than at 5 ps and found no wake edge, so it stays at 5 ps.
+
 Word alignment at ss with doubled wire loads
    The byte's training on the model at ss, with block benches in the doubled view, ended failed at
    word alignment (status c4, the verify window) in the lane run of ``python3 -m escarp.margins``
