@@ -1,9 +1,11 @@
-"""The lane bench: both paths of the slice in transistors through the channel, in one ngspice run."""
+"""The lane bench: both paths of the slice in transistors through the channel, in decks run two at a time."""
 
 import argparse
+import multiprocessing
 import os
 import re
 import resource
+import signal
 import sys
 import time
 from pathlib import Path
@@ -155,11 +157,22 @@ def deck_head(title, header, netlist):
 RAMP = 50e-12
 
 
-def supplies():
+def supplies(nodes=None):
+    """The ramped supplies, all of them or those of the nodes named, and the low code level."""
     ramps = [("Vvdd_tx", "vdd_tx", "vdd"), ("Vvddq_tx", "vddq_tx", "vddq"), ("Vvdd_rx", "vdd_rx", "vdd"),
              ("Vvddq_rx", "vddq_rx", "vddq"), ("Vdram", "vdram", "vddq"), ("Vbench", "vbench", "vddq"),
              ("Vcode_high", "code_high", "vdd")]
-    return [f"{name} {node} 0 PWL(0 0 {RAMP:.3g} {{{value}}})" for name, node, value in ramps] + ["Vcode_low code_low 0 0"]
+    return [f"{name} {node} 0 PWL(0 0 {RAMP:.3g} {{{value}}})" for name, node, value in ramps
+            if nodes is None or node in nodes] + ["Vcode_low code_low 0 0"]
+
+
+# The two paths meet only at these nets, each held by an ideal source, so each deck has its own
+# copy. The write pin's disabled receiver draws from the receiver's rails and the read pin's
+# disabled driver from vddq_tx, so each rail's energy is summed over both decks.
+WRITE_NODES = ("vdd_tx", "vddq_tx", "vdd_rx", "vddq_rx", "vdram", "vbench", "code_high")
+READ_NODES = ("vddq_tx", "vdd_rx", "vddq_rx", "vbench", "code_high")
+TRANSMIT_SUPPLIES = ("vvdd_tx", "vvddq_tx", "vdram")
+RECEIVE_SUPPLIES = ("vvdd_rx", "vvddq_rx")
 
 
 def write_path(levels, vdd, vddq, aggressors):
@@ -278,13 +291,17 @@ def pulse_levels():
     return levels
 
 
-def write_cursors(header, netlist, folder, vdd, vddq):
+def pulse_deck(header, netlist, folder, vdd, vddq):
     levels = pulse_levels()
-    cards = deck_head("* ESCARP write path pulse response and reference training", header, netlist) + supplies()
-    cards += write_path(levels, vdd, vddq, [[0] * len(levels)] * 2)
+    cards = deck_head("* ESCARP write path pulse response and reference training", header, netlist)
+    cards += supplies(WRITE_NODES) + write_path(levels, vdd, vddq, [[0] * len(levels)] * 2)
     stop = CLOCK_START + len(levels) * UI + 1e-9
     cards += control(["v(wfar)"], stop, "pulse.txt")
     spice.run("\n".join(cards) + "\n", folder, "pulse")
+
+
+def write_cursors(header, netlist, folder, vdd, vddq):
+    pulse_deck(header, netlist, folder, vdd, vddq)
     return pulse_figures(folder)
 
 
@@ -314,13 +331,145 @@ def patterns():
     return write, read, aggressors
 
 
-def lane_vectors():
-    names = ["v(wfar)", "v(xrx.clk_even)", "v(xrx.clk_odd)", "v(clk1g)", "v(wpad)", "v(rpad)"]
+# The read path can run as several decks at once, each on its share of the compared symbols after its
+# own warm-up on the symbols sent just before them. Deck k starts the read stream and the aggressors at
+# symbol k times the share, an even symbol, so each clock phase keeps its symbols. A deck that starts
+# cold has its strobe clocks about 1 ps off for its first compared symbols, as the first deck has, so
+# two decks moved slicer eyes by up to 2.4 mV at tt against one; the lane runs one unless told.
+READ_DECKS = 1
+
+
+def read_share(decks):
+    """Compared symbols of each read deck."""
+    if decks < 1 or COMPARED % (2 * decks):
+        raise ValueError(f"{COMPARED} compared symbols do not split into {decks} read decks of whole symbol pairs")
+    return COMPARED // decks
+
+
+def read_deck_patterns(read, aggressors, index, decks):
+    """The read stream and the aggressors of read deck index: its warm-up and its share of the
+    compared symbols, with the symbols that follow them as the whole stream has them."""
+    first = index * read_share(decks)
+    count = WARMUP + read_share(decks) + 40
+    if index < 0 or first + count > len(read):
+        raise ValueError(f"no read deck {index} of {decks} in {len(read)} symbols")
+    return read[first:first + count], [pattern[first:first + count] for pattern in aggressors]
+
+
+def read_stop(decks):
+    return READ_START + (WARMUP + read_share(decks) + 16) * UI + 2.0e-9
+
+
+def energy_window(symbols):
+    """The window over which the supplies' energy is taken, after warm-up and eight more symbols."""
+    start = READ_START + (WARMUP + 8) * UI
+    return start, start + symbols * UI
+
+
+# The write record is read up to the end of the energy window and the last sampling instant, which
+# lies about 34.9 ns in at tt; sampling past the record's end fails.
+WRITE_STOP = energy_window(COMPARED)[1] + 4 * UI
+
+
+def write_vectors():
+    return ["v(wfar)", "v(wpad)"] + [f"i({source})" for source in (*TRANSMIT_SUPPLIES, *RECEIVE_SUPPLIES)]
+
+
+def read_vectors():
+    names = ["v(xrx.clk_even)", "v(xrx.clk_odd)", "v(clk1g)", "v(rpad)"]
     names += [f"v(xrx.{name}_p)" for name in DATA_SUMMERS] + [f"v(xrx.{name}_n)" for name in DATA_SUMMERS]
     names += [f"v(xrx.{name}_q)" for name in DATA_SUMMERS]
     names += [f"v({name}_q{index})" for name in DATA_SUMMERS for index in range(4)]
-    names += ["i(vvdd_tx)", "i(vvddq_tx)", "i(vvdd_rx)", "i(vvddq_rx)", "i(vdram)"]
-    return names
+    return names + [f"i({source})" for source in (*RECEIVE_SUPPLIES, "vvddq_tx")]
+
+
+def write_deck(header, netlist, folder, vdd, vddq, write, aggressors):
+    """The pulse deck, then the write path's main deck: (step used, CPU seconds of the main deck)."""
+    pulse_deck(header, netlist, folder, vdd, vddq)
+    cards = deck_head("* ESCARP lane: write path", header, netlist) + supplies(WRITE_NODES)
+    cards += write_path(write, vdd, vddq, aggressors)
+    before = children_seconds()
+    step = main_run(cards, write_vectors(), WRITE_STOP, [], folder, "write")
+    return step, children_seconds() - before
+
+
+def read_deck(header, netlist, folder, vddq, codes, read, aggressors, wire_factor, start, index, decks):
+    """Read deck index of decks: (step used, CPU seconds)."""
+    levels, others = read_deck_patterns(read, aggressors, index, decks)
+    cards = deck_head(f"* ESCARP lane: read path, deck {index}", header, netlist) + supplies(READ_NODES)
+    cards += read_path(levels, vddq, codes, others, wire_factor)
+    before = children_seconds()
+    step = main_run(cards, read_vectors(), read_stop(decks), start, folder, f"read{index}")
+    return step, children_seconds() - before
+
+
+READ_RECORD = re.compile(r"read(\d+)\.txt")
+
+
+def read_records(folder):
+    """The numbers of the read decks' records in a run folder."""
+    return sorted(int(found.group(1)) for path in Path(folder).glob("read*.txt")
+                  if (found := READ_RECORD.fullmatch(path.name)))
+
+
+def records(folder):
+    """The write record and the read decks' records of a finished lane run, from read0.txt on; a gap
+    in their numbers fails."""
+    numbers = read_records(folder)
+    if not numbers or numbers != list(range(len(numbers))):
+        raise ValueError(f"{folder} holds no read decks' records numbered from read0.txt")
+    return (read_wrdata(Path(folder) / "write.txt", write_vectors()),
+            [read_wrdata(Path(folder) / f"read{index}.txt", read_vectors()) for index in numbers])
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU of this process and of every child process joined so far, their own children included."""
+    return time.process_time() + children_seconds()
+
+
+class Decks:
+    """Work run in a child process of its own, the decks of one path. A child's CPU counts in the
+    lane's only once it is joined, so the training's own count takes none of the write decks' CPU
+    while both run."""
+
+    def __init__(self, name, work, *arguments):
+        context = multiprocessing.get_context("fork")
+        self.results, sender = context.Pipe(duplex=False)
+        self.process = context.Process(target=self.child, args=(sender, work, arguments), name=name)
+        self.process.start()
+        sender.close()
+
+    @staticmethod
+    def child(sender, work, arguments):
+        # a process group of its own, so that stopping the child stops its ngspice too
+        os.setpgrp()
+        try:
+            sender.send(("done", work(*arguments)))
+        except Exception as error:
+            sender.send(("failed", f"{type(error).__name__}: {error}"))
+
+    def join(self):
+        try:
+            outcome, value = self.results.recv()
+        except EOFError:
+            outcome, value = "failed", "its process ended without a result"
+        self.process.join()
+        if outcome != "done":
+            raise SimulationError(f"{self.process.name}: {value} (exit code {self.process.exitcode})")
+        return value
+
+    def stop(self):
+        if self.process.is_alive():
+            try:
+                os.killpg(self.process.pid, signal.SIGTERM)
+            except ProcessLookupError:
+                self.process.terminate()
+        self.process.join()
 
 
 def read_decisions(wave, vdd):
@@ -409,47 +558,112 @@ def worst_eye(figures, instant=""):
     return min(heights), min(widths)
 
 
-def measure(folder, wave, write, read, pulse, vdd, vddq, aperture):
-    """The lane's figures. Each eye and margin is read at its slicer's decision instant, its clock's
-    50 % crossing plus aperture (s); the same figures at the crossing carry the suffix _crossing."""
+def joined(waves):
+    """One record of several records end to end, each moved to start a nanosecond after the one
+    before it ends, and the shift of each. An eye pools its samples from every read deck this way;
+    no instant of an eye lies within half a UI of a record's ends."""
+    parts, shifts, end = [], [], 0.0
+    for wave in waves:
+        shift = end - wave["time"][0] + (1e-9 if parts else 0.0)
+        parts.append(wave["time"] + shift)
+        shifts.append(shift)
+        end = parts[-1][-1]
+    record = {name: np.concatenate([wave[name] for wave in waves]) for name in waves[0] if name != "time"}
+    return {"time": np.concatenate(parts), **record}, shifts
+
+
+def read_figures(waves, read, vdd):
+    """Errors, symbols compared and latency of the read decks' deserialiser words against the sent
+    stream, and each data slicer's clock crossings and symbol sides in each deck."""
+    figures = {"read_errors": 0, "read_symbols": 0, "read_latency": 0}
+    chosen = {name: [] for name in DATA_SUMMERS}
+    for index, wave in enumerate(waves):
+        sent, _ = read_deck_patterns(read, [], index, len(waves))
+        received, first_word = read_decisions(wave, vdd)
+        # no symbol is decided before it is sent, and a word holds the eight symbols before its edge, so
+        # the comparison starts at a sent symbol no later than the first one received
+        start = max(0, int((first_word - READ_START) / UI) - 8)
+        latency, errors, compared = align(sent[start:], received, 48)
+        figures["read_errors"] += errors
+        figures["read_symbols"] += compared
+        figures["read_latency"] = max(figures["read_latency"], latency)
+
+        # each slicer's clock crossings on the deck's share of the compared symbols
+        edges = slicer_decisions(wave, vdd)
+        first_sent = max(0, int((edges[0][0] - READ_START) / UI))
+        offset, _, _ = align(sent[first_sent:], [level for _, _, level in edges], 48)
+        offset -= first_sent
+        for name in DATA_SUMMERS:
+            phase, k = name[0], int(name[1])
+            pairs = [(edge, sent[i - offset]) for i, (edge, which, _) in enumerate(edges)
+                     if which == phase and WARMUP <= i - offset < len(sent)]
+            pairs = pairs[:read_share(len(waves)) // 2]
+            chosen[name].append((np.array([edge for edge, _ in pairs]), np.array([level > k for _, level in pairs])))
+    return figures, chosen
+
+
+RAIL_LEVELS = {"vvdd_tx": "vdd", "vvddq_tx": "vddq", "vdram": "vddq", "vvdd_rx": "vdd", "vvddq_rx": "vddq"}
+
+
+def rail_energy(wave, names, symbols, levels):
+    """Energy per bit that the named supplies of a record deliver over the energy window of symbols."""
+    t = wave["time"]
+    supplies = [(np.full_like(t, levels[RAIL_LEVELS[name]]), -wave[f"i({name})"]) for name in names]
+    return energy_per_bit(t, supplies, *energy_window(symbols), symbols)
+
+
+def energy_figures(write_wave, read_waves, vdd, vddq):
+    """Energy per bit over the compared window, each rail summed over the decks that draw from it: all
+    of it, the transmit part and the receive part. With equal shares the read decks' mean is their
+    sum over all the compared symbols."""
+    levels = {"vdd": vdd, "vddq": vddq}
+    share = read_share(len(read_waves))
+    write_all = rail_energy(write_wave, (*TRANSMIT_SUPPLIES, *RECEIVE_SUPPLIES), COMPARED, levels)
+    write_transmit = rail_energy(write_wave, TRANSMIT_SUPPLIES, COMPARED, levels)
+    read_all = np.mean([rail_energy(wave, (*RECEIVE_SUPPLIES, "vvddq_tx"), share, levels) for wave in read_waves])
+    read_receive = np.mean([rail_energy(wave, RECEIVE_SUPPLIES, share, levels) for wave in read_waves])
+    # the write pin's disabled receiver alone delivers almost nothing, or less than nothing as the pad
+    # charges its rails through the open termination, so each path's part is taken as a difference
+    return {"energy_pj_per_bit": 1e12 * (write_all + read_all),
+            "energy_tx_pj_per_bit": 1e12 * (write_transmit + read_all - read_receive),
+            "energy_rx_pj_per_bit": 1e12 * (write_all - write_transmit + read_receive)}
+
+
+def measure(folder, records, write, read, pulse, vdd, vddq, aperture):
+    """The lane's figures from the write record and the read decks' records. Each eye and margin is
+    read at its slicer's decision instant, its clock's 50 % crossing plus aperture (s); the same
+    figures at the crossing carry the suffix _crossing."""
     if aperture is None or not APERTURE_RANGE[0] < aperture < APERTURE_RANGE[1]:
         raise ValueError(f"no slicer aperture to place the decision instant ({aperture!r})")
-    t = wave["time"]
+    write_wave, read_waves = records
+    if not read_waves:
+        raise ValueError("no read deck's record")
     figures = {}
     cursor, training = pulse
 
     # write path: sampled at the trained instant, decided with the trained tap and references
     origin = cursor.time + training.offset - PULSE_AT * UI
-    written, instants = write_figures(t, wave["v(wfar)"], write, origin, training, WARMUP, COMPARED, UI)
+    written, instants = write_figures(write_wave["time"], write_wave["v(wfar)"], write, origin, training, WARMUP,
+                                      COMPARED, UI)
     np.save(folder / "write_instants.npy", instants)
     figures.update(written)
 
     # read path: deserialiser words against the sent stream
-    received, first_word = read_decisions(wave, vdd)
-    # no symbol is decided before it is sent, and a word holds the eight symbols before its edge, so
-    # the comparison starts at a sent symbol no later than the first one received
-    start = max(0, int((first_word - READ_START) / UI) - 8)
-    latency, errors, compared = align(read[start:], received, 48)
-    figures["read_errors"] = errors
-    figures["read_symbols"] = compared
-    figures["read_latency"] = latency
+    read_found, chosen = read_figures(read_waves, read, vdd)
+    figures.update(read_found)
 
-    # read eye at the summer outputs, at each slicer's decision instant and at its clock's crossing
-    edges = slicer_decisions(wave, vdd)
-    first_sent = max(0, int((edges[0][0] - READ_START) / UI))
-    offset, _, _ = align(read[first_sent:], [level for _, _, level in edges], 48)
-    offset -= first_sent
+    # read eye at the summer outputs, pooled over the read decks
+    pooled, shifts = joined(read_waves)
     figures["aperture_ps"] = 1e12 * aperture
     for name in DATA_SUMMERS:
-        phase, k = name[0], int(name[1])
-        chosen = [(edge, read[index - offset]) for index, (edge, which, _) in enumerate(edges)
-                  if which == phase and 0 <= index - offset < len(read) and index - offset >= WARMUP]
-        chosen = chosen[:COMPARED // 2]
-        crossings_at = np.array([edge for edge, _ in chosen])
-        above = np.array([level > k for _, level in chosen])
-        difference = wave[f"v(xrx.{name}_p)"] - wave[f"v(xrx.{name}_n)"]
+        for wave, (edges, _) in zip(read_waves, chosen[name]):
+            if edges.size == 0 or edges[-1] + aperture + UI / 2 > wave["time"][-1]:
+                raise ValueError(f"slicer {name}'s compared symbols run past the end of a read deck")
+        crossings_at = np.concatenate([edges + shift for (edges, _), shift in zip(chosen[name], shifts)])
+        above = np.concatenate([sides for _, sides in chosen[name]])
+        difference = pooled[f"v(xrx.{name}_p)"] - pooled[f"v(xrx.{name}_n)"]
         for suffix, delay in (("", aperture), ("_crossing", 0.0)):
-            height, width, margin = slicer_eye(t, difference, crossings_at, above, delay)
+            height, width, margin = slicer_eye(pooled["time"], difference, crossings_at, above, delay)
             figures[f"margin_{name}{suffix}_mv"] = 1e3 * margin
             figures[f"eye_{name}{suffix}_mv"] = 1e3 * height
             figures[f"eye_{name}{suffix}_ui"] = width
@@ -461,19 +675,7 @@ def measure(folder, wave, write, read, pulse, vdd, vddq, aperture):
         figures[f"margin_share_min{suffix}"] = margin_share(
             [(figures[f"margin_{name}{suffix}_mv"], figures[f"eye_{name}{suffix}_mv"]) for name in DATA_SUMMERS])
 
-    # energy over the compared read window
-    start = READ_START + (WARMUP + 8) * UI
-    window_end = start + COMPARED * UI
-    rails = []
-    for source, rail in (("vvdd_tx", "vdd"), ("vvddq_tx", "vddq"), ("vvdd_rx", "vdd"), ("vvddq_rx", "vddq"),
-                         ("vdram", "vddq")):
-        volts = np.full_like(t, vdd if rail == "vdd" else vddq)
-        rails.append((source, volts, -wave[f"i({source})"]))
-    figures["energy_pj_per_bit"] = 1e12 * energy_per_bit(t, [(v, i) for _, v, i in rails], start, window_end, COMPARED)
-    figures["energy_tx_pj_per_bit"] = 1e12 * energy_per_bit(
-        t, [(v, i) for name, v, i in rails if name in ("vvdd_tx", "vvddq_tx", "vdram")], start, window_end, COMPARED)
-    figures["energy_rx_pj_per_bit"] = 1e12 * energy_per_bit(
-        t, [(v, i) for name, v, i in rails if name in ("vvdd_rx", "vvddq_rx")], start, window_end, COMPARED)
+    figures.update(energy_figures(write_wave, read_waves, vdd, vddq))
     return figures
 
 
@@ -514,7 +716,8 @@ def margin_share(pairs):
     return min(margin / eye if eye > 0 else -float("inf") for margin, eye in pairs)
 
 
-def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None, parameter_file=None):
+def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None, parameter_file=None,
+        read_decks=READ_DECKS):
     """The lane at a corner. Without a codes file the codes are trained on the model at the corner
     first, and the model's figures are printed beside the transistors'. The slicers' aperture comes
     from parameter_file, or else from the model parameter file beside the codes file."""
@@ -531,32 +734,46 @@ def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None,
         vdd, vddq = float(values["vdd"]), float(values["vddq"])
     except (KeyError, ValueError):
         raise SystemExit(f"lane: header {header} gives no vdd or vddq")
-    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    model_figures = {}
-    if codes_path is None:
-        if corner is None:
-            raise SystemExit("lane: no corner to train the codes at")
-        model_figures, model_seconds, codes_path = trained_codes(
-            corner, header_text, netlist, folder / "model", f"the lane bench at {corner} (python3 -m escarp.lane)")
-    codes = load_codes(codes_path)
-    aperture = aperture_from(parameter_file or parameters_beside(codes_path))
-    lane_started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    pulse = write_cursors(header, netlist, folder, vdd, vddq)
+    if codes_path is None and corner is None:
+        raise SystemExit("lane: no corner to train the codes at")
+    # an earlier run's read records would join this run's
+    for number in read_records(folder):
+        (folder / f"read{number}.txt").unlink()
+    started, wall = cpu_seconds(), time.monotonic()
     write, read, aggressors = patterns()
-    cards = deck_head("* ESCARP lane: write and read paths", header, netlist) + supplies()
-    cards += write_path(write, vdd, vddq, aggressors)
-    cards += read_path(read, vddq, codes, aggressors, wire_factor)
-    stop = READ_START + (WARMUP + COMPARED + 16) * UI + 2.0e-9
-    start = front_end_start(header, netlist, folder, codes)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    step = main_run(cards, stop, start, folder)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    wave = read_wrdata(folder / "lane.txt", lane_vectors())
-    figures = measure(folder, wave, write, read, pulse, vdd, vddq, aperture)
-    figures["main_step_ps"] = 1e12 * step
-    now = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures["cpu_seconds"] = now - started
-    figures["cpu_seconds_transistors"] = now - lane_started
+
+    # the write decks need no trained codes, so they run beside the training
+    writing = Decks("the write path's decks", write_deck, header, netlist, folder, vdd, vddq, write, aggressors)
+    reading = []
+    try:
+        model_figures = {}
+        if codes_path is None:
+            model_figures, model_seconds, codes_path = trained_codes(
+                corner, header_text, netlist, folder / "model", f"the lane bench at {corner} (python3 -m escarp.lane)")
+        codes = load_codes(codes_path)
+        aperture = aperture_from(parameter_file or parameters_beside(codes_path))
+        start = front_end_start(header, netlist, folder, codes)
+
+        # two decks at a time: the first read deck beside the write decks, any others after them
+        def reader(index):
+            return Decks(f"read deck {index}", read_deck, header, netlist, folder, vddq, codes, read, aggressors,
+                         wire_factor, start, index, read_decks)
+        reading.append(reader(0))
+        write_step, write_seconds = writing.join()
+        reading += [reader(index) for index in range(1, read_decks)]
+        read_runs = [deck.join() for deck in reading]
+    except BaseException:
+        for deck in (writing, *reading):
+            deck.stop()
+        raise
+    figures = measure(folder, records(folder), write, read, pulse_figures(folder), vdd, vddq, aperture)
+    # the finest step that any main deck needed
+    figures["main_step_ps"] = 1e12 * min(write_step, *(step for step, _ in read_runs))
+    figures["cpu_seconds"] = cpu_seconds() - started
+    figures["cpu_seconds_wall"] = time.monotonic() - wall
+    figures["cpu_seconds_transistors"] = figures["cpu_seconds"] - (model_seconds["total"] if model_figures else 0.0)
+    figures["cpu_seconds_write_deck"] = write_seconds
+    figures["cpu_seconds_read_decks"] = sum(seconds for _, seconds in read_runs)
     if model_figures:
         for name, value in model_figures.items():
             figures[name if name.startswith("model_") else f"model_{name}"] = value
@@ -568,25 +785,26 @@ def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None,
         for name, value in errors.items():
             figures[f"model_eye_error_{name}_pct"] = value
         figures["model_eye_error_worst_slicer_pct"] = percent
-    figures["cpu_seconds_per_bit"] = seconds / (2 * 2 * (WARMUP + COMPARED))
+    main_seconds = figures["cpu_seconds_write_deck"] + figures["cpu_seconds_read_decks"]
+    figures["cpu_seconds_per_bit"] = main_seconds / (2 * 2 * (WARMUP + COMPARED))
     return figures
 
 
-def main_run(cards, stop, start, folder, steps=(MAIN_STEP, FALLBACK_STEP), minutes=(45, 65)):
-    """Runs the main deck at the first step; a solver stop ('timestep too small') is run again at the
+def main_run(cards, vectors, stop, start, folder, name, steps=(MAIN_STEP, FALLBACK_STEP), minutes=(45, 65)):
+    """Runs a main deck at the first step; a solver stop ('timestep too small') is run again at the
     next one, and any other failure, or a stop at the last step, is raised. Returns the step used."""
     for index, (step, limit) in enumerate(zip(steps, minutes)):
-        deck = cards + control(lane_vectors(), stop, "lane.txt", start, step)
+        deck = cards + control(vectors, stop, f"{name}.txt", start, step)
         try:
-            spice.run("\n".join(deck) + "\n", folder, "lane", minutes=limit)
+            spice.run("\n".join(deck) + "\n", folder, name, minutes=limit)
             return step
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
                 raise
-            (folder / "lane.log").rename(folder / f"lane_{1e12 * step:g}ps.log")
-            print(f"lane: the main run stopped at {1e12 * step:g} ps steps ({error}); running it at "
+            (folder / f"{name}.log").rename(folder / f"{name}_{1e12 * step:g}ps.log")
+            print(f"lane: the {name} deck stopped at {1e12 * step:g} ps steps ({error}); running it at "
                   f"{1e12 * steps[index + 1]:g} ps", file=sys.stderr)
-    raise SimulationError("lane: no step was given for the main run")
+    raise SimulationError(f"lane: no step was given for the {name} deck")
 
 
 def main(argv=None):
@@ -601,7 +819,14 @@ def main(argv=None):
     parser.add_argument("--wire-factor", type=float, default=None, metavar="FACTOR",
                         help="the slicer bank's wire loads against the estimated ones (1 for the estimated view); "
                         "without it rx_slice's own doubled loads, the sign-off view")
+    parser.add_argument("--read-decks", type=int, default=READ_DECKS, metavar="COUNT",
+                        help="read decks run two at a time, each on its share of the compared symbols after its own "
+                        f"warm-up (default {READ_DECKS})")
     arguments = parser.parse_args(argv)
+    try:
+        read_share(arguments.read_decks)
+    except ValueError as error:
+        raise SystemExit(f"lane: {error}")
     if arguments.wire_factor is not None and not arguments.wire_factor > 0:
         raise SystemExit(f"lane: wire factor {arguments.wire_factor} is not positive")
     codes_path = None
@@ -616,7 +841,8 @@ def main(argv=None):
         header, netlist, folder, corner = spice.signoff_inputs("lane", "SIGNOFF_CORNER")
     try:
         parameter_file = Path(arguments.params).resolve() if arguments.params else None
-        figures = run(header, netlist, folder, codes_path, corner, arguments.wire_factor, parameter_file)
+        figures = run(header, netlist, folder, codes_path, corner, arguments.wire_factor, parameter_file,
+                      arguments.read_decks)
     except (spice.SimulationError, ValueError) as error:
         raise SystemExit(f"lane: {error}")
     for name, value in figures.items():

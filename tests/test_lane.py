@@ -3,6 +3,7 @@ import pytest
 
 from escarp import cascade, lane
 from escarp import codes as slice_codes
+from escarp.waveform import WaveformError
 
 # a codes file that the model bench wrote at tt
 CODES = lane.ROOT / "tests" / "cases" / "lane_codes_tt.toml"
@@ -134,28 +135,29 @@ def fake_runs(monkeypatch, outcomes):
 
 def test_main_run_at_the_first_step(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, [None])
-    assert lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2)) == 4e-12
+    assert lane.main_run(["* deck"], ["v(a)"], 1e-9, [], tmp_path, "write", steps=(4e-12, 2e-12), minutes=(1, 2)) == 4e-12
     assert len(calls) == 1 and ".tran 4e-12 1e-09 uic" in calls[0][0] and calls[0][1] == 1
+    assert "wrdata write.txt v(a)" in calls[0][0]
 
 
 def test_main_run_falls_back_after_a_solver_stop(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, ["lane.sp failed: doAnalyses: TRAN:  Timestep too small; time = 2.3e-08", None])
-    assert lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2)) == 2e-12
+    assert lane.main_run(["* deck"], ["v(a)"], 1e-9, [], tmp_path, "read0", steps=(4e-12, 2e-12), minutes=(1, 2)) == 2e-12
     assert ".tran 2e-12 1e-09 uic" in calls[1][0] and calls[1][1] == 2
-    assert (tmp_path / "lane_4ps.log").is_file()
+    assert (tmp_path / "read0_4ps.log").is_file()
 
 
 def test_main_run_raises_other_failures_at_once(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, ["lane.sp failed: no such vector v(wfar)", None])
     with pytest.raises(lane.SimulationError, match="no such vector"):
-        lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2))
+        lane.main_run(["* deck"], ["v(a)"], 1e-9, [], tmp_path, "read1", steps=(4e-12, 2e-12), minutes=(1, 2))
     assert len(calls) == 1
 
 
 def test_main_run_raises_a_stop_at_the_last_step(tmp_path, monkeypatch):
     fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
     with pytest.raises(lane.SimulationError, match="Timestep too small"):
-        lane.main_run(["* deck"], 1e-9, [], tmp_path, steps=(4e-12, 2e-12), minutes=(1, 2))
+        lane.main_run(["* deck"], ["v(a)"], 1e-9, [], tmp_path, "read1", steps=(4e-12, 2e-12), minutes=(1, 2))
 
 
 def test_model_error_against_the_transistor_eye():
@@ -309,7 +311,7 @@ def test_codes_file_names_its_parameter_file(tmp_path):
 def test_measure_without_an_aperture_fails(tmp_path):
     for aperture in (None, 0.0, 8e-24, -5e-12, 40e-12):
         with pytest.raises(ValueError, match="no slicer aperture"):
-            lane.measure(tmp_path, {"time": np.arange(3.0)}, [], [], None, VDD, VDD, aperture)
+            lane.measure(tmp_path, ({"time": np.arange(3.0)}, []), [], [], None, VDD, VDD, aperture)
 
 
 def test_read_path_passes_the_wire_factor_to_the_slice_alone():
@@ -339,3 +341,158 @@ def test_slicer_errors_need_every_slicer():
     with pytest.raises(ValueError):
         lane.slicer_errors_pct(model, {name: 1.0 for name in ("e0", "e1", "e2", "o0", "o1")})
     assert lane.slicer_errors_pct(model, dict(model, o2=0.0))[1] == ("o2", float("inf"))
+
+
+# the decks of the two paths
+def deck_nodes(cards):
+    """Every net that a card of a deck touches, and the nets that a voltage source holds."""
+    nodes, held = set(), set()
+    text = "\n".join(cards).replace("\n+ ", " ")
+    for card in text.split("\n"):
+        fields = card.split()
+        if not fields or fields[0][0] in "*.+" or fields[0].startswith("PWL"):
+            continue
+        kind = fields[0][0].upper()
+        if kind in "RCV":
+            nodes.update(fields[1:3])
+            if kind == "V":
+                held.add(fields[1])
+        elif kind == "X":
+            nodes.update(field for field in fields[1:-1] if "=" not in field and field != "rx_slice")
+    return nodes, held
+
+
+def test_write_and_read_decks_share_only_ground_and_held_supplies():
+    codes = slice_codes.load_codes(CODES)
+    write, read, aggressors = lane.patterns()
+    write_cards = lane.supplies(lane.WRITE_NODES) + lane.write_path(write, VDD, VDD, aggressors)
+    read_levels, read_aggressors = lane.read_deck_patterns(read, aggressors, 1, 2)
+    read_cards = lane.supplies(lane.READ_NODES) + lane.read_path(read_levels, VDD, codes, read_aggressors)
+    (write_nodes, write_held), (read_nodes, read_held) = deck_nodes(write_cards), deck_nodes(read_cards)
+    shared = (write_nodes & read_nodes) - {"0"}
+    assert shared == {"vdd_rx", "vddq_rx", "vddq_tx", "vbench", "code_high", "code_low"}
+    assert shared <= write_held and shared <= read_held
+    # the read deck has no transmitter supply or DRAM load, and the write deck no receiver slice
+    assert "vdd_tx" not in read_nodes and "vdram" not in read_nodes and "rpad" not in write_nodes
+
+
+def test_read_decks_take_the_compared_symbols_in_turn_after_their_own_warm_up():
+    read = list(range(lane.WARMUP + lane.COMPARED + 40))
+    aggressor = [-value for value in read]
+    first, (first_aggressor,) = lane.read_deck_patterns(read, [aggressor], 0, 2)
+    second, (second_aggressor,) = lane.read_deck_patterns(read, [aggressor], 1, 2)
+    half = lane.COMPARED // 2
+    assert first[lane.WARMUP:lane.WARMUP + half] == list(range(lane.WARMUP, lane.WARMUP + half))
+    assert second[lane.WARMUP:lane.WARMUP + half] == list(range(lane.WARMUP + half, lane.WARMUP + lane.COMPARED))
+    # the warm-up of the second deck is the symbols sent just before its share, on an even symbol
+    assert second[:lane.WARMUP] == list(range(half, half + lane.WARMUP)) and half % 2 == 0
+    assert second_aggressor == [-value for value in second] and first_aggressor == [-value for value in first]
+    # one deck is the whole lane as it was
+    whole, _ = lane.read_deck_patterns(read, [], 0, 1)
+    assert whole == read and lane.read_stop(1) == pytest.approx(lane.READ_START + 288 * lane.UI + 2e-9)
+    assert lane.read_stop(2) == pytest.approx(lane.READ_START + 160 * lane.UI + 2e-9)
+    for index, decks in ((2, 2), (-1, 2), (0, 3), (0, 0)):
+        with pytest.raises(ValueError):
+            lane.read_deck_patterns(read, [], index, decks)
+    with pytest.raises(ValueError):
+        lane.read_deck_patterns(read[:-1], [], 1, 2)
+
+
+def test_joined_records_lie_end_to_end_and_pool_their_eyes():
+    first = np.arange(0.0, 4e-9, 1e-12)
+    second = np.arange(0.0, 6e-9, 1e-12)
+    # upper symbols at +50 and +30 mV, lower at -10 and -40 mV: the pooled eye is 40 mV, less than
+    # either deck's own 60 and 70 mV
+    values = [np.where(np.abs(first - 1e-9) < 0.2e-9, 50e-3, -10e-3),
+              np.where(np.abs(second - 1e-9) < 0.2e-9, 30e-3, -40e-3)]
+    record, shifts = lane.joined([{"time": first, "v(d)": values[0]}, {"time": second, "v(d)": values[1]}])
+    assert shifts[0] == 0.0 and shifts[1] == pytest.approx(first[-1] + 1e-9)
+    assert np.all(np.diff(record["time"]) > 0) and record["time"].size == record["v(d)"].size == first.size + second.size
+    edges = np.array([1e-9, 2e-9])
+    instants = np.concatenate([edges + shift for shift in shifts])
+    above = np.array([True, False, True, False])
+    height, _, margin = lane.slicer_eye(record["time"], record["v(d)"], instants, above, 0.0)
+    assert height == pytest.approx(40e-3) and margin == pytest.approx(10e-3)
+    assert lane.slicer_eye(first, values[0], edges, above[:2], 0.0)[0] == pytest.approx(60e-3)
+    with pytest.raises(KeyError):
+        lane.joined([{"time": first, "v(d)": values[0]}, {"time": second}])
+
+
+def constant_record(stop, currents):
+    t = np.linspace(0.0, stop, 2001)
+    return {"time": t, **{f"i({name})": np.full_like(t, -amps) for name, amps in currents.items()}}
+
+
+def test_energy_sums_each_rail_over_the_decks_that_draw_from_it():
+    # 2 mA from vddq_tx and 1 mA into the DRAM load at 0.7 V on the write deck; the read decks 3 and
+    # 5 mA from vdd_rx and 0.1 mA of leakage into the held-off driver; the write pin's receiver gives
+    # 0.01 mA back
+    write = constant_record(lane.WRITE_STOP, {"vvdd_tx": 0.0, "vvddq_tx": 2e-3, "vdram": 1e-3, "vvdd_rx": 0.0,
+                                              "vvddq_rx": -1e-5})
+    reads = [constant_record(lane.read_stop(2), {"vvdd_rx": amps, "vvddq_rx": 0.0, "vvddq_tx": 1e-4})
+             for amps in (3e-3, 5e-3)]
+    figures = lane.energy_figures(write, reads, VDD, VDD)
+    per_bit = VDD * lane.UI / 2 * 1e12          # pJ a bit for each ampere
+    assert figures["energy_tx_pj_per_bit"] == pytest.approx(per_bit * (3e-3 + 1e-4))
+    assert figures["energy_rx_pj_per_bit"] == pytest.approx(per_bit * (4e-3 - 1e-5))
+    assert figures["energy_pj_per_bit"] == pytest.approx(per_bit * (7e-3 + 1e-4 - 1e-5))
+    # the read decks in the other order give the same, and a rail missing from a record fails
+    assert lane.energy_figures(write, reads[::-1], VDD, VDD) == pytest.approx(figures)
+    del reads[1]["i(vvddq_tx)"]
+    with pytest.raises(KeyError):
+        lane.energy_figures(write, reads, VDD, VDD)
+    # a record that ends inside the window fails
+    short = constant_record(lane.energy_window(lane.COMPARED)[1] - lane.UI, {name: 1e-3 for name in lane.RAIL_LEVELS})
+    with pytest.raises(ValueError):
+        lane.energy_figures(short, [short, short], VDD, VDD)
+
+
+def spin(seconds):
+    """Work that takes about seconds of CPU and returns them."""
+    import time
+    started = time.process_time()
+    while time.process_time() - started < seconds:
+        pass
+    return seconds
+
+
+def test_a_child_decks_cpu_counts_once_it_is_joined():
+    decks = lane.Decks("spinning", spin, 0.4)
+    assert decks.results.poll(60)
+    before = lane.children_seconds()
+    assert decks.join() == 0.4
+    assert 0.35 < lane.children_seconds() - before < 1.5
+
+
+def failing(reason):
+    raise lane.SimulationError(reason)
+
+
+def test_a_child_decks_failure_reaches_the_lane():
+    with pytest.raises(lane.SimulationError, match="timestep too small"):
+        lane.Decks("failing", failing, "timestep too small").join()
+    with pytest.raises(lane.SimulationError, match="ended without a result"):
+        lane.Decks("ending", lane.os._exit, 3).join()
+
+
+def write_record(path, names, offset):
+    rows = [" ".join(["time", *names])] + [" ".join(f"{value:g}" for value in [1e-12 * k] + [offset + k] * len(names))
+                                            for k in range(3)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_records_take_every_read_deck_in_order_and_no_gap(tmp_path):
+    write_record(tmp_path / "write.txt", lane.write_vectors(), 0)
+    with pytest.raises(ValueError, match="no read decks"):
+        lane.records(tmp_path)
+    for number in (0, 1):
+        write_record(tmp_path / f"read{number}.txt", lane.read_vectors(), 10 * (number + 1))
+    (tmp_path / "read0_3ps.log").write_text("log")
+    write, reads = lane.records(tmp_path)
+    assert write["v(wfar)"][0] == 0 and [wave["v(clk1g)"][0] for wave in reads] == [10, 20]
+    (tmp_path / "read1.txt").rename(tmp_path / "read2.txt")
+    with pytest.raises(ValueError, match="numbered from read0"):
+        lane.records(tmp_path)
+    write_record(tmp_path / "read1.txt", lane.read_vectors()[1:], 0)
+    with pytest.raises(WaveformError, match="no column"):
+        lane.records(tmp_path)
