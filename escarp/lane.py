@@ -334,8 +334,8 @@ def patterns():
 # The read path can run as several decks at once, each on its share of the compared symbols after its
 # own warm-up on the symbols sent just before them. Deck k starts the read stream and the aggressors at
 # symbol k times the share, an even symbol, so each clock phase keeps its symbols. A deck that starts
-# cold has its strobe clocks about 1 ps off for its first compared symbols, as the first deck has, so
-# two decks moved slicer eyes by up to 2.4 mV at tt against one; the lane runs one unless told.
+# cold has its strobe clocks about 1 ps off for its first compared symbols, as the first deck has, and
+# two decks moved slicer eyes by up to 2.4 mV at tt against one. The lane runs one unless told.
 READ_DECKS = 1
 
 
@@ -367,7 +367,7 @@ def energy_window(symbols):
 
 
 # The write record is read up to the end of the energy window and the last sampling instant, which
-# lies about 34.9 ns in at tt; sampling past the record's end fails.
+# lies about 34.9 ns in at tt. Sampling past the record's end fails.
 WRITE_STOP = energy_window(COMPARED)[1] + 4 * UI
 
 
