@@ -435,6 +435,34 @@ Lane CPU time (open)
    about 30 CPU minutes beside the other simulations. The figures stand in the README and the pending
    list.
 
+   A fourth attempt splits the lane by path. The write and read paths share no net but ground and the
+   supplies, which ideal sources hold, so each path is now its own deck with its own copies of those
+   sources, and each rail's energy is summed over both decks. The write path's pulse deck and main deck
+   need no trained codes and run in a child process beside the training, and the write deck ends 4 UI
+   after the energy window, at 36.6 ns in place of 39.1 ns. The read path holds 1986 of the lane's 2257
+   transistors by a count of the subcircuits, and in the first 8 ns at tt it took 226 CPU seconds
+   against the write path's 46 (hand runs of each path's deck, schematic), so the read deck after the
+   training still sets the wall time. The tt lane (``python3 -m escarp.lane --corner tt``, schematic,
+   on a machine shared with other runs) gave the figures of the CI run of a91046a within 0.15 mV and
+   took 33.7 minutes of wall time and 37.3 CPU minutes with every child process counted: the training
+   12.2, the write path's main deck 2.6, the read deck 21.2, and the pulse deck, the reference's
+   operating point and the measurement 1.2. The ff lane gave the figures of that CI run within 0.04 mV
+   on the read eyes and 0.23 mV on the write eye, and took 29.6 minutes of wall time and 33.6 CPU
+   minutes: the training 13.6, the write path's main deck 2.8, the read deck 15.9 and the rest 1.4. The
+   lane still misses the 20 CPU minutes a corner, and the wall time of about 22 minutes aimed at for
+   ff.
+
+Read decks split by symbols
+   Two read decks at once, each on half of the 256 compared symbols after its own warm-up of 16
+   symbols on the symbols sent just before them, brought the tt lane to 24.7 minutes of wall time and
+   39.5 CPU minutes, but moved slicer eyes by up to 2.4 mV and the smallest by 1.4 mV against one
+   deck (hand runs, schematic). A deck that starts cold has its strobe clocks about 1 ps off at its
+   first compared symbol, settling with a time constant of about 1 ns, and there its summer outputs
+   differ from a longer run's by up to 12 mV on the same symbols. The first deck, and the single deck
+   of the lane, measure their first symbols so too. The outputs still differed by up to 0.9 mV in the
+   last quarter of the second deck's symbols, and a warm-up of 48 symbols on it left two eyes 1.0 and
+   1.3 mV off. The lane keeps one read deck, and ``--read-decks 2`` runs two.
+
 Aggressor patterns
    The aggressors carried PRBS7 from other seeds, which is the victim's own sequence moved in time,
    so their crosstalk was correlated with the victim's pattern on both paths. They now carry PRBS11

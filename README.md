@@ -85,10 +85,17 @@ slicer's eye against the 40 % aimed at (`signoff/pending`). How each margin move
 to the doubled wire loads at ss and tt is in `doc/margins.rst`. The unit tests' tt codes are in
 `tests/cases/lane_codes_tt.toml`, written by an earlier model bench at tt.
 
-The lane's main run takes time steps of up to 3 ps at every corner; a run that stops in the solver
-('timestep too small') is run again at 2 ps, and the lane prints the step it used as
-`lane.main_step_ps`. The CPU time is set by the transistor models' evaluation, about 2050
-transistors at 3.7 Newton iterations a time point; the attempts to bring it down are in
+The lane runs each path as its own deck: the write path's pulse and main decks in a child process
+beside the training, and the read deck after it. Each main deck takes time steps of up to 3 ps at
+every corner; a deck that stops in the solver ('timestep too small') is run again at 2 ps, and the
+lane prints the finest step that a main deck used as `lane.main_step_ps`. `lane.cpu_seconds` counts
+the user and system time of the lane's process and of every child process, and
+`lane.cpu_seconds_wall` is its wall time. The CPU time is set by the transistor models' evaluation,
+about 2260 transistors at 3.7 Newton iterations a time point, 1990 of them on the read path, so the
+read deck after the training sets the wall time. A hand run of the tt lane on a shared machine took
+33.7 minutes and 37.3 CPU minutes, and of the ff lane 29.6 and 33.6, with the figures of the CI run
+of a91046a within 0.15 mV on the read eyes. The attempts to bring it down, and two read decks at
+once (`--read-decks 2`, 24.7 minutes at tt, with eyes moved by up to 2.4 mV), are in
 `doc/design_notes.rst`. The CI run of a91046a took 43.5 minutes on 8 cores against the 30-minute
 aim, and about 182 CPU minutes against 180: the lanes 101, the model benches 33, the offset benches
 27, the summer benches 9, the faults' reruns 6 and the rest about 6.
