@@ -378,9 +378,8 @@ def slicer_deck(header, netlist, cells, commons, shifts, vdd, step, stepped_sour
             # the route across the phases and the DFE pair gates of the other phase's four summers
             for side in ("q", "qb"):
                 cards.append(f"Cr_{summer}_{side} {summer}_{side} 0 {{1f*cfactor}}")
-                # the four gates share every terminal, so one device of m=4 loads the output alike and
-                # takes a quarter of their evaluations
-                cards.append(f"Ngate_{summer}_{side} 0 {summer}_{side} 0 0 nmos_lvt l=20n nfin=1 m={DFE_GATES}")
+                cards += [f"Ngate_{summer}_{side}{index} 0 {summer}_{side} 0 0 nmos_lvt l=20n nfin=1"
+                          for index in range(DFE_GATES)]
     cards += transient_options(stepped_sources)
     cards += slicer_control(commons, shifts, vdd, step)
     return "\n".join(cards) + "\n"

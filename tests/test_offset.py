@@ -327,7 +327,7 @@ def test_slicer_deck_mismatches_only_the_slicers_behind_the_summer_load_and_cloc
     # each phase's clock through the buffer, with four slicers on it
     assert "xclock_even clock_in_even clk_even vdd 0 offset_clock_buffer" in deck
     assert sum(1 for line in elements(deck) if line.startswith("xk") and line.split()[3] == "clk_odd") == 4
-    assert [line.split()[-1] for line in elements(deck) if line.split()[0] == "Ngate_e1_q"] == [f"m={offset.DFE_GATES}"]
+    assert sum(1 for line in elements(deck) if line.split()[0][:-1] == "Ngate_e1_q") == offset.DFE_GATES
     assert not [line for line in elements(deck) if line[0].upper() in "BEFGH"]
     # the deck reads every slicer at every step and prints both bounds at each common mode
     stops = offset.slicer_events()
