@@ -815,6 +815,45 @@ Offset bench CPU time (open)
    point at ff), so the step's share at ff is mostly the machine's load, which moves a run's CPU
    time by a quarter.
 
+   Where a seed's time goes, from seed 1 of a hand run at tt on commit 2b97621 whose command log
+   was replayed in ngspice with each command's CPU time (schematic, load average about 8): 50
+   operating points of about 75 Newton iterations each took 46.5 CPU seconds, the six window sweeps
+   of about 101 iterations 11.4 seconds, and the StrongARMs' transient 11.6 seconds (1268 time
+   points, 4636 iterations, 8.9 seconds of them in device evaluation). offset_cal in Icarus (750
+   clocks) and the bench's own Python took under a second a seed. The nominal references and
+   operating points took 11.6 seconds at ff.
+
+   These were tried on that seed's points and gave no saving. KLU in the front end took 6 to 8 %
+   more CPU than the default solver in alternating runs of the same twelve points. A point
+   continued from the last one's solution, each point a step of one DC sweep of an idle source
+   paused and resumed with the codes altered between steps, converged in about 18 iterations for 12
+   of the seed's 50 code changes (the vernier's three low bits and the trim's last bit) and for
+   the others failed after 50 iterations and took about 128 more of source stepping. Turning a DAC
+   bit off leaves the node between its source and its switch held only by leakage, and Newton from
+   the on state overshoots it. Ramping the changed codes in eight steps stopped source stepping
+   itself at a gate level of 0.26 V. A new analysis does not start from the last solution, and the
+   first point of a DC analysis took about 176 iterations against an op's 75. A reltol of 1e-2 took
+   68 iterations a point, 16 fixed source steps 70 and gmin stepping more, and each moved the
+   outputs by about 3 uV, as much as the margin of a marginal vote. A 10 ps largest step stopped the
+   StrongARM transient with 'timestep too small' at 240 ps.
+
+   The four DFE pair gates on each data slicer output share every terminal, and one device of m=4
+   in their place took the transient of tt seed 1 to 9.6 and 10.4 CPU seconds against 11.7 and
+   12.7 in alternating runs, with the same bounds. In hand runs of ``python3 -m escarp.offset
+   --corner X --jobs 1`` (8 seeds, schematic) it kept every code and offset at tt and ss, 485.8
+   and 386.7 CPU seconds against 522.6 and 388.3 for the unchanged bench on commit 2b97621. At ff
+   it took 524.7 against 704.6, but seeds 6 and 8 then stopped at 5 ps where 1 and 7 had, so those
+   four seeds ran on the other step and 11 slicers ended on other codes (up to 1.3 mV), with the
+   worst offset the same 5.62 mV. It was taken out again. Beside the other workers a run's CPU time
+   moves by a quarter, as the tt run of an unchanged front end with KLU showed (607.1 seconds).
+
+   At ff, seeds 1, 3, 5 and 7 stop at 5 ps with 'timestep too small' between 0.75 and 3.26 ns,
+   reported at clock_in_even or clock_in_odd after singular matrices at the DFE gates' internal
+   drain nodes, and run again at 2 ps: about 30 CPU seconds a seed against 10. Both clock_in nets
+   lack their 0.15 fF load. With it, seed 1 ran through at 5 ps but 6 of its 16 bounds moved by a
+   bisection step (0.19 mV) from the 2 ps run, and seed 2 then stopped at 1.38 ns. The load was
+   therefore not added.
+
 Error DAC calibrated at the wrong common mode
    With every reference on code 128 during calibration, the error DAC, used at the common mode of
    levels 0 and 3, kept -1.14 mV at the pad at tt and -2.16 mV at ss from the preamp's gain
