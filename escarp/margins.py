@@ -175,9 +175,8 @@ def lane_figures(runs, corner, view, aperture):
             raise MarginError(f"the lane at {corner}, {view} view, printed no {name} ({printed_path})")
     header = spice.parameters((folder / "header.spice").read_text())
     vdd, vddq = float(header["vdd"]), float(header["vddq"])
-    wave = read_wrdata(folder / "lane.txt", lane.lane_vectors())
     write, read, _ = lane.patterns()
-    measured = lane.measure(folder, wave, write, read, lane.pulse_figures(folder), vdd, vddq, aperture)
+    measured = lane.measure(folder, lane.records(folder), write, read, lane.pulse_figures(folder), vdd, vddq, aperture)
     figures = {**printed, **measured}
     model = spice.values((run_folder(runs, corner, "doubled") / "lane.out").read_text()).get("model_eye_height_mv")
     if model is None:
@@ -445,8 +444,7 @@ def lane_plots(corner, runs, views):
     # the read eye at the corner where the specification holds it
     if corner == "ss":
         folder = run_folder(runs, corner, "doubled")
-        plots.read_eye(folder, read_wrdata(folder / "lane.txt", lane.lane_vectors()),
-                       PLOTS / f"read_eye_{corner}_doubled.png")
+        plots.read_eye(folder, lane.joined(lane.records(folder)[1])[0], PLOTS / f"read_eye_{corner}_doubled.png")
     plots.bathtub(bathtub_points(corner, runs, views), corner, PLOTS / f"bathtub_{corner}.png")
 
 

@@ -10,8 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from escarp import sparams, spice  # noqa: E402
-from escarp.lane import DATA_SUMMERS, UI, lane_vectors  # noqa: E402
-from escarp.waveform import read_wrdata, sample  # noqa: E402
+from escarp.lane import DATA_SUMMERS, UI, joined, records  # noqa: E402
+from escarp.waveform import sample  # noqa: E402
 
 
 def fold(axis, t, v, instants, scale, colour):
@@ -101,9 +101,9 @@ def main(argv):
     if len(argv) == 3 and argv[0] == "lane":
         run, plots = Path(argv[1]), Path(argv[2])
         plots.mkdir(parents=True, exist_ok=True)
-        wave = read_wrdata(run / "lane.txt", lane_vectors())
-        read_eye(run, wave, plots / f"read_eye_{run.name}.png")
-        write_eye(run, wave, plots / f"write_eye_{run.name}.png")
+        write, reads = records(run)
+        read_eye(run, joined(reads)[0], plots / f"read_eye_{run.name}.png")
+        write_eye(run, write, plots / f"write_eye_{run.name}.png")
         return 0
     if len(argv) == 2 and argv[0] == "channel":
         plots = Path(argv[1])
