@@ -51,7 +51,8 @@ offset: setup
 summer-curves: setup
 	$(PYTHON) -m escarp.summer --corner $(CORNER)
 
-# block benches at the crossed corners, outside CI
+# block benches and the model bench at the crossed corners, outside CI (the model bench about 7 CPU
+# minutes a crossing)
 crossed: setup
 	$(PYTHON) -m escarp.crossed
 

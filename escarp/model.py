@@ -9,6 +9,19 @@ from pathlib import Path
 
 from escarp import logic, params, spice, training, waveform
 from escarp.codes import LANE_SLICE, CodesError, load_codes
+from escarp.crossed import CORNERS as CROSSINGS
+
+
+def crossing_settings(corner, name):
+    """The settings of a crossing of a locked corner from the crossed-corner table, none without a name."""
+    if name is None:
+        return None
+    locked, settings = CROSSINGS.get(name, (None, None))
+    if locked is None:
+        raise SystemExit(f"model: no crossing {name!r}; the crossings are {', '.join(repr(key) for key in CROSSINGS)}")
+    if locked != corner:
+        raise SystemExit(f"model: the crossing {name!r} crosses {locked}, not {corner}")
+    return settings
 
 
 def main(argv=None):
@@ -19,6 +32,8 @@ def main(argv=None):
                         help="run each cut bench and the bench as it stands at --corner and compare what the model reads")
     parser.add_argument("--reuse", default=None, metavar="FOLDER",
                         help="with --proof, read the benches as they stand from an earlier proof's FOLDER where it holds their logs")
+    parser.add_argument("--crossing", default=None, metavar="NAME",
+                        help="with --corner, a crossing of that corner from escarp.crossed's table, e.g. 'ss cold'")
     parser.add_argument("--codes", default=None, metavar="FILE",
                         help="a lane codes file that the lane slice takes after training, for its eye on those codes")
     arguments = parser.parse_args(argv)
@@ -32,15 +47,19 @@ def main(argv=None):
                 OSError) as error:
             raise SystemExit(f"model: {error}")
         return 0
+    if arguments.crossing and not arguments.corner:
+        raise SystemExit("model: --crossing needs --corner")
     if arguments.corner:
         corner = arguments.corner
         folder = Path(arguments.out or spice.ROOT / "build" / "model" / "bench" / corner).resolve()
         try:
-            header_text = spice.corner_header(corner)
+            header_text = spice.corner_header(corner, crossing_settings(corner, arguments.crossing))
         except spice.SimulationError as error:
             raise SystemExit(f"model: {error}")
         netlist = None
         command = f"python3 -m escarp.model --corner {corner}"
+        if arguments.crossing:
+            command += f" --crossing '{arguments.crossing}'"
     else:
         try:
             header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
