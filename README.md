@@ -132,7 +132,9 @@ one short transient and its front end on DC operating points with offset_cal's R
 loop, then a closing window with the trained DFE weights on. `python3 -m escarp.summer --corner ss`
 gives each summer DAC's curve over every code from operating points, nominal and over eight seeds
 (`--dacs trim` for one DAC). `make crossed` runs each block bench at the locked corners and at four
-crossings of them and writes `doc/crossed_corners.rst`. `make margins` runs the lane and the slicer
+crossings of them, then the model bench at each crossing (`python3 -m escarp.model --corner ss
+--crossing 'ss cold'` for one), and writes both tables, the training's status at each crossing
+included, failures too, to `doc/crossed_corners.rst`. `make margins` runs the lane and the slicer
 bank's benches at the estimated and the doubled wire loads and writes `doc/margins.rst`. A block
 bench runs at a corner with `signoff sim signoff/escarp.toml rx_summer --corner ss`.
 
