@@ -52,6 +52,10 @@ class ParameterError(RuntimeError):
     pass
 
 
+class StrobeSettlingError(ParameterError):
+    """The strobe deck's clocks still move over its last edges."""
+
+
 def figure(figures, name, source):
     if name not in figures:
         raise ParameterError(f"{source} printed no {name}")
@@ -268,6 +272,10 @@ STROBE_START = 1.1e-9        # the lane's read start; the strobe's edges are at 
 # both (STROBE_FULL).
 STROBE_SYMBOLS = 36
 STROBE_KEPT = 8              # the last edges of each phase, past the clocks' settling
+# At two crossings (ss at 0 C, and ff with slow passives) the clocks start later after the cold start
+# and still moved by 18 and 5.8 ps over the last 8 edges of 36 symbols, about halving the rest each
+# edge (model bench runs of make crossed); such a deck runs again over twice the symbols.
+STROBE_LONGER = 2
 STROBE_FULL = (48, 12)
 STROBE_STEP = 3e-12          # the lane's main step
 CODE_OHMS = 5e3              # a register output holding a static code, as in the lane
@@ -376,7 +384,7 @@ def strobe_timing(record, vdd, kept=STROBE_KEPT):
     # each delay is the whole delay less whole periods; the bench's table gives the whole periods
     delays = {phase: float(np.mean(values)) for phase, values in timing.items()}
     if any(np.ptp(values) > 3e-12 for values in timing.values()):
-        raise ParameterError("the strobe deck's clocks move by more than 3 ps over its last edges")
+        raise StrobeSettlingError("the strobe deck's clocks move by more than 3 ps over its last edges")
     rising = waveform.crossings(time, record["v(clk_even)"], 0.2 * vdd, "rise")
     upper = waveform.crossings(time, record["v(clk_even)"], 0.8 * vdd, "rise")
     rise = float(np.mean([upper[upper > low][0] - low for low in rising[-kept:-1]]))
@@ -388,17 +396,25 @@ def strobe_timing(record, vdd, kept=STROBE_KEPT):
 def strobe_in_slice(corner, folder, header=None, symbols=STROBE_SYMBOLS, kept=STROBE_KEPT):
     """The strobe line delay, each phase's pad-to-clock delay modulo the strobe period at
     REFERENCE_CODE, and the clock's rise, from the strobe deck over symbols and its last kept edges;
-    and the deck's source."""
+    and the deck's source. A deck whose clocks have not settled over its last edges runs once more
+    over STROBE_LONGER times the symbols, and fails if they still have not."""
     header = header or spice.corner_header(corner)
     values = spice.parameters(header)
     vdd, vddq = float(values.get("vdd", "0.7")), float(values.get("vddq", "0.7"))
     deck_folder = Path(folder) / "strobe_slice"
     deck_folder.mkdir(parents=True, exist_ok=True)
-    spice.run(strobe_deck(header, vddq, symbols=symbols), deck_folder, "strobe_slice", 20, spice.init_folder(deck_folder))
-    record = waveform.read_wrdata(deck_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
-    source = f"strobe deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
-    line, delays, rise = strobe_timing(record, vdd, kept)
-    return line, delays, rise, source
+    counts = (symbols, STROBE_LONGER * symbols)
+    for count in counts:
+        spice.run(strobe_deck(header, vddq, symbols=count), deck_folder, "strobe_slice", 20, spice.init_folder(deck_folder))
+        record = waveform.read_wrdata(deck_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
+        source = f"strobe deck at {corner} over {count} symbols (escarp/params.py, {shown_path(deck_folder)})"
+        try:
+            line, delays, rise = strobe_timing(record, vdd, kept)
+        except StrobeSettlingError as error:
+            if count == counts[-1]:
+                raise StrobeSettlingError(f"{error}, over {count} symbols too") from None
+            continue
+        return line, delays, rise, source
 
 
 def whole_delay(delay, bench_ps, period_ps=2 * UI_PS):

@@ -767,3 +767,29 @@ def test_failed_training_carries_its_figures():
         training.training_figures(text)
     assert "status 97" in str(failure.value)
     assert failure.value.figures["model_eye_pad_e1_mv"] == 41.07 and "training_us" not in failure.value.figures
+
+
+def test_an_unsettled_strobe_deck_runs_again_over_more_symbols(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(params.spice, "run", lambda deck, *rest: decks.append(deck))
+    monkeypatch.setattr(params.waveform, "read_wrdata", lambda path, names: len(decks))
+
+    def timing(record, vdd, kept):
+        if record < 2:
+            raise params.StrobeSettlingError("the strobe deck's clocks move by more than 3 ps over its last edges")
+        return 3e-10, {"even": 1e-10, "odd": 2e-10}, 2e-11
+
+    monkeypatch.setattr(params, "strobe_timing", timing)
+    line, delays, rise, source = params.strobe_in_slice("tt", tmp_path, symbols=36)
+    assert len(decks) == 2 and delays["odd"] == 2e-10
+    assert "over 72 symbols" in source
+    # a deck that never settles fails, and any other fault is not run again
+    decks.clear()
+    monkeypatch.setattr(params, "strobe_timing", lambda *a: (_ for _ in ()).throw(params.StrobeSettlingError("moves")))
+    with pytest.raises(params.StrobeSettlingError, match="over 72 symbols too"):
+        params.strobe_in_slice("tt", tmp_path, symbols=36)
+    decks.clear()
+    monkeypatch.setattr(params, "strobe_timing", lambda *a: (_ for _ in ()).throw(params.ParameterError("garbled")))
+    with pytest.raises(params.ParameterError, match="garbled"):
+        params.strobe_in_slice("tt", tmp_path, symbols=36)
+    assert len(decks) == 1
