@@ -648,19 +648,28 @@ def code_bits(value, count):
     return [(magnitude >> index) & 1 for index in range(count)], int(value < 0)
 
 
+# The other phase's decisions reach the DFE gates from the slicers' latch output stages; here each is a
+# held level behind a resistor of the order of the on-resistance of the latch's 10-fin output device.
+# The gates draw no DC current, so its value does not move the sweep.
+DECISION_OHMS = 1e3
+DFE_LEVELS = 4
+
+
 def transfer_deck(header, codes, low_mv, high_mv):
-    """One DC sweep of the pad into the three data preamps and their six summers at the slice's codes,
-    nested in a sweep of the DFE level 0 to 3 that sets the other phase's three decisions as a
-    thermometer; transfer.txt holds the six differential outputs, level by level."""
+    """DC sweeps of the pad into the three data preamps and their six summers at the slice's codes, one
+    for each DFE level 0 to 3, which sets the other phase's three decisions as a thermometer (levels
+    above 0, 1 and 2); transfer0.txt to transfer3.txt hold the six differential outputs. The operating
+    points take ngspice's own sequence: source stepping alone (params.SOLVER) failed at ss and 0 C
+    after about 480 seconds of wall time on a loaded machine, where the own sequence took 14.6 CPU
+    seconds, and it took 10.0 against 13.3 at ss with fast passives (hand runs of the deck, schematic)."""
     circuits = ROOT / "circuits"
     lines = ["ESCARP model: DC transfer from the pad to each data summer's output at its trained codes",
              *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_vref", "rx_preamp", "rx_summer")],
              "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}", "Vhigh code_high 0 {vdd}", "Vlow code_low 0 0",
              "Vpad pad 0 dc 0.5", "Ven en 0 {vdd}", "Vcal cal 0 0", "Xbias en nbias vdd 0 rx_bias",
-             "* the other phase's data decisions d0 to d2, on for levels above 0, 1 and 2",
-             "Vlevel level 0 dc 0",
-             *[f"Bd{k} d{k} 0 V={{vdd}}*u(v(level)-{k + 0.5})\nBd{k}b d{k}b 0 V={{vdd}}*u({k + 0.5}-v(level))"
-               for k in range(3)]]
+             "* the other phase's data decisions d0 to d2, each a held level behind the latch's output",
+             *[f"Vd{k} d{k}_level 0 dc 0\nRd{k} d{k}_level d{k} {DECISION_OHMS:g}\n"
+               f"Vd{k}b d{k}b_level 0 dc {{vdd}}\nRd{k}b d{k}b_level d{k}b {DECISION_OHMS:g}" for k in range(3)]]
 
     def held(net, bit):
         return f"R{net} {net} {'code_high' if bit else 'code_low'} {CODE_OHMS:g}"
@@ -683,11 +692,27 @@ def transfer_deck(header, codes, low_mv, high_mv):
             lines.append(f"X{name} {reference}_p {reference}_n {name}_p {name}_n {' '.join(net for net, _ in ports)} "
                          "d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer")
     outputs = " ".join(f"{name}_out" for name in DATA_SUMMERS)
-    lines += [params.SOLVER, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g} vlevel 0 3 1",
-              *[f"let {name}_out = v({name}_p) - v({name}_n)" for name in DATA_SUMMERS],
-              f"wrdata transfer.txt {outputs}", "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
+    vdd = float(spice.parameters(header).get("vdd", "0.7"))
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for level in range(DFE_LEVELS):
+        for k in range(3):
+            on = level > k
+            control += [f"alter vd{k} dc = {vdd * on:g}", f"alter vd{k}b dc = {vdd * (not on):g}"]
+        control += [f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g}",
+                    *[f"let {name}_out = v({name}_p) - v({name}_n)" for name in DATA_SUMMERS],
+                    f"wrdata transfer{level}.txt {outputs}"]
+    lines += control
+    lines += ["echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def joined_levels(texts):
+    """The records of the levels' sweeps as one record, the first's column line kept; records whose
+    column lines differ fail."""
+    heads = {text.split("\n", 1)[0].strip() for text in texts}
+    if len(heads) != 1:
+        raise ModelError("the transfer's level records have different columns")
+    return texts[0].rstrip("\n") + "\n" + "".join(text.split("\n", 1)[1].rstrip("\n") + "\n" for text in texts[1:])
 
 
 def nearest(samples):
@@ -718,7 +743,7 @@ def summer_transfers(header, netlist, codes, samples, folder):
         deck = use_netlist(deck, netlist)
     try:
         spice.run(deck, folder, "transfer", 20, spice.init_folder(folder))
-        text = (folder / "transfer.txt").read_text()
+        text = joined_levels([(folder / f"transfer{level}.txt").read_text() for level in range(DFE_LEVELS)])
     except (spice.SimulationError, OSError) as error:
         raise ModelError(f"the transfer bench failed: {error}") from None
     return split_transfers(text)

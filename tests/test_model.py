@@ -461,7 +461,23 @@ def test_transfer_deck_holds_the_codes():
             for k, bit in enumerate([1, 1, 0, 0, 0, 0, 1, 1])] == [True] * 8
     assert "Re2_r0 e2_r0 code_high" in deck and "Re2_r1 e2_r1 code_low" in deck and "Re2_rs e2_rs code_high" in deck
     assert "Ro2_w3 o2_w3 code_low" in deck and "Ro2_w4 o2_w4 code_high" in deck
-    assert "dc vpad 0.38 0.69 0.002 vlevel 0 3 1" in deck
+    assert deck.count("dc vpad 0.38 0.69 0.002\n") == 4
+    # level 2: d0 and d1 on, d2 off, each complement opposite; no behavioural source drives a block
+    control = deck[deck.index(".control"):]
+    level2 = control.split("wrdata transfer1.txt")[1].split("wrdata transfer2.txt")[0]
+    assert "alter vd0 dc = 0.7" in level2 and "alter vd1 dc = 0.7" in level2 and "alter vd2 dc = 0\n" in level2
+    assert "alter vd0b dc = 0\n" in level2 and "alter vd2b dc = 0.7" in level2
+    cards = deck[:deck.index(".control")].splitlines()[1:]
+    assert not [line for line in cards if line[:1].upper() in ("B", "E", "F", "G", "H")]
+    assert ".options noopiter" not in deck
+
+
+def test_transfer_levels_are_joined_in_order_and_unequal_columns_fail():
+    texts = [f"v-sweep a\n0.1 {level}\n0.2 {level + 0.5}\n" for level in range(4)]
+    joined = training.joined_levels(texts)
+    assert joined.splitlines() == ["v-sweep a", "0.1 0", "0.2 0.5", "0.1 1", "0.2 1.5", "0.1 2", "0.2 2.5", "0.1 3", "0.2 3.5"]
+    with pytest.raises(training.ModelError):
+        training.joined_levels(texts[:3] + ["v-sweep b\n0.1 3\n"])
 
 
 def test_cut_figures_are_compared():
