@@ -189,10 +189,7 @@ Neven_coarse10_hold_b even_coarse10_plate_b even_coarse10 vdd vdd pmos_lvt l=20n
 Neven_coarse10_cap_b vdd even_coarse10_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
 
 * even phase: clock driver
-Neven_tap16_p even_tap16 even_tap15 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Neven_tap16_n even_tap16 even_tap15 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nclk_even_p clk_even even_tap16 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
-Nclk_even_n clk_even even_tap16 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+Xeven_driver even_tap15 clk_even vdd vss rx_strobe_driver
 
 * odd phase: taper
 Nodd_tap1_p odd_tap1 co_o vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
@@ -321,10 +318,7 @@ Nodd_coarse10_hold_b odd_coarse10_plate_b odd_coarse10 vdd vdd pmos_lvt l=20n nf
 Nodd_coarse10_cap_b vdd odd_coarse10_plate_b vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
 
 * odd phase: clock driver
-Nodd_tap16_p odd_tap16 odd_tap15 vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nodd_tap16_n odd_tap16 odd_tap15 vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nclk_odd_p clk_odd odd_tap16 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
-Nclk_odd_n clk_odd odd_tap16 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+Xodd_driver odd_tap15 clk_odd vdd vss rx_strobe_driver
 
 * wire loads of the delay lines
 Cw_even_tap1 even_tap1 vss {0.15f*cfactor}
@@ -372,8 +366,6 @@ Cw_even_coarse9_plate_a even_coarse9_plate_a vss {0.15f*cfactor}
 Cw_even_coarse9_plate_b even_coarse9_plate_b vss {0.15f*cfactor}
 Cw_even_coarse10_plate_a even_coarse10_plate_a vss {0.15f*cfactor}
 Cw_even_coarse10_plate_b even_coarse10_plate_b vss {0.15f*cfactor}
-Cw_even_tap16 even_tap16 vss {0.15f*cfactor}
-Cw_clk_even clk_even vss {0.15f*cfactor}
 Cw_odd_tap1 odd_tap1 vss {0.15f*cfactor}
 Cw_odd_tap2 odd_tap2 vss {0.15f*cfactor}
 Cw_odd_tap3 odd_tap3 vss {0.15f*cfactor}
@@ -419,6 +411,16 @@ Cw_odd_coarse9_plate_a odd_coarse9_plate_a vss {0.15f*cfactor}
 Cw_odd_coarse9_plate_b odd_coarse9_plate_b vss {0.15f*cfactor}
 Cw_odd_coarse10_plate_a odd_coarse10_plate_a vss {0.15f*cfactor}
 Cw_odd_coarse10_plate_b odd_coarse10_plate_b vss {0.15f*cfactor}
-Cw_odd_tap16 odd_tap16 vss {0.15f*cfactor}
-Cw_clk_odd clk_odd vss {0.15f*cfactor}
+.ends
+
+* rx_strobe_driver: the clock driver that ends each phase's delay line
+.subckt rx_strobe_driver in clk vdd vss
+Ntap16_p tap16 in vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ light load on the last coarse tap, a fan-out of four into the driver
+Ntap16_n tap16 in vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+Nclk_p clk tap16 vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 20 ps edges at ss into four slicer and four deserialiser clock inputs
+Nclk_n clk tap16 vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
+
+* wire loads
+Cw_tap16 tap16 vss {0.15f*cfactor}
+Cw_clk clk vss {0.15f*cfactor}
 .ends

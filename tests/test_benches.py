@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-BENCHES = sorted((Path(__file__).resolve().parent.parent / "benches").glob("*.sp"))
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 CORNER = re.compile(r"(?im)^\s*\.(param\b.*\b(vdd|vddq|rfactor|cfactor)\s*=|temp\b)")
 
 
@@ -18,3 +19,28 @@ def test_the_check_finds_a_default_supply(tmp_path):
         assert CORNER.search(text)
     for text in (".param vstep={vddq/6}\n", "Vdd vdd 0 {vdd}\n", ".param vddx=1\n"):
         assert not CORNER.search(text)
+
+
+def cards(text):
+    """The element cards of a deck ahead of its control block, its title left out and subcircuit bodies
+    included."""
+    return [line for line in text.split(".control")[0].split("\n")[1:] if line and line[0] not in "*.+"]
+
+
+def test_rx_strobe_ends_each_phase_in_its_clock_driver():
+    """rx_strobe instantiates rx_strobe_driver once a phase from the last coarse tap onto its clock, and
+    the driver holds the 4-fin inverter and the 16-fin driver that the phases held before."""
+    text = re.sub(r"\n\+", " ", (ROOT / "circuits" / "rx_strobe.sp").read_text())
+    bodies = dict(re.findall(r"(?ms)^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", text))
+    assert sorted(bodies) == ["rx_strobe", "rx_strobe_driver"]
+    strobe = cards("*\n" + bodies["rx_strobe"])
+    assert [card for card in strobe if card.split()[-1] == "rx_strobe_driver"] == [
+        "Xeven_driver even_tap15 clk_even vdd vss rx_strobe_driver", "Xodd_driver odd_tap15 clk_odd vdd vss rx_strobe_driver"]
+    assert not [card for card in strobe if "tap16" in card or card.split()[0].startswith(("Nclk_", "Cw_clk_"))]
+    driver = [card.split("$")[0].split() for card in cards("*\n" + bodies["rx_strobe_driver"])]
+    devices = {card[0]: (card[1:5], card[5], card[7]) for card in driver if card[0].startswith("N")}
+    assert devices == {"Ntap16_p": (["tap16", "in", "vdd", "vdd"], "pmos_lvt", "nfin=4"),
+                       "Ntap16_n": (["tap16", "in", "vss", "vss"], "nmos_lvt", "nfin=4"),
+                       "Nclk_p": (["clk", "tap16", "vdd", "vdd"], "pmos_lvt", "nfin=16"),
+                       "Nclk_n": (["clk", "tap16", "vss", "vss"], "nmos_lvt", "nfin=16")}
+    assert sorted(card[1] for card in driver if card[0].startswith("C")) == ["clk", "tap16"]
