@@ -6,9 +6,13 @@ DFE loop: strobe edge to settled summer output, latch outputs loaded as in the s
 .include ../circuits/rx_summer.sp
 .include ../circuits/rx_slicer.sp
 .include ../circuits/rx_deser4.sp
+.include ../circuits/rx_strobe.sp
+.include ../circuits/rx_clkdiv.sp
+.include ../circuits/rx_bias.sp
 
-* The pass-gate nodes of rx_deser4 float at DC.
-.option rshunt=1e10
+* The pass-gate nodes of rx_deser4 float at DC. The operating point with rx_bias's start-up loop
+* converges at ff only by gmin stepping from the start (noopiter), as in the model's decks.
+.option rshunt=1e10 noopiter
 
 * summer with every code held by its own register output, 5 kohm and 1 fF as in the lane
 .subckt coded_summer inp inn outp outn d0 d0b d1 d1b d2 d2b nbias vdd vss weight=0
@@ -65,15 +69,37 @@ Np z q vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 p
 Cz z vss 0.3f
 .ends
 
+* The last tap of the strobe's delay line, copied from rx_strobe: the 2-fin inverter of tap 15 with
+* the second leg of coarse cell 10, off as at every code below 10, and their wire loads. A copy and
+* not a resistor for the tap's output impedance, so that the driver's input has an inverter's edge
+* into the tap's own load.
+.subckt strobe_tap in tap vdd vss
+Ntap_p tap in vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Ntap_n tap in vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nswitch tap code plate vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nhold plate code vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Ncap vdd plate vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Rcode code vss 5k
+Ccode code vss 1f
+Cw_tap tap vss {0.15f*cfactor}
+Cw_plate plate vss {0.15f*cfactor}
+.ends
+
 Vdd vdd 0 {vdd}
 
-* bias line: 40 uA into a four-fin diode
-Ibias vdd nbias 40u
-Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
+* the summers' bias from rx_bias, enabled by a register output
+Xbias high nbias vdd 0 rx_bias
 
-* 4 GHz strobe with 15 ps edges behind 50 ohm, rising at 100 ps + k 250 ps
-Vclk clkdrive 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
-Rclk clkdrive clk 50
+* The even clock as the slice makes it: a 16 ps ramp at the delay line's last taps' speed into the
+* copy of tap 15, rx_strobe's clock driver, and the even clock's loads in rx_slice: four slicers and
+* four deserialisers (the one under test among them), the divider, held in reset, and the route.
+* The clock rises through vdd/2 about 30 ps after the ramp's middle at 80 ps + k x 250 ps.
+Vtap tapdrive 0 pulse({vdd} 0 72p 16p 16p 109p 250p)
+Rtap tapdrive tap14 50
+Xtap tap14 tap15 vdd 0 strobe_tap
+Xdriver tap15 clk vdd 0 rx_strobe_driver
+Cr_clk clk 0 {3f*cfactor*wire_factor}
+Xdiv clk high clk1g_div vdd 0 rx_clkdiv
 
 * 1 GHz word clock, 80 ps after every fourth strobe edge
 Vclk1g clk1g_drive 0 pulse(0 {vdd} 180p 15p 15p 485p 1000p)
@@ -117,6 +143,29 @@ Xslicerb outpb outnb precharge qsb qbsb vdd 0 rx_slicer wire_factor={wire_factor
 Xslicerc outpc outnc precharge qsc qbsc vdd 0 rx_slicer wire_factor={wire_factor}
 Xslicerd outpd outnd precharge qsd qbsd vdd 0 rx_slicer wire_factor={wire_factor}
 Xslicere outpe outne precharge qse qbse vdd 0 rx_slicer wire_factor={wire_factor}
+
+* the clock's other three slicers, at 20 mV from the summers' common mode through their 6 kohm
+* outputs, and their deserialisers
+Vkp kp 0 {0.64*vdd+0.01}
+Vkn kn 0 {0.64*vdd-0.01}
+Rkp1 kp kp1 {6k*rfactor}
+Rkn1 kn kn1 {6k*rfactor}
+Rkp2 kp kp2 {6k*rfactor}
+Rkn2 kn kn2 {6k*rfactor}
+Rkp3 kp kp3 {6k*rfactor}
+Rkn3 kn kn3 {6k*rfactor}
+Xslicer1 kp1 kn1 clk q1 qb1 vdd 0 rx_slicer wire_factor={wire_factor}
+Xslicer2 kp2 kn2 clk q2 qb2 vdd 0 rx_slicer wire_factor={wire_factor}
+Xslicer3 kp3 kn3 clk q3 qb3 vdd 0 rx_slicer wire_factor={wire_factor}
+Cr_q1 q1 0 {1f*cfactor*wire_factor}
+Cr_qb1 qb1 0 {1f*cfactor*wire_factor}
+Cr_q2 q2 0 {1f*cfactor*wire_factor}
+Cr_qb2 qb2 0 {1f*cfactor*wire_factor}
+Cr_q3 q3 0 {1f*cfactor*wire_factor}
+Cr_qb3 qb3 0 {1f*cfactor*wire_factor}
+Xdeser1 q1 clk clk1g x10 x11 x12 x13 vdd 0 rx_deser4
+Xdeser2 q2 clk clk1g x20 x21 x22 x23 vdd 0 rx_deser4
+Xdeser3 q3 clk clk1g x30 x31 x32 x33 vdd 0 rx_deser4
 
 .control
 set noaskquit

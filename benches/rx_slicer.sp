@@ -7,6 +7,8 @@ rx_slicer bench: decision delay, latch delay, kickback and energy
 .option rshunt=1e10
 .include ../circuits/rx_slicer.sp
 .include ../circuits/rx_deser4.sp
+.include ../circuits/rx_strobe.sp
+.include ../circuits/rx_clkdiv.sp
 
 * stand-in for four DFE pairs on q and qb
 .subckt dfe_load q qb vdd vss
@@ -27,14 +29,38 @@ Cwq q vss {0.5f*cfactor*wire_factor}
 Cwqb qb vss {0.5f*cfactor*wire_factor}
 .ends
 
+* The last tap of the strobe's delay line, copied from rx_strobe: the 2-fin inverter of tap 15 with
+* the second leg of coarse cell 10, off as at every code below 10, and their wire loads. A copy and
+* not a resistor for the tap's output impedance, so that the driver's input has an inverter's edge
+* into the tap's own load.
+.subckt strobe_tap in tap vdd vss
+Ntap_p tap in vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Ntap_n tap in vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nswitch tap code plate vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nhold plate code vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Ncap vdd plate vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Rcode code vss 5k
+Ccode code vss 1f
+Cw_tap tap vss {0.15f*cfactor}
+Cw_plate plate vss {0.15f*cfactor}
+.ends
+
 * supplies
 Vvdd vdd 0 {vdd}
 Vslice vdda 0 {vdd}
 Vss vss 0 0
 
-* clock, rising 50 % at 107.5 ps + k x 250 ps
-Vclk clksrc 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
-Rclk clksrc clk 50
+* The even clock as the slice makes it: a 16 ps ramp at the delay line's last taps' speed into the
+* copy of tap 15, rx_strobe's clock driver, and the even clock's loads in rx_slice: four slicers and
+* four deserialisers (the two under test among them), the divider, held in reset, and the route.
+* The clock rises through vdd/2 about 30 ps after the ramp's middle at 80 ps + k x 250 ps.
+Vtap tapsrc 0 pulse({vdd} 0 72p 16p 16p 109p 250p)
+Rtap tapsrc tap14 50
+Xtap tap14 tap15 vdd vss strobe_tap
+Xdriver tap15 clk vdd vss rx_strobe_driver
+Cr_clk clk vss {3f*cfactor*wire_factor}
+Rrst vdd rst 5k
+Xdiv clk rst clk1g_div vdd vss rx_clkdiv
 
 * differential inputs, sign alternates each cycle and changes while clk is low
 .param vod20=20m vod5=5m
@@ -56,6 +82,23 @@ Vclk1 clk1src 0 pulse(0 {vdd} 180p 15p 15p 485p 1000p)
 Rclk1 clk1src clk1g 50
 Xda qa clk clk1g da0 da1 da2 da3 vdd vss rx_deser4
 Xdb qb clk clk1g db0 db1 db2 db3 vdd vss rx_deser4
+
+* the clock's other two slicers, at 20 mV from the summers' common mode through their 6 kohm outputs,
+* and their deserialisers
+Vpc pc 0 {0.64*vdd+0.01}
+Vnc nc 0 {0.64*vdd-0.01}
+Rpc pc inpc {6k*rfactor}
+Rnc nc innc {6k*rfactor}
+Rpd pc inpd {6k*rfactor}
+Rnd nc innd {6k*rfactor}
+Xc inpc innc clk qc qbc vdd vss rx_slicer wire_factor={wire_factor}
+Xd inpd innd clk qd qbd vdd vss rx_slicer wire_factor={wire_factor}
+Cr_qc qc vss {1f*cfactor*wire_factor}
+Cr_qbc qbc vss {1f*cfactor*wire_factor}
+Cr_qd qd vss {1f*cfactor*wire_factor}
+Cr_qbd qbd vss {1f*cfactor*wire_factor}
+Xdc qc clk clk1g dc0 dc1 dc2 dc3 vdd vss rx_deser4
+Xdd qd clk clk1g dd0 dd1 dd2 dd3 vdd vss rx_deser4
 
 .control
 tran 0.2p 1600p

@@ -13,7 +13,6 @@ import numpy as np
 from escarp import cascade, crossed, lane, params, spice, training
 from escarp import codes as slice_codes
 from escarp.codes import DATA_SUMMERS, load_codes
-from escarp.waveform import read_wrdata
 
 ROOT = spice.ROOT
 TABLE = ROOT / "doc" / "margins.rst"
@@ -75,24 +74,11 @@ def view_deck(deck, factor):
 
 
 def view_aperture(corner, factor, folder):
-    """The slicer's aperture delay (s) in one view: the model's strobe deck for the clock's rise and its
-    aperture deck, both with the bank's loads at factor."""
+    """The slicer's aperture delay (s) in one view: the model's clock and aperture decks with the bank's
+    loads at factor, and the clock's 20-80 % rise in the aperture deck."""
     header = spice.corner_header(corner)
-    values = spice.parameters(header)
-    vdd, vddq = float(values["vdd"]), float(values["vddq"])
     folder = Path(folder)
-    strobe_folder, aperture_folder = folder / "strobe_slice", folder / "aperture"
-    strobe_folder.mkdir(parents=True, exist_ok=True)
-    aperture_folder.mkdir(parents=True, exist_ok=True)
-    spice.run(view_deck(params.strobe_deck(header, vddq), factor), strobe_folder, "strobe_slice", 20,
-              spice.init_folder(strobe_folder))
-    record = read_wrdata(strobe_folder / "strobe.txt", ["v(dqs_p)", "v(dqs_n)", "v(clk_even)", "v(clk_odd)"])
-    _, _, rise = params.strobe_timing(record, vdd)
-    deck, clocks, offsets = params.aperture_deck(header, vddq, rise)
-    spice.run(view_deck(deck, factor), aperture_folder, "aperture", 20, spice.init_folder(aperture_folder))
-    record = read_wrdata(aperture_folder / "aperture.txt",
-                         ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])
-    instant, _ = params.sampling_instant(record, clocks, offsets, vdd)
+    instant, _, rise, _, _ = params.aperture(corner, folder, header, view=lambda deck: view_deck(deck, factor))
     (folder / "aperture.out").write_text(f"aperture_s = {instant:.6g}\nrise_s = {rise:.6g}\n")
     return instant, rise
 
@@ -338,7 +324,7 @@ def generated(results, missing, command):
                   f"The decision instant is {1e12 * estimated:.2f} ps after the clock's crossing with the estimated loads "
                   f"and {1e12 * doubled:.2f} ps with the doubled ones, from the model's aperture deck with the bank's "
                   f"loads of each view, the clock rising in {1e12 * estimated_rise:.1f} and {1e12 * doubled_rise:.1f} ps "
-                  f"(20-80 %) in the model's strobe deck of each view. The model's own parameter file, whose decks keep "
+                  f"(20-80 %) through the slice's clock driver in that deck. The model's own parameter file, whose decks keep "
                   f"the routes at their estimate, gives {1e12 * model_aperture:.2f} ps. The read path compared "
                   f"{symbols[0]:.0f} symbols in the estimated view and {symbols[1]:.0f} in the doubled view.", 100), ""]
         if failure:

@@ -412,30 +412,123 @@ def whole_delay(delay, bench_ps, period_ps=2 * UI_PS):
 # preamp and two summers once each clock period, at a swept time; one summer feeds a clocked slicer,
 # the other one whose clock is held low, which gives the summer output's crossing free of kickback.
 # The sampling instant is where the decision flips from the new value to the old, against that
-# crossing. The clock is a ramp of the strobe deck's 20-80 % rise. The toggles step by 1 ps, so each
-# sense steps by 2 ps and the two senses' steps lie 1 ps apart; that moved the instant by 0.5 ps at tt
-# and ss against steps of 0.5 ps (the earlier deck's records with every other toggle of each sense).
-# --proof runs both (APERTURE_STEP_FULL).
+# crossing. The clock is the slice's even clock (clock_cards): a ramp into a copy of the delay line's
+# last tap, rx_strobe's clock driver, and the loads that rx_slice puts on that clock. The toggles step
+# by 1 ps, so each sense steps by 2 ps and the two senses' steps lie 1 ps apart; that moved the
+# instant by 0.5 ps at tt and ss against steps of 0.5 ps (the earlier deck's records with every other
+# toggle of each sense). --proof runs both (APERTURE_STEP_FULL).
 APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 16e-12, 1e-12
 APERTURE_STEP_FULL = 0.5e-12
 APERTURE_LEAD = 4            # clock periods ahead of the sweep
 APERTURE_PAD_MV = 15.0       # the pad's step either side of the reference, about 65 mV at the summer
 APERTURE_GUESS = 18e-12      # pad to summer-output crossing, to place the sweep; measured in the deck
 
+# The last tap of the strobe's delay line, copied from rx_strobe: the 2-fin inverter of tap 15 with the
+# second leg of coarse cell 10, off as at every code below 10, and their wire loads. The slicer and DFE
+# loop benches hold the same text. A copy and not a resistor for the tap's output impedance, so that
+# the clock driver's input has an inverter's edge into the tap's own load.
+STROBE_TAP = """.subckt strobe_tap in tap vdd vss
+Ntap_p tap in vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Ntap_n tap in vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nswitch tap code plate vss nmos_lvt l=20n nfin=7 asej=5.11e-15 adej=5.11e-15 psej=3.78e-07 pdej=3.78e-07
+Nhold plate code vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
+Ncap vdd plate vdd vdd pmos_lvt l=20n nfin=28 asej=2.044e-14 adej=2.044e-14 psej=1.512e-06 pdej=1.512e-06
+Rcode code vss 5k
+Ccode code vss 1f
+Cw_tap tap vss {0.15f*cfactor}
+Cw_plate plate vss {0.15f*cfactor}
+.ends"""
+# The ramp into the copied tap, 0 to 100 %: 9.6 ps from 20 to 80 %, where the line's last taps take 8
+# to 13 ps at tt and ss (the strobe deck at code 5/16).
+TAP_RAMP = 16e-12
+# The clock deck's clocks: its delay from the ramp is taken at the last, and the others must agree
+CLOCK_DECK_CLOCKS = 3
+CLOCK_FIRST = 0.5e-9         # the first clock instant of the clock and aperture decks
+CLOCK_SPREAD = 1e-12         # most that the clock deck's delays may move from clock to clock
 
-def aperture_deck(header, vddq, rise, step=APERTURE_STEP):
+
+def clock_cards(driver_delay, instants, held):
+    """The slice's even clock on node clk, crossing vdd/2 near the periodic instants when driver_delay
+    (s) is the delay from each ramp's middle to that crossing: the ramp from 50 ohm into STROBE_TAP,
+    rx_strobe_driver, the divider held in reset, the route, and held slicers at 20 mV from the summers'
+    common mode through their 6 kohm outputs, each with its deserialiser. The deck adds the slicer under
+    test and its deserialiser, if any, so that the clock carries four of each as in rx_slice."""
+    period, ui = 2 * UI_PS * 1e-12, UI_PS * 1e-12
+    delay = instants[0] - driver_delay - TAP_RAMP / 2
+    cards = ["* the slice's even clock: a ramp into the copy of the delay line's last tap, rx_strobe's",
+             "* clock driver and the even clock's four slicers, four deserialisers, divider and route",
+             STROBE_TAP,
+             f"Vtap tap_src 0 PULSE({{vdd}} 0 {delay:.6g} {TAP_RAMP:g} {TAP_RAMP:g} {ui - TAP_RAMP:.6g} {period:.6g})",
+             "Rtap tap_src tap14 50", "Xtap tap14 tap15 vdd 0 strobe_tap", "Xdriver tap15 clk vdd 0 rx_strobe_driver",
+             "Cr_clk clk 0 {3f*cfactor}", "Rrst hi rst 5k", "Xdiv clk rst clk1g_div vdd 0 rx_clkdiv",
+             "Vkp kp 0 {0.64*vdd+0.01}", "Vkn kn 0 {0.64*vdd-0.01}"]
+    for k in range(held):
+        cards += [f"Rkp{k} kp kp{k} {{6k*rfactor}}", f"Rkn{k} kn kn{k} {{6k*rfactor}}",
+                  f"Xslc_k{k} kp{k} kn{k} clk k{k}_q k{k}_qb vdd 0 rx_slicer",
+                  f"Xdes_k{k} k{k}_q clk clk1g k{k}_q0 k{k}_q1 k{k}_q2 k{k}_q3 vdd 0 rx_deser4",
+                  f"Cr_k{k}_q k{k}_q 0 {{1f*cfactor}}", f"Cr_k{k}_qb k{k}_qb 0 {{1f*cfactor}}"]
+    return cards
+
+
+def clock_deck(header):
+    """The slice's even clock alone with its four slicers held, over CLOCK_DECK_CLOCKS periods with each
+    ramp's middle at CLOCK_FIRST + k periods; its record clock.txt holds the clock."""
+    circuits = ROOT / "circuits"
+    period = 2 * UI_PS * 1e-12
+    instants = [CLOCK_FIRST + period * k for k in range(CLOCK_DECK_CLOCKS)]
+    lines = ["ESCARP slice clock: the copied last tap of the strobe's delay line, its clock driver and the even clock's loads",
+             *[f".include {circuits / name}.sp" for name in ("rx_strobe", "rx_clkdiv", "rx_slicer", "rx_deser4")],
+             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
+             "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vclk1g clk1g 0 0",
+             *clock_cards(0.0, instants, 4),
+             ".options method=gear noopiter rshunt=1e10 reltol=1e-3 klu",
+             f".tran 0.5p {instants[-1] + period:.6g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
+             "save v(clk)", "run", "wrdata clock.txt v(clk)", "echo escarp deck done", ".endc", "",
+             header.rstrip("\n"), ".end"]
+    return "\n".join(lines) + "\n", np.array(instants)
+
+
+def clock_rise(time, clock, vdd, edges):
+    """The clock's mean 20-80 % rise (s) over its rising edges that cross vdd/2 at edges; an edge
+    without both crossings within a quarter period before and after fails."""
+    low = waveform.crossings(time, clock, 0.2 * vdd, "rise")
+    high = waveform.crossings(time, clock, 0.8 * vdd, "rise")
+    quarter = UI_PS * 1e-12 / 2
+    rises = []
+    for edge in edges:
+        before, after = low[(low <= edge) & (low > edge - quarter)], high[(high >= edge) & (high < edge + quarter)]
+        if before.size == 0 or after.size == 0:
+            raise ParameterError(f"the clock's edge at {edge:.4g} s has no 20-80 % rise within a quarter period")
+        rises.append(after[0] - before[-1])
+    return float(np.mean(rises))
+
+
+def clock_timing(record, instants, vdd):
+    """(delay, 20-80 % rise) in s of the clock deck's record: each clock's vdd/2 crossing after its
+    ramp's middle at instants, the delay taken at the last; a clock missing within half a period, or
+    delays that move by more than CLOCK_SPREAD, fail."""
+    time, clock = record["time"], record["v(clk)"]
+    edges = waveform.crossings(time, clock, vdd / 2, "rise")
+    delays = []
+    for instant in instants:
+        after = edges[(edges > instant) & (edges < instant + UI_PS * 1e-12)]
+        if after.size != 1:
+            raise ParameterError(f"the clock deck has {after.size} rising clocks within half a period of {instant:.4g} s")
+        delays.append(after[0] - instant)
+    if np.ptp(delays) > CLOCK_SPREAD:
+        raise ParameterError(f"the clock deck's delays move by {1e12 * np.ptp(delays):.2f} ps from clock to clock")
+    return delays[-1], clock_rise(time, clock, vdd, np.array(delays) + instants)
+
+
+def aperture_deck(header, vddq, driver_delay, step=APERTURE_STEP):
     """The aperture deck at the corner, whose record aperture.txt holds the clock, the pad, both
-    summers' outputs and the clocked slicer's output; with the clock instants and the offsets swept."""
+    summers' outputs and the clocked slicer's output; with the clock instants and the offsets swept.
+    Each ramp of the clock comes driver_delay (s, from the clock deck) ahead of its clock instant."""
     circuits = ROOT / "circuits"
     period, ui = 2 * UI_PS * 1e-12, UI_PS * 1e-12
-    ramp = rise / 0.6
     offsets = np.arange(APERTURE_FROM, APERTURE_TO + step / 2, step)
     count = APERTURE_LEAD + offsets.size
-    clocks = [0.5e-9 + period * k for k in range(count)]
-    clock_points = [(0.0, 0.0)]
-    for instant in clocks:
-        clock_points += [(instant - ramp / 2, 0.0), (instant + ramp / 2, 1.0), (instant + ui - ramp / 2, 1.0),
-                         (instant + ui + ramp / 2, 0.0)]
+    clocks = [CLOCK_FIRST + period * k for k in range(count)]
     reference = 0.75 * vddq
     step = APERTURE_PAD_MV * 1e-3
     pad_points, level = [(0.0, reference - step)], -1.0
@@ -446,12 +539,11 @@ def aperture_deck(header, vddq, rise, step=APERTURE_STEP):
         level = -level
     zeros = " ".join(["lo"] * 19)
     lines = ["ESCARP slicer aperture: the pad of a preamp and two summers toggled against the clock of one slicer",
-             *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_preamp", "rx_summer", "rx_slicer", "rx_deser4")],
+             *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_preamp", "rx_summer", "rx_slicer", "rx_deser4",
+                                                              "rx_strobe", "rx_clkdiv")],
              ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
              "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Ven en 0 {vdd}",
-             "* the clock at the strobe deck's rise, as a fraction of vdd",
-             pwl_card("Vclock", "clock_unit", clock_points),
-             "Bclk clk 0 V={vdd}*v(clock_unit)",
+             *clock_cards(driver_delay, clocks, 3),
              "Vclk1g clk1g 0 0",
              "* the pad from the channel's 24 ohm with its 200 fF, toggled once each clock period",
              pwl_card("Vpad", "pad_src", pad_points), "Rpad pad_src pad 24", "Cpad pad 0 200f",
@@ -512,19 +604,30 @@ def sampling_instant(record, clocks, offsets, vdd):
     return float(np.mean(flips)), float(np.mean(delays))
 
 
-def aperture(corner, folder, rise, header=None, step=APERTURE_STEP):
-    """The slicer's sampling instant after its clock crossing, the pad-to-summer delay, and the source."""
+def aperture(corner, folder, header=None, step=APERTURE_STEP, view=None):
+    """The slicer's sampling instant after its clock crossing, the pad-to-summer delay, the clock's
+    20-80 % rise in the aperture deck, the clock's delay from its ramp in the clock deck (all in s),
+    and the source. view, if given, makes each deck's text over (the margins' wire-load views)."""
     header = header or spice.corner_header(corner)
     values = spice.parameters(header)
     vdd, vddq = float(values.get("vdd", "0.7")), float(values.get("vddq", "0.7"))
+    view = view or (lambda deck: deck)
+    clock_folder = Path(folder) / "clock"
+    clock_folder.mkdir(parents=True, exist_ok=True)
+    deck, instants = clock_deck(header)
+    spice.run(view(deck), clock_folder, "clock", 20, spice.init_folder(clock_folder))
+    driver_delay, _ = clock_timing(waveform.read_wrdata(clock_folder / "clock.txt", ["v(clk)"]), instants, vdd)
     deck_folder = Path(folder) / "aperture"
     deck_folder.mkdir(parents=True, exist_ok=True)
-    deck, clocks, offsets = aperture_deck(header, vddq, rise, step)
-    spice.run(deck, deck_folder, "aperture", 20, spice.init_folder(deck_folder))
+    deck, clocks, offsets = aperture_deck(header, vddq, driver_delay, step)
+    spice.run(view(deck), deck_folder, "aperture", 20, spice.init_folder(deck_folder))
     record = waveform.read_wrdata(deck_folder / "aperture.txt",
                                   ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])
     instant, delay = sampling_instant(record, clocks, offsets, vdd)
-    return instant, delay, f"aperture deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
+    edges = waveform.crossings(record["time"], record["v(clk)"], vdd / 2, "rise")
+    swept = [edges[np.argmin(np.abs(edges - instant))] for instant in clocks[APERTURE_LEAD:]]
+    rise = clock_rise(record["time"], record["v(clk)"], vdd, swept)
+    return instant, delay, rise, driver_delay, f"aperture deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
 
 
 def bench_runs(corner, folder, reuse):
@@ -584,10 +687,11 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
         rows.append((f"strobe_{phase}_slice_ps", 0, whole - bench,
                      slice_source + f", pad crossing to clock in the slice at code {coarse}/{fine}, "
                      f"{whole:.2f} ps, less the rx_strobe bench's {bench:.2f} ps there"))
-    instant, summer_delay, aperture_source = aperture(corner, Path(folder) / "read_path", rise, header)
+    instant, summer_delay, clock_rise_s, _, aperture_source = aperture(corner, Path(folder) / "read_path", header)
     rows.append(("aperture_ps", 0, 1e12 * instant,
                  aperture_source + f", slicer decision against its clock crossing, clock rising in "
-                 f"{1e12 * rise:.1f} ps (20-80 %), pad to summer output {1e12 * summer_delay:.1f} ps"))
+                 f"{1e12 * clock_rise_s:.1f} ps (20-80 %) through the slice's clock driver against the strobe "
+                 f"deck's {1e12 * rise:.1f} ps, pad to summer output {1e12 * summer_delay:.1f} ps"))
 
     figures, _, source = runs["rx_vref"]
     low, high = figure(figures, "vref_min", source), figure(figures, "vref_max", source)

@@ -565,7 +565,8 @@ READ_FIGURES = {
                      ("strobe_even_ps", "ps", 1e12, lambda result: result[1]["even"]),
                      ("strobe_odd_ps", "ps", 1e12, lambda result: result[1]["odd"]),
                      ("clock_rise_ps", "ps", 1e12, lambda result: result[2])],
-    "aperture": [("aperture_ps", "ps", 1e12, lambda result: result[0]), ("summer_delay_ps", "ps", 1e12, lambda result: result[1])],
+    "aperture": [("aperture_ps", "ps", 1e12, lambda result: result[0]), ("summer_delay_ps", "ps", 1e12, lambda result: result[1]),
+                 ("aperture_clock_rise_ps", "ps", 1e12, lambda result: result[2])],
 }
 
 
@@ -590,8 +591,7 @@ def read_decks(corner, header, folder, full):
     symbols, kept = params.STROBE_FULL if full else (params.STROBE_SYMBOLS, params.STROBE_KEPT)
     results = {"read_path": params.read_path(corner, folder, header, step)}
     results["strobe_slice"] = params.strobe_in_slice(corner, folder, header, symbols, kept)
-    rise = results["strobe_slice"][2]
-    results["aperture"] = params.aperture(corner, folder, rise, header,
+    results["aperture"] = params.aperture(corner, folder, header,
                                           params.APERTURE_STEP_FULL if full else params.APERTURE_STEP)
     return results
 

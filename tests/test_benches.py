@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from escarp import params
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 CORNER = re.compile(r"(?im)^\s*\.(param\b.*\b(vdd|vddq|rfactor|cfactor)\s*=|temp\b)")
@@ -25,6 +27,31 @@ def cards(text):
     """The element cards of a deck ahead of its control block, its title left out and subcircuit bodies
     included."""
     return [line for line in text.split(".control")[0].split("\n")[1:] if line and line[0] not in "*.+"]
+
+
+# R27: the slicers of these benches are clocked as in the slice, by the even clock's driver of rx_strobe
+# from a copy of the delay line's last tap, into the even clock's loads of rx_slice
+@pytest.mark.parametrize("name", ["rx_slicer.sp", "dfe_loop.sp"])
+def test_slicer_benches_clock_through_the_slice_driver(name):
+    text = (ROOT / "benches" / name).read_text()
+    found = cards(text)
+    assert not [card for card in found if card[0].upper() in "BEFGH"]
+    assert [card.split()[1:3] for card in found if card.split()[-1] == "rx_strobe_driver"] == [["tap15", "clk"]]
+    assert [card.split()[1:3] for card in found if card.split()[-1] == "strobe_tap"] == [["tap14", "tap15"]]
+    assert params.STROBE_TAP in text and ".include ../circuits/rx_strobe.sp" in text
+    slicers = [card for card in found if card.split()[-1].startswith("wire_factor") and card.split()[-2] == "rx_slicer"]
+    assert sum(card.split()[3] == "clk" for card in slicers) == 4
+    assert sum(card.split()[-1] == "rx_deser4" and card.split()[2] == "clk" for card in found) == 4
+    assert sum(card.split()[-1] == "rx_clkdiv" and card.split()[1] == "clk" for card in found) == 1
+    assert "Cr_clk clk vss {3f*cfactor*wire_factor}" in found or "Cr_clk clk 0 {3f*cfactor*wire_factor}" in found
+    # nothing but the driver drives the clock: no source or resistor onto it
+    assert not [card for card in found if card[0] in "VvIiRr" and "clk" in card.split()[1:3]]
+
+
+def test_summers_of_the_dfe_loop_bias_from_rx_bias():
+    found = cards((ROOT / "benches" / "dfe_loop.sp").read_text())
+    assert [card for card in found if card.split()[-1] == "rx_bias"] == ["Xbias high nbias vdd 0 rx_bias"]
+    assert not [card for card in found if card[0] in "Ii"]
 
 
 def test_rx_strobe_ends_each_phase_in_its_clock_driver():

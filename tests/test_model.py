@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from escarp import lane, params, training
+from escarp import lane, margins, params, training
 from escarp import codes as slice_codes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -693,6 +693,106 @@ def test_sampling_instant_fails_on_a_decision_that_flips_back():
     record["v(a_q)"] = np.where(window, 0.7 - record["v(a_q)"], record["v(a_q)"])
     with pytest.raises(params.ParameterError):
         params.sampling_instant(record, clocks, offsets, 0.7)
+
+
+def deck_cards(deck):
+    """The element cards of a deck ahead of its control block, its title left out and subcircuit bodies
+    included."""
+    return [line for line in deck.split(".control")[0].split("\n")[1:] if line and line[0] not in "*.+"]
+
+
+@pytest.mark.parametrize("which", ["aperture", "clock"])
+def test_model_clock_decks_clock_the_slicers_through_the_slice_driver(which):
+    """The aperture deck and its clock deck take their clock from the copied last tap through
+    rx_strobe_driver into the even clock's loads of rx_slice, with no dependent or behavioural source."""
+    if which == "aperture":
+        deck, clocks, _ = params.aperture_deck("* header\n", 0.7, 30e-12)
+    else:
+        deck, clocks = params.clock_deck("* header\n")
+    cards = deck_cards(deck)
+    assert not [card for card in cards if card[0].upper() in "BEFGH"]
+    assert [card for card in cards if card.split()[-1] == "rx_strobe_driver"] == ["Xdriver tap15 clk vdd 0 rx_strobe_driver"]
+    assert "Xtap tap14 tap15 vdd 0 strobe_tap" in cards and params.STROBE_TAP in deck
+    assert sum(card.split()[-1] == "rx_slicer" and card.split()[3] == "clk" for card in cards) == 4
+    assert sum(card.split()[-1] == "rx_deser4" and card.split()[2] == "clk" for card in cards) == 4
+    assert sum(card.split()[-1] == "rx_clkdiv" and card.split()[1] == "clk" for card in cards) == 1
+    assert "Cr_clk clk 0 {3f*cfactor}" in cards
+    # no source drives the clock node itself
+    assert not [card for card in cards if card[0] in "VvIiRr" and "clk" in card.split()[1:3]]
+    # the ramp falls lead ahead of the first clock instant, so that the inverted tap and the driver
+    # bring the clock up at it
+    lead = 30e-12 if which == "aperture" else 0.0
+    source = next(card for card in cards if card.startswith("Vtap "))
+    fields = source.split("PULSE(")[1].rstrip(")").split()
+    assert fields[:2] == ["{vdd}", "0"]
+    assert float(fields[2]) + params.TAP_RAMP / 2 == pytest.approx(clocks[0] - lead, abs=1e-15)
+    assert float(fields[6]) == pytest.approx(2 * params.UI_PS * 1e-12)
+    # a wire-load view scales the clock's route with the other routes
+    assert "Cr_clk clk 0 {3f*cfactor*2}" in margins.view_deck(deck, 2)
+
+
+def test_copied_tap_is_the_strobe_line_last_tap():
+    """STROBE_TAP holds tap 15's inverter and coarse cell 10's second leg of rx_strobe, device for
+    device on the same nets, and both slicer benches hold the same text."""
+    strobe = (ROOT / "circuits" / "rx_strobe.sp").read_text()
+    nets = {"even_tap15": "tap", "even_tap14": "in", "even_coarse10": "code", "even_coarse10_plate_b": "plate",
+            "vdd": "vdd", "vss": "vss"}
+    pairs = {"Neven_tap15_p": "Ntap_p", "Neven_tap15_n": "Ntap_n", "Neven_coarse10_switch_b": "Nswitch",
+             "Neven_coarse10_hold_b": "Nhold", "Neven_coarse10_cap_b": "Ncap"}
+    copied = {line.split()[0]: line.split() for line in params.STROBE_TAP.split("\n")}
+    for name, copy in pairs.items():
+        line = next(line.split("$")[0].split() for line in strobe.split("\n") if line.startswith(name + " "))
+        assert [nets[net] for net in line[1:5]] == copied[copy][1:5] and line[5:] == copied[copy][5:]
+    assert sum(line.startswith("N") for line in params.STROBE_TAP.split("\n")) == len(pairs)
+    for bench in ("rx_slicer", "dfe_loop"):
+        assert params.STROBE_TAP in (ROOT / "benches" / f"{bench}.sp").read_text()
+
+
+def clock_record(delays_ps, instants, vdd=0.7, rise_ps=12.0, fall_ps=30.0):
+    """A clock deck's record: a clock crossing vdd/2 each delay after its instant, rising linearly with
+    rise_ps from 20 to 80 % and falling half a period later with fall_ps."""
+    ui = params.UI_PS * 1e-12
+    time = np.arange(0, instants[-1] + 2 * ui, 0.25e-12)
+    clock = np.zeros(time.size)
+    for instant, delay in zip(instants, delays_ps):
+        edge = instant + delay * 1e-12
+        up = np.clip((time - edge) / (rise_ps / 0.6 * 1e-12) + 0.5, 0, 1)
+        down = np.clip((time - edge - ui) / (fall_ps / 0.6 * 1e-12) + 0.5, 0, 1)
+        clock = np.where((time > edge - 40e-12) & (time < edge + ui + 40e-12), vdd * (up - down), clock)
+    return {"time": time, "v(clk)": clock}
+
+
+def test_clock_timing_of_a_known_record():
+    """The delay at the last clock and the 20-80 % rise of the rising edges, not the falling ones."""
+    _, instants = params.clock_deck("* header\n")
+    lead, rise = params.clock_timing(clock_record([29.6, 29.9, 30.2], instants), instants, 0.7)
+    assert lead == pytest.approx(30.2e-12, abs=0.05e-12)
+    assert rise == pytest.approx(12e-12, abs=0.1e-12)
+    lead, rise = params.clock_timing(clock_record([30.2, 29.9, 29.6], instants, rise_ps=20.0, fall_ps=8.0), instants, 0.7)
+    assert lead == pytest.approx(29.6e-12, abs=0.05e-12)
+    assert rise == pytest.approx(20e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("change", ["moving", "missing", "inverted"])
+def test_clock_timing_fails_on_a_bad_record(change):
+    _, instants = params.clock_deck("* header\n")
+    delays = [30.0, 31.5, 33.0] if change == "moving" else [30.0, 30.0, 30.0]
+    record = clock_record(delays, instants)
+    if change == "missing":
+        record["v(clk)"] = np.where(record["time"] > instants[-1] - 50e-12, 0.0, record["v(clk)"])
+    elif change == "inverted":
+        record["v(clk)"] = 0.7 - record["v(clk)"]
+    with pytest.raises(params.ParameterError):
+        params.clock_timing(record, instants, 0.7)
+
+
+def test_clock_rise_needs_both_crossings_near_each_edge():
+    _, instants = params.clock_deck("* header\n")
+    record = clock_record([30.0, 30.0, 30.0], instants)
+    edges = np.array(instants) + 30e-12
+    assert params.clock_rise(record["time"], record["v(clk)"], 0.7, edges) == pytest.approx(12e-12, abs=0.1e-12)
+    with pytest.raises(params.ParameterError):
+        params.clock_rise(record["time"], record["v(clk)"], 0.7, edges + 100e-12)
 
 
 def cut_strobe_log(skip=None):
