@@ -223,19 +223,61 @@ Summer time constant through the real preamp
    where its step from an ideal source read 7.8 ps. The bench takes the time constant from the
    summer's own transfer, output over input, as 1/(2 pi f3dB): 6.1 ps for that circuit at ss.
 
-Benches in the slice's clock (open)
-   The rx_slicer and DFE loop benches clock their slicers from a 15 ps ideal ramp, and the rx_strobe
-   bench and the model's strobe and aperture decks take an ideal 40 uA bias or, in the aperture
-   deck, a behavioural clock. Rebuilt to clock every slicer through rx_strobe with the slice's
-   loads (four slicers, four deserialisers and the route a clock) and to bias from rx_bias, the
-   slicer's clock rose in 16.2, 22.9 and 12.9 ps at tt, ss and ff against the slice's 16.8, 23.5
-   and 13.7 ps, the 20 mV decision took 19.3, 25.4 and 15.3 ps (from the summer's 6 kohm outputs)
-   and the DFE loop 40.3, 53.1 and 32.0 ps (hand runs of ``signoff sim``, estimated wire loads,
-   schematic). Each of these benches then simulates the strobe path and waits for rx_bias and the
-   clocks to settle: the strobe bench's full scan ran past 30 CPU minutes at ss, its cut inside
-   the model bench took 483 CPU seconds at ss and 0 C, and the deserialiser bench 9 minutes a
-   corner, against a model bench of 4 minutes. The rebuilt benches are not merged until the
-   slicer and divider delays can come from one strobe deck run.
+Benches in the slice's clock
+   The rx_slicer and DFE loop benches clocked their slicers from a 15 ps ideal ramp, and the model's
+   aperture deck from a behavioural source shaped as the strobe deck's 20-80 % rise. A first rebuild
+   put the whole rx_strobe and rx_bias in front of each bench: the slicer's clock rose in 16.2, 22.9
+   and 12.9 ps at tt, ss and ff against the strobe deck's 16.8, 23.5 and 13.7 ps, but each bench then
+   simulated the strobe path and waited for rx_bias and the clocks to settle (the strobe bench's
+   full scan past 30 CPU minutes at ss, its cut inside the model bench 483 CPU seconds at ss and 0 C,
+   the deserialiser bench 9 minutes a corner), so it was not merged.
+
+   rx_strobe now ends each phase in a subcircuit of its own, ``rx_strobe_driver`` (the 4-fin inverter
+   and the 16-fin driver with their wire loads); flattened, rx_strobe holds the same 378 devices on the
+   same nets, and the model's cut of the strobe bench moved by at most 0.003 ps (the model bench at ss
+   before and after, below). The two benches and the aperture deck drive it from a copy of the delay
+   line's last tap (tap 15's 2-fin inverter with coarse cell 10's second leg, off as at every code
+   below 10) under a 16 ps ramp, and load it as rx_slice loads the even clock: four slicers, four
+   deserialisers, the divider held in reset and the route of 3 fF times the wire factor. A copy of the
+   tap and not a resistor, so that the driver's input has an inverter's edge. The DFE loop bench biases
+   its summers from rx_bias. Its operating point then failed at ff ('timestep too small' at rx_bias's
+   enable node) until the bench set ``noopiter``; at ss dynamic and true gmin stepping fail and source
+   stepping completes, which is 24 of the 32 CPU seconds of the model's cut of the bench, and source
+   stepping alone (``gminsteps=0``) takes 75 iterations at ss but fails at ff.
+
+   Hand runs of each bench at the corner (``escarp.crossed.run``, one ngspice thread, schematic,
+   doubled wire loads, commit 287bd2e against 445865c), before and after: the 20 mV decision took
+   16.50 / 20.86 / 13.73 and now 17.55 / 23.12 / 14.18 ps at tt / ss / ff, the slicer delay to its
+   latch output 32.47 / 42.91 / 26.18 and now 33.56 / 45.16 / 26.68 ps, and the DFE loop 45.83 /
+   60.61 / 37.41 and now 47.00 / 62.69 / 37.02 ps, within the 40 and 90 ps rows at ss. The slicer
+   bench took 13.6 / 15.1 / 12.3 and now 37.8 / 34.6 / 30.4 CPU seconds, and the DFE loop bench 45.8
+   / 39.9 / 40.5 and now 79.3 / 92.9 / 76.3, on a machine shared with other runs. In the slicer bench
+   at ss the clock rises in 27.9 ps (20-80 %) and comes 30.8 ps after tap 15; with the estimated route
+   of 3 fF in 22.9 ps and 27.4 ps (the bench with its clock written out, and at wire factor 1), where
+   the strobe deck gives 23.4 and 28.0 ps (a hand run with its taps saved, commit 5c6e577); at tt and
+   ff the bench's clock rises 1.3 and 1.0 ps faster than the strobe deck's, whose steps are 3 ps.
+
+   The aperture deck places each ramp by the driver's delay, from a short deck of the clock alone (29.0
+   / 38.1 / 23.5 ps at tt / ss / ff). Its clock rises in 16.3 / 23.1 / 13.1 ps against the strobe
+   deck's 16.8 / 23.4 / 13.6 ps, both with the model's estimated route of 3 fF, and the sampling
+   instant moved from 5.44 / 7.66 / 4.41 to 5.52 / 8.52 / 4.29 ps after the clock's crossing (hand runs
+   of ``escarp.params.aperture``, schematic, commits 445865c and 287bd2e). The clock and aperture decks
+   take 6 and 41 CPU seconds at ss against the behavioural deck's 19, and the model's cuts of the
+   slicer and DFE loop benches 10 and 31 against 5 and 5 (each pair run side by side). ``python3 -m
+   escarp.model --corner ss`` (schematic) still trained the byte to done, status f0, in 14.40 us, with
+   the even phase at coarse 6, fine 4 as before and the odd phase at 6/0 against 6/4; the references,
+   thresholds and weights moved by up to 2 codes, the smallest eye at the summer outputs from 113.0 to
+   85.7 mV (o1) and the lane slice's margin from 42.9 to 34.8 mV, and the bench took 248.6 against
+   189.8 CPU seconds. At tt, where the parameters moved by at most 1.2 ps and neither strobe code
+   moved, the references, thresholds and weights moved by up to 4 codes, each slicer's eye by -8 to +23
+   mV and the smallest from 133.5 to 131.6 mV, in 250.7 against 184.9 CPU seconds: the trained codes
+   spread from run to run as the pending list says (dfe_weight_spread), so one run a side does not show
+   how much of the ss eye the new figures cost.
+
+   The model's strobe, read-path and aperture decks hold the routes at their estimate, where the lane
+   signs off the doubled view: with the clock route of rx_slice at 6 fF the strobe deck's even clock
+   rises in 19.5 / 28.4 / 15.2 ps in place of 16.8 / 23.4 / 13.6 and comes 2.0 / 3.4 / 1.1 ps later
+   (hand runs of that deck with its route doubled, commit 5c6e577).
 
 Strobe receiver
 ---------------

@@ -357,9 +357,12 @@ belong with the logic's rework, and their rows say what covers them so far.
        a slicer through the slice's own clock buffers.
      - Done for ``benches/rx_summer.sp`` (real ``rx_bias``, ``rx_vref`` and ``rx_preamp``, latch
        output stages on the DFE inputs) and the offset bench's StrongARM transient (the slice's last
-       clock stages and loads). The slicer, DFE loop, strobe and divider benches and the aperture
-       deck rebuilt the same way took too much CPU inside the model bench, so they stand in
-       ``signoff/pending`` (bench_conditions, slicer_clock_ramp, strobe_bench_loads).
+       clock stages and loads). The slicer and DFE loop benches and the aperture deck clock their
+       slicers through ``rx_strobe_driver`` from a copy of the delay line's last tap, into the even
+       clock's loads of ``rx_slice``, and the DFE loop bench biases from ``rx_bias``
+       (``doc/design_notes.rst``, Benches in the slice's clock). The strobe and divider benches, the
+       slicer bench's 100 ohm data source and the model's strobe deck stand in ``signoff/pending``
+       (bench_conditions, strobe_bench_loads).
    * - R28
      - The model takes the trim DAC as linear at its average step and one pulse response and DFE
        step for all eight summers.

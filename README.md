@@ -15,8 +15,9 @@ coarse cells under a 5-bit fine trim, held by static codes.
 What sets the slice apart is its direct one-tap DFE. The three data slicers of one phase steer
 current in all four summers of the other phase, and every summer carries its own trained weight, so
 each threshold is moved by its own share of the first post-cursor without speculative slicers. The
-loop closes from strobe edge to settled summer output in 60.8 ps of the 125 ps UI at ss with the
-latch outputs loaded as in the slice (`benches/dfe_loop.sp`, schematic).
+loop closes from strobe edge to settled summer output in 62.7 ps of the 125 ps UI at ss with the
+latch outputs loaded as in the slice and the slicer clocked through the slice's own clock driver
+(`benches/dfe_loop.sp`, schematic, hand run of 287bd2e).
 
 ```
  write path
@@ -60,8 +61,8 @@ bench's threshold curve moved out of CI, gave the same figures but for CPU times
 | Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
 | Summer DFE weight DAC at each DFE level and threshold DAC, nominal and 8 seeds, ss: backward steps, least sum node | weight 0, 198.9 mV (hand run); threshold 2 steps of at most 0.008 mV, 192.5 mV (21 and 22 steps at tt and ff, hand runs) | 0; 150 mV | summer bench, `make summer-curves` |
 | Summer time constant, ss | 7.58 ps | budget 12 ps | rx_summer bench |
-| DFE loop, strobe edge to settled summer output, ss | 60.6 ps | budget 90 ps | dfe_loop bench |
-| Slicer decision at 20 mV overdrive, ss | 20.9 ps | budget 40 ps | rx_slicer bench |
+| DFE loop, strobe edge to settled summer output, ss | 62.7 ps | budget 90 ps | dfe_loop bench (hand run of 287bd2e) |
+| Slicer decision at 20 mV overdrive, ss | 23.1 ps | budget 40 ps | rx_slicer bench (hand run of 287bd2e) |
 | Driver level-mismatch ratio, tt / ss / ff | 0.998 / 0.997 / 0.998 | 0.90 | driver bench (CI of fa28b8d) |
 | Preamp times summer gain around the low, middle and high thresholds, ss | 3.42 / 3.58 / 3.19 | budget 2.5 | rx_preamp bench (hand run, `signoff sim`) |
 | Preamp bandwidth into its two summers, ss | 15.7 GHz | budget 12 GHz | rx_preamp bench (hand run, `signoff sim`) |
@@ -153,7 +154,7 @@ yet.
 
 | Folder | Contents |
 |---|---|
-| circuits | one subcircuit a block, and the tops tx_slice and rx_slice |
+| circuits | one subcircuit a block (rx_strobe.sp also holds its clock driver, rx_strobe_driver), and the tops tx_slice and rx_slice |
 | benches | one ngspice bench a block and the generated channel |
 | escarp | the lane, model, offset and summer benches, training on the model, the model's parameter generator, the codes file, the cascade pulse response, the write-eye breakdown, the crossed-corner and margin runners and the measurements |
 | rtl | the byte logic in SystemVerilog, one module a file; its registers in `doc/registers.rst` |
