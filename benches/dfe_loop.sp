@@ -93,7 +93,7 @@ Xbias high nbias vdd 0 rx_bias
 * The even clock as the slice makes it: a 16 ps ramp at the delay line's last taps' speed into the
 * copy of tap 15, rx_strobe's clock driver, and the even clock's loads in rx_slice: four slicers and
 * four deserialisers (the one under test among them), the divider, held in reset, and the route.
-* The clock rises through vdd/2 about 30 ps after the ramp's middle at 80 ps + k x 250 ps.
+* The clock rises through vdd/2 24 to 41 ps (ff to ss) after the ramp's middle at 80 ps + k x 250 ps.
 Vtap tapdrive 0 pulse({vdd} 0 72p 16p 16p 109p 250p)
 Rtap tapdrive tap14 50
 Xtap tap14 tap15 vdd 0 strobe_tap
@@ -101,7 +101,7 @@ Xdriver tap15 clk vdd 0 rx_strobe_driver
 Cr_clk clk 0 {3f*cfactor*wire_factor}
 Xdiv clk high clk1g_div vdd 0 rx_clkdiv
 
-* 1 GHz word clock, 80 ps after every fourth strobe edge
+* 1 GHz word clock, 66 to 83 ps (ss to ff) after every fourth strobe edge
 Vclk1g clk1g_drive 0 pulse(0 {vdd} 180p 15p 15p 485p 1000p)
 Rclk1g clk1g_drive clk1g 50
 

@@ -53,7 +53,7 @@ Vss vss 0 0
 * The even clock as the slice makes it: a 16 ps ramp at the delay line's last taps' speed into the
 * copy of tap 15, rx_strobe's clock driver, and the even clock's loads in rx_slice: four slicers and
 * four deserialisers (the two under test among them), the divider, held in reset, and the route.
-* The clock rises through vdd/2 about 30 ps after the ramp's middle at 80 ps + k x 250 ps.
+* The clock rises through vdd/2 24 to 41 ps (ff to ss) after the ramp's middle at 80 ps + k x 250 ps.
 Vtap tapsrc 0 pulse({vdd} 0 72p 16p 16p 109p 250p)
 Rtap tapsrc tap14 50
 Xtap tap14 tap15 vdd vss strobe_tap
