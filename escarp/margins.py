@@ -58,10 +58,10 @@ def bench_figures(bench, corner, factor, folder, reuse=False):
     return figures
 
 
-# The model's strobe and aperture decks hold the slice's routes and blocks at their own values; a view
-# passes its factor to every summer and slicer and scales every route card (Cr_) by it.
+# The model's strobe and aperture decks hold the slice's routes and blocks at rx_slice's own wire
+# factor; a view passes its factor to every summer and slicer and puts it in every route card (Cr_).
 BLOCK_CARD = re.compile(r"(?im)^(X\S+ .* (?:rx_summer|rx_slicer))[ \t]*$")
-ROUTE_CARD = re.compile(r"(?im)^(Cr_\S+ \S+ \S+ \{[^}]*\*cfactor)\}[ \t]*$")
+ROUTE_CARD = re.compile(r"(?im)^(Cr_\S+ \S+ \S+ \{[^}]*\*cfactor)\*wire_factor\}[ \t]*$")
 
 
 def view_deck(deck, factor):

@@ -264,6 +264,9 @@ def read_path(corner, folder, header=None, step=READ_STEP):
 # The strobe deck gives the strobe's own line delay and each phase's pad-to-clock delay in the slice
 # at REFERENCE_CODE; the model adds that delay less the bench's at the same code to every code of
 # the bench's table.
+# the slicer bank's routes at rx_slice's own wire factor, the doubled view that the lane signs off; the
+# margins' views set it over
+WIRE_PARAM = ".param wire_factor=2"
 REFERENCE_CODE = (5, 16)     # the rx_strobe bench's middle code, held through its wake and pause
 STROBE_START = 1.1e-9        # the lane's read start; the strobe's edges are at the symbols' centres
 # The clocks settle slowly after the cold start, by about 0.01 ps a symbol at its end: over 36 symbols
@@ -315,7 +318,7 @@ def strobe_deck(header, vddq, code=REFERENCE_CODE, symbols=STROBE_SYMBOLS):
     lines = ["ESCARP strobe in the slice: read driver over the strobe lines into rx_strobe and the slice's clock loads",
              *[f".include {circuits / name}.sp" for name in ("rx_strobe", "rx_bias", "rx_clkdiv", "rx_slicer", "rx_deser4")],
              f".include {ROOT / 'benches' / 'channel.sp'}",
-             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
+             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1", WIRE_PARAM,
              "Vdd vdd 0 PWL(0 0 50p {vdd})", "Vhigh code_high 0 PWL(0 0 50p {vdd})", "Vlow code_low 0 0",
              "* slicer inputs held at the summers' common mode with 20 mV between them",
              "Vinp inp 0 {0.64*vdd+0.01}", "Vinn inn 0 {0.64*vdd-0.01}",
@@ -329,14 +332,14 @@ def strobe_deck(header, vddq, code=REFERENCE_CODE, symbols=STROBE_SYMBOLS):
              "Vrst rst_src 0 PWL(0 {vdd} 2n {vdd} 2.02n 0)", "Rrst rst_src rst 1k",
              "Xbias en nbias vdd 0 rx_bias",
              "Xstrobe dqs_p dqs_n en " + " ".join(port for port, _ in ports) + " nbias clk_even clk_odd vdd 0 rx_strobe",
-             "Cr_clk_even clk_even 0 {3f*cfactor}", "Cr_clk_odd clk_odd 0 {3f*cfactor}",
+             "Cr_clk_even clk_even 0 {3f*cfactor*wire_factor}", "Cr_clk_odd clk_odd 0 {3f*cfactor*wire_factor}",
              "Xdiv clk_even rst clk1g vdd 0 rx_clkdiv"]
     for phase, clock in (("e", "clk_even"), ("o", "clk_odd")):
         for k in range(4):
             name = f"{phase}{k}"
             lines += [f"Xk{name} inp inn {clock} {name}_q {name}_qb vdd 0 rx_slicer",
                       f"Xd{name} {name}_q {clock} clk1g {name}_q0 {name}_q1 {name}_q2 {name}_q3 vdd 0 rx_deser4",
-                      f"Cr_{name}_q {name}_q 0 {{1f*cfactor}}", f"Cr_{name}_qb {name}_qb 0 {{1f*cfactor}}"]
+                      f"Cr_{name}_q {name}_q 0 {{1f*cfactor*wire_factor}}", f"Cr_{name}_qb {name}_qb 0 {{1f*cfactor*wire_factor}}"]
     lines += [".options method=gear noopiter rshunt=1e10 reltol=2e-3 trtol=10 itl4=40 klu",
               f".tran {STROBE_STEP:.3g} {stop:.6g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(dqs_p) v(dqs_n) v(clk_even) v(clk_odd)", "run",
@@ -476,13 +479,13 @@ def clock_cards(driver_delay, instants, held):
              STROBE_TAP,
              f"Vtap tap_src 0 PULSE({{vdd}} 0 {delay:.6g} {TAP_RAMP:g} {TAP_RAMP:g} {ui - TAP_RAMP:.6g} {period:.6g})",
              "Rtap tap_src tap14 50", "Xtap tap14 tap15 vdd 0 strobe_tap", "Xdriver tap15 clk vdd 0 rx_strobe_driver",
-             "Cr_clk clk 0 {3f*cfactor}", "Rrst hi rst 5k", "Xdiv clk rst clk1g_div vdd 0 rx_clkdiv",
+             "Cr_clk clk 0 {3f*cfactor*wire_factor}", "Rrst hi rst 5k", "Xdiv clk rst clk1g_div vdd 0 rx_clkdiv",
              "Vkp kp 0 {0.64*vdd+0.01}", "Vkn kn 0 {0.64*vdd-0.01}"]
     for k in range(held):
         cards += [f"Rkp{k} kp kp{k} {{6k*rfactor}}", f"Rkn{k} kn kn{k} {{6k*rfactor}}",
                   f"Xslc_k{k} kp{k} kn{k} clk k{k}_q k{k}_qb vdd 0 rx_slicer",
                   f"Xdes_k{k} k{k}_q clk clk1g k{k}_q0 k{k}_q1 k{k}_q2 k{k}_q3 vdd 0 rx_deser4",
-                  f"Cr_k{k}_q k{k}_q 0 {{1f*cfactor}}", f"Cr_k{k}_qb k{k}_qb 0 {{1f*cfactor}}"]
+                  f"Cr_k{k}_q k{k}_q 0 {{1f*cfactor*wire_factor}}", f"Cr_k{k}_qb k{k}_qb 0 {{1f*cfactor*wire_factor}}"]
     return cards
 
 
@@ -494,7 +497,7 @@ def clock_deck(header):
     instants = [CLOCK_FIRST + period * k for k in range(CLOCK_DECK_CLOCKS)]
     lines = ["ESCARP slice clock: the copied last tap of the strobe's delay line, its clock driver and the even clock's loads",
              *[f".include {circuits / name}.sp" for name in ("rx_strobe", "rx_clkdiv", "rx_slicer", "rx_deser4")],
-             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
+             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1", WIRE_PARAM,
              "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vclk1g clk1g 0 0",
              *clock_cards(0.0, instants, 4),
              ".options method=gear noopiter rshunt=1e10 reltol=1e-3 klu",
@@ -557,7 +560,7 @@ def aperture_deck(header, vddq, driver_delay, step=APERTURE_STEP):
     lines = ["ESCARP slicer aperture: the pad of a preamp and two summers toggled against the clock of one slicer",
              *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_preamp", "rx_summer", "rx_slicer", "rx_deser4",
                                                               "rx_strobe", "rx_clkdiv")],
-             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1",
+             ".param vdd=0.7 vddq=0.7 rfactor=1 cfactor=1", WIRE_PARAM,
              "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Ven en 0 {vdd}",
              *clock_cards(driver_delay, clocks, 3),
              "Vclk1g clk1g 0 0",
@@ -566,13 +569,13 @@ def aperture_deck(header, vddq, driver_delay, step=APERTURE_STEP):
              f"Vref vref 0 {reference:.6g}",
              "Xbias en nbias vdd 0 rx_bias",
              "Xpre pad vref vref lo pre_p pre_n nbias vdd 0 rx_preamp",
-             "Cr_pre_p pre_p 0 {2f*cfactor}", "Cr_pre_n pre_n 0 {2f*cfactor}",
+             "Cr_pre_p pre_p 0 {2f*cfactor*wire_factor}", "Cr_pre_n pre_n 0 {2f*cfactor*wire_factor}",
              f"Xsum_a pre_p pre_n a_p a_n {zeros} lo hi lo hi lo hi nbias vdd 0 rx_summer",
              f"Xsum_b pre_p pre_n b_p b_n {zeros} lo hi lo hi lo hi nbias vdd 0 rx_summer",
              "Xslc_a a_p a_n clk a_q a_qb vdd 0 rx_slicer",
              "Xdes_a a_q clk clk1g a_q0 a_q1 a_q2 a_q3 vdd 0 rx_deser4",
              "Xslc_b b_p b_n lo b_q b_qb vdd 0 rx_slicer",
-             *[f"Cr_{net} {net} 0 {{1f*cfactor}}" for net in ("a_q", "a_qb", "b_q", "b_qb")],
+             *[f"Cr_{net} {net} 0 {{1f*cfactor*wire_factor}}" for net in ("a_q", "a_qb", "b_q", "b_qb")],
              ".options method=gear noopiter rshunt=1e10 reltol=1e-3 klu",
              f".tran 0.5p {clocks[-1] + period:.6g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
              "save v(clk) v(a_p) v(a_n) v(b_p) v(b_n) v(a_q) v(pad)", "run",

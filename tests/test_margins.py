@@ -131,7 +131,7 @@ def test_document_without_its_marker_is_not_overwritten(tmp_path):
 
 def test_view_deck_scales_blocks_and_routes():
     deck = "\n".join(["title", "Xk a b clk q qb vdd 0 rx_slicer", "Xs a b c d nbias vdd 0 rx_summer ",
-                      "Xd q clk c q0 q1 q2 q3 vdd 0 rx_deser4", "Cr_q q 0 {1f*cfactor}", "Cpad pad 0 200f"])
+                      "Xd q clk c q0 q1 q2 q3 vdd 0 rx_deser4", "Cr_q q 0 {1f*cfactor*wire_factor}", "Cpad pad 0 200f"])
     lines = margins.view_deck(deck, 1).split("\n")
     assert lines[1].endswith("rx_slicer wire_factor=1") and lines[2].endswith("rx_summer wire_factor=1")
     assert lines[3].endswith("rx_deser4") and lines[4] == "Cr_q q 0 {1f*cfactor*1}" and lines[5] == "Cpad pad 0 200f"

@@ -732,7 +732,8 @@ def test_model_clock_decks_clock_the_slicers_through_the_slice_driver(which):
     assert sum(card.split()[-1] == "rx_slicer" and card.split()[3] == "clk" for card in cards) == 4
     assert sum(card.split()[-1] == "rx_deser4" and card.split()[2] == "clk" for card in cards) == 4
     assert sum(card.split()[-1] == "rx_clkdiv" and card.split()[1] == "clk" for card in cards) == 1
-    assert "Cr_clk clk 0 {3f*cfactor}" in cards
+    assert "Cr_clk clk 0 {3f*cfactor*wire_factor}" in cards and params.WIRE_PARAM in deck.splitlines()
+    assert params.WIRE_PARAM == ".param wire_factor=2"
     # no source drives the clock node itself
     assert not [card for card in cards if card[0] in "VvIiRr" and "clk" in card.split()[1:3]]
     # the ramp falls lead ahead of the first clock instant, so that the inverted tap and the driver
