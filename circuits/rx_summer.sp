@@ -21,29 +21,41 @@ Ncasdiode vcas vcas casfoot vss nmos_rvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 
 Ncasfoot casfoot vcas vss vss nmos_rvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 Nunitdiode nlow nlow vss vss nmos_lvt l=20n nfin=19 m=4 asej=1.387e-14 adej=1.387e-14 psej=1.026e-06 pdej=1.026e-06 $ 0.13 uA per fin, a trim step is 16 fins, near 3.8 mV at the input
 Nhalfmirror nhalf punit vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 10 uA into the half-unit diode
-Nhalfdiode nhalf nhalf vss vss nmos_lvt l=20n nfin=16 m=9 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 0.07 uA per fin, a weight step is 28 fins and the threshold copy 4 fins a step
+Nhalfdiode nhalf nhalf vss vss nmos_lvt l=20n nfin=16 m=9 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 0.07 uA per fin, a weight step is 28 fins
 Nverniermirror nvernier punit vdd vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 10 uA into the threshold reference
-Nvernierdiode nvernier nvernier vss vss nmos_lvt l=20n nfin=16 m=92 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 46 fins a half unit against the sources' 32 keeps the step near 0.5 mV at the input
+Nvernierdiode nvernier nvernier vernierfoot vss nmos_lvt l=20n nfin=16 m=92 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07 $ 46 fins a half unit against the sources' 32 keeps the step near 0.5 mV at the input
+Rvernierdegen vernierfoot vss {4452*rfactor} $ 10 uA drops the bit sources' 44.5 mV, so the mirror ratio holds
 
 * threshold DAC
-* Each bit source has 32 fins a half unit against mismatch, on a reference of its own. Each bit switch
-* grows with its bit so that every source sees the same drain voltage. The switches are lvt: slvt
-* switches of this size leaked about 7 steps at code zero at ss, a 4 mV step where the sign turns.
-Nthrsrc0 thrbit0 nvernier vss vss nmos_lvt l=20n nfin=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06 $ half a unit, near 0.2 mV at the pad
+* Each bit source has 32 fins a half unit against mismatch, on a reference of its own, and sits on a
+* resistor of 204.8 kohm over its bit weight: 0.217 uA a half unit drops 44.5 mV on it at tt, which
+* divides the sources' threshold mismatch by 1 + gm*R so that the carries on multiples of 32 codes hold
+* their direction. Each bit switch grows with its bit so that every source sees the same drain voltage.
+* The switches are lvt: slvt switches of this size leaked about 7 steps at code zero at ss, a 4 mV step
+* where the sign turns.
+Nthrsrc0 thrbit0 nvernier thrfoot0 vss nmos_lvt l=20n nfin=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06 $ half a unit, near 0.2 mV at the pad
+Rthrdegen0 thrfoot0 vss {204.8k*rfactor} $ 44.5 mV at tt leaves the source saturated with the sum node's headroom
 Nthrsw0 thrsum t0 thrbit0 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nthrsrc1 thrbit1 nvernier vss vss nmos_lvt l=20n nfin=32 m=2 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc1 thrbit1 nvernier thrfoot1 vss nmos_lvt l=20n nfin=32 m=2 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen1 thrfoot1 vss {102.4k*rfactor} $ the same 44.5 mV at every bit, so that the bits keep their ratio
 Nthrsw1 thrsum t1 thrbit1 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nthrsrc2 thrbit2 nvernier vss vss nmos_lvt l=20n nfin=32 m=4 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc2 thrbit2 nvernier thrfoot2 vss nmos_lvt l=20n nfin=32 m=4 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen2 thrfoot2 vss {51.2k*rfactor}
 Nthrsw2 thrsum t2 thrbit2 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nthrsrc3 thrbit3 nvernier vss vss nmos_lvt l=20n nfin=32 m=8 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc3 thrbit3 nvernier thrfoot3 vss nmos_lvt l=20n nfin=32 m=8 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen3 thrfoot3 vss {25.6k*rfactor}
 Nthrsw3 thrsum t3 thrbit3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
-Nthrsrc4 thrbit4 nvernier vss vss nmos_lvt l=20n nfin=32 m=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc4 thrbit4 nvernier thrfoot4 vss nmos_lvt l=20n nfin=32 m=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen4 thrfoot4 vss {12.8k*rfactor}
 Nthrsw4 thrsum t4 thrbit4 vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nthrsrc5 thrbit5 nvernier vss vss nmos_lvt l=20n nfin=32 m=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc5 thrbit5 nvernier thrfoot5 vss nmos_lvt l=20n nfin=32 m=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen5 thrfoot5 vss {6.4k*rfactor}
 Nthrsw5 thrsum t5 thrbit5 vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nthrsrc6 thrbit6 nvernier vss vss nmos_lvt l=20n nfin=32 m=64 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc6 thrbit6 nvernier thrfoot6 vss nmos_lvt l=20n nfin=32 m=64 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen6 thrfoot6 vss {3.2k*rfactor}
 Nthrsw6 thrsum t6 thrbit6 vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Nthrsrc7 thrbit7 nvernier vss vss nmos_lvt l=20n nfin=32 m=128 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Nthrsrc7 thrbit7 nvernier thrfoot7 vss nmos_lvt l=20n nfin=32 m=128 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rthrdegen7 thrfoot7 vss {1.6k*rfactor}
 Nthrsw7 thrsum t7 thrbit7 vss nmos_lvt l=20n nfin=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
 * The sign switches take their gates from vcas, not vdd, so that they stay saturated at small codes. Driven
 * to vdd they sat in triode and hung the sum node on the output, a slow tail that read as 15 ps at ss.
@@ -55,21 +67,32 @@ Ntsbufp tson tsbar vcas vdd pmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej
 Ntsbufn tson tsbar vss vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
 
 * common-mode return
-Nreplicasrc0 replicabit0 nhalf vss vss nmos_lvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=1.62e-07 pdej=1.62e-07 $ every bit, so that the injectors' share moves smoothly with the code
-Nreplicasw0 pthr t0 replicabit0 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nreplicasrc1 replicabit1 nhalf vss vss nmos_lvt l=20n nfin=6 asej=4.38e-15 adej=4.38e-15 psej=3.24e-07 pdej=3.24e-07
+* An exact copy of the threshold sources, degenerated and switched the same way on the same reference,
+* so that the injectors return the threshold's own current at every corner and under the same kind of
+* mismatch. It carries every bit, so that the injectors' share moves smoothly with the code.
+Nreplicasrc0 replicabit0 nvernier replicafoot0 vss nmos_lvt l=20n nfin=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06 $ the threshold source's size, so the copy tracks it
+Rreplicadegen0 replicafoot0 vss {204.8k*rfactor} $ the threshold bit's own degeneration
+Nreplicasw0 pthr t0 replicabit0 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ the threshold switch's size, so the copy's source sees the same drain voltage
+Nreplicasrc1 replicabit1 nvernier replicafoot1 vss nmos_lvt l=20n nfin=32 m=2 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen1 replicafoot1 vss {102.4k*rfactor}
 Nreplicasw1 pthr t1 replicabit1 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nreplicasrc2 replicabit2 nhalf vss vss nmos_lvt l=20n nfin=12 asej=8.76e-15 adej=8.76e-15 psej=6.48e-07 pdej=6.48e-07
+Nreplicasrc2 replicabit2 nvernier replicafoot2 vss nmos_lvt l=20n nfin=32 m=4 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen2 replicafoot2 vss {51.2k*rfactor}
 Nreplicasw2 pthr t2 replicabit2 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nreplicasrc3 replicabit3 nhalf vss vss nmos_lvt l=20n nfin=25 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
-Nreplicasw3 pthr t3 replicabit3 vss nmos_lvt l=20n nfin=1 asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08
-Nreplicasrc4 replicabit4 nhalf vss vss nmos_lvt l=20n nfin=25 m=2 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06 $ 25 fins a half unit carry the threshold's current on the weight's diode
+Nreplicasrc3 replicabit3 nvernier replicafoot3 vss nmos_lvt l=20n nfin=32 m=8 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen3 replicafoot3 vss {25.6k*rfactor}
+Nreplicasw3 pthr t3 replicabit3 vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07
+Nreplicasrc4 replicabit4 nvernier replicafoot4 vss nmos_lvt l=20n nfin=32 m=16 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen4 replicafoot4 vss {12.8k*rfactor}
 Nreplicasw4 pthr t4 replicabit4 vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07
-Nreplicasrc5 replicabit5 nhalf vss vss nmos_lvt l=20n nfin=25 m=4 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
+Nreplicasrc5 replicabit5 nvernier replicafoot5 vss nmos_lvt l=20n nfin=32 m=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen5 replicafoot5 vss {6.4k*rfactor}
 Nreplicasw5 pthr t5 replicabit5 vss nmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07
-Nreplicasrc6 replicabit6 nhalf vss vss nmos_lvt l=20n nfin=25 m=8 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
+Nreplicasrc6 replicabit6 nvernier replicafoot6 vss nmos_lvt l=20n nfin=32 m=64 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen6 replicafoot6 vss {3.2k*rfactor}
 Nreplicasw6 pthr t6 replicabit6 vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07
-Nreplicasrc7 replicabit7 nhalf vss vss nmos_lvt l=20n nfin=25 m=16 asej=1.825e-14 adej=1.825e-14 psej=1.35e-06 pdej=1.35e-06
+Nreplicasrc7 replicabit7 nvernier replicafoot7 vss nmos_lvt l=20n nfin=32 m=128 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
+Rreplicadegen7 replicafoot7 vss {1.6k*rfactor}
 Nreplicasw7 pthr t7 replicabit7 vss nmos_lvt l=20n nfin=32 asej=2.336e-14 adej=2.336e-14 psej=1.728e-06 pdej=1.728e-06
 Nthrdiode pthr pthr vdd vdd pmos_lvt l=20n nfin=8 asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ about 7 uA per fin at full scale
 Nthrinjp outp pthr vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ half the threshold current into each side holds the common mode
@@ -191,6 +214,23 @@ Cw_thrbit4 thrbit4 vss {0.15f*cfactor*wire_factor}
 Cw_thrbit5 thrbit5 vss {0.15f*cfactor*wire_factor}
 Cw_thrbit6 thrbit6 vss {0.15f*cfactor*wire_factor}
 Cw_thrbit7 thrbit7 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot0 thrfoot0 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot1 thrfoot1 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot2 thrfoot2 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot3 thrfoot3 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot4 thrfoot4 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot5 thrfoot5 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot6 thrfoot6 vss {0.15f*cfactor*wire_factor}
+Cw_thrfoot7 thrfoot7 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot0 replicafoot0 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot1 replicafoot1 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot2 replicafoot2 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot3 replicafoot3 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot4 replicafoot4 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot5 replicafoot5 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot6 replicafoot6 vss {0.15f*cfactor*wire_factor}
+Cw_replicafoot7 replicafoot7 vss {0.15f*cfactor*wire_factor}
+Cw_vernierfoot vernierfoot vss {0.15f*cfactor*wire_factor}
 Cw_trimbit0 trimbit0 vss {0.15f*cfactor*wire_factor}
 Cw_trimbit1 trimbit1 vss {0.15f*cfactor*wire_factor}
 Cw_trimbit2 trimbit2 vss {0.15f*cfactor*wire_factor}
