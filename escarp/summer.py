@@ -42,11 +42,19 @@ SUM_NODES = {
     "weight": ("dfetail", "pdfe"),
 }
 
+# the threshold DAC's bit sources and those of its common-mode copy, bit 0 first: each source's drain
+# behind its bit switch and its source on its degeneration resistor
+BIT_SOURCES = {
+    "threshold": tuple((f"thrbit{bit}", f"thrfoot{bit}") for bit in range(8)),
+    "copy": tuple((f"replicabit{bit}", f"replicafoot{bit}") for bit in range(8)),
+}
+
 # the SR latch's output resistance at tt (Npq1 655 ohm, the Nq1 and Nq2 stack 618 ohm), behind which every
 # DFE input is held at DC
 LATCH_OHMS = 650
 
 POINT = re.compile(r"^point (\w+) (-?\d+) ([b0-3]) (.*)$", re.M)
+VDS_LINE = re.compile(r"^vds (-?\d+) (.*)$", re.M)
 GAIN_LINE = re.compile(r"^gain_point (-1|0|1) (.*)$", re.M)
 
 
@@ -210,6 +218,17 @@ def probe_lines(probes):
 PROBES = sorted({node for nodes in SUM_NODES.values() for node in nodes})
 
 
+def vds_lines():
+    """The threshold point's extra record: each bit source's drain-source voltage in mV, the
+    threshold's sources then the copy's, bit 0 first."""
+    record, fields = [], []
+    for group, sources in BIT_SOURCES.items():
+        for bit, (drain, source) in enumerate(sources):
+            record.append(f"let vds_{group}{bit} = 1e3*(v(xsummer.{drain}) - v(xsummer.{source}))")
+            fields.append(f"$&vds_{group}{bit}")
+    return record, " ".join(fields)
+
+
 # Each operating point starts from node voltages of its own group. From zero every point fell back to
 # gmin stepping at about 260 Newton iterations, and so did every point whose sign inverters or DFE
 # inputs stood at the other rail from its start values, where the others take about ten.
@@ -262,13 +281,16 @@ def deck(header_text, netlist, cells, shifts, points, held, pad, start, nodes):
     cards = circuit(header_text, netlist, cells, levels, pad)
     cards += [f".nodeset v({node})={value}" for node, value in nodes]
     record, fields = probe_lines(PROBES)
+    vds_record, vds_fields = vds_lines()
     control = [".control", "set noaskquit", *mismatch_alters(shifts)]
     for dac, code, level in points:
         now = point_levels(dac, code, level, held)
         control += alter_lines(levels, now, vdd)
         levels = now
-        control += ["op", *record, f"echo \"point {dac} {code} {'b' if level is None else level} {fields}\"",
-                    "destroy all"]
+        control += ["op", *record, f"echo \"point {dac} {code} {'b' if level is None else level} {fields}\""]
+        if dac == "threshold":
+            control += [*vds_record, f"echo \"vds {code} {vds_fields}\""]
+        control += ["destroy all"]
     control += ["echo \"escarp deck done\"", ".endc", ".end"]
     return "\n".join(cards + [""] + control) + "\n"
 
@@ -318,6 +340,37 @@ def read_run(text, probes, points):
     return gain, operating, found
 
 
+def read_vds(text, codes):
+    """Each threshold code's bit-source drain-source voltages from a run's log: {code: array}, the
+    threshold's sources then the copy's, bit 0 first. A missing, repeated or garbled line fails."""
+    count = sum(len(sources) for sources in BIT_SOURCES.values())
+    found = {}
+    for code, rest in VDS_LINE.findall(text):
+        if int(code) in found:
+            raise SummerError(f"two source voltage lines for threshold code {code}")
+        found[int(code)] = np.array(numbers(rest, count, "source voltage"))
+    missing = sorted(set(codes) - set(found))
+    if missing or len(found) != len(set(codes)):
+        raise SummerError(f"the run printed source voltages for {len(found)} of {len(set(codes))} threshold codes")
+    return found
+
+
+def source_vds_min(vds):
+    """The least drain-source voltage of any threshold bit source and of any copy source that is on,
+    over the codes of {code: array} from read_vds: {"threshold": mV, "copy": mV}. A source whose bit
+    is off has its switch open and counts for nothing; code zero turns none on."""
+    least = {}
+    for code, values in vds.items():
+        on = lane.bits(abs(code), 8)
+        for index, group in enumerate(BIT_SOURCES):
+            taken = [values[8 * index + bit] for bit in range(8) if on[bit]]
+            if taken:
+                least[group] = min(least.get(group, np.inf), min(taken))
+    if sorted(least) != sorted(BIT_SOURCES):
+        raise SummerError("no threshold code turns a bit source on")
+    return {group: float(value) for group, value in least.items()}
+
+
 def curves(gain, operating, found, probes, dacs=tuple(DACS)):
     """The dict that dac_curves returns."""
     result = {"gain": gain, "operating_point": operating}
@@ -344,7 +397,9 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None, dacs=tu
     to 3 (the other phase's previous symbol on d0 to d2). Each DAC is swept with the others at codes
     ({dac: code}, zero by default) and, for threshold and trim, the DFE pairs balanced with both
     inputs high. Also "gain", the summer's small-signal differential gain there, "operating_point",
-    and each DAC's least sum-node voltages at full code. seed None is the nominal circuit, else every
+    and each DAC's least sum-node voltages at full code, and with the threshold swept
+    "threshold_source_vds_mv", the least drain-source voltage of its bit sources and of its copy's
+    sources that are on at any code. seed None is the nominal circuit, else every
     rx_summer device gets its threshold shift of that seed. dacs names the DACs swept, all by default."""
     unknown = sorted(set(dacs) - set(DACS))
     if unknown or not dacs:
@@ -371,8 +426,13 @@ def dac_curves(header_text, netlist_path, folder, seed=None, codes=None, dacs=tu
         logs.append(spice.run(deck(header_text, netlist_path, cells, shifts, members, held, pad, starts[group],
                                    nodes[group]),
                               folder, name=f"{name}_{group}", minutes=10, env=environment))
-    gain, operating, found = read_run("\n".join(logs), PROBES, points)
-    return curves(gain, operating, found, PROBES, dacs)
+    text = "\n".join(logs)
+    gain, operating, found = read_run(text, PROBES, points)
+    result = curves(gain, operating, found, PROBES, dacs)
+    if "threshold" in dacs:
+        result["threshold_source_vds_mv"] = source_vds_min(
+            read_vds(text, [code for dac, code, _ in points if dac == "threshold"]))
+    return result
 
 
 # measurements
@@ -405,6 +465,15 @@ def worst(rows):
         raise SummerError("no runs to take the worst of")
     return {"step_max": max(row["step_max"] for row in rows), "step_min": min(row["step_min"] for row in rows),
             "backward": sum(row["backward"] for row in rows), "sum_node": min(row["sum_node"] for row in rows)}
+
+
+def least_source_vds(results):
+    """Over runs: the least drain-source voltage of the threshold's bit sources and of its copy's,
+    {"threshold": mV, "copy": mV}, each from whichever run holds it."""
+    rows = [result["threshold_source_vds_mv"] for result in results]
+    if not rows:
+        raise SummerError("no runs to take the least source voltage of")
+    return {group: min(row[group] for row in rows) for group in BIT_SOURCES}
 
 
 def run_figures(result):
@@ -453,6 +522,10 @@ def bench_run(header, netlist, folder, seeds, jobs, dacs=tuple(DACS)):
             figures[f"summer_{dac}_step_max_input_mv"] = taken["step_max"] / gain
             figures[f"summer_{dac}_backward_steps"] = taken["backward"]
             figures[f"summer_{dac}_sum_node_min_mv"] = taken["sum_node"]
+    if "threshold" in dacs and results:
+        least = least_source_vds(list(results.values()))
+        figures["summer_threshold_source_vds_min_mv"] = least["threshold"]
+        figures["summer_threshold_copy_source_vds_min_mv"] = least["copy"]
     if per_run:
         figures["summer_backward_steps"] = sum(figures[f"summer_{dac}_backward_steps"] for dac in dacs)
         figures["summer_sum_node_min_mv"] = min(figures[f"summer_{dac}_sum_node_min_mv"] for dac in dacs)

@@ -119,3 +119,81 @@ def test_a_run_sweeps_only_the_dacs_named():
     assert len(summer.sweep_points(("weight",))) == 4 * 32
     with pytest.raises(summer.SummerError):
         summer.dac_curves("", "/nonexistent", "/tmp", dacs=("vernier",))
+
+
+# bit sources' drain-source voltages
+
+def lane_bits(magnitude):
+    return [(magnitude >> bit) & 1 for bit in range(8)]
+
+
+def vds_text(codes, value=lambda code, group, bit: 100.0 + 10 * bit + (5 if group == "copy" else 0)):
+    lines = [f"vds {code} " + " ".join(str(value(code, group, bit)) for group in summer.BIT_SOURCES for bit in range(8))
+             for code in codes]
+    return "\n".join(lines) + "\n"
+
+
+def test_least_source_vds_counts_only_the_bits_that_are_on():
+    codes = range(-255, 256)
+    # an off source reads 1 mV (its switch open), which must not count
+    def value(code, group, bit):
+        if not lane_bits(abs(code))[bit]:
+            return 1.0
+        return 100.0 + 10 * bit + (5 if group == "copy" else 0)
+    least = summer.source_vds_min(summer.read_vds(vds_text(codes, value), codes))
+    assert least == {"threshold": 100.0, "copy": 105.0}
+    # with bit 0 never on, the least is bit 1's
+    even = range(-254, 255, 2)
+    least = summer.source_vds_min(summer.read_vds(vds_text(even, value), even))
+    assert least == {"threshold": 110.0, "copy": 115.0}
+
+
+
+def test_least_source_vds_keeps_the_threshold_and_copy_apart():
+    # the copy's low source at bit 7 and the threshold's at bit 3, at different codes
+    def value(code, group, bit):
+        if group == "copy" and bit == 7 and code == 200:
+            return 60.0
+        if group == "threshold" and bit == 3 and code == -9:
+            return 80.0
+        return 150.0
+    codes = [200, -9, 0]
+    least = summer.source_vds_min(summer.read_vds(vds_text(codes, value), codes))
+    assert least == {"threshold": 80.0, "copy": 60.0}
+
+
+def test_least_source_vds_over_runs_in_either_order():
+    first = {"threshold_source_vds_mv": {"threshold": 140.0, "copy": 170.0}}
+    second = {"threshold_source_vds_mv": {"threshold": 160.0, "copy": 150.0}}
+    expected = {"threshold": 140.0, "copy": 150.0}
+    assert summer.least_source_vds([first, second]) == expected
+    assert summer.least_source_vds([second, first]) == expected
+    with pytest.raises(summer.SummerError):
+        summer.least_source_vds([])
+
+
+def test_source_vds_fails_on_a_missing_repeated_or_garbled_line():
+    codes = [-3, 0, 3]
+    with pytest.raises(summer.SummerError):
+        summer.read_vds(vds_text(codes[:-1]), codes)
+    with pytest.raises(summer.SummerError):
+        summer.read_vds(vds_text(codes + [3]), codes)
+    with pytest.raises(summer.SummerError):
+        summer.read_vds(vds_text(codes).replace("vds 3 100.0", "vds 3 1o0.0"), codes)
+    with pytest.raises(summer.SummerError):
+        summer.read_vds(vds_text(codes, lambda code, group, bit: "nan"), codes)
+    short = "\n".join(line.rsplit(" ", 1)[0] for line in vds_text(codes).splitlines())
+    with pytest.raises(summer.SummerError):
+        summer.read_vds(short, codes)
+    with pytest.raises(summer.SummerError):
+        summer.read_vds("", codes)
+    # code zero alone turns no source on
+    with pytest.raises(summer.SummerError):
+        summer.source_vds_min(summer.read_vds(vds_text([0]), [0]))
+
+
+def test_the_threshold_deck_records_each_source_across_its_own_resistor():
+    record, fields = summer.vds_lines()
+    assert "let vds_threshold0 = 1e3*(v(xsummer.thrbit0) - v(xsummer.thrfoot0))" in record
+    assert "let vds_copy7 = 1e3*(v(xsummer.replicabit7) - v(xsummer.replicafoot7))" in record
+    assert fields.split()[0] == "$&vds_threshold0" and fields.split()[-1] == "$&vds_copy7"
