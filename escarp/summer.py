@@ -129,13 +129,20 @@ def mismatch(seed, cells):
             for device, fins in cells["rx_summer"][1]}
 
 
+# Newton's relative tolerance of every operating point. At ngspice's 1e-3, threshold code -98 of seed 8
+# at ff, started from code -111, settled 11 mV below the line through its neighbours at the summer output
+# with the zero-current diodes pdfe and ptrim 15 mV high; from two other starts, or at 1e-4 from the same
+# start, it lies on the line, and the other codes move by less than 0.1 uV.
+SOLVER = ".options reltol=1e-4"
+
+
 def circuit(header_text, netlist, cells, levels, pad):
     """The bench's cards, with the code and DFE sources at levels and the pad source at pad volts."""
     ports = cells.get("rx_summer", ([], []))[0]
     if not ports:
         raise SummerError("the netlist has no rx_summer")
-    cards = ["ESCARP summer DAC curves at operating points", header_text.rstrip("\n"), f'.include "{netlist}"',
-             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0", ""]
+    cards = ["ESCARP summer DAC curves at operating points", header_text.rstrip("\n"), SOLVER,
+             f'.include "{netlist}"', "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vcode_high code_high 0 {vdd}", "Vcode_low code_low 0 0", ""]
 
     # bias and the middle reference from register outputs
     enable, lines = lane.held("en", 1)

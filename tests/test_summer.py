@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from escarp import summer
+from escarp import offset, summer
 
 
 # codes
@@ -197,3 +197,14 @@ def test_the_threshold_deck_records_each_source_across_its_own_resistor():
     assert "let vds_threshold0 = 1e3*(v(xsummer.thrbit0) - v(xsummer.thrfoot0))" in record
     assert "let vds_copy7 = 1e3*(v(xsummer.replicabit7) - v(xsummer.replicafoot7))" in record
     assert fields.split()[0] == "$&vds_threshold0" and fields.split()[-1] == "$&vds_copy7"
+
+
+
+def test_every_operating_point_is_solved_at_the_tight_tolerance():
+    text = "\n".join((summer.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in summer.CELLS)
+    cells = {name: ([port for port in ports if port.lower() != "params:"], devices)
+             for name, (ports, devices) in offset.subcircuits(text).items()}
+    levels = summer.point_levels("threshold", 0, None, summer.held_codes(None))
+    cards = summer.circuit(".param vdd=0.7\n", "cells.spice", cells, levels, 0.5)
+    assert "reltol=1e-4" in summer.SOLVER
+    assert cards.index(summer.SOLVER) < cards.index('.include "cells.spice"')
