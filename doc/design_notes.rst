@@ -206,10 +206,60 @@ Threshold DAC mismatch
    fins a half unit on a reference of their own. Over the same 8 seeds the curve still steps back
    twice at ss (seed 2 at 191 to 192 and -192 to -191, by 0.008 and 0.005 mV), 21 times at tt
    (seeds 1, 2, 6 and 7, at carries on multiples of 32 codes, by up to 0.20 mV) and 22 times at ff
-   (by up to 0.32 mV). Cold, the sources' gm/Id is higher than at 105 C, and a binary DAC of this range needs about 280 fins a half unit,
-   or source degeneration that the sum node's headroom does not leave, or unary upper bits, to hold
-   the major carries under 0.3 of a step. The trim and weight curves step back at no code at any of
+   (by up to 0.32 mV). Cold, the sources' gm/Id is higher than at 105 C, and an undegenerated binary
+   DAC of this range needs about 280 fins a half unit, or unary upper bits, to hold the major
+   carries under 0.3 of a step; source degeneration within the sum node's headroom is the fix taken
+   (Threshold carries under mismatch). The trim and weight curves step back at no code at any of
    the three corners.
+
+Threshold carries under mismatch
+   With 32 fins a half unit and no degeneration, a half unit of the threshold DAC is 0.217 uA (10 uA
+   on the reference's 1472 fins), deep in weak inversion, where a bit's current moves by gm/Id times
+   its threshold shift. At the carries on multiples of 32 codes the upper bit's shift against the
+   sum of the bits below it exceeded an LSB in some seeds: 2 / 21 / 22 backward steps over nominal
+   and 8 seeds of 10 mV on one fin at ss / tt / ff, by up to 0.008 / 0.20 / 0.32 mV at the summer
+   output (the hand runs of Threshold DAC mismatch). Each bit source now sits on a resistor of 204.8 kohm over its bit weight (204.8 kohm for
+   bit 0, 1.6 kohm for bit 7, times rfactor), 44.5 mV at tt, which divides the sources' threshold
+   mismatch by 1 + gm*R, and the reference diode on 4452 ohm, 44.5 mV at its 10 uA, so the mirror
+   ratio holds. The common-mode copy that feeds pthr was 3.125 fins a half unit on the weight's
+   diode, which cannot follow the degenerated sources over the corners; it is now an exact copy of
+   the threshold sources on the threshold's reference, with the same resistors and switches of 1,
+   1, 1, 2, 4, 8, 16 and 32 fins as the main switches, so it tracks the threshold current at every
+   corner and under the same kind of mismatch. Over nominal and the same 8 seeds the curve steps
+   back at no code at tt / ss / ff; its smallest step is 0.233 / 0.287 / 0.233 mV and its largest
+   0.99 / 1.30 / 1.03 mV at the summer output, mostly at the sign turn from -1 to 0 (nominal at
+   ss, 1.12 mV there against 1.31 mV before the change); the least sum node at full code is 217.5
+   / 211.4 / 219.7 mV, the least drain-source voltage of a bit source that is on 155.9 / 139.9 /
+   158.3 mV and of a copy source 214.3 / 163.7 / 243.1 mV (``python3 -m escarp.summer --corner X
+   --dacs threshold --jobs 1``, hand runs of a331856, schematic, 1503 / 878 / 1486 CPU seconds).
+   The nominal full scale at ss falls from 158.5 to 137.8 mV at the summer output, by 13 %
+   (the circuit of 445865c under the same bench, nominal only), since the degeneration follows
+   rfactor. The trim and weight DACs at ss keep no backward step and sum nodes of 215.8 and
+   198.9 mV (``--dacs trim`` and ``--dacs weight``, hand runs of a331856). The threshold curve's
+   operating points now fall back to gmin stepping at 479 of its 511 codes where the circuit
+   before took 52, so a run takes 137 CPU seconds nominal at ss against 35 (``--seeds 0``, hand
+   runs of a331856 and of the circuit of 445865c). The model bench at ss still trains (status f0, done,
+   no failure): the threshold step at the pad falls from 0.232 to 0.180 mV at code zero and the
+   full scale from 53.1 to 44.7 mV, so the curve is nearer a straight line (full scale over 255
+   steps at code zero 0.90 before, 0.97 now); the trained thresholds of e0, e1, e2, ee, o0, o1, o2
+   and oe move from -63, -2, 63, -125, -61, 0, 64, -129 to -69, 1, 61, -128, -62, -1, 69, -132,
+   and the other parameters move by less than 0.2 %. On those codes the model's smallest eye at
+   the summer outputs reads 105.0 mV against 113.0 mV and its smallest margin at the pad 8.66 mV
+   against 7.63 mV (``python3 -m escarp.model --corner ss``, hand runs of a331856 and of the
+   circuit of 445865c, model, 193 and 206 CPU seconds). A variant with 163840 ohm over the bit weight and
+   3562 ohm on the reference (35.6 mV) left more headroom but read two odd steps at ff, most likely
+   false operating points, in a hand run of an earlier build of this change whose commit is not
+   kept, and was set aside.
+
+False operating point in the threshold curve
+   Under the degenerated threshold DAC, at ngspice's default reltol of 1e-3, code -98 of seed 8 at
+   ff, started from the operating point at code -111, settled at 52.54 mV at the summer output,
+   11 mV below the line through its neighbours, with the zero-current PMOS diodes pdfe and ptrim
+   15 mV high: one backward step of 10.28 mV (``python3 -m escarp.summer --corner ff --dacs
+   threshold --jobs 1``, hand run of 1c04388, schematic). From the starts of codes -127 and -95, or
+   at reltol 1e-4 from the same start, it reads 63.50 mV, on the line. The bench solves every
+   operating point at reltol 1e-4; the other codes of that band moved by less than 0.1 uV and its
+   CPU time by about 4 %, and the tt and ss figures of the runs at both tolerances agree.
 
 Copy currents at the DAC's own output swing
    The curve is taken at a fixed input, where a large code swings the outputs apart and the two PMOS

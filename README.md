@@ -58,7 +58,8 @@ bench's threshold curve moved out of CI, gave the same figures but for CPU times
 | Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 5.51 / 4.34 / 4.58 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ss) | offset bench |
 | Offset bench CPU time, tt / ss / ff | 9.5 / 9.1 / 11.7 minutes (8.5 / 8.3 / 10.2 in the CI run of a91046a) | 8 minutes (unmet) | offset bench |
 | Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
-| Summer DFE weight DAC at each DFE level and threshold DAC, nominal and 8 seeds, ss: backward steps, least sum node | weight 0, 198.9 mV (hand run); threshold 2 steps of at most 0.008 mV, 192.5 mV (21 and 22 steps at tt and ff, hand runs) | 0; 150 mV | summer bench, `make summer-curves` |
+| Summer DFE weight DAC at each DFE level, nominal and 8 seeds, ss: backward steps, least sum node | 0, 198.9 mV (hand run, and again in a hand run of a331856) | 0; 150 mV | summer bench |
+| Summer threshold DAC over every code, nominal and 8 seeds, tt / ss / ff: backward steps, least sum node at full code, least drain-source voltage of a bit source that is on (of a copy source) | 0 / 0 / 0; 217.5 / 211.4 / 219.7 mV; 155.9 / 139.9 / 158.3 mV (214.3 / 163.7 / 243.1 mV) | 0; 150 mV | `make summer-curves` (`--dacs threshold`), hand runs of a331856 |
 | Summer time constant, ss | 7.58 ps | budget 12 ps | rx_summer bench |
 | DFE loop, strobe edge to settled summer output, ss | 60.6 ps | budget 90 ps | dfe_loop bench |
 | Slicer decision at 20 mV overdrive, ss | 20.9 ps | budget 40 ps | rx_slicer bench |
@@ -131,7 +132,9 @@ CORNER=ss` runs the offset bench: eight mismatch seeds, each with its StrongARMs
 one short transient and its front end on DC operating points with offset_cal's RTL deciding in the
 loop, then a closing window with the trained DFE weights on. `python3 -m escarp.summer --corner ss`
 gives each summer DAC's curve over every code from operating points, nominal and over eight seeds
-(`--dacs trim` for one DAC). `make crossed` runs each block bench at the locked corners and at four
+(`--dacs trim` for one DAC); with the threshold swept it also prints the least drain-source voltage
+of the threshold's degenerated bit sources and of its common-mode copy's, over the codes where each
+is on. The threshold curve takes 25 / 15 / 25 CPU minutes at tt / ss / ff (hand runs of a331856). `make crossed` runs each block bench at the locked corners and at four
 crossings of them and writes `doc/crossed_corners.rst`. `make margins` runs the lane and the slicer
 bank's benches at the estimated and the doubled wire loads and writes `doc/margins.rst`. A block
 bench runs at a corner with `signoff sim signoff/escarp.toml rx_summer --corner ss`.
