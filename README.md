@@ -134,8 +134,9 @@ loop, then a closing window with the trained DFE weights on. `python3 -m escarp.
 gives each summer DAC's curve over every code from operating points, nominal and over eight seeds
 (`--dacs trim` for one DAC); with the threshold swept it also prints the least drain-source voltage
 of the threshold's degenerated bit sources and of its common-mode copy's, over the codes where each
-is on. The threshold curve takes 25 / 15 / 25 CPU minutes at tt / ss / ff (hand runs of a331856). `make crossed` runs each block bench at the locked corners and at four
-crossings of them and writes `doc/crossed_corners.rst`. `make margins` runs the lane and the slicer
+is on. The threshold curve takes 25 / 15 / 25 CPU minutes at tt / ss / ff (hand runs of a331856).
+`make crossed` runs each block bench at the locked corners and at four crossings of them and writes
+`doc/crossed_corners.rst`. `make margins` runs the lane and the slicer
 bank's benches at the estimated and the doubled wire loads and writes `doc/margins.rst`. A block
 bench runs at a corner with `signoff sim signoff/escarp.toml rx_summer --corner ss`.
 
