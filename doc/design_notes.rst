@@ -214,42 +214,51 @@ Threshold DAC mismatch
 
 Threshold carries under mismatch
    With 32 fins a half unit and no degeneration, a half unit of the threshold DAC is 0.217 uA (10 uA
-   on the reference's 1472 fins), deep in weak inversion, where a bit's current moves by gm/Id times
-   its threshold shift. At the carries on multiples of 32 codes the upper bit's shift against the
-   sum of the bits below it exceeded an LSB in some seeds: 2 / 21 / 22 backward steps over nominal
-   and 8 seeds of 10 mV on one fin at ss / tt / ff, by up to 0.008 / 0.20 / 0.32 mV at the summer
-   output (the hand runs of Threshold DAC mismatch). Each bit source now sits on a resistor of 204.8 kohm over its bit weight (204.8 kohm for
-   bit 0, 1.6 kohm for bit 7, times rfactor), 44.5 mV at tt, which divides the sources' threshold
-   mismatch by 1 + gm*R, and the reference diode on 4452 ohm, 44.5 mV at its 10 uA, so the mirror
-   ratio holds. The common-mode copy that feeds pthr was 3.125 fins a half unit on the weight's
-   diode, which cannot follow the degenerated sources over the corners; it is now an exact copy of
-   the threshold sources on the threshold's reference, with the same resistors and switches of 1,
-   1, 1, 2, 4, 8, 16 and 32 fins as the main switches, so it tracks the threshold current at every
-   corner and under the same kind of mismatch. Over nominal and the same 8 seeds the curve steps
-   back at no code at tt / ss / ff; its smallest step is 0.233 / 0.287 / 0.233 mV and its largest
-   0.99 / 1.30 / 1.03 mV at the summer output, mostly at the sign turn from -1 to 0 (nominal at
-   ss, 1.12 mV there against 1.31 mV before the change); the least sum node at full code is 217.5
-   / 211.4 / 219.7 mV, the least drain-source voltage of a bit source that is on 155.9 / 139.9 /
-   158.3 mV and of a copy source 214.3 / 163.7 / 243.1 mV (``python3 -m escarp.summer --corner X
-   --dacs threshold --jobs 1``, hand runs of a331856, schematic, 1503 / 878 / 1486 CPU seconds).
-   The nominal full scale at ss falls from 158.5 to 137.8 mV at the summer output, by 13 %
-   (the circuit of 445865c under the same bench, nominal only), since the degeneration follows
-   rfactor. The trim and weight DACs at ss keep no backward step and sum nodes of 215.8 and
-   198.9 mV (``--dacs trim`` and ``--dacs weight``, hand runs of a331856). The threshold curve's
-   operating points now fall back to gmin stepping at 479 of its 511 codes where the circuit
-   before took 52, so a run takes 137 CPU seconds nominal at ss against 35 (``--seeds 0``, hand
-   runs of a331856 and of the circuit of 445865c). The model bench at ss still trains (status f0, done,
-   no failure): the threshold step at the pad falls from 0.232 to 0.180 mV at code zero and the
-   full scale from 53.1 to 44.7 mV, so the curve is nearer a straight line (full scale over 255
-   steps at code zero 0.90 before, 0.97 now); the trained thresholds of e0, e1, e2, ee, o0, o1, o2
-   and oe move from -63, -2, 63, -125, -61, 0, 64, -129 to -69, 1, 61, -128, -62, -1, 69, -132,
-   and the other parameters move by less than 0.2 %. On those codes the model's smallest eye at
-   the summer outputs reads 105.0 mV against 113.0 mV and its smallest margin at the pad 8.66 mV
-   against 7.63 mV (``python3 -m escarp.model --corner ss``, hand runs of a331856 and of the
-   circuit of 445865c, model, 193 and 206 CPU seconds). A variant with 163840 ohm over the bit weight and
-   3562 ohm on the reference (35.6 mV) left more headroom but read two odd steps at ff, most likely
-   false operating points, in a hand run of an earlier build of this change whose commit is not
-   kept, and was set aside.
+   on the reference's 1472 fins), in weak inversion, where a bit's current moves by gm/Id times its
+   threshold shift. At the carries on multiples of 32 codes the upper bit's error against the bits
+   below it exceeded an LSB in some seeds: 2 / 21 / 22 backward steps over nominal and 8 seeds of 10
+   mV on one fin at ss / tt / ff, by up to 0.008 / 0.20 / 0.32 mV at the summer output (the hand
+   runs of Threshold DAC mismatch).
+
+   Each bit source now sits on a resistor of 204.8 kohm over its bit weight (bit 0 204.8 kohm, bit 7
+   1.6 kohm, times rfactor), 44.5 mV at tt, which divides the sources' threshold mismatch by 1 +
+   gm*R, and the reference diode on 4452 ohm, 44.5 mV at its 10 uA, so the mirror ratio holds. The
+   common-mode copy feeding pthr, 3.125 fins a half unit on the weight's diode, could not follow
+   degenerated sources over the corners; it is now an exact copy of the threshold sources on their
+   reference, with the same resistors and switches of 1, 1, 1, 2, 4, 8, 16 and 32 fins as the main
+   switches.
+
+   Over nominal and the same 8 seeds the curve steps back at no code at tt / ss / ff. Its smallest
+   step is 0.233 / 0.287 / 0.233 mV and its largest 0.99 / 1.30 / 1.03 mV at the summer output,
+   mostly at the sign turn from -1 to 0 (nominal at ss 1.12 mV there, 1.31 mV before the change);
+   the least sum node at full code is 217.5 / 211.4 / 219.7 mV, the least drain-source voltage of a
+   bit source that is on 155.9 / 139.9 / 158.3 mV and of a copy source 214.3 / 163.7 / 243.1 mV
+   (``python3 -m escarp.summer --corner X --dacs threshold --jobs 1``, hand runs of a331856,
+   schematic, 1503 / 878 / 1486 CPU seconds). The nominal full scale at ss falls from 158.5 to 137.8
+   mV at the summer output, by 13 %, since the degeneration follows rfactor; the threshold curve's
+   operating points fall back to gmin stepping at 479 of 511 codes against 52, 137 CPU seconds a run
+   against 35 (``--seeds 0``, hand runs of 6a13665 and of the circuit of 445865c under it). The trim
+   and weight DACs at ss keep no backward step and sum nodes of 215.8 and 198.9 mV (``--dacs trim``,
+   ``--dacs weight``, hand runs of 6a13665).
+
+   The model bench at ss still trains (status f0, no failure). Its threshold step at the pad falls
+   from 0.232 to 0.180 mV and its full scale from 53.1 to 44.7 mV, a straighter curve (full scale
+   over 255 zero-code steps 0.97 against 0.90); the other parameters move by less than 0.2 %. The
+   trained thresholds of e0, e1, e2, ee, o0, o1, o2 and oe move from -63, -2, 63, -125, -61, 0, 64,
+   -129 to -69, 1, 61, -128, -62, -1, 69, -132, and on them the model's smallest eye at the summer
+   outputs reads 105.0 mV against 113.0 mV and its smallest margin at the pad 8.66 against 7.63 mV
+   (``python3 -m escarp.model --corner ss``, hand runs of 6a13665 and of the circuit of 445865c
+   under it, model, 193 and 206 CPU seconds). The offset bench at ss reads a worst offset of 7.22 mV
+   at the summer output against 6.86 mV (10 mV row); the largest shift of an outer code's offset
+   from the zero code's falls from 34.2 to 17.0 mV, most likely since the degeneration also divides
+   the gain error between the summers' threshold DACs, and the trim range rises from 4.34 to 5.81
+   measured sigma (``python3 -m escarp.offset --corner ss --jobs 1``, hand runs of 4e36f8d and of
+   the circuit of 445865c under it, schematic, 340 and 366 CPU seconds). Neither bench was run at tt
+   or ff.
+
+   A variant with 163840 ohm over the bit weight and 3562 ohm on the reference (35.6 mV) left more
+   headroom but read two odd steps at ff, most likely false operating points, in a hand run of an
+   earlier build of this change whose commit is not kept, and was set aside.
 
 False operating point in the threshold curve
    Under the degenerated threshold DAC, at ngspice's default reltol of 1e-3, code -98 of seed 8 at

@@ -54,11 +54,11 @@ bench's threshold curve moved out of CI, gave the same figures but for CPU times
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
 | Lane CPU time a corner: training on the model plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 11.8 + 21.3 (tt), 10.6 + 20.3 (ss), 12.8 + 22.3 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
 | Model bench CPU time, tt / ss / ff | 11.9 / 10.5 / 11.6 minutes | 4 minutes (unmet) | model bench |
-| Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.59 / 6.86 / 5.62 mV (1.62 / 1.55 / 1.50 mV at the pad); at the zero code 4.00 / 3.04 / 4.76 mV | 10 mV | offset bench, tt, ss and ff |
-| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 5.51 / 4.34 / 4.58 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ss) | offset bench |
+| Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.59 / 6.86 / 5.62 mV (1.62 / 1.55 / 1.50 mV at the pad); at the zero code 4.00 / 3.04 / 4.76 mV; at ss with the degenerated threshold DAC 7.22 mV (1.68 mV at the pad), at the zero code 2.79 mV (hand run of 4e36f8d) | 10 mV | offset bench, tt, ss and ff |
+| Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 5.51 / 4.34 / 4.58 sigma; at ss with the degenerated threshold DAC 5.81 sigma (hand run of 4e36f8d) | at least 8, 10 mV; 4.5 sigma (unmet at ss in the CI run) | offset bench |
 | Offset bench CPU time, tt / ss / ff | 9.5 / 9.1 / 11.7 minutes (8.5 / 8.3 / 10.2 in the CI run of a91046a) | 8 minutes (unmet) | offset bench |
 | Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
-| Summer DFE weight DAC at each DFE level, nominal and 8 seeds, ss: backward steps, least sum node | 0, 198.9 mV (hand run, and again in a hand run of a331856) | 0; 150 mV | summer bench |
+| Summer DFE weight DAC at each DFE level, nominal and 8 seeds, ss: backward steps, least sum node | 0, 198.9 mV (hand run, and again in a hand run of 6a13665) | 0; 150 mV | summer bench |
 | Summer threshold DAC over every code, nominal and 8 seeds, tt / ss / ff: backward steps, least sum node at full code, least drain-source voltage of a bit source that is on (of a copy source) | 0 / 0 / 0; 217.5 / 211.4 / 219.7 mV; 155.9 / 139.9 / 158.3 mV (214.3 / 163.7 / 243.1 mV) | 0; 150 mV | `make summer-curves` (`--dacs threshold`), hand runs of a331856 |
 | Summer time constant, ss | 7.58 ps | budget 12 ps | rx_summer bench |
 | DFE loop, strobe edge to settled summer output, ss | 60.6 ps | budget 90 ps | dfe_loop bench |
