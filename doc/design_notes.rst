@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each failure met while designing the slice, with its cause and the fix. Figures come from the
 schematic benches named in each note, at the corner given.
