@@ -22,7 +22,7 @@ RTL = ROOT / "rtl" / "offset_cal.sv"
 BYTE_RTL = ROOT / "rtl" / "escarp_byte.sv"
 LMS_RTL = ROOT / "rtl" / "lms.sv"
 LOOP = ROOT / "tb" / "offset_loop.sv"
-CELLS = ["rx_vref", "rx_bias", "rx_preamp", "rx_summer", "rx_slicer"]
+CELLS = ["rx_vref", "rx_bias", "rx_preamp", "rx_summer", "rx_slicer", "rx_strobe"]
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 SIGMA_ONE_FIN = 10e-3
 SUMMERS = lane.SUMMERS
@@ -74,7 +74,7 @@ DFE_LEVELS = {1: (1, 0, 0), 2: (1, 1, 0)}
 STATES = tuple(DFE_LEVELS)
 
 # The StrongARMs' own offsets come from one transient a seed: every slicer from its own source through
-# the summer's 6 kohm load, its clock through the slice's last clock buffer with four slicers and four
+# the summer's 6 kohm load, its clock through the slice's clock driver with four slicers and four
 # deserialiser pins on it, bisected at two input common modes in turn. A phase's slicers take their
 # next candidate READ_LAG after their clock's source edge, once a slow decision has latched, and the
 # candidate settles for most of a period before the next decision.
@@ -299,16 +299,6 @@ THRESHOLD_PORTS = [f"t{index}" for index in range(8)] + ["ts"]
 TRIM_PORTS = [f"r{index}" for index in range(4)] + ["rs"]
 WEIGHT_PORTS = [f"w{index}" for index in range(5)]
 
-# the slice's last clock buffer, as in rx_strobe
-CLOCK_BUFFER = [
-    ".subckt offset_clock_buffer in out vdd vss",
-    "Nbufferp1 middle in vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07",
-    "Nbuffern1 middle in vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07",
-    "Nbufferp2 out middle vdd vdd pmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07",
-    "Nbuffern2 out middle vss vss nmos_lvt l=20n nfin=16 asej=1.168e-14 adej=1.168e-14 psej=8.64e-07 pdej=8.64e-07",
-    "Cw_middle middle vss {0.15f*cfactor}",
-    ".ends",
-]
 
 
 def head(title, header, netlist):
@@ -355,15 +345,16 @@ def transient_options(stepped_sources=True):
 
 def slicer_deck(header, netlist, cells, commons, shifts, vdd, step, stepped_sources=True):
     """The eight slicers with their mismatch (shifts), each from its own pair of sources through the
-    summer's 6 kohm loads, clocked through the slice's last clock buffer; each slicer's threshold
+    summer's 6 kohm loads, clocked through the slice's clock driver (rx_strobe_driver); each slicer's threshold
     bisected at the two common modes (V) in turn."""
     cards = head("* ESCARP offset bench: the StrongARMs' own offsets at two input common modes", header, netlist)
-    cards += ["Vvdd vdd 0 {vdd}"] + CLOCK_BUFFER
+    cards += ["Vvdd vdd 0 {vdd}"]
     for phase in ("even", "odd"):
         cards += [f"Vclk_{phase} clock_source_{phase} 0 PULSE(0 {{vdd}} {edge(0, phase):.6g} {EDGE:g} {EDGE:g}"
                   f" {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
                   f"Rclk_{phase} clock_source_{phase} clock_in_{phase} 50",
-                  f"xclock_{phase} clock_in_{phase} clk_{phase} vdd 0 offset_clock_buffer",
+                  instance_line(f"xclock_{phase}", "rx_strobe_driver", cells,
+                                {"in": f"clock_in_{phase}", "clk": f"clk_{phase}", "vdd": "vdd", "vss": "0"}),
                   f"Cr_clk_{phase} clk_{phase} 0 {{3f*cfactor}}", f"Cd_clk_{phase} clk_{phase} 0 {4 * DESERIALISER_PIN:g}"]
     for summer in SUMMERS:
         cards += [f"Vin_{summer}_{side} source_{summer}_{side} 0 dc {commons[0]:.9g}" for side in ("p", "n")]

@@ -325,7 +325,7 @@ def test_slicer_deck_mismatches_only_the_slicers_behind_the_summer_load_and_cloc
         assert f"Rsummer_{summer}_p source_{summer}_p {summer}_p {{6k*rfactor}}" in deck
         assert f"Vin_{summer}_n source_{summer}_n 0 dc 0.41" in deck
     # each phase's clock through the buffer, with four slicers on it
-    assert "xclock_even clock_in_even clk_even vdd 0 offset_clock_buffer" in deck
+    assert "xclock_even clock_in_even clk_even vdd 0 rx_strobe_driver" in deck
     assert sum(1 for line in elements(deck) if line.startswith("xk") and line.split()[3] == "clk_odd") == 4
     assert sum(1 for line in elements(deck) if line.split()[0][:-1] == "Ngate_e1_q") == offset.DFE_GATES
     assert not [line for line in elements(deck) if line[0].upper() in "BEFGH"]
