@@ -333,10 +333,17 @@ Benches in the slice's clock
    spread from run to run as the pending list says (dfe_weight_spread), so one run a side does not show
    how much of the ss eye the new figures cost.
 
-   The model's strobe, read-path and aperture decks hold the routes at their estimate, where the lane
-   signs off the doubled view: with the clock route of rx_slice at 6 fF the strobe deck's even clock
-   rises in 19.5 / 28.4 / 15.2 ps in place of 16.8 / 23.4 / 13.6 and comes 2.0 / 3.4 / 1.1 ps later
-   (hand runs of that deck with its route doubled, commit 5c6e577).
+   The model's strobe, clock and aperture decks held the bank's routes (the clocks' 3 fF, the slicer
+   outputs' 1 fF, the preamp outputs' 2 fF) at their estimate beside summers and slicers at rx_slice's
+   own doubled wire loads, where the lane signs off the doubled view: with the clock route of rx_slice
+   at 6 fF the strobe deck's even clock rises in 19.5 / 28.4 / 15.2 ps in place of 16.8 / 23.4 / 13.6
+   and comes 2.0 / 3.4 / 1.1 ps later (hand runs of that deck with its route doubled, commit 5c6e577).
+   Each route card of those decks now carries ``wire_factor``, set to rx_slice's own 2 in the deck,
+   and the margins' wire-load views put their factor in its place.
+
+   The offset bench clocked its StrongARMs through a copy of the same driver written into
+   escarp/offset.py, which lacked the 0.15 fF wire load on the clock; it now instantiates
+   ``rx_strobe_driver`` from the 50 ohm pulse as before.
 
 Strobe receiver
 ---------------
@@ -787,6 +794,28 @@ Word alignment at ss with doubled wire loads
    choice of a coarse code three cells lower on slice 7. The margins table therefore runs the lane on
    slice 0's codes as the failed training left them, and says so. The lane bench under sign-off stops
    at that failure, so its ss rows cannot pass until the alignment is fixed.
+
+Model bench at the crossings
+   ``make crossed`` now runs the model bench at each crossing (``python3 -m escarp.model --corner ss
+   --crossing 'ss cold'``). A first run of commit f46ca1e trained the byte at ff hot with a low supply
+   and at ss with fast passives (status f0 at both, 14.9 and 14.6 us, 179 and 180 CPU seconds), and
+   stopped at ss cold and at ff with slow passives on the strobe deck's settling check ('the strobe
+   deck's clocks move by more than 3 ps over its last edges'). There the clocks start later after the
+   deck's cold start: over 36 symbols the even clock's delay from its pad crossing ran 108.0, 98.6,
+   94.3, 92.1, 90.9, 90.3, 90.1 and 90.0 ps at ss cold, about halving the rest each edge, and moved by
+   5.8 ps over the last 8 edges at ff with slow passives. A strobe deck whose clocks have not settled
+   now runs once more over twice the symbols, and fails if they still move.
+
+   With that (commit 0864ac7), ss cold trained (status f0, 14.5 us) and then stopped in the summer transfer deck:
+   source stepping alone (``noopiter gminsteps=0``) failed at the pad sweep's first points ('timestep
+   too small' at rx_bias's enable node) after about 480 seconds of wall time on a loaded machine. That
+   deck also set the other phase's decisions from B sources. It now holds each decision at a level
+   behind 1 kohm, one DC sweep a DFE level, on ngspice's own operating-point sequence, which took 14.6
+   CPU seconds at ss cold and 13.3 against 10.0 at ss with fast passives, with the eyes there within
+   0.003 mV and the threshold error within 0.002 mV of the earlier deck (hand runs of the deck,
+   schematic). At ff with slow passives the aperture sweep then found no flip on falling toggles, with
+   the behavioural clock of that time; the aperture deck is now clocked through rx_strobe_driver and
+   placed by the driver's measured delay.
 
 Offset calibration
 ------------------
