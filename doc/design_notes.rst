@@ -815,7 +815,12 @@ Model bench at the crossings
    0.003 mV and the threshold error within 0.002 mV of the earlier deck (hand runs of the deck,
    schematic). At ff with slow passives the aperture sweep then found no flip on falling toggles, with
    the behavioural clock of that time; the aperture deck is now clocked through rx_strobe_driver and
-   placed by the driver's measured delay.
+   placed by the driver's measured delay. On commit a947ca5, with the slicer and DFE loop benches
+   clocked through the driver, the byte trained again at ff hot with a low supply and at ss with fast
+   passives (263 and 269 CPU seconds), while at ss cold the model's rx_slicer bench and at ff with slow
+   passives its DFE loop bench found no operating point (dynamic and true gmin stepping, source
+   stepping and the transient operating point all failed, last at tap15 and at rx_bias's enable
+   node). This is open.
 
 Offset calibration
 ------------------
