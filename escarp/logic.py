@@ -57,13 +57,16 @@ def build(folder):
     and only lightly (-Og): that makes the runs about six times faster than without, while -O1 or
     optimising the rest would add a quarter of a minute or more to the build for little. Loops are
     not unrolled, which cuts the C++ from 19.6 to 13.1 MB and the build from about 79 to 51 to 57 CPU
-    seconds, with the same training output and its run as fast."""
+    seconds, with the same training output and its run as fast. The C++ is not split (--output-split 0):
+    one translation unit at -Og in place of a fast and a slow one, each behind a precompiled header of
+    its own, took the C++ compiles from 24.1 to 20.2 CPU seconds and the build from 28.0 to 24.0, with
+    the same training output."""
     folder = Path(folder)
     objects = folder / "obj"
     if objects.exists():
         shutil.rmtree(objects)
     command = [tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "tb_byte", "-Mdir", str(objects), "-o", "tb_byte",
+               "--top-module", "tb_byte", "-Mdir", str(objects), "-o", "tb_byte", "--output-split", "0",
                "-MAKEFLAGS", "OPT_FAST=-Og OPT_SLOW=-O0 OPT_GLOBAL=-O0", "--unroll-count", "1", "--unroll-stmts", "1",
                *[str(path) for path in sources()]]
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
