@@ -415,8 +415,11 @@ def whole_delay(delay, bench_ps, period_ps=2 * UI_PS):
 # crossing. The clock is a ramp of the strobe deck's 20-80 % rise. The toggles step by 1 ps, so each
 # sense steps by 2 ps and the two senses' steps lie 1 ps apart; that moved the instant by 0.5 ps at tt
 # and ss against steps of 0.5 ps (the earlier deck's records with every other toggle of each sense).
-# --proof runs both (APERTURE_STEP_FULL).
-APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 16e-12, 1e-12
+# --proof runs both (APERTURE_STEP_FULL). The decisions flipped between offsets of 0 and 3 ps at ss, 1
+# and 4 ps at tt and 3 and 6 ps at ff (the model bench at 445865c), so the sweep ends at 10 ps, 4 ps
+# past the latest flip, where it ran to 16 ps: a toggle decides ahead of the later ones, so the
+# toggles left out move no decision before them, and a flip outside the sweep fails the deck.
+APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 10e-12, 1e-12
 APERTURE_STEP_FULL = 0.5e-12
 APERTURE_LEAD = 4            # clock periods ahead of the sweep
 APERTURE_PAD_MV = 15.0       # the pad's step either side of the reference, about 65 mV at the summer

@@ -672,8 +672,8 @@ def test_sampling_instant_of_a_known_slicer():
     instant, delay = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
     assert instant == pytest.approx(8e-12, abs=0.3e-12)
     assert delay == pytest.approx(18e-12, abs=0.3e-12)
-    late, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=12.0, falling=12.0), clocks, offsets, 0.7)
-    assert late == pytest.approx(12e-12, abs=0.3e-12)
+    early, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=4.0, falling=4.0), clocks, offsets, 0.7)
+    assert early == pytest.approx(4e-12, abs=0.3e-12)
 
 
 @pytest.mark.parametrize("limits", [(-5.0, -5.0), (30.0, 30.0)])
