@@ -23,9 +23,10 @@ PULSE_UI_LENGTH = 14
 COARSE, FINE = 10, 32
 SHAPE_COARSE = 5            # the coarse code whose fine curve the model takes
 # the fine codes of that curve that the model measures; it interpolates the others, which moves no
-# code by more than 0.31 ps against the bench's whole curve at its 2 ps steps at tt and ss (spans of
-# 34 and 45 ps)
-SHAPE_FINES = tuple(range(0, 29, 4)) + (31,)
+# code by more than 0.29 and 0.20 ps against the bench's whole curve at its 2 ps steps at tt and ss
+# (spans of 34 and 45 ps), where every fourth code moved them by 0.31 and 0.18 ps. One code either
+# side of the middle code takes the strobe cut's scan from 15 windows to 13.
+SHAPE_FINES = (0, 7, 16, 24, 31)
 PHASES = ("even", "odd")
 
 # What the model reads from each block bench, beside the strobe's delay table

@@ -94,7 +94,7 @@ def test_strobe_table_missing_or_garbled_fails(skip, extra):
 def split_log(shared=((5, 16),)):
     """A cut's lines with the odd phase 0.3 ps early: each code on one phase but the shared ones."""
     lines = []
-    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in range(4, 29, 4)]
+    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in (7, 24)]
     for index, (coarse, fine) in enumerate(codes + list(shared)):
         delay = 140 + 25 * coarse + fine
         if (coarse, fine) in shared:
@@ -106,11 +106,11 @@ def split_log(shared=((5, 16),)):
 
 def test_strobe_table_of_a_split_scan_fills_each_phase_from_the_other():
     even, odd = (params.strobe_delays(split_log())[phase] for phase in params.PHASES)
-    assert set(even) == set(odd) and len(even) == 29
+    assert set(even) == set(odd) and len(even) == 25
     assert even[(3, 0)] == pytest.approx(215) and odd[(3, 0)] == pytest.approx(214.7)
     assert even[(3, 31)] == pytest.approx(246) and odd[(3, 31)] == pytest.approx(245.7)
     low, high, shape = params.strobe_table(split_log(), params.SHAPE_FINES)["odd"]
-    assert low[2] == pytest.approx(189.7) and high[2] == pytest.approx(220.7) and shape[8] == pytest.approx(8 / 31)
+    assert low[2] == pytest.approx(189.7) and high[2] == pytest.approx(220.7) and shape[10] == pytest.approx(10 / 31)
 
 
 def test_a_split_scan_without_a_shared_code_fails():

@@ -264,10 +264,10 @@ def test_strobe_plan_puts_each_model_code_on_one_phase(tmp_path):
     deck = strobe_deck()
     total = int(training.WINDOWS_LINE.search(deck).group(1))
     plan = cut_plan(deck, tmp_path)
-    assert len(plan) == training.STROBE_KEPT == 15
+    assert len(plan) == training.STROBE_KEPT == 13
     assert plan[0][:4] == (5, 16, 5, 16)
     codes = [code for row in plan[1:] for code in (row[:2], row[2:4])]
-    wanted = {(coarse, fine) for coarse in range(11) for fine in (0, 31)} | {(5, fine) for fine in range(0, 29, 4)}
+    wanted = {(coarse, fine) for coarse in range(11) for fine in (0, 31)} | {(5, fine) for fine in (7, 16, 24)}
     assert len(codes) == len(set(codes)) and set(codes) | {(5, 16)} == wanted
     # each phase's search starts near its last delay: codes a coarse step apart, or back to window 0
     back = [index for index, row in enumerate(plan) if row[4] >= 0]
@@ -280,7 +280,7 @@ def test_strobe_plan_puts_each_model_code_on_one_phase(tmp_path):
     window = training.spice_number(training.WINDOW_LINE.search(deck).group(1))
     stop = training.spice_number(training.TRAN_LINE.search(deck).group(2))
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
-    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 1) * window + 14 * 1.5e-9, abs=1e-15)
+    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 1) * window + 12 * 1.5e-9, abs=1e-15)
     assert "let window = 1.5n\n" in line.string and "  let t_start = t_window + 650p\n" in line.string
     assert line.group(1) == training.TRAN_LINE.search(deck).group(1) and line.group(3) == f" 0 {training.STROBE_STEP}"
 
@@ -300,9 +300,9 @@ def test_a_plan_of_another_size_or_middle_fails(tmp_path):
     assert "window 0 is not at coarse 5, fine 16" in cut_plan(moved, tmp_path)
 
 
-@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 30e-9),
-                                                     (".tran 5p 149n", "1.25n", 30e-9),
-                                                     (".tran 5p 150n 0", "1.25n", 31e-9)])
+@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 27e-9),
+                                                     (".tran 5p 149n", "1.25n", 27e-9),
+                                                     (".tran 5p 150n 0", "1.25n", 28e-9)])
 def test_strobe_transient_follows_the_bench(tran, window, expected):
     deck = strobe_deck().replace(".tran 5p 205n 0 2p", tran).replace("let window = 1.75n", f"let window = {window}")
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
@@ -317,7 +317,7 @@ def test_strobe_transient_follows_the_bench(tran, window, expected):
     (".tran 5p 205n 0 2p\n", ".tran 5p 190n 0 2p\n"),                 # shorter than the bench's windows
     ("  let t_start = t_window + 900p\n", "  let t_start = t_window + 800p\n"),  # its edges entering elsewhere
     ("let window = 1.75n\n", "let window = 1.75n\nlet plan_fine[3] = 0\n"),   # plan built after the timing
-    ("let windows = 113\n", "let windows = 15\n"),                    # no more windows than the model's
+    ("let windows = 113\n", "let windows = 13\n"),                    # no more windows than the model's
     ('  echo "code $&shown_coarse $&shown_fine $&shown_even $&shown_odd"\n', ""),   # no table line
     (".tran 5p 205n 0 2p\n", ".tran 5p 205n 1n 2p\n"),                # a transient that starts late
 ])
@@ -488,7 +488,7 @@ def test_driver_bench_ends_after_its_held_levels():
 def strobe_lines(shift=0.0, split=False):
     """Strobe table lines of a known delay line, 140 + 25 c + f ps, odd 0.3 ps early, all later by
     shift: as the bench prints them, or as the model's cut does with each code on one phase."""
-    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in range(4, 29, 4)]
+    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in (7, 24)]
     if not split:
         codes += [(coarse, fine) for coarse in (0, 5, 10) for fine in range(32)]
         return "".join(f"code {c} {f} {140 + 25 * c + f + shift} {139.7 + 25 * c + f + shift}\n" for c, f in codes)
@@ -707,14 +707,14 @@ def cut_strobe_log(skip=None):
 def test_strobe_table_interpolates_the_cut_fine_curve():
     table = params.strobe_table(cut_strobe_log(), params.SHAPE_FINES)
     _, _, shape = table["even"]
-    # between the measured codes 4 and 8 the curve is taken straight, over the even span of 62 ps
-    four, eight = 4 + 16 / 31, 8 + 64 / 31
-    assert shape[6] == pytest.approx((four + eight) / 2 / 62) and shape[8] == pytest.approx(eight / 62)
-    assert table["odd"][2][6] == pytest.approx(6 / 31)
+    # between the measured codes 7 and 16 the curve is taken straight, over the even span of 62 ps
+    seven, sixteen = 7 + 49 / 31, 16 + 256 / 31
+    assert shape[10] == pytest.approx((seven + (sixteen - seven) / 3) / 62) and shape[16] == pytest.approx(sixteen / 62)
+    assert table["odd"][2][10] == pytest.approx(10 / 31)
     with pytest.raises(params.ParameterError):
         params.strobe_table(cut_strobe_log())            # the whole curve asked of a cut bench
     with pytest.raises(params.ParameterError):
-        params.strobe_table(cut_strobe_log(skip=(5, 12)), params.SHAPE_FINES)
+        params.strobe_table(cut_strobe_log(skip=(5, 24)), params.SHAPE_FINES)
 
 
 def test_model_reads_the_slice_strobe_and_aperture(tmp_path):
