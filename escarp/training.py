@@ -69,9 +69,13 @@ PREAMP_WINDOW = 0.06         # the bench's gain sweep either side of the middle 
 PREAMP_STEP = 1e-3
 WEIGHT_WINDOW = 6e-3         # either side of the middle threshold, for weights 0 and 1
 WEIGHT_STEP = 0.2e-3
-OFFSET_WINDOW = 12e-3        # either side of the unshifted crossing, for each device's shift
+# Each device's shift moves the even summer's crossing by at most 1.12 mV, and trims -15 and 15 put
+# it 7.7 to 9.3 mV and 43.6 to 58.9 mV above the middle reference at tt, ss and ff, where the bench
+# sweeps 80 mV either side. The sweeps keep the grid of their step about the unshifted crossing or
+# the reference, so a narrower sweep reads the same crossing, and a crossing outside it fails.
+OFFSET_WINDOW = 4e-3         # either side of the unshifted crossing, for each device's shift
 OFFSET_STEP = 0.5e-3
-TRIM_WINDOW = 0.08           # the bench's sweep either side of the middle reference, for trim 15 and -15
+TRIM_FROM, TRIM_TO = -0.005, 0.075   # about the middle reference, for trim 15 and -15
 TRIM_STEP = 1e-3
 # lines of each bench's control block that set the conditions these decks copy
 SUMMER_ANCHORS = [
@@ -180,8 +184,8 @@ def preamp_deck(header, netlist):
     for weight in (0, 1):
         lines += [f"alterparam weight = {weight}", "reset", f"dc vpad $from $to {WEIGHT_STEP:g}",
                   "let even = v(evenp) - v(evenn)", "let odd = v(oddp) - v(oddn)", f"wrdata weight{weight}.txt even odd"]
-    lines += ["", "* trim at both ends", "alterparam weight = 21", f"let x = $vq*0.75 - {TRIM_WINDOW:g}", "set from = $&x",
-              f"let x = $vq*0.75 + {TRIM_WINDOW:g}", "set to = $&x"]
+    lines += ["", "* trim at both ends", "alterparam weight = 21", f"let x = $vq*0.75 + {TRIM_FROM:g}", "set from = $&x",
+              f"let x = $vq*0.75 + {TRIM_TO:g}", "set to = $&x"]
     for trim, name in ((15, "up"), (-15, "down")):
         lines += [f"alterparam trim = {trim}", "reset", f"dc vpad $from $to {TRIM_STEP:g}",
                   "let even = v(evenp) - v(evenn)", f"wrdata trim_{name}.txt even"]
