@@ -638,9 +638,14 @@ def proof(corner, folder, jobs=2, reuse=None):
 # threshold on either side at each DFE level, so the sweep spans those samples' inputs with
 # TRANSFER_MARGIN beyond them, at TRANSFER_STEP, over which the transfer is straight to about 0.1 mV
 # at the output where it is steepest. The slicers are left out: at DC their inputs draw no current.
+# Nor do a preamp's and a summer's inputs, so each preamp has a deck of its own, swept over its own
+# summers' samples (about 100 mV at the pad where the three span 250 mV), and each of its summers is
+# there four times, once at each DFE level, its three DFE inputs held as a thermometer by register
+# outputs like its codes; all four copies hang on the one preamp's outputs.
 TRANSFER_STEP = 2e-3
 TRANSFER_MARGIN = 4e-3
 PREAMPS = {"vref_low": ("e0", "o0"), "vref": ("e1", "o1"), "vref_high": ("e2", "o2")}
+LEVELS = 4
 CODE_OHMS = 5e3              # a register output holding a static code, as in the lane
 
 
@@ -652,45 +657,52 @@ def code_bits(value, count):
     return [(magnitude >> index) & 1 for index in range(count)], int(value < 0)
 
 
-def transfer_deck(header, codes, low_mv, high_mv):
-    """One DC sweep of the pad into the three data preamps and their six summers at the slice's codes,
-    nested in a sweep of the DFE level 0 to 3 that sets the other phase's three decisions as a
-    thermometer; transfer.txt holds the six differential outputs, level by level."""
+def transfer_columns(reference):
+    """The columns of a preamp's transfer record: each of its summers at each DFE level."""
+    return [f"{name}_l{level}_out" for name in PREAMPS[reference] for level in range(LEVELS)]
+
+
+def transfer_deck(header, codes, reference, low_mv, high_mv):
+    """One DC sweep of the pad into the data preamp of reference, at its code, and into a copy of each
+    of its two summers at their codes for each DFE level 0 to 3, whose other-phase decisions d0 to d2
+    are on for levels above 0, 1 and 2; transfer.txt holds the eight differential outputs."""
     circuits = ROOT / "circuits"
-    lines = ["ESCARP model: DC transfer from the pad to each data summer's output at its trained codes",
+    lines = [f"ESCARP model: DC transfer from the pad to the outputs of the data summers on {reference} at their "
+             "trained codes and each DFE level",
              *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_vref", "rx_preamp", "rx_summer")],
              "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}", "Vhigh code_high 0 {vdd}", "Vlow code_low 0 0",
-             "Vpad pad 0 dc 0.5", "Ven en 0 {vdd}", "Vcal cal 0 0", "Xbias en nbias vdd 0 rx_bias",
-             "* the other phase's data decisions d0 to d2, on for levels above 0, 1 and 2",
-             "Vlevel level 0 dc 0",
-             *[f"Bd{k} d{k} 0 V={{vdd}}*u(v(level)-{k + 0.5})\nBd{k}b d{k}b 0 V={{vdd}}*u({k + 0.5}-v(level))"
-               for k in range(3)]]
+             "Vpad pad 0 dc 0.5", "Ven en 0 {vdd}", "Vcal cal 0 0", "Xbias en nbias vdd 0 rx_bias"]
 
     def held(net, bit):
         return f"R{net} {net} {'code_high' if bit else 'code_low'} {CODE_OHMS:g}"
 
-    for reference, pair in PREAMPS.items():
-        magnitude, _ = code_bits(codes[reference], 8)
-        nets = [f"{reference}_c{index}" for index in range(8)]
-        lines += [held(net, bit) for net, bit in zip(nets, magnitude)]
-        lines.append(f"X{reference} {' '.join(nets)} {reference} vddq 0 rx_vref")
-        lines.append(f"Xpre_{reference} pad {reference} {reference} cal {reference}_p {reference}_n nbias vdd 0 rx_preamp")
-        for name in pair:
-            summer = codes["summer"][name]
-            threshold, threshold_sign = code_bits(summer["threshold"], 8)
-            trim, trim_sign = code_bits(summer["trim"], 4)
-            weight, _ = code_bits(summer["weight"], 5)
-            ports = ([(f"{name}_t{k}", bit) for k, bit in enumerate(threshold)] + [(f"{name}_ts", threshold_sign)]
-                     + [(f"{name}_r{k}", bit) for k, bit in enumerate(trim)] + [(f"{name}_rs", trim_sign)]
-                     + [(f"{name}_w{k}", bit) for k, bit in enumerate(weight)])
-            lines += [held(net, bit) for net, bit in ports]
-            lines.append(f"X{name} {reference}_p {reference}_n {name}_p {name}_n {' '.join(net for net, _ in ports)} "
-                         "d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer")
-    outputs = " ".join(f"{name}_out" for name in DATA_SUMMERS)
+    magnitude, _ = code_bits(codes[reference], 8)
+    nets = [f"{reference}_c{index}" for index in range(8)]
+    lines += [held(net, bit) for net, bit in zip(nets, magnitude)]
+    lines.append(f"X{reference} {' '.join(nets)} {reference} vddq 0 rx_vref")
+    lines.append(f"Xpre pad {reference} {reference} cal pre_p pre_n nbias vdd 0 rx_preamp")
+    lines.append("* the other phase's decisions d0 to d2 at each DFE level")
+    for level in range(LEVELS):
+        for k in range(3):
+            lines += [held(f"l{level}_d{k}", level > k), held(f"l{level}_d{k}b", level <= k)]
+    for name in PREAMPS[reference]:
+        summer = codes["summer"][name]
+        threshold, threshold_sign = code_bits(summer["threshold"], 8)
+        trim, trim_sign = code_bits(summer["trim"], 4)
+        weight, _ = code_bits(summer["weight"], 5)
+        ports = ([(f"{name}_t{k}", bit) for k, bit in enumerate(threshold)] + [(f"{name}_ts", threshold_sign)]
+                 + [(f"{name}_r{k}", bit) for k, bit in enumerate(trim)] + [(f"{name}_rs", trim_sign)]
+                 + [(f"{name}_w{k}", bit) for k, bit in enumerate(weight)])
+        lines += [held(net, bit) for net, bit in ports]
+        for level in range(LEVELS):
+            decisions = " ".join(f"l{level}_d{k} l{level}_d{k}b" for k in range(3))
+            lines.append(f"X{name}_l{level} pre_p pre_n {name}_l{level}_p {name}_l{level}_n "
+                         f"{' '.join(net for net, _ in ports)} {decisions} nbias vdd 0 rx_summer")
+    columns = transfer_columns(reference)
     lines += [params.SOLVER, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g} vlevel 0 3 1",
-              *[f"let {name}_out = v({name}_p) - v({name}_n)" for name in DATA_SUMMERS],
-              f"wrdata transfer.txt {outputs}", "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
+              f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g}",
+              *[f"let {column} = v({column[:-4]}_p) - v({column[:-4]}_n)" for column in columns],
+              f"wrdata transfer.txt {' '.join(columns)}", "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -701,7 +713,7 @@ def nearest(samples):
     for name in DATA_SUMMERS:
         sample = samples[name]
         found[name] = {}
-        for level in range(4):
+        for level in range(LEVELS):
             chosen = sample["level"] == level
             above = sample["input"][chosen & sample["above"]]
             below = sample["input"][chosen & ~sample["above"]]
@@ -709,33 +721,47 @@ def nearest(samples):
     return found
 
 
+def transfer_window(levels):
+    """The sweep (mV at the pad) over the inputs of a preamp's samples nearest its summers'
+    thresholds, TRANSFER_MARGIN beyond them, on the grid of TRANSFER_STEP; none of them fails."""
+    inputs = [value for found in levels for pair in found.values() for value in pair if value is not None]
+    if not inputs:
+        raise ModelError("no sample near a threshold to sweep the transfer over")
+    step = 1e3 * TRANSFER_STEP
+    return (step * np.floor((min(inputs) - 1e3 * TRANSFER_MARGIN) / step),
+            step * np.ceil((max(inputs) + 1e3 * TRANSFER_MARGIN) / step))
+
+
 def summer_transfers(header, netlist, codes, samples, folder):
     """{summer: [(pad mV, output mV) for DFE levels 0 to 3]} at the slice's codes, over the inputs of
-    the samples nearest each threshold."""
-    folder = Path(folder) / "transfer"
-    folder.mkdir(parents=True, exist_ok=True)
-    inputs = [value for levels in nearest(samples).values() for pair in levels.values() for value in pair
-              if value is not None]
-    low, high = min(inputs) - 1e3 * TRANSFER_MARGIN, max(inputs) + 1e3 * TRANSFER_MARGIN
-    deck = transfer_deck(header, codes, low, high)
-    if netlist:
-        deck = use_netlist(deck, netlist)
-    try:
-        spice.run(deck, folder, "transfer", 20, spice.init_folder(folder))
-        text = (folder / "transfer.txt").read_text()
-    except (spice.SimulationError, OSError) as error:
-        raise ModelError(f"the transfer bench failed: {error}") from None
-    return split_transfers(text)
+    the samples nearest each threshold, from one deck for each preamp."""
+    found = nearest(samples)
+    tables = {}
+    for reference, pair in PREAMPS.items():
+        deck_folder = Path(folder) / "transfer" / reference
+        deck_folder.mkdir(parents=True, exist_ok=True)
+        deck = transfer_deck(header, codes, reference, *transfer_window([found[name] for name in pair]))
+        if netlist:
+            deck = use_netlist(deck, netlist)
+        try:
+            spice.run(deck, deck_folder, "transfer", 20, spice.init_folder(deck_folder))
+            text = (deck_folder / "transfer.txt").read_text()
+        except (spice.SimulationError, OSError) as error:
+            raise ModelError(f"the transfer deck of {reference} failed: {error}") from None
+        tables.update(split_transfers(text, reference))
+    return tables
 
 
-def split_transfers(text):
-    """The nested sweep's wrdata text (v-sweep and the six outputs) cut into its four DFE levels; a
-    record that is garbled or not four equal sweeps of a rising pad voltage fails."""
+def split_transfers(text, reference):
+    """A preamp's transfer record (v-sweep and its summers' outputs at each DFE level) as {summer:
+    [(pad mV, output mV) for each level]}; a record that is garbled or not one sweep of a rising pad
+    voltage fails."""
     try:
-        levels = split_sweeps(text, [f"{name}_out" for name in DATA_SUMMERS], 4)
+        record, = split_sweeps(text, transfer_columns(reference), 1)
     except ModelError as error:
         raise ModelError(f"the transfer {error}") from None
-    return {name: [(1e3 * level["sweep"], 1e3 * level[f"{name}_out"]) for level in levels] for name in DATA_SUMMERS}
+    return {name: [(1e3 * record["sweep"], 1e3 * record[f"{name}_l{level}_out"]) for level in range(LEVELS)]
+            for name in PREAMPS[reference]}
 
 
 def read_samples(text):

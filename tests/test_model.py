@@ -1,5 +1,6 @@
 """The model bench's reading of the trained codes, the codes file for the lane, and its deck cuts."""
 
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -423,26 +424,37 @@ def test_eye_figures_pick_the_smallest_eye_and_margin():
     assert figures["model_eye_height_mv"] == pytest.approx(135) and figures["model_lane_margin_mv"] == pytest.approx(60)
 
 
-def transfer_text(count=5, levels=4):
-    names = ["v-sweep"] + [f"{name}_out" for name in slice_codes.DATA_SUMMERS]
+def transfer_text(count=5, levels=4, reference="vref_high"):
+    names = ["v-sweep"] + [f"{name}_l{level}_out" for name in training.PREAMPS[reference] for level in range(levels)]
     rows = [" ".join(names)]
-    for level in range(levels):
-        for k in range(count):
-            rows.append(" ".join(f"{value:.6e}" for value in [0.4 + 0.01 * k] + [0.1 * k - 0.01 * level] * 6))
+    for k in range(count):
+        values = [0.1 * k - 0.01 * level + 0.001 * index for index in range(2) for level in range(levels)]
+        rows.append(" ".join(f"{value:.6e}" for value in [0.4 + 0.01 * k] + values))
     return "\n".join(rows) + "\n"
 
 
-def test_transfer_record_is_cut_into_its_levels():
-    tables = training.split_transfers(transfer_text())
+def test_transfer_record_is_cut_into_its_summers_and_levels():
+    tables = training.split_transfers(transfer_text(), "vref_high")
+    assert sorted(tables) == ["e2", "o2"]
     pad, value = tables["e2"][3]
     assert list(np.round(pad, 6)) == [400, 410, 420, 430, 440] and value[1] == pytest.approx(100 - 30)
+    assert tables["o2"][0][1][1] == pytest.approx(101) and tables["o2"][2][1][4] == pytest.approx(400 - 20 + 1)
 
 
-@pytest.mark.parametrize("text", [transfer_text(levels=3), transfer_text().replace("o2_out", "o3_out"),
-                                  transfer_text().replace("4.100000e-01", "x", 1), transfer_text(count=2)])
+@pytest.mark.parametrize("text", [transfer_text(levels=3), transfer_text().replace("o2_l3_out", "o1_l3_out"),
+                                  transfer_text().replace("4.100000e-01", "x", 1), transfer_text(count=2),
+                                  transfer_text(reference="vref")])
 def test_garbled_transfer_record_fails(text):
     with pytest.raises(training.ModelError):
-        training.split_transfers(text)
+        training.split_transfers(text, "vref_high")
+
+
+def test_transfer_window_spans_the_nearest_samples_on_the_step_grid():
+    levels = [{0: (450.2, 401.3), 1: (None, 420.0)}, {2: (500.1, None), 3: (None, None)}]
+    assert training.transfer_window(levels) == pytest.approx((396.0, 506.0))
+    assert training.transfer_window(list(reversed(levels))) == pytest.approx((396.0, 506.0))
+    with pytest.raises(training.ModelError):
+        training.transfer_window([{0: (None, None)}])
 
 
 def test_bench_codes_text_holds_every_code():
@@ -455,13 +467,24 @@ def test_bench_codes_text_holds_every_code():
 
 def test_transfer_deck_holds_the_codes():
     codes = slice_codes.trained_codes(TRAINING)
-    deck = training.transfer_deck("* header\n", codes, 380.0, 690.0)
+    deck = training.transfer_deck("* header\n", codes, "vref_high", 380.0, 690.0)
     # vref_high 195 = 0b11000011; e2's trim -5 on r0 and r2 with its sign; weight 23 = 0b10111
     assert [f"Rvref_high_c{k} vref_high_c{k} code_{'high' if bit else 'low'}" in deck
             for k, bit in enumerate([1, 1, 0, 0, 0, 0, 1, 1])] == [True] * 8
     assert "Re2_r0 e2_r0 code_high" in deck and "Re2_r1 e2_r1 code_low" in deck and "Re2_rs e2_rs code_high" in deck
     assert "Ro2_w3 o2_w3 code_low" in deck and "Ro2_w4 o2_w4 code_high" in deck
-    assert "dc vpad 0.38 0.69 0.002 vlevel 0 3 1" in deck
+    assert "dc vpad 0.38 0.69 0.002\n" in deck
+    # a copy of each summer at each DFE level, d0 to d2 on above levels 0, 1 and 2, and no controlled source
+    assert deck.count(" rx_summer\n") == 8 and deck.count(" rx_preamp\n") == 1 and "Re1_" not in deck
+    for level in range(4):
+        assert (f"Xe2_l{level} pre_p pre_n e2_l{level}_p e2_l{level}_n " in deck
+                and f" l{level}_d0 l{level}_d0b l{level}_d1 l{level}_d1b l{level}_d2 l{level}_d2b nbias vdd 0 rx_summer" in deck)
+        for k in range(3):
+            assert f"Rl{level}_d{k} l{level}_d{k} code_{'high' if level > k else 'low'} " in deck
+            assert f"Rl{level}_d{k}b l{level}_d{k}b code_{'low' if level > k else 'high'} " in deck
+    elements = deck[:deck.index(".control")].splitlines()[1:]
+    assert elements and not [line for line in elements if re.match(r"(?i)[befgh]", line)]
+    assert "wrdata transfer.txt e2_l0_out e2_l1_out e2_l2_out e2_l3_out o2_l0_out" in deck
 
 
 def test_cut_figures_are_compared():
