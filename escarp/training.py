@@ -63,8 +63,12 @@ def spice_number(text):
 # device sweeps only a few millivolts about the unshifted crossing. Crossings and slopes come from a
 # cubic through the four points around them. Source stepping alone (params.SOLVER) finds each
 # operating point in a sixth of the CPU time of ngspice's gmin stepping, within 0.01 % here.
-SUMMER_WINDOW = 0.08         # the bench's sweep either side of the reference
 SUMMER_STEP = 0.8e-3         # four times the bench's step
+# Where the bench sweeps 80 mV either side of the reference, the deck sweeps about each crossing:
+# codes 0 and 1 cross within 0.3 mV of the reference, code 255 34 to 53 mV above it, and the
+# operating codes 8 to 11 mV above it at tt, ss and ff. Each sweep keeps the bench's grid about the
+# reference, so it reads the same crossing, and a crossing outside it fails.
+SUMMER_SWEEPS = {"low": (-0.008, 0.008), "full": (-0.008, 0.072), "operating": (-0.008, 0.032)}
 PREAMP_WINDOW = 0.06         # the bench's gain sweep either side of the middle threshold
 PREAMP_STEP = 1e-3
 WEIGHT_WINDOW = 6e-3         # either side of the middle threshold, for weights 0 and 1
@@ -132,18 +136,24 @@ def summer_deck(header, netlist):
     """The summer deck: the rx_summer bench's netlist, its threshold DAC at codes 0, 1 and 255, and its
     time constant at the operating codes from the pad at the crossing."""
     before, control, after = bench_parts("rx_summer", header, netlist, SUMMER_ANCHORS)
-    sweep = f"dc vpad $from $to {SUMMER_STEP:g}"
+    windows = []
+    for name, (low, high) in SUMMER_SWEEPS.items():
+        windows += [f"let x = v(vref) + {low:g}", f"set from_{name} = $&x", f"let x = v(vref) + {high:g}",
+                    f"set to_{name} = $&x"]
+
+    def sweep(name):
+        return f"dc vpad $from_{name} $to_{name} {SUMMER_STEP:g}"
+
     lines = [control_prefix(control, "alterparam", "rx_summer"), "set wr_singlescale", "set wr_vecnames",
              "", "* threshold DAC at codes 0 and 1, bit 0 as a second sweep, at the middle reference",
              "alterparam vcode=$code_mid", "alterparam thr=0", "alterparam weight=0", "alterparam trim=0",
-             "alterparam dzero=0", "alterparam done=1", "alterparam dtwo=0", "reset", "op",
-             f"let x = v(vref) - {SUMMER_WINDOW:g}", "set from = $&x", f"let x = v(vref) + {SUMMER_WINDOW:g}",
-             "set to = $&x", "let x = v(vdd)", "set high = $&x", f"{sweep} v.xt0.vlevel 0 $high $high",
+             "alterparam dzero=0", "alterparam done=1", "alterparam dtwo=0", "reset", "op", *windows,
+             "let x = v(vdd)", "set high = $&x", f"{sweep('low')} v.xt0.vlevel 0 $high $high",
              "let vo = v(outp) - v(outn)", "let vin = v(inp) - v(inn)", "wrdata threshold_low.txt vo vin",
-             "", "* threshold DAC at code 255", "alterparam thr=255", "reset", sweep,
+             "", "* threshold DAC at code 255", "alterparam thr=255", "reset", sweep("full"),
              "let vo = v(outp) - v(outn)", "let vin = v(inp) - v(inn)", "wrdata threshold_full.txt vo vin",
              "", "* time constant at the operating codes, pad at the crossing", "alterparam thr=2",
-             "alterparam weight=21", "alterparam done=1", "alterparam dtwo=1", "reset", sweep,
+             "alterparam weight=21", "alterparam done=1", "alterparam dtwo=1", "reset", sweep("operating"),
              "let vo = v(outp) - v(outn)", "let pad_step = -1", "meas dc pad_step when vo=0",
              "set pad_step = $&pad_step", "alter vpad dc = $pad_step", "op", "ac dec 20 1e8 1e11",
              "let gac = mag((v(outp) - v(outn))/(v(inp) - v(inn)))", "let g3 = gac[0]/sqrt(2)", "let bw = -1",

@@ -200,7 +200,10 @@ def test_summer_deck_keeps_the_bench_netlist_and_sweeps_its_codes():
         if line.strip() and not line.startswith(".include"):
             assert line in deck
     control = deck[deck.index(".control"):]
-    assert "dc vpad $from $to 0.0008 v.xt0.vlevel 0 $high $high\n" in control
+    assert "dc vpad $from_low $to_low 0.0008 v.xt0.vlevel 0 $high $high\n" in control
+    # each sweep on the grid of its step about the reference: code 255's from 8 mV below it to 72 mV above
+    assert "let x = v(vref) + -0.008\nset from_full = $&x\nlet x = v(vref) + 0.072\nset to_full = $&x\n" in control
+    assert control.index("set to_operating") < control.index("dc vpad") and control.count("dc vpad $from_full $to_full") == 1
     assert "alterparam thr=255\nreset\n" in control and "ac dec 20 1e8 1e11\n" in control
     assert "tran" not in control and params.SOLVER in deck
     elements = deck[:deck.index(".control")].splitlines()
