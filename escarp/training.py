@@ -382,9 +382,17 @@ STEP_CUT = {"dfe_loop": [("tran 0.25p 1100p\n", "tran 4p 1100p\n")],
             "rx_slicer": [("tran 0.2p 1600p\n", "tran 1p 1600p\n")],
             "rx_clkdiv": [(".tran 1p 8n\n", ".tran 4p 8n\n")]}
 # The driver bench up to its four held levels only, which are all that the model reads: its transient
-# stops at 4.05 ns of 12.3 and its control block after the levels, whose values do not move.
-END_CUT = {"driver": [("tran 0.5p 12.3n 0 1p\n", "tran 0.5p 4.05n 0 1p\n")]}
-END_MARK = {"driver": ("* driver supply current at each level\n", "print level0 level1 level2 level3\n")}
+# stops at 4.05 ns of 12.3 and its control block after the levels, whose values do not move. The
+# slicer bench up to its third decision, which ends 32, 43 and 26 ps after its clock at 857.5 ps at
+# tt, ss and ff: its transient stops at 1 ns of 1.6 and its control block after its delays, ahead of
+# the kickback and energy over the fourth decision. A transient that stops before a measured edge
+# fails on that measure.
+END_CUT = {"driver": [("tran 0.5p 12.3n 0 1p\n", "tran 0.5p 4.05n 0 1p\n")],
+           "rx_slicer": [("tran 1p 1600p\n", "tran 1p 1000p\n")]}
+END_MARK = {"driver": ("* driver supply current at each level\n", "print level0 level1 level2 level3\n"),
+            "rx_slicer": ("* kickback: differential error at the slicer pins over cycles 2 to 4\n",
+                          'echo "slicer_delay_20mv = $&slicer_delay_20mv"\n')}
+END_NOTE = {"driver": "up to its held levels", "rx_slicer": "up to its third decision"}
 # The reference ladder at codes 0 and 255 only: the model takes its least and greatest voltage and
 # steps evenly between them. The bench's step and failure figures are not valid in this cut.
 CODE_CUT = {"rx_vref": [("  let code = code + 1\n", "  let code = code + 255\n")]}
@@ -490,7 +498,7 @@ def run_bench(bench, header, netlist, folder, full=False):
         cut = ", codes 0 and 255 only"
     if bench in END_CUT and not full:
         deck = end_control(cut_text(deck, END_CUT[bench], bench), *END_MARK[bench], bench)
-        cut = ", up to its held levels"
+        cut += f", {END_NOTE[bench]}"
     (folder / "run.sp").write_text(deck)
     # each bench runs in its own folder below the bench's, so it gets its own .spiceinit there
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", **spice.init_folder(folder))

@@ -511,6 +511,19 @@ def test_driver_bench_ends_after_its_held_levels():
         training.end_control(deck.replace("* driver supply current at each level\n", ""), *training.END_MARK["driver"], "driver")
 
 
+def test_slicer_bench_ends_after_its_third_decision():
+    from escarp import sparams
+
+    deck = sparams.bench_deck(ROOT / "benches" / "rx_slicer.sp", "")
+    deck = training.cut_text(deck, training.STEP_CUT["rx_slicer"], "rx_slicer")
+    cut = training.end_control(training.cut_text(deck, training.END_CUT["rx_slicer"], "rx_slicer"),
+                               *training.END_MARK["rx_slicer"], "rx_slicer")
+    control = cut[cut.index(".control"):cut.index(".endc")]
+    assert "tran 1p 1000p\n" in control and control.endswith('echo "slicer_delay_20mv = $&slicer_delay_20mv"\n')
+    assert "meas tran tq3 when v(qa)=$&half fall=1 td=800p" in control and "kick" not in control
+    assert "slicer_energy" not in control
+
+
 def strobe_lines(shift=0.0, split=False):
     """Strobe table lines of a known delay line, 140 + 25 c + f ps, odd 0.3 ps early, all later by
     shift: as the bench prints them, or as the model's cut does with each code on one phase."""
