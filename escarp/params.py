@@ -551,10 +551,12 @@ def bench_runs(corner, folder, reuse):
     return results
 
 
-def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=None):
+def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=None, lap=None):
     """(name, index, value, source) of every model parameter at the corner. runs, the block benches'
     results as bench_runs gives them, and header, the corner's, may come from the caller; shape_fines
-    are the fine codes that the strobe bench's run measured at SHAPE_COARSE, if not all."""
+    are the fine codes that the strobe bench's run measured at SHAPE_COARSE, if not all; lap, if
+    given, is called with each read-path deck's name once it has run."""
+    lap = lap or (lambda name: None)
     runs = runs if runs is not None else bench_runs(corner, Path(folder), reuse)
     if header is None:
         vddq = float(spice.corners()[corner]["params"]["vddq"])
@@ -565,6 +567,7 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
     rows = [("vddq", 0, vddq, vddq_source)]
 
     pads, gain, start, pulse, crosstalk, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
+    lap("read_path")
     rows += [("level_mv", k, 1e3 * value, read_source + ", settled pad level") for k, value in enumerate(pads)]
     rows.append(("gain", 0, gain, read_source + ", summer output over pad between levels 1 and 2"))
     rows.append(("pad_delay_ps", 0, 1e12 * pad_delay, read_source + ", bench source to pad midpoint"))
@@ -578,6 +581,7 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
     strobe, strobe_text, strobe_bench = runs["rx_strobe"]
     table = strobe_table(strobe_text, shape_fines)
     line, slice_delays, rise, slice_source = strobe_in_slice(corner, Path(folder) / "read_path", header)
+    lap("strobe_slice")
     rows.append(("strobe_pad_delay_ps", 0, 1e12 * line,
                  slice_source + ", strobe source edge to its pads' crossing over its lines"))
     coarse, fine = REFERENCE_CODE
@@ -589,6 +593,7 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
                      slice_source + f", pad crossing to clock in the slice at code {coarse}/{fine}, "
                      f"{whole:.2f} ps, less the rx_strobe bench's {bench:.2f} ps there"))
     instant, summer_delay, aperture_source = aperture(corner, Path(folder) / "read_path", rise, header)
+    lap("aperture")
     rows.append(("aperture_ps", 0, 1e12 * instant,
                  aperture_source + f", slicer decision against its clock crossing, clock rising in "
                  f"{1e12 * rise:.1f} ps (20-80 %), pad to summer output {1e12 * summer_delay:.1f} ps"))

@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -851,12 +850,15 @@ def transfer_crossings(samples, tables):
     return worst
 
 
-def train(parameter_file, folder, codes=None):
+def train(parameter_file, folder, codes=None, lap=None):
     """The byte trained on the model: the byte bench's typical case at these parameters, with the
     lane's slice free of mismatch, and with codes (as escarp.codes.load_codes reads them) put on that
-    slice once training has ended. Returns (figures, trained codes, samples, log text)."""
+    slice once training has ended. Returns (figures, trained codes, samples, log text). lap, if
+    given, is called once the bench is built and once it has run."""
+    lap = lap or (lambda name: None)
     Path(folder).mkdir(parents=True, exist_ok=True)
     program = logic.build(folder)
+    lap("training_build")
     case = Path(folder) / "training"
     case.mkdir(parents=True, exist_ok=True)
     extra = []
@@ -869,6 +871,7 @@ def train(parameter_file, folder, codes=None):
                               text=True, cwd=case, timeout=60 * logic.CASE_MINUTES)
     except subprocess.TimeoutExpired:
         raise ModelError(f"training ran past {logic.CASE_MINUTES} minutes") from None
+    lap("training_run")
     text = done.stdout + done.stderr
     (case / "run.log").write_text(text)
     if done.returncode != 0:
@@ -944,31 +947,36 @@ def run(corner, header_text, netlist, folder, command, codes=None):
     on those codes; the codes file written is still the trained one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = cpu_seconds()
     seconds = {}
+    mark = [started]
 
-    def lap(name, since):
-        now = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        seconds[name] = now - since
-        return now
+    def lap(name):
+        now = cpu_seconds()
+        seconds[name] = seconds.get(name, 0.0) + now - mark[0]
+        mark[0] = now
 
-    mark = started
     runs = {}
     for bench in params.BENCHES:
         runs[bench] = run_bench(bench, header_text, netlist, folder / "benches")
-        mark = lap(bench, mark)
-    rows = params.parameters(corner, folder / "benches", runs=runs, header=header_text, shape_fines=params.SHAPE_FINES)
+        lap(bench)
+    rows = params.parameters(corner, folder / "benches", runs=runs, header=header_text, shape_fines=params.SHAPE_FINES,
+                             lap=lap)
     parameter_file = params.write(rows, folder / f"params_{corner}.txt", corner, command)
-    mark = lap("read_path", mark)
-    figures, trained, samples, _ = train(parameter_file, folder / "logic", codes)
-    mark = lap("training", mark)
+    figures, trained, samples, _ = train(parameter_file, folder / "logic", codes, lap)
     tables = summer_transfers(header_text, netlist, trained if codes is None else codes, samples, folder / "benches")
     figures.update(eye_figures(samples, tables))
-    lap("summer_transfer", mark)
+    lap("summer_transfer")
     codes_file = folder / f"lane_codes_{corner}.toml"
     if trained is None:
         codes_file = None
     else:
         codes_file.write_text(codes_text(trained, corner, command, f"Model parameters in {parameter_file.name} beside it."))
-    seconds["total"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    seconds["total"] = cpu_seconds() - started
     return figures, seconds, parameter_file, codes_file
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                             resource.getrusage(resource.RUSAGE_CHILDREN)))

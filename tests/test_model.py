@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -806,3 +807,11 @@ def test_failed_training_carries_its_figures():
         training.training_figures(text)
     assert "status 97" in str(failure.value)
     assert failure.value.figures["model_eye_pad_e1_mv"] == 41.07 and "training_us" not in failure.value.figures
+
+
+def test_cpu_seconds_count_a_child_that_has_ended():
+    """A child that burns 0.4 CPU seconds adds at least that and well under twice it."""
+    before = training.cpu_seconds()
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert 0.4 <= training.cpu_seconds() - before < 0.8
