@@ -60,13 +60,14 @@ def build(folder):
     seconds, with the same training output and its run as fast. The C++ is not split (--output-split 0):
     one translation unit at -Og in place of a fast and a slow one, each behind a precompiled header of
     its own, took the C++ compiles from 24.1 to 20.2 CPU seconds and the build from 28.0 to 24.0, with
-    the same training output."""
+    the same training output. Without Verilator's comments in it (--no-decoration) the C++ is 9.0 MB
+    in place of 13.1 and the build took 28.0 and 28.9 CPU seconds against 30.6 and 29.6."""
     folder = Path(folder)
     objects = folder / "obj"
     if objects.exists():
         shutil.rmtree(objects)
     command = [tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "tb_byte", "-Mdir", str(objects), "-o", "tb_byte", "--output-split", "0",
+               "--top-module", "tb_byte", "-Mdir", str(objects), "-o", "tb_byte", "--output-split", "0", "--no-decoration",
                "-MAKEFLAGS", "OPT_FAST=-Og OPT_SLOW=-O0 OPT_GLOBAL=-O0", "--unroll-count", "1", "--unroll-stmts", "1",
                *[str(path) for path in sources()]]
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)

@@ -254,4 +254,4 @@ def test_build_flags(monkeypatch, tmp_path):
     assert not any("march" in word for word in command)
     assert command[command.index("--unroll-count") + 1] == "1" and command[command.index("--unroll-stmts") + 1] == "1"
     assert "OPT_FAST=-Og OPT_SLOW=-O0 OPT_GLOBAL=-O0" in command
-    assert command[command.index("--output-split") + 1] == "0"
+    assert command[command.index("--output-split") + 1] == "0" and "--no-decoration" in command
