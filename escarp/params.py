@@ -23,9 +23,10 @@ PULSE_UI_LENGTH = 14
 COARSE, FINE = 10, 32
 SHAPE_COARSE = 5            # the coarse code whose fine curve the model takes
 # the fine codes of that curve that the model measures; it interpolates the others, which moves no
-# code by more than 0.31 ps against the bench's whole curve at its 2 ps steps at tt and ss (spans of
-# 34 and 45 ps)
-SHAPE_FINES = tuple(range(0, 29, 4)) + (31,)
+# code by more than 0.29 and 0.20 ps against the bench's whole curve at its 2 ps steps at tt and ss
+# (spans of 34 and 45 ps), where every fourth code moved them by 0.31 and 0.18 ps. One code either
+# side of the middle code takes the strobe cut's scan from 15 windows to 13.
+SHAPE_FINES = (0, 7, 16, 24, 31)
 PHASES = ("even", "odd")
 
 # What the model reads from each block bench, beside the strobe's delay table
@@ -669,10 +670,12 @@ def bench_runs(corner, folder, reuse):
     return results
 
 
-def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=None):
+def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=None, lap=None):
     """(name, index, value, source) of every model parameter at the corner. runs, the block benches'
     results as bench_runs gives them, and header, the corner's, may come from the caller; shape_fines
-    are the fine codes that the strobe bench's run measured at SHAPE_COARSE, if not all."""
+    are the fine codes that the strobe bench's run measured at SHAPE_COARSE, if not all; lap, if
+    given, is called with each read-path deck's name once it has run."""
+    lap = lap or (lambda name: None)
     runs = runs if runs is not None else bench_runs(corner, Path(folder), reuse)
     if header is None:
         vddq = float(spice.corners()[corner]["params"]["vddq"])
@@ -683,6 +686,7 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
     rows = [("vddq", 0, vddq, vddq_source)]
 
     pads, gain, start, pulse, crosstalk, pad_delay, read_source = read_path(corner, Path(folder) / "read_path", header)
+    lap("read_path")
     rows += [("level_mv", k, 1e3 * value, read_source + ", settled pad level") for k, value in enumerate(pads)]
     rows.append(("gain", 0, gain, read_source + ", summer output over pad between levels 1 and 2"))
     rows.append(("pad_delay_ps", 0, 1e12 * pad_delay, read_source + ", bench source to pad midpoint"))
@@ -696,6 +700,7 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
     strobe, strobe_text, strobe_bench = runs["rx_strobe"]
     table = strobe_table(strobe_text, shape_fines)
     line, slice_delays, rise, slice_source = strobe_in_slice(corner, Path(folder) / "read_path", header)
+    lap("strobe_slice")
     rows.append(("strobe_pad_delay_ps", 0, 1e12 * line,
                  slice_source + ", strobe source edge to its pads' crossing over its lines"))
     coarse, fine = REFERENCE_CODE
@@ -707,6 +712,7 @@ def parameters(corner, folder, reuse=None, runs=None, header=None, shape_fines=N
                      slice_source + f", pad crossing to clock in the slice at code {coarse}/{fine}, "
                      f"{whole:.2f} ps, less the rx_strobe bench's {bench:.2f} ps there"))
     instant, summer_delay, clock_rise_s, _, aperture_source = aperture(corner, Path(folder) / "read_path", header)
+    lap("aperture")
     rows.append(("aperture_ps", 0, 1e12 * instant,
                  aperture_source + f", slicer decision against its clock crossing, clock rising in "
                  f"{1e12 * clock_rise_s:.1f} ps (20-80 %) through the slice's clock driver against the strobe "

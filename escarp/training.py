@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -63,15 +62,23 @@ def spice_number(text):
 # device sweeps only a few millivolts about the unshifted crossing. Crossings and slopes come from a
 # cubic through the four points around them. Source stepping alone (params.SOLVER) finds each
 # operating point in a sixth of the CPU time of ngspice's gmin stepping, within 0.01 % here.
-SUMMER_WINDOW = 0.08         # the bench's sweep either side of the reference
 SUMMER_STEP = 0.8e-3         # four times the bench's step
+# Where the bench sweeps 80 mV either side of the reference, the deck sweeps about each crossing:
+# codes 0 and 1 cross within 0.3 mV of the reference, code 255 34 to 53 mV above it, and the
+# operating codes 8 to 11 mV above it at tt, ss and ff. Each sweep keeps the bench's grid about the
+# reference, so it reads the same crossing, and a crossing outside it fails.
+SUMMER_SWEEPS = {"low": (-0.008, 0.008), "full": (-0.008, 0.072), "operating": (-0.008, 0.032)}
 PREAMP_WINDOW = 0.06         # the bench's gain sweep either side of the middle threshold
 PREAMP_STEP = 1e-3
 WEIGHT_WINDOW = 6e-3         # either side of the middle threshold, for weights 0 and 1
 WEIGHT_STEP = 0.2e-3
-OFFSET_WINDOW = 12e-3        # either side of the unshifted crossing, for each device's shift
+# Each device's shift moves the even summer's crossing by at most 1.12 mV, and trims -15 and 15 put
+# it 7.7 to 9.3 mV and 43.6 to 58.9 mV above the middle reference at tt, ss and ff, where the bench
+# sweeps 80 mV either side. The sweeps keep the grid of their step about the unshifted crossing or
+# the reference, so a narrower sweep reads the same crossing, and a crossing outside it fails.
+OFFSET_WINDOW = 4e-3         # either side of the unshifted crossing, for each device's shift
 OFFSET_STEP = 0.5e-3
-TRIM_WINDOW = 0.08           # the bench's sweep either side of the middle reference, for trim 15 and -15
+TRIM_FROM, TRIM_TO = -0.005, 0.075   # about the middle reference, for trim 15 and -15
 TRIM_STEP = 1e-3
 # lines of each bench's control block that set the conditions these decks copy
 SUMMER_ANCHORS = [
@@ -128,18 +135,24 @@ def summer_deck(header, netlist):
     """The summer deck: the rx_summer bench's netlist, its threshold DAC at codes 0, 1 and 255, and its
     time constant at the operating codes from the pad at the crossing."""
     before, control, after = bench_parts("rx_summer", header, netlist, SUMMER_ANCHORS)
-    sweep = f"dc vpad $from $to {SUMMER_STEP:g}"
+    windows = []
+    for name, (low, high) in SUMMER_SWEEPS.items():
+        windows += [f"let x = v(vref) + {low:g}", f"set from_{name} = $&x", f"let x = v(vref) + {high:g}",
+                    f"set to_{name} = $&x"]
+
+    def sweep(name):
+        return f"dc vpad $from_{name} $to_{name} {SUMMER_STEP:g}"
+
     lines = [control_prefix(control, "alterparam", "rx_summer"), "set wr_singlescale", "set wr_vecnames",
              "", "* threshold DAC at codes 0 and 1, bit 0 as a second sweep, at the middle reference",
              "alterparam vcode=$code_mid", "alterparam thr=0", "alterparam weight=0", "alterparam trim=0",
-             "alterparam dzero=0", "alterparam done=1", "alterparam dtwo=0", "reset", "op",
-             f"let x = v(vref) - {SUMMER_WINDOW:g}", "set from = $&x", f"let x = v(vref) + {SUMMER_WINDOW:g}",
-             "set to = $&x", "let x = v(vdd)", "set high = $&x", f"{sweep} v.xt0.vlevel 0 $high $high",
+             "alterparam dzero=0", "alterparam done=1", "alterparam dtwo=0", "reset", "op", *windows,
+             "let x = v(vdd)", "set high = $&x", f"{sweep('low')} v.xt0.vlevel 0 $high $high",
              "let vo = v(outp) - v(outn)", "let vin = v(inp) - v(inn)", "wrdata threshold_low.txt vo vin",
-             "", "* threshold DAC at code 255", "alterparam thr=255", "reset", sweep,
+             "", "* threshold DAC at code 255", "alterparam thr=255", "reset", sweep("full"),
              "let vo = v(outp) - v(outn)", "let vin = v(inp) - v(inn)", "wrdata threshold_full.txt vo vin",
              "", "* time constant at the operating codes, pad at the crossing", "alterparam thr=2",
-             "alterparam weight=21", "alterparam done=1", "alterparam dtwo=1", "reset", sweep,
+             "alterparam weight=21", "alterparam done=1", "alterparam dtwo=1", "reset", sweep("operating"),
              "let vo = v(outp) - v(outn)", "let pad_step = -1", "meas dc pad_step when vo=0",
              "set pad_step = $&pad_step", "alter vpad dc = $pad_step", "op", "ac dec 20 1e8 1e11",
              "let gac = mag((v(outp) - v(outn))/(v(inp) - v(inn)))", "let g3 = gac[0]/sqrt(2)", "let bw = -1",
@@ -180,8 +193,8 @@ def preamp_deck(header, netlist):
     for weight in (0, 1):
         lines += [f"alterparam weight = {weight}", "reset", f"dc vpad $from $to {WEIGHT_STEP:g}",
                   "let even = v(evenp) - v(evenn)", "let odd = v(oddp) - v(oddn)", f"wrdata weight{weight}.txt even odd"]
-    lines += ["", "* trim at both ends", "alterparam weight = 21", f"let x = $vq*0.75 - {TRIM_WINDOW:g}", "set from = $&x",
-              f"let x = $vq*0.75 + {TRIM_WINDOW:g}", "set to = $&x"]
+    lines += ["", "* trim at both ends", "alterparam weight = 21", f"let x = $vq*0.75 + {TRIM_FROM:g}", "set from = $&x",
+              f"let x = $vq*0.75 + {TRIM_TO:g}", "set to = $&x"]
     for trim, name in ((15, "up"), (-15, "down")):
         lines += [f"alterparam trim = {trim}", "reset", f"dc vpad $from $to {TRIM_STEP:g}",
                   "let even = v(evenp) - v(evenn)", f"wrdata trim_{name}.txt even"]
@@ -368,9 +381,17 @@ STEP_CUT = {"dfe_loop": [("tran 0.25p 1100p\n", "tran 4p 1100p\n")],
             "rx_slicer": [("tran 0.2p 1600p\n", "tran 1p 1600p\n")],
             "rx_clkdiv": [(".tran 1p 8n\n", ".tran 4p 8n\n")]}
 # The driver bench up to its four held levels only, which are all that the model reads: its transient
-# stops at 4.05 ns of 12.3 and its control block after the levels, whose values do not move.
-END_CUT = {"driver": [("tran 0.5p 12.3n 0 1p\n", "tran 0.5p 4.05n 0 1p\n")]}
-END_MARK = {"driver": ("* driver supply current at each level\n", "print level0 level1 level2 level3\n")}
+# stops at 4.05 ns of 12.3 and its control block after the levels, whose values do not move. The
+# slicer bench up to its third decision, which ends 32, 43 and 26 ps after its clock at 857.5 ps at
+# tt, ss and ff: its transient stops at 1 ns of 1.6 and its control block after its delays, ahead of
+# the kickback and energy over the fourth decision. A transient that stops before a measured edge
+# fails on that measure.
+END_CUT = {"driver": [("tran 0.5p 12.3n 0 1p\n", "tran 0.5p 4.05n 0 1p\n")],
+           "rx_slicer": [("tran 1p 1600p\n", "tran 1p 1000p\n")]}
+END_MARK = {"driver": ("* driver supply current at each level\n", "print level0 level1 level2 level3\n"),
+            "rx_slicer": ("* kickback: differential error at the slicer pins over cycles 2 to 4\n",
+                          'echo "slicer_delay_20mv = $&slicer_delay_20mv"\n')}
+END_NOTE = {"driver": "up to its held levels", "rx_slicer": "up to its third decision"}
 # The reference ladder at codes 0 and 255 only: the model takes its least and greatest voltage and
 # steps evenly between them. The bench's step and failure figures are not valid in this cut.
 CODE_CUT = {"rx_vref": [("  let code = code + 1\n", "  let code = code + 255\n")]}
@@ -476,7 +497,7 @@ def run_bench(bench, header, netlist, folder, full=False):
         cut = ", codes 0 and 255 only"
     if bench in END_CUT and not full:
         deck = end_control(cut_text(deck, END_CUT[bench], bench), *END_MARK[bench], bench)
-        cut = ", up to its held levels"
+        cut += f", {END_NOTE[bench]}"
     (folder / "run.sp").write_text(deck)
     # each bench runs in its own folder below the bench's, so it gets its own .spiceinit there
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", **spice.init_folder(folder))
@@ -634,9 +655,14 @@ def proof(corner, folder, jobs=2, reuse=None):
 # threshold on either side at each DFE level, so the sweep spans those samples' inputs with
 # TRANSFER_MARGIN beyond them, at TRANSFER_STEP, over which the transfer is straight to about 0.1 mV
 # at the output where it is steepest. The slicers are left out: at DC their inputs draw no current.
+# Nor do a preamp's and a summer's inputs, so each preamp has a deck of its own, swept over its own
+# summers' samples (about 100 mV at the pad where the three span 250 mV), and each of its summers is
+# there four times, once at each DFE level, its three DFE inputs held as a thermometer by register
+# outputs like its codes; all four copies hang on the one preamp's outputs.
 TRANSFER_STEP = 2e-3
 TRANSFER_MARGIN = 4e-3
 PREAMPS = {"vref_low": ("e0", "o0"), "vref": ("e1", "o1"), "vref_high": ("e2", "o2")}
+LEVELS = 4
 CODE_OHMS = 5e3              # a register output holding a static code, as in the lane
 
 
@@ -648,71 +674,57 @@ def code_bits(value, count):
     return [(magnitude >> index) & 1 for index in range(count)], int(value < 0)
 
 
-# The other phase's decisions reach the DFE gates from the slicers' latch output stages; here each is a
-# held level behind a resistor of the order of the on-resistance of the latch's 10-fin output device.
-# The gates draw no DC current, so its value does not move the sweep.
-DECISION_OHMS = 1e3
-DFE_LEVELS = 4
+def transfer_columns(reference):
+    """The columns of a preamp's transfer record: each of its summers at each DFE level."""
+    return [f"{name}_l{level}_out" for name in PREAMPS[reference] for level in range(LEVELS)]
 
 
-def transfer_deck(header, codes, low_mv, high_mv):
-    """DC sweeps of the pad into the three data preamps and their six summers at the slice's codes, one
-    for each DFE level 0 to 3, which sets the other phase's three decisions as a thermometer (levels
-    above 0, 1 and 2); transfer0.txt to transfer3.txt hold the six differential outputs. The operating
-    points take ngspice's own sequence: source stepping alone (params.SOLVER) failed at ss and 0 C
-    after about 480 seconds of wall time on a loaded machine, where the own sequence took 14.6 CPU
-    seconds, and it took 10.0 against 13.3 at ss with fast passives (hand runs of the deck, schematic)."""
+def transfer_deck(header, codes, reference, low_mv, high_mv):
+    """One DC sweep of the pad into the data preamp of reference, at its code, and into a copy of each
+    of its two summers at their codes for each DFE level 0 to 3, whose other-phase decisions d0 to d2
+    are on for levels above 0, 1 and 2; transfer.txt holds the eight differential outputs. The
+    operating points take ngspice's own sequence: source stepping alone (params.SOLVER) failed at ss
+    and 0 C after about 480 seconds of wall time on a loaded machine in the earlier deck of all six
+    summers, where the own sequence took 14.6 CPU seconds, and 13.3 against 10.0 at ss with fast
+    passives (hand runs of that deck, schematic)."""
     circuits = ROOT / "circuits"
-    lines = ["ESCARP model: DC transfer from the pad to each data summer's output at its trained codes",
+    lines = [f"ESCARP model: DC transfer from the pad to the outputs of the data summers on {reference} at their "
+             "trained codes and each DFE level",
              *[f".include {circuits / name}.sp" for name in ("rx_bias", "rx_vref", "rx_preamp", "rx_summer")],
              "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}", "Vhigh code_high 0 {vdd}", "Vlow code_low 0 0",
-             "Vpad pad 0 dc 0.5", "Ven en 0 {vdd}", "Vcal cal 0 0", "Xbias en nbias vdd 0 rx_bias",
-             "* the other phase's data decisions d0 to d2, each a held level behind the latch's output",
-             *[f"Vd{k} d{k}_level 0 dc 0\nRd{k} d{k}_level d{k} {DECISION_OHMS:g}\n"
-               f"Vd{k}b d{k}b_level 0 dc {{vdd}}\nRd{k}b d{k}b_level d{k}b {DECISION_OHMS:g}" for k in range(3)]]
+             "Vpad pad 0 dc 0.5", "Ven en 0 {vdd}", "Vcal cal 0 0", "Xbias en nbias vdd 0 rx_bias"]
 
     def held(net, bit):
         return f"R{net} {net} {'code_high' if bit else 'code_low'} {CODE_OHMS:g}"
 
-    for reference, pair in PREAMPS.items():
-        magnitude, _ = code_bits(codes[reference], 8)
-        nets = [f"{reference}_c{index}" for index in range(8)]
-        lines += [held(net, bit) for net, bit in zip(nets, magnitude)]
-        lines.append(f"X{reference} {' '.join(nets)} {reference} vddq 0 rx_vref")
-        lines.append(f"Xpre_{reference} pad {reference} {reference} cal {reference}_p {reference}_n nbias vdd 0 rx_preamp")
-        for name in pair:
-            summer = codes["summer"][name]
-            threshold, threshold_sign = code_bits(summer["threshold"], 8)
-            trim, trim_sign = code_bits(summer["trim"], 4)
-            weight, _ = code_bits(summer["weight"], 5)
-            ports = ([(f"{name}_t{k}", bit) for k, bit in enumerate(threshold)] + [(f"{name}_ts", threshold_sign)]
-                     + [(f"{name}_r{k}", bit) for k, bit in enumerate(trim)] + [(f"{name}_rs", trim_sign)]
-                     + [(f"{name}_w{k}", bit) for k, bit in enumerate(weight)])
-            lines += [held(net, bit) for net, bit in ports]
-            lines.append(f"X{name} {reference}_p {reference}_n {name}_p {name}_n {' '.join(net for net, _ in ports)} "
-                         "d0 d0b d1 d1b d2 d2b nbias vdd 0 rx_summer")
-    outputs = " ".join(f"{name}_out" for name in DATA_SUMMERS)
-    vdd = float(spice.parameters(header).get("vdd", "0.7"))
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for level in range(DFE_LEVELS):
+    magnitude, _ = code_bits(codes[reference], 8)
+    nets = [f"{reference}_c{index}" for index in range(8)]
+    lines += [held(net, bit) for net, bit in zip(nets, magnitude)]
+    lines.append(f"X{reference} {' '.join(nets)} {reference} vddq 0 rx_vref")
+    lines.append(f"Xpre pad {reference} {reference} cal pre_p pre_n nbias vdd 0 rx_preamp")
+    lines.append("* the other phase's decisions d0 to d2 at each DFE level")
+    for level in range(LEVELS):
         for k in range(3):
-            on = level > k
-            control += [f"alter vd{k} dc = {vdd * on:g}", f"alter vd{k}b dc = {vdd * (not on):g}"]
-        control += [f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g}",
-                    *[f"let {name}_out = v({name}_p) - v({name}_n)" for name in DATA_SUMMERS],
-                    f"wrdata transfer{level}.txt {outputs}"]
-    lines += control
-    lines += ["echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
+            lines += [held(f"l{level}_d{k}", level > k), held(f"l{level}_d{k}b", level <= k)]
+    for name in PREAMPS[reference]:
+        summer = codes["summer"][name]
+        threshold, threshold_sign = code_bits(summer["threshold"], 8)
+        trim, trim_sign = code_bits(summer["trim"], 4)
+        weight, _ = code_bits(summer["weight"], 5)
+        ports = ([(f"{name}_t{k}", bit) for k, bit in enumerate(threshold)] + [(f"{name}_ts", threshold_sign)]
+                 + [(f"{name}_r{k}", bit) for k, bit in enumerate(trim)] + [(f"{name}_rs", trim_sign)]
+                 + [(f"{name}_w{k}", bit) for k, bit in enumerate(weight)])
+        lines += [held(net, bit) for net, bit in ports]
+        for level in range(LEVELS):
+            decisions = " ".join(f"l{level}_d{k} l{level}_d{k}b" for k in range(3))
+            lines.append(f"X{name}_l{level} pre_p pre_n {name}_l{level}_p {name}_l{level}_n "
+                         f"{' '.join(net for net, _ in ports)} {decisions} nbias vdd 0 rx_summer")
+    columns = transfer_columns(reference)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vpad {low_mv / 1e3:.6g} {high_mv / 1e3:.6g} {TRANSFER_STEP:g}",
+              *[f"let {column} = v({column[:-4]}_p) - v({column[:-4]}_n)" for column in columns],
+              f"wrdata transfer.txt {' '.join(columns)}", "echo escarp deck done", ".endc", "", header.rstrip("\n"), ".end"]
     return "\n".join(lines) + "\n"
-
-
-def joined_levels(texts):
-    """The records of the levels' sweeps as one record, the first's column line kept; records whose
-    column lines differ fail."""
-    heads = {text.split("\n", 1)[0].strip() for text in texts}
-    if len(heads) != 1:
-        raise ModelError("the transfer's level records have different columns")
-    return texts[0].rstrip("\n") + "\n" + "".join(text.split("\n", 1)[1].rstrip("\n") + "\n" for text in texts[1:])
 
 
 def nearest(samples):
@@ -722,7 +734,7 @@ def nearest(samples):
     for name in DATA_SUMMERS:
         sample = samples[name]
         found[name] = {}
-        for level in range(4):
+        for level in range(LEVELS):
             chosen = sample["level"] == level
             above = sample["input"][chosen & sample["above"]]
             below = sample["input"][chosen & ~sample["above"]]
@@ -730,33 +742,47 @@ def nearest(samples):
     return found
 
 
+def transfer_window(levels):
+    """The sweep (mV at the pad) over the inputs of a preamp's samples nearest its summers'
+    thresholds, TRANSFER_MARGIN beyond them, on the grid of TRANSFER_STEP; none of them fails."""
+    inputs = [value for found in levels for pair in found.values() for value in pair if value is not None]
+    if not inputs:
+        raise ModelError("no sample near a threshold to sweep the transfer over")
+    step = 1e3 * TRANSFER_STEP
+    return (step * np.floor((min(inputs) - 1e3 * TRANSFER_MARGIN) / step),
+            step * np.ceil((max(inputs) + 1e3 * TRANSFER_MARGIN) / step))
+
+
 def summer_transfers(header, netlist, codes, samples, folder):
     """{summer: [(pad mV, output mV) for DFE levels 0 to 3]} at the slice's codes, over the inputs of
-    the samples nearest each threshold."""
-    folder = Path(folder) / "transfer"
-    folder.mkdir(parents=True, exist_ok=True)
-    inputs = [value for levels in nearest(samples).values() for pair in levels.values() for value in pair
-              if value is not None]
-    low, high = min(inputs) - 1e3 * TRANSFER_MARGIN, max(inputs) + 1e3 * TRANSFER_MARGIN
-    deck = transfer_deck(header, codes, low, high)
-    if netlist:
-        deck = use_netlist(deck, netlist)
-    try:
-        spice.run(deck, folder, "transfer", 20, spice.init_folder(folder))
-        text = joined_levels([(folder / f"transfer{level}.txt").read_text() for level in range(DFE_LEVELS)])
-    except (spice.SimulationError, OSError) as error:
-        raise ModelError(f"the transfer bench failed: {error}") from None
-    return split_transfers(text)
+    the samples nearest each threshold, from one deck for each preamp."""
+    found = nearest(samples)
+    tables = {}
+    for reference, pair in PREAMPS.items():
+        deck_folder = Path(folder) / "transfer" / reference
+        deck_folder.mkdir(parents=True, exist_ok=True)
+        deck = transfer_deck(header, codes, reference, *transfer_window([found[name] for name in pair]))
+        if netlist:
+            deck = use_netlist(deck, netlist)
+        try:
+            spice.run(deck, deck_folder, "transfer", 20, spice.init_folder(deck_folder))
+            text = (deck_folder / "transfer.txt").read_text()
+        except (spice.SimulationError, OSError) as error:
+            raise ModelError(f"the transfer deck of {reference} failed: {error}") from None
+        tables.update(split_transfers(text, reference))
+    return tables
 
 
-def split_transfers(text):
-    """The nested sweep's wrdata text (v-sweep and the six outputs) cut into its four DFE levels; a
-    record that is garbled or not four equal sweeps of a rising pad voltage fails."""
+def split_transfers(text, reference):
+    """A preamp's transfer record (v-sweep and its summers' outputs at each DFE level) as {summer:
+    [(pad mV, output mV) for each level]}; a record that is garbled or not one sweep of a rising pad
+    voltage fails."""
     try:
-        levels = split_sweeps(text, [f"{name}_out" for name in DATA_SUMMERS], 4)
+        record, = split_sweeps(text, transfer_columns(reference), 1)
     except ModelError as error:
         raise ModelError(f"the transfer {error}") from None
-    return {name: [(1e3 * level["sweep"], 1e3 * level[f"{name}_out"]) for level in levels] for name in DATA_SUMMERS}
+    return {name: [(1e3 * record["sweep"], 1e3 * record[f"{name}_l{level}_out"]) for level in range(LEVELS)]
+            for name in PREAMPS[reference]}
 
 
 def read_samples(text):
@@ -828,12 +854,15 @@ def transfer_crossings(samples, tables):
     return worst
 
 
-def train(parameter_file, folder, codes=None):
+def train(parameter_file, folder, codes=None, lap=None):
     """The byte trained on the model: the byte bench's typical case at these parameters, with the
     lane's slice free of mismatch, and with codes (as escarp.codes.load_codes reads them) put on that
-    slice once training has ended. Returns (figures, trained codes, samples, log text)."""
+    slice once training has ended. Returns (figures, trained codes, samples, log text). lap, if
+    given, is called once the bench is built and once it has run."""
+    lap = lap or (lambda name: None)
     Path(folder).mkdir(parents=True, exist_ok=True)
     program = logic.build(folder)
+    lap("training_build")
     case = Path(folder) / "training"
     case.mkdir(parents=True, exist_ok=True)
     extra = []
@@ -846,6 +875,7 @@ def train(parameter_file, folder, codes=None):
                               text=True, cwd=case, timeout=60 * logic.CASE_MINUTES)
     except subprocess.TimeoutExpired:
         raise ModelError(f"training ran past {logic.CASE_MINUTES} minutes") from None
+    lap("training_run")
     text = done.stdout + done.stderr
     (case / "run.log").write_text(text)
     if done.returncode != 0:
@@ -921,31 +951,36 @@ def run(corner, header_text, netlist, folder, command, codes=None):
     on those codes; the codes file written is still the trained one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = cpu_seconds()
     seconds = {}
+    mark = [started]
 
-    def lap(name, since):
-        now = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        seconds[name] = now - since
-        return now
+    def lap(name):
+        now = cpu_seconds()
+        seconds[name] = seconds.get(name, 0.0) + now - mark[0]
+        mark[0] = now
 
-    mark = started
     runs = {}
     for bench in params.BENCHES:
         runs[bench] = run_bench(bench, header_text, netlist, folder / "benches")
-        mark = lap(bench, mark)
-    rows = params.parameters(corner, folder / "benches", runs=runs, header=header_text, shape_fines=params.SHAPE_FINES)
+        lap(bench)
+    rows = params.parameters(corner, folder / "benches", runs=runs, header=header_text, shape_fines=params.SHAPE_FINES,
+                             lap=lap)
     parameter_file = params.write(rows, folder / f"params_{corner}.txt", corner, command)
-    mark = lap("read_path", mark)
-    figures, trained, samples, _ = train(parameter_file, folder / "logic", codes)
-    mark = lap("training", mark)
+    figures, trained, samples, _ = train(parameter_file, folder / "logic", codes, lap)
     tables = summer_transfers(header_text, netlist, trained if codes is None else codes, samples, folder / "benches")
     figures.update(eye_figures(samples, tables))
-    lap("summer_transfer", mark)
+    lap("summer_transfer")
     codes_file = folder / f"lane_codes_{corner}.toml"
     if trained is None:
         codes_file = None
     else:
         codes_file.write_text(codes_text(trained, corner, command, f"Model parameters in {parameter_file.name} beside it."))
-    seconds["total"] = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    seconds["total"] = cpu_seconds() - started
     return figures, seconds, parameter_file, codes_file
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                             resource.getrusage(resource.RUSAGE_CHILDREN)))

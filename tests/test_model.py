@@ -1,6 +1,8 @@
 """The model bench's reading of the trained codes, the codes file for the lane, and its deck cuts."""
 
+import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -199,7 +201,10 @@ def test_summer_deck_keeps_the_bench_netlist_and_sweeps_its_codes():
         if line.strip() and not line.startswith(".include"):
             assert line in deck
     control = deck[deck.index(".control"):]
-    assert "dc vpad $from $to 0.0008 v.xt0.vlevel 0 $high $high\n" in control
+    assert "dc vpad $from_low $to_low 0.0008 v.xt0.vlevel 0 $high $high\n" in control
+    # each sweep on the grid of its step about the reference: code 255's from 8 mV below it to 72 mV above
+    assert "let x = v(vref) + -0.008\nset from_full = $&x\nlet x = v(vref) + 0.072\nset to_full = $&x\n" in control
+    assert control.index("set to_operating") < control.index("dc vpad") and control.count("dc vpad $from_full $to_full") == 1
     assert "alterparam thr=255\nreset\n" in control and "ac dec 20 1e8 1e11\n" in control
     assert "tran" not in control and params.SOLVER in deck
     elements = deck[:deck.index(".control")].splitlines()
@@ -264,10 +269,10 @@ def test_strobe_plan_puts_each_model_code_on_one_phase(tmp_path):
     deck = strobe_deck()
     total = int(training.WINDOWS_LINE.search(deck).group(1))
     plan = cut_plan(deck, tmp_path)
-    assert len(plan) == training.STROBE_KEPT == 15
+    assert len(plan) == training.STROBE_KEPT == 13
     assert plan[0][:4] == (5, 16, 5, 16)
     codes = [code for row in plan[1:] for code in (row[:2], row[2:4])]
-    wanted = {(coarse, fine) for coarse in range(11) for fine in (0, 31)} | {(5, fine) for fine in range(0, 29, 4)}
+    wanted = {(coarse, fine) for coarse in range(11) for fine in (0, 31)} | {(5, fine) for fine in (7, 16, 24)}
     assert len(codes) == len(set(codes)) and set(codes) | {(5, 16)} == wanted
     # each phase's search starts near its last delay: codes a coarse step apart, or back to window 0
     back = [index for index, row in enumerate(plan) if row[4] >= 0]
@@ -280,7 +285,7 @@ def test_strobe_plan_puts_each_model_code_on_one_phase(tmp_path):
     window = training.spice_number(training.WINDOW_LINE.search(deck).group(1))
     stop = training.spice_number(training.TRAN_LINE.search(deck).group(2))
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
-    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 1) * window + 14 * 1.5e-9, abs=1e-15)
+    assert training.spice_number(line.group(2)) == pytest.approx(stop - (total - 1) * window + 12 * 1.5e-9, abs=1e-15)
     assert "let window = 1.5n\n" in line.string and "  let t_start = t_window + 650p\n" in line.string
     assert line.group(1) == training.TRAN_LINE.search(deck).group(1) and line.group(3) == f" 0 {training.STROBE_STEP}"
 
@@ -300,9 +305,9 @@ def test_a_plan_of_another_size_or_middle_fails(tmp_path):
     assert "window 0 is not at coarse 5, fine 16" in cut_plan(moved, tmp_path)
 
 
-@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 30e-9),
-                                                     (".tran 5p 149n", "1.25n", 30e-9),
-                                                     (".tran 5p 150n 0", "1.25n", 31e-9)])
+@pytest.mark.parametrize("tran, window, expected", [(".tran 5p 205n 0 2p", "1.75n", 27e-9),
+                                                     (".tran 5p 149n", "1.25n", 27e-9),
+                                                     (".tran 5p 150n 0", "1.25n", 28e-9)])
 def test_strobe_transient_follows_the_bench(tran, window, expected):
     deck = strobe_deck().replace(".tran 5p 205n 0 2p", tran).replace("let window = 1.75n", f"let window = {window}")
     line = training.TRAN_LINE.search(training.cut_strobe_plan(deck))
@@ -317,7 +322,7 @@ def test_strobe_transient_follows_the_bench(tran, window, expected):
     (".tran 5p 205n 0 2p\n", ".tran 5p 190n 0 2p\n"),                 # shorter than the bench's windows
     ("  let t_start = t_window + 900p\n", "  let t_start = t_window + 800p\n"),  # its edges entering elsewhere
     ("let window = 1.75n\n", "let window = 1.75n\nlet plan_fine[3] = 0\n"),   # plan built after the timing
-    ("let windows = 113\n", "let windows = 15\n"),                    # no more windows than the model's
+    ("let windows = 113\n", "let windows = 13\n"),                    # no more windows than the model's
     ('  echo "code $&shown_coarse $&shown_fine $&shown_even $&shown_odd"\n', ""),   # no table line
     (".tran 5p 205n 0 2p\n", ".tran 5p 205n 1n 2p\n"),                # a transient that starts late
 ])
@@ -423,26 +428,37 @@ def test_eye_figures_pick_the_smallest_eye_and_margin():
     assert figures["model_eye_height_mv"] == pytest.approx(135) and figures["model_lane_margin_mv"] == pytest.approx(60)
 
 
-def transfer_text(count=5, levels=4):
-    names = ["v-sweep"] + [f"{name}_out" for name in slice_codes.DATA_SUMMERS]
+def transfer_text(count=5, levels=4, reference="vref_high"):
+    names = ["v-sweep"] + [f"{name}_l{level}_out" for name in training.PREAMPS[reference] for level in range(levels)]
     rows = [" ".join(names)]
-    for level in range(levels):
-        for k in range(count):
-            rows.append(" ".join(f"{value:.6e}" for value in [0.4 + 0.01 * k] + [0.1 * k - 0.01 * level] * 6))
+    for k in range(count):
+        values = [0.1 * k - 0.01 * level + 0.001 * index for index in range(2) for level in range(levels)]
+        rows.append(" ".join(f"{value:.6e}" for value in [0.4 + 0.01 * k] + values))
     return "\n".join(rows) + "\n"
 
 
-def test_transfer_record_is_cut_into_its_levels():
-    tables = training.split_transfers(transfer_text())
+def test_transfer_record_is_cut_into_its_summers_and_levels():
+    tables = training.split_transfers(transfer_text(), "vref_high")
+    assert sorted(tables) == ["e2", "o2"]
     pad, value = tables["e2"][3]
     assert list(np.round(pad, 6)) == [400, 410, 420, 430, 440] and value[1] == pytest.approx(100 - 30)
+    assert tables["o2"][0][1][1] == pytest.approx(101) and tables["o2"][2][1][4] == pytest.approx(400 - 20 + 1)
 
 
-@pytest.mark.parametrize("text", [transfer_text(levels=3), transfer_text().replace("o2_out", "o3_out"),
-                                  transfer_text().replace("4.100000e-01", "x", 1), transfer_text(count=2)])
+@pytest.mark.parametrize("text", [transfer_text(levels=3), transfer_text().replace("o2_l3_out", "o1_l3_out"),
+                                  transfer_text().replace("4.100000e-01", "x", 1), transfer_text(count=2),
+                                  transfer_text(reference="vref")])
 def test_garbled_transfer_record_fails(text):
     with pytest.raises(training.ModelError):
-        training.split_transfers(text)
+        training.split_transfers(text, "vref_high")
+
+
+def test_transfer_window_spans_the_nearest_samples_on_the_step_grid():
+    levels = [{0: (450.2, 401.3), 1: (None, 420.0)}, {2: (500.1, None), 3: (None, None)}]
+    assert training.transfer_window(levels) == pytest.approx((396.0, 506.0))
+    assert training.transfer_window(list(reversed(levels))) == pytest.approx((396.0, 506.0))
+    with pytest.raises(training.ModelError):
+        training.transfer_window([{0: (None, None)}])
 
 
 def test_bench_codes_text_holds_every_code():
@@ -455,29 +471,25 @@ def test_bench_codes_text_holds_every_code():
 
 def test_transfer_deck_holds_the_codes():
     codes = slice_codes.trained_codes(TRAINING)
-    deck = training.transfer_deck("* header\n", codes, 380.0, 690.0)
+    deck = training.transfer_deck("* header\n", codes, "vref_high", 380.0, 690.0)
     # vref_high 195 = 0b11000011; e2's trim -5 on r0 and r2 with its sign; weight 23 = 0b10111
     assert [f"Rvref_high_c{k} vref_high_c{k} code_{'high' if bit else 'low'}" in deck
             for k, bit in enumerate([1, 1, 0, 0, 0, 0, 1, 1])] == [True] * 8
     assert "Re2_r0 e2_r0 code_high" in deck and "Re2_r1 e2_r1 code_low" in deck and "Re2_rs e2_rs code_high" in deck
     assert "Ro2_w3 o2_w3 code_low" in deck and "Ro2_w4 o2_w4 code_high" in deck
-    assert deck.count("dc vpad 0.38 0.69 0.002\n") == 4
-    # level 2: d0 and d1 on, d2 off, each complement opposite; no behavioural source drives a block
-    control = deck[deck.index(".control"):]
-    level2 = control.split("wrdata transfer1.txt")[1].split("wrdata transfer2.txt")[0]
-    assert "alter vd0 dc = 0.7" in level2 and "alter vd1 dc = 0.7" in level2 and "alter vd2 dc = 0\n" in level2
-    assert "alter vd0b dc = 0\n" in level2 and "alter vd2b dc = 0.7" in level2
-    cards = deck[:deck.index(".control")].splitlines()[1:]
-    assert not [line for line in cards if line[:1].upper() in ("B", "E", "F", "G", "H")]
+    assert "dc vpad 0.38 0.69 0.002\n" in deck
+    # a copy of each summer at each DFE level, d0 to d2 on above levels 0, 1 and 2, and no controlled source
+    assert deck.count(" rx_summer\n") == 8 and deck.count(" rx_preamp\n") == 1 and "Re1_" not in deck
+    for level in range(4):
+        assert (f"Xe2_l{level} pre_p pre_n e2_l{level}_p e2_l{level}_n " in deck
+                and f" l{level}_d0 l{level}_d0b l{level}_d1 l{level}_d1b l{level}_d2 l{level}_d2b nbias vdd 0 rx_summer" in deck)
+        for k in range(3):
+            assert f"Rl{level}_d{k} l{level}_d{k} code_{'high' if level > k else 'low'} " in deck
+            assert f"Rl{level}_d{k}b l{level}_d{k}b code_{'low' if level > k else 'high'} " in deck
+    elements = deck[:deck.index(".control")].splitlines()[1:]
+    assert elements and not [line for line in elements if re.match(r"(?i)[befgh]", line)]
+    assert "wrdata transfer.txt e2_l0_out e2_l1_out e2_l2_out e2_l3_out o2_l0_out" in deck
     assert ".options noopiter" not in deck
-
-
-def test_transfer_levels_are_joined_in_order_and_unequal_columns_fail():
-    texts = [f"v-sweep a\n0.1 {level}\n0.2 {level + 0.5}\n" for level in range(4)]
-    joined = training.joined_levels(texts)
-    assert joined.splitlines() == ["v-sweep a", "0.1 0", "0.2 0.5", "0.1 1", "0.2 1.5", "0.1 2", "0.2 2.5", "0.1 3", "0.2 3.5"]
-    with pytest.raises(training.ModelError):
-        training.joined_levels(texts[:3] + ["v-sweep b\n0.1 3\n"])
 
 
 def test_cut_figures_are_compared():
@@ -501,10 +513,23 @@ def test_driver_bench_ends_after_its_held_levels():
         training.end_control(deck.replace("* driver supply current at each level\n", ""), *training.END_MARK["driver"], "driver")
 
 
+def test_slicer_bench_ends_after_its_third_decision():
+    from escarp import sparams
+
+    deck = sparams.bench_deck(ROOT / "benches" / "rx_slicer.sp", "")
+    deck = training.cut_text(deck, training.STEP_CUT["rx_slicer"], "rx_slicer")
+    cut = training.end_control(training.cut_text(deck, training.END_CUT["rx_slicer"], "rx_slicer"),
+                               *training.END_MARK["rx_slicer"], "rx_slicer")
+    control = cut[cut.index(".control"):cut.index(".endc")]
+    assert "tran 1p 1000p\n" in control and control.endswith('echo "slicer_delay_20mv = $&slicer_delay_20mv"\n')
+    assert "meas tran tq3 when v(qa)=$&half fall=1 td=800p" in control and "kick" not in control
+    assert "slicer_energy" not in control
+
+
 def strobe_lines(shift=0.0, split=False):
     """Strobe table lines of a known delay line, 140 + 25 c + f ps, odd 0.3 ps early, all later by
     shift: as the bench prints them, or as the model's cut does with each code on one phase."""
-    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in range(4, 29, 4)]
+    codes = [(coarse, fine) for coarse in range(11) for fine in (0, 31)] + [(5, fine) for fine in (7, 24)]
     if not split:
         codes += [(coarse, fine) for coarse in (0, 5, 10) for fine in range(32)]
         return "".join(f"code {c} {f} {140 + 25 * c + f + shift} {139.7 + 25 * c + f + shift}\n" for c, f in codes)
@@ -688,8 +713,8 @@ def test_sampling_instant_of_a_known_slicer():
     instant, delay = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
     assert instant == pytest.approx(8e-12, abs=0.3e-12)
     assert delay == pytest.approx(18e-12, abs=0.3e-12)
-    late, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=12.0, falling=12.0), clocks, offsets, 0.7)
-    assert late == pytest.approx(12e-12, abs=0.3e-12)
+    early, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=4.0, falling=4.0), clocks, offsets, 0.7)
+    assert early == pytest.approx(4e-12, abs=0.3e-12)
 
 
 @pytest.mark.parametrize("limits", [(-5.0, -5.0), (30.0, 30.0)])
@@ -824,14 +849,14 @@ def cut_strobe_log(skip=None):
 def test_strobe_table_interpolates_the_cut_fine_curve():
     table = params.strobe_table(cut_strobe_log(), params.SHAPE_FINES)
     _, _, shape = table["even"]
-    # between the measured codes 4 and 8 the curve is taken straight, over the even span of 62 ps
-    four, eight = 4 + 16 / 31, 8 + 64 / 31
-    assert shape[6] == pytest.approx((four + eight) / 2 / 62) and shape[8] == pytest.approx(eight / 62)
-    assert table["odd"][2][6] == pytest.approx(6 / 31)
+    # between the measured codes 7 and 16 the curve is taken straight, over the even span of 62 ps
+    seven, sixteen = 7 + 49 / 31, 16 + 256 / 31
+    assert shape[10] == pytest.approx((seven + (sixteen - seven) / 3) / 62) and shape[16] == pytest.approx(sixteen / 62)
+    assert table["odd"][2][10] == pytest.approx(10 / 31)
     with pytest.raises(params.ParameterError):
         params.strobe_table(cut_strobe_log())            # the whole curve asked of a cut bench
     with pytest.raises(params.ParameterError):
-        params.strobe_table(cut_strobe_log(skip=(5, 12)), params.SHAPE_FINES)
+        params.strobe_table(cut_strobe_log(skip=(5, 24)), params.SHAPE_FINES)
 
 
 def test_model_reads_the_slice_strobe_and_aperture(tmp_path):
@@ -910,3 +935,11 @@ def test_an_unsettled_strobe_deck_runs_again_over_more_symbols(tmp_path, monkeyp
     with pytest.raises(params.ParameterError, match="garbled"):
         params.strobe_in_slice("tt", tmp_path, symbols=36)
     assert len(decks) == 1
+
+
+def test_cpu_seconds_count_a_child_that_has_ended():
+    """A child that burns 0.4 CPU seconds adds at least that and well under twice it."""
+    before = training.cpu_seconds()
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert 0.4 <= training.cpu_seconds() - before < 0.8
