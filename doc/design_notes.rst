@@ -653,7 +653,7 @@ Refill shorter than the aligned pipeline
    (``python3 -m escarp.logic``, model) then passes its six cases with no failure, and training at
    tt takes 14.990 us.
 
-Model bench CPU time (open)
+Model bench CPU time
    The block benches took about 12.6 CPU minutes a corner against the 5-minute budget, 8.3 of them
    in the strobe bench. Coarser DC sweeps (16 times the benches' step), a reference sweep at its end
    codes, coarser transient steps in the slicer, DFE loop and divider benches, the strobe's scan plan
@@ -677,6 +677,70 @@ Model bench CPU time (open)
    table within 1.08 ps of the full bench once the middle code's delay is taken out (0.76 ps before
    these cuts at tt), the strobe deck within 0.25 ps and the aperture within 0.25 ps. At 10 ps steps
    the strobe cut read up to 10.9 ps later than at 5 ps and found no wake edge, so it stays at 5 ps.
+
+   Third round. Hand runs of ``python3 -m escarp.model --corner X`` (schematic), each beside a run
+   of 445865c at the same corner and counting the user and system time of every child, took 185.6,
+   163.4 and 200.4 CPU seconds at tt, ss and ff on 445865c and 170.8, 145.5 and 185.2 on a60c61c,
+   against 240. At tt, before and after: rx_strobe 48.7 and 44.7, strobe deck 25.9 and 28.5, byte
+   bench build 31.6 and 26.7 and run 7.6 and 7.6, aperture deck 17.3 and 13.7, DFE loop 14.1 and
+   13.5, read path 10.7 and 12.0, preamp deck 8.9 and 6.8, summer transfers 7.0 and 4.8, summer
+   deck 3.6 and 1.9, slicer 4.4 and 4.1, divider 3.7 and 4.0, driver 2.0 and 2.4. A deck left as it
+   was took up to 15 % more or less in one run than in the other, and 445865c at ss took 173.0 CPU
+   seconds in one run and 256.4 in another an hour and a half later on the same machine (8 virtual
+   cores shared with other runs), so ngspice's iteration counts, which do not move from run to run,
+   show each cut:
+
+   - the byte bench's C++ as one translation unit, 24.0 CPU seconds to build in place of 28.0, and
+     without Verilator's comments, 9.0 MB in place of 13.1 and about 1.5 seconds less, with the
+     same training output;
+   - the aperture sweep up to 10 ps in place of 16: 17 clock periods in place of 23 and 10,483
+     iterations in place of 12,844 at tt, with the same sampling instant at tt, ss and ff;
+   - the strobe cut's fine curve at codes 0, 7, 16, 24 and 31: 13 windows in place of 15 and 28,757
+     iterations in place of 31,940 at tt; the proofs put the curve within 0.85 and 0.54 ps of the
+     full bench at tt and ss, where every fourth code was within 0.60 ps at tt, and leave the rest
+     of the table within 0.76 and 1.08 ps of it from the middle code, as before;
+   - the preamp deck's shift and trim sweeps and the summer deck's sweeps each about its own
+     crossing on the same grid: 711 points in place of 1,447 and 194 in place of 603, every figure
+     within 6e-6 of the earlier decks' at tt, ss and ff;
+   - the summer transfers as a deck for each preamp, with a copy of each of its summers at each DFE
+     level: three decks of about 285 iterations in place of one of 1,868, and every eye and margin
+     within 0.03 mV at tt, ss and ff on the same samples and codes. This also takes the B sources
+     that set the DFE levels off the summers' inputs;
+   - the slicer bench up to its third decision: 1,086 time points in place of 1,728, the same delay.
+
+   The proofs at tt and ss (``python3 -m escarp.model --proof --reuse``, schematic, a60c61c) keep
+   the other figures where they were: summer and preamp within 0.012 %, the pulse within 0.10 mV,
+   the strobe deck within 0.25 ps and the aperture within 0.25 ps. Against 445865c, the strobe table
+   moved by at most 0.084 ps and its fine curve by 0.025 of its span (0.85 ps at tt), and no other
+   parameter by more than 7e-6 of its value. The byte trained at every corner (status f0 in 14.94, 14.22 and 16.25 us), on
+   references within 2 codes of 445865c's, the same strobe codes at tt and ss and within 2 fine
+   codes at ff, and DFE weights within 3 codes, the LMS loop's spread (pending row
+   dfe_weight_spread): with it the smallest margin at the ss summer outputs went from 42.9 to 28.6
+   mV (e2) and the smallest eye from 113.0 to 107.1 mV. The bench now prints each read-path deck and
+   the byte bench's build and run apart, and counts system time beside user time, as the lane does.
+
+   Tried and dropped:
+
+   - the DFE loop bench's operating point by source stepping alone, or by 10 or 30 gmin steps: 1,751
+     to 2,832 iterations in place of 4,313 at tt, but the loop time at ss moved from 60.71 to
+     60.43 ps (another start state of its latches) and at ff the operating point failed, as did
+     ngspice's transient operating point alone at tt; the bench keeps ngspice's default, which
+     spends about 9 of its 13 CPU seconds at tt on the operating point;
+   - the strobe cut at reltol 2e-3, which its 5 ps steps hold to the same iterations (delays within
+     0.006 ps), and with gear integration, 29,552 iterations and no wake edge found;
+   - the strobe deck from an operating point with its supplies up: gmin stepping, source stepping
+     and ngspice's transient operating point all failed;
+   - each clock's four slicers and four deserialisers in the strobe deck as one instance of m=4:
+     it halved the deck's time, but ngspice did not multiply the devices inside the subcircuits
+     (the clock rose in 9.1 ps against 16.8 and came 30.7 ps after its pad against 35.3 at tt), so
+     they stay copies;
+   - the byte bench's one unit at -O1 (21.8 CPU seconds to compile against 14.4 at -Og), at -Og
+     with less inlining (18.9), and its fast and slow parts as two units at -Og and -O0 (15.2).
+
+   Not done: the strobe cut's transient runs 1.0 ns past its last window, whose edges need 0.2 ns
+   of it (about 1.5 CPU seconds); the strobe deck keeps its 36 symbols, already 0.25 ps from the
+   48-symbol deck at ss; the read path keeps its 2 ps steps, 0.10 mV from 1 ps. The bench has not
+   run under CI's load since.
 
 Word alignment at ss with doubled wire loads
    The byte's training on the model at ss, with block benches in the doubled view, ended failed at
