@@ -624,6 +624,31 @@ def sampling_instant(record, clocks, offsets, vdd):
     return float(np.mean(flips)), float(np.mean(delays))
 
 
+# At ff the aperture deck found no operating point (gmin and source stepping and the transient
+# operating point failed, last at the copied tap's output) on a deck that had solved in an earlier
+# run with only its routes' loads changed; with every node shunted by 1 Gohm in place of 10 Gohm it
+# solved (a hand run of the deck). A deck that fails runs once more so; 0.7 nA a node moves no figure
+# that the model reads beyond its tolerance.
+RETRY_SHUNT = ("rshunt=1e10", "rshunt=1e9")
+
+
+def run_retried(deck, folder, name):
+    """Runs a clock or aperture deck, and once more with RETRY_SHUNT's shunt if it fails; the source
+    says which ran."""
+    try:
+        spice.run(deck, folder, name, 20, spice.init_folder(folder))
+        return ""
+    except spice.SimulationError as first:
+        if RETRY_SHUNT[0] not in deck:
+            raise
+        try:
+            spice.run(deck.replace(RETRY_SHUNT[0], RETRY_SHUNT[1]), folder, name, 20, spice.init_folder(folder))
+        except spice.SimulationError as second:
+            raise spice.SimulationError(f"{first}; again with {RETRY_SHUNT[1]}: {second}") from None
+        said = (str(first).splitlines() or [""])[0][:120]
+        return f", run again with {RETRY_SHUNT[1]} after: {said}"
+
+
 def aperture(corner, folder, header=None, step=APERTURE_STEP, view=None):
     """The slicer's sampling instant after its clock crossing, the pad-to-summer delay, the clock's
     20-80 % rise in the aperture deck, the clock's delay from its ramp in the clock deck (all in s),
@@ -635,19 +660,20 @@ def aperture(corner, folder, header=None, step=APERTURE_STEP, view=None):
     clock_folder = Path(folder) / "clock"
     clock_folder.mkdir(parents=True, exist_ok=True)
     deck, instants = clock_deck(header)
-    spice.run(view(deck), clock_folder, "clock", 20, spice.init_folder(clock_folder))
+    clock_retry = run_retried(view(deck), clock_folder, "clock")
     driver_delay, _ = clock_timing(waveform.read_wrdata(clock_folder / "clock.txt", ["v(clk)"]), instants, vdd)
     deck_folder = Path(folder) / "aperture"
     deck_folder.mkdir(parents=True, exist_ok=True)
     deck, clocks, offsets = aperture_deck(header, vddq, driver_delay, step)
-    spice.run(view(deck), deck_folder, "aperture", 20, spice.init_folder(deck_folder))
+    aperture_retry = run_retried(view(deck), deck_folder, "aperture")
     record = waveform.read_wrdata(deck_folder / "aperture.txt",
                                   ["v(clk)", "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(a_q)", "v(pad)"])
     instant, delay = sampling_instant(record, clocks, offsets, vdd)
     edges = waveform.crossings(record["time"], record["v(clk)"], vdd / 2, "rise")
     swept = [edges[np.argmin(np.abs(edges - instant))] for instant in clocks[APERTURE_LEAD:]]
     rise = clock_rise(record["time"], record["v(clk)"], vdd, swept)
-    return instant, delay, rise, driver_delay, f"aperture deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
+    return instant, delay, rise, driver_delay, (f"aperture deck at {corner} (escarp/params.py, {shown_path(deck_folder)})"
+                                                + clock_retry + aperture_retry)
 
 
 def bench_runs(corner, folder, reuse):

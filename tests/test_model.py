@@ -943,3 +943,26 @@ def test_cpu_seconds_count_a_child_that_has_ended():
     burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
     subprocess.run([sys.executable, "-c", burn], check=True)
     assert 0.4 <= training.cpu_seconds() - before < 0.8
+
+
+def test_a_failed_clock_or_aperture_deck_runs_once_more_with_a_stronger_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, minutes, environment):
+        decks.append(deck)
+        if "rshunt=1e10" in deck:
+            raise params.spice.SimulationError("Transient op failed, timestep too small\nmore")
+
+    monkeypatch.setattr(params.spice, "run", run)
+    said = params.run_retried("* t\n.options method=gear rshunt=1e10 klu\n.end\n", tmp_path, "aperture")
+    assert len(decks) == 2 and "rshunt=1e9 " in decks[1] and "rshunt=1e10" not in decks[1]
+    assert said == ", run again with rshunt=1e9 after: Transient op failed, timestep too small"
+    decks.clear()
+    assert params.run_retried("* t\n.options rshunt=1e9\n.end\n", tmp_path, "aperture") == ""
+    assert len(decks) == 1
+    # a deck that fails both ways, or that holds no shunt to strengthen, fails
+    monkeypatch.setattr(params.spice, "run", lambda *a: (_ for _ in ()).throw(params.spice.SimulationError("no op")))
+    with pytest.raises(params.spice.SimulationError, match="again with rshunt=1e9"):
+        params.run_retried("* t\n.options rshunt=1e10\n.end\n", tmp_path, "clock")
+    with pytest.raises(params.spice.SimulationError, match="^no op$"):
+        params.run_retried("* t\n.end\n", tmp_path, "clock")
