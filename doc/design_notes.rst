@@ -341,6 +341,12 @@ Benches in the slice's clock
    Each route card of those decks now carries ``wire_factor``, set to rx_slice's own 2 in the deck,
    and the margins' wire-load views put their factor in its place.
 
+   After the routes were doubled (commit 52c1102) the model bench at ff stopped in the aperture deck:
+   gmin and source stepping and the transient operating point all failed, last at the copied tap's
+   output, where the clock deck beside it had solved. With every node shunted by 1 Gohm in place of
+   10 Gohm the same deck solved (a hand run). The clock and aperture decks now run once more so when
+   they fail, and the parameter file's source says when that happened.
+
    The offset bench clocked its StrongARMs through a copy of the same driver written into
    escarp/offset.py, which lacked the 0.15 fF wire load on the clock; it now instantiates
    ``rx_strobe_driver`` from the 50 ohm pulse as before.
