@@ -54,7 +54,7 @@ bench's threshold curve moved out of CI, gave the same figures but for CPU times
 | Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.6 / 38.6 mV | none | lane, tt, ss and ff |
 | Lane CPU time a corner: training on the model plus transistor deck, 3 ps steps, beside the other sign-off runs on 8 cores | 11.8 + 21.3 (tt), 10.6 + 20.3 (ss), 12.8 + 22.3 (ff) minutes | 20 minutes (unmet) | lane, tt, ss and ff |
-| Model bench CPU time, tt / ss / ff | 235.1 / 211.9 / FFPENDING CPU seconds, user and system time of every child, in hand runs of `python3 -m escarp.model --corner X` on 52c1102 with the slicer, DFE loop and aperture decks clocked through the slice's driver (170.8 / 145.5 / 185.2 on a60c61c before that), schematic; not yet run under CI's load | 4 minutes | model bench |
+| Model bench CPU time, tt / ss / ff | 235.1 / 211.9 / 207.4 CPU seconds, user and system time of every child, in hand runs of `python3 -m escarp.model --corner X` on 52c1102 (ff on cf97806, its aperture deck run again with a 1 Gohm shunt) with the slicer, DFE loop and aperture decks clocked through the slice's driver (170.8 / 145.5 / 185.2 on a60c61c before that), schematic; not yet run under CI's load | 4 minutes | model bench |
 | Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.59 / 6.86 / 5.62 mV (1.62 / 1.55 / 1.50 mV at the pad); at the zero code 4.00 / 3.04 / 4.76 mV; at ss with the degenerated threshold DAC 7.22 mV (1.68 mV at the pad), at the zero code 2.79 mV (hand run of 4e36f8d) | 10 mV | offset bench, tt, ss and ff |
 | Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 5.51 / 4.34 / 4.58 sigma; at ss with the degenerated threshold DAC 5.81 sigma (hand run of 4e36f8d) | at least 8, 10 mV; 4.5 sigma (unmet at ss in the CI run) | offset bench |
 | Offset bench CPU time, tt / ss / ff | 9.5 / 9.1 / 11.7 minutes (8.5 / 8.3 / 10.2 in the CI run of a91046a) | 8 minutes (unmet) | offset bench |
