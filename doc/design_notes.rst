@@ -566,6 +566,13 @@ Lane CPU time (open)
    lane still misses the 20 CPU minutes a corner, and the wall time of about 22 minutes aimed at for
    ff.
 
+   In the fresh-clone CI run of ecc498c, after the model bench's third round of cuts, the lanes took
+   18.1 / 16.9 / 18.4 CPU minutes at tt / ss / ff (the model 4.3 / 3.9 / 4.1, the write deck 1.3 / 1.4
+   / 1.4, the read deck 11.8 / 10.8 / 12.1) and 18.4 / 17.1 / 18.5 minutes of wall time, and the whole
+   CI 21.5 minutes and 102.2 CPU minutes on 8 cores: within 20, 30 and 180. The read decks took 11 to 12
+   CPU minutes there against 15.9 to 21.2 in the hand runs above on a machine shared with other runs,
+   so the lane's CPU time depends on the load beside it by about that much.
+
 Read decks split by symbols
    Two read decks at once, each on half of the 256 compared symbols after its own warm-up of 16
    symbols on the symbols sent just before them, brought the tt lane to 24.7 minutes of wall time and
@@ -767,7 +774,7 @@ Refill shorter than the aligned pipeline
    (``python3 -m escarp.logic``, model) then passes its six cases with no failure, and training at
    tt takes 14.990 us.
 
-Model bench CPU time
+Model bench CPU time (open)
    The block benches took about 12.6 CPU minutes a corner against the 5-minute budget, 8.3 of them
    in the strobe bench. Coarser DC sweeps (16 times the benches' step), a reference sweep at its end
    codes, coarser transient steps in the slicer, DFE loop and divider benches, the strobe's scan plan
@@ -855,6 +862,11 @@ Model bench CPU time
    of it (about 1.5 CPU seconds); the strobe deck keeps its 36 symbols, already 0.25 ps from the
    48-symbol deck at ss; the read path keeps its 2 ps steps, 0.10 mV from 1 ps. The bench has not
    run under CI's load since.
+
+   In the fresh-clone CI run of ecc498c, with the slicer, DFE loop and aperture decks clocked through
+   the slice's driver, the bench took 256.4 / 231.1 / 244.3 CPU seconds at tt / ss / ff against 240,
+   where hand runs on a lighter machine had taken 235.1 / 211.9 / 207.4; the driver's decks cost about
+   60 of them (the DFE loop cut's operating point alone about 24 at ss).
 
 Word alignment at ss with doubled wire loads
    The byte's training on the model at ss, with block benches in the doubled view, ended failed at
@@ -1046,7 +1058,7 @@ Slicer offset with the trained DFE weights on (open)
    zero (seed 1's o1), lies between the short at codes +-58 where the step searches and the open
    pad at code zero where the slicer works.
 
-Offset bench CPU time (open)
+Offset bench CPU time
    The transient bench took 58 to 70 CPU minutes a corner. An operating point of the mismatched
    front end takes 0.6 to 0.9 CPU seconds, about 75 Newton iterations, with source stepping alone:
    gmin stepping took twice as long, a transient resumed after each code change was no cheaper and
@@ -1099,6 +1111,12 @@ Offset bench CPU time (open)
    lack their 0.15 fF load. With it, seed 1 ran through at 5 ps but 6 of its 16 bounds moved by a
    bisection step (0.19 mV) from the 2 ps run, and seed 2 then stopped at 1.38 ns. The load was
    therefore not added.
+
+   In the fresh-clone CI run of ecc498c the bench took 5.8 / 5.3 / 6.9 CPU minutes at tt / ss / ff,
+   within 8, with the threshold DAC degenerated and the StrongARMs clocked through rx_strobe_driver,
+   whose output carries the 0.15 fF that the copy lacked; clock_in, the driver's input, still has
+   none. A hand run of that bench at ss (commit ae7fd2b) took 5.7 CPU minutes beside other runs,
+   against 6.5 for 2b97621, so the load beside it, not only the circuit, moved the CI figures.
 
 Error DAC calibrated at the wrong common mode
    With every reference on code 128 during calibration, the error DAC, used at the common mode of
