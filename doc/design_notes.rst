@@ -347,6 +347,13 @@ Benches in the slice's clock
    10 Gohm the same deck solved (a hand run). The clock and aperture decks now run once more so when
    they fail, and the parameter file's source says when that happened.
 
+   In the CI run of ecc498c the aperture sweep (offsets of -2 to 16 ps) found the flip at ss between
+   its first and second toggle of each sense, one toggle from failing, and on commit a947ca5 at ff with
+   slow passives (then on the behavioural clock) it found none on falling toggles. The sweep now runs
+   from -6 to 10 ps: hand runs of the model bench on it gave the same sampling instant within 0.02 ps
+   at tt, ss and ff (6.151 / 7.779 / 4.357 ps) and the same trained codes, in 223.9 / 208.8 / 224.1
+   CPU seconds with three runs at once.
+
    The offset bench clocked its StrongARMs through a copy of the same driver written into
    escarp/offset.py, which lacked the 0.15 fF wire load on the clock; it now instantiates
    ``rx_strobe_driver`` from the 50 ohm pulse as before.

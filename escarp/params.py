@@ -436,8 +436,11 @@ def whole_delay(delay, bench_ps, period_ps=2 * UI_PS):
 # last tap, rx_strobe's clock driver, and the loads that rx_slice puts on that clock. The toggles step
 # by 1 ps, so each sense steps by 2 ps and the two senses' steps lie 1 ps apart; that moved the
 # instant by 0.5 ps at tt and ss against steps of 0.5 ps (the earlier deck's records with every other
-# toggle of each sense). --proof runs both (APERTURE_STEP_FULL).
-APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -2e-12, 16e-12, 1e-12
+# toggle of each sense). --proof runs both (APERTURE_STEP_FULL). In the CI run of ecc498c, over
+# offsets of -2 to 16 ps, the decisions flipped between offsets of 0 and 2 ps at tt, 2 and 4 ps at ff,
+# and at ss between -2 and 0 ps, on the sweep's first toggle of each sense, so the sweep now runs from
+# -6 ps and ends at 10 ps, 6 ps past the latest flip; a flip outside it fails the deck.
+APERTURE_FROM, APERTURE_TO, APERTURE_STEP = -6e-12, 10e-12, 1e-12
 APERTURE_STEP_FULL = 0.5e-12
 APERTURE_LEAD = 4            # clock periods ahead of the sweep
 APERTURE_PAD_MV = 15.0       # the pad's step either side of the reference, about 65 mV at the summer

@@ -679,7 +679,7 @@ def test_strobe_deck_runs_the_reference_code_with_the_slice_loads():
     assert deck.count("clk_even clk1g") == 4 and deck.count("clk_odd clk1g") == 4
 
 
-def aperture_record(instants, vdd=0.7, rising=7.0, falling=9.0, delay=18.0):
+def aperture_record(instants, vdd=0.7, rising=3.5, falling=5.5, delay=18.0):
     """An aperture deck's record: the free summer crosses at each clock plus its offset, and the
     slicer takes the new value while that crossing is earlier than `rising` (or `falling`) ps."""
     clocks, offsets = instants
@@ -704,20 +704,22 @@ def aperture_record(instants, vdd=0.7, rising=7.0, falling=9.0, delay=18.0):
 
 
 def test_sampling_instant_of_a_known_slicer():
-    """The flip on each sense of toggle, averaged: 7 ps rising and 9 ps falling give 8 ps, within a
-    quarter of the full sweep's step and within the model's own step."""
+    """The flip on each sense of toggle, averaged: 3.5 ps rising and 5.5 ps falling give 4.5 ps, within
+    a quarter of the full sweep's step and within the model's own step."""
     _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12)
-    instant, _ = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
-    assert instant == pytest.approx(8e-12, abs=params.APERTURE_STEP)
+    record = aperture_record((clocks, offsets), rising=3.5, falling=5.5)
+    instant, _ = params.sampling_instant(record, clocks, offsets, 0.7)
+    assert instant == pytest.approx(4.5e-12, abs=params.APERTURE_STEP)
     _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12, params.APERTURE_STEP_FULL)
-    instant, delay = params.sampling_instant(aperture_record((clocks, offsets)), clocks, offsets, 0.7)
-    assert instant == pytest.approx(8e-12, abs=0.3e-12)
+    record = aperture_record((clocks, offsets), rising=3.5, falling=5.5)
+    instant, delay = params.sampling_instant(record, clocks, offsets, 0.7)
+    assert instant == pytest.approx(4.5e-12, abs=0.3e-12)
     assert delay == pytest.approx(18e-12, abs=0.3e-12)
-    early, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=4.0, falling=4.0), clocks, offsets, 0.7)
-    assert early == pytest.approx(4e-12, abs=0.3e-12)
+    early, _ = params.sampling_instant(aperture_record((clocks, offsets), rising=-2.5, falling=-2.5), clocks, offsets, 0.7)
+    assert early == pytest.approx(-2.5e-12, abs=0.3e-12)
 
 
-@pytest.mark.parametrize("limits", [(-5.0, -5.0), (30.0, 30.0)])
+@pytest.mark.parametrize("limits", [(-9.0, -9.0), (30.0, 30.0)])
 def test_sampling_instant_fails_without_a_flip_in_the_sweep(limits):
     _, clocks, offsets = params.aperture_deck("* header\n", 0.7, 20e-12)
     record = aperture_record((clocks, offsets), rising=limits[0], falling=limits[1])
