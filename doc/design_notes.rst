@@ -873,7 +873,8 @@ Model bench CPU time (open)
    In the fresh-clone CI run of ecc498c, with the slicer, DFE loop and aperture decks clocked through
    the slice's driver, the bench took 256.4 / 231.1 / 244.3 CPU seconds at tt / ss / ff against 240,
    where hand runs on a lighter machine had taken 235.1 / 211.9 / 207.4; the driver's decks cost about
-   60 of them (the DFE loop cut's operating point alone about 24 at ss).
+   60 of them (the DFE loop cut's operating point alone about 24 at ss). In the CI run of 7be763b,
+   with the aperture sweep from -6 to 10 ps, it took 246.4 / 227.3 / 227.1: still over 240 at tt.
 
 Word alignment at ss with doubled wire loads
    The byte's training on the model at ss, with block benches in the doubled view, ended failed at

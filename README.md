@@ -41,22 +41,22 @@ that made it. The lane bench (`python3 -m escarp.lane`, `make lane CORNER=...`) 
 on the model with the real logic at its corner, and then runs the transistor deck on slice 0's
 trained codes; nothing from a hand search is left in it. The lane, model, offset, summer and block
 figures below come from the sign-off run (`signoff run signoff/escarp.toml`) of a CI run on a clean
-clone of commit ecc498c unless the row names another run.
+clone of commit 7be763b unless the row names another run.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
 | Write path PRBS7 symbol errors, tt / ss / ff | 0 of 256 / 0 of 256 / 0 of 256 symbols | 0 | lane, tt, ss and ff |
 | Read path PRBS7 symbol errors, tt / ss / ff, codes trained on the model at each corner | 0 of 268 / 0 of 260 / 0 of 268 symbols | 0 | lane, tt, ss and ff |
-| Smallest read eye at the summer outputs, at the slicer's decision instant, tt / ss / ff | 121.1 mV, 0.42 UI / 87.3 mV, 0.40 UI / 131.8 mV, 0.45 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
-| Smallest slicer decision margin, and the least share of a slicer's own eye, tt / ss / ff | 47.6 mV, 32 % / 12.6 mV, 12 % (o0) / 46.3 mV, 28 % | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
-| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 128.1 / 102.4 / 161.0 mV: 5.8 / 17.2 / 22.1 %; slicer by slicer at worst 28.9 (e0) / 29.6 (o0) / 23.7 (o2) % | within 20 % at ss (smallest eye) | model bench (model) and lane |
+| Smallest read eye at the summer outputs, at the slicer's decision instant, tt / ss / ff | 118.4 mV, 0.42 UI / 87.3 mV, 0.40 UI / 131.8 mV, 0.45 UI | 40 mV and 0.30 UI at ss | lane, tt, ss and ff |
+| Smallest slicer decision margin, and the least share of a slicer's own eye, tt / ss / ff | 47.0 mV, 32 % / 12.5 mV, 12 % (o0) / 46.3 mV, 28 % | positive; 40 % of the eye (unmet) | lane, tt, ss and ff |
+| Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 128.1 / 102.4 / 161.0 mV: 8.2 / 17.2 / 22.1 %; slicer by slicer at worst 29.0 (e0) / 29.6 (o0) / 23.7 (o2) % | within 20 % at ss (smallest eye) | model bench (model) and lane |
 | Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.5 / 38.4 mV | none | lane, tt, ss and ff |
-| Lane CPU time a corner, user and system time of every child: training on the model, the write deck beside it and the read deck after it, 3 ps steps, beside the other sign-off runs on 8 cores | 18.1 / 16.9 / 18.4 minutes (the model 4.3 / 3.9 / 4.1, the decks 13.8 / 13.0 / 14.3), 18.4 / 17.1 / 18.5 minutes of wall time | 20 minutes | lane, tt, ss and ff |
-| Model bench CPU time, tt / ss / ff | 256.4 / 231.1 / 244.3 CPU seconds, user and system time of every child (235.1 / 211.9 / 207.4 in hand runs of 52c1102 and cf97806 on a lighter machine) | 4 minutes (unmet at tt and ff in CI) | model bench |
+| Lane CPU time a corner, user and system time of every child: training on the model, the write deck beside it and the read deck after it, 3 ps steps, beside the other sign-off runs on 8 cores | 17.7 / 16.4 / 17.8 minutes (the model 4.1 / 3.8 / 3.9, the decks 13.6 / 12.6 / 13.9), 18.1 / 16.7 / 18.1 minutes of wall time | 20 minutes | lane, tt, ss and ff |
+| Model bench CPU time, tt / ss / ff | 246.4 / 227.3 / 227.1 CPU seconds, user and system time of every child (256.4 / 231.1 / 244.3 in the CI run of ecc498c, before the aperture sweep's cut) | 4 minutes (unmet at tt) | model bench |
 | Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.79 / 7.22 / 5.56 mV (1.36 / 1.68 / 1.44 mV at the pad); at the zero code 4.79 / 2.79 / 4.56 mV | 10 mV | offset bench, tt, ss and ff |
 | Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 4.82 / 5.81 / 3.91 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ff) | offset bench |
-| Offset bench CPU time, tt / ss / ff | 5.8 / 5.3 / 6.9 minutes (349 / 319 / 413 s) | 8 minutes | offset bench |
+| Offset bench CPU time, tt / ss / ff | 5.8 / 5.4 / 6.8 minutes (349 / 322 / 405 s) | 8 minutes | offset bench |
 | Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
 | Summer DFE weight DAC at each DFE level, nominal and 8 seeds, ss: backward steps, least sum node | 0, 198.9 mV (hand run, and again in a hand run of 6a13665) | 0; 150 mV | summer bench |
 | Summer threshold DAC over every code, nominal and 8 seeds, tt / ss / ff: backward steps, least sum node at full code, least drain-source voltage of a bit source that is on (of a copy source) | 0 / 0 / 0; 217.5 / 211.4 / 219.7 mV; 155.9 / 139.9 / 158.3 mV (214.3 / 163.7 / 243.1 mV) | 0; 150 mV | `make summer-curves` (`--dacs threshold`), hand runs of a331856 |
@@ -83,7 +83,7 @@ slicer's trim and then a vernier on its threshold code at zero and at each summe
 and after the DFE is trained searches the vernier again with the weights on. The pad figure divides
 by each summer's measured preamp and summer gain. The lowest margin share is 32 / 12 / 28 % of a
 slicer's eye at tt / ss / ff against the 40 % aimed at (`signoff/pending`): at ss o0's threshold sits
-12.6 mV from its eye's edge in the lane where the model placed it 54.3 mV inside, the slicer on
+12.5 mV from its eye's edge in the lane where the model placed it 54.3 mV inside, the slicer on
 which the model is furthest from the lane. How each margin moved from the estimated
 to the doubled wire loads at ss and tt is in `doc/margins.rst`. The unit tests' tt codes are in
 `tests/cases/lane_codes_tt.toml`, written by an earlier model bench at tt.
@@ -95,15 +95,15 @@ lane prints the finest step that a main deck used as `lane.main_step_ps`. `lane.
 the user and system time of the lane's process and of every child process, and
 `lane.cpu_seconds_wall` is its wall time. The CPU time is set by the transistor models' evaluation,
 about 2260 transistors at 3.7 Newton iterations a time point, 1990 of them on the read path, so the
-read deck after the training sets the wall time. In the CI run of ecc498c the lanes took 18.1 /
-16.9 / 18.4 CPU minutes at tt / ss / ff and 18.4 / 17.1 / 18.5 minutes of wall time. The attempts to
+read deck after the training sets the wall time. In the CI run of 7be763b the lanes took 17.7 /
+16.4 / 17.8 CPU minutes at tt / ss / ff and 18.1 / 16.7 / 18.1 minutes of wall time. The attempts to
 bring the lane down, and two read decks at once (`--read-decks 2`, with eyes moved by up to 2.4 mV),
-are in `doc/design_notes.rst`. That CI run (`bash .ci/run` on a fresh clone, 8 cores) took 21.5
-minutes and 102.2 CPU minutes, user and system time of every process, against 30 and 180: the lanes
-53.4 minutes, the offset benches 18.0, the model benches 12.2, the summer benches 5.7 (the weight's
-2.1 at ss, the trim's 1.4 / 0.6 / 1.6 at tt / ss / ff), the logic bench 1.2, and the unit tests, the
-faults' reruns and the block decks the rest. The CI run of a91046a had taken 43.5 minutes and about
-182 CPU minutes.
+are in `doc/design_notes.rst`. That CI run (`bash .ci/run` on a fresh clone, 8 cores) took 20.7
+minutes and 98.6 CPU minutes, user and system time of every process, against 30 and 180: the lanes
+51.9 minutes, the offset benches 17.9, the model benches 11.7, the summer benches 5.4 (the weight's
+1.9 at ss, the trim's 1.6 / 0.6 / 1.3 at tt / ss / ff), the logic bench 1.0, and the unit tests, the
+faults' reruns and the block decks the rest. The CI run of ecc498c took 21.5 minutes and 102.2 CPU
+minutes, and that of a91046a 43.5 minutes and about 182 CPU minutes.
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
