@@ -427,11 +427,6 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def cpu_seconds():
-    """CPU of this process and of every child process joined so far, their own children included."""
-    return time.process_time() + children_seconds()
-
-
 class Decks:
     """Work run in a child process of its own, the decks of one path. A child's CPU counts in the
     lane's only once it is joined, so the training's own count takes none of the write decks' CPU
@@ -739,7 +734,7 @@ def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None,
     # an earlier run's read records would join this run's
     for number in read_records(folder):
         (folder / f"read{number}.txt").unlink()
-    started, wall = cpu_seconds(), time.monotonic()
+    started, wall = spice.cpu_seconds(), time.monotonic()
     write, read, aggressors = patterns()
 
     # the write decks need no trained codes, so they run beside the training
@@ -769,7 +764,7 @@ def run(header, netlist, folder, codes_path=None, corner=None, wire_factor=None,
     figures = measure(folder, records(folder), write, read, pulse_figures(folder), vdd, vddq, aperture)
     # the finest step that any main deck needed
     figures["main_step_ps"] = 1e12 * min(write_step, *(step for step, _ in read_runs))
-    figures["cpu_seconds"] = cpu_seconds() - started
+    figures["cpu_seconds"] = spice.cpu_seconds() - started
     figures["cpu_seconds_wall"] = time.monotonic() - wall
     figures["cpu_seconds_transistors"] = figures["cpu_seconds"] - (model_seconds["total"] if model_figures else 0.0)
     figures["cpu_seconds_write_deck"] = write_seconds

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import select
 import subprocess
 import sys
@@ -1255,19 +1254,13 @@ def summary(results, trim, shifts):
     return figures
 
 
-def cpu_seconds():
-    """CPU time of the bench itself and of every program it has run and waited for."""
-    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
-                                                            resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
 # figures that the sign-off rows read; each must be a finite number
 REQUIRED = ("offset_mv", "seeds", "sigma_one_fin_mv", "trim_range_sigma")
 
 
 def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_run=False, dfe_vernier=None,
               byte=BYTE_RTL):
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     bench = Bench(header, netlist, folder, rtl, hand, dfe_vernier, byte)
     bench.nominal()
     results, failures = {}, []
@@ -1279,7 +1272,7 @@ def bench_run(header, netlist, folder, rtl, seeds, jobs, hand=False, reference_r
                 results[seed] = future.result()
             except (spice.SimulationError, OffsetError, WaveformError, ValueError) as error:
                 failures.append(f"seed {seed}: {error}")
-    cpu = cpu_seconds() - started
+    cpu = spice.cpu_seconds() - started
     mismatched = {seed: rows for seed, rows in results.items() if seed}
     figures = summary(mismatched, bench.trim, bench.shifts) if mismatched else {}
     figures["seeds"] = len(mismatched)

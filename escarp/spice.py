@@ -1,6 +1,7 @@
 """Running ngspice decks at a corner, the way the sign-off tool does."""
 
 import os
+import resource
 import re
 import subprocess
 import tomllib
@@ -122,3 +123,10 @@ def values(text):
         except ValueError:
             continue
     return found
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for, their own
+    children included: the figure that each bench prints as its CPU time."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                             resource.getrusage(resource.RUSAGE_CHILDREN)))

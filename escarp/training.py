@@ -4,7 +4,6 @@ trained codes. The model bench and the lane bench both run it."""
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -951,12 +950,12 @@ def run(corner, header_text, netlist, folder, command, codes=None):
     on those codes; the codes file written is still the trained one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     seconds = {}
     mark = [started]
 
     def lap(name):
-        now = cpu_seconds()
+        now = spice.cpu_seconds()
         seconds[name] = seconds.get(name, 0.0) + now - mark[0]
         mark[0] = now
 
@@ -976,11 +975,5 @@ def run(corner, header_text, netlist, folder, command, codes=None):
         codes_file = None
     else:
         codes_file.write_text(codes_text(trained, corner, command, f"Model parameters in {parameter_file.name} beside it."))
-    seconds["total"] = cpu_seconds() - started
+    seconds["total"] = spice.cpu_seconds() - started
     return figures, seconds, parameter_file, codes_file
-
-
-def cpu_seconds():
-    """User and system CPU seconds of this process and of every child it has waited for."""
-    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
-                                                             resource.getrusage(resource.RUSAGE_CHILDREN)))

@@ -941,10 +941,10 @@ def test_an_unsettled_strobe_deck_runs_again_over_more_symbols(tmp_path, monkeyp
 
 def test_cpu_seconds_count_a_child_that_has_ended():
     """A child that burns 0.4 CPU seconds adds at least that and well under twice it."""
-    before = training.cpu_seconds()
+    before = params.spice.cpu_seconds()
     burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
     subprocess.run([sys.executable, "-c", burn], check=True)
-    assert 0.4 <= training.cpu_seconds() - before < 0.8
+    assert 0.4 <= params.spice.cpu_seconds() - before < 0.8
 
 
 def test_a_failed_clock_or_aperture_deck_runs_once_more_with_a_stronger_shunt(tmp_path, monkeypatch):
