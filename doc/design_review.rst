@@ -432,4 +432,8 @@ belong with the logic's rework, and their rows say what covers them so far.
      - misses the training_time stretch row
      - One LMS control with the vote counters in each slice.
      - Not built; training takes 14.8 / 14.1 / 15.9 us at tt / ss / ff today (model bench, model).
-
+   * - R38
+     - Codes trained at ss fail at ss cold, where both phases sample before the eye.
+     - blocks use after a temperature change
+     - Train the byte again after the temperature moves.
+     - README, Results. No bench runs it.
