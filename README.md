@@ -75,13 +75,12 @@ clone of commit 7be763b unless the row names another run.
 
 All three lanes ran through at steps of up to 3 ps (`lane.main_step_ps = 3`), and every read eye
 is open at every corner on codes trained at that corner. Trained codes hold only at the supply and
-temperature they were trained at, because the strobe-to-data skew moves with temperature. A read
-lane on the codes trained at ss and 105 °C fails at 0 °C, with both phases sampling before the eye,
-so the byte must be trained again after the die's temperature moves. Each bench trains and runs its
-lane at a single corner, with no temperature change between the two. Each eye and margin is read
-at the slicer's decision instant, the 50 % crossing of its clock plus the aperture delay that the
-model's aperture deck measures, and the lane prints the same figures at the crossing with the suffix
-`_crossing`.
+temperature they were trained at, because the strobe-to-data skew moves with both. A read lane on
+the codes trained at ss and 105 °C fails at 0 °C, with both phases sampling before the eye, so the
+byte must be trained again after the die's temperature moves. No bench changes the temperature
+between training and the lane. Each eye and margin is read at the slicer's decision instant, the
+50 % crossing of its clock plus the aperture delay that the model's aperture deck measures, and the
+lane prints the same figures at the crossing with the suffix `_crossing`.
 The offset is given at the summer output, which is the slicer's input, with the trained DFE weights
 on and the other phase's previous symbol at level 1 and at level 2. Offset calibration searches each
 slicer's trim and then a vernier on its threshold code at zero and at each summer's operating codes,
