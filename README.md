@@ -52,11 +52,11 @@ clone of commit 7be763b unless the row names another run.
 | Model's smallest eye at the summer outputs against the lane's, tt / ss / ff | 128.1 / 102.4 / 161.0 mV: 8.2 / 17.2 / 22.1 %; slicer by slicer at worst 29.0 (e0) / 29.6 (o0) / 23.7 (o2) % | within 20 % at ss (smallest eye) | model bench (model) and lane |
 | Energy, transmit plus receive, tt / ss / ff | 0.58 / 0.47 / 0.75 pJ/bit | 1.5 pJ/bit at tt | lane, tt, ss and ff |
 | Write eye at the DRAM load after its first DFE tap, tt / ss / ff | 26.0 / 12.5 / 38.4 mV | none | lane, tt, ss and ff |
-| Lane CPU time a corner, user and system time of every child: training on the model, the write deck beside it and the read deck after it, 3 ps steps, beside the other sign-off runs on 8 cores | 17.7 / 16.4 / 17.8 minutes (the model 4.1 / 3.8 / 3.9, the decks 13.6 / 12.6 / 13.9), 18.1 / 16.7 / 18.1 minutes of wall time | 20 minutes | lane, tt, ss and ff |
-| Model bench CPU time, tt / ss / ff | 246.4 / 227.3 / 227.1 CPU seconds, user and system time of every child (256.4 / 231.1 / 244.3 in the CI run of ecc498c, before the aperture sweep's cut) | 4 minutes (unmet at tt) | model bench |
+| Lane CPU time a corner, user and system time of every child: training on the model, the write deck beside it and the read deck after it, 3 ps steps, beside the other sign-off runs on 8 cores | 17.7 / 16.4 / 17.8 minutes (the model 4.1 / 3.8 / 3.9, the decks 13.6 / 12.6 / 13.9), 18.1 / 16.7 / 18.1 minutes of wall time | 20 minutes (unmet in the CI run of 33f2eec) | lane, tt, ss and ff |
+| Model bench CPU time, tt / ss / ff | 246.4 / 227.3 / 227.1 CPU seconds, user and system time of every child (256.4 / 231.1 / 244.3 in the CI run of ecc498c, before the aperture sweep's cut) | 4 minutes (unmet at tt, and at every corner in the CI run of 33f2eec) | model bench |
 | Slicer offset after calibration, worst of 8 seeds and all eight slicers, at the summer output with the trained DFE weights on, tt / ss / ff | 4.79 / 7.22 / 5.56 mV (1.36 / 1.68 / 1.44 mV at the pad); at the zero code 4.79 / 2.79 / 4.56 mV | 10 mV | offset bench, tt, ss and ff |
 | Offset bench: seeds, sigma on one fin, trim range in measured sigma, tt / ss / ff | 8 seeds, 10 mV; 4.82 / 5.81 / 3.91 sigma | at least 8, 10 mV; 4.5 sigma (unmet at ff) | offset bench |
-| Offset bench CPU time, tt / ss / ff | 5.8 / 5.4 / 6.8 minutes (349 / 322 / 405 s) | 8 minutes | offset bench |
+| Offset bench CPU time, tt / ss / ff | 5.8 / 5.4 / 6.8 minutes (349 / 322 / 405 s) | 8 minutes (unmet in the CI run of 33f2eec) | offset bench |
 | Summer trim DAC over every code, nominal and 8 seeds: backward steps, least sum node at full code, tt / ss / ff | 0 / 0 / 0; 222.0 / 215.8 / 225.7 mV | 0; 150 mV | summer_trim bench |
 | Summer DFE weight DAC at each DFE level, nominal and 8 seeds, ss: backward steps, least sum node | 0, 198.9 mV (hand run, and again in a hand run of 6a13665) | 0; 150 mV | summer bench |
 | Summer threshold DAC over every code, nominal and 8 seeds, tt / ss / ff: backward steps, least sum node at full code, least drain-source voltage of a bit source that is on (of a copy source) | 0 / 0 / 0; 217.5 / 211.4 / 219.7 mV; 155.9 / 139.9 / 158.3 mV (214.3 / 163.7 / 243.1 mV) | 0; 150 mV | `make summer-curves` (`--dacs threshold`), hand runs of a331856 |
@@ -107,7 +107,11 @@ minutes and 98.6 CPU minutes, user and system time of every process, against 30 
 51.9 minutes, the offset benches 17.9, the model benches 11.7, the summer benches 5.4 (the weight's
 1.9 at ss, the trim's 1.6 / 0.6 / 1.3 at tt / ss / ff), the logic bench 1.0, and the unit tests, the
 faults' reruns and the block decks the rest. The CI run of ecc498c took 21.5 minutes and 102.2 CPU
-minutes, and that of a91046a 43.5 minutes and about 182 CPU minutes.
+minutes, and that of a91046a 43.5 minutes and about 182 CPU minutes. The CI run of 33f2eec, on a
+2.0 GHz Xeon with 8 cores, made the eyes, errors, margins, offsets and energy of 7be763b again, but
+took 48.4 minutes and 232.5 CPU minutes, with the lanes at 41.2 / 39.5 / 41.7 CPU minutes, the
+offset benches at 12.7 / 11.4 / 15.1 and the model benches at 594.2 / 546.8 / 592.3 CPU seconds. On
+that machine CI, the lane and the offset bench miss their CPU budgets (`signoff/pending`).
 
 The lane compares 256 symbols on the write path and at least 256 on the read path after warm-up,
 and measures each eye over 128 symbols of its own phase, so every phase sees all 127 positions of
